@@ -1,0 +1,20 @@
+# Gyrel build and benches
+
+CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn gyrel_bias gyrel_buf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a ~/.xschem, and runs that start together need the undo buffer in memory
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

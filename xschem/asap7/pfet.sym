@@ -1,0 +1,25 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=pmos
+format="@name @pinlist @model l=@l nfin=@nfin asej='@nfin *1.458e-15 ' adej='@nfin *1.458e-15 ' psej='@nfin *54e-9+108e-9 ' pdej='@nfin *54e-9+108e-9 '"
+template="name=N1 model=pmos_lvt l=20n nfin=2"}
+V {}
+S {}
+E {}
+L 4 5 -30 5 30 {}
+L 4 5 -20 20 -20 {}
+L 4 20 -30 20 -20 {}
+L 4 5 20 20 20 {}
+L 4 20 20 20 30 {}
+L 4 -5 -15 -5 15 {}
+L 4 -20 0 -12 0 {}
+A 4 -8.75 0 3.75 0 360 {}
+L 4 10 0 20 0 {}
+L 4 15 -5 10 0 {}
+L 4 15 5 10 0 {}
+B 5 17.5 27.5 22.5 32.5 {name=d dir=inout}
+B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
+B 5 17.5 -32.5 22.5 -27.5 {name=s dir=inout}
+B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
+T {@model @nfin/@l} 7.5 -18.75 0 0 0.2 0.2 {}
+T {@name} 7.5 7.5 0 0 0.2 0.2 {}
