@@ -4,7 +4,7 @@ CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists clean
+.PHONY: all netlists check test lock clean
 
 all: netlists
 
@@ -15,6 +15,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xsch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# measurement code and netlists
+check: netlists
+	python3 -m pytest -q
+
+# what CI runs after installing
+test: check
+	@status=0; signoff run signoff/gyrel.toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# closed loop at typical, with its lock transient
+LOOP_TT := build/signoff/gyrel/spec/loop/tt
+
+lock: netlists
+	signoff sim signoff/gyrel.toml loop --corner tt | tee build/lock_tt.txt
+	@mkdir -p doc/plots
+	python3 benches/plot_lock.py $(LOOP_TT)/lock.raw doc/plots/lock_tt.png "Settling run on transistors, tt"
 
 clean:
 	rm -rf build
