@@ -26,7 +26,7 @@ test: check
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # closed loop at typical, with its lock transient
-LOOP_TT := build/signoff/gyrel/spec/loop/tt
+LOOP_TT := build/signoff/gyrel.sim.loop/spec/loop/tt
 
 lock: netlists
 	signoff sim signoff/gyrel.toml loop --corner tt | tee build/lock_tt.txt

@@ -302,8 +302,8 @@ def judge_lock(setup, plot, enable, gain):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--behavioural", default=os.environ.get("GYREL_BEHAVIOURAL", ""),
-                        help="comma-separated blocks to replace by behavioural models, for bring-up only")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks to replace by behavioural models, for bring-up by hand only")
     arguments = parser.parse_args()
 
     setup = corner()
@@ -317,6 +317,7 @@ def main():
     try:
         band, vctrl, frequency, gain = find_operating_point(setup)
         code, current = pump_code(gain, setup)
+        print(f"behavioural_blocks = {len(behavioural)}")
         print(f"band = {band}")
         print(f"vctrl_mv = {vctrl * 1e3:.2f}")
         print(f"fvco_ghz = {frequency / 1e9:.4f}")
