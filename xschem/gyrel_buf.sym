@@ -1,0 +1,23 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=in}
+L 4 -100 0 -80 0 {}
+T {in} -75 -6 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
+L 4 80 0 100 0 {}
+T {out} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
+L 4 80 20 100 20 {}
+T {vdd} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
+L 4 80 40 100 40 {}
+T {vss} 75 34 0 1 0.15 0.15 {}
+T {@symname} -60 90 0 0 0.2 0.2 {}
+T {@name} -60 -45 0 0 0.2 0.2 {}
