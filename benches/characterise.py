@@ -28,8 +28,10 @@ FILTER_C2 = 0.33e-12
 PHASE_STEP = 100e-12
 STEPS_PER_CYCLE = 50
 
-# Settling run: open loop until the bias and regulator have settled, then the pump is enabled.
-OPEN_NS = 20.0
+# Every run starts from zero, and the bias cell takes 20 to 45 ns to start, so each run first powers up.
+POWER_UP_NS = 30.0
+SEGMENT_NS = 5.0
+SWEEP_VOLTS = (0.29, 0.31, 0.33, 0.35, 0.37, 0.39, 0.41, 0.43)
 CLOSED_NS = 250.0
 LAST_CYCLES = 20
 
@@ -75,39 +77,67 @@ def filter_node(netlist):
     raise SimulationFailed("gyrel_lf has no capacitor of 15.7 pF to vss")
 
 
-def core_text(behavioural):
-    """The core, with the named blocks replaced by their behavioural models."""
+def core_text(behavioural, held=None):
+    """The core, with the named blocks replaced by their behavioural models.
+
+    held is a PWL text for vctrl. The oscillator benches hold vctrl with a source inside a copy of
+    the core, because the filter's node is not a port.
+    """
     text = (ROOT / "spice" / "gyrel_core.spice").read_text()
     for block in behavioural:
         text = re.sub(rf"(?m)^(x{block} .*) gyrel_{block}$", rf"\1 gyrel_{block}_behavioural", text)
+    if held:
+        text = text.replace(".ends gyrel_core", f"vbench_hold vctrl vss pwl({held})\n.ends gyrel_core")
     return text
 
 
-def bits(value, width, prefix):
-    return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+def pwl(points, edge=100e-12):
+    """PWL text for levels that change at the given times: [(time, level), ...], the first at 0."""
+    words = [f"0 {points[0][1]:.6g}"]
+    for (_, before), (time, after) in zip(points, points[1:]):
+        words += [f"{time:.6e} {before:.6g}", f"{time + edge:.6e} {after:.6g}"]
+    return " ".join(words)
 
 
-def deck(setup, name, codes, start, tstop, ref_edges=None, enable_ns=None, saves=()):
-    """A transient deck of the whole core with its controls held by codes, from start (node: volts)."""
+def pwl_clock(rises, vdd, tstop, edge=20e-12):
+    """PWL points of a 50 % clock rising at the given times, low before the first."""
+    period = np.median(np.diff(rises))
+    points = ["0", "0"]
+    for rise in rises:
+        fall = rise + period / 2
+        for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0)):
+            if 0 < time < tstop:
+                points += [f"{time:.6e}", f"{volts:.4g}"]
+    return " ".join(points)
+
+
+def deck(setup, name, codes, start, tstop, core, ref_edges=None, enable_at=None, saves=()):
+    """A transient deck of the whole core with its controls set by codes, from start (node: volts).
+
+    A code is a number, or a list of (time, value) for one that changes during the run.
+    """
     vdd = setup["vdd"]
     lines = [f"Gyrel {name}", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
     if setup["behavioural"]:
         lines.append(f'.include "{ROOT / "spice" / "behavioural.spice"}"')
-    lines += [setup["core"], ""]
+    lines += [core, ""]
 
     # supplies
     lines += [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
 
     # controls from the logic, through its output resistance
-    levels = bits(codes["band"], 3, "band") | bits(codes["icp"], 7, "icp") | bits(codes["divsel"], 3, "divsel")
-    levels |= bits(codes["presel"], 2, "presel") | {"hold": codes["hold"], "en": 1}
-    for net, level in levels.items():
-        lines.append(f"v{net} {net}_src 0 {vdd * level}")
-        lines.append(f"r{net} {net}_src {net} 1k")
-    if enable_ns is None:
-        lines += ["vcp_en cp_en_src 0 0"]
+    widths = {"band": 3, "icp": 7, "divsel": 3, "presel": 2, "hold": 1, "en": 1}
+    for bus, width in widths.items():
+        schedule = codes[bus] if isinstance(codes[bus], list) else [(0.0, codes[bus])]
+        for bit in range(width):
+            net = bus if width == 1 else f"{bus}{bit}"
+            levels = [(time, vdd * ((value >> bit) & 1)) for time, value in schedule]
+            source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
+            lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} 1k"]
+    if enable_at is None:
+        lines.append("vcp_en cp_en_src 0 0")
     else:
-        lines += [f"vcp_en cp_en_src 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 0.02}n {vdd})"]
+        lines.append(f"vcp_en cp_en_src 0 pwl({pwl([(0.0, 0.0), (enable_at, vdd)], 20e-12)})")
     lines.append("rcp_en cp_en_src cp_en 1k")
 
     # reference: 20 ps edges through two bench inverters
@@ -120,7 +150,7 @@ def deck(setup, name, codes, start, tstop, ref_edges=None, enable_ns=None, saves
     if ref_edges is None:
         lines.append("vref ref_src 0 0")
     else:
-        lines.append("vref ref_src 0 pwl(" + " ".join(pwl_clock(ref_edges, vdd, tstop)) + ")")
+        lines.append(f"vref ref_src 0 pwl({pwl_clock(ref_edges, vdd, tstop)})")
     lines += ["rref ref_src ref_a 200", "xdrv1 ref_a ref_b vdrv 0 bench_inverter", "xdrv2 ref_b ref vdrv 0 bench_inverter"]
 
     # core and its loads
@@ -129,7 +159,7 @@ def deck(setup, name, codes, start, tstop, ref_edges=None, enable_ns=None, saves
     lines.append("cspine clkout 0 40f")
 
     # start
-    lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in start.items()))
+    lines += [f".ic v({node})={volts:.6f}" for node, volts in start.items()]
     step = 1 / (TARGET * STEPS_PER_CYCLE)
     # The stop time is kept off the grid of digital events, where ngspice can end on a "timestep too small".
     lines.append(f".tran {step:.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g} uic")
@@ -138,20 +168,8 @@ def deck(setup, name, codes, start, tstop, ref_edges=None, enable_ns=None, saves
     return "\n".join(lines) + "\n"
 
 
-def pwl_clock(rises, vdd, tstop, edge=20e-12):
-    """PWL points of a 50 % clock rising at the given times, low before the first."""
-    period = np.median(np.diff(rises))
-    points = ["0", "0"]
-    for rise in rises:
-        fall = rise + period / 2
-        for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0)):
-            if 0 < time < tstop:
-                points += [f"{time:.6e}", f"{volts:.4g}"]
-    return points
-
-
 def simulate(setup, name, text, tstop):
-    """Run ngspice on one deck; return the last plot and the CPU seconds it took."""
+    """Run ngspice on one deck and return the last plot."""
     folder = setup["folder"]
     deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck_path.write_text(text)
@@ -159,115 +177,157 @@ def simulate(setup, name, text, tstop):
     done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
                           cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    setup["cpu_s"][name] = seconds
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
 
     # ngspice can abort with exit code 0, so the log and the last time point are checked too
-    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|timestep too small|interrupted due to error|^error\b.*).*$", log)
+    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|timestep too small|interrupted due to error|^error\b.*|"
+                        r"ic on non-existent node).*$", log)
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         raise SimulationFailed(f"{name}: ngspice failed ({reason}); see {log_path}")
     plot = rawfile.read_last(raw_path)
     if plot.time[-1] < tstop * (1 - 1e-6):
         raise SimulationFailed(f"{name}: the run stopped at {plot.time[-1]:.4g} s of {tstop:.4g} s; see {log_path}")
-    return plot, seconds
+    return plot
+
+
+def simulate_op(setup, name, text):
+    """Run an operating point and return its plot."""
+    folder = setup["folder"]
+    deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+    deck_path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
+                          cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|no convergence|interrupted due to error|^error\b.*).*$", log)
+    if done.returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
+        raise SimulationFailed(f"{name}: ngspice failed ({reason}); see {log_path}")
+    return rawfile.read_last(raw_path)
 
 
 # oscillator at this corner
 
-def start_at(setup, vctrl):
+def preset(setup, vctrl):
     return {"xcore.vctrl": vctrl, f"xcore.xlf.{setup['zero_node']}": vctrl, "xcore.vreg": 1.25 * vctrl}
 
 
-def open_loop(setup, name, band, vctrl, tstop=OPEN_NS * 1e-9, saves=("v(xcore.clk_div)", "v(fdiv)")):
-    codes = {"band": band, "icp": 0, "divsel": RATIO // 2 - 4, "presel": 1, "hold": 0}
-    text = deck(setup, name, codes, start_at(setup, vctrl), tstop, saves=saves)
-    plot, seconds = simulate(setup, name, text, tstop)
-    setup["cpu_s"] += seconds
-    return plot
+def held_sweep(setup, name, points):
+    """Ring frequency at clk_div for each (band, vctrl), with vctrl held, in one run after power-up.
 
+    Each point holds for one segment and is read over the segment's second half.
+    """
+    starts = [POWER_UP_NS * 1e-9 + index * SEGMENT_NS * 1e-9 for index in range(len(points))]
+    tstop = starts[-1] + SEGMENT_NS * 1e-9
+    held = pwl([(0.0, points[0][1])] + [(start, vctrl) for start, (_, vctrl) in zip(starts[1:], points[1:])])
+    bands = [(0.0, points[0][0])] + [(start, band) for start, (band, _) in zip(starts[1:], points[1:])]
+    codes = {"band": bands, "icp": 0, "divsel": RATIO // 2 - 4, "presel": 1, "hold": 0, "en": 1}
+    core = core_text(setup["behavioural"], held)
+    text = deck(setup, name, codes, preset(setup, points[0][1]), tstop, core, saves=("v(xcore.clk_div)",))
+    plot = simulate(setup, name, text, tstop)
 
-def ring_frequency(setup, name, band, vctrl):
-    """Ring frequency at clk_div over the second half of a short open-loop run."""
-    tstop = 10e-9
-    plot = open_loop(setup, name, band, vctrl, tstop, saves=("v(xcore.clk_div)",))
     rises = edges.crossings(plot.time, plot.vector("v(xcore.clk_div)"), setup["vdd"] / 2, "rise")
-    rises = rises[rises > tstop / 2]
-    if len(rises) < 10:
-        raise SimulationFailed(f"{name}: clk_div has {len(rises)} rising edges in the last {tstop / 2 * 1e9:g} ns")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
+    found = []
+    for start, point in zip(starts, points):
+        inside = rises[(rises > start + SEGMENT_NS * 0.5e-9) & (rises <= start + SEGMENT_NS * 1e-9)]
+        if len(inside) < 5:
+            raise SimulationFailed(f"{name}: clk_div has {len(inside)} rising edges at band {point[0]}, vctrl {point[1]:.3f} V")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
 
 
 def find_operating_point(setup):
-    """Band search from the top bit down at the middle preset, then a secant search of vctrl for 6.4 GHz."""
-    band, middle = 0, 0.35 * setup["vdd"] / 0.70
-    found = {}
-    for bit in (2, 1, 0):
-        trial = band | (1 << bit)
-        found[trial] = ring_frequency(setup, f"band{trial}", trial, middle)
-        if found[trial] <= TARGET:
-            band = trial
-    for neighbour in (band, band + 1):
-        if neighbour <= 7 and neighbour not in found:
-            found[neighbour] = ring_frequency(setup, f"band{neighbour}", neighbour, middle)
-    band = min((band, band + 1), key=lambda trial: abs(found[trial] - TARGET) if trial in found else math.inf)
+    """The band closest to 6.4 GHz at the middle preset, then the vctrl for 6.4 GHz and the gain there."""
+    scale = setup["vdd"] / 0.70
+    middle = 0.35 * scale
+    per_band = held_sweep(setup, "bands", [(band, middle) for band in range(8)])
+    for band, frequency in enumerate(per_band):
+        print(f"band{band}_ghz = {frequency / 1e9:.4f}")
+    band = min(range(8), key=lambda trial: abs(per_band[trial] - TARGET))
 
-    low, high = middle - 0.03, middle + 0.03
-    f_low = ring_frequency(setup, "secant0", band, low)
-    f_high = ring_frequency(setup, "secant1", band, high)
-    for iteration in range(4):
-        if f_high == f_low:
-            raise SimulationFailed("the ring does not move with vctrl")
-        guess = high + (TARGET - f_high) * (high - low) / (f_high - f_low)
-        guess = min(max(guess, 0.22), 0.48)
-        low, f_low = high, f_high
-        high, f_high = guess, ring_frequency(setup, f"secant{iteration + 2}", band, guess)
-        if abs(f_high / TARGET - 1) < 5e-4:
-            break
-    else:
-        raise SimulationFailed(f"no vctrl in band {band} gives {TARGET / 1e9:g} GHz (reached {f_high / 1e9:.4f} GHz)")
+    volts = np.array(SWEEP_VOLTS) * scale
+    sweep = np.array(held_sweep(setup, "sweep", [(band, vctrl) for vctrl in volts]))
+    for vctrl, frequency in zip(volts, sweep):
+        print(f"sweep_{vctrl * 1e3:.0f}mv_ghz = {frequency / 1e9:.4f}")
+    if not np.all(np.diff(sweep) > 0):
+        raise SimulationFailed(f"the ring's frequency does not rise with vctrl in band {band}")
+    if not sweep[0] <= TARGET <= sweep[-1]:
+        raise SimulationFailed(f"band {band} spans {sweep[0] / 1e9:.3f} to {sweep[-1] / 1e9:.3f} GHz, "
+                               f"which misses {TARGET / 1e9:g} GHz")
 
-    # gain as the secant over 10 mV about the lock point
-    f_minus = ring_frequency(setup, "gain_minus", band, high - 0.005)
-    f_plus = ring_frequency(setup, "gain_plus", band, high + 0.005)
-    return band, high, f_high, (f_plus - f_minus) / 0.010
+    # quadratic through the three points nearest the crossing
+    centre = min(max(int(np.searchsorted(sweep, TARGET)), 1), len(volts) - 2)
+    nearest = slice(centre - 1, centre + 2)
+    fit = np.polyfit(volts[nearest], sweep[nearest], 2)
+    roots = [root.real for root in np.roots(fit - np.array([0, 0, TARGET]))
+             if abs(root.imag) < 1e-12 and volts[0] <= root.real <= volts[-1]]
+    if not roots:
+        raise SimulationFailed(f"no vctrl in band {band} gives {TARGET / 1e9:g} GHz")
+    vctrl = min(roots, key=lambda root: abs(root - volts[nearest].mean()))
+    gain = float(np.polyval(np.polyder(fit), vctrl))
+    low, high = np.interp([0.27 * scale, 0.43 * scale], volts, sweep)
+    secant = (high - low) / (0.16 * scale)
+    return band, vctrl, gain, secant
 
 
 def pump_code(gain, setup):
     """Pump code that puts the loop's crossover at 16 MHz for this ring gain (linear model, C2 pole included)."""
     c1, c2, r = FILTER_C1 * setup["cap_scale"], FILTER_C2 * setup["cap_scale"], FILTER_R * setup["res_scale"]
-    omega = 2 * math.pi * BANDWIDTH
-    s = 1j * omega
-    impedance = (r + 1 / (s * c1)) / (1 + s * c2 * (r + 1 / (s * c1)))
-    loop_per_amp = abs(impedance / (2 * math.pi) * 2 * math.pi * gain / s / RATIO)
+    s = 2j * math.pi * BANDWIDTH
+    series = r + 1 / (s * c1)
+    impedance = series / (1 + s * c2 * series)
+    loop_per_amp = abs(impedance / (2 * math.pi) * (2 * math.pi * gain / s) / RATIO)
     current = 1 / loop_per_amp
     return max(1, min(127, round(current / PUMP_STEP))), current
 
 
 # closed loop
 
+def pump_servo(setup, vctrl, code):
+    """The pump's up gate and servo load diode, settled with the pump idle at this vctrl and code.
+
+    The servo moves the up gate at about 1 mV/ns, far slower than the settling run can wait, while a
+    cold start holds the pump idle for microseconds first. So the settling run starts from the
+    servo's operating point, found here by an operating point of the bias cell and the pump alone.
+    """
+    vdd = setup["vdd"]
+    lines = ["Gyrel pump servo", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"',
+             f"vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.6f}",
+             "xbias vdd 0 0 vdd ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
+             "rreg ibias_reg 0 80k", "rbleed ibleed 0 80k",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    lines += [f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
+    lines += ["xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl vdd vdd 0 gyrel_cp",
+              ".op", ".end"]
+    plot = simulate_op(setup, "pump_servo", "\n".join(lines) + "\n")
+    return {node: float(plot.vector(f"v({node.removeprefix('xcore.')})")[0]) for node in ("xcore.xcp.vgp", "xcore.xcp.servomirror")}
+
+
 def settling_run(setup, band, vctrl, code):
     """Open loop until the pump is enabled, then a reference that lags the divider by the phase step."""
-    probe = open_loop(setup, "edges", band, vctrl, tstop=OPEN_NS * 1e-9, saves=("v(fdiv)",))
+    codes = {"band": band, "icp": code, "divsel": RATIO // 2 - 4, "presel": 1, "hold": 0, "en": 1}
+    core = core_text(setup["behavioural"])
+    tstop = POWER_UP_NS * 1e-9
+    start = preset(setup, vctrl) | pump_servo(setup, vctrl, code)
+    text = deck(setup, "edges", codes, start, tstop, core, saves=("v(fdiv)",))
+    probe = simulate(setup, "edges", text, tstop)
     fdiv = edges.crossings(probe.time, probe.vector("v(fdiv)"), setup["vdd"] / 2, "rise")
-    fdiv = fdiv[fdiv > OPEN_NS * 1e-9 / 2]
-    if len(fdiv) < 3:
-        raise SimulationFailed(f"edges: fdiv has {len(fdiv)} rising edges in the open-loop run")
+    fdiv = fdiv[fdiv > tstop / 2]
+    if len(fdiv) < 4:
+        raise SimulationFailed(f"edges: fdiv has {len(fdiv)} rising edges in the second half of the open-loop run")
+    setup["open_loop_ppm"] = (1 / np.mean(np.diff(fdiv)) / FREF - 1) * 1e6
 
     # pump enabled 1 ns before the first compared divider edge, reference 100 ps behind it
     first = fdiv[-1]
     enable = first - 1.0e-9
-    tstop = OPEN_NS * 1e-9 + CLOSED_NS * 1e-9
-    count = int((tstop - first) * FREF) + 2
-    ref_edges = first + PHASE_STEP + np.arange(count) / FREF
-    ref_edges = np.concatenate([first + PHASE_STEP - np.arange(1, 6)[::-1] / FREF, ref_edges])
+    tstop = first + CLOSED_NS * 1e-9
+    ref_edges = first + PHASE_STEP + np.arange(-5, int((tstop - first) * FREF) + 2) / FREF
     ref_edges = ref_edges[ref_edges > 0.1e-9]
 
-    codes = {"band": band, "icp": code, "divsel": RATIO // 2 - 4, "presel": 1, "hold": 0}
     saves = ("v(ref)", "v(fdiv)", "v(xcore.vctrl)", "i(vsupply)", "v(clkout)")
-    text = deck(setup, "lock", codes, start_at(setup, vctrl), tstop, ref_edges, enable * 1e9, saves)
-    plot, seconds = simulate(setup, "lock", text, tstop)
-    setup["cpu_s"] += seconds
-    return plot, enable, seconds
+    text = deck(setup, "lock", codes, start, tstop, core, ref_edges, enable, saves)
+    return simulate(setup, "lock", text, tstop), enable
 
 
 def judge_lock(setup, plot, enable, gain):
@@ -281,21 +341,18 @@ def judge_lock(setup, plot, enable, gain):
     last = errors[-LAST_CYCLES:]
     window = (ref[-LAST_CYCLES - 1], ref[-1])
 
-    outside = np.nonzero(np.abs(errors) > 10e-12)[0]
-    settle = (ref[outside[-1] + 1] - enable) if len(outside) else 0.0
-    if len(outside) and outside[-1] + 1 >= len(ref):
-        settle = float("nan")
+    outside = np.flatnonzero(np.abs(errors) > 10e-12)
+    settle = ref[outside[-1] + 1] - enable if len(outside) and outside[-1] + 1 < len(ref) else 0.0
 
     inside = (time >= window[0]) & (time <= window[1])
-    ripple_spur = spur.spur_from_ripple(time[inside], plot.vector("v(xcore.vctrl)")[inside], FREF, gain)
-    supply = power.average_power_mw(time[inside], plot.vector("i(vsupply)")[inside], vdd)
     return {
-        "lock_error_ps": float(np.max(np.abs(last))) * 1e12,
-        "static_error_ps": float(np.mean(last)) * 1e12,
+        "first_error_ps": errors[0] * 1e12,
+        "lock_error_ps": np.max(np.abs(last)) * 1e12,
+        "static_error_ps": np.mean(last) * 1e12,
         "settle_ns": settle * 1e9,
-        "spur_dbc": ripple_spur,
-        "power_mw": supply,
-        "first_error_ps": float(errors[0]) * 1e12,
+        "spur_dbc": spur.spur_from_ripple(time[inside], plot.vector("v(xcore.vctrl)")[inside], FREF, gain),
+        "power_mw": power.average_power_mw(time[inside], plot.vector("i(vsupply)")[inside], vdd),
+        "vctrl_locked_mv": np.mean(plot.vector("v(xcore.vctrl)")[inside]) * 1e3,
     }
 
 
@@ -311,30 +368,31 @@ def main():
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         raise SystemExit(f"characterise: no block named {', '.join(sorted(unknown))}")
-    setup |= {"behavioural": behavioural, "core": core_text(behavioural), "cpu_s": 0.0}
+    setup |= {"behavioural": behavioural, "cpu_s": {}}
     setup["zero_node"] = "zero" if "lf" in behavioural else filter_node(setup["netlist"])
+    print(f"behavioural_blocks = {len(behavioural)}")
 
     try:
-        band, vctrl, frequency, gain = find_operating_point(setup)
+        band, vctrl, gain, secant = find_operating_point(setup)
         code, current = pump_code(gain, setup)
-        print(f"behavioural_blocks = {len(behavioural)}")
         print(f"band = {band}")
         print(f"vctrl_mv = {vctrl * 1e3:.2f}")
-        print(f"fvco_ghz = {frequency / 1e9:.4f}")
         print(f"kvco_ghz_per_v = {gain / 1e9:.3f}")
+        print(f"kvco_secant_ghz_per_v = {secant / 1e9:.3f}")
         print(f"icp_code = {code}")
         print(f"icp_ua = {current * 1e6:.2f}")
         sys.stdout.flush()
 
-        plot, enable, seconds = settling_run(setup, band, vctrl, code)
+        plot, enable = settling_run(setup, band, vctrl, code)
+        print(f"open_loop_error_ppm = {setup['open_loop_ppm']:.0f}")
         figures = judge_lock(setup, plot, enable, gain)
-    except (SimulationFailed, rawfile.RawFileError) as error:
+    except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"lock_cpu_s = {seconds:.1f}")
-    print(f"cpu_s = {setup['cpu_s']:.1f}")
+    print(f"lock_cpu_s = {setup['cpu_s']['lock']:.0f}")
+    print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
     return 0
 
 
