@@ -210,7 +210,10 @@ def simulate_op(setup, name, text):
 # oscillator at this corner
 
 def preset(setup, vctrl):
-    return {"xcore.vctrl": vctrl, f"xcore.xlf.{setup['zero_node']}": vctrl, "xcore.vreg": 1.25 * vctrl}
+    """Supplies, filter and vreg at t = 0. Without the supplies here, every capacitor to vdd starts
+    uncharged and throws its far node above vdd."""
+    vdd = setup["vdd"]
+    return {"vdd": vdd, "vdrv": vdd, "xcore.vctrl": vctrl, f"xcore.xlf.{setup['zero_node']}": vctrl, "xcore.vreg": 1.25 * vctrl}
 
 
 def held_sweep(setup, name, points):
