@@ -91,3 +91,6 @@ Undegenerated weak-inversion mirrors
 
 Mismatch with offsets after a train of lock pulses (open)
    A servo that balances the off branch correctly when idle reads 10 to 24 % mismatch at 10 uA with worst-direction offsets after a train of 30 ps pulses. The switching nodes carry charge from the off branch into vctrl on every pulse, in proportion to the servo's offset, and the servo cancels that charge with a steady imbalance, which a long pulse then reads as mismatch. Connecting the buffer only while exactly one of up and dn is on, and lighter switching nodes, are the next things to try. The pump bench that judges this is not built yet.
+
+Capacitors to vdd starting uncharged
+   With the pump's up gate preset by ``.ic`` but vdd not, ngspice started the 1 pF hold capacitor from vdd to the gate uncharged at t = 0. When vdd came up in the first step it threw the gate to 1.19 V, the up sources were off for the whole run, and the loop slipped cycles at every corner. The settling and characterisation runs now preset the supplies too.
