@@ -351,7 +351,8 @@ def judge_lock(setup, plot, enable, gain):
     return {
         "first_error_ps": errors[0] * 1e12,
         "lock_error_ps": np.max(np.abs(last)) * 1e12,
-        "static_error_ps": np.mean(last) * 1e12,
+        "static_error_ps": abs(np.mean(last)) * 1e12,
+        "static_offset_ps": np.mean(last) * 1e12,
         "settle_ns": settle * 1e9,
         "spur_dbc": spur.spur_from_ripple(time[inside], plot.vector("v(xcore.vctrl)")[inside], FREF, gain),
         "power_mw": power.average_power_mw(time[inside], plot.vector("i(vsupply)")[inside], vdd),
