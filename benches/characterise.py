@@ -168,43 +168,27 @@ def deck(setup, name, codes, start, tstop, core, ref_edges=None, enable_at=None,
     return "\n".join(lines) + "\n"
 
 
-def simulate(setup, name, text, tstop):
-    """Run ngspice on one deck and return the last plot."""
+def simulate(setup, name, text, tstop=None):
+    """Run ngspice on one deck and return the last plot. tstop is None for an operating point."""
     folder = setup["folder"]
     deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck_path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
                           cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    setup["cpu_s"][name] = seconds
+    setup["cpu_s"][name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
 
     # ngspice can abort with exit code 0, so the log and the last time point are checked too
-    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|timestep too small|interrupted due to error|^error\b.*|"
-                        r"ic on non-existent node).*$", log)
+    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|timestep too small|no convergence|interrupted due to error|"
+                        r"^error\b.*|ic on non-existent node).*$", log)
     if done.returncode != 0 or trouble:
         reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
         raise SimulationFailed(f"{name}: ngspice failed ({reason}); see {log_path}")
     plot = rawfile.read_last(raw_path)
-    if plot.time[-1] < tstop * (1 - 1e-6):
+    if tstop is not None and plot.time[-1] < tstop * (1 - 1e-6):
         raise SimulationFailed(f"{name}: the run stopped at {plot.time[-1]:.4g} s of {tstop:.4g} s; see {log_path}")
     return plot
-
-
-def simulate_op(setup, name, text):
-    """Run an operating point and return its plot."""
-    folder = setup["folder"]
-    deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
-    deck_path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
-                          cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|no convergence|interrupted due to error|^error\b.*).*$", log)
-    if done.returncode != 0 or trouble:
-        reason = trouble[0].strip() if trouble else f"exit code {done.returncode}"
-        raise SimulationFailed(f"{name}: ngspice failed ({reason}); see {log_path}")
-    return rawfile.read_last(raw_path)
 
 
 # oscillator at this corner
@@ -303,7 +287,7 @@ def pump_servo(setup, vctrl, code):
     lines += [f"vicp{bit} icp{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
     lines += ["xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl vdd vdd 0 gyrel_cp",
               ".op", ".end"]
-    plot = simulate_op(setup, "pump_servo", "\n".join(lines) + "\n")
+    plot = simulate(setup, "pump_servo", "\n".join(lines) + "\n")
     return {node: float(plot.vector(f"v({node.removeprefix('xcore.')})")[0]) for node in ("xcore.xcp.vgp", "xcore.xcp.servomirror")}
 
 
@@ -344,11 +328,24 @@ def judge_lock(setup, plot, enable, gain):
     last = errors[-LAST_CYCLES:]
     window = (ref[-LAST_CYCLES - 1], ref[-1])
 
+    # A divider that counts wrong can still line fdiv up with ref, so the count and clkout are checked too.
+    counted = np.count_nonzero((fdiv > window[0] - 0.5 / FREF) & (fdiv <= window[1] - 0.5 / FREF))
+    if counted != LAST_CYCLES:
+        raise SimulationFailed(f"lock: {counted} divider edges against {LAST_CYCLES} reference edges in the last window")
+    output = edges.crossings(time, plot.vector("v(clkout)"), vdd / 2, "rise")
+    output = output[(output > window[0]) & (output <= window[1])]
+    if len(output) < 2 or abs((len(output) - 1) / (output[-1] - output[0]) / (RATIO * FREF) - 1) > 1e-3:
+        raise SimulationFailed(f"lock: clkout does not run at {RATIO * FREF / 1e9:g} GHz in the last window")
+
+    # settled from the reference edge after the last one outside 10 ps
     outside = np.flatnonzero(np.abs(errors) > 10e-12)
-    settle = ref[outside[-1] + 1] - enable if len(outside) and outside[-1] + 1 < len(ref) else 0.0
+    settled = not len(outside) or outside[-1] + 1 < len(ref)
+    settle = ref[outside[-1] + 1] - enable if len(outside) and settled else (0.0 if settled else ref[-1] - enable)
 
     inside = (time >= window[0]) & (time <= window[1])
     return {
+        "settled": float(settled),
+        "fout_ghz": (len(output) - 1) / (output[-1] - output[0]) / 1e9,
         "first_error_ps": errors[0] * 1e12,
         "lock_error_ps": np.max(np.abs(last)) * 1e12,
         "static_error_ps": abs(np.mean(last)) * 1e12,
