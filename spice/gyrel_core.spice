@@ -4,8 +4,10 @@
 + divsel2 divsel1 divsel0 hold presel1 presel0 en cp_en vdd vss
 
 * phase detector and pump
+* The pump's currents and servo run on en, so the servo settles at the held vctrl during hold.
+* cp_en holds the PFD in reset, which keeps the pump's switches off until acquisition.
 xpfd ref fdiv cp_en up upb dn dnb vdd vss gyrel_pfd
-xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl cp_en vdd vss gyrel_cp
+xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl en vdd vss gyrel_cp
 xlf vctrl vpre hold vdd vss gyrel_lf
 
 * bias and presets

@@ -1,0 +1,274 @@
+"""Decks and ngspice runs shared by Gyrel's benches."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from gyrel import edges, rawfile  # noqa: E402
+
+FREF = 400e6
+FILTER_CAPACITOR = "15.7p"
+
+# Every run starts from zero, and the bias cell takes 20 to 45 ns to start, so each run first powers up.
+POWER_UP_NS = 30.0
+
+# logic outputs and their widths, most significant bit first on the core
+CONTROLS = {"band": 3, "icp": 7, "divsel": 3, "presel": 2, "hold": 1, "en": 1, "cp_en": 1}
+
+BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "div2", "divn", "bias", "buf"]
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+# corner
+
+def corner():
+    """This corner's settings from signoff's environment, with a CPU record per run."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{Path(sys.argv[0]).name}: {', '.join(missing)} not set; run it through signoff sim or signoff run")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", 25)),
+        "res_scale": float(os.environ.get("SIGNOFF_RES_SCALE", 1)),
+        "cap_scale": float(os.environ.get("SIGNOFF_CAP_SCALE", 1)),
+        "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", 1)),
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "behavioural": [],
+        "cpu_s": {},
+    }
+
+
+def preset_scale(setup):
+    """The presets and the pump reference are fractions of vdd."""
+    return setup["vdd"] / 0.70
+
+
+# netlist
+
+def filter_node(netlist):
+    """The node between the filter's resistor and C1, which the presets drive and runs start from."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+gyrel_lf\b(.*?)^\.ends", text)
+    if not body:
+        raise SimulationFailed(f"{netlist} has no gyrel_lf")
+    for line in body[1].splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and FILTER_CAPACITOR in line:
+            node = [word for word in words[1:3] if word.lower() not in ("vss", "0")]
+            if len(node) == 1:
+                return node[0]
+    raise SimulationFailed(f"gyrel_lf has no capacitor of {FILTER_CAPACITOR}F to vss")
+
+
+def core_text(behavioural=(), held=None):
+    """The core, with the named blocks replaced by their behavioural models.
+
+    held is a PWL text for vctrl. Benches that hold vctrl do it with a source inside a copy of the
+    core, because the filter's node is not a port.
+    """
+    text = (ROOT / "spice" / "gyrel_core.spice").read_text()
+    for block in behavioural:
+        text = re.sub(rf"(?m)^(x{block} .*) gyrel_{block}$", rf"\1 gyrel_{block}_behavioural", text)
+    if held:
+        text = text.replace(".ends gyrel_core", f"vbench_hold vctrl vss pwl({held})\n.ends gyrel_core")
+    return text
+
+
+# sources
+
+def pwl(points, edge=100e-12):
+    """PWL text for levels that change at the given times: [(time, level), ...], the first at 0."""
+    words = [f"0 {points[0][1]:.6g}"]
+    for (_, before), (time, after) in zip(points, points[1:]):
+        words += [f"{time:.6e} {before:.6g}", f"{time + edge:.6e} {after:.6g}"]
+    return " ".join(words)
+
+
+def pwl_clock(rises, vdd, tstop, edge=20e-12):
+    """PWL points of a 50 % clock rising at the given times, low before the first."""
+    period = np.median(np.diff(rises))
+    points = ["0", "0"]
+    for rise in rises:
+        fall = rise + period / 2
+        for time, volts in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0)):
+            if 0 < time < tstop:
+                points += [f"{time:.6e}", f"{volts:.4g}"]
+    return " ".join(points)
+
+
+def header(setup, title):
+    lines = [f"Gyrel {title}", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
+    if setup["behavioural"]:
+        lines.append(f'.include "{ROOT / "spice" / "behavioural.spice"}"')
+    return lines
+
+
+def supplies(vdd, ripple=None):
+    """vdd for the core and the bench's drivers. ripple = (peak-to-peak volts, frequency, start time)."""
+    if ripple:
+        amplitude, frequency, start = ripple
+        source = f"dc {vdd} sin({vdd} {amplitude / 2:.6g} {frequency:.6g} {start:.6g})"
+    else:
+        source = f"{vdd}"
+    return [f"vsupply vdd 0 {source}", f"vdriver vdrv 0 {vdd}"]
+
+
+def controls(codes, vdd, resistance="1k"):
+    """The logic's outputs through its output resistance.
+
+    A code is a number, or a list of (time, value) for one that changes during the run.
+    """
+    lines = []
+    for bus, width in CONTROLS.items():
+        schedule = codes[bus] if isinstance(codes[bus], list) else [(0.0, codes[bus])]
+        for bit in range(width):
+            net = bus if width == 1 else f"{bus}{bit}"
+            levels = [(time, vdd * ((int(value) >> bit) & 1)) for time, value in schedule]
+            source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
+            lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} {resistance}"]
+    return lines
+
+
+BENCH_INVERTER = [
+    ".subckt bench_inverter in out vdd vss",
+    "Np out in vdd vdd pmos_lvt l=20n nfin=4",
+    "Nn out in vss vss nmos_lvt l=20n nfin=3",
+    ".ends bench_inverter",
+]
+
+
+def clock(net, rises, vdd, tstop, supply="vdrv"):
+    """A clock with 20 ps edges through 200 Ohm and two bench inverters; no rises holds it low."""
+    source = f"pwl({pwl_clock(rises, vdd, tstop)})" if rises is not None and len(rises) else "0"
+    return [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net}_a 200",
+            f"x{net}_drv1 {net}_a {net}_b {supply} 0 bench_inverter", f"x{net}_drv2 {net}_b {net} {supply} 0 bench_inverter"]
+
+
+CORE_PORTS = ("ref clkout fdiv band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 "
+              "divsel2 divsel1 divsel0 hold presel1 presel0 en cp_en vdd 0")
+
+
+def core_deck(setup, name, codes, start, tstop, step, core, ref_edges=None, saves=(), ripple=None):
+    """A transient deck of the whole core with its controls set by codes, from start (node: volts),
+    clkout loaded by the 40 fF spine."""
+    vdd = setup["vdd"]
+    lines = header(setup, name) + [core, ""]
+    lines += supplies(vdd, ripple)
+    lines += controls(codes, vdd)
+    lines += BENCH_INVERTER + clock("ref", ref_edges, vdd, tstop)
+    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f"]
+    lines += [f".ic v({node})={volts:.6f}" for node, volts in start.items()]
+    lines.append(transient(step, tstop))
+    lines.append(".save " + " ".join(saves))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def transient(step, tstop):
+    # The stop time is kept off the grid of digital events, where ngspice can end on a "timestep too small".
+    return f".tran {step:.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g} uic"
+
+
+def preset(setup, vctrl):
+    """Supplies, filter and vreg at t = 0. Without the supplies here, every capacitor to vdd starts
+    uncharged and throws its far node above vdd."""
+    vdd = setup["vdd"]
+    zero = setup.get("zero_node") or filter_node(setup["netlist"])
+    return {"vdd": vdd, "vdrv": vdd, "xcore.vctrl": vctrl, f"xcore.xlf.{zero}": vctrl, "xcore.vreg": 1.25 * vctrl}
+
+
+# runs
+
+def simulate(setup, name, text, tstop=None):
+    """Run ngspice on one deck and return the last plot. tstop is None for an analysis with no time axis."""
+    folder = setup["folder"]
+    deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+    deck_path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
+                          cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    setup["cpu_s"][name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return check_run(name, done.returncode, log_path, raw_path, tstop)
+
+
+def check_run(name, returncode, log_path, raw_path, tstop=None):
+    """The last plot of a finished run. ngspice can abort with exit code 0, so the log and the last
+    time point are checked too."""
+    log = Path(log_path).read_text(errors="replace") if Path(log_path).exists() else ""
+    trouble = re.search(r"(?im)^.*(simulation\(s\) aborted|timestep too small|no convergence|interrupted due to error|"
+                        r"^error\b.*|ic on non-existent node).*$", log)
+    if returncode != 0 or trouble:
+        reason = trouble[0].strip() if trouble else f"exit code {returncode}"
+        raise SimulationFailed(f"{name}: ngspice failed ({reason}); see {log_path}")
+    plot = rawfile.read_last(raw_path)
+    if tstop is not None and plot.time[-1] < tstop * (1 - 1e-6):
+        raise SimulationFailed(f"{name}: the run stopped at {plot.time[-1]:.4g} s of {tstop:.4g} s; see {log_path}")
+    return plot
+
+
+def start(setup, name, text):
+    """Start ngspice on one deck without waiting, for runs side by side. Finish it with finish()."""
+    folder = setup["folder"]
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    process = subprocess.Popen(["ngspice", "-b", "-r", str(folder / f"{name}.raw"), "-o", str(folder / f"{name}.log"),
+                                str(deck_path)], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.STDOUT)
+    return name, process
+
+
+def finish(setup, started, tstop=None):
+    """Wait for a run from start() and check it like simulate()."""
+    name, process = started
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    setup["cpu_s"][name] = usage.ru_utime
+    folder = setup["folder"]
+    return check_run(name, process.returncode, folder / f"{name}.log", folder / f"{name}.raw", tstop)
+
+
+# ring frequency with vctrl held
+
+def ring_frequencies(setup, name, points, ratio, segment_ns=5.0, step=1 / (6.4e9 * 50)):
+    """Ring frequency at clk_div for each (band, vctrl), vctrl held, in one run after power-up.
+
+    Each point holds for one segment and is read over the segment's second half.
+    """
+    starts = [POWER_UP_NS * 1e-9 + index * segment_ns * 1e-9 for index in range(len(points))]
+    tstop = starts[-1] + segment_ns * 1e-9
+    held = pwl([(0.0, points[0][1])] + [(time, vctrl) for time, (_, vctrl) in zip(starts[1:], points[1:])])
+    bands = [(0.0, points[0][0])] + [(time, band) for time, (band, _) in zip(starts[1:], points[1:])]
+    codes = {"band": bands, "icp": 0, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
+    core = core_text(setup["behavioural"], held)
+    text = core_deck(setup, name, codes, preset(setup, points[0][1]), tstop, step, core, saves=("v(xcore.clk_div)",))
+    plot = simulate(setup, name, text, tstop)
+
+    rises = edges.crossings(plot.time, plot.vector("v(xcore.clk_div)"), setup["vdd"] / 2, "rise")
+    found = []
+    for time, point in zip(starts, points):
+        inside = rises[(rises > time + segment_ns * 0.5e-9) & (rises <= time + segment_ns * 1e-9)]
+        if len(inside) < 5:
+            raise SimulationFailed(f"{name}: clk_div has {len(inside)} rising edges at band {point[0]}, vctrl {point[1]:.3f} V")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def print_figures(figures, digits=4):
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()

@@ -74,7 +74,7 @@ Three ports differ from the plan. Buses are written as single nets, most signifi
 
 ## Simulation cost
 
-The settling run at tt, the whole core on transistors for 250 ns after the pump is enabled (about 270 ns in all, 3.1 ps steps), took 733 CPU seconds on one core, and the whole `loop` bench with its characterisation runs 1190 s (`signoff run`, bench `loop`, tt). ss and ff took 659 s and 757 s for the settling run. That is well under the 30 minutes a corner at which the plan switches to a behavioural settling run, so every figure above comes from the whole transistor run. The behavioural blocks in `spice/behavioural.spice` are used only to bring the loop up by hand (`python3 benches/characterise.py loop --behavioural ...` under a signoff environment) and every printed set of figures says how many blocks were behavioural.
+The settling run at tt, the whole core on transistors for 250 ns after the pump is enabled (about 270 ns in all, 3.1 ps steps), took 733 CPU seconds on one core, and the whole `loop` bench with its characterisation runs 1190 s (`signoff run`, bench `loop`, tt). ss and ff took 659 s and 757 s for the settling run. That is well under the 30 minutes a corner at which the plan switches to a behavioural settling run, so every figure above comes from the whole transistor run. The behavioural blocks in `spice/behavioural.spice` are used only to bring the loop up by hand (`python3 benches/loop.py --behavioural ...` under a signoff environment) and every printed set of figures says how many blocks were behavioural.
 
 ## Documents
 
