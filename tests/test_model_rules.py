@@ -1,0 +1,64 @@
+import pytest
+
+from gyrel import rules
+
+
+def test_ratio_from_divsel():
+    assert [rules.ratio_from_divsel(d) for d in range(5)] == [8, 10, 12, 14, 16]
+    with pytest.raises(ValueError):
+        rules.ratio_from_divsel(5)
+
+
+def test_band_count_floors():
+    assert rules.band_count(6.4e9, 16, 400e6) == 32
+    assert rules.band_count(6.4e9 * 0.999, 16, 400e6) == 31
+    assert rules.band_count(3.2e9, 16, 400e6) == 16
+    assert rules.band_count(6.4e9, 8, 400e6, cycles=160) == 320
+
+
+def test_search_band_closest_whatever_the_count():
+    assert rules.search_band({0: 10, 1: 20, 2: 31, 3: 40, 4: 50}) == 2
+    # end bands
+    assert rules.search_band({b: 40 + b for b in range(8)}) == 0
+    assert rules.search_band({b: 10 + b for b in range(8)}) == 7
+
+
+def test_search_band_unequal_counts_both_orders():
+    assert rules.search_band({3: 30, 4: 35}) == 3
+    assert rules.search_band({3: 29, 4: 34}) == 4
+    assert rules.search_band({3: 35, 4: 30}) == 4
+    assert rules.search_band({3: 34, 4: 29}) == 3
+
+
+def test_search_band_tie_takes_the_lower_band():
+    assert rules.search_band({5: 34, 6: 30}) == 5
+    assert rules.search_band({6: 34, 5: 30}) == 5
+    with pytest.raises(ValueError):
+        rules.search_band({})
+
+
+def test_trim_code_rounds_half_up():
+    assert rules.trim_code(216, 16, 309) == 23          # 22.89
+    assert rules.trim_code(2 * 309, 1, 309) == 1         # 0.5 exactly
+    assert rules.trim_code(4 * 309, 2, 309) == 1         # 0.5 exactly
+    assert rules.trim_code(4 * 309 + 1, 2, 309) == 0     # just under 0.5
+    assert rules.trim_code(8, 5, 3) == 2                 # 1.875
+    assert rules.trim_code(10, 5, 5) == 3                # 2.5 exactly
+
+
+def test_trim_code_saturates_and_never_wraps():
+    assert rules.trim_code(1, 16, 309) == 127
+    assert rules.trim_code(38, 16, 309) == 127           # 130.1
+    assert rules.trim_code(39, 16, 309) == 127           # 126.8 rounds up to 127
+    assert rules.trim_code(40, 16, 309) == 124
+    assert rules.trim_code(100000, 8, 309) == 0
+
+
+def test_trim_code_without_a_gain_count():
+    assert rules.trim_code(0, 16, 309) == 127
+    assert rules.trim_code(-3, 8, 309) == 127
+
+
+def test_gain_counts_at_ratio_8():
+    low, high = rules.gain_counts(5.0e9, 6.35e9, 400e6)
+    assert (low, high) == (250, 317)
