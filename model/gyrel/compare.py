@@ -1,0 +1,83 @@
+"""The model against the transistors on the loop's acquisition."""
+
+import dataclasses
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from . import loop
+from .plant import Controls, Plant
+
+SCALE_BOUNDS = (0.3, 3.0)
+
+
+def scaled_pump(parameters, scale):
+    return dataclasses.replace(parameters, pump_currents_a=[i * scale for i in parameters.pump_currents_a])
+
+
+def acquisition(parameters, band, ratio, code, vctrl0, vc1_0, phase0_s, cycles):
+    """Phase error (s) at each reference edge, fdiv minus reference for the nearest pair, positive
+    when fdiv is late, with the pump enabled from the first reference edge."""
+    if ratio not in loop.RATIOS:
+        raise ValueError(f"ratio {ratio} is not one of {loop.RATIOS}")
+    plant = Plant(parameters, vctrl=vctrl0, phase_s=phase0_s, vc1=vc1_0)
+    controls = Controls(band=band, icp=code, divsel=ratio // 2 - 4, hold=False, presel=1, en=True, cp_en=True)
+    period = 1 / parameters.fref
+
+    # The edge at a negative phase falls before the first period, so the plant never returns it.
+    edges = [phase0_s] if phase0_s < 0 else []
+    for k in range(cycles):
+        edges.extend(k * period + t for t in plant.step(controls))
+    if not edges:
+        raise ValueError("the ring gave no fdiv edge during the acquisition")
+    edges = np.asarray(edges)
+
+    references = np.arange(cycles) * period
+    index = np.searchsorted(edges, references)
+    before = edges[np.maximum(index - 1, 0)]
+    after = edges[np.minimum(index, len(edges) - 1)]
+    nearest = np.where(np.abs(before - references) <= np.abs(after - references), before, after)
+    return nearest - references
+
+
+def _checked(errors, name):
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not len(errors) or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{name} must be a non-empty row of finite phase errors")
+    return errors
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+def fit_bandwidth(measured_errors, parameters, band, ratio, code, vctrl0, vc1_0, phase0_s):
+    """Pump scale that brings the model's acquisition closest to the measured one (rms), and the
+    crossover of the loop so scaled against the unscaled one: (fitted_fc_hz, model_fc_hz, scale)."""
+    measured = _checked(measured_errors, "measured_errors")
+
+    def distance(scale):
+        model = acquisition(scaled_pump(parameters, scale), band, ratio, code, vctrl0, vc1_0, phase0_s,
+                            len(measured))
+        return rms(model - measured)
+
+    best = minimize_scalar(distance, bounds=SCALE_BOUNDS, method="bounded", options={"xatol": 1e-3})
+    scale = float(best.x)
+    model_fc, _ = loop.crossover(loop.open_loop(parameters, band, ratio, code))
+    fitted_fc, _ = loop.crossover(loop.open_loop(scaled_pump(parameters, scale), band, ratio, code))
+    return fitted_fc, model_fc, scale
+
+
+def model_bw_error_pct(fitted_fc_hz, model_fc_hz):
+    return 100 * abs(fitted_fc_hz / model_fc_hz - 1)
+
+
+def step_error_pct(model_errors, measured_errors):
+    model = _checked(model_errors, "model_errors")
+    measured = _checked(measured_errors, "measured_errors")
+    if len(model) != len(measured):
+        raise ValueError(f"{len(model)} model cycles against {len(measured)} measured cycles")
+    spread = rms(measured)
+    if spread == 0:
+        raise ValueError("the measured phase error is zero throughout, so there is no step to compare")
+    return 100 * rms(model - measured) / spread
