@@ -74,7 +74,8 @@ def open_loop(parameters, band, ratio, code, method="impulse"):
     return _open_loop(parameters, band, ratio, parameters.pump_current(code), kvco, method)
 
 
-def _response(loop, frequency_hz):
+def response(loop, frequency_hz):
+    """Sampled open loop at frequencies (Hz) below half the reference."""
     num, den = loop.num[0][0], loop.den[0][0]
     z = np.exp(2j * np.pi * np.asarray(frequency_hz) * loop.dt)
     return np.polyval(num, z) / np.polyval(den, z)
@@ -84,18 +85,18 @@ def crossover(loop):
     """Unity-gain crossover (Hz) of a sampled open loop and the phase margin (deg) read there."""
     nyquist = 0.5 / loop.dt
     grid = np.logspace(3, math.log10(nyquist * 0.999), 4000)
-    response = _response(loop, grid)
-    magnitude = np.abs(response)
+    values = response(loop, grid)
+    magnitude = np.abs(values)
     falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if magnitude[0] < 1 or not len(falling):
         raise ValueError("the open loop has no unity-gain crossover below half the reference")
     index = falling[0]
-    fc = brentq(lambda f: math.log(abs(_response(loop, f))), grid[index], grid[index + 1], xtol=1.0)
+    fc = brentq(lambda f: math.log(abs(response(loop, f))), grid[index], grid[index + 1], xtol=1.0)
 
     # Unwrap from the low end, where a type-II loop sits at -180 degrees.
-    phase = np.unwrap(np.angle(response[: index + 2]))
+    phase = np.unwrap(np.angle(values[: index + 2]))
     phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
-    at_fc = np.angle(_response(loop, fc))
+    at_fc = np.angle(response(loop, fc))
     at_fc += 2 * np.pi * np.round((phase[index] - at_fc) / (2 * np.pi))
     return float(fc), float(180 + math.degrees(at_fc))
 
