@@ -48,7 +48,7 @@ def continuous_chain(parameters, band, kvco, ratio, icp_a):
 
     gain = icp_a * kvco / ratio / (p.c1_f + p.c2_f) * NANOSECOND ** 2
     num = np.polymul([gain * zero_ns, gain], _scaled(regulator_num))
-    den = np.polymul(np.polymul([pole_ns, 1.0, 0.0, 0.0], [1.0]), _scaled(regulator_den))
+    den = np.polymul([pole_ns, 1.0, 0.0, 0.0], _scaled(regulator_den))
     return num, den
 
 

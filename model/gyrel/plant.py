@@ -221,6 +221,8 @@ class Plant:
         curve = self._curves[controls.band]
         output = self._system.output
 
+        # With en low the ring stops and vpre's keeper pulls the filter as hold does. We give it the
+        # preset time constant, and the regulator keeps following vctrl since its power-up is not modelled.
         ring_on = bool(controls.en)
         holding = bool(controls.hold) or not controls.en
         pumping = bool(controls.en and controls.cp_en and not controls.hold)
