@@ -1,0 +1,87 @@
+"""fdiv sources for the logic's cases: a table of fixed frequencies, and wrappers around the plant."""
+
+import math
+from dataclasses import replace
+from fractions import Fraction
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from gyrel import rules
+
+
+class BandTable:
+    """A ring with one fixed frequency for each band and preset, and no loop.
+
+    Frequencies are whole hertz and edges come from exact fractions, so a window holding a whole
+    number of fdiv periods always counts that number. A frequency of 0 gives no edges.
+    """
+
+    def __init__(self, frequencies, fref=400_000_000, phase=Fraction(1, 3)):
+        self.frequencies = frequencies
+        self.fref = Fraction(fref)
+        self.phase = Fraction(phase)
+
+    def step(self, controls):
+        if not controls.en:
+            return []
+        frequency = Fraction(self.frequencies[controls.band][controls.presel])
+        if frequency <= 0:
+            return []
+        per_period = frequency / rules.ratio_from_divsel(controls.divsel) / self.fref
+        end = self.phase + per_period
+        times = [float((k - self.phase) / (per_period * self.fref))
+                 for k in range(math.ceil(self.phase), math.ceil(end))]
+        self.phase = end - math.floor(end)
+        return times
+
+
+class PumpDisabled:
+    """The plant with its pump never enabled, so the loop can never pull in."""
+
+    def __init__(self, plant):
+        self.plant = plant
+
+    def step(self, controls):
+        return self.plant.step(replace(controls, cp_en=False))
+
+    @property
+    def frequency_hz(self):
+        return self.plant.frequency_hz
+
+
+class DeadRing:
+    """The plant with its ring dead in every band: the model runs on, but fdiv never toggles."""
+
+    def __init__(self, plant):
+        self.plant = plant
+
+    def step(self, controls):
+        self.plant.step(controls)
+        return []
+
+    @property
+    def frequency_hz(self):
+        return self.plant.frequency_hz
+
+
+def band_frequency(parameters, band, vctrl):
+    """Ring frequency of a band with vctrl held, held at the end values outside the measured points."""
+    volts = np.asarray(parameters.band_vctrl_v[band], dtype=float)
+    hertz = np.asarray(parameters.band_frequency_hz[band], dtype=float)
+    vctrl = min(max(vctrl, volts[0]), volts[-1])
+    return float(PchipInterpolator(volts, hertz)(vctrl))
+
+
+def clamped(parameters, ceiling_hz):
+    """Parameters whose ring cannot run above ceiling_hz in any band."""
+    frequencies = {band: [min(f, ceiling_hz) for f in points]
+                   for band, points in parameters.band_frequency_hz.items()}
+    return replace(parameters, band_frequency_hz=frequencies)
+
+
+def scaled(parameters, factor):
+    """Parameters with every band's frequency multiplied by factor, as a process shift would."""
+    frequencies = {band: [f * factor for f in points]
+                   for band, points in parameters.band_frequency_hz.items()}
+    return replace(parameters, band_frequency_hz=frequencies)
