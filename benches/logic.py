@@ -51,13 +51,14 @@ def simulate(simulator, module, folder, testcase=None):
     runner = get_runner(simulator)
     build_args = []
     if simulator == "verilator":
-        build_args = ["--timing", "-Wno-fatal", "-CFLAGS", "-O1"]
+        build_args = ["--timing", "-Wno-fatal", "-CFLAGS", "-O0"]
     runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=folder / "build",
                  build_args=build_args, timescale=("1ps", "1ps"))
     runner.test(hdl_toplevel=TOP, test_module=module, test_dir=TB, build_dir=folder / "build",
                 results_xml=str(folder / "results.xml"), testcase=testcase,
                 extra_env={"GYREL_LOGIC_RESULTS": str(folder / "figures.json"),
-                           "COCOTB_ANSI_OUTPUT": "0"},
+                           "COCOTB_ANSI_OUTPUT": "0",
+                           "COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"},
                 timescale=("1ps", "1ps"))
 
 

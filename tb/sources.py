@@ -4,9 +4,6 @@ import math
 from dataclasses import replace
 from fractions import Fraction
 
-import numpy as np
-from scipy.interpolate import PchipInterpolator
-
 from gyrel import rules
 
 
@@ -63,14 +60,6 @@ class DeadRing:
     @property
     def frequency_hz(self):
         return self.plant.frequency_hz
-
-
-def band_frequency(parameters, band, vctrl):
-    """Ring frequency of a band with vctrl held, held at the end values outside the measured points."""
-    volts = np.asarray(parameters.band_vctrl_v[band], dtype=float)
-    hertz = np.asarray(parameters.band_frequency_hz[band], dtype=float)
-    vctrl = min(max(vctrl, volts[0]), volts[-1])
-    return float(PchipInterpolator(volts, hertz)(vctrl))
 
 
 def clamped(parameters, ceiling_hz):

@@ -7,7 +7,7 @@ import cocotb
 
 from gyrel import rules
 from harness import FREF, STATE, Loop, idle_inputs, microseconds, record_figure
-from sources import BandTable, DeadRing, PumpDisabled, band_frequency, clamped, scaled
+from sources import BandTable, DeadRing, PumpDisabled, clamped, scaled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -37,13 +37,20 @@ async def start(dut, source):
 
 
 def check_shared(loop):
+    for search in loop.searches:
+        loop.dut._log.info("search at cycle %d: counts %s, band %d", search["cycle"], search["counts"], search["band"])
+    for trim in loop.trims:
+        loop.dut._log.info("trim at cycle %d: counts %d and %d, N = %d, K = %d, code %d", trim["cycle"],
+                           trim["low"], trim["high"], trim["ratio"], trim["constant"], trim["code"])
+    loop.dut._log.info("locked at %s, dropped at %s, cal_fail at %s", loop.lock_cycles, loop.unlock_cycles,
+                       loop.cal_fail_cycle)
     assert loop.overlaps == 0, f"cp_en was high with hold asserted in {loop.overlaps} cycles"
     assert not loop.mismatches, "; ".join(loop.mismatches)
 
 
 def middle_counts(corner_parameters, ratio):
     middle = corner_parameters.preset_v[1]
-    return {band: rules.band_count(band_frequency(corner_parameters, band, middle), ratio, FREF)
+    return {band: rules.band_count(corner_parameters.frequency(band, middle), ratio, FREF)
             for band in range(8)}
 
 
@@ -106,7 +113,7 @@ async def band_gap(dut):
     base = parameters("tt")
     target = 16 * FREF
     middle = base.preset_v[1]
-    frequencies = [band_frequency(base, band, middle) for band in range(8)]
+    frequencies = [base.frequency(band, middle) for band in range(8)]
     below = [band for band in range(7) if frequencies[band] < target <= frequencies[band + 1]]
     assert below, "the tt bands do not bracket 6.4 GHz at the middle preset"
     band = below[0]
@@ -115,7 +122,7 @@ async def band_gap(dut):
     counts = middle_counts(shifted, 16)
     assert min(abs(count - 32) for count in counts.values()) >= 2, f"a band counts near 32: {counts}"
     reachable = [b for b in range(8)
-                 if band_frequency(shifted, b, 0.25) <= target <= band_frequency(shifted, b, 0.45)]
+                 if shifted.frequency(b, 0.25) <= target <= shifted.frequency(b, 0.45)]
     assert reachable, "no band reaches 6.4 GHz within 0.25 to 0.45 V"
 
     loop_plant = plant(shifted)
@@ -138,6 +145,8 @@ async def ratio_change(dut):
     loop_plant = plant(parameters("tt"))
     loop = await start(dut, loop_plant)
     assert await loop.run_until(lambda: loop.locked, LOCK_TIMEOUT), "no first lock at N = 16"
+    await loop.run_for(200)
+    assert loop.locked and not loop.unlock_cycles
 
     await loop.write("ratio", 2)
     written = loop.cycle
@@ -165,7 +174,7 @@ async def acquisition_timeout(dut):
     for divsel in range(5):
         ratio = rules.ratio_from_divsel(divsel)
         band = rules.search_band(middle_counts(base, ratio))
-        offsets[divsel] = band_frequency(base, band, base.preset_v[1]) / (ratio * FREF) - 1
+        offsets[divsel] = base.frequency(band, base.preset_v[1]) / (ratio * FREF) - 1
     divsel = max(offsets, key=lambda key: abs(offsets[key]))
     assert abs(offsets[divsel]) >= 0.02, f"every ratio starts within 2 % of lock: {offsets}"
 
