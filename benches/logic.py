@@ -22,7 +22,7 @@ CORNERS = ["tt", "ss", "ff"]
 # Every case the bench expects to see in each simulator's results. A case missing from the
 # results counts as failed, as does one that fails.
 CASES = [f"cold_start/corner={corner}" for corner in CORNERS] + [
-    "pinned_low", "band_gap", "ratio_change", "acquisition_timeout",
+    "pinned_low", "slip_after_lock", "band_gap", "ratio_change", "acquisition_timeout",
     "trim_rounding", "registers", "dead_ring", "search_table",
 ]
 RESET_CASE = "reset_unknown_inputs"

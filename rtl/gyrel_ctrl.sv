@@ -36,6 +36,8 @@ module gyrel_ctrl (
 
   localparam logic [7:0] POWER_UP_CYCLES = 8'd64;
   localparam logic [7:0] SETTLE_CYCLES = 8'd32;
+  // hold rises two cycles after the loop is opened, so a wait that starts there is two cycles longer
+  localparam logic [7:0] HELD_SETTLE_CYCLES = SETTLE_CYCLES + 8'd2;
   localparam logic [7:0] BAND_CYCLES = 8'd32;
   localparam logic [7:0] GAIN_CYCLES = 8'd160;
   localparam logic [7:0] WINDOW_CYCLES = 8'd32;
@@ -258,6 +260,13 @@ module gyrel_ctrl (
         || (state == ACQUIRE && window_end && windows == ACQUIRE_WINDOWS - 6'd1
             && !(window_good && !slipped && !slip && good_windows == LOCK_WINDOWS - 3'd1));
 
+  // The power-up wait already runs in the first band the search measures
+  logic release_loop;
+  logic searching;
+
+  assign release_loop = state == ACQUIRE || state == LOCKED;
+  assign searching = state == POWER_UP || state == BAND_SETTLE || state == BAND_COUNT;
+
   // Sequencer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -289,7 +298,7 @@ module gyrel_ctrl (
       cal_fail     <= 1'b0;
     end else if (restart && state != POWER_UP) begin
       // A new ratio or a restart request calibrates again
-      timer        <= SETTLE_CYCLES - 8'd1;
+      timer        <= release_loop ? HELD_SETTLE_CYCLES - 8'd1 : SETTLE_CYCLES - 8'd1;
       count        <= 11'd0;
       trial        <= 3'd4;
       sar          <= 3'd0;
@@ -435,7 +444,7 @@ module gyrel_ctrl (
           // band came from a search after two losses and has never locked.
           if (loss) begin
             locked <= 1'b0;
-            timer  <= SETTLE_CYCLES - 8'd1;
+            timer  <= HELD_SETTLE_CYCLES - 8'd1;
             count  <= 11'd0;
             if (!second_loss) begin
               second_loss <= 1'b1;
@@ -463,11 +472,6 @@ module gyrel_ctrl (
   // Outputs
   // hold rises only after cp_en has fallen, and cp_en rises only after hold has fallen, so the
   // pump never runs against the preset.
-  logic release_loop;
-  logic searching;
-
-  assign release_loop = state == ACQUIRE || state == LOCKED;
-  assign searching = state == BAND_SETTLE || state == BAND_COUNT;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

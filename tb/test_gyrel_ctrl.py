@@ -106,6 +106,27 @@ async def pinned_low(dut):
     check_shared(loop)
 
 
+# 2b. a locked loop that starts to slip a cycle every 40 reference cycles
+
+@cocotb.test()
+async def slip_after_lock(dut):
+    source = BandTable(table(16, 300, 400))
+    loop = await start(dut, source)
+    assert await loop.run_until(lambda: loop.locked, LOCK_TIMEOUT), "no lock on the exact source"
+    await loop.run_for(100)
+    assert loop.locked
+
+    # Every window still counts 31 or 32, so only the running difference can see this
+    source.frequencies = {band: (low, round(middle * 0.975), high)
+                          for band, (low, middle, high) in source.frequencies.items()}
+    slowed = loop.cycle
+    assert await loop.run_until(lambda: not loop.locked, 8 * WINDOW), "lock held with fdiv 2.5 % slow"
+    assert loop.unlock_cycles[-1] - slowed <= 4 * WINDOW, \
+        f"lock dropped {loop.unlock_cycles[-1] - slowed} cycles after fdiv slowed"
+    assert await loop.read("status") & 0x30 == 0x20
+    check_shared(loop)
+
+
 # 3. a target that no band reaches at the middle preset
 
 @cocotb.test()
@@ -253,7 +274,7 @@ async def registers(dut):
     source = BandTable(table(10, 300, 500))
     loop = await start(dut, source)
 
-    reset_values = {"ratio": 0x04, "band": 0x00, "trim": 0x00, "k_low": 0x35, "k_high": 0x01,
+    reset_values = {"ratio": 0x04, "band": 0x04, "trim": 0x00, "k_low": 0x35, "k_high": 0x01,
                     "control": 0x00, "status": 0x00, "gain": 0x00}
     for name, value in reset_values.items():
         got = await loop.read(name)

@@ -7,7 +7,8 @@ from cocotb.types import LogicArray
 from harness import HALF_PS, OUTPUTS, record_figure
 
 INPUTS = {"clk": 1, "rst_n": 1, "fdiv": 1, "addr": 3, "wdata": 8, "write": 1}
-CYCLES_AFTER = 12
+# long enough for the first band count to reach the band output
+CYCLES_AFTER = 200
 
 
 def drive_all(dut, level, skip=()):
