@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -35,8 +34,11 @@ class BenchError(RuntimeError):
 
 def lint():
     """Warnings from Verilator's lint with every warning enabled."""
-    result = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL)],
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL)],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        return ["verilator is not on PATH"]
     warnings = [line for line in result.stderr.splitlines() if line.startswith("%")]
     if result.returncode != 0 and not warnings:
         warnings = [f"verilator exited with {result.returncode}"]
@@ -54,15 +56,17 @@ def simulate(simulator, module, folder, testcase=None):
         build_args = ["--timing", "-Wno-fatal", "-CFLAGS", "-O0"]
     runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=folder / "build",
                  build_args=build_args, timescale=("1ps", "1ps"))
-    runner.test(hdl_toplevel=TOP, test_module=module, test_dir=TB, build_dir=folder / "build",
+    runner.test(hdl_toplevel=TOP, test_module=module, test_dir=folder, build_dir=folder / "build",
                 results_xml=str(folder / "results.xml"), testcase=testcase,
                 extra_env={"GYREL_LOGIC_RESULTS": str(folder / "figures.json"),
                            "COCOTB_ANSI_OUTPUT": "0",
-                           "COCOTB_REWRITE_ASSERTION_FILES": "test_*.py"},
+                           "COCOTB_REWRITE_ASSERTION_FILES": "test_*.py",
+                           "PYTHONDONTWRITEBYTECODE": "1"},
                 timescale=("1ps", "1ps"))
 
 
 def start(simulator, module, folder, testcase=None):
+    """Run one simulator in a child process, so that the simulators run side by side."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("results.xml", "figures.json"):
         (folder / stale).unlink(missing_ok=True)
@@ -73,17 +77,35 @@ def start(simulator, module, folder, testcase=None):
     return subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=folder)
 
 
-def outcomes(folder):
-    """Pass or fail of every test case in a results file, by name."""
-    path = folder / "results.xml"
+def outcomes(path):
+    """Pass or fail of every test case in a cocotb results file, by name; None if there is no file."""
     if not path.exists():
-        return {}
+        return None
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path}: unreadable results ({error})") from error
     results = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
+    for case in root.iter("testcase"):
         name = case.get("name")
-        results[name] = not failed
+        if not name:
+            raise BenchError(f"{path}: a test case without a name")
+        failed = case.find("failure") is not None or case.find("error") is not None
+        results[name] = results.get(name, True) and not failed
     return results
+
+
+def failed_cases(expected, results):
+    """Expected cases that failed or never ran, each with the reason."""
+    failed = []
+    for case in expected:
+        matches = [passed for name, passed in (results or {}).items()
+                   if name == case or name.startswith(case + "/")]
+        if not matches:
+            failed.append((case, "did not run"))
+        elif not all(matches):
+            failed.append((case, "failed"))
+    return failed
 
 
 def figures(folder):
@@ -92,6 +114,17 @@ def figures(folder):
         return {}
     with open(path) as handle:
         return json.load(handle)
+
+
+def wait(process, name, folder):
+    try:
+        code = process.wait(timeout=SIMULATION_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        code = "a time-out"
+    if code != 0:
+        print(f"logic: {name} run ended with {code}, log in {folder / 'run.log'}")
 
 
 def main():
@@ -121,39 +154,31 @@ def main():
     reset_folder = folder / "reset"
     runs["reset"] = start("icarus", "test_reset", reset_folder)
 
-    broken = []
     for name, process in runs.items():
-        try:
-            code = process.wait(timeout=SIMULATION_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = "a time-out"
-        if code != 0:
-            print(f"logic: {name} run ended with {code}, log in {folder / name / 'run.log'}")
-        log = (folder / name / "run.log").read_text(errors="replace")
-        if re.search(r"executable not found|No such file or directory: '(iverilog|vvp|verilator)'", log):
-            broken.append(name)
+        wait(process, name, folder / name)
 
+    # A simulator that leaves no results could not be run at all
     expected = CASES if not arguments.testcase else arguments.testcase.split(",")
     failures = 1 if warnings else 0
-    results = {}
+    broken = []
     for simulator in simulators:
-        results[simulator] = outcomes(folder / simulator)
-        for case in expected:
-            matches = [passed for name, passed in results[simulator].items()
-                       if name == case or name.endswith(case)]
-            if not matches or not all(matches):
-                failures += 1
-                print(f"logic: {simulator}: {case} {'failed' if matches else 'did not run'}")
+        results = outcomes(folder / simulator / "results.xml")
+        if results is None:
+            broken.append(simulator)
+        for case, reason in failed_cases(expected, results):
+            failures += 1
+            print(f"logic: {simulator}: {case} {reason}")
 
-    reset_passed = outcomes(reset_folder).get(RESET_CASE)
+    reset_results = outcomes(reset_folder / "results.xml")
     reset_figures = figures(reset_folder)
-    if not reset_passed or "unknown_outputs" not in reset_figures:
+    if reset_results is None:
+        broken.append("icarus (reset test)")
+    if failed_cases([RESET_CASE], reset_results) or "unknown_outputs" not in reset_figures:
         failures += 1
         print("logic: the reset test did not run to the end")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cases = {len(expected) * len(simulators)}")
     print(f"failures = {failures}")
     if "unknown_outputs" in reset_figures:
         print(f"unknown_outputs = {reset_figures['unknown_outputs']}")
@@ -167,9 +192,7 @@ def main():
     print(f"logic: wall {time.time() - started:.1f} s", file=sys.stderr)
 
     if broken:
-        print(f"logic: no simulator for {', '.join(broken)}", file=sys.stderr)
-        return 1
-    if "unknown_outputs" not in reset_figures:
+        print(f"logic: no results from {', '.join(broken)}", file=sys.stderr)
         return 1
     return 0
 
