@@ -1,0 +1,273 @@
+Control logic
+=============
+
+``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 60
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - in
+     - Reference, 400 MHz
+   * - rst_n
+     - in
+     - Reset, active low. Asserted at once, released on the second clk edge after it rises
+   * - fdiv
+     - in
+     - Divided ring clock, up to 1.25 GHz
+   * - addr[2:0], wdata[7:0], write
+     - in
+     - Register bus, sampled on the rising clk edge
+   * - rdata[7:0]
+     - out
+     - Register addressed by addr (combinational)
+   * - band[2:0]
+     - out
+     - Ring band
+   * - icp[6:0]
+     - out
+     - Pump code, 0.7 uA a step
+   * - divsel[2:0]
+     - out
+     - Divider select, N = 2 (divsel + 4)
+   * - hold
+     - out
+     - Ties vctrl and the C1 node to vpre
+   * - presel[1:0]
+     - out
+     - Preset: 0 low (0.27 V), 1 middle (0.35 V), 2 high (0.43 V), as fractions of vdd
+   * - en
+     - out
+     - Bias, regulator, ring and pump currents
+   * - cp_en
+     - out
+     - PFD and pump switches
+   * - locked
+     - out
+     - Lock declared
+   * - cal_fail
+     - out
+     - Calibration has failed
+
+Every output except rdata comes straight from a flop.
+
+Start-up sequence
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 50
+
+   * - Step
+     - Cycles
+     - What happens
+   * - Power-up
+     - 64
+     - en asserted, hold asserted, cp_en low, middle preset, band 4, target ratio
+   * - Band search
+     - 3 or 4 x (32 + 32)
+     - At the middle preset and the target ratio, each band is given 32 cycles to settle, then fdiv is counted for 32 cycles
+   * - Gain measurement
+     - 2 x (32 + 160)
+     - N = 8 (divsel 0) in the chosen band, fdiv counted for 160 cycles at the low preset and then at the high preset
+   * - Trim
+     - 20
+     - Sequential divider for the pump code
+   * - Preset
+     - 32
+     - Back to the middle preset at the target ratio, so that the pump's servo settles where acquisition starts
+   * - Acquisition and lock test
+     - 4 x 32 or more
+     - hold released, cp_en asserted one cycle later, fdiv watched in 32-cycle windows
+
+cp_en is low whenever hold is asserted. Opening the loop drops cp_en one cycle before hold rises, and closing it releases hold one cycle before cp_en rises, so the pump never runs against a preset. A preset wait that follows an open loop is two cycles longer, so it still holds the preset for 32 cycles.
+
+In the logic bench every corner locks 822 cycles (2.055 us) after rst_n rises, from the model plant with the stand-in parameter sets (next section). The search there needs three counts, and the loop passes its first four windows.
+
+Band search
+~~~~~~~~~~~
+
+The count of a band is the number of fdiv edges in 32 reference cycles, so a band that runs exactly at N times the reference counts 32. The search measures bands in the order of a successive approximation from the top bit down. It sets a bit, keeps it if the count is 32 or less, and goes on to the next bit. After three counts it has the highest band r whose count is at most 32, and it then counts whichever of r and r + 1 it has not measured yet. Of all the bands it counted, it keeps the one whose count is closest to 32, whatever that count is, end bands included, and the lower band on a tie. The rule is the same as the project's ``search_band`` applied to the counts the logic measured.
+
+For example, at tt and N = 16 the bench's search counts band 4 (27), band 6 (35) and band 5 (30). Bands 4 and 5 are already known, so no fourth count is needed, and band 5 is kept, 2 counts off. A band 2 counts off is not a failure. The loop pulls it in from the middle preset, and cal_fail only follows a failed acquisition.
+
+Gain trim
+~~~~~~~~~
+
+With dcount the high count minus the low count, the pump code is round(K N / dcount) with N the target ratio, rounded half up and held at 0 to 127, and 127 when dcount is 0 or negative. K is the trim constant register (reset value 309, the ``TRIM_CONSTANT`` localparam). The divider computes floor((2 K N + dcount) / (2 dcount)) by 18 restoring steps on an 18-bit numerator, so nothing is truncated or wrapped before the limit is applied. At tt the bench measures 200 and 417 at N = 16, so dcount is 217, 4944 / 217 = 22.78 and the code is 23.
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+From the release the logic counts fdiv in back-to-back 32-cycle windows and keeps a running difference of fdiv edges minus reference edges. A lock run starts with the difference at zero. Each window must count 31 to 33, and the difference must stay within one either way. After four such windows locked is asserted. The sum of the four windows is 128 plus the difference at their end, so this also holds the sum within one of 128. A window that fails, or a difference of two, starts a new run at the next window.
+
+Once locked, the running difference is kept, and a window outside 31 to 33 or a difference of two either way drops locked at once and is a loss. A loop 2.5 % slow counts 31 or 32 in every window, but it slips a cycle every 40 reference cycles, so its difference reaches two in about 80 cycles. An acquisition that has not locked after 32 windows is a loss as well.
+
+A first loss opens the loop and presets it at the middle preset for 32 cycles, then acquires again in the same band with the same code. A second loss starts a new search and trim. If acquisition in the band chosen by that new search fails twice without locking, the logic stops with cal_fail asserted, hold asserted at the middle preset and locked low, until a restart or a write of the ratio. A lock clears that condition, so a later loss of lock only ever leads to a new search. Any write to the ratio register, and a restart, calibrates again from the band search.
+
+fdiv counter and reset
+~~~~~~~~~~~~~~~~~~~~~~
+
+The only fdiv-clocked logic is the 4-bit Gray counter and a two-flop reset synchroniser. rst_n clears both at once, and the counter leaves reset on the second fdiv edge after rst_n rises, so it stays cleared while the ring is off. The reference domain samples the counter through two flops. Because one bit changes an edge, a sample taken mid-change reads the old or the new count. Up to 15 edges a reference cycle difference correctly, against about 3 at the fastest fdiv. Window counts saturate at 2047.
+
+For the flow, fdiv is a second clock of 1.25 GHz, asynchronous to clk. The paths from ``fdiv_gray`` into ``gray_meta`` are the crossing, and ``fdiv_reset_sync`` and ``reset_sync`` are reset synchronisers.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 10 8 56
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Content
+   * - 0
+     - ratio
+     - 2:0
+     - 0x04
+     - Target divsel (N / 2 - 4). Values above 4 are held at 4. Every write restarts calibration
+   * - 1
+     - band
+     - 7, 2:0
+     - 0x04
+     - Bit 7 enables the band override in bits 2:0. Reads the band in use
+   * - 2
+     - trim
+     - 7, 6:0
+     - 0x00
+     - Bit 7 enables the pump code override in bits 6:0. Reads the code in use
+   * - 3
+     - k_low
+     - 7:0
+     - 0x35
+     - Trim constant K, bits 7:0
+   * - 4
+     - k_high
+     - 3:0
+     - 0x01
+     - Trim constant K, bits 11:8
+   * - 5
+     - control
+     - 0
+     - 0x00
+     - Write 1 to restart calibration. Reads 0
+   * - 6
+     - status
+     - 6:0
+     - 0x00
+     - Bits 3:0 state, bit 4 locked, bit 5 lost lock (set by any loss, cleared by writing 1), bit 6 cal_fail
+   * - 7
+     - gain
+     - 7:0
+     - 0x00
+     - dcount of the last trim, held at 0 to 255. Read only
+
+Overrides act on the outputs at once. The band override makes calibration skip the search, and the trim override makes it skip the gain measurement and the trim. K is used at the next trim. Note that writes in the two cycles after rst_n rises are lost, because the logic is still in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 8 20
+
+   * - State
+     - Name
+     - State
+     - Name
+   * - 0
+     - power-up
+     - 5
+     - trim
+   * - 1
+     - band settle
+     - 6
+     - preset
+   * - 2
+     - band count
+     - 7
+     - acquire
+   * - 3
+     - gain settle
+     - 8
+     - locked
+   * - 4
+     - gain count
+     - 9
+     - failed
+
+Verification
+------------
+
+The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search and trim with ``gyrel.rules`` on the counts the logic measured. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
+
+The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyrel.toml logic --corner tt``) runs every case on Icarus 13 and on Verilator 5.046 with ``--timing``, then the reset test on Icarus, and lints the RTL with ``verilator --lint-only -Wall``. It prints ``failures`` (cases failed over both simulators, a case that did not run, a lint warning and a reset test that did not finish count as failures) and ``unknown_outputs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 54
+
+   * - Case
+     - Source
+     - Checks
+   * - cold_start (tt, ss, ff)
+     - plant
+     - Locks from reset at N = 16, holds lock for 400 cycles within 0.5 % of 6.4 GHz, prints the lock time
+   * - pinned_low
+     - plant, ring held at 6.24 GHz
+     - A loss is reported and locked never stays high more than three windows
+   * - slip_after_lock
+     - table
+     - A locked loop whose fdiv falls 2.5 % slow loses lock within four windows
+   * - band_gap
+     - plant, bands scaled so that 6.4 GHz falls midway between two
+     - The chosen band counts at least 2 off 32 and reaches 6.4 GHz within 0.25 to 0.45 V, and the loop locks without cal_fail
+   * - ratio_change
+     - plant
+     - A write of N = 12 while locked drops locked, searches and trims again, and locks within 0.5 % of 4.8 GHz
+   * - acquisition_timeout
+     - plant with the pump disabled
+     - First loss exactly 32 windows after release, two acquisitions, a new search, two more, then cal_fail and status 0x69
+   * - trim_rounding
+     - table
+     - Codes 0, 1 (8 / 16), 0 (8 / 17), 21 (20.5), 52 (51.5), 43, and 127 for 247.2, for K = 4095 over dcount 1, and for dcount 0 and negative
+   * - registers
+     - table
+     - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1
+   * - dead_ring
+     - plant with no fdiv edges
+     - Two searches, code 127 in both trims, cal_fail and locked low
+   * - search_table
+     - table
+     - End bands at both ends, two ties that go to the lower band, at most four counts a search
+   * - reset test
+     - none
+     - Every input driven X and then Z before and during reset, then 200 cycles with legal inputs: any output with an x or z bit counts
+
+Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt`` (model plant, stand-in parameter sets):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure
+     - Value
+   * - failures (24 cases over both simulators)
+     - 0
+   * - unknown_outputs
+     - 0
+   * - Lock after reset, tt, ss and ff
+     - 2.055 us each
+   * - Lint warnings
+     - 0
+   * - CPU time of the bench
+     - 76 s
+
+The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy, slip_after_lock fails on both simulators and the bench prints ``failures = 2``.
