@@ -472,7 +472,6 @@ module gyrel_ctrl (
   // Outputs
   // hold rises only after cp_en has fallen, and cp_en rises only after hold has fallen, so the
   // pump never runs against the preset.
-
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       en     <= 1'b0;
