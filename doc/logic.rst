@@ -268,6 +268,6 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt`` (model p
    * - Lint warnings
      - 0
    * - CPU time of the bench
-     - 76 s
+     - 76 s and 86 s in two runs
 
 The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy, slip_after_lock fails on both simulators and the bench prints ``failures = 2``.
