@@ -11,6 +11,8 @@ from bench import (BLOCKS, FREF, POWER_UP_NS, SimulationFailed, core_deck, core_
 from gyrel import edges, power, rawfile, rules, spur
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
+PRESETS = (0.27, 0.35, 0.43)
+TRIM_CONSTANT = 309
 STEPS_PER_CYCLE = 50
 LAST_CYCLES = 20
 LOCK_LIMIT = 10e-12
@@ -29,7 +31,7 @@ def choose(setup):
     """Band by the closest count at the middle preset, and the pump code from the gain counts at the
     low and high presets in that band, for each ratio, as the logic's rules give them."""
     scale = preset_scale(setup)
-    low, middle, high = (volts * scale for volts in rules.PRESETS)
+    low, middle, high = (volts * scale for volts in PRESETS)
     per_band = ring_frequencies(setup, "bands", [(band, middle) for band in range(8)], 16)
     figures = {f"band{band}_ghz": frequency / 1e9 for band, frequency in enumerate(per_band)}
 
@@ -38,14 +40,16 @@ def choose(setup):
         counts = {band: rules.band_count(frequency, ratio, FREF) for band, frequency in enumerate(per_band)}
         bands[ratio] = rules.search_band(counts)
 
+    # The regulator pulls vreg up fast but only the ring and the bleed pull it down, so the points
+    # go up in vctrl, as the logic measures them.
     chosen = sorted(set(bands.values()))
-    points = [(band, volts) for band in chosen for volts in (low, high)]
+    points = [(band, volts) for volts in (low, high) for band in chosen]
     trims = dict(zip(points, ring_frequencies(setup, "trim", points, 8)))
 
     plan = {}
     for ratio, band in bands.items():
         count_low, count_high = rules.gain_counts(trims[(band, low)], trims[(band, high)], FREF)
-        code = rules.trim_code(count_high - count_low, ratio, rules.TRIM_CONSTANT)
+        code = rules.trim_code(count_high - count_low, ratio, TRIM_CONSTANT)
         plan[ratio] = {"band": band, "code": code, "dcount": count_high - count_low,
                        "curve": ([low, middle, high], [trims[(band, low)], per_band[band], trims[(band, high)]])}
         tag = f"n{ratio}_"
@@ -60,7 +64,7 @@ def acquisition_deck(setup, ratio, band, code):
     """Power-up with hold asserted at the middle preset and the pump idle, then hold released and cp_en
     asserted on a reference edge, the reference at its own phase."""
     scale = preset_scale(setup)
-    middle = rules.PRESETS[1] * scale
+    middle = PRESETS[1] * scale
     length = (POWER_UP_NS + WAIT_NS + ACQUIRE_NS[ratio]) * 1e-9
     reference = REFERENCE_OFFSET_NS * 1e-9 + np.arange(int(length * FREF) + 2) / FREF
 
