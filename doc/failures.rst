@@ -94,3 +94,12 @@ Mismatch with offsets after a train of lock pulses (open)
 
 Capacitors to vdd starting uncharged
    With the pump's up gate preset by ``.ic`` but vdd not, ngspice started the 1 pF hold capacitor from vdd to the gate uncharged at t = 0. When vdd came up in the first step it threw the gate to 1.19 V, the up sources were off for the whole run, and the loop slipped cycles at every corner. The settling and characterisation runs now preset the supplies too.
+
+Servo too slow to settle from power-up
+   With a 1 uA tail on a 1 pF hold capacitor the servo slewed the up gate at about 1 mV/ns. From the en-low state, where the load diode carries no current and the gate floats up to vdd, it had not reached balance 160 ns after en rose (pump bench, tt). The tail was raised to 4 uA, the loads to 64 fins with 25 kOhm so that the diode still sits at the up gate, and the hold capacitor cut to 0.25 pF, which slews at 16 mV/ns. The gate then reached balance in 30 ns but rang by 2 to 3 mV with a period of about 30 ns, because the loop holds two integrators (the hold capacitor and the off branch) and almost no loss. A 20 kOhm and 0.5 pF branch from the off branch to the buffer output damps it without taking charge from vctrl, and the gate now stays within 1 mV after 54 ns (pump bench, tt, schematic). The hold switches leak under 1 nA, so the gate droops by about 10 uV in a 2.5 ns period, under the 0.2 mV we allow (0.4 % of the up current).
+
+Pulsed balance far from the idle balance at the bottom of the range
+   Once lock-like pulses start, the up gate moves away from the value the servo found while idle, by 25 mV at vctrl = 0.25 V within five reference periods and still moving, against under 5 mV at 0.35 and 0.45 V (pump bench, tt, no offsets). This is the mechanism of the note above without any offset: the buffer's input pair is short of headroom at 0.25 V, so the off branch jumps between the buffer's output and the servo's balance point every period. The bench's lock-like train of six periods does not reach the pulsed steady state there, so the figures at 0.25 V read a settling servo. Open.
+
+Mismatch without offsets under pulses
+   With the faster servo the currents into a held vctrl after lock-like pulses differ by +2.8 to +5.6 % between 0.35 and 0.45 V at codes 14 and 43 (pump bench, tt, schematic), against the specification's 2 %. The idle balance alone gave 1.1 % or less in the earlier block runs, so most of it comes from the pulsed steady state, as above. Open.
