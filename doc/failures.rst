@@ -103,3 +103,6 @@ Pulsed balance far from the idle balance at the bottom of the range
 
 Mismatch without offsets under pulses
    With the faster servo the currents into a held vctrl after lock-like pulses differ by +2.8 to +5.6 % between 0.35 and 0.45 V at codes 14 and 43 (pump bench, tt, schematic), against the specification's 2 %. The idle balance alone gave 1.1 % or less in the earlier block runs, so most of it comes from the pulsed steady state, as above. Open.
+
+Offset runs read the servo's settling
+   The pump bench's first run at tt gave 63 % with worst-direction offsets and 32 % over 16 seeds (schematic, no attempt at a fix yet). The group runs and the seeds start from the settled state without offsets and get only six lock-like periods, and at 0.25 V the servo does not reach its new balance in that time, so the up sources and down sinks read 1.3 and 1.7 % per mV although the servo should cancel them. These figures are therefore upper bounds set by the servo's settling, and the directions found from them are not yet trustworthy. Each offset case needs its own idle settling and a train long enough for the pulsed balance, which the bench's CPU budget does not yet allow (1360 CPU seconds at tt already).
