@@ -4,7 +4,10 @@ CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists check test lock clean
+BENCHES := loop pump vco psj model logic
+CORNER ?= tt
+
+.PHONY: all netlists check test lock clean $(BENCHES)
 
 all: netlists
 
@@ -25,13 +28,17 @@ test: check
 	@status=0; signoff run signoff/gyrel.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# one bench at one corner while designing (make pump CORNER=ss)
+$(BENCHES): netlists
+	signoff sim signoff/gyrel.toml $@ --corner $(CORNER)
+
 # closed loop at typical, with its lock transient
 LOOP_TT := build/signoff/gyrel.sim.loop/spec/loop/tt
 
 lock: netlists
 	signoff sim signoff/gyrel.toml loop --corner tt | tee build/lock_tt.txt
 	@mkdir -p doc/plots
-	python3 benches/plot_lock.py $(LOOP_TT)/lock.raw doc/plots/lock_tt.png "Settling run on transistors, tt"
+	python3 benches/plot_lock.py $(LOOP_TT)/lock_n16.raw doc/plots/lock_tt.png "Acquisition from the middle preset on transistors, tt, N = 16"
 
 clean:
 	rm -rf build

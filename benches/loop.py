@@ -76,7 +76,7 @@ def acquisition_deck(setup, ratio, band, code):
              "hold": [(0.0, 1), (release, 0)], "en": [(0.0, 0), (ENABLE_NS * 1e-9, 1)],
              "cp_en": [(0.0, 0), (release, 1)]}
     step = 1 / (TARGETS[ratio] * STEPS_PER_CYCLE)
-    saves = ("v(ref)", "v(fdiv)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
+    saves = ("v(ref)", "v(fdiv)", "v(cp_en)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
     text = core_deck(setup, f"lock_n{ratio}", codes, preset(setup, middle), tstop, step,
                      core_text(setup["behavioural"]), reference[reference < tstop], saves)
     return text, release, tstop

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of a settling run: phase error at the PFD and the control voltage."""
+"""Lock transient of an acquisition run: phase error at the PFD and the control voltage."""
 
 import sys
 from pathlib import Path
@@ -20,7 +20,9 @@ def main(raw_path, png_path, title):
     vdd = float(np.max(plot.vector("v(ref)")))
     ref = edges.crossings(time, plot.vector("v(ref)"), vdd / 2, "rise")
     fdiv = edges.crossings(time, plot.vector("v(fdiv)"), vdd / 2, "rise")
-    ref = ref[ref > fdiv[0]]
+    # phase error only once the PFD runs
+    release = edges.crossings(time, plot.vector("v(cp_en)"), vdd / 2, "rise")[0]
+    ref = ref[ref > release]
     errors = edges.phase_errors(ref, fdiv)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
