@@ -179,6 +179,54 @@ def core_deck(setup, name, codes, start, tstop, step, core, ref_edges=None, save
     return "\n".join(lines) + "\n"
 
 
+# A ring at 6.4 GHz draws about 1.3 mA from 0.45 V, roughly in proportion to its frequency.
+RING_OHMS_AT_6G4 = 350.0
+
+# Blocks with no DC operating point give way to their idle loads in the core's operating point.
+IDLE_STANDINS = {
+    "xpfd": ["rbench_up up vss 1k", "rbench_upb upb vdd 1k", "rbench_dn dn vss 1k", "rbench_dnb dnb vdd 1k"],
+    "xring": ["rbench_ring vreg vss {ring_ohms:.6g}", "rbench_clk_div clk_div vss 1meg", "rbench_clk_buf clk_buf vss 1meg"],
+    "xbuf": ["rbench_clkout clkout vss 1meg"],
+    "xdiv2": ["rbench_div2 div2_out vss 1meg"],
+    "xdivn": ["rbench_fdiv fdiv vss 1meg"],
+}
+
+
+def operating_start(setup, name, core, codes, frequency=6.4e9):
+    """Node voltages of the core's bias cell, pump, filter and regulator at t = 0 of a run, from an
+    operating point with the ring, dividers and PFD replaced by their idle loads.
+
+    The bias cell takes 20 to 45 ns to start from zero and the pump's servo up to 80 ns more, so a
+    run that starts from this state skips that power-up. The pump's servo is then settled at the
+    held vctrl, as it is at the end of the sequencer's preset wait.
+    """
+    text = core
+    for instance, lines in IDLE_STANDINS.items():
+        standin = "\n".join(lines).format(ring_ohms=RING_OHMS_AT_6G4 * 6.4e9 / frequency)
+        text, count = re.subn(rf"(?m)^{instance} .*$", standin, text)
+        if count != 1:
+            raise SimulationFailed(f"{name}: the core has no single instance {instance}")
+    vdd = setup["vdd"]
+    lines = header(setup, name) + [text, ""] + supplies(vdd) + controls(codes_at_start(codes), vdd)
+    lines += BENCH_INVERTER + clock("ref", None, vdd, 1e-9)
+    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f", ".op", ".end"]
+    plot = simulate(setup, name, "\n".join(lines) + "\n")
+    removed = ("xcore.xpfd.", "xcore.xring.", "xcore.xbuf.", "xcore.xdiv2.", "xcore.xdivn.")
+    start = {}
+    for variable in plot.variables:
+        node = variable.removeprefix("v(").removesuffix(")")
+        if node.startswith("xcore.") and not node.startswith(removed) and "#" not in node:
+            start[node] = float(plot.vector(variable)[0].real)
+    if not start:
+        raise SimulationFailed(f"{name}: the operating point holds no node of the core")
+    return start | {"vdd": vdd, "vdrv": vdd}
+
+
+def codes_at_start(codes):
+    """Each control at its value at t = 0."""
+    return {bus: (value[0][1] if isinstance(value, list) else value) for bus, value in codes.items()}
+
+
 def transient(step, tstop):
     # The stop time is kept off the grid of digital events, where ngspice can end on a "timestep too small".
     return f".tran {step:.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g} uic"
@@ -244,18 +292,21 @@ def finish(setup, started, tstop=None):
 
 # ring frequency with vctrl held
 
-def ring_frequencies(setup, name, points, ratio, segment_ns=5.0, step=1 / (6.4e9 * 50)):
+def ring_frequencies(setup, name, points, ratio, segment_ns=5.0, step=1 / (6.4e9 * 50), settled=False):
     """Ring frequency at clk_div for each (band, vctrl), vctrl held, in one run after power-up.
 
-    Each point holds for one segment and is read over the segment's second half.
+    Each point holds for one segment and is read over the segment's second half. A settled run
+    starts from the bias cell's and the regulator's operating point in place of the power-up.
     """
-    starts = [POWER_UP_NS * 1e-9 + index * segment_ns * 1e-9 for index in range(len(points))]
+    lead_ns = segment_ns if settled else POWER_UP_NS
+    starts = [lead_ns * 1e-9 + index * segment_ns * 1e-9 for index in range(len(points))]
     tstop = starts[-1] + segment_ns * 1e-9
     held = pwl([(0.0, points[0][1])] + [(time, vctrl) for time, (_, vctrl) in zip(starts[1:], points[1:])])
     bands = [(0.0, points[0][0])] + [(time, band) for time, (band, _) in zip(starts[1:], points[1:])]
     codes = {"band": bands, "icp": 0, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
     core = core_text(setup["behavioural"], held)
-    text = core_deck(setup, name, codes, preset(setup, points[0][1]), tstop, step, core, saves=("v(xcore.clk_div)",))
+    initial = operating_start(setup, f"{name}_op", core, codes) if settled else preset(setup, points[0][1])
+    text = core_deck(setup, name, codes, initial, tstop, step, core, saves=("v(xcore.clk_div)",))
     plot = simulate(setup, name, text, tstop)
 
     rises = edges.crossings(plot.time, plot.vector("v(xcore.clk_div)"), setup["vdd"] / 2, "rise")

@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from bench import (BLOCKS, FREF, POWER_UP_NS, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
-                   preset, preset_scale, print_figures, ring_frequencies, start)
+from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
+                   operating_start, preset_scale, print_figures, ring_frequencies, start)
 from gyrel import edges, power, rawfile, rules, spur
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
@@ -17,9 +17,10 @@ STEPS_PER_CYCLE = 50
 LAST_CYCLES = 20
 LOCK_LIMIT = 10e-12
 
-# hold at the middle preset for the sequencer's 32-cycle wait after power-up, then acquisition
-ENABLE_NS = 2.0
-WAIT_NS = 80.0
+# The run starts at the end of the sequencer's preset wait: bias, regulator and the pump's servo at
+# their operating point with hold asserted at the middle preset (the pump bench holds the servo to
+# settling within that 32-cycle wait). A few cycles of hold let the ring start, then acquisition.
+HOLD_NS = 10.0
 ACQUIRE_NS = {16: 250.0, 8: 250.0}
 # the reference's first rising edge; the divider's phase at release is whatever the power-up leaves
 REFERENCE_OFFSET_NS = 1.0
@@ -32,7 +33,7 @@ def choose(setup):
     low and high presets in that band, for each ratio, as the logic's rules give them."""
     scale = preset_scale(setup)
     low, middle, high = (volts * scale for volts in PRESETS)
-    per_band = ring_frequencies(setup, "bands", [(band, middle) for band in range(8)], 16)
+    per_band = ring_frequencies(setup, "bands", [(band, middle) for band in range(8)], 16, settled=True)
     figures = {f"band{band}_ghz": frequency / 1e9 for band, frequency in enumerate(per_band)}
 
     bands = {}
@@ -44,7 +45,7 @@ def choose(setup):
     # go up in vctrl, as the logic measures them.
     chosen = sorted(set(bands.values()))
     points = [(band, volts) for volts in (low, high) for band in chosen]
-    trims = dict(zip(points, ring_frequencies(setup, "trim", points, 8)))
+    trims = dict(zip(points, ring_frequencies(setup, "trim", points, 8, settled=True)))
 
     plan = {}
     for ratio, band in bands.items():
@@ -60,25 +61,23 @@ def choose(setup):
 
 # the whole core from the middle preset
 
-def acquisition_deck(setup, ratio, band, code):
-    """Power-up with hold asserted at the middle preset and the pump idle, then hold released and cp_en
-    asserted on a reference edge, the reference at its own phase."""
-    scale = preset_scale(setup)
-    middle = PRESETS[1] * scale
-    length = (POWER_UP_NS + WAIT_NS + ACQUIRE_NS[ratio]) * 1e-9
+def acquisition_deck(setup, ratio, band, code, frequency):
+    """Hold asserted at the middle preset with the pump idle, then hold released and cp_en asserted on
+    a reference edge, the reference at its own phase. frequency is the band's at the middle preset."""
+    length = (HOLD_NS + ACQUIRE_NS[ratio]) * 1e-9
     reference = REFERENCE_OFFSET_NS * 1e-9 + np.arange(int(length * FREF) + 2) / FREF
 
     # cp_en rises half a period before a reference edge, as the logic's flop would set it
-    release = reference[np.searchsorted(reference, (POWER_UP_NS + WAIT_NS) * 1e-9)] - 0.5 / FREF
+    release = reference[np.searchsorted(reference, HOLD_NS * 1e-9)] - 0.5 / FREF
     tstop = release + ACQUIRE_NS[ratio] * 1e-9
 
     codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1,
-             "hold": [(0.0, 1), (release, 0)], "en": [(0.0, 0), (ENABLE_NS * 1e-9, 1)],
-             "cp_en": [(0.0, 0), (release, 1)]}
+             "hold": [(0.0, 1), (release, 0)], "en": 1, "cp_en": [(0.0, 0), (release, 1)]}
+    core = core_text(setup["behavioural"])
+    start = operating_start(setup, f"lock_n{ratio}_op", core, codes, frequency)
     step = 1 / (TARGETS[ratio] * STEPS_PER_CYCLE)
     saves = ("v(ref)", "v(fdiv)", "v(cp_en)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
-    text = core_deck(setup, f"lock_n{ratio}", codes, preset(setup, middle), tstop, step,
-                     core_text(setup["behavioural"]), reference[reference < tstop], saves)
+    text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, step, core, reference[reference < tstop], saves)
     return text, release, tstop
 
 
@@ -163,7 +162,8 @@ def main():
         # N = 16 and N = 8 side by side
         runs = {}
         for ratio in TARGETS:
-            text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"])
+            text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"],
+                                                    plan[ratio]["curve"][1][1])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, tstop)
 
         results = {}
