@@ -303,7 +303,9 @@ def ring_frequencies(setup, name, points, ratio, segment_ns=5.0, step=1 / (6.4e9
     tstop = starts[-1] + segment_ns * 1e-9
     held = pwl([(0.0, points[0][1])] + [(time, vctrl) for time, (_, vctrl) in zip(starts[1:], points[1:])])
     bands = [(0.0, points[0][0])] + [(time, band) for time, (band, _) in zip(starts[1:], points[1:])]
-    codes = {"band": bands, "icp": 0, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
+    # The pump stays idle, but with no code at all its servo has nothing to balance and the operating
+    # point can fail, so a middle code is set.
+    codes = {"band": bands, "icp": 16, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
     core = core_text(setup["behavioural"], held)
     initial = operating_start(setup, f"{name}_op", core, codes) if settled else preset(setup, points[0][1])
     text = core_deck(setup, name, codes, initial, tstop, step, core, saves=("v(xcore.clk_div)",))
