@@ -8,7 +8,7 @@ import numpy as np
 
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
                    operating_start, preset_scale, print_figures, ring_frequencies, start)
-from gyrel import edges, power, rawfile, rules, spur
+from gyrel import compare, edges, power, rawfile, rules, spur
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
 PRESETS = (0.27, 0.35, 0.43)
@@ -138,6 +138,16 @@ def slope_gain(curve, frequency):
         raise SimulationFailed(f"no vctrl reaches {frequency / 1e9:g} GHz in the chosen band")
     vctrl = min(roots, key=lambda root: abs(root - volts[1]))
     return vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+def model_comparison(parameters, band, ratio, code, errors, vctrl0):
+    """The model from the transistors' start (vctrl at release, the phase error at the first compared
+    edge) through the same acquisition, and the bandwidth fitted to the transistors' response."""
+    fitted_fc, model_fc, scale = compare.fit_bandwidth(errors, parameters, band, ratio, code, vctrl0, vctrl0, errors[0])
+    modelled = compare.acquisition(parameters, band, ratio, code, vctrl0, vctrl0, errors[0], len(errors))
+    return {"model_fc_mhz": model_fc / 1e6, "fitted_fc_mhz": fitted_fc / 1e6, "fit_scale": scale,
+            "model_bw_error_pct": compare.model_bw_error_pct(fitted_fc, model_fc),
+            "step_error_pct": compare.step_error_pct(modelled, errors)}
 
 
 def main():
