@@ -1,0 +1,359 @@
+"""Block runs of the model bench: decks of a few cells each, and what they measure."""
+
+import math
+
+import numpy as np
+
+import model_measure as measure
+from bench import BENCH_INVERTER, SimulationFailed, clock, controls, finish, header, pwl, simulate, start, transient
+from gyrel import edges
+
+FREQUENCY_STEP = 1 / (6.4e9 * 50)
+PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
+CONTROL_RANGE = (0.25, 0.45)
+PRESETS = (0.27, 0.35, 0.43)
+
+# nets between blocks carry 1 fF times wire_scale, as in the core
+WIRES = ("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout", "div2_out", "fdiv",
+         "vpre", "up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ref", "fb")
+
+
+def wires(nets):
+    return [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in nets]
+
+
+def codes(**changed):
+    values = {"band": 0, "icp": 0, "divsel": 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
+    values.update(changed)
+    return values
+
+
+def presets(setup):
+    scale = setup["vdd"] / 0.70
+    return [level * scale for level in PRESETS]
+
+
+# oscillator: bias, regulator, ring, dividers and buffer
+
+BIAS = "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias"
+REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
+RING_LOADS = ["xbuf clk_buf clkout vdd 0 gyrel_buf", "cspine clkout 0 40f",
+              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "xdivn div2_out divsel2 divsel1 divsel0 fdiv vdd 0 gyrel_divn"]
+# The pump's bias inputs are diode loads of about this resistance at 5 uA.
+PUMP_BIAS_LOADS = ["rload_cp ibias_cp 0 60k", "rload_amp ibias_amp 0 60k"]
+
+
+def regulator_start(setup, name, vctrl, band, ring_amps):
+    """Node voltages of the bias cell and the regulator at a held vctrl, the ring a resistor.
+
+    ngspice finds no operating point with the ring or the dividers in place, so the oscillator's runs
+    start from these, which saves the bias cell's power-up of about 10 ns.
+    """
+    vdd = setup["vdd"]
+    lines = header(setup, name) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(band=band), vdd)
+    lines += [f"vctrl vctrl 0 {vctrl:.6f}", BIAS, REGULATOR, *PUMP_BIAS_LOADS,
+              f"rring vreg 0 {1.25 * vctrl / ring_amps:.6g}", ".op", ".end"]
+    plot = simulate(setup, name, "\n".join(lines) + "\n")
+    return {variable.removeprefix("v(").removesuffix(")"): float(plot.vector(variable)[0].real)
+            for variable in plot.variables
+            if variable.lower().startswith(("v(xbias.", "v(xreg.", "xbias.", "xreg."))}
+
+
+def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves, ring="vreg_ring"):
+    """Deck of the oscillator with vctrl and the band stepped; the ring's supply current through vring."""
+    vdd = setup["vdd"]
+    lines = header(setup, title) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(band=schedule), vdd)
+    lines += [f"vctrl vctrl 0 pwl({held})", BIAS, REGULATOR, *PUMP_BIAS_LOADS, "vring vreg vreg_ring 0",
+              f"xring {ring} band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring", *RING_LOADS]
+    lines += wires(("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout",
+                    "div2_out", "fdiv", "vpre", "ibias_cp", "ibias_amp"))
+    conditions = {"vdd": vdd, "vdrv": vdd, **initial}
+    lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in conditions.items()))
+    lines += [transient(step, tstop), ".save " + " ".join(saves)]
+    return lines
+
+
+def band_points(setup):
+    """Every band at both ends of the control range and the three presets, split in two runs.
+
+    vctrl only rises within a run, because the regulator pulls vreg down only as fast as the ring
+    discharges its 80 pF, while band changes at one vctrl settle within a nanosecond.
+    """
+    levels = [CONTROL_RANGE[0], *presets(setup), CONTROL_RANGE[1]]
+    order = []
+    for index, vctrl in enumerate(levels):
+        bands = range(8) if index % 2 == 0 else range(7, -1, -1)
+        order += [(band, vctrl) for band in bands]
+    return order[:20], order[20:]
+
+
+def read_ns(band, vctrl):
+    """Time read after settling. The ring runs at about 1.7 GHz in band 0 at 0.25 V and each band is
+    about 13 % faster, so the time leaves at least two periods at every corner."""
+    return max(0.6, 1.5 * 1.14 ** -band * (0.25 / vctrl) ** 2)
+
+
+def oscillator_run(setup, name, points, first_ns=2.5, settle_ns=0.6, ramp_ns=1.0, level_ns=1.0):
+    """Start one run of the oscillator over (band, vctrl) points; finish it with read_oscillator().
+
+    A new vctrl level is reached by a ramp of ramp_ns and then held level_ns longer than a band change,
+    because a step makes the regulator overshoot, and vreg then falls only as the ring discharges it.
+    """
+    band, vctrl = points[0]
+    initial = regulator_start(setup, f"{name}_start", vctrl, band, 1e-3)
+    initial["vreg"] = initial.get("xreg.vreg", 1.25 * vctrl)
+    lengths, held = [], [f"0 {vctrl:.6g}"]
+    for index, point in enumerate(points):
+        length = settle_ns + read_ns(*point)
+        if index == 0:
+            length += first_ns - settle_ns
+        elif point[1] != points[index - 1][1]:
+            length += ramp_ns + level_ns
+        lengths.append(length)
+    ends = np.cumsum(lengths) * 1e-9
+    starts = [0.0] + list(ends[:-1])
+    for index in range(1, len(points)):
+        if points[index][1] != points[index - 1][1]:
+            held += [f"{starts[index]:.6e} {points[index - 1][1]:.6g}",
+                     f"{starts[index] + ramp_ns * 1e-9:.6e} {points[index][1]:.6g}"]
+    tstop = float(ends[-1])
+    schedule = [(time, point[0]) for time, point in zip(starts, points)]
+    saves = ("v(clk_div)", "v(vreg)", "i(vring)")
+    lines = oscillator_lines(setup, name, schedule, " ".join(held), FREQUENCY_STEP, tstop, initial, saves)
+    lines.append(".end")
+    segments = [(end - read_ns(*point) * 1e-9, end) for point, end in zip(points, ends)]
+    return start(setup, name, "\n".join(lines) + "\n"), points, segments, tstop
+
+
+def read_oscillator(setup, started, points, segments, tstop):
+    """Frequency at clk_div, vreg and the ring's current at each point, over each segment's end."""
+    plot = finish(setup, started, tstop)
+    time = plot.time
+    rises = edges.crossings(time, plot.vector("v(clk_div)"), setup["vdd"] / 2, "rise")
+    found = []
+    for (band, vctrl), (begin, end) in zip(points, segments):
+        inside = rises[(rises > begin) & (rises <= end)]
+        if len(inside) < 2:
+            raise SimulationFailed(f"{started[0]}: clk_div has {len(inside)} rising edges at band {band}, "
+                                   f"vctrl {vctrl:.3f} V")
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        window = (inside[0], inside[-1])
+        found.append(dict(band=band, vctrl=vctrl, frequency=frequency,
+                          vreg=measure.window_mean(time, plot.vector("v(vreg)"), *window),
+                          ring_amps=measure.window_mean(time, plot.vector("i(vring)"), *window)))
+    return found
+
+
+# pump: current into a held vctrl with up-only and down-only pulses
+
+def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analysis=None, cp_en=0, ac=False):
+    """The bias cell and the pump, vctrl held, up and dn through bench inverters with real edges.
+
+    A pulse is (start, stop) in seconds, or True for a switch held on; the transient starts from the
+    operating point with the pump idle, which is where the servo settles.
+    """
+    vdd = setup["vdd"]
+    lines = header(setup, title) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}", *BENCH_INVERTER]
+    lines += controls(codes(icp=code, cp_en=cp_en), vdd)
+    lines += [f"vctrl vctrl_held 0 dc {vctrl:.6f}" + (" ac 1" if ac else ""), "vmeter vctrl_held vctrl 0", BIAS,
+              "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
+              "xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl en vdd 0 gyrel_cp"]
+    for net, pulse in (("up", up_pulse), ("dn", down_pulse)):
+        if pulse is True:
+            sources = (f"{vdd}", "0")
+        elif pulse:
+            sources = (f"pwl({pwl([(0.0, 0.0), (pulse[0], vdd), (pulse[1], 0.0)], 20e-12)})",
+                       f"pwl({pwl([(0.0, vdd), (pulse[0], 0.0), (pulse[1], vdd)], 20e-12)})")
+        else:
+            sources = ("0", f"{vdd}")
+        # two inverters from the source, as the PFD's output stages drive the switches
+        for signal, source in ((net, sources[0]), (f"{net}b", sources[1])):
+            lines += [f"v{signal} {signal}_src 0 {source}", f"r{signal} {signal}_src {signal}_a 200",
+                      f"x{signal}_1 {signal}_a {signal}_b vdrv 0 bench_inverter",
+                      f"x{signal}_2 {signal}_b {signal} vdrv 0 bench_inverter"]
+    lines += wires(("vctrl", "up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vpre"))
+    if analysis:
+        lines += analysis
+    return lines
+
+
+def pump_current_runs(setup, vctrl, codes_wanted=PUMP_CODES):
+    """Mean of the up and down currents delivered into vctrl at each code, read over each pulse's
+    flat middle against the idle current before it."""
+    up, down = (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9)
+    tstop = 3.2e-9
+    runs = []
+    for code in codes_wanted:
+        lines = pump_lines(setup, f"pump_{code}", code, vctrl, up, down,
+                           [f".tran 5p {tstop} 0 5p", ".save i(vmeter) v(xcp.vgp)", ".end"])
+        runs.append((code, "\n".join(lines) + "\n"))
+    return runs, up, down, tstop
+
+
+def read_pump(plot, up, down):
+    time, current = plot.time, plot.vector("i(vmeter)")
+    idle = measure.window_mean(time, current, 0.2e-9, 0.45e-9)
+
+    def during(pulse):
+        length = pulse[1] - pulse[0]
+        return measure.window_mean(time, current, pulse[0] + 0.4 * length, pulse[1] - 0.05 * length) - idle
+    # i(vmeter) runs from vctrl_held into vctrl: the up current flows out of the pump, against it
+    up_amps, down_amps = -during(up), during(down)
+    if not (up_amps > 0 and down_amps > 0):
+        raise SimulationFailed(f"pump: up {up_amps:.3g} A and down {down_amps:.3g} A must both flow")
+    return up_amps, down_amps, float(plot.vector("v(xcp.vgp)")[0])
+
+
+# preset path: hold asserted, presel stepped
+
+def preset_run(setup):
+    vdd = setup["vdd"]
+    low, _, high = presets(setup)
+    step_at, tstop = 30e-9, 130e-9
+    lines = header(setup, "preset") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(hold=1, presel=[(0.0, 0), (step_at, 2)]), vdd)
+    lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
+              "xlf vctrl vpre hold vdd 0 gyrel_lf", *wires(("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed"))]
+    # every capacitor starts at the low preset, the supplies charged
+    zero = zero_node(setup)
+    lines.append(f".ic v(vdd)={vdd} v(vdrv)={vdd} v(vctrl)={low:.6f} v(xlf.{zero})={low:.6f} v(vpre)={low:.6f}")
+    lines += [f".tran 20p {tstop} 0 50p uic", ".save v(vctrl) v(vpre)", ".end"]
+    plot = simulate(setup, "preset", "\n".join(lines) + "\n", tstop)
+    time, vctrl = plot.time, plot.vector("v(vctrl)")
+    settled = measure.window_mean(time, vctrl, tstop - 5e-9, tstop)
+    if abs(settled - high) > 0.02 * high:
+        raise SimulationFailed(f"preset: vctrl ends at {settled * 1e3:.1f} mV, not the high preset {high * 1e3:.1f} mV")
+    return measure.settling_tau(time, vctrl, step_at + 0.2e-9, settled), settled
+
+
+def zero_node(setup):
+    from bench import filter_node
+    return filter_node(setup["netlist"])
+
+
+# PFD reset width
+
+def pfd_run(setup):
+    """The PFD with real edges on ref and fb, loaded by the pump; both-on width with the edges together
+    and with fb 50 ps late."""
+    vdd = setup["vdd"]
+    # the operating point can leave both flip-flops set, so the first pair of edges only clears them
+    ref_rises = np.array([0.3e-9, 1.3e-9, 2.3e-9])
+    fb_rises = ref_rises + np.array([0.0, 0.0, 50e-12])
+    tstop = 3.0e-9
+    lines = pump_lines(setup, "pfd", 24, 0.35 * vdd / 0.70, cp_en=1)
+    # the pump's switches take the PFD's outputs: drop the bench's own drivers of up and dn
+    lines = [line for line in lines if not line.split()[0].lower().startswith(
+        ("vup", "vupb", "vdn", "vdnb", "rup", "rupb", "rdn", "rdnb", "xup_", "xupb_", "xdn_", "xdnb_"))]
+    lines += clock("ref", ref_rises, vdd, tstop) + clock("fb", fb_rises, vdd, tstop)
+    lines += ["xpfd ref fb cp_en up upb dn dnb vdd 0 gyrel_pfd",
+              f".tran 1p {tstop} 0 2p", ".save v(up) v(dn)", ".end"]
+    plot = simulate(setup, "pfd", "\n".join(lines) + "\n", tstop)
+    time = plot.time
+    later = time > 1.0e-9
+    widths = measure.both_high(time[later], plot.vector("v(up)")[later], plot.vector("v(dn)")[later], vdd / 2)
+    if len(widths) != 2:
+        raise SimulationFailed(f"pfd: up and dn were on together {len(widths)} times, not twice")
+    return float(np.mean(widths)), widths
+
+
+# ring as the regulator's load
+
+STATES = ((1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1), (1, 0, 1))
+
+
+def ring_capacitance(setup, operating):
+    """Average capacitance of the ring at vreg in each band, from .ac with its three nodes held in
+    each of the six states that the ring passes through in a cycle."""
+    from model_noise import ring_lines, run_control
+    vdd = setup["vdd"]
+    first = operating[0]
+    lines = ring_lines(setup, "ring_capacitance", first["band"], first["vreg"])
+    lines = [line.replace(f"vreg vreg 0 {first['vreg']:.6f}", f"vreg vreg 0 dc {first['vreg']:.6f} ac 1") for line in lines]
+    lines += [f"vphase{index} xring.phase{index} 0 0" for index in (1, 2, 3)]
+    lines += [".options sparse", ".control", "set appendwrite"]
+    for point in operating:
+        lines += [f"alter @vband{bit}[dc] = {vdd * ((point['band'] >> bit) & 1)}" for bit in range(3)]
+        lines.append(f"alter @vreg[dc] = {point['vreg']:.6f}")
+        for state in STATES:
+            lines += [f"alter @vphase{index + 1}[dc] = {point['vreg'] * high:.6f}" for index, high in enumerate(state)]
+            lines += ["ac lin 1 1e8 1e8", "write ring_capacitance.raw i(vreg)"]
+    lines += ["quit", ".endc", ".end"]
+    plots = run_control(setup, "ring_capacitance", lines, len(operating) * len(STATES))
+    values = [abs(plot.vector("i(vreg)")[0].imag) / (2 * math.pi * 1e8) for plot in plots]
+    return [float(np.mean(values[index * len(STATES):(index + 1) * len(STATES)])) for index in range(len(operating))]
+
+
+def regulator_ac(setup, operating, loads):
+    """vctrl-to-vreg response of the regulator and bias cell in each band, the ring replaced by its
+    incremental conductance and average capacitance. One copy of both cells a band, in one deck."""
+    vdd = setup["vdd"]
+    lines = header(setup, "regulator_ac") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(), vdd)
+    for index, (point, (conductance, capacitance)) in enumerate(zip(operating, loads)):
+        band = point["band"]
+        tag = f"_{index}"
+        bits = [f"b{index}_{bit}" for bit in (2, 1, 0)]
+        lines += [f"vband{index}_{bit} b{index}_{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
+        lines += [f"vctrl{tag} vctrl{tag} 0 dc {point['vctrl']:.6f} ac 1",
+                  f"xbias{tag} en hold presel1 presel0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vpre{tag} vdd 0 gyrel_bias",
+                  f"xreg{tag} vctrl{tag} vreg{tag} ibias_reg{tag} ibleed{tag} {' '.join(bits)} en vdd 0 gyrel_reg",
+                  f"rload_cp{tag} ibias_cp{tag} 0 60k", f"rload_amp{tag} ibias_amp{tag} 0 60k",
+                  f"rring{tag} vreg{tag} 0 {1 / conductance:.6g}", f"cring{tag} vreg{tag} 0 {capacitance:.6g}",
+                  *[f"cw_{net}{tag} {net}{tag} 0 {{1f*wire_scale}}" for net in ("vctrl", "vreg", "ibias_reg", "ibleed")]]
+    lines += [".ac dec 20 1e6 2e10", ".end"]
+    plot = simulate(setup, "regulator_ac", "\n".join(lines) + "\n")
+    responses = [plot.vector(f"v(vreg_{index})") / plot.vector(f"v(vctrl_{index})") for index in range(len(operating))]
+    return plot.scale.copy(), responses
+
+
+def fit_regulator(frequency, response, limit_hz=5e9):
+    """Lowest-order rational fit within 1 % of the response up to limit_hz, from one pole upward."""
+    inside = frequency <= limit_hz
+    best = None
+    for zeros, poles in ((0, 1), (1, 2), (2, 3), (3, 4)):
+        num, den = measure.fit_rational(frequency[inside], response[inside], zeros, poles)
+        if np.any(np.real(np.roots(den)) >= 0):
+            continue
+        error = measure.fit_error(num, den, frequency[inside], response[inside])
+        if best is None or error < best[2]:
+            best = (num, den, error)
+        if error < 0.01:
+            break
+    if best is None:
+        raise SimulationFailed("regulator: no stable rational fit of its response")
+    return best
+
+
+def step_check(setup, band, vctrl, ring_amps, num, den, step_v=0.008):
+    """vctrl step with the ring running, against the step response of the regulator's fit: the largest
+    difference of vreg's cycle means from the fitted response, in % of the step."""
+    vdd = setup["vdd"]
+    step_at, tstop = 1.5e-9, 4.5e-9
+    initial = regulator_start(setup, "step_start", vctrl, band, ring_amps)
+    initial["vreg"] = initial.get("xreg.vreg", 1.25 * vctrl)
+    held = pwl([(0.0, vctrl), (step_at, vctrl + step_v)], 20e-12)
+    lines = oscillator_lines(setup, "step", band, held, FREQUENCY_STEP, tstop, initial, ("v(clk_div)", "v(vreg)"))
+    lines.append(".end")
+    plot = simulate(setup, "step", "\n".join(lines) + "\n", tstop)
+    time = plot.time
+    rises = edges.crossings(time, plot.vector("v(clk_div)"), vdd / 2, "rise")
+    means, middles = measure.cycle_means(time, plot.vector("v(vreg)"), rises)
+    before = means[(middles > step_at - 0.6e-9) & (middles < step_at - 0.1e-9)]
+    after = means[middles > tstop - 0.6e-9]
+    if len(before) < 2 or len(after) < 2:
+        raise SimulationFailed("step: too few ring cycles before the step or at its end")
+    rise = np.mean(after) - np.mean(before)
+    if not rise > 0:
+        raise SimulationFailed(f"step: vreg moved by {rise * 1e3:.3f} mV for a {step_v * 1e3:.0f} mV step")
+    # A cycle mean is the response averaged over its cycle, so the fit is averaged the same way.
+    fine = np.linspace(0, tstop - step_at, 4000)
+    fitted = np.concatenate([np.zeros(1), measure.step_response(num, den, fine)[1:]])
+    area = np.concatenate([[0.0], np.cumsum(np.diff(fine) * (fitted[1:] + fitted[:-1]) / 2)])
+    use = (rises[:-1] > step_at) & (rises[1:] < tstop)
+    starts_after, ends_after = rises[:-1][use] - step_at, rises[1:][use] - step_at
+    expected = (np.interp(ends_after, fine, area) - np.interp(starts_after, fine, area)) / (ends_after - starts_after)
+    measured = (means[use] - np.mean(before)) / rise
+    return float(np.max(np.abs(measured - expected)) * 100), rise / step_v
