@@ -37,8 +37,10 @@ def presets(setup):
 
 BIAS = "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias"
 REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
+# The divide-by-2 and the buffer load the ring's outputs. The counter after the divide-by-2 does not
+# reach the ring, so its input stands in for it, which saves a quarter of the run.
 RING_LOADS = ["xbuf clk_buf clkout vdd 0 gyrel_buf", "cspine clkout 0 40f",
-              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "xdivn div2_out divsel2 divsel1 divsel0 fdiv vdd 0 gyrel_divn"]
+              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "cload_divn div2_out 0 {0.5f*cap_scale}"]
 # The pump's bias inputs are diode loads of about this resistance at 5 uA.
 PUMP_BIAS_LOADS = ["rload_cp ibias_cp 0 60k", "rload_amp ibias_amp 0 60k"]
 
@@ -68,7 +70,7 @@ def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves, 
     lines += [f"vctrl vctrl 0 pwl({held})", BIAS, REGULATOR, *PUMP_BIAS_LOADS, "vring vreg vreg_ring 0",
               f"xring {ring} band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring", *RING_LOADS]
     lines += wires(("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout",
-                    "div2_out", "fdiv", "vpre", "ibias_cp", "ibias_amp"))
+                    "div2_out", "vpre", "ibias_cp", "ibias_amp"))
     conditions = {"vdd": vdd, "vdrv": vdd, **initial}
     lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in conditions.items()))
     lines += [transient(step, tstop), ".save " + " ".join(saves)]
@@ -261,12 +263,13 @@ def pfd_run(setup):
 
 # ring as the regulator's load
 
-STATES = ((1, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 1), (0, 0, 1), (1, 0, 1))
+# Two complementary states of the three nodes. The ring's capacitance at vreg is about 0.15 pF beside
+# the regulator's 80 pF, so two states are enough, and each held operating point costs about a second.
+STATES = ((1, 0, 0), (0, 1, 1))
 
 
 def ring_capacitance(setup, operating):
-    """Average capacitance of the ring at vreg in each band, from .ac with its three nodes held in
-    each of the six states that the ring passes through in a cycle."""
+    """Average capacitance of the ring at vreg in each band, from .ac with its three nodes held."""
     from model_noise import ring_lines, run_control
     vdd = setup["vdd"]
     first = operating[0]
@@ -331,7 +334,8 @@ def step_check(setup, band, vctrl, ring_amps, num, den, step_v=0.008):
     """vctrl step with the ring running, against the step response of the regulator's fit: the largest
     difference of vreg's cycle means from the fitted response, in % of the step."""
     vdd = setup["vdd"]
-    step_at, tstop = 1.5e-9, 4.5e-9
+    # the start is an operating point with the ring as a resistor, and vreg takes about 3 ns to settle from it
+    step_at, tstop = 3.5e-9, 6.5e-9
     initial = regulator_start(setup, "step_start", vctrl, band, ring_amps)
     initial["vreg"] = initial.get("xreg.vreg", 1.25 * vctrl)
     held = pwl([(0.0, vctrl), (step_at, vctrl + step_v)], 20e-12)

@@ -94,7 +94,7 @@ def read_kicks(setup, run):
     grid = begin[-1] + np.arange(PHASE_POINTS) / PHASE_POINTS * period
     waveforms = {node: np.interp(grid, time, plot.vector(f"v(xring.{node})")) for node in NODES}
     return dict(advance_s=paired, phase=pair_phases, period_s=period, waveforms=waveforms, charge_c=charge,
-                frequency_hz=1 / period, even_s=(advances[signs > 0] + advances[signs < 0]) / 2)
+                vreg=vreg, frequency_hz=1 / period, even_s=(advances[signs > 0] + advances[signs < 0]) / 2)
 
 
 def uniform_isf(phases, values, points=PHASE_POINTS):
@@ -220,7 +220,7 @@ def run_plain(setup, name, lines):
 HELD_STEP_V = 0.015
 
 
-def held_ring_run(setup, operating, first_ns=1.0, segment_ns=0.8, read_ns=0.5):
+def held_ring_run(setup, operating, first_ns=1.0, segment_ns=0.9, read_ns=0.65):
     """The ring alone in each band on vreg held HELD_STEP_V below and above its operating point: the
     slope of its current against vreg, and its frequency on a held vreg."""
     vdd = setup["vdd"]
@@ -241,18 +241,20 @@ def held_ring_run(setup, operating, first_ns=1.0, segment_ns=0.8, read_ns=0.5):
         lines.append(f"vband{bit} band{bit}_src 0 pwl({blocks.pwl(levels, 20e-12)})")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
     lines += [f".ic v(vdd)={vdd} v(xring.phase1)={points[0][1]:.6f} v(xring.phase2)=0",
-              transient(blocks.FREQUENCY_STEP, tstop), ".save v(clk_div) i(vreg)", ".end"]
+              transient(blocks.FREQUENCY_STEP, tstop), ".save v(xring.phase1) i(vreg)", ".end"]
     plot = blocks.simulate(setup, "held_ring", "\n".join(lines) + "\n", tstop)
     time = plot.time
-    rises = edges.crossings(time, plot.vector("v(clk_div)"), vdd / 2, "rise")
+    phase1 = plot.vector("v(xring.phase1)")
     found = []
     for (band, vreg), end in zip(points, ends):
-        inside = rises[(rises > end - read_ns * 1e-9) & (rises <= end)]
-        if len(inside) < 2:
-            raise SimulationFailed(f"held_ring: clk_div has {len(inside)} rising edges in band {band} at {vreg:.3f} V")
+        # read at the ring node, since the restorer behind clk_div is still settling its bias
+        window = (time > end - read_ns * 1e-9) & (time <= end)
+        rises = edges.crossings(time[window], phase1[window], vreg / 2, "rise", required=False)
+        if len(rises) < 2:
+            raise SimulationFailed(f"held_ring: phase1 has {len(rises)} rising edges in band {band} at {vreg:.3f} V")
         # i(vreg) runs into the source's positive node, so the ring's current is its negative
-        amps = -measure.window_mean(time, plot.vector("i(vreg)"), inside[0], inside[-1])
-        found.append(dict(band=band, vreg=vreg, frequency=(len(inside) - 1) / (inside[-1] - inside[0]), ring_amps=amps))
+        amps = -measure.window_mean(time, plot.vector("i(vreg)"), rises[0], rises[-1])
+        found.append(dict(band=band, vreg=vreg, frequency=(len(rises) - 1) / (rises[-1] - rises[0]), ring_amps=amps))
     loads = []
     for low, high in zip(found[0::2], found[1::2]):
         conductance = (high["ring_amps"] - low["ring_amps"]) / (high["vreg"] - low["vreg"])
