@@ -148,6 +148,11 @@ def noise_part(setup, parameters, point, code, kicks):
         "filter resistor": (offsets, noise.resistor_contribution(transfer, offsets, setup["temp"])),
     }
     shares = noise.jitter(contributions)
+    record = {"note": "estimate from ISF kicks and .noise of the blocks, not a measured jitter",
+              "corner": setup["name"], "offset_hz": list(offsets),
+              "s_phi_rad2_hz": {name: list(psd) for name, (_, psd) in contributions.items()},
+              "rms_s": shares}
+    (setup["folder"] / "phase_noise.json").write_text(json.dumps(record, indent=1) + "\n")
     noise.plot_phase_noise(setup["folder"] / "phase_noise.png", contributions,
                            title=f"Phase noise at 6.4 GHz by source, corner {setup['name']} (estimate)")
     return shares
@@ -169,7 +174,7 @@ def cold_start(setup, parameters_path):
 
 def main():
     setup = corner()
-    print("note = rj_rms_ps and its shares are estimates from ISF kicks and .noise, not a measured jitter")
+    print("Random jitter: rj_rms_ps and its shares are estimates from ISF kicks and .noise, not a measured jitter.")
     try:
         r, c1, c2 = filter_part(setup)
         by_band = oscillator_part(setup)

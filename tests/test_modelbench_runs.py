@@ -1,0 +1,86 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model  # noqa: E402
+import model_blocks as blocks  # noqa: E402
+import model_noise as noise_runs  # noqa: E402
+from bench import SimulationFailed  # noqa: E402
+
+
+def test_band_points_cover_every_band_and_only_rise():
+    setup = {"vdd": 0.665}
+    first, second = blocks.band_points(setup)
+    every = first + second
+    assert len(every) == 40 and len(set(every)) == 40
+    for band in range(8):
+        levels = sorted(vctrl for b, vctrl in every if b == band)
+        assert levels == pytest.approx([0.25, 0.27 * 0.95, 0.35 * 0.95, 0.43 * 0.95, 0.45])
+    for run in (first, second):
+        volts = [vctrl for _, vctrl in run]
+        assert volts == sorted(volts)
+
+
+def test_read_time_leaves_two_periods_in_band_0():
+    # band 0 runs at about 1.7 GHz at 0.25 V at tt, and slower at ss
+    assert blocks.read_ns(0, 0.25) * 1e-9 * 1.2e9 >= 1.8
+    assert blocks.read_ns(7, 0.45) == pytest.approx(0.6)
+
+
+def test_uniform_isf_from_scattered_phases():
+    phases = np.array([0.93, 0.05, 0.31, 0.52, 0.77, 0.18, 0.64, 0.42])
+    values = np.sin(2 * np.pi * phases)
+    grid = noise_runs.uniform_isf(phases, values, points=12)
+    assert grid == pytest.approx(np.sin(2 * np.pi * np.arange(12) / 12), abs=0.12)
+
+
+def test_shifted_delays_by_a_fraction_of_the_cycle():
+    values = np.zeros(12)
+    values[1] = 1.0
+    later = noise_runs.shifted(values, 2 / 3)
+    assert np.argmax(later) == 9
+    assert noise_runs.shifted(later, 1 / 3)[1] == pytest.approx(1.0)
+
+
+def test_held_vreg_between_two_points():
+    load = {"points": ({"vreg": 0.44, "frequency": 6.2e9}, {"vreg": 0.47, "frequency": 6.8e9})}
+    assert noise_runs.held_vreg_for(load, 6.4e9) == pytest.approx(0.45)
+
+
+def test_trim_constant_from_the_logic(tmp_path):
+    rtl = tmp_path / "gyrel_ctrl.sv"
+    rtl.write_text("module m;\n  localparam logic [11:0] TRIM_CONSTANT = 12'd309;\nendmodule\n")
+    assert model.rtl_trim_constant(rtl) == 309
+    rtl.write_text("module m;\n  localparam logic [11:0] TRIM_CONST = 12'd309;\nendmodule\n")
+    with pytest.raises(SimulationFailed):
+        model.rtl_trim_constant(rtl)
+    rtl.write_text("  localparam logic [11:0] TRIM_CONSTANT = 12'd309;\n  localparam logic [11:0] TRIM_CONSTANT = 12'd310;\n")
+    with pytest.raises(SimulationFailed):
+        model.rtl_trim_constant(rtl)
+
+
+def test_pump_reading_signs():
+    class Plot:
+        time = np.linspace(0, 3.2e-9, 3201)
+
+        def vector(self, name):
+            if name == "v(xcp.vgp)":
+                return np.full_like(self.time, 0.49)
+            current = np.full_like(self.time, 1e-9)
+            # the up current leaves the pump into vctrl, so it runs against the meter's direction
+            current[(self.time > 0.55e-9) & (self.time < 1.5e-9)] -= 11e-6
+            current[(self.time > 2.05e-9) & (self.time < 3.0e-9)] += 12e-6
+            return current
+
+    up, down, gate = blocks.read_pump(Plot(), (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9))
+    assert (up, down, gate) == pytest.approx((11e-6, 12e-6, 0.49))
+
+    class Backwards(Plot):
+        def vector(self, name):
+            return -super().vector(name)
+    with pytest.raises(SimulationFailed):
+        blocks.read_pump(Backwards(), (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9))
