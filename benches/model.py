@@ -85,7 +85,7 @@ def operating_points(parameters, by_band):
         vctrl, ratio = chosen.get(band, (parameters.preset_v[1], None))
         measured = by_band[band]
         volts = [point["vctrl"] for point in measured]
-        points.append(dict(band=band, vctrl=vctrl, ratio=ratio,
+        points.append(dict(band=band, vctrl=vctrl, ratio=ratio, frequency=parameters.frequency(band, vctrl),
                            vreg=float(np.interp(vctrl, volts, [point["vreg"] for point in measured])),
                            ring_amps=float(np.interp(vctrl, volts, [point["ring_amps"] for point in measured]))))
     return points
@@ -119,7 +119,7 @@ def regulator_part(setup, operating):
 def noise_part(setup, parameters, point, code, kicks):
     band, vreg = point["band"], kicks["vreg"]
     density, capacitance = noise_runs.ring_noise(setup, band, vreg, kicks["waveforms"])
-    q_max = float(np.mean(capacitance["phase1"])) * vreg
+    q_max = capacitance * vreg
     gamma = noise.isf_from_kicks(noise_runs.uniform_isf(kicks["phase"], kicks["advance_s"]), kicks["charge_c"],
                                  kicks["period_s"], q_max)
     terms = noise_runs.node_terms(density)

@@ -1,12 +1,14 @@
 """Noise runs of the model bench: ring kicks, and .noise of the ring, pump and regulator."""
 
 import math
+import resource
+import subprocess
 
 import numpy as np
 
 import model_blocks as blocks
 import model_measure as measure
-from bench import SimulationFailed, check_run, finish, header, start, transient
+from bench import SimulationFailed, check_run, finish, header, simulate, start, transient
 from gyrel import edges, rawfile
 
 JITTER_STEPS = 200
@@ -110,9 +112,10 @@ def uniform_isf(phases, values, points=PHASE_POINTS):
 
 def ring_noise(setup, band, vreg, waveforms):
     """Device noise current of each ring node at PHASE_POINTS points of the cycle, every node held at
-    the voltage it has there, and each node's capacitance from .ac of the same held ring."""
+    the voltage it has there, and phase1's whole capacitance from .ac of the same held ring."""
     lines = ring_lines(setup, "ring_noise", band, vreg)
-    lines += [f"v{node} xring.{node} 0 dc {waveforms[node][0]:.6f} ac 1" for node in NODES]
+    lines += [f"v{node} xring.{node} 0 dc {waveforms[node][0]:.6f}" + (" ac 1" if node == "phase1" else "")
+              for node in NODES]
     lines += [f"hsense_{node} sense_{node} 0 v{node} 1" for node in NODES]
     # KLU gives wrong .noise results, so this deck uses Sparse
     lines += [".options sparse", ".control", "set appendwrite"]
@@ -121,26 +124,22 @@ def ring_noise(setup, band, vreg, waveforms):
         lines += [f"alter @v{node}[dc] = {waveforms[node][index]:.6f}" for node in NODES]
         for node in NODES:
             plot_number += 1
-            lines += [f"noise v(sense_{node}) v{node} {NOISE_SWEEP}",
+            lines += [f"noise v(sense_{node}) vphase1 {NOISE_SWEEP}",
                       f"write ring_noise.raw noise{2 * plot_number - 1}.onoise_spectrum"]
-        lines += ["ac lin 1 1e8 1e8", "write ring_noise.raw " + " ".join(f"i(v{node})" for node in NODES)]
+        lines += ["ac lin 1 1e8 1e8", "write ring_noise.raw i(vphase1)"]
     lines += ["quit", ".endc", ".end"]
     plots = run_control(setup, "ring_noise", lines, 4 * PHASE_POINTS)
-    density, capacitance = {node: [] for node in NODES}, {node: [] for node in NODES}
+    density, capacitance = {node: [] for node in NODES}, []
     for index in range(PHASE_POINTS):
         group = plots[4 * index:4 * index + 4]
         for node, plot in zip(NODES, group[:3]):
-            density[node].append((plot.scale, np.abs(plot.vector(plot.variables[1])) ** 2))
-        for node in NODES:
-            admittance = group[3].vector(f"i(v{node})")[0]
-            capacitance[node].append(abs(admittance.imag) / (2 * math.pi * 1e8))
-    return density, capacitance
+            density[node].append((plot.scale.copy(), np.abs(plot.vector(plot.variables[1])) ** 2))
+        capacitance.append(abs(group[3].vector("i(vphase1)")[0].imag) / (2 * math.pi * 1e8))
+    return density, float(np.mean(capacitance))
 
 
 def run_control(setup, name, lines, expected):
-    from bench import simulate  # noqa: F401  (same checks as every run)
-    import resource
-    import subprocess
+    """A deck whose .control block writes its own raw file, checked like every other run."""
     folder = setup["folder"]
     raw = folder / f"{name}.raw"
     if raw.exists():
@@ -210,7 +209,6 @@ def regulator_noise(setup, band, vctrl, conductance, capacitance):
 
 
 def run_plain(setup, name, lines):
-    from bench import simulate
     simulate(setup, name, "\n".join(lines) + "\n")
     return rawfile.read(setup["folder"] / f"{name}.raw")
 
@@ -220,14 +218,16 @@ def run_plain(setup, name, lines):
 HELD_STEP_V = 0.015
 
 
-def held_ring_run(setup, operating, first_ns=1.0, segment_ns=0.9, read_ns=0.65):
+def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
     """The ring alone in each band on vreg held HELD_STEP_V below and above its operating point: the
-    slope of its current against vreg, and its frequency on a held vreg."""
+    slope of its current against vreg, and its frequency on a held vreg. Each point is read over
+    whole periods, about `periods` of them at the frequency that the band runs at there."""
     vdd = setup["vdd"]
     points = [(point["band"], point["vreg"] + sign * HELD_STEP_V) for point in operating for sign in (-1, 1)]
-    lengths = [segment_ns] * len(points)
-    lengths[0] += first_ns
-    ends = np.cumsum(lengths) * 1e-9
+    reads = [max(0.5e-9, periods / point["frequency"]) for point in operating for _ in (-1, 1)]
+    lengths = [settle_ns * 1e-9 + read for read in reads]
+    lengths[0] += first_ns * 1e-9
+    ends = np.cumsum(lengths)
     starts = [0.0] + list(ends[:-1])
     tstop = float(ends[-1])
     lines = ring_lines(setup, "held_ring", points[0][0], points[0][1])
@@ -246,9 +246,9 @@ def held_ring_run(setup, operating, first_ns=1.0, segment_ns=0.9, read_ns=0.65):
     time = plot.time
     phase1 = plot.vector("v(xring.phase1)")
     found = []
-    for (band, vreg), end in zip(points, ends):
+    for (band, vreg), end, read in zip(points, ends, reads):
         # read at the ring node, since the restorer behind clk_div is still settling its bias
-        window = (time > end - read_ns * 1e-9) & (time <= end)
+        window = (time > end - read) & (time <= end)
         rises = edges.crossings(time[window], phase1[window], vreg / 2, "rise", required=False)
         if len(rises) < 2:
             raise SimulationFailed(f"held_ring: phase1 has {len(rises)} rising edges in band {band} at {vreg:.3f} V")

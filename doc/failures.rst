@@ -29,6 +29,21 @@ Oscillator read before the bias had started
 Settling run ending on a digital event
    The first behavioural settling run stopped with "timestep too small" exactly at its stop time, where an event of the XSPICE oscillator fell. The stop time is now set a fraction of a time step off the grid of events.
 
+Model bench
+-----------
+
+Band readings after a vctrl step
+   The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits 1 ns longer there, and steps only the band within a level.
+
+Kicks read at clk_div
+   The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles.
+
+PFD operating point with both flip-flops set
+   The PFD's run starts from an operating point, and ngspice settled it with up and dn both high. The first pair of edges only clears that state, so the reset width is read from the second and third pairs.
+
+Regulator's response against a step with the ring running (open)
+   The regulator's .ac response, with the ring replaced by its held-vreg conductance (3.1 to 3.3 times I/vreg) and 0.14 pF, has a complex pole pair near 670 MHz at tt that overshoots a step by 28 %. An 8 mV vctrl step with the ring running overshoots by 19 % and rises about 30 % slower, so the check differs from the fit by up to 20 % of the step (model bench, tt). The ring's ripple on vreg probably lowers the error amplifier's average gain. The difference is far above the loop's crossover and moves its margin by well under a degree, so the fit stands and the bench prints the check's error.
+
 PFD
 ---
 
