@@ -92,7 +92,7 @@ def operating_points(parameters, by_band):
 
 
 def regulator_part(setup, operating):
-    capacitance = blocks.ring_capacitance(setup, operating)
+    capacitance = noise_runs.ring_capacitance(setup, operating)
     for point, value in zip(operating, capacitance):
         point["capacitance"] = value
     loads = [(point["conductance"], point["capacitance"]) for point in operating]

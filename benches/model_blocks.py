@@ -1,11 +1,10 @@
 """Block runs of the model bench: decks of a few cells each, and what they measure."""
 
-import math
-
 import numpy as np
 
 import model_measure as measure
-from bench import BENCH_INVERTER, SimulationFailed, clock, controls, finish, header, pwl, simulate, start, transient
+from bench import (BENCH_INVERTER, SimulationFailed, clock, controls, filter_node, finish, header, pwl, simulate, start,
+                   transient)
 from gyrel import edges
 
 FREQUENCY_STEP = 1 / (6.4e9 * 50)
@@ -13,12 +12,8 @@ PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
 CONTROL_RANGE = (0.25, 0.45)
 PRESETS = (0.27, 0.35, 0.43)
 
-# nets between blocks carry 1 fF times wire_scale, as in the core
-WIRES = ("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout", "div2_out", "fdiv",
-         "vpre", "up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ref", "fb")
-
-
 def wires(nets):
+    """Nets between blocks carry 1 fF times wire_scale, as in the core."""
     return [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in nets]
 
 
@@ -38,9 +33,9 @@ def presets(setup):
 BIAS = "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias"
 REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
 # The divide-by-2 and the buffer load the ring's outputs. The counter after the divide-by-2 does not
-# reach the ring, so its input stands in for it, which saves a quarter of the run.
+# reach the ring, so 1 fF stands in for its clock input, which saves a quarter of the run.
 RING_LOADS = ["xbuf clk_buf clkout vdd 0 gyrel_buf", "cspine clkout 0 40f",
-              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "cload_divn div2_out 0 {0.5f*cap_scale}"]
+              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "cload_divn div2_out 0 1f"]
 # The pump's bias inputs are diode loads of about this resistance at 5 uA.
 PUMP_BIAS_LOADS = ["rload_cp ibias_cp 0 60k", "rload_amp ibias_amp 0 60k"]
 
@@ -62,13 +57,13 @@ def regulator_start(setup, name, vctrl, band, ring_amps):
             if variable.lower().startswith(("v(xbias.", "v(xreg.", "xbias.", "xreg."))}
 
 
-def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves, ring="vreg_ring"):
+def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves):
     """Deck of the oscillator with vctrl and the band stepped; the ring's supply current through vring."""
     vdd = setup["vdd"]
     lines = header(setup, title) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
     lines += controls(codes(band=schedule), vdd)
     lines += [f"vctrl vctrl 0 pwl({held})", BIAS, REGULATOR, *PUMP_BIAS_LOADS, "vring vreg vreg_ring 0",
-              f"xring {ring} band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring", *RING_LOADS]
+              "xring vreg_ring band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring", *RING_LOADS]
     lines += wires(("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout",
                     "div2_out", "vpre", "ibias_cp", "ibias_amp"))
     conditions = {"vdd": vdd, "vdrv": vdd, **initial}
@@ -150,11 +145,13 @@ def read_oscillator(setup, started, points, segments, tstop):
 
 # pump: current into a held vctrl with up-only and down-only pulses
 
-def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analysis=None, cp_en=0, ac=False):
+def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analysis=None, cp_en=0, ac=False,
+               drivers=True):
     """The bias cell and the pump, vctrl held, up and dn through bench inverters with real edges.
 
     A pulse is (start, stop) in seconds, or True for a switch held on; the transient starts from the
-    operating point with the pump idle, which is where the servo settles.
+    operating point with the pump idle, which is where the servo settles. Without drivers, up and dn
+    are left for the PFD.
     """
     vdd = setup["vdd"]
     lines = header(setup, title) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}", *BENCH_INVERTER]
@@ -162,7 +159,7 @@ def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analys
     lines += [f"vctrl vctrl_held 0 dc {vctrl:.6f}" + (" ac 1" if ac else ""), "vmeter vctrl_held vctrl 0", BIAS,
               "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
               "xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl en vdd 0 gyrel_cp"]
-    for net, pulse in (("up", up_pulse), ("dn", down_pulse)):
+    for net, pulse in (("up", up_pulse), ("dn", down_pulse)) if drivers else ():
         if pulse is True:
             sources = (f"{vdd}", "0")
         elif pulse:
@@ -219,7 +216,7 @@ def preset_run(setup):
     lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
               "xlf vctrl vpre hold vdd 0 gyrel_lf", *wires(("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed"))]
     # every capacitor starts at the low preset, the supplies charged
-    zero = zero_node(setup)
+    zero = filter_node(setup["netlist"])
     lines.append(f".ic v(vdd)={vdd} v(vdrv)={vdd} v(vctrl)={low:.6f} v(xlf.{zero})={low:.6f} v(vpre)={low:.6f}")
     lines += [f".tran 20p {tstop} 0 50p uic", ".save v(vctrl) v(vpre)", ".end"]
     plot = simulate(setup, "preset", "\n".join(lines) + "\n", tstop)
@@ -228,11 +225,6 @@ def preset_run(setup):
     if abs(settled - high) > 0.02 * high:
         raise SimulationFailed(f"preset: vctrl ends at {settled * 1e3:.1f} mV, not the high preset {high * 1e3:.1f} mV")
     return measure.settling_tau(time, vctrl, step_at + 0.2e-9, settled), settled
-
-
-def zero_node(setup):
-    from bench import filter_node
-    return filter_node(setup["netlist"])
 
 
 # PFD reset width
@@ -245,10 +237,7 @@ def pfd_run(setup):
     ref_rises = np.array([0.3e-9, 1.3e-9, 2.3e-9])
     fb_rises = ref_rises + np.array([0.0, 0.0, 50e-12])
     tstop = 3.0e-9
-    lines = pump_lines(setup, "pfd", 24, 0.35 * vdd / 0.70, cp_en=1)
-    # the pump's switches take the PFD's outputs: drop the bench's own drivers of up and dn
-    lines = [line for line in lines if not line.split()[0].lower().startswith(
-        ("vup", "vupb", "vdn", "vdnb", "rup", "rupb", "rdn", "rdnb", "xup_", "xupb_", "xdn_", "xdnb_"))]
+    lines = pump_lines(setup, "pfd", 24, presets(setup)[1], cp_en=1, drivers=False)
     lines += clock("ref", ref_rises, vdd, tstop) + clock("fb", fb_rises, vdd, tstop)
     lines += ["xpfd ref fb cp_en up upb dn dnb vdd 0 gyrel_pfd",
               f".tran 1p {tstop} 0 2p", ".save v(up) v(dn)", ".end"]
@@ -261,33 +250,7 @@ def pfd_run(setup):
     return float(np.mean(widths)), widths
 
 
-# ring as the regulator's load
-
-# Two complementary states of the three nodes. The ring's capacitance at vreg is about 0.15 pF beside
-# the regulator's 80 pF, so two states are enough, and each held operating point costs about a second.
-STATES = ((1, 0, 0), (0, 1, 1))
-
-
-def ring_capacitance(setup, operating):
-    """Average capacitance of the ring at vreg in each band, from .ac with its three nodes held."""
-    from model_noise import ring_lines, run_control
-    vdd = setup["vdd"]
-    first = operating[0]
-    lines = ring_lines(setup, "ring_capacitance", first["band"], first["vreg"])
-    lines = [line.replace(f"vreg vreg 0 {first['vreg']:.6f}", f"vreg vreg 0 dc {first['vreg']:.6f} ac 1") for line in lines]
-    lines += [f"vphase{index} xring.phase{index} 0 0" for index in (1, 2, 3)]
-    lines += [".options sparse", ".control", "set appendwrite"]
-    for point in operating:
-        lines += [f"alter @vband{bit}[dc] = {vdd * ((point['band'] >> bit) & 1)}" for bit in range(3)]
-        lines.append(f"alter @vreg[dc] = {point['vreg']:.6f}")
-        for state in STATES:
-            lines += [f"alter @vphase{index + 1}[dc] = {point['vreg'] * high:.6f}" for index, high in enumerate(state)]
-            lines += ["ac lin 1 1e8 1e8", "write ring_capacitance.raw i(vreg)"]
-    lines += ["quit", ".endc", ".end"]
-    plots = run_control(setup, "ring_capacitance", lines, len(operating) * len(STATES))
-    values = [abs(plot.vector("i(vreg)")[0].imag) / (2 * math.pi * 1e8) for plot in plots]
-    return [float(np.mean(values[index * len(STATES):(index + 1) * len(STATES)])) for index in range(len(operating))]
-
+# regulator
 
 def regulator_ac(setup, operating, loads):
     """vctrl-to-vreg response of the regulator and bias cell in each band, the ring replaced by its

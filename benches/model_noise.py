@@ -8,7 +8,7 @@ import numpy as np
 
 import model_blocks as blocks
 import model_measure as measure
-from bench import SimulationFailed, check_run, finish, header, simulate, start, transient
+from bench import SimulationFailed, check_run, controls, finish, header, pwl, simulate, start, transient
 from gyrel import edges, rawfile
 
 JITTER_STEPS = 200
@@ -108,6 +108,33 @@ def uniform_isf(phases, values, points=PHASE_POINTS):
     return np.interp(np.arange(points) / points, wrapped, repeated)
 
 
+# ring as the regulator's load
+
+# Two complementary states of the three nodes. The ring's capacitance at vreg is about 0.15 pF beside
+# the regulator's 80 pF, so two states are enough, and each held operating point costs about a second.
+STATES = ((1, 0, 0), (0, 1, 1))
+
+
+def ring_capacitance(setup, operating):
+    """Average capacitance of the ring at vreg in each band, from .ac with its three nodes held."""
+    vdd = setup["vdd"]
+    first = operating[0]
+    lines = ring_lines(setup, "ring_capacitance", first["band"], first["vreg"])
+    lines = [line.replace(f"vreg vreg 0 {first['vreg']:.6f}", f"vreg vreg 0 dc {first['vreg']:.6f} ac 1") for line in lines]
+    lines += [f"vphase{index} xring.phase{index} 0 0" for index in (1, 2, 3)]
+    lines += [".options sparse", ".control", "set appendwrite"]
+    for point in operating:
+        lines += [f"alter @vband{bit}[dc] = {vdd * ((point['band'] >> bit) & 1)}" for bit in range(3)]
+        lines.append(f"alter @vreg[dc] = {point['vreg']:.6f}")
+        for state in STATES:
+            lines += [f"alter @vphase{index + 1}[dc] = {point['vreg'] * high:.6f}" for index, high in enumerate(state)]
+            lines += ["ac lin 1 1e8 1e8", "write ring_capacitance.raw i(vreg)"]
+    lines += ["quit", ".endc", ".end"]
+    plots = run_control(setup, "ring_capacitance", lines, len(operating) * len(STATES))
+    values = [abs(plot.vector("i(vreg)")[0].imag) / (2 * math.pi * 1e8) for plot in plots]
+    return [float(np.mean(values[index * len(STATES):(index + 1) * len(STATES)])) for index in range(len(operating))]
+
+
 # ring node noise at the cycle's bias points
 
 def ring_noise(setup, band, vreg, waveforms):
@@ -198,7 +225,7 @@ def pump_noise(setup, code, vctrl):
 def regulator_noise(setup, band, vctrl, conductance, capacitance):
     vdd = setup["vdd"]
     lines = header(setup, "regulator_noise") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
-    lines += blocks.controls(blocks.codes(band=band), vdd)
+    lines += controls(blocks.codes(band=band), vdd)
     lines += [f"vctrl vctrl 0 dc {vctrl:.6f} ac 1", blocks.BIAS, blocks.REGULATOR, *blocks.PUMP_BIAS_LOADS,
               f"rring vreg 0 {1 / conductance:.6g} noisy=0", f"cring vreg 0 {capacitance:.6g}",
               *blocks.wires(("vctrl", "vreg", "ibias_reg", "ibleed", "vpre", "ibias_cp", "ibias_amp")),
@@ -238,11 +265,11 @@ def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
     lines = [line for line in lines if not line.startswith("vband")]
     for bit in range(3):
         levels = [(time, vdd * ((band >> bit) & 1)) for time, (band, _) in zip(starts, points)]
-        lines.append(f"vband{bit} band{bit}_src 0 pwl({blocks.pwl(levels, 20e-12)})")
+        lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels, 20e-12)})")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
     lines += [f".ic v(vdd)={vdd} v(xring.phase1)={points[0][1]:.6f} v(xring.phase2)=0",
               transient(blocks.FREQUENCY_STEP, tstop), ".save v(xring.phase1) i(vreg)", ".end"]
-    plot = blocks.simulate(setup, "held_ring", "\n".join(lines) + "\n", tstop)
+    plot = simulate(setup, "held_ring", "\n".join(lines) + "\n", tstop)
     time = plot.time
     phase1 = plot.vector("v(xring.phase1)")
     found = []
