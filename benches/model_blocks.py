@@ -66,7 +66,10 @@ def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves):
               "xring vreg_ring band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring", *RING_LOADS]
     lines += wires(("vctrl", "vreg", "vreg_ring", "ibias_reg", "ibleed", "clk_div", "clk_buf", "clkout",
                     "div2_out", "vpre", "ibias_cp", "ibias_amp"))
-    conditions = {"vdd": vdd, "vdrv": vdd, **initial}
+    # The restorers behind clk_div and clk_buf are AC-coupled and self-biased through 100 kOhm. From
+    # zero they take about 3 ns to start toggling at ff, -40 C, so their inputs start near their threshold.
+    restorers = {f"xring.{stage}_{node}": vdd / 2 for stage in ("div", "buf", "dummy") for node in ("coupled", "mid")}
+    conditions = {"vdd": vdd, "vdrv": vdd, **restorers, **initial}
     lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in conditions.items()))
     lines += [transient(step, tstop), ".save " + " ".join(saves)]
     return lines
@@ -92,7 +95,7 @@ def read_ns(band, vctrl):
     return max(0.6, 1.5 * 1.14 ** -band * (0.25 / vctrl) ** 2)
 
 
-def oscillator_run(setup, name, points, first_ns=2.5, settle_ns=0.6, ramp_ns=1.0, level_ns=1.0):
+def oscillator_run(setup, name, points, first_ns=3.0, settle_ns=0.6, ramp_ns=1.0, level_ns=1.0):
     """Start one run of the oscillator over (band, vctrl) points; finish it with read_oscillator().
 
     A new vctrl level is reached by a ramp of ramp_ns and then held level_ns longer than a band change,
@@ -173,6 +176,9 @@ def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analys
                       f"x{signal}_1 {signal}_a {signal}_b vdrv 0 bench_inverter",
                       f"x{signal}_2 {signal}_b {signal} vdrv 0 bench_inverter"]
     lines += wires(("vctrl", "up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vpre"))
+    # ngspice finds no operating point of the pump at ff, -40 C at code 64 without a shunt. 1 TOhm
+    # from every node to ground settles it and adds at most a picoampere.
+    lines.append(".options rshunt=1e12")
     if analysis:
         lines += analysis
     return lines
