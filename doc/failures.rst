@@ -36,7 +36,10 @@ Band readings after a vctrl step
    The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits 1 ns longer there, and steps only the band within a level.
 
 Kicks read at clk_div
-   The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles.
+   The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles. At ff, -40 C the same restorer took about 3 ns to start toggling at all in band 0 at 0.25 V, so the band runs now start its input and output at vdd/2, near its threshold.
+
+Pump without an operating point at ff
+   At ff, -40 C the pump's operating point at code 64 and the middle preset did not converge (gmin and source stepping both failed), as the first closed loop had found at code 43. The pump's decks now set ``rshunt=1e12``, which adds at most 1 pA at any node.
 
 PFD operating point with both flip-flops set
    The PFD's run starts from an operating point, and ngspice settled it with up and dn both high. The first pair of edges only clears that state, so the reset width is read from the second and third pairs.
