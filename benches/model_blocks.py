@@ -239,14 +239,22 @@ def pfd_run(setup):
     """The PFD with real edges on ref and fb, loaded by the pump; both-on width with the edges together
     and with fb 50 ps late."""
     vdd = setup["vdd"]
-    # the operating point can leave both flip-flops set, so the first pair of edges only clears them
+    vctrl = presets(setup)[1]
+    # ngspice finds no operating point of the PFD with the pump at ff, -40 C, so the run starts with
+    # uic from the bias cell's and the pump's own operating point, and the PFD from zero. The first
+    # pair of edges only clears whatever state the flip-flops start in.
+    idle = simulate(setup, "pfd_start", "\n".join(pump_lines(setup, "pfd_start", 24, vctrl, analysis=[".op", ".end"])) + "\n")
+    initial = {name.removeprefix("v(").removesuffix(")"): float(idle.vector(name)[0].real) for name in idle.variables
+               if name.lower().startswith(("v(xbias.", "v(xcp.", "xbias.", "xcp.")) and "#" not in name}
     ref_rises = np.array([0.3e-9, 1.3e-9, 2.3e-9])
     fb_rises = ref_rises + np.array([0.0, 0.0, 50e-12])
     tstop = 3.0e-9
-    lines = pump_lines(setup, "pfd", 24, presets(setup)[1], cp_en=1, drivers=False)
+    lines = pump_lines(setup, "pfd", 24, vctrl, cp_en=1, drivers=False)
+    conditions = {"vdd": vdd, "vdrv": vdd, "vctrl": vctrl, **initial}
+    lines.append(".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in conditions.items()))
     lines += clock("ref", ref_rises, vdd, tstop) + clock("fb", fb_rises, vdd, tstop)
     lines += ["xpfd ref fb cp_en up upb dn dnb vdd 0 gyrel_pfd",
-              f".tran 1p {tstop} 0 2p", ".save v(up) v(dn)", ".end"]
+              f".tran 1p {tstop} 0 2p uic", ".save v(up) v(dn)", ".end"]
     plot = simulate(setup, "pfd", "\n".join(lines) + "\n", tstop)
     time = plot.time
     later = time > 1.0e-9
