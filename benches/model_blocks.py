@@ -176,9 +176,9 @@ def pump_lines(setup, title, code, vctrl, up_pulse=None, down_pulse=None, analys
                       f"x{signal}_1 {signal}_a {signal}_b vdrv 0 bench_inverter",
                       f"x{signal}_2 {signal}_b {signal} vdrv 0 bench_inverter"]
     lines += wires(("vctrl", "up", "upb", "dn", "dnb", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vpre"))
-    # ngspice finds no operating point of the pump at ff, -40 C at code 64 without a shunt. 1 TOhm
-    # from every node to ground settles it and adds at most a picoampere.
-    lines.append(".options rshunt=1e12")
+    # ngspice finds no operating point of the pump at ff, -40 C at some codes and control voltages
+    # without a shunt. 10 GOhm from every node to ground settles it and adds at most 74 pA.
+    lines.append(".options rshunt=1e10")
     if analysis:
         lines += analysis
     return lines

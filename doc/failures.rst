@@ -39,10 +39,10 @@ Kicks read at clk_div
    The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles. At ff, -40 C the same restorer took about 3 ns to start toggling at all in band 0 at 0.25 V, so the band runs now start its input and output at vdd/2, near its threshold.
 
 Pump without an operating point at ff
-   At ff, -40 C the pump's operating point at code 64 and the middle preset did not converge (gmin and source stepping both failed), as the first closed loop had found at code 43. The pump's decks now set ``rshunt=1e12``, which adds at most 1 pA at any node.
+   At ff, -40 C the pump's operating point did not converge at code 64 and the middle preset, nor at code 29 and 377 mV (gmin and source stepping both failed), as the first closed loop had found at code 43. ``rshunt=1e12`` was enough for the first and not the second. The pump's decks now set ``rshunt=1e10``, which adds at most 74 pA at any node.
 
-PFD operating point with both flip-flops set
-   The PFD's run starts from an operating point, and ngspice settled it with up and dn both high. The first pair of edges only clears that state, so the reset width is read from the second and third pairs.
+PFD run from an operating point
+   The PFD's run first started from an operating point of the PFD, pump and bias cell. At tt ngspice settled it with up and dn both high, and at ff, -40 C it found none. The run now starts with uic from the operating point of the bias cell and the pump alone, with the PFD from zero, and the reset width is read from the second and third pairs of edges.
 
 Regulator's response against a step with the ring running (open)
    The regulator's .ac response, with the ring replaced by its held-vreg conductance (3.1 to 3.3 times I/vreg) and 0.14 pF, has a complex pole pair near 670 MHz at tt that overshoots a step by 28 %. An 8 mV vctrl step with the ring running overshoots by 19 % and rises about 30 % slower, so the check differs from the fit by up to 20 % of the step (model bench, tt). The ring's ripple on vreg probably lowers the error amplifier's average gain. The difference is far above the loop's crossover and moves its margin by well under a degree, so the fit stands and the bench prints the check's error.
