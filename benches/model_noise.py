@@ -110,9 +110,9 @@ def uniform_isf(phases, values, points=PHASE_POINTS):
 
 # ring as the regulator's load
 
-# Two complementary states of the three nodes. The ring's capacitance at vreg is about 0.15 pF beside
-# the regulator's 80 pF, so two states are enough, and each held operating point costs about a second.
-STATES = ((1, 0, 0), (0, 1, 1))
+# One state of the three nodes. The ring's capacitance at vreg is 0.11 to 0.14 pF beside the regulator's
+# 80 pF, and a held operating point costs up to 5 CPU-s at ff, -40 C.
+STATES = ((1, 0, 0),)
 
 
 def ring_capacitance(setup, operating):
