@@ -45,7 +45,7 @@ PFD run from an operating point
    The PFD's run first started from an operating point of the PFD, pump and bias cell. At tt ngspice settled it with up and dn both high, and at ff, -40 C it found none. The run now starts with uic from the operating point of the bias cell and the pump alone, with the PFD from zero, and the reset width is read from the second and third pairs of edges.
 
 Regulator's response against a step with the ring running (open)
-   The regulator's .ac response, with the ring replaced by its held-vreg conductance (3.1 to 3.3 times I/vreg) and 0.14 pF, has a complex pole pair near 670 MHz at tt that overshoots a step by 28 %. An 8 mV vctrl step with the ring running overshoots by 19 % and rises about 30 % slower, so the check differs from the fit by up to 20 % of the step (model bench, tt). The ring's ripple on vreg probably lowers the error amplifier's average gain. The difference is far above the loop's crossover and moves its margin by well under a degree, so the fit stands and the bench prints the check's error.
+   The regulator's .ac response, with the ring replaced by its held-vreg conductance (2.7 to 3.5 times I/vreg over the three corners) and about 0.13 pF, has a complex pole pair near 670 MHz at tt that overshoots a step by 28 %. An 8 mV vctrl step with the ring running overshoots by 19 % and rises about 30 % slower, so the check differs from the fit by up to 20 % of the step at tt, 21 % at ss and 28 % at ff (model bench). The ring's ripple on vreg probably lowers the error amplifier's average gain. The difference lies far above the loop's crossover and moves its margin by well under a degree, so the fit stands and the bench prints the check's error.
 
 PFD
 ---
