@@ -1,339 +1,471 @@
 #!/usr/bin/env python3
-"""Pump bench: currents into a held vctrl under real PFD pulses, with and without offsets."""
+"""Pump bench: currents into a held vctrl with the servo settled, with and without offsets."""
 
 import re
 import sys
 
 import numpy as np
 
-from bench import (BENCH_INVERTER, FREF, SimulationFailed, clock, corner, finish, print_figures, pwl, start)
+from bench import BENCH_INVERTER, FREF, SimulationFailed, finish, print_figures, pwl, pwl_clock, simulate, start
+from bench import corner as read_corner
 from gyrel import pump, rawfile
 
 PERIOD = 1 / FREF
 
-# A widening of 1 ns is long against the 30 to 55 ps reset and the switching edges, so the
-# charge that does not cancel between a widened and a lock-like period stays well under 1 % of
-# I times the widening, and it ends before mid-period, which leaves the servo an idle gap.
-WIDTH = 1e-9
+CONTROL_RANGE = (0.25, 0.35, 0.45)
+TRIMMED_CODES = (14, 23, 43)
+END_CODES = (1, 127)
+PULSED_CODE = 23
+POINTS = [(vctrl, code) for vctrl in CONTROL_RANGE for code in TRIMMED_CODES]
+MIDDLE = (0.35, PULSED_CODE)
 
-# Charge is counted from 1.1 ns before each reference edge, so that a widened pulse, which starts
-# 1 ns early, falls inside its own period.
-WINDOW = (-1.1e-9, PERIOD - 1.1e-9)
-
-TRAIN = 6
-SETTLE_NS = 240.0
-EN_AT_NS = 1.0
-PULSED_STEP = 10e-12
-IDLE_STEP = 100e-12
-SERVO_TOLERANCE = 1e-3
 OFFSET = 15e-3
 SIGMA = 5e-3
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 157, 163)
 
-CONTROL_RANGE = (0.25, 0.35, 0.45)
-TRIMMED_CODES = (14, 43)
-END_CODES = (1, 127)
+# idle power-up
+EN_AT = 1e-9
+IDLE_STOP = 110e-9
+IDLE_STOP_OTHERS = 50e-9
+IDLE_STEP = 200e-12
+SERVO_TOLERANCE = 1e-3
 
-# lock codes and vctrl of the settling runs at each corner
-LOCK_POINTS = {"tt": (0.3575, 23), "ss": (0.3338, 22), "ff": (0.3771, 29)}
+# Quasi-static reading. Each case starts from its own operating point in idle, which is the state
+# the servo settles to (the hold capacitor is open in DC), so no case needs an idle transient of
+# its own. The PFD then holds up or dn on, and the current is read once the switching nodes have
+# settled, long before the hold capacitor droops (about 10 uV a ns). These runs use gear: trap
+# rings from step to step in the held node's current, the other copies of a deck set the steps,
+# and the same case then read up to 0.25 % apart, against 0.03 % with gear.
+CP_EN_AT = 0.05e-9
+EDGE_AT = 0.3e-9
+HELD_STOP = 1.4e-9
+READ_FROM = 0.8e-9
+HELD_STEP = 0.2e-9
 
-WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "vout", "ibias_cp", "ibias_amp", "vpre", "en", "cp_en")
+# Pulsed check. The servo only sees the off branch between pulses, and every pulse drives the
+# off branch from the buffer instead, so lock-like periods can move the servo to a balance of
+# their own. The train must bring the up gate to within PULSED_TOLERANCE a period of that
+# balance over its last LAST_PERIODS, or the run fails. From the idle operating point the gate
+# moves 0.2 mV in three periods and then stays within 10 uV (tt, 0.25 V), so eight are enough.
+TRAIN = 8
+LAST_PERIODS = 3
+PULSED_TOLERANCE = 0.1e-3
+
+# A widening of 1 ns is long against the 30 to 55 ps reset and the switching edges, and it ends
+# before mid-period, which leaves the servo an idle gap. Charge is counted from 1.1 ns before
+# each reference edge, so that a widened pulse falls inside its own period.
+WIDTH = 1e-9
+WINDOW = (-1.1e-9, PERIOD - 1.1e-9)
+
+# Steps of 25 ps stop on "timestep too small" a few edges into the train; 10 ps runs through.
+PULSED_STEP = 10e-12
+
+# Sensitivities are read at the bottom of the control range, where the buffer and the sinks have
+# the least headroom, with a code that turns the device on. Seeds are read at every vctrl with
+# the least trimmed code.
+SENSE_VCTRL = CONTROL_RANGE[0]
+SEED_CODE = TRIMMED_CODES[0]
+
+# Copies side by side share a process start, but the operating point's cost grows faster than
+# the deck beyond about four copies.
+COPIES_PER_DECK = 4
+
+WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "vout", "ibias_cp", "ibias_amp", "vpre")
 
 
-# offsets
+# devices with offsets
 
-# Devices that carry threshold offsets, by cell, with the sign pattern inside each group: the
-# members of a group act the same way on the mismatch when their offsets follow the pattern
-# (a pair or a mirror pulls against itself, parallel fingers pull together). Logic gates carry none.
-GROUPS = {
-    "cp": {
-        "servo_pair": {"N38": 1, "N39": -1},
-        "servo_load": {"N40": 1, "N41": -1},
-        "tails": {"N2": 1, "N37": -1, "N46": -1},
-        "buffer_pair": {"N47": 1, "N48": -1},
-        "buffer_pullup": {"N49": -1, "N51": 1},
-        "buffer_pulldown": {"N50": -1, "N52": 1, "N53": -1, "N54": 1},
-        "hold_switch": {"N42": 1, "N45": 1, "N43": -1, "N44": -1},
-        "buffer_switch": {"N55": 1, "N56": -1},
-        "up_switch": {"N31": 1, "N32": -1},
-        "up_dummy": {"N33": 1},
-        "down_switch": {"N34": 1, "N35": -1},
-        "down_dummy": {"N36": 1},
-        "up_sources": {f"N{n}": 1 for n in range(17, 30, 2)},
-        "up_code": {f"N{n}": 1 for n in range(18, 31, 2)},
-        "down_sinks": {"N1": -1} | {f"N{n}": 1 for n in range(3, 16, 2)},
-        "down_code": {f"N{n}": 1 for n in range(4, 17, 2)},
-        "preset": {"N109": 1, "N110": -1},
-    },
-    "bias": {
-        "reference_pair": {"N8": 1, "N9": -1, "N10": 1, "N11": -1},
-        "reference_mirror": {"N13": 1, "N14": -1, "N15": -1},
-        "reference_tail": {"N5": 1, "N6": -1},
-    },
+# Every device in both current paths, the servo, the buffer and the bias cell's pump reference.
+# Logic gates carry none.
+OFFSET_DEVICES = {
+    "cp": ["N1"] + [f"N{n}" for n in range(3, 57)] + ["N109", "N110"],
+    "bias": ["N5", "N6", "N8", "N9", "N10", "N11", "N13", "N14", "N15"],
 }
+LOGIC = {"cp": {"N57", "N58"} | {f"N{n}" for n in range(59, 67)}}
 
 
-def devices():
-    return [(cell, device) for cell, groups in GROUPS.items() for group in groups.values() for device in group]
+def offset_devices():
+    return [(cell, device) for cell, names in OFFSET_DEVICES.items() for device in names
+            if device not in LOGIC.get(cell, ())]
 
 
-def offset_netlist(setup, name, offsets):
-    """A copy of the cells with delvtrand on the given (cell, device) instances, in the run folder.
+def sense_code(key):
+    """The least trimmed code that turns on a source, sink or code switch of the device's bit."""
+    cell, device = key
+    number = int(device[1:])
+    if cell == "cp" and 3 <= number <= 30:
+        bit = (number - 3) // 2 if number <= 16 else (number - 17) // 2
+        for code in TRIMMED_CODES:
+            if code >> bit & 1:
+                return code
+    return TRIMMED_CODES[0]
+
+
+def seeded_offsets(seed):
+    generator = np.random.default_rng(seed)
+    return {key: float(generator.normal(0.0, SIGMA)) for key in offset_devices()}
+
+
+def variant_cells(setup, variant, offsets):
+    """gyrel_cp and gyrel_bias renamed for one variant, with delvtrand on the given devices.
 
     delvtrand lowers the threshold's magnitude for both device types in BSIM-CMG, so a positive
     offset makes an nfet or a pfet stronger.
     """
     text = setup["netlist"].read_text()
     found = set()
-
-    def mark(cell):
-        def edit(match):
-            body = match[0].split("\n")
-            for index, line in enumerate(body):
-                words = line.split()
-                key = (cell, words[0]) if words else None
-                if key in offsets:
-                    end = index
-                    while end + 1 < len(body) and body[end + 1].startswith("+"):
-                        end += 1
-                    body[end] += f" delvtrand={offsets[key]:.6g}"
-                    found.add(key)
-            return "\n".join(body)
-        return edit
-
-    for cell in GROUPS:
-        text, count = re.subn(rf"(?ims)^\.subckt\s+gyrel_{cell}\b.*?^\.ends\b", mark(cell), text)
-        if count != 1:
-            raise SimulationFailed(f"{setup['netlist']} holds {count} definitions of gyrel_{cell}")
+    bodies = []
+    for cell in OFFSET_DEVICES:
+        match = re.search(rf"(?ims)^\.subckt\s+gyrel_{cell}\b.*?^\.ends\b", text)
+        if not match:
+            raise SimulationFailed(f"{setup['netlist']} has no gyrel_{cell}")
+        lines = match[0].split("\n")
+        lines[0] = re.sub(rf"(?i)gyrel_{cell}\b", f"gyrel_{cell}_{variant}", lines[0], count=1)
+        for index, line in enumerate(lines):
+            words = line.split()
+            key = (cell, words[0]) if words else None
+            if key in offsets:
+                end = index
+                while end + 1 < len(lines) and lines[end + 1].startswith("+"):
+                    end += 1
+                lines[end] += f" delvtrand={offsets[key]:.6g}"
+                found.add(key)
+        bodies.append("\n".join(lines))
     missing = set(offsets) - found
     if missing:
         raise SimulationFailed(f"no instance {', '.join(sorted(f'{c}.{d}' for c, d in missing))} in the netlist")
-    path = setup["folder"] / f"{name}.cells.spice"
-    path.write_text(text)
-    return path
-
-
-def group_offsets(signs, size=OFFSET):
-    """Offsets for every device from a sign for each group, following the group's pattern."""
-    return {(cell, device): size * signs[(cell, group)] * pattern
-            for cell, groups in GROUPS.items() for group, members in groups.items()
-            for device, pattern in members.items()}
-
-
-def seeded_offsets(seed):
-    generator = np.random.default_rng(seed)
-    return {key: float(generator.normal(0.0, SIGMA)) for key in devices()}
+    return "\n".join(bodies) + "\n"
 
 
 # decks
 
-def pump_deck(setup, name, netlist, point, tstop, step, ic=None, ref=None, fb=None, saves=()):
-    """The PFD, pump, filter and bias cell with vctrl held at point = (vctrl, code).
+def step_source(name, rise, vdd, edge=20e-12):
+    return f"v{name} {name}_src 0 pwl(0 0 {rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {vdd:.6g})"
 
-    Without ic the run powers up: en rises at EN_AT_NS and cp_en stays low. With ic the run starts
-    from that settled state with en high, and cp_en rises before the first clock edge.
+
+def copy_lines(setup, tag, point, ref=None, fb=None, variant=None):
+    """The PFD, pump and bias cell of one copy, the pump driving a held vctrl through a 0 V source.
+
+    ref and fb are None (held low), a time for one rise that stays high, or a list of clock rises.
     """
     vdd = setup["vdd"]
     vctrl, code = point
-    lines = [f"Gyrel pump {name}", f'.include "{setup["header"]}"', f'.include "{netlist}"',
-             f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
-    if ic is None:
-        en = f"pwl({pwl([(0.0, 0.0), (EN_AT_NS * 1e-9, vdd)], 20e-12)})"
-        cp_en = "0"
-    else:
-        en = f"{vdd}"
-        cp_en = f"pwl({pwl([(0.0, 0.0), (0.3e-9, vdd)], 20e-12)})"
-    lines += [f"ven en_src 0 {en}", "ren en_src en 1k", f"vcp_en cp_en_src 0 {cp_en}", "rcp_en cp_en_src cp_en 1k"]
+    cp, bias = ("gyrel_cp", "gyrel_bias") if variant is None else (f"gyrel_cp_{variant}", f"gyrel_bias_{variant}")
+    lines = []
     for bit in range(7):
-        lines += [f"vicp{bit} icp{bit}_src 0 {vdd * ((code >> bit) & 1):.6g}", f"ricp{bit} icp{bit}_src icp{bit} 1k"]
-    lines += ["vhold hold 0 0", "vpresel1 presel1 0 0", f"vpresel0 presel0 0 {vdd}"]
-    lines += BENCH_INVERTER + clock("ref", ref, vdd, tstop) + clock("fb", fb, vdd, tstop)
+        lines += [f"vicp{bit}__{tag} icp{bit}__{tag}_src 0 {vdd * ((code >> bit) & 1):.6g}",
+                  f"ricp{bit}__{tag} icp{bit}__{tag}_src icp{bit}__{tag} 1k"]
+    for net, rises in (("ref", ref), ("fb", fb)):
+        name = f"{net}__{tag}"
+        if rises is None:
+            lines.append(f"v{name} {name}_src 0 0")
+        elif np.isscalar(rises):
+            lines.append(step_source(name, rises, vdd))
+        else:
+            lines.append(f"v{name} {name}_src 0 pwl({pwl_clock(rises, vdd, setup['tstop'])})")
+        lines += [f"r{name} {name}_src {name}_a 200", f"x{name}_drv1 {name}_a {name}_b vdrv 0 bench_inverter",
+                  f"x{name}_drv2 {name}_b {name} vdrv 0 bench_inverter"]
+    codes = " ".join(f"icp{bit}__{tag}" for bit in range(6, -1, -1))
+    lines += [f"xpfd__{tag} ref__{tag} fb__{tag} cp_en up__{tag} upb__{tag} dn__{tag} dnb__{tag} vdd 0 gyrel_pfd",
+              f"xcp__{tag} up__{tag} upb__{tag} dn__{tag} dnb__{tag} ibias_cp__{tag} ibias_amp__{tag} {codes} vout__{tag} en vdd 0 {cp}",
+              f"vsense__{tag} vout__{tag} vctrl__{tag} 0",
+              f"vheld__{tag} vctrl__{tag} 0 {vctrl:.6g}",
+              f"xbias__{tag} en hold presel1 presel0 ibias_cp__{tag} ibias_reg__{tag} ibias_amp__{tag} ibleed__{tag} vpre__{tag} vdd 0 {bias}",
+              f"rreg__{tag} ibias_reg__{tag} 0 80k", f"rbleed__{tag} ibleed__{tag} 0 80k"]
+    lines += [f"cw_{net}__{tag} {net}__{tag} 0 {{1f*wire_scale}}" for net in WIRES]
+    return lines
 
-    # The pump drives vctrl through a 0 V source, so the filter's charging and its switches'
-    # leakage stay out of the pump's measured current.
-    lines += ["xpfd ref fb cp_en up upb dn dnb vdd 0 gyrel_pfd",
-              "xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vout en vdd 0 gyrel_cp",
-              "vsense vout vctrl 0",
-              "xlf vctrl vpre hold vdd 0 gyrel_lf",
-              "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
-              "rreg ibias_reg 0 80k", "rbleed ibleed 0 80k",
-              f"vheld vctrl 0 {vctrl:.6g}"]
-    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in WIRES]
 
-    # With en low the servo carries no current, so its load diode and the up gate tied to it float
-    # up to vdd. The power-up starts them there, the farthest they can be from balance.
-    if ic is None:
-        lines.append(f".ic v(vdd)={vdd} v(vdrv)={vdd} v(vctrl)={vctrl:.6g} v(vout)={vctrl:.6g} v(xlf.vzero)={vctrl:.6g} "
-                     f"v(xcp.vgp)={vdd} v(xcp.servomirror)={vdd}")
-    else:
-        lines += [f".ic v({node})={volts:.9g}" for node, volts in ic.items()]
-    # The default reltol loses Newton convergence on the en edge at the idle run's long steps.
-    lines.append(".options reltol=1e-4")
-    # A first step as long as the idle run's largest one fails on the en edge, so it starts at 20 ps.
-    lines.append(f".tran {min(step, 20e-12):.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g} uic")
+def deck(setup, name, copies, variants, tstop, step, en_at=None, cp_en_at=None, initial=(), uic=False, saves=(),
+         analysis=(), options=""):
+    """One deck of copies [(tag, point, ref, fb, variant)], with the variants' cells {name: text}.
+    Without tstop it runs the analysis lines given instead of a transient."""
+    vdd = setup["vdd"]
+    setup["tstop"] = tstop
+    lines = [f"Gyrel pump {name}", f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
+    for variant in sorted({copy[4] for copy in copies if copy[4] is not None}):
+        path = setup["folder"] / f"cells_{variant}.spice"
+        path.write_text(variants[variant])
+        lines.append(f'.include "{path}"')
+    lines += [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    for net, at in (("en", en_at), ("cp_en", cp_en_at)):
+        source = f"{vdd}" if at is None else f"pwl({pwl([(0.0, 0.0), (at, vdd)], 20e-12)})"
+        if net == "cp_en" and at is None:
+            source = "0"
+        lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} 1k"]
+    lines += ["vhold hold 0 0", "vpresel1 presel1 0 0", f"vpresel0 presel0 0 {vdd}", "cw_en en 0 {1f*wire_scale}"]
+    lines += BENCH_INVERTER
+    for tag, point, ref, fb, variant in copies:
+        lines += copy_lines(setup, tag, point, ref, fb, variant)
+    keyword = ".ic" if uic else ".nodeset"
+    lines += [f"{keyword} v({node})={volts:.9g}" for node, volts in initial]
+    # The default reltol loses Newton convergence on the en edge at long steps.
+    lines.append(f".options reltol=1e-4 {options}".strip())
+    if tstop is not None:
+        first = min(step, 20e-12)
+        lines.append(f".tran {first:.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g}" + (" uic" if uic else ""))
+    lines += list(analysis)
     if saves:
         lines.append(".save " + " ".join(saves))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def state(plot):
-    """Every node voltage at the end of a run, for the next run's .ic."""
-    nodes = {}
+# settled states
+
+def copy_state(plot, tag, index=-1):
+    """Node voltages of one copy at one sample, with the copy's tag replaced by {tag}."""
+    state = {}
+    marker = f"__{tag}"
     for variable in plot.variables[1:]:
         name = variable.strip().lower()
         name = name[2:-1] if name.startswith("v(") else name
-        if name.startswith("i(") or name.endswith("#branch") or "#" in name:
+        if name.startswith("i(") or "#" in name or marker not in name:
             continue
-        nodes[name] = float(plot.vector(variable)[-1])
-    if "xcp.vgp" not in nodes:
-        raise SimulationFailed("the idle run saved no pump nodes")
-    return nodes
+        state[name.replace(marker, "__{tag}")] = float(plot.vector(variable)[index])
+    if "xcp__{tag}.vgp" not in state:
+        raise SimulationFailed(f"the idle run saved no pump nodes of copy {tag}")
+    return state
 
 
-def edges_for(width_up, width_down, count):
-    """Reference and feedback rises: a lock-like train, one widened up and one widened down pulse."""
-    rises = 1e-9 + np.arange(count) * PERIOD
-    ref, fb = rises.copy(), rises.copy()
-    ref[TRAIN] -= width_up
-    fb[TRAIN + 3] -= width_down
-    return rises, ref, fb
+def for_copy(state, tag, skip=("vctrl__", "vout__", "icp")):
+    return [(node.replace("{tag}", tag), volts) for node, volts in state.items() if not node.startswith(skip)]
 
 
 # runs
 
-class Case:
-    """One point of one netlist. The idle run powers up and settles the servo; the pulsed run starts
-    from the settled state of its own idle run or of another case at the same point."""
-
-    def __init__(self, label, netlist, point, settled=None):
-        self.label, self.netlist, self.point = label, netlist, point
-        self.ic = settled.ic if settled is not None else None
-
-
-def run_cases(setup, cases, stage):
-    """Runs every case's stage ("idle" or "pulsed"), two ngspice processes at a time."""
-    queue = list(cases)
-    running = []
+def run_decks(setup, decks):
+    """Runs [(name, text, tstop)], two ngspice processes at a time, and returns the plots by name."""
+    queue, running, plots = list(decks), [], {}
     while queue or running:
         while queue and len(running) < 2:
-            case = queue.pop(0)
-            running.append((case, start(setup, f"{case.label}_{stage}", deck_for(setup, case, stage))))
-        case, started = running.pop(0)
-        plot = finish(setup, started, case.tstop)
-        if stage == "idle":
-            case.idle = plot
-            case.ic = state(plot)
-        else:
-            case.pulsed = plot
-            case.iup, case.idn, case.lock = currents(case)
-            case.mismatch = pump.mismatch_pct(case.iup, case.idn)
-            print(f"# {case.label} at {case.point[0]:.4f} V, code {case.point[1]}: up {case.iup * 1e6:.3f} uA, "
-                  f"down {case.idn * 1e6:.3f} uA, {case.mismatch:+.2f} %, lock-like charge {case.lock * 1e15:+.3f} fC")
-            sys.stdout.flush()
+            name, text, tstop = queue.pop(0)
+            running.append((start(setup, name, text), tstop))
+        started, tstop = running.pop(0)
+        plots[started[0]] = finish(setup, started, tstop)
+    return plots
 
 
-def deck_for(setup, case, stage):
-    if stage == "idle":
-        case.tstop = SETTLE_NS * 1e-9
-        return pump_deck(setup, f"{case.label}_idle", case.netlist, case.point, case.tstop, IDLE_STEP,
-                         saves=())
-    case.rises, ref, fb = edges_for(WIDTH, WIDTH, TRAIN + 4)
-    case.tstop = case.rises[-1] + WINDOW[1] + 0.05e-9
-    return pump_deck(setup, f"{case.label}_pulsed", case.netlist, case.point, case.tstop, PULSED_STEP, case.ic,
-                     ref, fb, saves=("i(vsense)", "v(xcp.vgp)", "v(xcp.voff)"))
+def stage_cpu(setup, prefix):
+    return sum(seconds for name, seconds in setup["cpu_s"].items() if name.startswith(prefix))
 
 
-def currents(case):
-    """Up and down currents and the lock-like period's charge of a pulsed run."""
-    plot = case.pulsed
-    time, current = plot.time, plot.vector("i(vsense)")
-    charges = [pump.charge(time, current, rise + WINDOW[0], rise + WINDOW[1]) for rise in case.rises[1:]]
-    charges = [np.nan] + charges
-    lock = float(np.mean(charges[TRAIN - 2:TRAIN]))
-    iup, idn = pump.pulse_currents(lock, charges[TRAIN], charges[TRAIN + 2], charges[TRAIN + 3], WIDTH)
-    return iup, idn, lock
+def power_up(setup, codes):
+    """Idle power-up at the middle of the control range, one run a code: en rises, cp_en stays low,
+    nothing switches. Returns the middle code's run and every code's end state.
+
+    With en low the servo carries no current, so its load diode and the up gate float up to vdd.
+    The runs start them there, the farthest they can be from balance. Only the middle code's run
+    must show the settling; the others end a few mV from balance, which is close enough for the
+    DC sweeps that start from them.
+    """
+    vdd = setup["vdd"]
+    decks = []
+    for code in codes:
+        tag, point = f"i{code}", (CONTROL_RANGE[1], code)
+        initial = [("vdd", vdd), ("vdrv", vdd), (f"vctrl__{tag}", point[0]), (f"vout__{tag}", point[0]),
+                   (f"xcp__{tag}.vgp", vdd), (f"xcp__{tag}.servomirror", vdd)]
+        tstop = IDLE_STOP if point == MIDDLE else IDLE_STOP_OTHERS
+        text = deck(setup, f"idle_{code}", [(tag, point, None, None, None)], {}, tstop, IDLE_STEP, en_at=EN_AT,
+                    initial=initial, uic=True)
+        decks.append((f"idle_{code}", text, tstop))
+    plots = run_decks(setup, decks)
+    states = {code: copy_state(plots[f"idle_{code}"], f"i{code}") for code in codes}
+    return plots[f"idle_{MIDDLE[1]}"], f"i{MIDDLE[1]}", states
 
 
-def servo_settle_ns(case):
+def idle_states(setup, starts):
+    """Idle operating points at every vctrl of the control range for each code, each a DC sweep of
+    vctrl out from the middle, so every solution starts from its neighbour's."""
+    states = {}
+    low, middle, high = CONTROL_RANGE
+    for code, start_state in starts.items():
+        tag, name = f"c{code}", f"sweep_{code}"
+        sweeps = [f".dc vheld__{tag} {middle} {high + 1e-6} {(high - middle) / 2}",
+                  f".dc vheld__{tag} {middle} {low - 1e-6} {(low - middle) / 2}"]
+        text = deck(setup, name, [(tag, (middle, code), None, None, None)], {}, None, None,
+                    initial=for_copy(start_state, tag), analysis=sweeps)
+        simulate(setup, name, text)
+        for plot in rawfile.read(setup["folder"] / f"{name}.raw"):
+            for vctrl in CONTROL_RANGE:
+                near = np.flatnonzero(np.abs(plot.scale - vctrl) < 1e-5)
+                if near.size:
+                    states[(vctrl, code)] = copy_state(plot, tag, near[0])
+    missing = [(vctrl, code) for vctrl in CONTROL_RANGE for code in starts if (vctrl, code) not in states]
+    if missing:
+        raise SimulationFailed(f"the idle sweeps gave no operating point at {missing}")
+    return states
+
+
+def servo_settle_ns(plot, tag):
     """Settling of the up gate from power-up; a gate still moving at the end reads the whole run."""
-    plot = case.idle
     try:
-        settle = pump.settle_time(plot.time, plot.vector("xcp.vgp"), EN_AT_NS * 1e-9, SERVO_TOLERANCE)
+        settle = pump.settle_time(plot.time, plot.vector(f"xcp__{tag}.vgp"), EN_AT, SERVO_TOLERANCE)
     except ValueError as error:
-        print(f"# servo not settled in {SETTLE_NS:g} ns: {error}")
-        return SETTLE_NS - EN_AT_NS
+        print(f"# servo not settled in {IDLE_STOP * 1e9:g} ns: {error}")
+        return (IDLE_STOP - EN_AT) * 1e9
     return settle * 1e9
 
 
-def worst_direction(setup, reference):
-    """Group signs that push the mismatch up at the reference case's point.
+def held_current(plot, tag):
+    """Mean current into vctrl over whole steps of the reading window."""
+    time, current = plot.time, plot.vector(f"i(vsense__{tag})")
+    inside = np.flatnonzero(time >= READ_FROM)
+    first, last = inside[0], len(time) - 2
+    if last - first < 2:
+        raise SimulationFailed(f"reading of {tag} holds {last - first} steps")
+    span = slice(first, last + 1)
+    return float(np.sum(np.diff(time[span]) * (current[span][1:] + current[span][:-1]) / 2) / (time[last] - time[first]))
 
-    Each group gets its pattern of +15 mV offsets in one pulsed run from the reference's settled
-    state, and the sign of the change in mismatch against the reference fixes the group's sign.
-    The signs pushing the mismatch down are the opposite ones.
-    """
-    cases = []
-    for cell, groups in GROUPS.items():
-        for group in groups:
-            offsets = {(cell, device): OFFSET * pattern for device, pattern in groups[group].items()}
-            label = f"sense_{cell}_{group}"
-            cases.append(Case(label, offset_netlist(setup, label, offsets), reference.point, reference))
-            cases[-1].group = (cell, group)
-    run_cases(setup, cases, "pulsed")
-    changes = {case.group: case.mismatch - reference.mismatch for case in cases}
-    for (cell, group), change in changes.items():
-        print(f"# sensitivity {cell}.{group}: {change / (OFFSET * 1e3):+.4f} % per mV")
-    return pump.worst_signs(changes)
+
+def quasi_static(setup, stage, cases, states):
+    """Up and down currents of every case [(label, variant, point)], each from its own idle operating
+    point, in decks of COPIES_PER_DECK copies. Returns {label: (iup, idn)}."""
+    copies = []
+    for index, (label, variant, point) in enumerate(cases):
+        copies.append((f"{stage[0]}{index}u", point, EDGE_AT, None, variant, label))
+        copies.append((f"{stage[0]}{index}d", point, None, EDGE_AT, variant, label))
+    decks = []
+    for number, first in enumerate(range(0, len(copies), COPIES_PER_DECK)):
+        chunk = copies[first:first + COPIES_PER_DECK]
+        initial = [item for tag, point, *_ in chunk for item in for_copy(states[point], tag)]
+        variants = {copy[4]: setup["variants"][copy[4]] for copy in chunk if copy[4] is not None}
+        text = deck(setup, f"{stage}_{number}", [copy[:5] for copy in chunk], variants, HELD_STOP, HELD_STEP,
+                    cp_en_at=CP_EN_AT, initial=initial, options="method=gear",
+                    saves=[f"i(vsense__{copy[0]})" for copy in chunk])
+        decks.append((f"{stage}_{number}", text, HELD_STOP))
+    plots = run_decks(setup, decks)
+    found = {}
+    for number, first in enumerate(range(0, len(copies), COPIES_PER_DECK)):
+        plot = plots[f"{stage}_{number}"]
+        for tag, _, _, _, _, label in copies[first:first + COPIES_PER_DECK]:
+            current = held_current(plot, tag)
+            iup, idn = found.get(label, (None, None))
+            found[label] = (current, idn) if tag.endswith("u") else (iup, -current)
+    return found
+
+
+def report(label, point, iup, idn):
+    print(f"# {label} at {point[0]:.3f} V, code {point[1]}: up {iup * 1e6:.3f} uA, down {idn * 1e6:.3f} uA, "
+          f"{pump.mismatch_pct(iup, idn):+.2f} %")
+
+
+def pulsed(setup, points, states, variant=None, label="pulsed"):
+    """A lock-like train of TRAIN periods from each point's idle state, then a widened up and a
+    widened down pulse. Returns {point: (iup, idn, lock charge, up gate drift a period)}."""
+    rises = EDGE_AT + 0.7e-9 + np.arange(TRAIN + 4) * PERIOD
+    ref, fb = rises.copy(), rises.copy()
+    ref[TRAIN] -= WIDTH
+    fb[TRAIN + 3] -= WIDTH
+    tstop = rises[-1] + WINDOW[1] + 0.05e-9
+    decks = []
+    for index, point in enumerate(points):
+        tag = f"p{index}"
+        initial = for_copy(states[point], tag)
+        variants = {variant: setup["variants"][variant]} if variant else {}
+        text = deck(setup, f"{label}_{index}", [(tag, point, list(ref), list(fb), variant)], variants, tstop,
+                    PULSED_STEP, cp_en_at=CP_EN_AT, initial=initial,
+                    saves=[f"i(vsense__{tag})", f"v(xcp__{tag}.vgp)"])
+        decks.append((f"{label}_{index}", text, tstop))
+    plots = run_decks(setup, decks)
+    found = {}
+    for index, point in enumerate(points):
+        plot, tag = plots[f"{label}_{index}"], f"p{index}"
+        time, current = plot.time, plot.vector(f"i(vsense__{tag})")
+        charges = [np.nan] + [pump.charge(time, current, rise + WINDOW[0], rise + WINDOW[1]) for rise in rises[1:]]
+        lock = float(np.mean(charges[TRAIN - 2:TRAIN]))
+        iup, idn = pump.pulse_currents(lock, charges[TRAIN], charges[TRAIN + 2], charges[TRAIN + 3], WIDTH)
+        gate = np.interp(rises[:TRAIN] + WINDOW[0], time, plot.vector(f"xcp__{tag}.vgp"))
+        drift = float(np.max(np.abs(np.diff(gate[-LAST_PERIODS - 1:]))))
+        found[point] = (iup, idn, lock, drift)
+        print(f"# {label} at {point[0]:.3f} V, code {point[1]}: up {iup * 1e6:.3f} uA, down {idn * 1e6:.3f} uA, "
+              f"{pump.mismatch_pct(iup, idn):+.2f} %, lock-like charge {lock * 1e15:+.3f} fC, up gate "
+              f"{gate[0] * 1e3:.1f} mV before the train and {gate[-1] * 1e3:.1f} mV after {TRAIN} periods, "
+              f"moving {drift * 1e6:.0f} uV a period at the end")
+    return found
+
+
+def worst(values):
+    return abs(pump.worst_mismatch_pct(values))
 
 
 # the bench
 
 def main():
-    setup = corner()
-    if setup["name"] not in LOCK_POINTS:
-        raise SystemExit(f"pump: no lock point for corner {setup['name']}")
-    lock_point = LOCK_POINTS[setup["name"]]
-    middle = (0.35 * setup["vdd"] / 0.70, lock_point[1])
-    sweep = [(vctrl, code) for vctrl in CONTROL_RANGE for code in TRIMMED_CODES]
-    nominal = setup["netlist"]
+    setup = read_corner()
+    setup["variants"] = {}
     figures = {}
-
     try:
+        # idle power-up and the servo's settling, then the settled state of every point
+        idle, tag, starts = power_up(setup, TRIMMED_CODES + END_CODES)
+        figures["servo_settle_ns"] = servo_settle_ns(idle, tag)
+        states = idle_states(setup, starts)
+        points = POINTS + [(CONTROL_RANGE[1], code) for code in END_CODES]
+        print(f"# stage idle: {stage_cpu(setup, 'idle') + stage_cpu(setup, 'sweep'):.0f} CPU s")
+
         # no offsets
-        cases = [Case("middle", nominal, middle), Case("lock", nominal, lock_point)]
-        cases += [Case(f"sweep_{vctrl * 1e3:.0f}mv_{code}", nominal, (vctrl, code)) for vctrl, code in sweep]
-        ends = [Case(f"end_{code}", nominal, (0.35, code)) for code in END_CODES]
-        run_cases(setup, cases + ends, "idle")
-        run_cases(setup, cases + ends, "pulsed")
-        trimmed = [(case.iup, case.idn) for case in cases]
-        figures["mismatch_pct"] = abs(pump.worst_mismatch_pct(trimmed))
-        figures["mismatch_ends_pct"] = abs(pump.worst_mismatch_pct([(case.iup, case.idn) for case in ends]))
-        figures["servo_settle_ns"] = servo_settle_ns(cases[0])
-        figures["lock_offset_ps"] = pump.balance_offset(cases[1].lock, cases[1].iup, cases[1].idn) * 1e12
-        figures["iup_ua"], figures["idn_ua"] = cases[0].iup * 1e6, cases[0].idn * 1e6
+        cases = [(f"nominal_{index}", None, point) for index, point in enumerate(points)]
+        nominal = quasi_static(setup, "nominal", cases, states)
+        for label, _, point in cases:
+            report(label, point, *nominal[label])
+        trimmed = [nominal[label] for label, _, point in cases if point in POINTS]
+        print(f"# stage nominal: {stage_cpu(setup, 'nominal'):.0f} CPU s")
+
+        lock_like = pulsed(setup, [(vctrl, PULSED_CODE) for vctrl in CONTROL_RANGE], states)
+        print(f"# stage pulsed: {stage_cpu(setup, 'pulsed'):.0f} CPU s")
+        unsettled = [point for point, values in lock_like.items() if values[3] > PULSED_TOLERANCE]
+        if unsettled:
+            raise SimulationFailed(f"pulsed balance not reached in {TRAIN} periods at "
+                                   f"{', '.join(f'{vctrl:.2f} V' for vctrl, _ in unsettled)}")
+        figures["mismatch_pct"] = max(worst(trimmed), worst([values[:2] for values in lock_like.values()]))
+        figures["mismatch_quasi_static_pct"] = worst(trimmed)
+        figures["mismatch_pulsed_pct"] = worst([values[:2] for values in lock_like.values()])
+        figures["mismatch_ends_pct"] = worst([nominal[label] for label, _, point in cases if point not in POINTS])
+        middle = lock_like[MIDDLE]
+        figures["lock_offset_ps"] = pump.balance_offset(middle[2], middle[0], middle[1]) * 1e12
+        figures["iup_ua"], figures["idn_ua"] = middle[0] * 1e6, middle[1] * 1e6
         print_figures(figures)
 
-        # worst-direction offsets, found at the least current and the lowest vctrl
-        by_point = {case.point: case for case in cases}
-        reference = by_point[(CONTROL_RANGE[0], TRIMMED_CODES[0])]
-        signs = worst_direction(setup, reference)
-        worst = []
-        for direction, label in ((1, "up"), (-1, "down")):
-            netlist = offset_netlist(setup, f"worst_{label}",
-                                     group_offsets({key: direction * sign for key, sign in signs.items()}))
-            for vctrl in (CONTROL_RANGE[0], CONTROL_RANGE[-1]):
-                for code in TRIMMED_CODES:
-                    worst.append(Case(f"worst_{label}_{vctrl * 1e3:.0f}mv_{code}", netlist, (vctrl, code)))
-        run_cases(setup, worst, "idle")
-        run_cases(setup, worst, "pulsed")
-        figures["mismatch_offsets_pct"] = abs(pump.worst_mismatch_pct([(case.iup, case.idn) for case in worst]))
+        # sensitivity of every device, one at a time
+        cases = []
+        for number, key in enumerate(offset_devices()):
+            variant = f"s{number}"
+            setup["variants"][variant] = variant_cells(setup, variant, {key: OFFSET})
+            cases.append((variant, variant, (SENSE_VCTRL, sense_code(key))))
+        sensed = quasi_static(setup, "sense", cases, states)
+        signs = {}
+        for number, key in enumerate(offset_devices()):
+            point = cases[number][2]
+            change = pump.mismatch_pct(*sensed[f"s{number}"]) - pump.mismatch_pct(*nominal[f"nominal_{POINTS.index(point)}"])
+            signs.update(pump.worst_signs({key: change}))
+            print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.4f} % per mV")
+        print(f"# stage sense: {stage_cpu(setup, 'sense'):.0f} CPU s")
 
-        # seeded offsets at the reference point, each from the nominal settled state
-        seeded = [Case(f"seed_{seed}", offset_netlist(setup, f"seed_{seed}", seeded_offsets(seed)), reference.point,
-                       reference) for seed in SEEDS]
-        run_cases(setup, seeded, "pulsed")
-        figures["mismatch_seeded_pct"] = abs(pump.worst_mismatch_pct([(case.iup, case.idn) for case in seeded]))
+        # worst direction, both ways, each case from its own operating point
+        cases = []
+        for direction, label in ((1, "up"), (-1, "down")):
+            variant = f"worst_{label}"
+            setup["variants"][variant] = variant_cells(setup, variant, {key: direction * sign * OFFSET
+                                                                         for key, sign in signs.items()})
+            cases += [(f"{variant}_{index}", variant, point) for index, point in enumerate(POINTS)]
+        offsets = quasi_static(setup, "worst", cases, states)
+        for label, _, point in cases:
+            report(label, point, *offsets[label])
+        figures["mismatch_offsets_pct"] = worst(list(offsets.values()))
+        print(f"# stage worst: {stage_cpu(setup, 'worst'):.0f} CPU s")
+
+        # seeds
+        cases = []
+        for seed in SEEDS:
+            variant = f"seed{seed}"
+            setup["variants"][variant] = variant_cells(setup, variant, seeded_offsets(seed))
+            cases += [(f"{variant}_{vctrl}", variant, (vctrl, SEED_CODE)) for vctrl in CONTROL_RANGE]
+        seeded = quasi_static(setup, "seed", cases, states)
+        for seed in SEEDS:
+            values = [seeded[f"seed{seed}_{vctrl}"] for vctrl in CONTROL_RANGE]
+            print(f"# seed {seed}: worst {pump.worst_mismatch_pct(values):+.2f} %")
+        figures["mismatch_seeded_pct"] = worst(list(seeded.values()))
+        print(f"# stage seed: {stage_cpu(setup, 'seed'):.0f} CPU s")
     except (SimulationFailed, rawfile.RawFileError, ValueError, KeyError) as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
