@@ -307,17 +307,6 @@ def servo_settle_ns(plot, tag):
     return settle * 1e9
 
 
-def held_current(plot, tag):
-    """Mean current into vctrl over whole steps of the reading window."""
-    time, current = plot.time, plot.vector(f"i(vsense__{tag})")
-    inside = np.flatnonzero(time >= READ_FROM)
-    first, last = inside[0], len(time) - 2
-    if last - first < 2:
-        raise SimulationFailed(f"reading of {tag} holds {last - first} steps")
-    span = slice(first, last + 1)
-    return float(np.sum(np.diff(time[span]) * (current[span][1:] + current[span][:-1]) / 2) / (time[last] - time[first]))
-
-
 def quasi_static(setup, stage, cases, states):
     """Up and down currents of every case [(label, variant, point)], each from its own idle operating
     point, in decks of COPIES_PER_DECK copies. Returns {label: (iup, idn)}."""
@@ -339,7 +328,7 @@ def quasi_static(setup, stage, cases, states):
     for number, first in enumerate(range(0, len(copies), COPIES_PER_DECK)):
         plot = plots[f"{stage}_{number}"]
         for tag, _, _, _, _, label in copies[first:first + COPIES_PER_DECK]:
-            current = held_current(plot, tag)
+            current = pump.mean_current(plot.time, plot.vector(f"i(vsense__{tag})"), READ_FROM)
             iup, idn = found.get(label, (None, None))
             found[label] = (current, idn) if tag.endswith("u") else (iup, -current)
     return found

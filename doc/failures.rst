@@ -106,3 +106,12 @@ Mismatch without offsets under pulses
 
 Offset runs read the servo's settling
    The pump bench's first run at tt gave 63 % with worst-direction offsets and 32 % over 16 seeds (schematic, no attempt at a fix yet). The group runs and the seeds start from the settled state without offsets and get only six lock-like periods, and at 0.25 V the servo does not reach its new balance in that time, so the up sources and down sinks read 1.3 and 1.7 % per mV although the servo should cancel them. These figures are therefore upper bounds set by the servo's settling, and the directions found from them are not yet trustworthy. Each offset case needs its own idle settling and a train long enough for the pulsed balance, which the bench's CPU budget does not yet allow (1360 CPU seconds at tt already).
+
+Pulsed runs kicked by their own start (bench)
+   The pulsed runs started with uic from the idle run's node voltages. ngspice can set no initial value on the devices' internal nodes, which started at 0 V, and the first step threw the up gate 22 mV above its idle value at 0.25 V. The gate then drifted back through the whole train, which is what the notes above read as a pulsed balance far from the idle one and as offset cases that do not settle. The bench now starts every run from the DC operating point of its idle state, and the gate then moves by 0.2 mV in three lock-like periods and by under 10 uV a period after that (pump bench, tt, schematic). The 5.6 % of the note above was read from such a start. The pulsed check now reads -1.8 % at 0.25 V and +1.0 % at 0.45 V, code 23.
+
+Trap ringing in the held current (bench)
+   With up or dn held and vctrl held by a source, the current into vctrl alternated by 2.3 uA from step to step under trap, and the same case read up to 0.25 % apart depending on the other copies in its deck, which set the steps. The quasi-static readings use gear, which gives the same case within 0.03 %.
+
+Worst-direction offsets at the bottom of the range (open)
+   With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gyrel.pump import balance_offset, charge, pulse_currents, settle_time, worst_signs
+from gyrel.pump import balance_offset, charge, mean_current, pulse_currents, settle_time, worst_signs
 
 PERIOD = 2.5e-9
 
@@ -86,3 +86,19 @@ def test_worst_signs_follow_the_change():
         worst_signs({})
     with pytest.raises(ValueError):
         worst_signs({"servo_pair": float("nan")})
+
+
+def test_mean_current_cancels_step_to_step_ringing():
+    t = np.concatenate([np.linspace(0, 0.5e-9, 6), 0.5e-9 + np.cumsum([0.1e-9] * 10)])
+    i = 16e-6 + 2.3e-6 * (-1.0) ** np.arange(t.size)
+    i[:6] = 0.0
+    assert mean_current(t, i, 0.6e-9) == pytest.approx(16e-6, rel=1e-9)
+    assert mean_current(t, -i, 0.6e-9) == pytest.approx(-16e-6, rel=1e-9)
+
+
+def test_mean_current_refuses_a_short_or_garbled_record():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="too few"):
+        mean_current(t, np.ones_like(t), 0.8e-9)
+    with pytest.raises(ValueError):
+        mean_current(t, np.ones(4), 0)

@@ -35,6 +35,21 @@ def charge(t, i, start, stop):
     return float(np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2))
 
 
+def mean_current(t, i, start):
+    """Mean of a current from the first sample at or after start to the last but one (A).
+
+    The sum runs over whole steps, so a current that alternates from step to step averages out,
+    and the last step, which ngspice shortens to meet the stop time, is left out.
+    """
+    t, i = waveform(t, i)
+    inside = np.flatnonzero(t >= start)
+    if inside.size < 4:
+        raise ValueError(f"only {inside.size} samples after {start:g} s, too few for a mean")
+    span = slice(inside[0], t.size - 1)
+    times, currents = t[span], i[span]
+    return float(np.sum(np.diff(times) * (currents[1:] + currents[:-1]) / 2) / (times[-1] - times[0]))
+
+
 def pulse_currents(before_up, up, before_down, down, width):
     """Up and down currents from charges per reference period (C).
 
