@@ -115,3 +115,6 @@ Trap ringing in the held current (bench)
 
 Worst-direction offsets at the bottom of the range (open)
    With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet.
+
+No idle operating point at ff (open)
+   At ff, -40 C, ngspice finds no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). Every quasi-static reading and pulsed check starts from that operating point, so the bench stops at ff and prints no figure there. The singular-matrix warnings name the internal nodes of the half-size dummies, whose drain and source are one net. Open.
