@@ -6,12 +6,15 @@ import sys
 
 import numpy as np
 
+import model_blocks as blocks
+import model_measure as measure
+import model_noise as noise_runs
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
-                   operating_start, preset_scale, print_figures, ring_frequencies, start)
+                   operating_start, print_figures, start)
 from gyrel import compare, edges, power, rawfile, rules, spur
+from gyrel.parameters import CornerParameters
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
-PRESETS = (0.27, 0.35, 0.43)
 TRIM_CONSTANT = 309
 STEPS_PER_CYCLE = 50
 LAST_CYCLES = 20
@@ -30,33 +33,84 @@ REFERENCE_OFFSET_NS = 1.0
 
 def choose(setup):
     """Band by the closest count at the middle preset, and the pump code from the gain counts at the
-    low and high presets in that band, for each ratio, as the logic's rules give them."""
-    scale = preset_scale(setup)
-    low, middle, high = (volts * scale for volts in PRESETS)
-    per_band = ring_frequencies(setup, "bands", [(band, middle) for band in range(8)], 16, settled=True)
-    figures = {f"band{band}_ghz": frequency / 1e9 for band, frequency in enumerate(per_band)}
+    low and high presets in that band, for each ratio, as the logic's rules give them.
+
+    The ring is read on the model bench's oscillator deck (bias, regulator, ring and its loads), with
+    vctrl held and rising only, as the logic measures it.
+    """
+    low, middle, high = blocks.presets(setup)
+    found = blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "bands", [(band, middle) for band in range(8)]))
+    per_band = {point["band"]: point for point in found}
+    figures = {f"band{band}_ghz": per_band[band]["frequency"] / 1e9 for band in range(8)}
 
     bands = {}
     for ratio in TARGETS:
-        counts = {band: rules.band_count(frequency, ratio, FREF) for band, frequency in enumerate(per_band)}
+        counts = {band: rules.band_count(point["frequency"], ratio, FREF) for band, point in per_band.items()}
         bands[ratio] = rules.search_band(counts)
 
-    # The regulator pulls vreg up fast but only the ring and the bleed pull it down, so the points
-    # go up in vctrl, as the logic measures them.
     chosen = sorted(set(bands.values()))
     points = [(band, volts) for volts in (low, high) for band in chosen]
-    trims = dict(zip(points, ring_frequencies(setup, "trim", points, 8, settled=True)))
+    trims = {(point["band"], point["vctrl"]): point
+             for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "trim", points))}
 
     plan = {}
     for ratio, band in bands.items():
-        count_low, count_high = rules.gain_counts(trims[(band, low)], trims[(band, high)], FREF)
+        curve = [trims[(band, low)], per_band[band], trims[(band, high)]]
+        count_low, count_high = rules.gain_counts(curve[0]["frequency"], curve[2]["frequency"], FREF)
         code = rules.trim_code(count_high - count_low, ratio, TRIM_CONSTANT)
-        plan[ratio] = {"band": band, "code": code, "dcount": count_high - count_low,
-                       "curve": ([low, middle, high], [trims[(band, low)], per_band[band], trims[(band, high)]])}
+        plan[ratio] = {"band": band, "code": code, "curve": curve}
         tag = f"n{ratio}_"
         figures |= {f"{tag}band": band, f"{tag}dcount": count_high - count_low, f"{tag}icp_code": code,
-                    f"{tag}kvco_secant_ghz_per_v": (trims[(band, high)] - trims[(band, low)]) / (high - low) / 1e9}
+                    f"{tag}kvco_secant_ghz_per_v": (curve[2]["frequency"] - curve[0]["frequency"]) / (high - low) / 1e9}
     return plan, figures
+
+
+def model_parameters(setup, plan):
+    """The model's parameters from this bench's own short block runs: the filter from the netlist, the
+    pump at the chosen codes, the chosen bands' curves and the regulator's response in them."""
+    scales = {name: setup[name] for name in ("res_scale", "cap_scale", "wire_scale")}
+    r, c1, c2 = measure.filter_values(setup["netlist"].read_text(), scales)
+
+    codes = sorted({entry["code"] for entry in plan.values()})
+    runs, up, down, tstop = blocks.pump_current_runs(setup, blocks.presets(setup)[1], codes)
+    started = [start(setup, f"pump_{code}", text) for code, text in runs]
+    currents = []
+    for (code, _), run in zip(runs, started):
+        up_amps, down_amps, _ = blocks.read_pump(finish(setup, run, tstop), up, down)
+        currents.append((code, (up_amps + down_amps) / 2))
+    # the model interpolates the pump between codes, so a single code gets a line through zero
+    if len(currents) == 1:
+        currents.insert(0, (0, 0.0))
+
+    # the regulator in each chosen band at the vctrl where it locks
+    curves = {entry["band"]: entry["curve"] for entry in plan.values()}
+    operating = []
+    for ratio, entry in plan.items():
+        if any(point["band"] == entry["band"] for point in operating):
+            continue
+        curve = entry["curve"]
+        vctrl, _ = slope_gain(curve, TARGETS[ratio])
+        volts = [point["vctrl"] for point in curve]
+        operating.append(dict(band=entry["band"], vctrl=vctrl,
+                              vreg=float(np.interp(vctrl, volts, [point["vreg"] for point in curve])),
+                              ring_amps=float(np.interp(vctrl, volts, [point["ring_amps"] for point in curve]))))
+    loads = noise_runs.held_ring_run(setup, operating)
+    capacitance = noise_runs.ring_capacitance(setup, operating)
+    frequency, responses = blocks.regulator_ac(setup, operating, [(load["conductance"], value)
+                                                                  for load, value in zip(loads, capacitance)])
+    fits = {point["band"]: blocks.fit_regulator(frequency, response)[:2] for point, response in zip(operating, responses)}
+    tau, _ = blocks.preset_run(setup)
+    reset, _ = blocks.pfd_run(setup)
+
+    return CornerParameters(
+        corner=setup["name"], vdd=setup["vdd"], fref=FREF, r_ohm=r, c1_f=c1, c2_f=c2,
+        pump_codes=[code for code, _ in currents], pump_currents_a=[amps for _, amps in currents],
+        band_vctrl_v={band: [point["vctrl"] for point in curve] for band, curve in curves.items()},
+        band_frequency_hz={band: [point["frequency"] for point in curve] for band, curve in curves.items()},
+        regulator_num={band: fit[0] for band, fit in fits.items()},
+        regulator_den={band: fit[1] for band, fit in fits.items()},
+        preset_v=blocks.presets(setup), preset_tau_s=tau, pfd_reset_s=reset, trim_constant=TRIM_CONSTANT,
+        note=f"Measured by the loop bench at corner {setup['name']} in the chosen bands only.")
 
 
 # the whole core from the middle preset
@@ -126,12 +180,14 @@ def judge_lock(setup, plot, release, ratio, gain):
         "power_mw": power.average_power_mw(time[inside], plot.vector("i(vsupply)")[inside], vdd),
         "vctrl_locked_mv": np.mean(plot.vector("v(xcore.vctrl)")[inside]) * 1e3,
     }
-    return figures, ref, errors
+    return figures, errors
 
 
 def slope_gain(curve, frequency):
-    """The ring's gain at the frequency, from the quadratic through the three preset points."""
-    volts, frequencies = (np.asarray(values) for values in curve)
+    """The vctrl for the frequency and the ring's gain there, from the quadratic through the three
+    preset points."""
+    volts = np.array([point["vctrl"] for point in curve])
+    frequencies = np.array([point["frequency"] for point in curve])
     fit = np.polyfit(volts, frequencies, 2)
     roots = [root.real for root in np.roots(fit - np.array([0, 0, frequency])) if abs(root.imag) < 1e-12]
     if not roots:
@@ -169,23 +225,32 @@ def main():
         plan, figures = choose(setup)
         print_figures(figures)
 
-        # N = 16 and N = 8 side by side
+        # N = 16 and N = 8 side by side, and the model's block runs beside them
         runs = {}
         for ratio in TARGETS:
             text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"],
-                                                    plan[ratio]["curve"][1][1])
+                                                    plan[ratio]["curve"][1]["frequency"])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, tstop)
+        parameters = model_parameters(setup, plan)
+        parameters.save(setup["folder"] / "parameters.json")
 
-        results = {}
+        agreement = {}
         for ratio, (started, release, tstop) in runs.items():
             plot = finish(setup, started, tstop)
             vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
-            lock, ref, errors = judge_lock(setup, plot, release, ratio, gain)
+            lock, errors = judge_lock(setup, plot, release, ratio, gain)
             lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9}
-            results[ratio] = (lock, ref, errors, release)
+            start_vctrl = float(np.interp(release, plot.time, plot.vector("v(xcore.vctrl)")))
+            agreement[ratio] = model_comparison(parameters, plan[ratio]["band"], ratio, plan[ratio]["code"],
+                                                errors, start_vctrl)
             prefix = "" if ratio == 16 else f"n{ratio}_"
             print_figures({prefix + name: value for name, value in lock.items()})
-    except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
+            print_figures({f"n{ratio}_{name}": value for name, value in agreement[ratio].items()})
+
+        # the rows hold the worse of the two ratios
+        print_figures({name: max(found[name] for found in agreement.values())
+                       for name in ("model_bw_error_pct", "step_error_pct")})
+    except (SimulationFailed, rawfile.RawFileError, measure.MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 

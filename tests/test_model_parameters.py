@@ -114,3 +114,19 @@ def test_truncated_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         CornerParameters.load(tmp_path / "absent.json")
+
+
+def test_chosen_bands_alone_load(tmp_path):
+    data = load_raw()
+    for name in ("band_vctrl_v", "band_frequency_hz", "regulator_num", "regulator_den"):
+        data[name] = {band: data[name][band] for band in ("0", "5")}
+    parameters = CornerParameters.load(write(tmp_path, data))
+    assert sorted(parameters.band_vctrl_v) == [0, 5]
+
+
+def test_bands_that_differ_between_fields_fail(tmp_path):
+    data = load_raw()
+    for name in ("band_vctrl_v", "band_frequency_hz", "regulator_num"):
+        data[name] = {band: data[name][band] for band in ("0", "5")}
+    with pytest.raises(ValueError, match="regulator_den"):
+        CornerParameters.load(write(tmp_path, data))

@@ -71,12 +71,16 @@ class CornerParameters:
             problems.append(f"preset_v {self.preset_v} must rise from low to high")
 
         # bands
-        for name in ("band_vctrl_v", "band_frequency_hz", "regulator_num", "regulator_den"):
-            if sorted(getattr(self, name)) != list(BANDS):
-                problems.append(f"{name} must hold bands 0 to 7, not {sorted(getattr(self, name))}")
+        # A set may hold only the bands that were measured, such as the loop bench's chosen ones.
+        measured = sorted(self.band_vctrl_v)
+        if not measured or any(band not in BANDS for band in measured):
+            problems.append(f"band_vctrl_v must hold some of bands 0 to 7, not {measured}")
+        for name in ("band_frequency_hz", "regulator_num", "regulator_den"):
+            if sorted(getattr(self, name)) != measured:
+                problems.append(f"{name} must hold the bands of band_vctrl_v {measured}, not {sorted(getattr(self, name))}")
         if problems:
             raise ValueError(f"corner {self.corner}: " + "; ".join(problems))
-        for band in BANDS:
+        for band in measured:
             vctrl, frequency = self.band_vctrl_v[band], self.band_frequency_hz[band]
             if len(vctrl) < 2 or len(vctrl) != len(frequency):
                 problems.append(f"band {band} needs at least two vctrl points with a frequency each")
