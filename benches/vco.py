@@ -1,0 +1,567 @@
+#!/usr/bin/env python3
+"""vco bench: every band's tuning curve at clk_div, the gains, the divider's margin and the band drift."""
+
+import csv
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import BENCH_INVERTER, SimulationFailed, check_run, corner, finish, header, preset_scale, print_figures, pwl, start, transient
+from gyrel import edges, rawfile, tuning
+
+LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
+PRESETS = (0.27, 0.35, 0.43)
+TARGETS = (3.2e9, 6.4e9)
+RATIO = 8
+STEPS_PER_CYCLE = 50
+BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+# The bias and regulator start from their operating point, so the ring settles in about 2 ns
+# instead of the 20 to 45 ns that the bias cell takes from zero.
+START_NS = 2.5
+SETTLE_NS = 0.2
+LEVEL_SETTLE_NS = 1.2
+
+# how far the other temperature end can move a point's frequency, either way
+DRIFT_FACTOR = 1.5
+
+DIVIDER_STEP = 1.1
+DIVIDER_STEPS = 8
+DIVIDER_CYCLES = 16
+
+AC_POINTS = 40
+AC_START = 1e6
+AC_STOP = 30e9
+
+# nets between blocks, each with its 1 fF wire
+NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg", "ring_supply", "clk_div", "clk_buf",
+        "clkout", "div2_out", "fdiv", "band2", "band1", "band0", "divsel2", "divsel1", "divsel0", "hold", "presel1",
+        "presel0", "en")
+
+# vring measures the ring's current. The pump and the PFD are not in this bench: resistors draw the
+# bias cell's 5 uA pump outputs at about the pump's diode voltage, and fdiv drives an inverter.
+CIRCUIT = [
+    "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
+    "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg",
+    "vring vreg ring_supply 0",
+    "xring ring_supply band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring",
+    "xbuf clk_buf clkout vdd 0 gyrel_buf",
+    "cspine clkout 0 40f",
+    "xdiv2 clk_div div2_out vdd 0 gyrel_div2",
+    "xdivn div2_out divsel2 divsel1 divsel0 fdiv vdd 0 gyrel_divn",
+    "rload_cp ibias_cp 0 80k",
+    "rload_amp ibias_amp 0 80k",
+    "xload_fdiv fdiv fdiv_load vdd 0 bench_inverter",
+]
+
+# Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and
+# band 7 at 0.45 V at the faster one. A point that the estimate leaves too short is run again.
+SLOWEST_GHZ = {"tt": 1.4, "ss": 1.0, "ff": 1.7}
+FASTEST_GHZ = {"tt": 12.5, "ss": 10.0, "ff": 15.0}
+
+
+class Point:
+    def __init__(self, band, vctrl, begin, end, settle):
+        self.band, self.vctrl, self.begin, self.end, self.settle = band, vctrl, begin, end, settle
+        self.other = False
+        self.frequency = self.vreg = self.current = float("nan")
+        self.divider_ok = False
+
+
+# deck
+
+def logic(name, schedule, vdd):
+    """A logic output through the logic's 1 kOhm output. schedule is a value or [(time, value), ...]."""
+    width = {"band": 3, "divsel": 3, "presel": 2}.get(name, 1)
+    schedule = schedule if isinstance(schedule, list) else [(0.0, schedule)]
+    lines = []
+    for bit in range(width):
+        net = name if width == 1 else f"{name}{bit}"
+        levels = [(time, vdd * ((int(value) >> bit) & 1)) for time, value in schedule]
+        source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
+        lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} 1k"]
+    return lines
+
+
+def circuit(setup, title, band, vctrl, temperature=None, supply=None):
+    """The oscillator path with vctrl held by a source. band and vctrl are a value or a schedule."""
+    vdd = setup["vdd"]
+    lines = header(setup, title)
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines += BENCH_INVERTER + CIRCUIT
+    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in NETS]
+    lines.append(f"vsupply vdd 0 {supply or vdd}")
+    if isinstance(vctrl, list):
+        vctrl = f"pwl({pwl(vctrl)})"
+    lines.append(f"vbench_ctrl vctrl 0 {vctrl}")
+    lines += logic("band", band, vdd) + logic("divsel", RATIO // 2 - 4, vdd)
+    lines += logic("presel", 1, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
+    return lines
+
+
+# Nodes driven by a bench source are left out of the start, because an .ic there made ngspice stop
+# on "timestep too small" a nanosecond in.
+DRIVEN = {"vdd", "vctrl", "en", "hold", "presel0", "presel1", "band0", "band1", "band2", "divsel0", "divsel1", "divsel2"}
+
+
+def start_point(setup, name, band, vctrl, temperature=None):
+    """Node voltages of the bias cell and regulator at their operating point, with the ring as a resistor."""
+    vreg = 1.25 * vctrl
+    lines = circuit(setup, name, band, vctrl, temperature)
+    ring_side = {"ring_supply", "clk_div", "clk_buf", "clkout", "div2_out", "fdiv", "fdiv_load"}
+    lines = [line for line in lines if not ring_side & set(line.split())]
+    lines += [f"rring vreg 0 {vreg / ring_current_guess(band, vreg):.4g}", ".op", ".end"]
+    plot = simulate_now(setup, name, "\n".join(lines) + "\n")
+    voltages = {}
+    for variable in plot.variables:
+        if not variable.lower().startswith("v("):
+            continue
+        node = variable[2:-1]
+        if node.lower() in DRIVEN or "#" in node or node.endswith("_src"):
+            continue
+        voltages[node] = float(plot.vector(variable)[0].real)
+    # an uneven start, or the ring sits at its balanced point
+    voltages.update({"xring.phase1": 0.0, "xring.phase2": voltages["vreg"], "xring.phase3": 0.0,
+                     "ring_supply": voltages["vreg"], "vdd": setup["vdd"]})
+    return voltages
+
+
+def ring_current_guess(band, vreg):
+    return 2.5e-3 * 1.13 ** (band - 7) * (vreg / 0.5625) ** 2.5
+
+
+def simulate_now(setup, name, text):
+    return finish(setup, start(setup, name, text))
+
+
+def transient_deck(setup, title, schedule, step, start_voltages, temperature=None, saves=()):
+    """schedule is [(band, vctrl, (length, settle)), ...]; returns the deck and the points with their times."""
+    points, times, time = [], [], 0.0
+    for index, (band, vctrl, (length, settle)) in enumerate(schedule):
+        begin = time + (START_NS * 1e-9 if index == 0 else 0.0)
+        points.append(Point(band, vctrl, begin, begin + length, settle))
+        times.append(time)
+        time = begin + length
+    band_schedule = [(when, point.band) for when, point in zip(times, points)]
+    vctrl_schedule = [(when, point.vctrl) for when, point in zip(times, points)]
+    lines = circuit(setup, title, band_schedule, vctrl_schedule, temperature)
+    lines += [f".ic v({node})={volts:.6g}" for node, volts in start_voltages.items()]
+    lines.append(transient(step, time))
+    lines.append(".save " + " ".join(("v(clk_div)", "v(fdiv)", "v(vreg)", "i(vring)") + tuple(saves)))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", points, time
+
+
+def read_points(setup, plot, points):
+    time = plot.time
+    level = setup["vdd"] / 2
+    clock = edges.crossings(time, plot.vector("v(clk_div)"), level, "rise", required=False)
+    divided = edges.crossings(time, plot.vector("v(fdiv)"), level, "rise", required=False)
+    slips = tuning.divider_slips(clock, divided, RATIO) if divided.size >= 3 else np.array([0.0])
+    vreg, current = plot.vector("v(vreg)"), plot.vector("i(vring)")
+    for point in points:
+        point.frequency, (first, last) = tuning.mean_frequency(clock, point.begin + point.settle, point.end)
+        if math.isnan(point.frequency):
+            continue
+        inside = (time >= first) & (time <= last)
+        point.vreg = float(np.trapezoid(vreg[inside], time[inside]) / (last - first))
+        point.current = float(np.trapezoid(current[inside], time[inside]) / (last - first))
+        # a slip up to two divided periods after the point still belongs to it
+        late = point.end + 2 * RATIO / point.frequency
+        point.divider_ok = divided.size >= 3 and not np.any((slips >= point.begin) & (slips <= late))
+    return points
+
+
+def step_for(frequency):
+    return 1 / (STEPS_PER_CYCLE * frequency)
+
+
+# runs
+
+def band_schedule(setup, bands, levels, estimate=None):
+    """Levels in rising order, so vreg never has to fall, and the bands snake up and down so a level
+    changes in the band that just ran."""
+    schedule = []
+    for index, level in enumerate(levels):
+        order = bands if index % 2 == 0 else bands[::-1]
+        for position, band in enumerate(order):
+            frequency = estimate(band, level) if estimate else None
+            schedule.append((band, level, segment(setup, band, level, position == 0 and index > 0, frequency)))
+    return schedule
+
+
+def segment(setup, band, vctrl, after_level_change, frequency=None):
+    """(length, settle): a settle of a period or so, then at least two periods and a half at a
+    pessimistic frequency estimate."""
+    slowest = SLOWEST_GHZ.get(setup["name"], 0.8) * 1e9
+    frequency = frequency or slowest * 1.13 ** band * (vctrl / 0.25) ** 1.2
+    settle = SETTLE_NS * 1e-9 + 0.8 / frequency + (LEVEL_SETTLE_NS * 1e-9 if after_level_change else 0.0)
+    return settle + 2.5 / frequency, settle
+
+
+def sweep_runs(setup, runs, temperature=None):
+    """Start each (name, schedule, step, first band, first vctrl) side by side, then read every point."""
+    started = []
+    for name, schedule, step in runs:
+        voltages = start_point(setup, f"{name}_op", schedule[0][0], schedule[0][1], temperature)
+        text, points, tstop = transient_deck(setup, name, schedule, step, voltages, temperature)
+        started.append((start(setup, name, text), points, tstop, step))
+    found = []
+    for run, points, tstop, step in started:
+        try:
+            plot = finish(setup, run, tstop)
+        except SimulationFailed as error:
+            # On these models a long ring run can stop on "timestep too small" at a static logic node
+            # with nothing happening there, and a slightly different maximum step runs through. We
+            # retry once at 3 % less and count it, so a failure that repeats still fails the bench.
+            if "timestep too small" not in str(error).lower():
+                raise
+            setup["retries"] = setup.get("retries", 0) + 1
+            name = run[0]
+            text = (setup["folder"] / f"{name}.sp").read_text()
+            step *= 0.97
+            text = re.sub(r"(?m)^\.tran .*$", transient(step, tstop), text)
+            plot = finish(setup, start(setup, f"{name}_retry", text), tstop)
+            run = (f"{name}_retry", None)
+        check_temperature(setup, run[0], temperature)
+        read_points(setup, plot, points)
+        fastest = max((point.frequency for point in points if not math.isnan(point.frequency)), default=0.0)
+        if fastest:
+            setup["steps_per_cycle"] = min(setup.get("steps_per_cycle", math.inf), 1 / (fastest * step))
+        found += points
+
+    # points whose segment was too short for the ring, again with four times the time
+    short = [point for point in found if math.isnan(point.frequency)]
+    if short:
+        setup["patched"] = setup.get("patched", 0) + len(short)
+        short.sort(key=lambda point: (point.vctrl, point.band))
+        schedule = []
+        for index, point in enumerate(short):
+            length, settle = segment(setup, point.band, point.vctrl, True)
+            schedule.append((point.band, point.vctrl, (4 * length, settle + length)))
+        step = min(run[3] for run in started)
+        name = f"{started[0][0][0]}_patch"
+        voltages = start_point(setup, f"{name}_op", schedule[0][0], schedule[0][1], temperature)
+        text, points, tstop = transient_deck(setup, name, schedule, step, voltages, temperature)
+        plot = finish(setup, start(setup, name, text), tstop)
+        check_temperature(setup, name, temperature)
+        read_points(setup, plot, points)
+        for old, new in zip(short, points):
+            old.frequency, old.vreg, old.current, old.divider_ok = new.frequency, new.vreg, new.current, new.divider_ok
+    return found
+
+
+def check_temperature(setup, name, temperature):
+    """ngspice states the temperature it ran at, which shows whether a deck's own .temp took effect."""
+    wanted = setup["temp"] if temperature is None else temperature
+    log = (setup["folder"] / f"{name}.log").read_text(errors="replace")
+    stated = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-\d.eE+]+)", log)]
+    if not stated or any(abs(value - wanted) > 1e-6 for value in stated):
+        raise SimulationFailed(f"{name}: ran at {stated} C, not {wanted:g} C")
+
+
+def divider_run(setup, saturated):
+    """gyrel_div2 and gyrel_divn from a clock with real edges, stepped up from the saturated ring's
+    frequency, each step 16 clock cycles. Returns (frequency, divides) for every step."""
+    vdd = setup["vdd"]
+    frequencies = saturated * DIVIDER_STEP ** np.arange(DIVIDER_STEPS)
+    times, rises, time = [], [], 0.2e-9
+    for frequency in frequencies:
+        times.append(time)
+        rises += list(time + np.arange(DIVIDER_CYCLES) / frequency)
+        time += DIVIDER_CYCLES / frequency
+    tstop = time + 0.1e-9
+    points, edge = ["0", "0"], 0.2 / frequencies[-1]
+    for index, rise in enumerate(rises):
+        half = (rises[index + 1] - rise if index + 1 < len(rises) else 1 / frequencies[-1]) / 2
+        for when, volts in ((rise, 0), (rise + edge, vdd), (rise + half, vdd), (rise + half + edge, 0)):
+            points += [f"{when:.6e}", f"{volts:.4g}"]
+    lines = header(setup, "divider") + BENCH_INVERTER
+    lines += [f"vsupply vdd 0 {vdd}", f"vclock clock_src 0 pwl({' '.join(points)})", "rclock clock_src clock_a 200",
+              "xdrive1 clock_a clock_b vdd 0 bench_inverter", "xdrive2 clock_b clk_div vdd 0 bench_inverter",
+              "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "xdivn div2_out divsel2 divsel1 divsel0 fdiv vdd 0 gyrel_divn",
+              "xload_fdiv fdiv fdiv_load vdd 0 bench_inverter"]
+    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("clk_div", "div2_out", "fdiv", "divsel2", "divsel1", "divsel0")]
+    lines += logic("divsel", RATIO // 2 - 4, vdd)
+    lines += [f".ic v(vdd)={vdd:.6g}", transient(step_for(frequencies[-1]), tstop),
+              ".save v(clk_div) v(div2_out) v(fdiv)", ".end"]
+    return start(setup, "divider", "\n".join(lines) + "\n"), frequencies, times, tstop
+
+
+def read_divider(setup, plot, frequencies, times):
+    level = setup["vdd"] / 2
+    clock = edges.crossings(plot.time, plot.vector("v(clk_div)"), level, "rise")
+    halved = edges.crossings(plot.time, plot.vector("v(div2_out)"), level, "rise", required=False)
+    divided = edges.crossings(plot.time, plot.vector("v(fdiv)"), level, "rise", required=False)
+    slips = np.concatenate([tuning.divider_slips(clock, halved, 2) if halved.size >= 3 else [0.0],
+                            tuning.divider_slips(clock, divided, RATIO) if divided.size >= 3 else [0.0]])
+    ends = list(times[1:]) + [plot.time[-1]]
+    found = []
+    for frequency, begin, end in zip(frequencies, times, ends):
+        # a slip shows at the divided edges up to one divided period later
+        late = end + RATIO / frequency
+        found.append((frequency, not np.any((slips >= begin) & (slips <= late))))
+    return found
+
+
+# regulator loop
+
+REGULATOR_PROBE = "gyrel_reg_probe"
+
+
+def probe_regulator(netlist):
+    """A copy of gyrel_reg whose feedback device takes its gate from feedback_gate, a port for the
+    loop-gain injection."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+gyrel_reg\b(.*?)^\.ends", text)
+    if not body:
+        raise SimulationFailed(f"{netlist} has no gyrel_reg")
+    lines = body[0].splitlines()
+    found = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if index == 0:
+            lines[0] = line.replace("gyrel_reg", REGULATOR_PROBE, 1) + " feedback_gate"
+        elif words and words[0].upper() == "NNFB":
+            if words[2] != "feedback":
+                raise SimulationFailed("gyrel_reg: NNFB's gate is not on feedback")
+            words[2] = "feedback_gate"
+            lines[index] = " ".join(words)
+            found += 1
+    if found != 1:
+        raise SimulationFailed("gyrel_reg has no single feedback device NNFB")
+    return "\n".join(lines)
+
+
+def regulator_deck(setup, name, cases):
+    """.ac of the regulator with the ring as its measured incremental load, for each case
+    (band, vctrl, vreg, current, conductance, capacitance): voltage and current injection at the
+    feedback device's gate, then vdd to vreg with the loop closed."""
+    vdd = setup["vdd"]
+    lines = header(setup, name) + [probe_regulator(setup["netlist"])]
+    lines += ["xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
+              f"xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 feedback_gate {REGULATOR_PROBE}",
+              "vinject xreg.feedback feedback_gate dc 0 ac {vac}", "iinject 0 feedback_gate dc 0 ac {iac}",
+              "rload_cp ibias_cp 0 80k", "rload_amp ibias_amp 0 80k",
+              "rring vreg ring_thevenin {1/gring}", "vring ring_thevenin 0 {vthevenin}", "cring vreg 0 {cring}",
+              "vsupply vdd 0 dc {vdd} ac {sac}", "vbench_ctrl vctrl 0 {vc}"]
+    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg",
+                                                                 "ibleed", "vreg", "band2", "band1", "band0", "hold",
+                                                                 "presel1", "presel0", "en")]
+    for bit in range(3):
+        lines += [f"vband{bit} band{bit}_src 0 {{vdd*bit{bit}}}", f"rband{bit} band{bit}_src band{bit} 1k"]
+    lines += logic("presel", 1, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
+    band, vctrl, vreg, current, conductance, capacitance = cases[0]
+    lines += [f".param vdd={vdd:.6g} vac=0 iac=0 sac=0 vc={vctrl:.6g} gring={conductance:.6g} "
+              f"vthevenin={vreg - current / conductance:.6g} cring={capacitance:.6g} "
+              + " ".join(f"bit{bit}={(band >> bit) & 1}" for bit in range(3))]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, vctrl, vreg, current, conductance, capacitance) in enumerate(cases):
+        control += [f"alterparam vc={vctrl:.6g}", f"alterparam gring={conductance:.6g}",
+                    f"alterparam vthevenin={vreg - current / conductance:.6g}", f"alterparam cring={capacitance:.6g}"]
+        control += [f"alterparam bit{bit}={(band >> bit) & 1}" for bit in range(3)]
+        for kind, settings in (("v", (1, 0, 0)), ("i", (0, 1, 0)), ("s", (0, 0, 1))):
+            control += [f"alterparam vac={settings[0]}", f"alterparam iac={settings[1]}", f"alterparam sac={settings[2]}",
+                        "reset", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                        f"wrdata {name}_{index}_{kind}.txt v(xreg.feedback) v(feedback_gate) i(vinject) v(vreg)"]
+        control += ["op", f"wrdata {name}_{index}_op.txt v(vreg) v(xreg.pass_gate) v(xreg.mirror)"]
+    # ngspice -r leaves no raw file behind a control block, so the block writes its own for the run check
+    control += [f"write {name}_ac.raw v(vreg)", ".endc"]
+    return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def read_ac(path):
+    if not path.exists():
+        raise SimulationFailed(f"{path.name}: the .ac wrote nothing")
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 9 or table.shape[0] < 10:
+        raise SimulationFailed(f"{path.name}: unexpected .ac table of shape {table.shape}")
+    values = table[:, 1::2] + 1j * table[:, 2::2]
+    return table[:, 0], values
+
+
+def regulator_figures(setup, name, cases):
+    _, process = start(setup, name, regulator_deck(setup, name, cases))
+    _, status, usage = os.wait4(process.pid, 0)
+    setup["cpu_s"][name] = usage.ru_utime
+    folder = setup["folder"]
+    check_run(name, os.waitstatus_to_exitcode(status), folder / f"{name}.log", folder / f"{name}_ac.raw")
+    results = []
+    for index, case in enumerate(cases):
+        frequencies, voltage = read_ac(setup["folder"] / f"{name}_{index}_v.txt")
+        _, current = read_ac(setup["folder"] / f"{name}_{index}_i.txt")
+        _, supply = read_ac(setup["folder"] / f"{name}_{index}_s.txt")
+        tv = -voltage[:, 0] / voltage[:, 1]
+        ti = -current[:, 2] / (1 + current[:, 2])
+        margin, crossover = tuning.phase_margin(frequencies, tuning.loop_gain(tv, ti))
+        rejection = tuning.response_at(frequencies, supply[:, 3], 100e6)
+        results.append((case, margin, crossover, rejection))
+    return results
+
+
+def incremental_loads(curve):
+    """(band, vctrl, vreg, current, conductance, capacitance) at each point of one band's curve.
+
+    The conductance is the slope of the ring's mean current against mean vreg. The capacitance is
+    the ring's switched capacitance I / (f vreg), which is under 1 % of the regulator's own.
+    """
+    vreg = np.array([point.vreg for point in curve])
+    current = np.array([point.current for point in curve])
+    cases = []
+    for point in curve:
+        fit, _ = tuning._local_fit(vreg, current, point.vreg)
+        conductance = float(np.polyval(np.polyder(fit), point.vreg))
+        cases.append((point.band, point.vctrl, point.vreg, point.current, conductance,
+                      point.current / (point.frequency * point.vreg)))
+    return cases
+
+
+def main():
+    setup = corner()
+    scale = preset_scale(setup)
+    low, middle, high = (preset * scale for preset in PRESETS)
+    other = TEMPERATURE_ENDS[1] if setup["temp"] < np.mean(TEMPERATURE_ENDS) else TEMPERATURE_ENDS[0]
+    volts = np.array(LEVELS)
+    figures = {}
+    try:
+        # every band at this temperature, and the ring with vreg saturated at the end of the top group
+        runs = []
+        for number, bands in enumerate(BAND_GROUPS):
+            schedule = band_schedule(setup, bands, LEVELS)
+            if number == len(BAND_GROUPS) - 1:
+                schedule.append((7, setup["vdd"], segment(setup, 7, 0.45, True)))
+            top = FASTEST_GHZ.get(setup["name"], 15.0) * 1e9 * 1.13 ** (max(bands) - 7)
+            runs.append((f"bands{number}", schedule, step_for(top)))
+        points = sweep_runs(setup, runs)
+        saturated = points.pop()
+        curves = {band: sorted((point for point in points if point.band == band), key=lambda point: point.vctrl)
+                  for band in range(8)}
+
+        usable = [point for point in points if point.divider_ok and not math.isnan(point.frequency)]
+        if not usable:
+            raise SimulationFailed("no point ran with the divider counting right")
+        figures["fmin_ghz"] = min(point.frequency for point in usable) / 1e9
+        figures["fmax_ghz"] = max(point.frequency for point in usable) / 1e9
+        ends = [[curves[band][end].frequency if curves[band][end].divider_ok else float("nan") for band in range(8)]
+                for end in (0, -1)]
+        figures["overlap_pct"] = tuning.overlap_pct(*ends)
+        figures["divider_failures"] = sum(1 for point in points if not point.divider_ok)
+        for band in range(8):
+            for point in curves[band]:
+                figures[f"band{band}_{point.vctrl * 1e3:.0f}mv_ghz"] = point.frequency / 1e9
+
+        # lock points of the bands that the search picks
+        middles = [tuning.frequency_at(volts, [point.frequency for point in curves[band]], middle) for band in range(8)]
+        picked = {}
+        for target in TARGETS:
+            label = f"{target / 1e9:.1f}".replace(".", "g")
+            band = tuning.pick_band(middles, target)
+            frequencies = [point.frequency for point in curves[band]]
+            lock = tuning.vctrl_for(volts, frequencies, target)
+            slope = tuning.slope_at(volts, frequencies, lock)
+            secant = tuning.secant(volts, frequencies, low, high)
+            picked[target] = (band, lock)
+            figures[f"band_{label}"] = band
+            figures[f"vctrl_{label}_mv"] = lock * 1e3
+            figures[f"kvco_secant_{label}_ghz_per_v"] = secant / 1e9
+            figures[f"kvco_slope_{label}_ghz_per_v"] = slope / 1e9
+            figures[f"kvco_ratio_{label}"] = secant / slope
+        print_figures(figures)
+        figures = {}
+
+        # the picked bands at the other temperature end, beside the divider from a source
+        bands = sorted({band for band, _ in picked.values()})
+        measured = {band: [point.frequency for point in curves[band]] for band in bands}
+        drift = band_schedule(setup, bands, LEVELS,
+                              lambda band, level: tuning.frequency_at(volts, measured[band], level) / DRIFT_FACTOR)
+        fastest = max(measured[band][-1] for band in bands) * 1.3
+        divider, frequencies, times, tstop = divider_run(setup, saturated.frequency)
+        drifted = sweep_runs(setup, [("drift", drift, step_for(fastest))], other)
+        for point in drifted:
+            point.other = True
+        steps = read_divider(setup, finish(setup, divider, tstop), frequencies, times)
+
+        needed, errors = [], []
+        for target, (band, lock) in picked.items():
+            curve = sorted((point for point in drifted if point.band == band), key=lambda point: point.vctrl)
+            if not all(point.divider_ok for point in curve):
+                raise SimulationFailed(f"the divider miscounts in band {band} at {other:g} C, or the ring stopped")
+            other_lock = tuning.vctrl_for(volts, [point.frequency for point in curve], target)
+            needed.append(other_lock)
+            label = f"{target / 1e9:.1f}".replace(".", "g")
+            figures[f"vctrl_{label}_other_temp_mv"] = other_lock * 1e3
+
+            # regulation over the span that lock needs here and at the other end
+            span = sorted((min(max(lock, LEVELS[0]), LEVELS[-1]), min(max(other_lock, LEVELS[0]), LEVELS[-1])))
+            for source, at in ((curves[band], span), (curve, [other_lock])):
+                error = np.array([point.vreg - 1.25 * point.vctrl for point in source])
+                inside = [vctrl for vctrl in volts if span[0] <= vctrl <= span[1]]
+                for vctrl in list(at) + (inside if source is curves[band] else []):
+                    errors.append(float(np.interp(vctrl, volts, error)))
+        figures["band_drift_margin_mv"] = tuning.window_margin_mv(needed)
+        figures["reg_error_mv"] = max(abs(error) for error in errors) * 1e3
+
+        # divider margin over the ring with the regulator saturated
+        if not saturated.divider_ok:
+            raise SimulationFailed(f"the divider miscounts the saturated ring at {saturated.frequency / 1e9:.2f} GHz")
+        good = [frequency for frequency, divides in steps if divides]
+        if not steps[0][1]:
+            figures["divider_margin_pct"] = -100.0
+        else:
+            first_bad = next((index for index, (_, divides) in enumerate(steps) if not divides), len(steps))
+            figures["divider_margin_pct"] = 100 * (steps[first_bad - 1][0] / saturated.frequency - 1)
+        figures["ring_saturated_ghz"] = saturated.frequency / 1e9
+        figures["vreg_saturated_v"] = saturated.vreg
+        figures["divider_tested_ghz"] = max(good, default=0.0) / 1e9
+
+        # regulator loop and rejection with the ring as its incremental load
+        cases = [case for band in range(8) for case in incremental_loads(curves[band])]
+        results = regulator_figures(setup, "regulator", cases)
+        worst = min(results, key=lambda result: result[1])
+        figures["reg_pm_min_deg"] = worst[1]
+        figures["reg_pm_min_band"] = worst[0][0]
+        figures["reg_pm_min_vctrl_mv"] = worst[0][1] * 1e3
+        figures["reg_crossover_min_ghz"] = min(result[2] for result in results) / 1e9
+        figures["reg_crossover_max_ghz"] = max(result[2] for result in results) / 1e9
+        at_lock = []
+        for band, lock in picked.values():
+            rows = [result for result in results if result[0][0] == band]
+            at_lock.append(float(np.interp(lock, [row[0][1] for row in rows], [row[3] for row in rows])))
+        figures["reg_rejection_100mhz_db"] = max(at_lock)
+        figures["reg_rejection_worst_db"] = max(result[3] for result in results)
+        figures["ring_conductance_ratio_min"] = min(case[4] * case[2] / case[3] for case in cases)
+        figures["ring_conductance_ratio_max"] = max(case[4] * case[2] / case[3] for case in cases)
+        figures["steps_per_cycle_min"] = setup["steps_per_cycle"]
+        figures["retries"] = setup.get("retries", 0)
+        figures["patched_points"] = setup.get("patched", 0)
+    except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
+        print_figures(figures)
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    write_csv(setup, points + drifted, other)
+    print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
+    return 0
+
+
+def write_csv(setup, points, other):
+    path = setup["folder"] / f"tuning_{setup['name']}_{setup['temp']:g}.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "temp_c", "run_temp_c", "band", "vctrl_v", "frequency_ghz", "vreg_v", "ring_ma",
+                         "divider_ok"])
+        for point in points:
+            temperature = other if point.other else setup["temp"]
+            writer.writerow([setup["name"], f"{temperature:g}", f"{setup['temp']:g}", point.band, f"{point.vctrl:.4f}",
+                             f"{point.frequency / 1e9:.5f}", f"{point.vreg:.5f}", f"{point.current * 1e3:.4f}",
+                             int(point.divider_ok)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
