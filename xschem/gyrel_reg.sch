@@ -62,32 +62,32 @@ C {lab_pin.sym} -20 1400 0 1 {name=l30 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {matches the feedback side} 60 1360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1600 0 0 {name=NPMIR model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 0 1600 0 0 {name=NPMIR model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 20 1630 0 0 {name=l33 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -20 1600 0 1 {name=l34 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 1570 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {wide, so the mirror node leaves the pair in saturation} 60 1560 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1800 0 0 {name=NPOUT model=pmos_lvt l=20n nfin=24}
+T {wide slvt, so the mirror node sits near the pass gate and the offset from finite gain stays small} 60 1560 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1800 0 0 {name=NPOUT model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 20 1830 0 0 {name=l37 sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} -20 1800 0 1 {name=l38 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 1770 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1800 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {matches the diode, its output conductance ties pass_gate to vdd} 60 1760 0 0 0.2 0.2 {}
+T {matches the diode, slvt like it} 60 1760 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 2000 0 0 {name=NPPASS model=pmos_slvt l=20n nfin=720}
 C {lab_pin.sym} 20 2030 0 0 {name=l41 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} -20 2000 0 1 {name=l42 sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} 20 1970 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 2000 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {3.2 mA into vreg 0.56 V from vdd 0.70 V} 60 1960 0 0 0.2 0.2 {}
-C {asap7/res.sym} 0 2200 0 0 {name=RGATE value="\{15k*res_scale\}"}
+C {asap7/res.sym} 0 2200 0 0 {name=RGATE value="\{5k*res_scale\}"}
 C {lab_pin.sym} 0 2170 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2230 0 0 {name=l46 sig_type=std_logic lab=gate_damp}
-T {cuts the amplifier gain above 40 MHz, so its pole clears the crossover} 60 2160 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 600 0 0 0 {name=CGATE value="\{0.25p*cap_scale\}"}
+T {cuts the amplifier gain above 80 MHz, which holds the crossover under the pass-gate pole at high current} 60 2160 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 600 0 0 0 {name=CGATE value="\{0.4p*cap_scale\}"}
 C {lab_pin.sym} 600 -30 0 0 {name=l47 sig_type=std_logic lab=gate_damp}
 C {lab_pin.sym} 600 30 0 0 {name=l48 sig_type=std_logic lab=pass_gate}
-T {keeps the full gain and no offset at DC} 660 -40 0 0 0.2 0.2 {}
+T {keeps the full gain and no offset at DC, 2 ns with RGATE} 660 -40 0 0 0.2 0.2 {}
 C {asap7/res.sym} 600 200 0 0 {name=RTOP value="\{10k*res_scale\}"}
 C {lab_pin.sym} 600 170 0 0 {name=l49 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 600 230 0 0 {name=l50 sig_type=std_logic lab=feedback}
