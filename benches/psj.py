@@ -8,7 +8,7 @@ import numpy as np
 
 from bench import SimulationFailed, corner, finish, preset_scale, print_figures, start, transient
 from gyrel import edges, rawfile, tuning
-from vco import PRESETS, TARGETS, circuit, segment, start_point, step_for, sweep_runs
+from vco import FASTEST_GHZ, PRESETS, TARGETS, circuit, segment, start_point, step_for, sweep_runs
 
 RIPPLE_VOLTS = 20e-3
 RIPPLE_HZ = 100e6
@@ -27,7 +27,7 @@ def search(setup):
     ring's sensitivity there from three levels of that band."""
     middle = PRESETS[1] * preset_scale(setup)
     schedule = [(band, middle, segment(setup, band, middle, False)) for band in range(8)]
-    points = sweep_runs(setup, [("search", schedule, step_for(14e9))])
+    points = sweep_runs(setup, [("search", schedule, step_for(0.75 * FASTEST_GHZ.get(setup["name"], 15.0) * 1e9))])
     middles = [point.frequency for point in points]
     if not all(np.isfinite(middles)):
         raise SimulationFailed("the ring stopped in a band at the middle preset")
@@ -63,14 +63,6 @@ def ripple_run(setup, name, band, vctrl, target):
     return start(setup, name, "\n".join(lines) + "\n"), tstop
 
 
-def amplitude_at(time, values, frequency):
-    """Amplitude of one frequency over a whole number of its periods."""
-    phase = 2 * np.pi * frequency * time
-    weights = np.gradient(time)
-    span = np.sum(weights)
-    return 2 * abs(np.sum(values * np.exp(-1j * phase) * weights)) / span
-
-
 def read_ripple(setup, plot):
     time = plot.time
     begin = SETTLE_NS * 1e-9
@@ -84,8 +76,8 @@ def read_ripple(setup, plot):
             raise SimulationFailed(f"{net} has {rises.size} edges over the ripple periods")
         figures[net] = edges.tie_pp(rises)
     inside = (time >= begin) & (time <= end)
-    supply = amplitude_at(time[inside], plot.vector("v(vdd)")[inside], RIPPLE_HZ)
-    regulated = amplitude_at(time[inside], plot.vector("v(vreg)")[inside], RIPPLE_HZ)
+    supply = tuning.tone_amplitude(time[inside], plot.vector("v(vdd)")[inside], RIPPLE_HZ)
+    regulated = tuning.tone_amplitude(time[inside], plot.vector("v(vreg)")[inside], RIPPLE_HZ)
     figures["rejection_db"] = 20 * math.log10(regulated / supply)
     return figures
 

@@ -38,6 +38,11 @@ AC_POINTS = 40
 AC_START = 1e6
 AC_STOP = 30e9
 
+# Plain trap rang at static nodes (en_bar, band2) at tt, -40 C and stopped runs on "timestep too
+# small" at the same time point on every retry. A tenth of backward Euler in the mix runs through and
+# moves the ring's period by 0.1 %.
+TRAP_DAMPING = ".option xmu=0.45"
+
 # nets between blocks, each with its 1 fF wire
 NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg", "ring_supply", "clk_div", "clk_buf",
         "clkout", "div2_out", "fdiv", "band2", "band1", "band0", "divsel2", "divsel1", "divsel0", "hold", "presel1",
@@ -91,7 +96,7 @@ def logic(name, schedule, vdd):
 def circuit(setup, title, band, vctrl, temperature=None, supply=None):
     """The oscillator path with vctrl held by a source. band and vctrl are a value or a schedule."""
     vdd = setup["vdd"]
-    lines = header(setup, title)
+    lines = header(setup, title) + [TRAP_DAMPING]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
     lines += BENCH_INVERTER + CIRCUIT
@@ -214,21 +219,7 @@ def sweep_runs(setup, runs, temperature=None):
         started.append((start(setup, name, text), points, tstop, step))
     found = []
     for run, points, tstop, step in started:
-        try:
-            plot = finish(setup, run, tstop)
-        except SimulationFailed as error:
-            # On these models a long ring run can stop on "timestep too small" at a static logic node
-            # with nothing happening there, and a slightly different maximum step runs through. We
-            # retry once at 3 % less and count it, so a failure that repeats still fails the bench.
-            if "timestep too small" not in str(error).lower():
-                raise
-            setup["retries"] = setup.get("retries", 0) + 1
-            name = run[0]
-            text = (setup["folder"] / f"{name}.sp").read_text()
-            step *= 0.97
-            text = re.sub(r"(?m)^\.tran .*$", transient(step, tstop), text)
-            plot = finish(setup, start(setup, f"{name}_retry", text), tstop)
-            run = (f"{name}_retry", None)
+        plot = finish(setup, run, tstop)
         check_temperature(setup, run[0], temperature)
         read_points(setup, plot, points)
         fastest = max((point.frequency for point in points if not math.isnan(point.frequency)), default=0.0)
@@ -282,7 +273,7 @@ def divider_run(setup, saturated):
         half = (rises[index + 1] - rise if index + 1 < len(rises) else 1 / frequencies[-1]) / 2
         for when, volts in ((rise, 0), (rise + edge, vdd), (rise + half, vdd), (rise + half + edge, 0)):
             points += [f"{when:.6e}", f"{volts:.4g}"]
-    lines = header(setup, "divider") + BENCH_INVERTER
+    lines = header(setup, "divider") + [TRAP_DAMPING] + BENCH_INVERTER
     lines += [f"vsupply vdd 0 {vdd}", f"vclock clock_src 0 pwl({' '.join(points)})", "rclock clock_src clock_a 200",
               "xdrive1 clock_a clock_b vdd 0 bench_inverter", "xdrive2 clock_b clk_div vdd 0 bench_inverter",
               "xdiv2 clk_div div2_out vdd 0 gyrel_div2", "xdivn div2_out divsel2 divsel1 divsel0 fdiv vdd 0 gyrel_divn",
@@ -538,7 +529,6 @@ def main():
         figures["ring_conductance_ratio_min"] = min(case[4] * case[2] / case[3] for case in cases)
         figures["ring_conductance_ratio_max"] = max(case[4] * case[2] / case[3] for case in cases)
         figures["steps_per_cycle_min"] = setup["steps_per_cycle"]
-        figures["retries"] = setup.get("retries", 0)
         figures["patched_points"] = setup.get("patched", 0)
     except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
         print_figures(figures)

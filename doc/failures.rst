@@ -68,6 +68,12 @@ Peaking at the pass gate
 A larger pass device for ss
    A 1200-fin pass device with a larger amplifier made rejection at ss, 125 C worse (-23.7 dB) and the phase margin at ff, -40 C worse (36 deg). It was reverted, and the bleed step was cut from 150 to 100 uA instead.
 
+Systematic offset from the mirror's level
+   The vco bench at tt read vreg 8 to 10 mV above 1.25 vctrl at 125 C in band 0, where lock at 3.2 GHz sits. The pass gate sits near 0.54 V at that current while the lvt mirror diode sat at 0.44 V, and with the amplifier's gain of about ten the difference shows as an offset. An slvt mirror of the same 24 fins lifted the diode to 0.49 V and left 5.1 to 6.0 mV at tt, 125 C over the lock span of band 1 (vco bench). With 32 slvt fins the diode sits at about 0.51 V, near the pass gate's level at the lock points. The error cannot be centred over the whole control range this way, because the pass gate moves by 0.14 V from the bottom to the top of band 7 while the amplifier's gain stays near ten.
+
+Loop phase margin at high pass current
+   With the ring as its incremental load, the regulator's loop gain crossed at up to 0.9 GHz at ff, -40 C with about 30 deg of margin in the middle and top of the range, because the crossover rises with the pass device's current while the pass-gate pole stays put. A larger CREG (120 pF) gave 46 deg at tt, -40 C at 50 % more area. The gate network went from 15 kOhm and 0.25 pF to 5 kOhm and 0.4 pF instead, which cuts the amplifier's gain above about 80 MHz and gives 52 deg at ff, -40 C, 61 deg at tt, -40 C and 65 deg at ss, 125 C with estimated loads. Its time constant falls from 3.75 to 2 ns, which also shortens vreg's settling after a step.
+
 Ring
 ----
 
@@ -94,3 +100,18 @@ Mismatch with offsets after a train of lock pulses (open)
 
 Capacitors to vdd starting uncharged
    With the pump's up gate preset by ``.ic`` but vdd not, ngspice started the 1 pF hold capacitor from vdd to the gate uncharged at t = 0. When vdd came up in the first step it threw the gate to 1.19 V, the up sources were off for the whole run, and the loop slipped cycles at every corner. The settling and characterisation runs now preset the supplies too.
+
+vco bench
+---------
+
+A start from zero costs most of the run
+   The bias cell takes 20 to 45 ns to start, which at the ring's time step cost about 130 CPU-s a run before the first point. Each run now starts the bias cell and the regulator from their own operating point (with a resistor in place of the ring), and they settle within 2 ns. The ring needs an uneven start (one phase at vreg), or it sits at its balanced point for several nanoseconds and then fails to converge.
+
+An .ic on a node driven by a bench source
+   Presetting the nets that the bench drives (vctrl, en, the band bits) as well made ngspice stop on "timestep too small" a nanosecond in. Those nets are left to their sources.
+
+Timestep too small at a static node
+   Runs of bands 0 to 3 at tt, -40 C stopped on "timestep too small" at static nodes (the regulator's en_bar, band2, the bias cell's enb), and a retry at a 3 % smaller step stopped at the same time point. It is trap ringing. The oscillator decks now set xmu = 0.45, a tenth of backward Euler in the trap formula, which runs through and moves the ring's period by about 0.1 %.
+
+Segments too short at 125 C
+   Frequencies at the top of the range are about 35 % lower at 125 C than at -40 C, so segments sized from the -40 C curve left too few edges at 125 C. Segments are now sized for the slower end, and any point with fewer than two whole periods is run again in a longer segment.

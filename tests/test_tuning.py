@@ -149,3 +149,12 @@ def test_response_at():
     assert tuning.response_at(frequencies, response, 1e8) == pytest.approx(-20)
     with pytest.raises(ValueError):
         tuning.response_at(frequencies, response, 2e9)
+
+
+def test_tone_amplitude_on_an_uneven_grid():
+    time = np.sort(np.concatenate([np.linspace(0, 30e-9, 3001), np.random.default_rng(1).uniform(0, 30e-9, 500)]))
+    values = 0.7 + 0.01 * np.sin(2 * np.pi * 100e6 * time + 0.3) + 0.004 * np.sin(2 * np.pi * 300e6 * time)
+    assert tuning.tone_amplitude(time, values, 100e6) == pytest.approx(0.01, rel=2e-3)
+    assert tuning.tone_amplitude(time, values, 300e6) == pytest.approx(0.004, rel=5e-3)
+    with pytest.raises(ValueError, match="whole number"):
+        tuning.tone_amplitude(time[time < 25e-9], values[time < 25e-9], 100e6)

@@ -62,13 +62,13 @@ C {lab_pin.sym} -20 1400 0 1 {name=l30 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 20 1430 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 1400 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {matches the feedback side} 60 1360 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1600 0 0 {name=NPMIR model=pmos_slvt l=20n nfin=24}
+C {asap7/pfet.sym} 0 1600 0 0 {name=NPMIR model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 1630 0 0 {name=l33 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -20 1600 0 1 {name=l34 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 1570 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {wide slvt, so the mirror node sits near the pass gate and the offset from finite gain stays small} 60 1560 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1800 0 0 {name=NPOUT model=pmos_slvt l=20n nfin=24}
+T {wide slvt, so the mirror node sits near the pass gate at the lock points and the offset from finite gain stays small} 60 1560 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1800 0 0 {name=NPOUT model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 1830 0 0 {name=l37 sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} -20 1800 0 1 {name=l38 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 1770 0 0 {name=l39 sig_type=std_logic lab=vdd}

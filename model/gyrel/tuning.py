@@ -201,3 +201,21 @@ def response_at(frequencies, response, frequency):
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise ValueError(f"{frequency:g} Hz lies outside the analysis")
     return float(np.interp(np.log(frequency), np.log(frequencies), decibels))
+
+
+def tone_amplitude(time, values, frequency):
+    """Amplitude of one frequency in a record that spans a whole number of its periods.
+
+    The record may be sampled unevenly, as a transient is.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 8:
+        raise ValueError("need a record of eight or more points")
+    periods = (time[-1] - time[0]) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 0.01:
+        raise ValueError(f"the record spans {periods:.3f} periods of {frequency:g} Hz, not a whole number")
+    span = time[-1] - time[0]
+    level = np.trapezoid(values, time) / span
+    product = (values - level) * np.exp(-2j * np.pi * frequency * time)
+    return float(2 * abs(np.trapezoid(product, time)) / span)
