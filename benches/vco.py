@@ -38,10 +38,12 @@ AC_POINTS = 40
 AC_START = 1e6
 AC_STOP = 30e9
 
-# Plain trap rang at static nodes (en_bar, band2) at tt, -40 C and stopped runs on "timestep too
-# small" at the same time point on every retry. A tenth of backward Euler in the mix runs through and
-# moves the ring's period by 0.1 %.
+# Plain trap rang at tt, -40 C and stopped runs on "timestep too small". A tenth of backward Euler in
+# the mix moves the ring's period by 0.1 %.
 TRAP_DAMPING = ".option xmu=0.45"
+
+# vctrl steps take 0.5 ns, about as fast as the filter lets vctrl move in lock
+VCTRL_EDGE = 0.5e-9
 
 # nets between blocks, each with its 1 fF wire
 NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg", "ring_supply", "clk_div", "clk_buf",
@@ -49,7 +51,8 @@ NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg",
         "presel0", "en")
 
 # vring measures the ring's current. The pump and the PFD are not in this bench: resistors draw the
-# bias cell's 5 uA pump outputs at about the pump's diode voltage, and fdiv drives an inverter.
+# bias cell's 5 uA pump outputs at about the pump's diode voltage, and fdiv drives an inverter. That
+# inverter's output needs its wire, or it rings under trap and stops the run.
 CIRCUIT = [
     "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
     "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg",
@@ -62,6 +65,7 @@ CIRCUIT = [
     "rload_cp ibias_cp 0 80k",
     "rload_amp ibias_amp 0 80k",
     "xload_fdiv fdiv fdiv_load vdd 0 bench_inverter",
+    "cload_fdiv fdiv_load 0 1f",
 ]
 
 # Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and
@@ -103,7 +107,7 @@ def circuit(setup, title, band, vctrl, temperature=None, supply=None):
     lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in NETS]
     lines.append(f"vsupply vdd 0 {supply or vdd}")
     if isinstance(vctrl, list):
-        vctrl = f"pwl({pwl(vctrl)})"
+        vctrl = f"pwl({pwl(vctrl, VCTRL_EDGE)})"
     lines.append(f"vbench_ctrl vctrl 0 {vctrl}")
     lines += logic("band", band, vdd) + logic("divsel", RATIO // 2 - 4, vdd)
     lines += logic("presel", 1, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)

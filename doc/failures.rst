@@ -111,7 +111,7 @@ An .ic on a node driven by a bench source
    Presetting the nets that the bench drives (vctrl, en, the band bits) as well made ngspice stop on "timestep too small" a nanosecond in. Those nets are left to their sources.
 
 Timestep too small at a static node
-   Runs of bands 0 to 3 at tt, -40 C stopped on "timestep too small" at static nodes (the regulator's en_bar, band2, the bias cell's enb), and a retry at a 3 % smaller step stopped at the same time point. It is trap ringing. The oscillator decks now set xmu = 0.45, a tenth of backward Euler in the trap formula, which runs through and moves the ring's period by about 0.1 %.
+   Runs of bands 0 to 3 at tt, -40 C stopped on "timestep too small" at static nodes (the regulator's en_bar, band2, the bias cell's enb), at the same time point on a retry at a 3 % smaller step and with xmu = 0.45. Each stop fell on an fdiv edge. The bench inverter that stands in for the PFD's input drove a node with nothing on it but its own drains, and that node rang. It now carries 1 fF like any other wire. The decks also keep xmu = 0.45, a tenth of backward Euler in the trap formula, which moves the ring's period by about 0.1 %.
 
 Segments too short at 125 C
    Frequencies at the top of the range are about 35 % lower at 125 C than at -40 C, so segments sized from the -40 C curve left too few edges at 125 C. Segments are now sized for the slower end, and any point with fewer than two whole periods is run again in a longer segment.
