@@ -71,7 +71,7 @@ CIRCUIT = [
 # Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and
 # band 7 at 0.45 V at the faster one. A point that the estimate leaves too short is run again.
 SLOWEST_GHZ = {"tt": 1.4, "ss": 1.0, "ff": 1.7}
-FASTEST_GHZ = {"tt": 12.5, "ss": 10.0, "ff": 15.0}
+FASTEST_GHZ = {"tt": 13.5, "ss": 11.0, "ff": 16.5}
 
 
 class Point:
