@@ -70,7 +70,7 @@ CIRCUIT = [
 
 # Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and
 # band 7 at 0.45 V at the faster one. A point that the estimate leaves too short is run again.
-SLOWEST_GHZ = {"tt": 1.4, "ss": 1.0, "ff": 1.7}
+SLOWEST_GHZ = {"tt": 1.3, "ss": 0.9, "ff": 1.6}
 FASTEST_GHZ = {"tt": 13.5, "ss": 11.0, "ff": 16.5}
 
 
@@ -231,16 +231,16 @@ def sweep_runs(setup, runs, temperature=None):
             setup["steps_per_cycle"] = min(setup.get("steps_per_cycle", math.inf), 1 / (fastest * step))
         found += points
 
-    # points whose segment was too short for the ring, again with four times the time
-    short = [point for point in found if math.isnan(point.frequency)]
+    # points whose segment was too short for the ring, again with twice the time
+    short = [(point, step) for _, points, _, step in started for point in points if math.isnan(point.frequency)]
     if short:
         setup["patched"] = setup.get("patched", 0) + len(short)
-        short.sort(key=lambda point: (point.vctrl, point.band))
+        step = min(step for _, step in short)
+        short = sorted((point for point, _ in short), key=lambda point: (point.vctrl, point.band))
         schedule = []
-        for index, point in enumerate(short):
+        for point in short:
             length, settle = segment(setup, point.band, point.vctrl, True)
-            schedule.append((point.band, point.vctrl, (4 * length, settle + length)))
-        step = min(run[3] for run in started)
+            schedule.append((point.band, point.vctrl, (2 * length, settle + length / 2)))
         name = f"{started[0][0][0]}_patch"
         voltages = start_point(setup, f"{name}_op", schedule[0][0], schedule[0][1], temperature)
         text, points, tstop = transient_deck(setup, name, schedule, step, voltages, temperature)
