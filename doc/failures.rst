@@ -74,6 +74,9 @@ Systematic offset from the mirror's level
 Loop phase margin at high pass current
    With the ring as its incremental load, the regulator's loop gain crossed at up to 0.9 GHz at ff, -40 C with about 30 deg of margin in the middle and top of the range, because the crossover rises with the pass device's current while the pass-gate pole stays put. A larger CREG (120 pF) gave 46 deg at tt, -40 C at 50 % more area. The gate network went from 15 kOhm and 0.25 pF to 5 kOhm and 0.4 pF instead, which cuts the amplifier's gain above about 80 MHz and gives 52 deg at ff, -40 C, 61 deg at tt, -40 C and 65 deg at ss, 125 C with estimated loads. Its time constant falls from 3.75 to 2 ns, which also shortens vreg's settling after a step.
 
+Regulator crossover under the plan's bandwidth at 125 C (open)
+   The vco bench at tt, 125 C puts the regulator's loop-gain crossover at 82 to 180 MHz over the bands and the control range (146 to 427 MHz at -40 C), lowest in band 0 at 0.25 V. The plan asks for a closed-loop bandwidth of at least 167 MHz. The first cut's network gave 130 to 270 MHz at tt, 125 C with estimated ring loads, so it missed too, and the 5 kOhm gate resistor lowered it by about a third. The loop model must take the regulator's pole from the bench at each corner until this is mended.
+
 Ring
 ----
 
