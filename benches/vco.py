@@ -172,7 +172,7 @@ def read_points(setup, plot, points):
     level = setup["vdd"] / 2
     clock = edges.crossings(time, plot.vector("v(clk_div)"), level, "rise", required=False)
     divided = edges.crossings(time, plot.vector("v(fdiv)"), level, "rise", required=False)
-    slips = tuning.divider_slips(clock, divided, RATIO) if divided.size >= 3 else np.array([0.0])
+    slips = tuning.divider_slips(clock, divided, RATIO) if divided.size >= 4 else np.array([0.0])
     vreg, current = plot.vector("v(vreg)"), plot.vector("i(vring)")
     for point in points:
         point.frequency, (first, last) = tuning.mean_frequency(clock, point.begin + point.settle, point.end)
@@ -183,7 +183,7 @@ def read_points(setup, plot, points):
         point.current = float(np.trapezoid(current[inside], time[inside]) / (last - first))
         # a slip up to two divided periods after the point still belongs to it
         late = point.end + 2 * RATIO / point.frequency
-        point.divider_ok = divided.size >= 3 and not np.any((slips >= point.begin) & (slips <= late))
+        point.divider_ok = divided.size >= 4 and not np.any((slips >= point.begin) & (slips <= late))
     return points
 
 
@@ -265,7 +265,8 @@ def divider_run(setup, saturated):
     """gyrel_div2 and gyrel_divn from a clock with real edges, stepped up from the saturated ring's
     frequency, each step 16 clock cycles. Returns (frequency, divides) for every step."""
     vdd = setup["vdd"]
-    frequencies = saturated * DIVIDER_STEP ** np.arange(DIVIDER_STEPS)
+    # the first two steps, below the ring's frequency, cover the dividers' start and are not judged
+    frequencies = saturated * DIVIDER_STEP ** np.arange(-2, DIVIDER_STEPS)
     times, rises, time = [], [], 0.2e-9
     for frequency in frequencies:
         times.append(time)
@@ -294,11 +295,11 @@ def read_divider(setup, plot, frequencies, times):
     clock = edges.crossings(plot.time, plot.vector("v(clk_div)"), level, "rise")
     halved = edges.crossings(plot.time, plot.vector("v(div2_out)"), level, "rise", required=False)
     divided = edges.crossings(plot.time, plot.vector("v(fdiv)"), level, "rise", required=False)
-    slips = np.concatenate([tuning.divider_slips(clock, halved, 2) if halved.size >= 3 else [0.0],
-                            tuning.divider_slips(clock, divided, RATIO) if divided.size >= 3 else [0.0]])
+    slips = np.concatenate([tuning.divider_slips(clock, halved, 2) if halved.size >= 4 else [0.0],
+                            tuning.divider_slips(clock, divided, RATIO) if divided.size >= 4 else [0.0]])
     ends = list(times[1:]) + [plot.time[-1]]
     found = []
-    for frequency, begin, end in zip(frequencies, times, ends):
+    for frequency, begin, end in list(zip(frequencies, times, ends))[2:]:
         # a slip shows at the divided edges up to one divided period later
         late = end + RATIO / frequency
         found.append((frequency, not np.any((slips >= begin) & (slips <= late))))

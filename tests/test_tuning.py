@@ -102,8 +102,12 @@ def test_divider_slips():
     slips = tuning.divider_slips(clock[:-1], missed[:-1], 8)
     assert slips.size == 1 and slips[0] == pytest.approx(missed[10])
 
+    # a start from zero that takes two divided periods to settle is no slip
+    started = np.concatenate([[divided[0] - 700e-12, divided[0] - 600e-12], divided[1:]])
+    assert tuning.divides(clock, started, 8)
+
     with pytest.raises(ValueError):
-        tuning.divider_slips(clock, divided[:2], 8)
+        tuning.divider_slips(clock, divided[:3], 8)
 
 
 def test_mean_frequency_uses_an_even_number_of_periods():

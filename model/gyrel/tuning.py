@@ -5,6 +5,9 @@ import numpy as np
 BAND_LOW = 3.2e9
 BAND_HIGH = 6.4e9
 
+# a divider started from zero can take two divided periods to count right (1 then 12 at ss, 125 C)
+START_INTERVALS = 2
+
 
 def _curve(volts, frequencies):
     volts = np.asarray(volts, dtype=float)
@@ -114,15 +117,15 @@ def divider_slips(clock_edges, divided_edges, ratio):
 
     A divider that counts right sees exactly ratio clock edges between divided edges. Its delay can
     move one clock edge across a boundary, which shows as ratio - 1 and ratio + 1 side by side, so
-    such a pair is no slip. The first interval is the divider's start from an arbitrary state and
-    is not judged.
+    such a pair is no slip. The first START_INTERVALS intervals are the divider's start from an
+    arbitrary state and are not judged.
     """
     clock = np.asarray(clock_edges, dtype=float)
     divided = np.asarray(divided_edges, dtype=float)
-    if ratio < 2 or divided.size < 3:
-        raise ValueError("need at least three divided edges and a ratio of two or more")
-    counts = np.diff(np.searchsorted(clock, divided))[1:]
-    ends = divided[2:]
+    if ratio < 2 or divided.size < START_INTERVALS + 2:
+        raise ValueError(f"need at least {START_INTERVALS + 2} divided edges and a ratio of two or more")
+    counts = np.diff(np.searchsorted(clock, divided))[START_INTERVALS:]
+    ends = divided[START_INTERVALS + 1:]
     slips = []
     for index, count in enumerate(counts):
         if count == ratio:
