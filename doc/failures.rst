@@ -86,6 +86,15 @@ Peaking at the pass gate
 A larger pass device for ss
    A 1200-fin pass device with a larger amplifier made rejection at ss, 125 C worse (-23.7 dB) and the phase margin at ff, -40 C worse (36 deg). It was reverted, and the bleed step was cut from 150 to 100 uA instead.
 
+Systematic offset from the mirror's level
+   The vco bench at tt read vreg 8 to 10 mV above 1.25 vctrl at 125 C in band 0, where lock at 3.2 GHz sits. The pass gate sits near 0.54 V at that current while the lvt mirror diode sat at 0.44 V, and with the amplifier's gain of about ten the difference shows as an offset. An slvt mirror of the same 24 fins lifted the diode to 0.49 V and left 5.1 to 6.0 mV at tt, 125 C over the lock span of band 1 (vco bench). With 32 slvt fins the diode sits at about 0.51 V, near the pass gate's level at the lock points. The error cannot be centred over the whole control range this way, because the pass gate moves by 0.14 V from the bottom to the top of band 7 while the amplifier's gain stays near ten.
+
+Loop phase margin at high pass current
+   With the ring as its incremental load, the regulator's loop gain crossed at up to 0.9 GHz at ff, -40 C with about 30 deg of margin in the middle and top of the range, because the crossover rises with the pass device's current while the pass-gate pole stays put. A larger CREG (120 pF) gave 46 deg at tt, -40 C at 50 % more area. The gate network went from 15 kOhm and 0.25 pF to 5 kOhm and 0.4 pF instead, which cuts the amplifier's gain above about 80 MHz and gives 52 deg at ff, -40 C, 61 deg at tt, -40 C and 65 deg at ss, 125 C with estimated loads. Its time constant falls from 3.75 to 2 ns, which also shortens vreg's settling after a step.
+
+Regulator crossover under the plan's bandwidth at 125 C (open)
+   The vco bench at tt, 125 C puts the regulator's loop-gain crossover at 82 to 180 MHz over the bands and the control range (146 to 427 MHz at -40 C), lowest in band 0 at 0.25 V. The plan asks for a closed-loop bandwidth of at least 167 MHz. The first cut's network gave 130 to 270 MHz at tt, 125 C with estimated ring loads, so it missed too, and the 5 kOhm gate resistor lowered it by about a third. The loop model must take the regulator's pole from the bench at each corner until this is mended.
+
 Ring
 ----
 
@@ -136,3 +145,18 @@ Worst-direction offsets at the bottom of the range (open)
 
 No idle operating point at ff (open)
    At ff, -40 C, ngspice finds no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). Every quasi-static reading and pulsed check starts from that operating point, so the bench stops at ff and prints no figure there. The singular-matrix warnings name the internal nodes of the half-size dummies, whose drain and source are one net. Open.
+
+vco bench
+---------
+
+A start from zero costs most of the run
+   The bias cell takes 20 to 45 ns to start, which at the ring's time step cost about 130 CPU-s a run before the first point. Each run now starts the bias cell and the regulator from their own operating point (with a resistor in place of the ring), and they settle within 2 ns. The ring needs an uneven start (one phase at vreg), or it sits at its balanced point for several nanoseconds and then fails to converge.
+
+An .ic on a node driven by a bench source
+   Presetting the nets that the bench drives (vctrl, en, the band bits) as well made ngspice stop on "timestep too small" a nanosecond in. Those nets are left to their sources.
+
+Timestep too small at a static node
+   Runs of bands 0 to 3 at tt, -40 C stopped on "timestep too small" at static nodes (the regulator's en_bar, band2, the bias cell's enb), at the same time point on a retry at a 3 % smaller step and with xmu = 0.45. Each stop fell on an fdiv edge. The bench inverter that stands in for the PFD's input drove a node with nothing on it but its own drains, and that node rang. It now carries 1 fF like any other wire. The decks also keep xmu = 0.45, a tenth of backward Euler in the trap formula, which moves the ring's period by about 0.1 %.
+
+Segments too short at 125 C
+   Frequencies at the top of the range are about 35 % lower at 125 C than at -40 C, so segments sized from the -40 C curve left too few edges at 125 C. Segments are now sized for the slower end, and any point with fewer than two whole periods is run again in a longer segment.
