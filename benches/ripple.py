@@ -13,8 +13,8 @@ from gyrel import edges, rawfile, spur
 
 RIPPLE_VOLTS = 0.020
 RIPPLE_HZ = 100e6
-RIPPLE_PERIODS = 6
-SETTLE_NS = 15.0
+RIPPLE_PERIODS = 5
+SETTLE_NS = 10.0
 STEPS_PER_CYCLE = 50
 
 
@@ -90,11 +90,13 @@ def ripple_figures(time, waves, window, vdd):
 
 # run
 
-def ripple_run(setup, band, vctrl, code, ratio=16, rippled=None, switching=True, saves=()):
+def ripple_run(setup, band, vctrl, code, ratio=16, fdiv=None, rippled=None, switching=True, saves=()):
     """The core started in lock, then RIPPLE_PERIODS periods of supply ripple with a clean reference.
 
-    rippled names the blocks whose supply carries the ripple (all when None), and switching set low
-    keeps cp_en low throughout, so the pump runs but never switches. Both serve the path experiments.
+    fdiv may hold the divider's edges from an open-loop power-up with the same codes and start, which
+    saves running it again. rippled names the blocks whose supply carries the ripple (all when None),
+    and switching set low keeps cp_en low throughout, so the pump runs but never switches. Both serve
+    the path experiments.
     """
     from loop import pump_servo
 
@@ -105,9 +107,12 @@ def ripple_run(setup, band, vctrl, code, ratio=16, rippled=None, switching=True,
     step = 1 / (ratio * FREF * STEPS_PER_CYCLE)
     setup.setdefault("zero_node", filter_node(setup["netlist"]))
     start = preset(setup, vctrl) | pump_servo(setup, vctrl, code)
+    if rippled is not None:
+        start["xcore.vdd_clean"] = setup["vdd"]
 
     # pump on 1 ns before a divider edge, with the reference on that edge
-    fdiv = open_loop_edges(setup, codes, start, step, core)
+    if fdiv is None or rippled is not None:
+        fdiv = open_loop_edges(setup, codes, start, step, core)
     first = fdiv[-1]
     enable = first - 1.0e-9
     ripple_start = first + SETTLE_NS * 1e-9
@@ -124,7 +129,7 @@ def ripple_run(setup, band, vctrl, code, ratio=16, rippled=None, switching=True,
     plot = simulate(setup, "ripple", text, tstop)
     waves = {name.removeprefix("v(xcore.").removeprefix("v(").rstrip(")"): plot.vector(name) for name in probes}
     figures = ripple_figures(plot.time, waves, window, setup["vdd"])
-    figures["ripple_cpu_s"] = setup["cpu_s"]["ripple_edges"] + setup["cpu_s"]["ripple"]
+    figures["ripple_cpu_s"] = setup["cpu_s"].get("ripple_edges", 0.0) + setup["cpu_s"]["ripple"]
     return figures
 
 
