@@ -12,6 +12,9 @@ vpre left floating with hold low
 Slow start of the pump reference
    With a 100 kOhm tail resistor and 0.3 pF on the mirror gate, the reference took 76 ns to start at ss, -40 C (117 ns from the zero-current state), because the amplifier slewed the mirror gate with about 2 uA. A 50 kOhm tail and 0.15 pF bring this to 28 ns and 44 ns, with no ringing.
 
+Pump reference following supply ripple (open)
+   The V of the V/R reference is vdd/2 from a 400 kOhm divider, and the reference amplifier follows it well past 100 MHz. With 20 mV peak to peak at 100 MHz on vdd the down current and the amplifier tails therefore move by about 1.4 %, while the up sources, whose gate is held to vdd, stay put. In lock the difference reaches vctrl through the pump's off branch (see the charge pump's note on supply ripple). Rippling the bias cell's supply alone gives 0.27 mV at 100 MHz on vctrl and 5.2 ps TIE at clk_buf at tt, and feeding the divider from a clean rail cuts the whole loop's figures from 0.38 mV and 7.2 ps to 0.16 mV and 4.2 ps (ripple bench, transistors). The reference only has to follow vdd slowly, so we propose 0.1 pF from vref to vss, a corner of 8 MHz. Because vref then charges with a 20 ns time constant, the benches' 30 ns power-up must preset vref.
+
 Closing the loop
 ----------------
 
@@ -40,6 +43,9 @@ Set node pulled up by its own input
 
 Reset pulse too wide at ss
    A NAND-NAND reset gave pulses of 45, 62 and 34 ps at tt, ss and ff, over 50 ps at ss. An OAI21 with 1-fin devices was slower still, because two 1-fin PMOS in series pull it up. The OAI21 with 2 fins gives 39, 54 and 29 ps.
+
+Static phase error not from the PFD
+   The locked loop settles with fdiv 3.6 ps ahead of the reference at tt. With ref and fb from matched drivers and the pump as the load, the PFD's upb and dn pulses are equal with fb 0.13 ps late, and up and dn with fb 0.6 ps late (block run, transistors, tt). In the core, fdiv rises more slowly than ref (8.6 ps against 5.2 ps from 20 to 80 %), and if the PFD's input devices switch near 0.3 V that makes the loop settle with fdiv about 0.35 ps later (an estimate from the edge shapes). Both shares are small and act against the lead, so the lead comes from the pump, and the PFD and the divider's output stage are left as they are.
 
 Dividers
 --------
@@ -94,3 +100,6 @@ Mismatch with offsets after a train of lock pulses (open)
 
 Capacitors to vdd starting uncharged
    With the pump's up gate preset by ``.ic`` but vdd not, ngspice started the 1 pF hold capacitor from vdd to the gate uncharged at t = 0. When vdd came up in the first step it threw the gate to 1.19 V, the up sources were off for the whole run, and the loop slipped cycles at every corner. The settling and characterisation runs now preset the supplies too.
+
+Supply ripple through the off branch (open)
+   While up and dn are idle, the off branch carries the up current into the down current and nothing else holds it, so any difference between the two at 100 MHz integrates on its few femtofarads. In the locked loop at tt with 20 mV peak to peak at 100 MHz on vdd, voff swings 14 mV at 100 MHz, and nup and ndn follow it. Every lock pulse switches nup and ndn over to vctrl and shares that error into the filter. The result is 0.38 mV at 100 MHz on vctrl, 7.2 ps TIE at clk_buf and 8.4 ps at clkout, against 0.08 mV and 2.7 ps with cp_en held low. Rippling the supply of one block at a time gives 0.27 mV on vctrl from the bias cell (its reference follows vdd), 0.16 mV from the pump itself (the up sources' drain voltage follows vdd), and 0.06 mV from the PFD and the dividers together. With 0.3 pF on voff the servo brought the off branch back only slowly and under-damped, in swings of about 60 ns, and the loop lost lock in the run, so that was dropped. The pump's own share is still open.
