@@ -15,6 +15,9 @@ RIPPLE_VOLTS = 0.020
 RIPPLE_HZ = 100e6
 RIPPLE_PERIODS = 5
 SETTLE_NS = 10.0
+# The jitter here is deterministic, so the run keeps 50 steps a cycle, the rule for frequency, rather
+# than the 200 of the random-jitter runs. At tt, clk_buf crossings found by a cubic through four samples
+# differ from the linear ones by at most 0.04 ps.
 STEPS_PER_CYCLE = 50
 
 
