@@ -9,8 +9,9 @@ import numpy as np
 import model_blocks as blocks
 import model_measure as measure
 import model_noise as noise_runs
+import ripple
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
-                   operating_start, print_figures, start)
+                   operating_start, print_figures, pwl, simulate, start)
 from gyrel import compare, edges, power, rawfile, rules, spur
 from gyrel.parameters import CornerParameters
 
@@ -157,9 +158,6 @@ def judge_lock(setup, plot, release, ratio, gain):
     if len(output) < 2 or abs((len(output) - 1) / (output[-1] - output[0]) / target - 1) > 1e-3:
         raise SimulationFailed(f"lock_n{ratio}: clkout does not run at {target / 1e9:g} GHz in the last window")
 
-    # frequency at release from the divider's edges in the last 10 ns of hold
-    before = fdiv[(fdiv > release - 10e-9) & (fdiv <= release)]
-    start_error = (len(before) - 1) / (before[-1] - before[0]) / FREF - 1 if len(before) > 2 else float("nan")
 
     # settled from the reference edge after the last one outside 10 ps
     outside = np.flatnonzero(np.abs(errors) > LOCK_LIMIT)
@@ -170,7 +168,6 @@ def judge_lock(setup, plot, release, ratio, gain):
     figures = {
         "settled": float(settled),
         "fout_ghz": (len(output) - 1) / (output[-1] - output[0]) / 1e9,
-        "start_frequency_error_pct": start_error * 100,
         "first_error_ps": errors[0] * 1e12,
         "lock_error_ps": np.max(np.abs(last)) * 1e12,
         "static_error_ps": abs(np.mean(last)) * 1e12,
@@ -194,6 +191,54 @@ def slope_gain(curve, frequency):
         raise SimulationFailed(f"no vctrl reaches {frequency / 1e9:g} GHz in the chosen band")
     vctrl = min(roots, key=lambda root: abs(root - volts[1]))
     return vctrl, float(np.polyval(np.polyder(fit), vctrl))
+
+
+# the locked loop with supply ripple
+
+RIPPLE_PROBE_NS = 8.0
+RIPPLE_SETTLE_NS = 10.0
+RIPPLE_PERIODS = 3
+
+
+def ripple_deck(setup, band, vctrl, code, frequency):
+    """The core started in lock at N = 16 (vctrl and the C1 node at the lock vctrl, bias, pump and
+    regulator at their operating point), the pump enabled 1 ns before a divider edge with the
+    reference on that edge, then 20 mV peak to peak at 100 MHz on vdd with a clean reference.
+
+    The divider's phase is found by a short run of the same deck with the pump off, which the main
+    run repeats exactly up to that point.
+    """
+    ratio = 16
+    codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
+    held = core_text(setup["behavioural"], pwl([(0.0, vctrl)]))
+    initial = operating_start(setup, "ripple_op", held, codes, frequency)
+    core = core_text(setup["behavioural"])
+    step = 1 / (TARGETS[ratio] * STEPS_PER_CYCLE)
+
+    tstop = RIPPLE_PROBE_NS * 1e-9
+    probe = simulate(setup, "ripple_probe", core_deck(setup, "ripple_probe", codes, initial, tstop, step, core,
+                                                     saves=("v(fdiv)",)), tstop)
+    fdiv = edges.crossings(probe.time, probe.vector("v(fdiv)"), setup["vdd"] / 2, "rise", required=False)
+    fdiv = fdiv[fdiv > tstop / 2]
+    if not len(fdiv):
+        raise SimulationFailed("ripple_probe: no divider edge in the second half of the probe")
+
+    first = fdiv[-1]
+    codes["cp_en"] = [(0.0, 0), (first - 1e-9, 1)]
+    ripple_start = first + RIPPLE_SETTLE_NS * 1e-9
+    window = (ripple_start, ripple_start + RIPPLE_PERIODS / ripple.RIPPLE_HZ)
+    tstop = window[1] + 0.5e-9
+    reference = first + np.arange(-int(first * FREF), int((tstop - first) * FREF) + 2) / FREF
+    reference = reference[(reference > 0.1e-9) & (reference < tstop)]
+    saves = ("v(ref)", "v(fdiv)", "v(xcore.clk_buf)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vreg)")
+    text = core_deck(setup, "ripple", codes, initial, tstop, step, core, reference, saves,
+                     ripple=(ripple.RIPPLE_VOLTS, ripple.RIPPLE_HZ, ripple_start))
+    return text, window, tstop, saves
+
+
+def ripple_figures(setup, plot, window, saves):
+    waves = {name.removeprefix("v(xcore.").removeprefix("v(").rstrip(")"): plot.vector(name) for name in saves}
+    return ripple.ripple_figures(plot.time, waves, window, setup["vdd"])
 
 
 def model_comparison(parameters, band, ratio, code, errors, vctrl0):
@@ -225,12 +270,17 @@ def main():
         plan, figures = choose(setup)
         print_figures(figures)
 
-        # N = 16 and N = 8 side by side, and the model's block runs beside them
+        # N = 16 and N = 8 side by side with the ripple run started in lock, and the model's block
+        # runs beside them
         runs = {}
         for ratio in TARGETS:
             text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"],
                                                     plan[ratio]["curve"][1]["frequency"])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, tstop)
+        lock_vctrl, _ = slope_gain(plan[16]["curve"], TARGETS[16])
+        text, window, ripple_stop, ripple_saves = ripple_deck(setup, plan[16]["band"], lock_vctrl, plan[16]["code"],
+                                                              TARGETS[16])
+        rippled = start(setup, "ripple", text)
         parameters = model_parameters(setup, plan)
         parameters.save(setup["folder"] / "parameters.json")
 
@@ -239,7 +289,8 @@ def main():
             plot = finish(setup, started, tstop)
             vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
             lock, errors = judge_lock(setup, plot, release, ratio, gain)
-            lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9}
+            lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9,
+                     "start_frequency_error_pct": (plan[ratio]["curve"][1]["frequency"] / TARGETS[ratio] - 1) * 100}
             start_vctrl = float(np.interp(release, plot.time, plot.vector("v(xcore.vctrl)")))
             agreement[ratio] = model_comparison(parameters, plan[ratio]["band"], ratio, plan[ratio]["code"],
                                                 errors, start_vctrl)
@@ -250,6 +301,8 @@ def main():
         # the rows hold the worse of the two ratios
         print_figures({name: max(found[name] for found in agreement.values())
                        for name in ("model_bw_error_pct", "step_error_pct")})
+
+        print_figures(ripple_figures(setup, finish(setup, rippled, ripple_stop), window, ripple_saves))
     except (SimulationFailed, rawfile.RawFileError, measure.MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
