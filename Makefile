@@ -7,7 +7,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 BENCHES := loop pump vco psj model logic
 CORNER ?= tt
 
-.PHONY: all netlists check test lock clean $(BENCHES)
+.PHONY: all netlists check test lock tuning noise clean $(BENCHES)
 
 all: netlists
 
@@ -39,6 +39,18 @@ lock: netlists
 	signoff sim signoff/gyrel.toml loop --corner tt | tee build/lock_tt.txt
 	@mkdir -p doc/plots
 	python3 benches/plot_lock.py $(LOOP_TT)/lock_n16.raw doc/plots/lock_tt.png "Acquisition from the middle preset on transistors, tt, N = 16"
+
+# tuning curves at tt, both temperature ends, from the vco bench
+VCO_TT := build/signoff/gyrel.sim.vco/spec/vco
+tuning: netlists
+	signoff sim signoff/gyrel.toml vco --corner tt | tee build/vco_tt.txt
+	python3 benches/plot_tuning.py doc/plots/tuning_tt.png $(VCO_TT)/tt_temp_-40/tuning_tt_-40.csv $(VCO_TT)/tt_temp_125/tuning_tt_125.csv
+
+# phase noise by source at tt, an estimate from the model bench
+MODEL_TT := build/signoff/gyrel.sim.model/spec/model/tt
+noise: netlists
+	signoff sim signoff/gyrel.toml model --corner tt | tee build/model_tt.txt
+	python3 benches/plot_noise.py $(MODEL_TT)/phase_noise.json doc/plots/phase_noise_tt.png "Phase noise at 6.4 GHz by source, tt (model bench, estimate)"
 
 clean:
 	rm -rf build

@@ -92,7 +92,7 @@ def model_parameters(setup, plan):
         curve = entry["curve"]
         vctrl, _ = slope_gain(curve, TARGETS[ratio])
         volts = [point["vctrl"] for point in curve]
-        operating.append(dict(band=entry["band"], vctrl=vctrl,
+        operating.append(dict(band=entry["band"], vctrl=vctrl, frequency=TARGETS[ratio],
                               vreg=float(np.interp(vctrl, volts, [point["vreg"] for point in curve])),
                               ring_amps=float(np.interp(vctrl, volts, [point["ring_amps"] for point in curve]))))
     loads = noise_runs.held_ring_run(setup, operating)
