@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. The plan was fixed before design started, and no requirement was eased. A second round of cases, also found by reading the plan and the requirements without simulation, came in after the first cut of the circuits had started (S1 to S4).
 
-Each row names the failing case, how bad it was, what we changed, and the row or bench that covers it. Where that bench is not built yet, the row says so, and the item stands in ``signoff/pending``.
+Each row names the failing case, how bad it was, what we changed, and the row or bench that covers it. Where that bench is not built yet, the row says so, and the item stands in ``signoff/pending``. The first closed loop was reviewed in turn (L1 to L10), and so was the plan for the remaining work (M1 to M4).
 
 First round
 -----------
@@ -21,47 +21,47 @@ First round
      - Pump offsets. With one bias input, 15 mV on each of four mirror devices moves the currents by about 18 % at any bias that fits under 0.665 V, against the specification's 10 %.
      - blocks the design
      - A servo amplifier sets the up sources' gate so that the up and down currents are matched through the same two sources. Offsets then act only on the servo, the switches and the dummies.
-     - Pump bench rows ``pump_mismatch``, ``pump_mismatch_offsets``, ``pump_mismatch_seeded``. The pump bench is not built yet.
+     - Pump bench rows ``pump_mismatch``, ``pump_mismatch_offsets``, ``pump_mismatch_seeded``, read with the servo settled. The offsets row is still missed (``signoff/pending``).
    * - R2
      - Restoring stages. At vctrl = 0.25 V the ring swings only to about 0.31 V (0.354 V at ff, 0.735 V), below the threshold of an inverter on vdd, so clk_div stops and the gain count reads near zero.
      - blocks the design
      - The restoring inverters are AC-coupled and biased at their own threshold by a feedback resistor, so they switch at the middle of the ring's swing.
-     - The loop bench reads the ring at clk_div at every point of its search. The vco bench and the range rows are not built yet.
+     - The vco bench reads every band at 0.25 to 0.45 V at clk_div at both temperature ends; rows ``range_low``, ``range_high``, ``band_overlap``.
    * - R3
      - Trim resolution. A 5-bit trim of 2.5 uA steps truncates to 15 % errors, and a result of 33 wraps to 1.
      - misses ``bandwidth_low``
      - Seven bits of 0.7 uA (up to 89 uA), rounded and saturated, centred on 16 MHz.
-     - The loop bench rounds and saturates its pump code. The logic bench and the model's bandwidth rows are not built yet.
+     - Logic bench case ``trim_rounding`` (codes that round to 0, to 127 and half up), the model bench's rows ``bandwidth_low`` and ``bandwidth_high`` at every N and corner.
    * - R4
      - Preset settling. A 5.5 kOhm divider charges C1 through R with 65 to 93 ns time constants, so the gain reads 73 % of its value after 16-cycle waits.
      - misses ``bandwidth_high`` and ``phase_margin``
      - Switches tie both vctrl and the C1 node to vpre from a source of 700 Ohm or less, and each preset change waits 32 cycles.
-     - Built in ``gyrel_lf`` and ``gyrel_bias``. The model bench, which measures the preset path at each corner, is not built yet.
+     - Built in ``gyrel_lf`` and ``gyrel_bias``. The model bench measures the preset path at each corner (8.4 ns at tt), and ``cold_start`` covers the waits.
    * - R5
      - The pump fights the preset. With one enable, the PFD and pump run during hold and move vctrl by about 11 mV each way, so the gain reads 14 % low.
      - degrades the bandwidth margin
      - A separate cp_en holds the PFD in reset and turns the pump off.
-     - Built in ``gyrel_core`` (cp_en drives the enables of the PFD and the pump). The logic bench is not built yet.
+     - Built in ``gyrel_core`` (cp_en holds the PFD in reset). The logic bench checks every cycle that cp_en is low while hold is asserted.
    * - R6
      - Change of divide ratio. After a write of N = 10 while locked at N = 8, the pump pins the ring at the band's top, windows count 31.2 and lock is declared 2.5 % off frequency, or never comes and nothing restarts the search.
      - blocks the design
      - Any write to the divide ratio restarts the search and trim. Lock needs four windows each within one count of 32 and together within one of 128. An acquisition without lock in 32 windows is a loss.
-     - Logic bench cases. Not built yet.
+     - Logic bench cases ``ratio_change``, ``pinned_low`` and ``acquisition_timeout``.
    * - R7
      - Regulator bandwidth in the low bands. The pass device's gm follows the ring's current, so the regulator falls to about 83 MHz at 3.2 GHz and the margin to 53.4 deg.
      - misses ``phase_margin``
      - A band-switched bleed keeps the pass current the same in every band.
-     - Built in ``gyrel_reg``. The model bench, which measures the regulator per band, is not built yet.
+     - Built in ``gyrel_reg``. The model bench measures the regulator in every band the search can pick, and ``phase_margin`` holds N = 8 in the lowest band.
    * - R8
      - Binary band legs. Off legs still load the ring, so the steps shrink from 9/8 to 15/14 and cover only 2.44:1.
      - degrades the range margin
      - The band code is decoded to seven thermometer legs of growing width, about 13 % a step.
-     - Built in ``gyrel_ring``. The vco bench and the rows ``range_low``, ``range_high``, ``band_overlap`` are not built yet.
+     - Built in ``gyrel_ring``. The vco bench prints each band at both temperature ends; rows ``range_low``, ``range_high``, ``band_overlap``.
    * - R9
      - Supply-jitter budget. At 3.2 GHz the ring's sensitivity reaches 5 /V, not 3 /V, so -30 dB of rejection gives 5 ps before the vdd-side share, and -30 dB was tied to no corner.
      - degrades the ``supply_jitter`` margin
      - Budgeted at 5 /V, with -30 dB at 100 MHz held at every corner and both temperatures. The row is read at clk_buf and the datasheet adds clkout.
-     - psj bench and the rejection sweep. Not built yet.
+     - psj bench at 3.2 and 6.4 GHz at both temperature ends, row ``supply_jitter``, and the vco bench's rejection at 100 MHz (row ``reg_rejection``). The rejection sweep is not built yet.
    * - R10
      - The fdiv domain is untimed. During the gain measurement at N = 8 the Gray counter runs at up to 1.17 GHz while the flow times only 400 MHz.
      - degrades the logic's margin
@@ -84,19 +84,97 @@ Second round
      - An always-on servo loses the off branch whenever only UP or only DN is on. With UP held, the off branch receives only Idn and falls to ground, the servo drives the up gate to its limit, and pump gain depends on phase error (Iup balances at Idn/2 with DN on half the time).
      - blocks the design
      - The servo updates the up gate only while UP and DN are both idle and holds it on a capacitor otherwise, and a unity-gain amplifier drives the off branch at vctrl during pulses.
-     - Built in ``gyrel_cp``. The pump bench, with real pulses, is not built yet.
+     - Built in ``gyrel_cp``. The pump bench's pulsed check reads the currents after eight lock-like periods.
    * - S2
      - Loss of lock is missed for frequency errors under 1/32. A loop pinned 2.5 % slow counts 31 or 32 in every 32-cycle window and slips a cycle every 40 reference cycles while locked stays high.
      - blocks the design
      - The lock detector keeps a running difference of fdiv and reference edges from the start of the lock test, and drops locked and declares a loss when it reaches two either way.
-     - Logic bench. Not built yet.
+     - Logic bench cases ``pinned_low`` and ``slip_after_lock``.
    * - S3
      - The band search can fail at frequencies the ring reaches. Eight bands 13 % apart span 2.35:1 at one control voltage, so slow and cold the best count at the middle preset is 28 and the search asserts cal_fail.
      - blocks the design
      - The search keeps the closest band whatever its count, end bands included, and cal_fail is asserted only when acquisition in that band then fails.
-     - Logic bench and ``cold_start`` at every corner. Not built yet.
+     - Logic bench cases ``band_gap``, ``dead_ring`` and ``search_table``, and ``cold_start`` at every corner.
    * - S4
      - A band chosen at one end of the temperature range has no budget for drift to the other. The search can land half a step plus one count off centre, which leaves about 4 % for drift within the 0.25 to 0.45 V range.
      - may lose lock in the field
      - The band's coverage must include the ring's full temperature shift. The vco bench must show that a band chosen at either temperature extreme holds its frequency at the other within 0.25 to 0.45 V.
-     - vco bench. Not built yet.
+     - vco bench, row ``band_drift`` of the project's own.
+
+First closed loop and the remaining work
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The settling run started at the solved lock vctrl with the servo from an operating point, so it showed a 100 ps phase step and none of the acquisition.
+     - weakens the lock rows
+     - The loop bench chooses the band and pump code by the logic's rules from counts, holds the loop at the middle preset with the servo settled there, then releases hold and asserts cp_en on a reference edge at the reference's own phase.
+     - Loop bench, rows ``lock_typical`` and ``lock_corners``, and the lock plot.
+   * - L2
+     - The servo moved the up gate by about 1 mV/ns and was frozen through every hold, because the pump's en was cp_en.
+     - may miss ``cold_start`` and the pump rows
+     - The pump's currents and servo run on en, and cp_en only holds the PFD in reset. The servo's tail, loads and hold capacitor were resized and damped, so it settles in 54 ns at tt.
+     - Pump bench, row ``pump_servo_settle`` of the project's own (80 ns).
+   * - L3
+     - Lock was held only at N = 16.
+     - leaves half the range unproven
+     - The loop bench runs N = 8 from the preset beside N = 16 as a second ngspice process.
+     - Loop bench, row ``lock_ratio_8`` of the project's own.
+   * - L4
+     - fdiv led the reference by 3.6 ps at tt and 4.7 ps at ss.
+     - erodes the lock margin
+     - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. With the faster servo settled at its pulsed balance, the acquisition from the preset reads 0.53 ps at tt and N = 16.
+     - Loop bench, ``static_phase_error`` (stretch), and the pump bench's ``lock_offset_ps``.
+   * - L5
+     - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.
+     - degrades supply rejection and the loop's margin
+     - Gate network 5 kOhm and 0.4 pF, and a 32-fin slvt mirror, which also removes the mirror's systematic offset.
+     - vco bench, rows ``reg_phase_margin`` and ``reg_error`` of the project's own. ``reg_error`` is still missed at ss, 125 C (``signoff/pending``).
+   * - L6
+     - Pump mismatch with worst-direction offsets of 15 to 24 % after lock-like pulses, and no operating point at ff, code 43.
+     - misses ``pump_mismatch_offsets``
+     - Most of the first figure came from the bench's own uic start. The pump bench now starts every case from its settled operating point and reads 10.9 % at tt, at 0.25 V, code 43, from the sinks' headroom.
+     - Pump bench, ``pump_mismatch_offsets``, still missed (``signoff/pending``).
+   * - L7
+     - S read 6.3 /V at the bottom of band 0.
+     - may miss ``supply_jitter`` at 3.2 GHz
+     - The psj bench runs at the 3.2 GHz operating point of the band the search picks, where S is 4.95 /V at tt, -40 C.
+     - psj bench, ``supply_jitter``.
+   * - L8
+     - The README named folders that did not exist, and one script was to hold five benches.
+     - style
+     - One script a bench under ``benches/`` on the shared module ``benches/bench.py``.
+     - Reading.
+   * - L10
+     - The locked loop under supply ripple carried five times the regulator's ripple on vctrl.
+     - the differentiator is at its limit
+     - The path was split block by block: the pump's off branch (its up and down currents differ at 100 MHz and the error is shared into vctrl at every pulse) and the bias cell's reference, which follows vdd. Neither is cut yet.
+     - Loop bench's run started in lock with the ripple, row ``loop_ripple`` of the project's own (8 ps).
+   * - M1
+     - A lock run, a separate phase step and a full characterisation would have cost about 72 CPU-minutes a corner.
+     - misses CI's aim
+     - The acquisition from the preset is the step compared with the model, and the loop bench measures only what the logic's rules need, on the model bench's short oscillator deck.
+     - The README's CPU table.
+   * - M2
+     - The servo was frozen through every hold, and the cold start released hold at the last gain preset.
+     - blocks L2 and weakens L1
+     - The servo runs on en, and the sequencer returns to the middle preset for 32 cycles before release.
+     - Pump bench settling row, logic bench sequence, loop bench from the preset.
+   * - M3
+     - The wire-load work contradicted itself.
+     - blocks the third piece of work as written
+     - The redraw lands first with unchanged netlists, then mends follow one cell at a time.
+     - Not built yet.
+   * - M4
+     - The regulator's response with a resistor for the ring would misstate the load by about three times.
+     - corrupts the model and the load-step jitter
+     - The model bench replaces the ring by its measured incremental conductance (2.7 to 3.5 times I/vreg) and capacitance, and checks the fit against a step with the ring running.
+     - Model bench, ``regulator*_fit_error_pct`` and ``regulator_step_error_pct``.
