@@ -43,16 +43,32 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 ## Using it
 
-The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$PDK_ROOT`, xschem, GNU Make, Python 3.11 with the packages in `requirements.txt`, and `signoff`.
+The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$PDK_ROOT`, xschem, Icarus Verilog 13 and Verilator 5 for the logic, GNU Make, Python 3.11 with the packages in `requirements.txt` (numpy, scipy, matplotlib, pytest, python-control and cocotb), and `signoff`.
 
 | Command | What it does |
 |---|---|
 | `make netlists` | Writes the SPICE netlist of each leaf cell from its xschem schematic into `build/netlist/` |
-| `make lock` | Runs the closed loop at typical (`signoff sim signoff/gyrel.toml loop --corner tt`) and writes the lock transient to `doc/plots/lock_tt.png` |
-| `make check` | Netlists and the pytest tests of the measurement code |
+| `make loop`, `make pump`, `make vco`, `make psj`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
+| `make lock` | Runs the loop bench at tt and writes the acquisition from the preset to `doc/plots/lock_tt.png` |
+| `make tuning` | Runs the vco bench at tt and draws every band's tuning curve at both temperature ends into `doc/plots/tuning_tt.png` |
+| `make noise` | Runs the model bench at tt and draws the phase noise by source into `doc/plots/phase_noise_tt.png` |
+| `make check` | Netlists and the pytest tests of the measurement code and the model |
 | `make test` | What CI runs: `make check`, then `signoff run signoff/gyrel.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` installs the Python packages, then calls `make test`. It passes with an empty HOME.
+`.ci/run` installs Icarus and Verilator from Debian where they are missing and the Python packages, then calls `make test`. It passes with an empty HOME.
+
+## Benches
+
+Each bench is a short script in `benches/` on the shared module `benches/bench.py`, which builds the decks, runs ngspice one thread a run and checks each run's log and last time point. Benches share no results.
+
+| Bench | Cells | What it does |
+|---|---|---|
+| loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side, and a third run started in lock with 20 mV peak to peak at 100 MHz on vdd. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
+| pump | pfd, cp, lf, bias | Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets, with 15 mV worst-direction offsets found device by device, and over 16 named seeds at 5 mV sigma |
+| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load |
+| psj | bias, reg, ring, div2, divn, buf | TIE at clk_buf and clkout at 3.2 and 6.4 GHz with vctrl held and 20 mV peak to peak at 100 MHz on vdd |
+| model | every cell | Block runs at the corner (filter, pump per code, bands, regulator, preset path, PFD), the model's bandwidth and margin after trim at every N, the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model |
+| logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, the reset test with X and Z on every input, and Verilator's lint |
 
 ## Design
 
@@ -61,14 +77,16 @@ The leaf cells are xschem schematics in `xschem/`, drawn with the project's own 
 | Cell | Ports | Content |
 |---|---|---|
 | gyrel_pfd | ref fb en up upb dn dnb vdd vss | Tri-state PFD with an OAI21 reset of about 40 ps, held in reset while en is low |
-| gyrel_cp | up upb dn dnb ibias iamp icp6..icp0 vctrl en vdd vss | Drain-side current steering with half-size dummies, a 7-bit down DAC of 0.7 uA a step, a servo on the up sources' gate that updates only while up and dn are both idle and is preset to its load diode while en is low, and a unity-gain amplifier on the off branch |
+| gyrel_cp | up upb dn dnb ibias iamp icp6..icp0 vctrl en vdd vss | Drain-side current steering with half-size dummies, a 7-bit down DAC of 0.7 uA a step, a servo on the up sources' gate that updates only while up and dn are both idle (4 uA tail, 0.25 pF hold, damped towards the buffer) and is preset to its load diode while en is low, and a unity-gain amplifier on the off branch |
 | gyrel_lf | vctrl vpre hold vdd vss | 3.8 kOhm and 15.7 pF in series, 0.33 pF across, and rvt transmission gates that tie vctrl and the C1 node to vpre during hold |
-| gyrel_reg | vctrl vreg ibias ibleed band2..band0 en vdd vss | Five-transistor error amplifier, 720-fin slvt pass device, divider for vreg = 1.25 vctrl, 80 pF on vreg and a band-switched bleed |
+| gyrel_reg | vctrl vreg ibias ibleed band2..band0 en vdd vss | Five-transistor error amplifier with a 32-fin slvt mirror, 720-fin slvt pass device with a 5 kOhm and 0.4 pF gate network, divider for vreg = 1.25 vctrl, 80 pF on vreg and a band-switched bleed |
 | gyrel_ring | vreg band2..band0 clk_div clk_buf vdd vss | Three slvt stages at 80 nm with seven thermometer legs, and two AC-coupled restoring stages on vdd |
 | gyrel_div2 | clk q vdd vss | TSPC divide-by-2 |
 | gyrel_divn | clk sel2..sel0 fdiv vdd vss | Self-starting single-phase counter by 4 to 8 (sel = M - 4) |
 | gyrel_bias | en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd vss | V/R pump reference (vdd/2 over 70 kOhm), four 5 uA outputs, and the three presets as fractions of vdd |
 | gyrel_buf | in out vdd vss | Four tapered inverters into the 40 fF spine |
+
+The core ties the pump's en to the core's en, so the servo settles at the held vctrl during hold, and cp_en holds only the PFD in reset, which keeps the pump's switches off. The control logic `gyrel_ctrl` is in `rtl/gyrel_ctrl.sv` and is described, with its registers, in `doc/logic.rst`.
 
 Three ports differ from the plan. Buses are written as single nets, most significant bit first (icp6 to icp0), because ngspice does not take bracketed node names well. gyrel_cp has a second bias input, iamp, for its amplifiers' tails, which the plan's bias cell already makes (ibias_amp). gyrel_lf has a vdd port, so that it can make the complement of hold for its transmission gates.
 
@@ -78,8 +96,9 @@ The settling run at tt, the whole core on transistors for 250 ns after the pump 
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
-- `doc/failures.rst`: design failures met while building the blocks and closing the loop, with cause and fix.
+- `doc/logic.rst`: the control logic, its sequence, rules and registers.
+- `doc/design_review.rst`: the faults found in the plan and in the first closed loop, their fixes and the runs that cover them.
+- `doc/failures.rst`: design failures met while building the blocks, the benches and the loop, with cause and fix.
 - `doc/unbuilt.rst`: the rules that the parts not built yet must follow.
 - `signoff/pending`: every row, bench and fault not yet met or built.
 
@@ -89,8 +108,10 @@ The settling run at tt, the whole core on transistors for 250 ns after the pump 
 |---|---|
 | xschem/ | Leaf cells and their symbols, device symbols, xschemrc |
 | spice/ | Top level, and the behavioural blocks used to bring the loop up by hand |
-| benches/ | The characterisation script (bench `loop`) and the lock plot |
-| model/gyrel/ | Measurement code: raw files, edges, phase error, spurs, pump mismatch, power |
-| tests/ | pytest tests of the measurement code, with cases/, fixtures/ and faults/ |
+| rtl/ | The control logic |
+| tb/ | The logic's cocotb bench and reset test |
+| benches/ | One script a bench, the shared module for decks and runs, and the plots |
+| model/gyrel/ | The z-domain model (parameters, the logic's rules, the sampled plant, the linear loop, the comparison with transistors, the noise estimate) and the measurement code (raw files, edges, spurs, pump currents, power, tuning curves) |
+| tests/ | pytest tests, with cases/ (test inputs written here) and faults/ (the planted faults) |
 | signoff/ | Configuration, locked limits and the pending list |
-| doc/ | Design review, design failures and plots |
+| doc/ | Logic, design review, design failures and plots |
