@@ -209,7 +209,9 @@ def operating_start(setup, name, core, codes, frequency=6.4e9):
     vdd = setup["vdd"]
     lines = header(setup, name) + [text, ""] + supplies(vdd) + controls(codes_at_start(codes), vdd)
     lines += BENCH_INVERTER + clock("ref", None, vdd, 1e-9)
-    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f", ".op", ".end"]
+    # At ff, -40 C the pump's operating point converges only with a shunt on every node, at most
+    # 74 pA here; the transient that starts from it runs without.
+    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f", ".options rshunt=1e10", ".op", ".end"]
     plot = simulate(setup, name, "\n".join(lines) + "\n")
     removed = ("xcore.xpfd.", "xcore.xring.", "xcore.xbuf.", "xcore.xdiv2.", "xcore.xdivn.")
     start = {}
