@@ -134,5 +134,5 @@ Trap ringing in the held current (bench)
 Worst-direction offsets at the bottom of the range (open)
    With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet.
 
-No idle operating point at ff (open)
-   At ff, -40 C, ngspice finds no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). Every quasi-static reading and pulsed check starts from that operating point, so the bench stops at ff and prints no figure there. The singular-matrix warnings name the internal nodes of the half-size dummies, whose drain and source are one net. Open.
+No idle operating point at ff
+   At ff, -40 C, ngspice found no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). The singular-matrix warnings named the internal nodes of the half-size dummies, whose drain and source are one net. Two changes to the bench got it through. Every deck now sets ``rshunt=1e10``, which adds at most 74 pA at any node, and each quasi-static case runs in a deck of its own, because two or more copies side by side still found no operating point although each copy alone did (a single copy is also cheaper, 0.6 s at tt against 3.8 s for four). The pulsed runs then stopped on "timestep too small" a few edges into the train at 10 ps steps and run through at 5 ps. About one held run in a hundred still stops at the ref edge, and which one depends on the steps, so a held run that stops that way is repeated once at 5 ps steps. The whole bench then runs at ff (pump bench, ff, 425 CPU s).
