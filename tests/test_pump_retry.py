@@ -1,0 +1,67 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pump as bench  # noqa: E402
+from bench import SimulationFailed  # noqa: E402
+
+STOPPED = "ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 3.03e-10)"
+
+
+def fake_runs(monkeypatch, outcomes, second=None):
+    """Outcomes by deck name: a plot, or the message of a failed run. second is what a rerun gives."""
+    reruns = []
+
+    def start(setup, name, text):
+        return name, text
+
+    def finish(setup, started, tstop=None):
+        name, _ = started
+        setup["cpu_s"][name] = 1.0
+        if outcomes[name].startswith("ngspice"):
+            raise SimulationFailed(f"{name}: {outcomes[name]}")
+        return outcomes[name]
+
+    def simulate(setup, name, text, tstop=None):
+        reruns.append((name, text))
+        setup["cpu_s"][name] = 2.0
+        if second is not None:
+            raise SimulationFailed(f"{name}: {second}")
+        return f"rerun of {name}"
+
+    monkeypatch.setattr(bench, "start", start)
+    monkeypatch.setattr(bench, "finish", finish)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    return reruns
+
+
+def test_stopped_run_is_repeated_from_its_retry(monkeypatch):
+    reruns = fake_runs(monkeypatch, {"a": "plot a", "b": STOPPED})
+    setup = {"cpu_s": {}}
+    plots = bench.run_decks(setup, [("a", "deck a", 1.0), ("b", "deck b", 1.0)], {"a": "fine a", "b": "fine b"})
+    assert plots == {"a": "plot a", "b": "rerun of b"}
+    assert reruns == [("b", "fine b")]
+    assert setup["cpu_s"] == {"a": 1.0, "b_stopped": 1.0, "b": 2.0}
+
+
+def test_other_failure_is_not_repeated(monkeypatch):
+    reruns = fake_runs(monkeypatch, {"a": "ngspice failed (singular matrix)"})
+    with pytest.raises(SimulationFailed, match="singular"):
+        bench.run_decks({"cpu_s": {}}, [("a", "deck a", 1.0)], {"a": "fine a"})
+    assert reruns == []
+
+
+def test_stop_without_retry_fails(monkeypatch):
+    fake_runs(monkeypatch, {"a": STOPPED})
+    with pytest.raises(SimulationFailed, match="too small"):
+        bench.run_decks({"cpu_s": {}}, [("a", "deck a", 1.0)])
+
+
+def test_second_stop_fails(monkeypatch):
+    reruns = fake_runs(monkeypatch, {"a": STOPPED}, second=STOPPED)
+    with pytest.raises(SimulationFailed, match="too small"):
+        bench.run_decks({"cpu_s": {}}, [("a", "deck a", 1.0)], {"a": "fine a"})
+    assert len(reruns) == 1
