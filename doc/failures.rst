@@ -137,10 +137,10 @@ Worst-direction offsets at the bottom of the range (open)
 No idle operating point at ff
    At ff, -40 C, ngspice found no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). The singular-matrix warnings named the internal nodes of the half-size dummies, whose drain and source are one net. Two changes to the bench got it through. Every deck now sets ``rshunt=1e10``, which adds at most 74 pA at any node, and each quasi-static case runs in a deck of its own, because two or more copies side by side still found no operating point although each copy alone did (a single copy is also cheaper, 0.6 s at tt against 3.8 s for four). The pulsed runs then stopped on "timestep too small" a few edges into the train at 10 ps steps and run through at 5 ps. About one held run in a hundred still stops at the ref edge, and which one depends on the steps, so a held run that stops that way is repeated once at 5 ps steps. The whole bench then runs at ff (pump bench, ff, 392 CPU s).
 
-Pulsed mismatch at the bottom of the range at ff (open)
-   The first full run at ff reads -7.1 % in the pulsed check at 0.25 V, code 23 (up 19.4 uA, down 20.8 uA), against 0.11 % quasi-static at the same point and under 0.5 % pulsed at 0.35 and 0.45 V (pump bench, ff, schematic). The up gate is still over the train, so this is not the servo settling. The widened up pulse delivers 1.4 uA less than the held up current, so charge is lost around the up pulse's edges rather than in its steady part. The off-branch buffer is the cause. Its tail node sits at 12 mV in idle at 0.25 V, so the tail device is deep in triode, and during the widened up pulse the buffer cannot hold the off branch against the down sinks. voff falls from 246 to 109 mV and ndn from 235 to 102 mV, and when dn turns on for the reset, ndn is recharged from vctrl (a rerun of the pulsed deck with the buffer nodes saved, ff). The buffer's tail needs headroom at 0.25 V, -40 C, for example from lvt input devices. Open.
+Pulsed mismatch at the bottom of the range at ff
+   The first full run at ff reads -7.1 % in the pulsed check at 0.25 V, code 23 (up 19.4 uA, down 20.8 uA), against 0.11 % quasi-static at the same point and under 0.5 % pulsed at 0.35 and 0.45 V (pump bench, ff, schematic). The up gate is still over the train, so this is not the servo settling. The widened up pulse delivers 1.4 uA less than the held up current, so charge is lost around the up pulse's edges rather than in its steady part. The off-branch buffer is the cause. Its tail node sits at 12 mV in idle at 0.25 V, so the tail device is deep in triode, and during the widened up pulse the buffer cannot hold the off branch against the down sinks. voff falls from 246 to 109 mV and ndn from 235 to 102 mV, and when dn turns on for the reset, ndn is recharged from vctrl (a rerun of the pulsed deck with the buffer nodes saved, ff). The buffer's input pair N47 and N48 is now lvt, which lifts the tail node to 54 mV and holds voff at 213 mV through the same pulse, and the pulsed deck then reads -1.3 % (ff, same deck).
 
-Worst-direction offsets after the bench change (open)
+Worst-direction offsets after the bench change
    With one quasi-static case a deck and 1 ps first steps, the code-14 sensitivities of a few bias devices came out with the other sign, and the worst-direction set now raises the current at code 43 to 58 uA. The row then reads -14.6 % at 0.25 V, code 43 (up 50.5 uA, down 58.5 uA) against the 10.9 % of the note above (pump bench, tt, schematic). The down current is the larger one because the servo's offset leaves the off branch below vctrl, and the sinks, short of headroom at that current, take more current from the higher node. The sign choice is fragile for devices whose code-14 sensitivity is near zero but which move the current a lot, so the reading can jump between cell versions. We tried to give the sinks more headroom at 0.25 V. The first three figures below come from that one case rerun with the same offsets and the changed cell (tt, schematic), the last from the whole bench.
 
    .. list-table::
@@ -166,5 +166,9 @@ Worst-direction offsets after the bench change (open)
         - Attempt 2 with 48-fin steering switches
         - -7.6 % (same offsets)
         - Not run further, for the same reason as attempt 3
+      * - 5
+        - Off-branch buffer input pair N47 and N48 lvt instead of rvt (the fix of the ff note above), switches unchanged
+        - whole bench 5.1 % (its own signs, 0.25 V, code 43)
+        - 5.1, 6.5 and 5.4 % at tt, ss and ff, and pump_mismatch reads 1.39, 1.98 and 1.31 %. Kept.
 
-   More headroom for the sinks reduces the offsets figure, but every switch we widened adds capacitance on ndn, and the widened pulses at 0.25 V then lose more charge (see the ff note above). The next things to try are the buffer's headroom at 0.25 V, so that ndn does not move while dn is off, and a lower offset sensitivity in the pump reference so that the current does not rise to 58 uA. The cell is unchanged. Open.
+   More headroom for the sinks reduces the offsets figure, but every switch we widened adds capacitance on ndn, and the widened pulses at 0.25 V then lose more charge (see the ff note above). Attempt 5 meets the row, but note that the bench chose a different sign set for it, whose worst case at code 43 draws 35 uA instead of 58 uA. Part of the gain therefore comes from the sign choice and not from the cell, and the row should be read again once the signs are chosen at the point where they matter (0.25 V, code 43) or both signs of the large current-moving devices are tried.
