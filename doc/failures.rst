@@ -149,8 +149,44 @@ Trap ringing in the held current (bench)
 Worst-direction offsets at the bottom of the range (open)
    With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet.
 
-No idle operating point at ff (open)
-   At ff, -40 C, ngspice finds no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). Every quasi-static reading and pulsed check starts from that operating point, so the bench stops at ff and prints no figure there. The singular-matrix warnings name the internal nodes of the half-size dummies, whose drain and source are one net. Open.
+No idle operating point at ff
+   At ff, -40 C, ngspice found no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). The singular-matrix warnings named the internal nodes of the half-size dummies, whose drain and source are one net. Two changes to the bench got it through. Every deck now sets ``rshunt=1e10``, which adds at most 74 pA at any node, and each quasi-static case runs in a deck of its own, because two or more copies side by side still found no operating point although each copy alone did (a single copy is also cheaper, 0.6 s at tt against 3.8 s for four). The pulsed runs then stopped on "timestep too small" a few edges into the train at 10 ps steps and run through at 5 ps. About one held run in a hundred still stops at the ref edge, and which one depends on the steps, so a held run that stops that way is repeated once at 5 ps steps. The whole bench then runs at ff (pump bench, ff, 392 CPU s).
+
+Pulsed mismatch at the bottom of the range at ff
+   The first full run at ff reads -7.1 % in the pulsed check at 0.25 V, code 23 (up 19.4 uA, down 20.8 uA), against 0.11 % quasi-static at the same point and under 0.5 % pulsed at 0.35 and 0.45 V (pump bench, ff, schematic). The up gate is still over the train, so this is not the servo settling. The widened up pulse delivers 1.4 uA less than the held up current, so charge is lost around the up pulse's edges rather than in its steady part. The off-branch buffer is the cause. Its tail node sits at 12 mV in idle at 0.25 V, so the tail device is deep in triode, and during the widened up pulse the buffer cannot hold the off branch against the down sinks. voff falls from 246 to 109 mV and ndn from 235 to 102 mV, and when dn turns on for the reset, ndn is recharged from vctrl (a rerun of the pulsed deck with the buffer nodes saved, ff). The buffer's input pair N47 and N48 is now lvt, which lifts the tail node to 54 mV and holds voff at 213 mV through the same pulse, and the pulsed deck then reads -1.3 % (ff, same deck).
+
+Worst-direction offsets after the bench change
+   With one quasi-static case a deck and 1 ps first steps, the code-14 sensitivities of a few bias devices came out with the other sign, and the worst-direction set now raises the current at code 43 to 58 uA. The row then reads -14.6 % at 0.25 V, code 43 (up 50.5 uA, down 58.5 uA) against the 10.9 % of the note above (pump bench, tt, schematic). The down current is the larger one because the servo's offset leaves the off branch below vctrl, and the sinks, short of headroom at that current, take more current from the higher node. The sign choice is fragile for devices whose code-14 sensitivity is near zero but which move the current a lot, so the reading can jump between cell versions. We tried to give the sinks more headroom at 0.25 V. The first three figures below come from that one case rerun with the same offsets and the changed cell (tt, schematic), the last from the whole bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figure at tt
+        - Result
+      * - 1
+        - Down steering pair N34 and N35 from 12 to 24 fins, dummy N36 from 6 to 12
+        - -10.7 % (same offsets)
+        - Still over 10 %, not run further
+      * - 2
+        - Attempt 1, and the down code switches N6 to N16 at a fin a unit instead of a fin for two units
+        - -9.2 % (same offsets), whole bench 5.3 % (its own signs, 0.25 V, code 43)
+        - pump_mismatch_offsets met, but the pulsed check at 0.25 V, code 23 went from -1.8 to -3.0 %, so pump_mismatch missed (2 %). Not kept.
+      * - 3
+        - Attempt 2 with lvt steering switches
+        - -8.5 % (same offsets)
+        - Not run further, since rvt was chosen for its leakage at 125 C and the wider switches of attempt 2 already broke the pulsed check
+      * - 4
+        - Attempt 2 with 48-fin steering switches
+        - -7.6 % (same offsets)
+        - Not run further, for the same reason as attempt 3
+      * - 5
+        - Off-branch buffer input pair N47 and N48 lvt instead of rvt (the fix of the ff note above), switches unchanged
+        - whole bench 5.1 % (its own signs, 0.25 V, code 43)
+        - 5.1, 6.5 and 5.4 % at tt, ss and ff, and pump_mismatch reads 1.39, 1.98 and 1.31 %. Kept.
+
+   More headroom for the sinks reduces the offsets figure, but every switch we widened adds capacitance on ndn, and the widened pulses at 0.25 V then lose more charge (see the ff note above). Attempt 5 meets the row, but note that the bench chose a different sign set for it, whose worst case at code 43 draws 35 uA instead of 58 uA. Part of the gain therefore comes from the sign choice and not from the cell, and the row should be read again once the signs are chosen at the point where they matter (0.25 V, code 43) or both signs of the large current-moving devices are tried.
 
 Supply ripple through the off branch (open)
    While up and dn are idle, the off branch carries the up current into the down current and nothing else holds it, so any difference between the two at 100 MHz integrates on its few femtofarads. In the locked loop at tt with 20 mV peak to peak at 100 MHz on vdd, voff swings 14 mV at 100 MHz, and nup and ndn follow it. Every lock pulse switches nup and ndn over to vctrl and shares that error into the filter. The result is 0.38 mV at 100 MHz on vctrl, 7.2 ps TIE at clk_buf and 8.4 ps at clkout, against 0.08 mV and 2.7 ps with cp_en held low. Rippling the supply of one block at a time gives 0.27 mV on vctrl from the bias cell (its reference follows vdd), 0.16 mV from the pump itself (the up sources' drain voltage follows vdd), and 0.06 mV from the PFD and the dividers together. With 0.3 pF on voff the servo brought the off branch back only slowly and under-damped, in swings of about 60 ns, and the loop lost lock in the run, so that was dropped. The pump's own share is still open.
