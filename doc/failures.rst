@@ -33,7 +33,7 @@ Settling run ending on a digital event
    The first behavioural settling run stopped with "timestep too small" exactly at its stop time, where an event of the XSPICE oscillator fell. The stop time is now set a fraction of a time step off the grid of events.
 
 Ripple run not settled at ss (open)
-   The ripple run starts the loop at the vctrl solved from the held-vctrl sweep, with the reference on a divider edge, and turns the ripple on 10 ns later. At tt that is enough (phase error within 4 ps before the ripple starts), but at ss the loop is still pulling in. The phase error swings from -34 to +16 ps through the ripple window, so the run reads 38 ps TIE at clk_buf, while the last one to three ripple periods read 5.6 to 6.3 ps (ripple bench, transistors, ss). The run needs a longer settle or a start nearer the true lock point.
+   The ripple run starts the loop at the vctrl solved from the held-vctrl sweep, with the reference on a divider edge, and turns the ripple on 10 ns later. At tt that is enough (phase error within 3 ps before the ripple starts), but at ss the loop is still pulling in. The phase error swings from -34 to +16 ps through the ripple window, so the run reads 38 ps TIE at clk_buf, while the last one to three ripple periods read 5.6 to 6.3 ps (ripple bench, transistors, ss). The run needs a longer settle or a start nearer the true lock point.
 
 PFD
 ---
