@@ -196,7 +196,9 @@ def slope_gain(curve, frequency):
 # the locked loop with supply ripple
 
 RIPPLE_PROBE_NS = 8.0
-RIPPLE_SETTLE_NS = 10.0
+# At ss the loop still pulls in 10 ns after the pump starts from the solved lock vctrl, so the ripple
+# waits 30 ns.
+RIPPLE_SETTLE_NS = 30.0
 RIPPLE_PERIODS = 3
 
 
