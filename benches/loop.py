@@ -195,6 +195,9 @@ def slope_gain(curve, frequency):
 
 # the locked loop with supply ripple
 
+# The jitter here is deterministic, so the run keeps 50 steps a cycle, the rule for frequency, rather
+# than the 200 of the random-jitter runs. At tt, clk_buf crossings found by a cubic through four samples
+# differ from the linear ones by at most 0.04 ps.
 RIPPLE_PROBE_NS = 8.0
 # At ss the loop still pulls in 10 ns after the pump starts from the solved lock vctrl, so the ripple
 # waits 30 ns.

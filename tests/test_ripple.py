@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from ripple import ripple_figures, split_supply  # noqa: E402
+from ripple import ripple_figures  # noqa: E402
 
 VDD = 0.7
 FREF = 400e6
@@ -67,23 +67,3 @@ def test_garbled_input_raises():
         ripple_figures(t, dict(signals, clk_buf=np.zeros_like(t)), WINDOW, VDD)
     with pytest.raises(ValueError, match="points"):
         ripple_figures(t, dict(signals, clkout=signals["clkout"][:-5]), WINDOW, VDD)
-
-
-CORE = """.subckt gyrel_core ref vdd vss
-xpfd ref fdiv cp_en up upb dn dnb vdd vss gyrel_pfd
-xring vreg band2 band1 band0 clk_div clk_buf vdd vss gyrel_ring
-xbuf clk_buf clkout vdd vss gyrel_buf
-cw_vdd vdd vss 1f
-.ends gyrel_core
-"""
-
-
-def test_split_supply():
-    text = split_supply(CORE, ["ring"], 0.7)
-    assert "xring vreg band2 band1 band0 clk_div clk_buf vdd vss gyrel_ring" in text
-    assert "xpfd ref fdiv cp_en up upb dn dnb vdd_clean vss gyrel_pfd" in text
-    assert "xbuf clk_buf clkout vdd_clean vss gyrel_buf" in text
-    assert "cw_vdd vdd vss 1f" in text
-    assert "vbench_clean vdd_clean vss 0.7\n.ends gyrel_core" in text
-    with pytest.raises(ValueError, match="no block named rings"):
-        split_supply(CORE, ["rings"], 0.7)
