@@ -125,8 +125,8 @@ Built-in offset of the servo
 Undegenerated weak-inversion mirrors
    With 15 mV offsets in the worst direction the pump current fell from 20 to 7.7 uA and the mismatch reached +26 %. 70 mV of resistor degeneration on the bias diode and every sink cut the current swing to about 30 % and roughly halved the mismatch. A longer gate did not help on these models (80 nm gives no more gain than 40 nm).
 
-Mismatch with offsets after a train of lock pulses (open)
-   A servo that balances the off branch correctly when idle reads 10 to 24 % mismatch at 10 uA with worst-direction offsets after a train of 30 ps pulses. The switching nodes carry charge from the off branch into vctrl on every pulse, in proportion to the servo's offset, and the servo cancels that charge with a steady imbalance, which a long pulse then reads as mismatch. Connecting the buffer only while exactly one of up and dn is on, and lighter switching nodes, are the next things to try. The pump bench that judges this is not built yet.
+Mismatch with offsets after a train of lock pulses
+   A servo that balances the off branch correctly when idle reads 10 to 24 % mismatch at 10 uA with worst-direction offsets after a train of 30 ps pulses. The switching nodes carry charge from the off branch into vctrl on every pulse, in proportion to the servo's offset, and the servo cancels that charge with a steady imbalance, which a long pulse then reads as mismatch. Connecting the buffer only while exactly one of up and dn is on, and lighter switching nodes, are the next things to try. The pump bench that judges this is not built yet. Superseded by the notes that follow, from the bench that starts each case from its operating point.
 
 Capacitors to vdd starting uncharged
    With the pump's up gate preset by ``.ic`` but vdd not, ngspice started the 1 pF hold capacitor from vdd to the gate uncharged at t = 0. When vdd came up in the first step it threw the gate to 1.19 V, the up sources were off for the whole run, and the loop slipped cycles at every corner. The settling and characterisation runs now preset the supplies too.
@@ -135,10 +135,10 @@ Servo too slow to settle from power-up
    With a 1 uA tail on a 1 pF hold capacitor the servo slewed the up gate at about 1 mV/ns. From the en-low state, where the load diode carries no current and the gate floats up to vdd, it had not reached balance 160 ns after en rose (pump bench, tt). The tail was raised to 4 uA, the loads to 64 fins with 25 kOhm so that the diode still sits at the up gate, and the hold capacitor cut to 0.25 pF, which slews at 16 mV/ns. The gate then reached balance in 30 ns but rang by 2 to 3 mV with a period of about 30 ns, because the loop holds two integrators (the hold capacitor and the off branch) and almost no loss. A 20 kOhm and 0.5 pF branch from the off branch to the buffer output damps it without taking charge from vctrl, and the gate now stays within 1 mV after 54 ns (pump bench, tt, schematic). The hold switches leak under 1 nA, so the gate droops by about 10 uV in a 2.5 ns period, under the 0.2 mV we allow (0.4 % of the up current).
 
 Pulsed balance far from the idle balance at the bottom of the range
-   Once lock-like pulses start, the up gate moves away from the value the servo found while idle, by 25 mV at vctrl = 0.25 V within five reference periods and still moving, against under 5 mV at 0.35 and 0.45 V (pump bench, tt, no offsets). This is the mechanism of the note above without any offset: the buffer's input pair is short of headroom at 0.25 V, so the off branch jumps between the buffer's output and the servo's balance point every period. The bench's lock-like train of six periods does not reach the pulsed steady state there, so the figures at 0.25 V read a settling servo. Open.
+   Once lock-like pulses start, the up gate moves away from the value the servo found while idle, by 25 mV at vctrl = 0.25 V within five reference periods and still moving, against under 5 mV at 0.35 and 0.45 V (pump bench, tt, no offsets). This is the mechanism of the note above without any offset: the buffer's input pair is short of headroom at 0.25 V, so the off branch jumps between the buffer's output and the servo's balance point every period. The bench's lock-like train of six periods does not reach the pulsed steady state there, so the figures at 0.25 V read a settling servo. Superseded by the notes that follow, from the bench that starts each case from its operating point.
 
 Mismatch without offsets under pulses
-   With the faster servo the currents into a held vctrl after lock-like pulses differ by +2.8 to +5.6 % between 0.35 and 0.45 V at codes 14 and 43 (pump bench, tt, schematic), against the specification's 2 %. The idle balance alone gave 1.1 % or less in the earlier block runs, so most of it comes from the pulsed steady state, as above. Open.
+   With the faster servo the currents into a held vctrl after lock-like pulses differ by +2.8 to +5.6 % between 0.35 and 0.45 V at codes 14 and 43 (pump bench, tt, schematic), against the specification's 2 %. The idle balance alone gave 1.1 % or less in the earlier block runs, so most of it comes from the pulsed steady state, as above. Superseded by the notes that follow, from the bench that starts each case from its operating point.
 
 Offset runs read the servo's settling
    The pump bench's first run at tt gave 63 % with worst-direction offsets and 32 % over 16 seeds (schematic, no attempt at a fix yet). The group runs and the seeds start from the settled state without offsets and get only six lock-like periods, and at 0.25 V the servo does not reach its new balance in that time, so the up sources and down sinks read 1.3 and 1.7 % per mV although the servo should cancel them. These figures are therefore upper bounds set by the servo's settling, and the directions found from them are not yet trustworthy. Each offset case needs its own idle settling and a train long enough for the pulsed balance, which the bench's CPU budget does not yet allow (1360 CPU seconds at tt already).
@@ -149,8 +149,8 @@ Pulsed runs kicked by their own start (bench)
 Trap ringing in the held current (bench)
    With up or dn held and vctrl held by a source, the current into vctrl alternated by 2.3 uA from step to step under trap, and the same case read up to 0.25 % apart depending on the other copies in its deck, which set the steps. The quasi-static readings use gear, which gives the same case within 0.03 %.
 
-Worst-direction offsets at the bottom of the range (open)
-   With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet.
+Worst-direction offsets at the bottom of the range
+   With every device at 15 mV in the direction that lowers the mismatch, the pump reads -10.9 % at 0.25 V and code 43, against -4.8 % at code 14 and under 3 % at 0.35 and 0.45 V (pump bench, tt, schematic, quasi-static). The bias cell's and the diode's offsets raise the current by 1.7 times, to 54 uA at code 43, and at vctrl = 0.25 V the down sinks, their degeneration and the steering switch then have too little headroom, so the sinks' output conductance grows and the servo's small offset between the off branch and vctrl shows up as mismatch. The signs come from single-device sensitivities at code 14, where the servo pair (0.035 % per mV), the up steering pair (0.029 and 0.020 % per mV) and the servo loads dominate. No design attempt has been made against it yet. Superseded by the notes that follow, from the bench that starts each case from its operating point.
 
 No idle operating point at ff
    At ff, -40 C, ngspice found no DC operating point of the pump in idle, from the power-up's end state or from nothing, after gmin and source stepping (pump bench, ff, code 14 at 0.35 V). The singular-matrix warnings named the internal nodes of the half-size dummies, whose drain and source are one net. Two changes to the bench got it through. Every deck now sets ``rshunt=1e10``, which adds at most 74 pA at any node, and each quasi-static case runs in a deck of its own, because two or more copies side by side still found no operating point although each copy alone did (a single copy is also cheaper, 0.6 s at tt against 3.8 s for four). The pulsed runs then stopped on "timestep too small" a few edges into the train at 10 ps steps and run through at 5 ps. About one held run in a hundred still stops at the ref edge, and which one depends on the steps, so a held run that stops that way is repeated once at 5 ps steps. The whole bench then runs at ff (pump bench, ff, 392 CPU s).
