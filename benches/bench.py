@@ -133,14 +133,19 @@ def controls(codes, vdd, resistance="1k"):
 
     A code is a number, or a list of (time, value) for one that changes during the run.
     """
+    return [line for bus in CONTROLS for line in control(bus, codes[bus], vdd, resistance)]
+
+
+def control(bus, schedule, vdd, resistance="1k"):
+    """One of the logic's outputs, a value or [(time, value), ...], through its output resistance."""
+    schedule = schedule if isinstance(schedule, list) else [(0.0, schedule)]
+    width = CONTROLS[bus]
     lines = []
-    for bus, width in CONTROLS.items():
-        schedule = codes[bus] if isinstance(codes[bus], list) else [(0.0, codes[bus])]
-        for bit in range(width):
-            net = bus if width == 1 else f"{bus}{bit}"
-            levels = [(time, vdd * ((int(value) >> bit) & 1)) for time, value in schedule]
-            source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
-            lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} {resistance}"]
+    for bit in range(width):
+        net = bus if width == 1 else f"{bus}{bit}"
+        levels = [(time, vdd * ((int(value) >> bit) & 1)) for time, value in schedule]
+        source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
+        lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} {resistance}"]
     return lines
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import BENCH_INVERTER, SimulationFailed, check_run, corner, finish, header, preset_scale, print_figures, pwl, start, transient
+from bench import (BENCH_INVERTER, SimulationFailed, check_run, control, corner, finish, header, preset_scale, print_figures,
+                   pwl, start, transient)
 from gyrel import edges, rawfile, tuning
 
 LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
@@ -85,16 +86,8 @@ class Point:
 # deck
 
 def logic(name, schedule, vdd):
-    """A logic output through the logic's 1 kOhm output. schedule is a value or [(time, value), ...]."""
-    width = {"band": 3, "divsel": 3, "presel": 2}.get(name, 1)
-    schedule = schedule if isinstance(schedule, list) else [(0.0, schedule)]
-    lines = []
-    for bit in range(width):
-        net = name if width == 1 else f"{name}{bit}"
-        levels = [(time, vdd * ((int(value) >> bit) & 1)) for time, value in schedule]
-        source = f"pwl({pwl(levels, 20e-12)})" if len(levels) > 1 else f"{levels[0][1]:.6g}"
-        lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} 1k"]
-    return lines
+    """A logic output through the logic's 1 kOhm output."""
+    return control(name, schedule, vdd)
 
 
 def circuit(setup, title, band, vctrl, temperature=None, supply=None):
