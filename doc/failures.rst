@@ -35,6 +35,9 @@ Settling run ending on a digital event
 Ripple run not settled at ss (open)
    The ripple run starts the loop at the vctrl solved from the held-vctrl sweep, with the reference on a divider edge, and turns the ripple on 10 ns later. At tt that is enough (phase error within 3 ps before the ripple starts), but at ss the loop is still pulling in. The phase error swings from -34 to +16 ps through the ripple window, so the run reads 38 ps TIE at clk_buf, while the last one to three ripple periods read 5.6 to 6.3 ps (ripple bench, transistors, ss). The run needs a longer settle or a start nearer the true lock point.
 
+Lock at ss from the middle preset (open)
+   The acquisition from the middle preset at ss, 125 C, N = 16 ends with a worst phase error of 20.1 ps over the last 20 cycles and a mean of 10.9 ps (fdiv late), against 4.0 and 1.0 ps at tt (CI run of the loop bench, transistors; figures recomputed from its raw files after the comparison with the model had stopped the bench). The pump bench reads a lock offset of +9.1 ps at ss, the pump's net charge with equal pulses, which the loop must cancel by a static phase error. The first closed loop's 4.7 ps at ss came with the slow servo and a start from its idle balance, so the faster servo's pulsed balance moves the pump's offset at ss. The loop also settles late at ss (226 ns of 250). Open: the offset must be cut in the pump before lock_corners holds at ss again.
+
 Model bench
 -----------
 

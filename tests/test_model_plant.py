@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -136,3 +137,15 @@ def test_controls_out_of_range_fail(tt):
         plant.step(run_controls(band=8))
     with pytest.raises(ValueError):
         plant.step(run_controls(divsel=5))
+
+
+def test_plant_runs_on_the_measured_bands_alone():
+    parameters = CornerParameters.load(CASES / "parameters_tt.json")
+    chosen = {name: {5: getattr(parameters, name)[5]} for name in
+              ("band_vctrl_v", "band_frequency_hz", "regulator_num", "regulator_den")}
+    subset = dataclasses.replace(parameters, **chosen)
+    plant = Plant(subset, vctrl=0.36)
+    controls = Controls(band=5, icp=23, divsel=4, hold=False, presel=1, en=True, cp_en=True)
+    assert len(plant.step(controls)) >= 1
+    with pytest.raises(ValueError):
+        plant.step(dataclasses.replace(controls, band=4))

@@ -143,7 +143,7 @@ class Plant:
         self.period = 1 / parameters.fref
         self.substep = self.period / SUBSTEPS
         self._systems = {}
-        self._curves = {band: _Curve(parameters, band) for band in range(8)}
+        self._curves = {band: _Curve(parameters, band) for band in parameters.band_vctrl_v}
 
         vctrl = parameters.middle_preset_v if vctrl is None else float(vctrl)
         vc1 = vctrl if vc1 is None else float(vc1)
@@ -214,7 +214,7 @@ class Plant:
         """Advance one reference period. Returns the times (s) of fdiv's rising edges inside it,
         measured from the reference's rising edge that starts the period, ascending, each in [0, 1/fref)."""
         p = self.parameters
-        if controls.band not in range(8) or controls.icp not in range(128) or controls.presel not in range(3):
+        if controls.band not in self._curves or controls.icp not in range(128) or controls.presel not in range(3):
             raise ValueError(f"controls out of range: {controls}")
         ratio = ratio_from_divsel(controls.divsel)
         self._select_band(controls.band)
