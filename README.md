@@ -11,31 +11,30 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure names the run that made it and whether it comes from transistors (schematic netlists written by xschem, simulated in ngspice), the schematic or the model. Nothing is drawn yet, so no figure comes from an extracted layout.
+Every figure names the run that made it and whether it comes from transistors (schematic netlists written by xschem, simulated in ngspice) or the model. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/gyrel.toml` whole), except where a row says otherwise. That run ended SIGNOFF FAIL: the loop bench stopped in its comparison with the model at every corner (since mended; the loop figures here are recomputed from that run's raw files), the model bench stopped at ff (since mended, figures from `signoff sim ... model --corner ff`), and the vco bench stopped at ff, 125 C.
 
-All figures below come from one run of `signoff run signoff/gyrel.toml`, bench `loop`, on the transistor netlists of every block (the schematics as xschem writes them, with estimated wire loads and no extraction). The bench first reads the ring with vctrl held, picks the band whose frequency at the middle preset is closest to 6.4 GHz, finds the vctrl for 6.4 GHz and the gain there, and sets the pump code for a 16 MHz crossover. It then runs the whole core at N = 16 from those codes and voltages, with the reference 100 ps behind the divider when the pump is enabled, for 250 ns.
+| Row | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.96 ps | 20.1 ps (missed) | not run |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 2.23 ps | 4.26 ps | not run |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -49.9 dBc | -42.3 dBc | not run |
+| Power at 6.4 GHz (`power`) | loop, transistors | 15 mW | 1.41 mW | | |
+| Model against transistors, bandwidth (`model_agreement`) | loop | 25 % | 2.8 % | 59 % (N = 8) | not run |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.9 ps | 11.5 ps (not settled) | not run |
+| Supply-induced TIE, both temperature ends (`supply_jitter`) | psj, transistors | 8 ps | 6.32 ps | 6.96 ps | 2.49 ps |
+| Lowest and highest frequency (`range_low`, `range_high`) | vco, transistors | 3.2 / 6.4 GHz | 1.46 / 9.78 GHz | 1.22 / 8.78 GHz | 1.95 / 10.44 GHz (125 C stopped) |
+| Pump mismatch, no offsets / offsets / 16 seeds | pump, transistors (`signoff sim`, after the off-branch buffer mend) | 2 / 10 / 10 % | 1.39 / 5.14 / 0.80 % | 1.98 / 6.52 / 0.87 % | 1.31 / 5.36 / 0.97 % |
+| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | model | 12 / 20 MHz | 15.5 / 16.6 MHz | 15.0 / 19.6 MHz | 14.7 / 18.6 MHz |
+| Least phase margin (`phase_margin`) | model | 55 deg | 71.5 deg | 68.1 deg | 67.4 deg |
+| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`) | model | 5 ps | 3.49 ps | | |
+| Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
+| Logic bench failures, unknown outputs after reset | logic | 0 | 0, 0 | | |
 
-| Row | Limit | tt (0.70 V, 25 C) | ss (0.665 V, 125 C) | ff (0.735 V, -40 C) |
-|---|---|---|---|---|
-| Lock: worst phase error, last 20 cycles (`lock_typical`, `lock_corners`) | 10 ps | 3.75 ps | 5.30 ps | 1.98 ps |
-| Reference spur from the control ripple and the measured gain (`ref_spur`) | -35 dBc | -71.0 dBc | -59.8 dBc | -86.0 dBc |
-| Power at 6.4 GHz, regulator and buffer included (`power`) | 15 mW | 1.41 mW | 1.07 mW | 2.00 mW |
-| Static phase error, stretch (`static_phase_error`) | 3 ps | 3.60 ps | 4.66 ps | 1.96 ps |
+The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt is in `doc/plots/lock_tt.png` (from the first closed loop's run; not yet redrawn from the preset), the tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png`.
 
-The same run gives these operating points.
+## Simulation cost
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band chosen | 5 | 7 | 3 |
-| vctrl for 6.4 GHz | 357.5 mV | 333.8 mV | 377.1 mV |
-| Ring gain at the lock point (per volt of vctrl) | 27.0 GHz/V | 24.0 GHz/V | 26.1 GHz/V |
-| Pump code (nominal current) | 23 (15.9 uA) | 22 (15.1 uA) | 29 (20.1 uA) |
-| Time for the phase error to stay within 10 ps | 23.6 ns | 71.1 ns | 36.1 ns |
-| Ring frequency at the middle preset, bands 0 to 7 | 3.26 to 7.97 GHz | 2.46 to 6.34 GHz | 4.28 to 10.14 GHz |
-
-The static phase error misses its 3 ps stretch bar at tt and ss. The divider leads the reference there, and the PFD alone balances with fb about 1 ps early (block runs), so part of it is the PFD's own offset. The lock transient at tt is in `doc/plots/lock_tt.png`.
-
-The specification's other rows are not met or not built yet. They are listed, each with its reason, in `signoff/pending`, which CI prints.
+The whole `.ci/run` took 68 minutes on 8 cores and 347 CPU-minutes, against an aim of 30 minutes and a budget of 180 CPU-minutes, so it would not finish on a machine of 2 cores. On this machine a run of the whole core cost 7 to 8 CPU-s a simulated ns, against the 2.8 of the first closed loop, because every bench ran side by side. Per corner the loop bench costs about 55 CPU-minutes (the N = 16 acquisition about 31), the vco and psj benches 12 to 17 each at each temperature end, the model bench about 7 and the pump bench about 6.
 
 ## Sign-off
 
@@ -89,10 +88,6 @@ The leaf cells are xschem schematics in `xschem/`, drawn with the project's own 
 The core ties the pump's en to the core's en, so the servo settles at the held vctrl during hold, and cp_en holds only the PFD in reset, which keeps the pump's switches off. The control logic `gyrel_ctrl` is in `rtl/gyrel_ctrl.sv` and is described, with its registers, in `doc/logic.rst`.
 
 Three ports differ from the plan. Buses are written as single nets, most significant bit first (icp6 to icp0), because ngspice does not take bracketed node names well. gyrel_cp has a second bias input, iamp, for its amplifiers' tails, which the plan's bias cell already makes (ibias_amp). gyrel_lf has a vdd port, so that it can make the complement of hold for its transmission gates.
-
-## Simulation cost
-
-The settling run at tt, the whole core on transistors for 250 ns after the pump is enabled (about 270 ns in all, 3.1 ps steps), took 733 CPU seconds on one core, and the whole `loop` bench with its characterisation runs 1190 s (`signoff run`, bench `loop`, tt). ss and ff took 659 s and 757 s for the settling run. That is well under the 30 minutes a corner at which the plan switches to a behavioural settling run, so every figure above comes from the whole transistor run. The behavioural blocks in `spice/behavioural.spice` are used only to bring the loop up by hand (`python3 benches/loop.py --behavioural ...` under a signoff environment) and every printed set of figures says how many blocks were behavioural.
 
 ## Documents
 
