@@ -17,8 +17,6 @@ from gyrel import edges, rawfile  # noqa: E402
 FREF = 400e6
 FILTER_CAPACITOR = "15.7p"
 
-# Every run starts from zero, and the bias cell takes 20 to 45 ns to start, so each run first powers up.
-POWER_UP_NS = 30.0
 
 # logic outputs and their widths, most significant bit first on the core
 CONTROLS = {"band": 3, "icp": 7, "divsel": 3, "presel": 2, "hold": 1, "en": 1, "cp_en": 1}
@@ -239,14 +237,6 @@ def transient(step, tstop):
     return f".tran {step:.4g} {tstop + 0.37 * step:.9g} 0 {step:.4g} uic"
 
 
-def preset(setup, vctrl):
-    """Supplies, filter and vreg at t = 0. Without the supplies here, every capacitor to vdd starts
-    uncharged and throws its far node above vdd."""
-    vdd = setup["vdd"]
-    zero = setup.get("zero_node") or filter_node(setup["netlist"])
-    return {"vdd": vdd, "vdrv": vdd, "xcore.vctrl": vctrl, f"xcore.xlf.{zero}": vctrl, "xcore.vreg": 1.25 * vctrl}
-
-
 # runs
 
 def simulate(setup, name, text, tstop=None):
@@ -295,37 +285,6 @@ def finish(setup, started, tstop=None):
     setup["cpu_s"][name] = usage.ru_utime
     folder = setup["folder"]
     return check_run(name, process.returncode, folder / f"{name}.log", folder / f"{name}.raw", tstop)
-
-
-# ring frequency with vctrl held
-
-def ring_frequencies(setup, name, points, ratio, segment_ns=5.0, step=1 / (6.4e9 * 50), settled=False):
-    """Ring frequency at clk_div for each (band, vctrl), vctrl held, in one run after power-up.
-
-    Each point holds for one segment and is read over the segment's second half. A settled run
-    starts from the bias cell's and the regulator's operating point in place of the power-up.
-    """
-    lead_ns = segment_ns if settled else POWER_UP_NS
-    starts = [lead_ns * 1e-9 + index * segment_ns * 1e-9 for index in range(len(points))]
-    tstop = starts[-1] + segment_ns * 1e-9
-    held = pwl([(0.0, points[0][1])] + [(time, vctrl) for time, (_, vctrl) in zip(starts[1:], points[1:])])
-    bands = [(0.0, points[0][0])] + [(time, band) for time, (band, _) in zip(starts[1:], points[1:])]
-    # The pump stays idle, but with no code at all its servo has nothing to balance and the operating
-    # point can fail, so a middle code is set.
-    codes = {"band": bands, "icp": 16, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
-    core = core_text(setup["behavioural"], held)
-    initial = operating_start(setup, f"{name}_op", core, codes) if settled else preset(setup, points[0][1])
-    text = core_deck(setup, name, codes, initial, tstop, step, core, saves=("v(xcore.clk_div)",))
-    plot = simulate(setup, name, text, tstop)
-
-    rises = edges.crossings(plot.time, plot.vector("v(xcore.clk_div)"), setup["vdd"] / 2, "rise")
-    found = []
-    for time, point in zip(starts, points):
-        inside = rises[(rises > time + segment_ns * 0.5e-9) & (rises <= time + segment_ns * 1e-9)]
-        if len(inside) < 5:
-            raise SimulationFailed(f"{name}: clk_div has {len(inside)} rising edges at band {point[0]}, vctrl {point[1]:.3f} V")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return found
 
 
 def print_figures(figures, digits=4):

@@ -10,7 +10,7 @@ import model_blocks as blocks
 import model_measure as measure
 import model_noise as noise_runs
 import ripple
-from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, filter_node, finish,
+from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, finish,
                    operating_start, print_figures, pwl, simulate, start)
 from gyrel import compare, edges, power, rawfile, rules, spur
 from gyrel.parameters import CornerParameters
@@ -268,7 +268,6 @@ def main():
     if unknown:
         raise SystemExit(f"loop: no block named {', '.join(sorted(unknown))}")
     setup["behavioural"] = behavioural
-    setup["zero_node"] = "zero" if "lf" in behavioural else filter_node(setup["netlist"])
     print(f"behavioural_blocks = {len(behavioural)}")
 
     try:

@@ -69,7 +69,7 @@ Reset pulse too wide at ss
    A NAND-NAND reset gave pulses of 45, 62 and 34 ps at tt, ss and ff, over 50 ps at ss. An OAI21 with 1-fin devices was slower still, because two 1-fin PMOS in series pull it up. The OAI21 with 2 fins gives 39, 54 and 29 ps.
 
 Static phase error not from the PFD
-   The locked loop settles with fdiv 3.6 ps ahead of the reference at tt. With ref and fb from matched drivers and the pump as the load, the PFD's upb and dn pulses (the pump's switch gates) are equal with fb 0.13 ps late at tt and 1.0 ps early at ss, and up and dn with fb 0.6 ps and 2.2 ps late (block runs, transistors, widths at vdd/2). In the core, fdiv rises more slowly than ref (8.6 ps against 5.2 ps from 20 to 80 %), and if the PFD's input devices switch near 0.3 V that makes the loop settle with fdiv about 0.35 ps later (an estimate from the edge shapes). At tt both shares are small and act against the lead, so the lead comes from the pump. At ss up to 1 ps of the 4.7 ps lead may be the PFD's, because at zero skew its upb pulse is the wider one there. The PFD and the divider's output stage are left as they are for now.
+   The locked loop settles with fdiv 3.6 ps ahead of the reference at tt. With ref and fb from matched drivers and the pump as the load, the PFD's upb and dn pulses (the pump's switch gates) are equal with fb 0.13 ps late at tt and 1.0 ps early at ss, and up and dn with fb 0.6 ps and 2.2 ps late (block runs, transistors, widths at vdd/2). In the core, fdiv rises more slowly than ref (8.6 ps against 5.2 ps from 20 to 80 %), and if the PFD's input devices switch near 0.3 V that makes the loop settle with fdiv about 0.35 ps later (an estimate from the edge shapes). At tt both shares are small and act against the fdiv lead, so that lead comes from the pump. At ss up to 1 ps of the 4.7 ps lead may be the PFD's, because at zero skew its upb pulse is the wider one there. The PFD and the divider's output stage are left as they are for now.
 
 Dividers
 --------
