@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from gyrel import edges, rawfile  # noqa: E402
 
 FREF = 400e6
-FILTER_CAPACITOR = "15.7p"
+FILTER_CAPACITOR = "9.4p"
 
 
 # logic outputs and their widths, most significant bit first on the core

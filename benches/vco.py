@@ -165,6 +165,9 @@ def read_points(setup, plot, points):
     level = setup["vdd"] / 2
     clock = edges.crossings(time, plot.vector("v(clk_div)"), level, "rise", required=False)
     divided = edges.crossings(time, plot.vector("v(fdiv)"), level, "rise", required=False)
+    # The dividers start from an arbitrary state while the ring starts, and at ff, -40 C in band 0
+    # they put out a stray edge a nanosecond in, so only edges after the ring's start are counted.
+    divided = divided[divided > points[0].begin]
     slips = tuning.divider_slips(clock, divided, RATIO) if divided.size >= 4 else np.array([0.0])
     vreg, current = plot.vector("v(vreg)"), plot.vector("i(vring)")
     for point in points:

@@ -83,6 +83,6 @@ bpre vpre vss v = v(vdd)*(0.3857 + 0.1143*(v(presel0)>v(vdd)/2) + 0.2286*(v(pres
 * filter: the passive network alone, with the preset switches left out
 .subckt gyrel_lf_behavioural vctrl vpre hold vdd vss
 rzero vctrl zero {3.8k*res_scale}
-cone zero vss {15.7p*cap_scale}
+cone zero vss {9.4p*cap_scale}
 ctwo vctrl vss {0.33p*cap_scale}
 .ends gyrel_lf_behavioural

@@ -15,7 +15,7 @@ T {carries the high preset} 860 -225 0 0 0.2 0.2 {}
 T {8 fins, only C2 hangs here because R ties vctrl to the C1 node} 1460 -345 0 0 0.2 0.2 {}
 T {matches N7} 1460 -225 0 0 0.2 0.2 {}
 T {filter} 0 0 0 0 0.2 0.2 {}
-T {zero near fc/6} 60 55 0 0 0.2 0.2 {}
+T {zero near fc/3.6: the tail R C1 of an acquisition ends within 250 ns at ss} 60 55 0 0 0.2 0.2 {}
 T {ripple pole near 8 fc} 760 55 0 0 0.2 0.2 {}
 T {wire loads} 1100 0 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 -300 0 0 {name=N1 model=pmos_lvt l=20n nfin=6}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1420 -180 0 0 {name=l32 lab=vdd}
 C {asap7/res.sym} 0 100 0 0 {name=R1 value="\{3.8k*res_scale\}"}
 C {lab_pin.sym} 0 70 0 0 {name=l33 lab=vctrl}
 C {lab_pin.sym} 0 130 0 0 {name=l34 lab=vzero}
-C {asap7/cap.sym} 400 100 0 0 {name=C1 value="\{15.7p*cap_scale\}"}
+C {asap7/cap.sym} 400 100 0 0 {name=C1 value="\{9.4p*cap_scale\}"}
 C {lab_pin.sym} 400 70 0 0 {name=l35 lab=vzero}
 C {lab_pin.sym} 400 130 0 0 {name=l36 lab=vss}
 C {asap7/cap.sym} 700 100 0 0 {name=C2 value="\{0.33p*cap_scale\}"}
