@@ -15,12 +15,12 @@ Every figure names the run that made it and whether it comes from transistors (s
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.96 ps | 20.1 ps (missed) | not run |
+| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.96 ps (before the C1 change) | 5.63 ps (`signoff sim`, C1 = 9.4 pF) | 1.83 ps (`signoff sim`, C1 = 9.4 pF) |
 | Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 2.23 ps | 4.26 ps | not run |
 | Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -49.9 dBc | -42.3 dBc | not run |
 | Power at 6.4 GHz (`power`) | loop, transistors | 15 mW | 1.41 mW | | |
 | Model against transistors, bandwidth (`model_agreement`) | loop | 25 % | 2.8 % | 59 % (N = 8) | not run |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.9 ps | 11.5 ps (not settled) | not run |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.9 ps (before the C1 change) | 5.04 ps (`signoff sim`) | 2.83 ps (`signoff sim`) |
 | Supply-induced TIE, both temperature ends (`supply_jitter`) | psj, transistors | 8 ps | 6.32 ps | 6.96 ps | 2.49 ps |
 | Lowest and highest frequency (`range_low`, `range_high`) | vco, transistors | 3.2 / 6.4 GHz | 1.46 / 9.78 GHz | 1.22 / 8.78 GHz | 1.95 / 10.44 GHz (125 C stopped) |
 | Pump mismatch, no offsets / offsets / 16 seeds | pump, transistors (`signoff sim`, after the off-branch buffer mend) | 2 / 10 / 10 % | 1.39 / 5.14 / 0.80 % | 1.98 / 6.52 / 0.87 % | 1.31 / 5.36 / 0.97 % |
