@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "model"))
 from gyrel import edges, rawfile  # noqa: E402
 
 FREF = 400e6
-FILTER_CAPACITOR = "9.4p"
 
 
 # logic outputs and their widths, most significant bit first on the core
@@ -59,18 +58,17 @@ def preset_scale(setup):
 # netlist
 
 def filter_node(netlist):
-    """The node between the filter's resistor and C1, which the presets drive and runs start from."""
+    """The node between the filter's resistor and C1, which the presets drive and runs start from:
+    the far end of the one resistor on vctrl in gyrel_lf."""
     text = Path(netlist).read_text()
     body = re.search(r"(?ims)^\.subckt\s+gyrel_lf\b(.*?)^\.ends", text)
     if not body:
         raise SimulationFailed(f"{netlist} has no gyrel_lf")
-    for line in body[1].splitlines():
-        words = line.split()
-        if words and words[0][0] in "cC" and FILTER_CAPACITOR in line:
-            node = [word for word in words[1:3] if word.lower() not in ("vss", "0")]
-            if len(node) == 1:
-                return node[0]
-    raise SimulationFailed(f"gyrel_lf has no capacitor of {FILTER_CAPACITOR}F to vss")
+    ends = [words[1:3] for words in (line.split() for line in body[1].splitlines())
+            if len(words) >= 4 and words[0][0] in "rR" and "vctrl" in words[1:3]]
+    if len(ends) != 1:
+        raise SimulationFailed(f"gyrel_lf has {len(ends)} resistors on vctrl, not one")
+    return ends[0][1] if ends[0][0] == "vctrl" else ends[0][0]
 
 
 def core_text(behavioural=(), held=None):
