@@ -167,6 +167,9 @@ def read_points(setup, plot, points):
     divided = edges.crossings(time, plot.vector("v(fdiv)"), level, "rise", required=False)
     # The dividers start from an arbitrary state while the ring starts, and at ff, -40 C in band 0
     # they put out a stray edge a nanosecond in, so only edges after the ring's start are counted.
+    # The divider's first two intervals after that are its start and go unjudged, so the first point
+    # of a run, the slowest of its group, is barely checked. Its band is judged again at the next
+    # level, 50 mV higher.
     divided = divided[divided > points[0].begin]
     slips = tuning.divider_slips(clock, divided, RATIO) if divided.size >= 4 else np.array([0.0])
     vreg, current = plot.vector("v(vreg)"), plot.vector("i(vring)")
