@@ -199,15 +199,16 @@ def slope_gain(curve, frequency):
 # than the 200 of the random-jitter runs. At tt, clk_buf crossings found by a cubic through four samples
 # differ from the linear ones by at most 0.04 ps.
 RIPPLE_PROBE_NS = 8.0
-# At ss the loop still pulls in 10 ns after the pump starts from the solved lock vctrl, so the ripple
-# waits 30 ns.
+# The run starts at the vctrl where the N = 16 acquisition ended in lock. The vctrl solved from the
+# held-vctrl curve was up to 1.7 mV off at ss, and the loop was still pulling in with a mean phase
+# error of 35 ps through the ripple window. The pump still starts 30 ns ahead of the ripple.
 RIPPLE_SETTLE_NS = 30.0
 RIPPLE_PERIODS = 3
 
 
 def ripple_deck(setup, band, vctrl, code, frequency):
-    """The core started in lock at N = 16 (vctrl and the C1 node at the lock vctrl, bias, pump and
-    regulator at their operating point), the pump enabled 1 ns before a divider edge with the
+    """The core started in lock at N = 16 (vctrl and the C1 node at the vctrl where the acquisition
+    locked, bias, pump and regulator at their operating point), the pump enabled 1 ns before a divider edge with the
     reference on that edge, then 20 mV peak to peak at 100 MHz on vdd with a clean reference.
 
     The divider's phase is found by a short run of the same deck with the pump off, which the main
@@ -274,17 +275,13 @@ def main():
         plan, figures = choose(setup)
         print_figures(figures)
 
-        # N = 16 and N = 8 side by side with the ripple run started in lock, and the model's block
-        # runs beside them
+        # N = 16 and N = 8 side by side with the model's block runs, then the ripple run from where
+        # N = 16 locked
         runs = {}
         for ratio in TARGETS:
             text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"],
                                                     plan[ratio]["curve"][1]["frequency"])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, tstop)
-        lock_vctrl, _ = slope_gain(plan[16]["curve"], TARGETS[16])
-        text, window, ripple_stop, ripple_saves = ripple_deck(setup, plan[16]["band"], lock_vctrl, plan[16]["code"],
-                                                              TARGETS[16])
-        rippled = start(setup, "ripple", text)
         parameters = model_parameters(setup, plan)
         parameters.save(setup["folder"] / "parameters.json")
 
@@ -301,6 +298,10 @@ def main():
             prefix = "" if ratio == 16 else f"n{ratio}_"
             print_figures({prefix + name: value for name, value in lock.items()})
             print_figures({f"n{ratio}_{name}": value for name, value in agreement[ratio].items()})
+            if ratio == 16:
+                text, window, ripple_stop, ripple_saves = ripple_deck(
+                    setup, plan[16]["band"], lock["vctrl_locked_mv"] / 1e3, plan[16]["code"], TARGETS[16])
+                rippled = start(setup, "ripple", text)
 
         # the rows hold the worse of the two ratios
         print_figures({name: max(found[name] for found in agreement.values())

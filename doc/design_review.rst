@@ -116,8 +116,8 @@ First closed loop and the remaining work
    * - L1
      - The settling run started at the solved lock vctrl with the servo from an operating point, so it showed a 100 ps phase step and none of the acquisition.
      - weakens the lock rows
-     - The loop bench chooses the band and pump code by the logic's rules from counts, holds the loop at the middle preset with the servo settled there, then releases hold and asserts cp_en on a reference edge at the reference's own phase.
-     - Loop bench, rows ``lock_typical`` and ``lock_corners``, and the lock plot.
+     - The loop bench chooses the band and pump code by the logic's rules from counts, holds the loop at the middle preset with the servo settled there, then releases hold and asserts cp_en on a reference edge at the reference's own phase. At ss the acquisition's tail, with the time constant of the filter's zero, did not end within the 250 ns run, so C1 went from 15.7 to 9.4 pF, which puts the zero at about fc/3.6 instead of the plan's fc/6 (design failure notes, Loop bench).
+     - Loop bench, rows ``lock_typical`` and ``lock_corners``, and the lock plot. ``signoff sim`` with C1 = 9.4 pF: 3.57 ps at tt (settled in 106 ns), 5.63 ps at ss (136 ns) and 1.83 ps at ff.
    * - L2
      - The servo moved the up gate by about 1 mV/ns and was frozen through every hold, because the pump's en was cp_en.
      - may miss ``cold_start`` and the pump rows
@@ -131,8 +131,8 @@ First closed loop and the remaining work
    * - L4
      - fdiv led the reference by 3.6 ps at tt and 4.7 ps at ss.
      - erodes the lock margin
-     - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. With the faster servo settled at its pulsed balance, the acquisition from the preset reads 0.53 ps at tt and N = 16.
-     - Loop bench, ``static_phase_error`` (stretch), and the pump bench's ``lock_offset_ps``.
+     - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. The faster servo, settled at its pulsed balance, gave 0.53 ps at tt and N = 16 in one acquisition from the preset. Not reduced at its cause: with the present cells fdiv leads by 3.55 ps at tt and 4.77 ps at ss (N = 16), while the pump bench's ``lock_offset_ps`` reads 1.8 ps at tt, so part of the lead is outside the pump.
+     - Loop bench, ``static_phase_error`` (stretch, missed at tt and ss), and the pump bench's ``lock_offset_ps``.
    * - L5
      - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.
      - degrades supply rejection and the loop's margin
@@ -141,8 +141,8 @@ First closed loop and the remaining work
    * - L6
      - Pump mismatch with worst-direction offsets of 15 to 24 % after lock-like pulses, and no operating point at ff, code 43.
      - misses ``pump_mismatch_offsets``
-     - Most of the first figure came from the bench's own uic start. The pump bench now starts every case from its settled operating point and reads 10.9 % at tt, at 0.25 V, code 43, from the sinks' headroom.
-     - Pump bench, ``pump_mismatch_offsets``, still missed (``signoff/pending``).
+     - Most of the first figure came from the bench's own uic start. The pump bench now starts every case from its settled operating point. The sinks' headroom at 0.25 V and code 43 then set the figure, and the off-branch buffer's lvt input pair brought it under the limit (design failure notes, Charge pump).
+     - Pump bench, ``pump_mismatch_offsets``: 5.14 % at tt (``signoff sim`` today), 6.52 % at ss and 5.36 % at ff (earlier ``signoff sim`` runs).
    * - L7
      - S read 6.3 /V at the bottom of band 0.
      - may miss ``supply_jitter`` at 3.2 GHz
@@ -156,7 +156,7 @@ First closed loop and the remaining work
    * - L10
      - The locked loop under supply ripple carried five times the regulator's ripple on vctrl.
      - the differentiator is at its limit
-     - The path was split block by block: the pump's off branch (its up and down currents differ at 100 MHz and the error is shared into vctrl at every pulse) and the bias cell's reference, which follows vdd. Neither is cut yet.
+     - The path was split block by block: the pump's off branch (its up and down currents differ at 100 MHz and the error is shared into vctrl at every pulse) and the bias cell's reference, which follows vdd. Neither is cut yet. With the present cells the locked loop carries 0.13 mV at 100 MHz on vctrl and 0.19 mV on vreg at tt, and 0.17 and 0.30 mV at ss, and the run reads 4.2 ps at clk_buf at tt and 5.6 ps at ss (loop bench, ``signoff sim``).
      - Loop bench's run started in lock with the ripple, row ``loop_ripple`` of the project's own (8 ps).
    * - M1
      - A lock run, a separate phase step and a full characterisation would have cost about 72 CPU-minutes a corner.
