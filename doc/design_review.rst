@@ -131,7 +131,7 @@ First closed loop and the remaining work
    * - L4
      - fdiv led the reference by 3.6 ps at tt and 4.7 ps at ss.
      - erodes the lock margin
-     - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. The faster servo, settled at its pulsed balance, gave 0.53 ps at tt and N = 16 in one acquisition from the preset. Not reduced at its cause: with the present cells fdiv leads by 3.55 ps at tt and 4.77 ps at ss (N = 16), while the pump bench's ``lock_offset_ps`` reads 1.8 ps at tt, so part of the lead is outside the pump.
+     - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. The faster servo, settled at its pulsed balance, gave 0.53 ps at tt and N = 16 in one acquisition from the preset. With the present cells fdiv leads by 3.55 ps at tt and 4.77 ps at ss (N = 16). The cause is the pump switches' on-times: for pulses of equal width at vdd/2 the up switch conducts longer than the down switch, because the PFD's 40 ps pulses have 16 to 21 ps edges and the two switches turn on near opposite rails. Three changes to the PFD's output stages brought the offset to within 1 ps or past zero, but each pushed the pump's pulsed mismatch at ss over its 2 % limit, so none was kept (design failure notes, PFD).
      - Loop bench, ``static_phase_error`` (stretch, missed at tt and ss), and the pump bench's ``lock_offset_ps``.
    * - L5
      - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.

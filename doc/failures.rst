@@ -74,6 +74,40 @@ Reset pulse too wide at ss
 Static phase error not from the PFD
    The locked loop settles with fdiv 3.6 ps ahead of the reference at tt. With ref and fb from matched drivers and the pump as the load, the PFD's upb and dn pulses (the pump's switch gates) are equal with fb 0.13 ps late at tt and 1.0 ps early at ss, and up and dn with fb 0.6 ps and 2.2 ps late (block runs, transistors, widths at vdd/2). In the core, fdiv rises more slowly than ref (8.6 ps against 5.2 ps from 20 to 80 %), and if the PFD's input devices switch near 0.3 V that makes the loop settle with fdiv about 0.35 ps later (an estimate from the edge shapes). At tt both shares are small and act against the fdiv lead, so that lead comes from the pump. At ss up to 1 ps of the 4.7 ps lead may be the PFD's, because at zero skew its upb pulse is the wider one there. The PFD and the divider's output stage are left as they are for now.
 
+Static phase error from the switches' on-times (open)
+   In lock fdiv leads the reference by 3.55 ps at tt and 4.77 ps at ss (loop bench, ``signoff sim``, transistors), while the PFD's own offset is under 1 ps. A run started in lock at tt with the PFD's outputs saved shows the cause. The up and dn pulses are about 40 ps wide at vdd/2, with 16 to 21 ps edges from the 2-fin output stages, which drive the pump's 16-fin up and 12-fin down switches. Those switches have their sources near vctrl, so the up switch conducts only while upb is near ground and the down switch only while dn is near vdd. For the same width at vdd/2, upb's low pulse measures 30 to 32 ps at 0.15 V and dn's high pulse 25 ps at 0.55 V, so the up switch conducts longer, and the loop settles where dn is the longer pulse, with fdiv early. The pump bench does not see this, because its pulses are lock-like in width but its figure is read from long pulses. Each attempt below was judged by the phase error 90 to 120 ns into a run started in lock at tt (with the edge still drifting by about 0.3 ps towards its final value) and by the pump bench at tt and ss (``signoff sim``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Phase error at tt
+        - pump_mismatch at tt and ss
+        - Result
+      * - 0
+        - none
+        - -2.6 to -3.2 ps
+        - 1.39 and 1.98 %
+        - as landed
+      * - 1
+        - last stage of up, upb, dn and dnb from 2 to 4 fins
+        - +0.3 to -0.6 ps
+        - 1.97 and 2.64 %
+        - pump_mismatch missed at ss, not kept
+      * - 2
+        - last stage of dn and dnb only from 2 to 4 fins
+        - +2.4 to +1.7 ps
+        - 1.87 and 2.31 %
+        - pump_mismatch missed at ss, not kept
+      * - 3
+        - last stage of upb from 2 to 1 fin, to shorten the up switch's on-time instead
+        - +6.4 to +5.8 ps
+        - 1.70 and 2.43 %
+        - overshoots, and pump_mismatch missed at ss, not kept
+
+   Every change to the switches' edges moves the pump's pulsed mismatch at ss, which sits at 1.98 % against the 2 % limit, so the static phase error cannot be traded against it from the PFD side alone. The next thing to try is to give the pump's pulsed mismatch margin first (the down switches' charge injection at ss), then balance the edges.
+
 Dividers
 --------
 
