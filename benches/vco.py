@@ -13,6 +13,7 @@ import numpy as np
 from bench import (BENCH_INVERTER, SimulationFailed, check_run, control, corner, finish, header, preset_scale, print_figures,
                    pwl, start, transient)
 from gyrel import edges, rawfile, tuning
+import model_measure as measure
 
 LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
 PRESETS = (0.27, 0.35, 0.43)
@@ -174,9 +175,10 @@ def read_points(setup, plot, points):
         point.frequency, (first, last) = tuning.mean_frequency(clock, point.begin + point.settle, point.end)
         if math.isnan(point.frequency):
             continue
-        inside = (time >= first) & (time <= last)
-        point.vreg = float(np.trapezoid(vreg[inside], time[inside]) / (last - first))
-        point.current = float(np.trapezoid(current[inside], time[inside]) / (last - first))
+        # Both ends are interpolated. The samples inside alone miss up to a step at each end and read
+        # vreg low by as much as 1.5 % in a two-period window.
+        point.vreg = measure.window_mean(time, vreg, first, last)
+        point.current = measure.window_mean(time, current, first, last)
         # a slip up to two divided periods after the point still belongs to it
         late = point.end + 2 * RATIO / point.frequency
         point.divider_ok = divided.size >= 4 and not np.any((slips >= point.begin) & (slips <= late))
