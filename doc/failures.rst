@@ -110,6 +110,33 @@ Loop phase margin at high pass current
 Regulator crossover under the plan's bandwidth at 125 C (open)
    The vco bench at tt, 125 C puts the regulator's loop-gain crossover at 82 to 180 MHz over the bands and the control range (146 to 427 MHz at -40 C), lowest in band 0 at 0.25 V. The plan asks for a closed-loop bandwidth of at least 167 MHz. The first cut's network gave 130 to 270 MHz at tt, 125 C with estimated ring loads, so it missed too, and the 5 kOhm gate resistor lowered it by about a third. The loop model must take the regulator's pole from the bench at each corner until this is mended.
 
+Regulation error read during the step response (open)
+   With the averaging fixed (see the vco bench's notes), the bench reads ``reg_error`` as 6.55 mV at ff, -40 C, 6.25 mV at ff, 125 C, 5.73 mV at tt, 125 C, 6.50 mV at ss, 125 C, 4.77 mV at tt, -40 C and 1.33 mV at ss, -40 C (vco bench, schematic). Each figure over 5 mV comes from a point read at 125 C in a band the search picks, for example band 0 near 0.35 V at 125 C in the run at ff, -40 C and band 2 at 0.30 V in the run at ss, 125 C. Most of it is the regulator still settling. The first band after each 50 mV vctrl step gets 1.2 ns and about a period before it is read, while the loop crosses over at only 53 to 180 MHz at 125 C. A step of vctrl from 0.30 to 0.35 V into the regulator with a Thevenin ring load (our own deck) overshoots by 4 to 7 mV above its final value between 3 and 5 ns after the step at 125 C, and settles within 1 mV after 10 ns. The static error is much smaller. The regulator's operating point with the ring as its measured load (which the bench computes for the .ac) gives +2.2 mV over the span of band 2 at ss, 125 C, where the bench reads 6.5 mV, and +2.2 to +1.2 mV over band 1's span at tt, 125 C, where it reads 5.7 mV. At ff, -40 C this operating point agrees with the running ring within 0.5 mV.
+
+   The static error follows the five-transistor amplifier's finite gain, because the pass gate moves by about 0.15 V over 1 to 4 mA of pass current. At 125 C the PMOS loads have only 0.12 to 0.2 V across them when the pass gate is high, so a longer channel gains little there (a 40 nm input pair takes the slope over 1 to 4 mA at ff, 125 C from 9.5 to 8.0 mV, 40 nm loads to 8.9 mV, from a DC sweep of load current in our own deck). We made three attempts.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figures
+        - Result
+      * - 1
+        - Input pair NNFB and NNCTRL at 40 nm instead of 20 nm, for more gain
+        - ``reg_error`` 5.66 mV at tt, 125 C (5.73 mV before, vco bench). At ss, 125 C the bench's run at the other temperature stopped ("the divider miscounts in band 2 at -40 C, or the ring stopped")
+        - The gain rises by about 15 % and the settling share is unchanged. Not kept
+      * - 2
+        - Two stages: the five-transistor stage drives a PMOS common-source stage (32 fins slvt at the mirror's current per fin, 60 uA rvt sink) that drives the pass gate, with 2.5 kOhm and 3 pF from the first stage's output to vdd
+        - Static error 1.7 mV or less at every corner and temperature from 1 to 4 mA (DC sweep, our own deck). vco bench: ``reg_error`` 5.15 mV and phase margin 6.4 deg at ff, -40 C, ``reg_error`` 5.65 mV and rejection -24.3 dB at ss, 125 C
+        - The second stage's gain raises the crossover at -40 C to 1.3 GHz, past the pass gate's pole, and the PMOS stage on vdd no longer lets the pass gate follow vdd, so rejection falls. Not kept
+      * - 3
+        - Attempt 2 with 0.8 kOhm and 20 pF, so that the high-frequency gain stays near the single stage's
+        - Phase margin 45.7 deg at ff, -40 C and 56.8 deg at ss, 125 C, worst rejection over the range -21.6 dB at ff, -40 C, and the crossover at ss, 125 C falls to 33 MHz (the bench's .ac on the ring loads of the vco runs, our own deck). The step overshoot at 125 C stays at 6 to 8 mV
+        - Static error gone, but settling slower and rejection worse, with 20 pF more. Not run on the bench, not kept
+
+   A larger gate resistor (7 kOhm) raises the crossover at 125 C by about 10 % and cuts the overshoot at tt, 125 C from 7.6 to 5.7 mV, but leaves 47.6 deg at ff, -40 C and the static +3 to +4 mV at 125 C, so it would not meet the row either. The row as the bench reads it needs the regulator settled to 5 mV (8 % of the step) within about 2 ns of a 62.5 mV step at every corner, that is a well-damped closed-loop bandwidth over about 300 MHz at ss, 125 C, while the same loop crosses over at up to 0.7 GHz at ff, -40 C with the pass gate's pole close by. We see no change of the single stage that does both. In lock vctrl moves far more slowly than the bench's steps, so the static error (under 2.5 mV in the lock spans we checked) is what the ring sees. We propose that the bench reads vreg only after the regulator has settled (a longer settle after each level change, at some CPU cost) or judges the row at the regulator's operating point with the measured ring load. That is a change to how the row is measured and is left to the integrator.
+
 Ring
 ----
 
@@ -118,6 +145,35 @@ Ring power under the jitter budget
 
 No operating point when cold
    ``.op`` with the ring in place fails at ss, -40 C, and ``.nodeset`` fixes some points but breaks others. The ring benches start from initial conditions with ``uic``.
+
+Band drift at ff, -40 C (open)
+   ``band_drift`` reads -12.6 mV at ff, -40 C (vco bench, schematic, before and after the averaging fix). At -40 C the search picks band 3 for 6.4 GHz, whose frequency at the middle preset is 6.08 GHz, 5 % under the target, and it locks at 0.378 V. At 125 C the same band reaches only 6.25 GHz at 0.45 V, so lock would need 0.463 V. The 3.2 GHz pick (band 0) moves from 0.317 to 0.347 V and is not the problem. The ring's shift from -40 to 125 C at ff is much larger than the plan's 15 % at the top of the range. With band 3 at a held vreg (ring alone, our own deck) the ring runs 0.83 times as fast cold as hot at vreg 0.3125 V, 1.21 times at 0.459 V (the middle preset) and 1.30 times at 0.5625 V. Above the middle preset a band covers only 1.22:1 at 125 C, while the band picked cold needs 1.21 times the half band step, up to 1.29:1. The row therefore holds only when the band's middle frequency lands within about 1 % under the target, which the search (rule S3) cannot ensure. The tempco comes from the slvt devices, which at ff work well above their zero-temperature-coefficient point at the top of the range. We made four attempts. The first three were judged by the ring alone at ff, band 3 (our own deck), the fourth by the vco bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Figures
+        - Result
+      * - 1
+        - Every ring inverter and leg device lvt instead of slvt (switches unchanged)
+        - Cold/hot 0.49 at 0.3125 V, 1.10 at 0.459 V, 1.25 at 0.5625 V. The ring runs at 0.36 times its speed at 0.3125 V and 0.79 times at 0.5625 V, cold
+        - The top barely improves and the bottom of the range collapses. Not run on the bench
+      * - 2
+        - Ring inverters and legs at 40 nm instead of 80 nm
+        - Cold/hot 0.75, 1.13 and 1.22 at the same three levels, with the ring 2.1 to 2.4 times as fast
+        - Needs the ring resized, and more capacitance to bring the frequency back costs the same factor in power. Shorter devices also have more flicker. Not run on the bench
+      * - 3
+        - Only the NMOS of the inverters and legs lvt
+        - Cold/hot 0.70, 1.19 and 1.30
+        - No gain at the top. Not run on the bench
+      * - 4
+        - Only the PMOS of the inverters and legs lvt (NP1 to NP3, NPL11 to NPL37)
+        - Ring alone: cold/hot 0.53, 1.09 and 1.24. vco bench: ``band_drift`` +62.3 mV at ff, -40 C, +63.6 mV at ss, -40 C and +88.3 mV at tt, -40 C, with range, overlap, divider margin, phase margin and rejection met there. ``reg_error`` 5.98, 10.0 and 5.47 mV there (read during the regulator's settling at 125 C, see the Regulator's notes). At tt, 125 C the bench's run at -40 C stopped ("the divider miscounts in band 1 at -40 C, or the ring stopped"). S at the 3.2 GHz lock point rises from 5.34 to 6.40 /V at ss, -40 C and from 5.23 to 5.79 /V at tt, -40 C
+        - Meets the row where it ran, but the ring then covers about 5:1 in a band and runs at 0.62 GHz at 0.25 V at ss, -40 C. Supply jitter rises far more than S does: the psj bench at ss, -40 C reads 11.94 ps at 3.2 GHz in band 3 and 8.58 ps at 6.4 GHz (``supply_jitter`` missed, limit 8 ps), against 1.69 and 2.84 ps with the slvt ring (same bench and corner). We have not looked into why. The gain trim and the loop benches would also have to be run again, and the vco bench does not yet run at tt, 125 C. Not kept
+
+   Attempt 4 is the direction we would follow: it halves the shift at the middle preset. It needs the band legs re-sized for the new tuning span, a psj run at ss at both temperature ends, and the loop and model benches at every corner.
 
 Charge pump
 -----------
@@ -202,6 +258,9 @@ Supply ripple through the off branch (open)
 
 vco bench
 ---------
+
+vreg read low by the averaging window
+   The bench averaged vreg and the ring's current over the samples that lie between the first and last rising edge of a point, but divided by the time between the edges themselves. The samples miss up to a time step at each end, and a window of two periods holds only about 100 steps, so vreg read up to 5.5 mV low (band 3 at 0.45 V at ff, -40 C read -8.2 mV against -2.7 mV with the ends interpolated). This made ``reg_error`` at ff, -40 C read 8.16 mV at band 3, 0.45 V, where it is 2.7 mV. The bench now uses the model bench's ``window_mean``, which interpolates both ends. The same run then reads 6.55 mV, from band 0 at 125 C (see the Regulator's notes). Positive errors had been read too small, so the figures at 125 C rose (tt, 125 C from 3.99 to 5.73 mV).
 
 A start from zero costs most of the run
    The bias cell takes 20 to 45 ns to start, which at the ring's time step cost about 130 CPU-s a run before the first point. Each run now starts the bias cell and the regulator from their own operating point (with a resistor in place of the ring), and they settle within 2 ns. The ring needs an uneven start (one phase at vreg), or it sits at its balanced point for several nanoseconds and then fails to converge.
