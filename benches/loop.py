@@ -108,6 +108,7 @@ def model_parameters(setup, plan):
         pump_codes=[code for code, _ in currents], pump_currents_a=[amps for _, amps in currents],
         band_vctrl_v={band: [point["vctrl"] for point in curve] for band, curve in curves.items()},
         band_frequency_hz={band: [point["frequency"] for point in curve] for band, curve in curves.items()},
+        band_vreg_v={band: [point["vreg"] for point in curve] for band, curve in curves.items()},
         regulator_num={band: fit[0] for band, fit in fits.items()},
         regulator_den={band: fit[1] for band, fit in fits.items()},
         preset_v=blocks.presets(setup), preset_tau_s=tau, pfd_reset_s=reset, trim_constant=TRIM_CONSTANT,

@@ -188,6 +188,7 @@ def main():
                       pump_codes=[code for code, _ in currents], pump_currents_a=[amps for _, amps in currents],
                       band_vctrl_v={band: [p["vctrl"] for p in points] for band, points in by_band.items()},
                       band_frequency_hz={band: [p["frequency"] for p in points] for band, points in by_band.items()},
+                      band_vreg_v={band: [p["vreg"] for p in points] for band, points in by_band.items()},
                       regulator_num={band: [1.0] for band in range(8)}, regulator_den={band: [1.0] for band in range(8)},
                       preset_v=blocks.presets(setup), preset_tau_s=tau, pfd_reset_s=reset,
                       trim_constant=rtl_trim_constant())

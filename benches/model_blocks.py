@@ -95,11 +95,15 @@ def read_ns(band, vctrl):
     return max(0.6, 1.5 * 1.14 ** -band * (0.25 / vctrl) ** 2)
 
 
-def oscillator_run(setup, name, points, first_ns=3.0, settle_ns=0.6, ramp_ns=1.0, level_ns=1.0):
+def oscillator_run(setup, name, points, first_ns=3.0, settle_ns=0.6, ramp_ns=1.0, level_ns=8.0):
     """Start one run of the oscillator over (band, vctrl) points; finish it with read_oscillator().
 
-    A new vctrl level is reached by a ramp of ramp_ns and then held level_ns longer than a band change,
-    because a step makes the regulator overshoot, and vreg then falls only as the ring discharges it.
+    A new vctrl level is reached by a ramp of ramp_ns and then held level_ns longer than a band change.
+    A step makes the regulator overshoot, and vreg then falls only as the ring discharges it. At ss,
+    125 C vreg also rises slowly after the 76 mV ramp to the high preset, with a time constant near
+    1.4 ns. After a 1 ns wait band 2 was read 39 mV low with vreg still rising 20 mV across the read.
+    After 8 ns it is read within a few millivolts of its settled level, as the logic's own count after
+    its preset wait would find it.
     """
     band, vctrl = points[0]
     initial = regulator_start(setup, f"{name}_start", vctrl, band, 1e-3)

@@ -38,14 +38,24 @@ Ripple run not settled at ss
 Lock at ss from the middle preset
    The acquisition from the middle preset at ss, 125 C, N = 16 ended with a worst phase error of 20.1 ps over the last 20 cycles and a mean of 10.9 ps (fdiv late), against 4.0 and 1.0 ps at tt (CI run of the loop bench, transistors). We first read the mean as a static offset of the pump, because the pump bench reads +9.1 ps of lock offset at ss. The phase error at each reference edge shows otherwise: it falls from 280 ps at 30 ns to 142 ps at 100 ns and 6 ps at 250 ns, a tail with a time constant near 80 ns, while vctrl creeps from 336 to 339.4 mV. That is the loop's slow pole near the filter's zero, 1/(R C1) = 86 ns at ss with both passives 20 % high. The start at the middle preset leaves band 7 3.1 % slow, the C1 node must move by 7 mV, and the pump can only move it in proportion to the phase error, so the area under the tail is fixed by C1 and the tail decays with R C1. The model shows the same tail (32 ps over the last 20 cycles at 250 ns). C1 went from 15.7 to 9.4 pF, which puts the zero at about fc/3.6 instead of fc/6. In the model with the earlier runs' parameters and C1 scaled, the least phase margin falls from 67.5 to 59.1 deg (ff), 68.1 to 64.8 deg (ss) and 71.5 to 65.6 deg (tt), and the bandwidth stays within 15.0 to 19.5 MHz. On transistors the ss run now reads 5.6 ps with a mean of -4.8 ps and settles in 136 ns, and ff reads 1.8 ps (loop bench, ``signoff sim``). C1's area falls by 40 %.
 
-Model against transistors after a large phase step (open)
-   The model's bandwidth fitted to the acquisition at ss, N = 8 differs from the transistors' by 59 % (fitted pump scale 1.59), and by 61 % with the smaller C1. That run starts with fdiv 1193 ps late, nearly half a reference period. The pump and filter agree with the model within 3 mV of vctrl through the first pulses, when the model's filter is driven by the transistors' own ref and fdiv edges. The regulator does not: during the recovery vreg stays up to 17 mV above 1.25 vctrl for several nanoseconds, because vreg falls only as fast as the ring discharges the regulator's capacitor (about 8 mV/ns, see the model bench's note on band readings). The ring therefore stays fast longer and the phase comes back faster than the model's linear regulator predicts. No attempt yet: the model needs the regulator's falling slew, or the comparison a start with a smaller phase error.
+Model against transistors after a large phase step
+   The model's bandwidth fitted to the acquisition at ss, N = 8 differed from the transistors' by 61 % (fitted pump scale 1.62), and its step response by 38.5 % (loop bench, ``signoff sim``, ss, 125 C, transistors against the model). That run starts with fdiv 1199 ps late, nearly half a reference period. The pump and filter had been found to agree with the model within 3 mV of vctrl there, and the regulator's fitted response, driven by the transistors' own vctrl, stays within about 8 mV of their vreg. Most of the gap was in the ring's gain. The intervals between fdiv edges in that run match the ring's band curve taken against vreg within 0.3 % at every cycle of the recovery, while the model's curve against vctrl gave 3.8 % too little frequency at 0.363 V and 9.6 instead of 13.6 GHz/V at the lock point.
+
+   That curve was wrong because the bench read the high preset too early. After the 1 ns ramp to 0.41 V and 1 ns more, vreg at ss, 125 C was still rising with a time constant near 1.4 ns, so band 2 was read at 475 mV and 3.77 GHz, where the settled read gives 514 mV and 4.18 GHz. The same read gave the logic's trim a gain count of 78 instead of 99, so the transistors also ran at pump code 32 instead of 25, about 30 % more current than the logic would set after its own preset wait. The oscillator runs now wait 8 ns at each new level before the settling time. The model bench's band runs had the same fault on the first bands read after each level change (at ss, band 0 at 0.33 V about 8 mV low and band 7 at 0.41 V about 20 mV low) and get the same wait.
+
+   Before we found the read, we tried three changes to the model, each offline on that run's raw files:
+
+   1. The regulator's falling slew in the plant. vreg fell no faster than the ring's current (``ring_amps`` of the band curves) over the regulator's 96 pF, because the transistors' vreg fell at 5 to 7 mV/ns from 19 to 27 ns while the linear fit fell faster. It gave 50.6 % at N = 8 (scale 1.52), and N = 16 went from 12.3 to 12.9 %. Not kept, because the slew acts only after the fifth cycle, when most of the phase is already recovered, and it made N = 16 worse.
+   2. The ring's curve against vreg, with the regulator's map from vctrl following its nominal gain of 1.25 up to the top point's vreg, as if the regulator ran out of headroom there. It gave 5.0 % at N = 8 and 11.7 % at N = 16 (step errors 11.6 and 16.7 %). Not kept in that form, because the knee stood in for a regulator still rising during the read. The model bench reads band 2 at 514 mV at the same vctrl.
+   3. The ring's curve against vreg with vreg interpolated linearly between the points, without the knee. On the early read it gave 78.5 % at N = 8, which pointed at the top point itself.
+
+   We kept the settled read and the curve of the third attempt. The parameter sets now carry vreg at each band point (``band_vreg_v``), and the model's frequency against vctrl is the ring's curve against vreg, reached through vreg's linear interpolation between the points. A smooth curve straight through the vctrl points mixes the ring's bend with the bend of vreg's offset, and puts the wrong slope at the middle preset. With the settled read the ss run reads 2.9 % at N = 8 and 5.7 % at N = 16, with step errors of 9.5 and 11.8 % (loop bench, ``signoff sim``, ss, 125 C). The curve straight through the vctrl points gives 5.6 and 8.4 % on the same run (offline).
 
 Model bench
 -----------
 
 Band readings after a vctrl step
-   The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits 1 ns longer there, and steps only the band within a level.
+   The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits there longer than after a band change, and steps only the band within a level. The wait was 1 ns at first and is now 8 ns, because at ss, 125 C vreg also rises slowly after the ramp (see the loop bench's note on the model against transistors).
 
 Kicks read at clk_div
    The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles. At ff, -40 C the same restorer took about 3 ns to start toggling at all in band 0 at 0.25 V, so the band runs now start its input and output at vdd/2, near its threshold.

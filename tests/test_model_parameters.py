@@ -1,6 +1,8 @@
+import dataclasses
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gyrel.parameters import CornerParameters
@@ -130,3 +132,42 @@ def test_bands_that_differ_between_fields_fail(tmp_path):
         data[name] = {band: data[name][band] for band in ("0", "5")}
     with pytest.raises(ValueError, match="regulator_den"):
         CornerParameters.load(write(tmp_path, data))
+
+
+# ring curve through the measured vreg
+
+def one_band(vctrl, vreg, frequency):
+    data = load_raw()
+    for name in ("regulator_num", "regulator_den"):
+        data[name] = {"0": data[name]["0"]}
+    data |= {"band_vctrl_v": {"0": vctrl}, "band_frequency_hz": {"0": frequency}, "band_vreg_v": {"0": vreg}}
+    return CornerParameters.from_dict(data)
+
+
+def test_curve_follows_the_ring_against_vreg():
+    # The ring runs at 10 GHz/V times vreg, and vreg gains only 0.25 V/V in the upper segment, so
+    # the curve's slope there is 2.5 GHz/V.
+    p = one_band([0.25, 0.35, 0.45], [0.3125, 0.4375, 0.4625], [3.125e9, 4.375e9, 4.625e9])
+    assert p.frequency(0, 0.30) == pytest.approx(3.75e9, rel=1e-6)
+    assert p.frequency(0, 0.40) == pytest.approx(4.5e9, rel=1e-6)
+    assert p.curve(0).derivative()(0.40) == pytest.approx(2.5e9, rel=1e-3)
+    assert p.frequency(0, [0.25, 0.35, 0.45]) == pytest.approx([3.125e9, 4.375e9, 4.625e9], rel=1e-9)
+
+
+def test_curve_in_regulation_matches_the_curve_against_vctrl():
+    vctrl, frequency = [0.27, 0.35, 0.43], [3.83e9, 6.09e9, 8.21e9]
+    through_vreg = one_band(vctrl, [1.25 * v for v in vctrl], frequency)
+    plain = CornerParameters.load(CASES / "parameters_tt.json")
+    plain = dataclasses.replace(plain, band_vctrl_v={0: vctrl}, band_frequency_hz={0: frequency},
+                                regulator_num={0: plain.regulator_num[0]}, regulator_den={0: plain.regulator_den[0]})
+    grid = np.linspace(0.27, 0.43, 33)
+    assert through_vreg.frequency(0, grid) == pytest.approx(plain.frequency(0, grid), rel=1e-4)
+
+
+def test_vreg_round_trip_and_check(tmp_path):
+    p = one_band([0.25, 0.35, 0.45], [0.3125, 0.4375, 0.4625], [3.125e9, 4.375e9, 4.625e9])
+    p.save(tmp_path / "vreg.json")
+    assert CornerParameters.load(tmp_path / "vreg.json").band_vreg_v == {0: [0.3125, 0.4375, 0.4625]}
+    assert "band_vreg_v" not in CornerParameters.load(CASES / "parameters_tt.json").to_dict()
+    with pytest.raises(ValueError, match="vreg"):
+        one_band([0.25, 0.35, 0.45], [0.3125, 0.4375], [3.125e9, 4.375e9, 4.625e9])

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 BANDS = range(8)
+CURVE_POINTS = 401
 
 
 @dataclass
@@ -29,6 +30,7 @@ class CornerParameters:
     pfd_reset_s: float
     trim_constant: int
     note: str = ""
+    band_vreg_v: dict[int, list[float]] | None = None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -39,6 +41,8 @@ class CornerParameters:
         self.pump_codes = [int(code) for code in self.pump_codes]
         self.pump_currents_a = [float(i) for i in self.pump_currents_a]
         self.preset_v = [float(v) for v in self.preset_v]
+        if self.band_vreg_v is not None:
+            self.band_vreg_v = {int(band): [float(v) for v in points] for band, points in self.band_vreg_v.items()}
         self.validate()
 
     def validate(self):
@@ -75,7 +79,9 @@ class CornerParameters:
         measured = sorted(self.band_vctrl_v)
         if not measured or any(band not in BANDS for band in measured):
             problems.append(f"band_vctrl_v must hold some of bands 0 to 7, not {measured}")
-        for name in ("band_frequency_hz", "regulator_num", "regulator_den"):
+        for name in ("band_frequency_hz", "regulator_num", "regulator_den", "band_vreg_v"):
+            if name == "band_vreg_v" and self.band_vreg_v is None:
+                continue
             if sorted(getattr(self, name)) != measured:
                 problems.append(f"{name} must hold the bands of band_vctrl_v {measured}, not {sorted(getattr(self, name))}")
         if problems:
@@ -88,6 +94,10 @@ class CornerParameters:
                 problems.append(f"band {band} vctrl points {vctrl} must be strictly ascending")
             elif any(not math.isfinite(f) or f <= 0 for f in frequency):
                 problems.append(f"band {band} frequencies {frequency} must be positive")
+            elif self.band_vreg_v is not None:
+                vreg = self.band_vreg_v[band]
+                if len(vreg) != len(vctrl) or any(not math.isfinite(v) or v <= 0 for v in vreg):
+                    problems.append(f"band {band} needs a positive vreg at each of its {len(vctrl)} vctrl points")
             num, den = self.regulator_num[band], self.regulator_den[band]
             if not num or not den or len(num) > len(den) or not all(map(math.isfinite, num + den)):
                 problems.append(f"band {band} regulator must be a proper transfer function")
@@ -103,8 +113,31 @@ class CornerParameters:
     def curve(self, band):
         """Ring frequency against vctrl in one band, held at the end values outside the measured points."""
         if band not in self._curves:
-            self._curves[band] = PchipInterpolator(self.band_vctrl_v[band], self.band_frequency_hz[band], extrapolate=False)
+            if self.band_vreg_v is None:
+                curve = PchipInterpolator(self.band_vctrl_v[band], self.band_frequency_hz[band], extrapolate=False)
+            else:
+                curve = self._curve_through_vreg(band)
+            self._curves[band] = curve
         return self._curves[band]
+
+    def _curve_through_vreg(self, band):
+        """The ring's frequency against its own supply, with vreg interpolated linearly between the
+        measured points and the result resampled finely against vctrl.
+
+        The ring follows vreg smoothly, while vreg's offset from 1.25 vctrl bends from point to point.
+        A smooth curve straight through the vctrl points mixes the two and puts the wrong slope at the
+        middle preset, where most bands lock. The result passes through every measured point.
+        """
+        vctrl = np.asarray(self.band_vctrl_v[band])
+        frequency = np.asarray(self.band_frequency_hz[band])
+        vreg = np.maximum.accumulate(self.band_vreg_v[band])
+
+        # a level that did not rise above the one before adds nothing to the ring's curve
+        rising = np.concatenate([[True], np.diff(vreg) > 0])
+        ring = PchipInterpolator(vreg[rising], frequency[rising])
+
+        grid = np.unique(np.concatenate([np.linspace(vctrl[0], vctrl[-1], CURVE_POINTS), vctrl]))
+        return PchipInterpolator(grid, ring(np.interp(grid, vctrl, vreg)), extrapolate=False)
 
     def frequency(self, band, vctrl):
         points = self.band_vctrl_v[band]
@@ -129,8 +162,11 @@ class CornerParameters:
 
     def to_dict(self):
         data = {f.name: getattr(self, f.name) for f in fields(self) if not f.name.startswith("_")}
-        for name in ("band_vctrl_v", "band_frequency_hz", "regulator_num", "regulator_den"):
-            data[name] = {str(band): list(values) for band, values in sorted(data[name].items())}
+        if data["band_vreg_v"] is None:
+            del data["band_vreg_v"]
+        for name in ("band_vctrl_v", "band_frequency_hz", "regulator_num", "regulator_den", "band_vreg_v"):
+            if name in data:
+                data[name] = {str(band): list(values) for band, values in sorted(data[name].items())}
         return data
 
     def save(self, path):
@@ -141,7 +177,7 @@ class CornerParameters:
     @classmethod
     def from_dict(cls, data):
         names = {f.name for f in fields(cls) if f.init}
-        required = {f.name for f in fields(cls) if f.init and f.name != "note"}
+        required = {f.name for f in fields(cls) if f.init and f.name not in ("note", "band_vreg_v")}
         missing = sorted(required - set(data))
         unknown = sorted(set(data) - names)
         if missing or unknown:
