@@ -66,6 +66,16 @@ def choose(setup):
     return plan, figures
 
 
+def halfway_points(presets, bands):
+    """(band, vctrl) halfway between adjacent presets in each band, vctrl rising.
+
+    The ring's gain bends within the 76 to 80 mV between presets, so the model's curves get these points
+    too. At tt, N = 16 the presets alone put Kvco at the lock 5 % low.
+    """
+    levels = [(low + high) / 2 for low, high in zip(presets, presets[1:])]
+    return [(band, volts) for volts in levels for band in sorted(bands)]
+
+
 def model_parameters(setup, plan):
     """The model's parameters from this bench's own short block runs: the filter from the netlist, the
     pump at the chosen codes, the chosen bands' curves and the regulator's response in them."""
@@ -83,8 +93,13 @@ def model_parameters(setup, plan):
     if len(currents) == 1:
         currents.insert(0, (0, 0.0))
 
+    curves = {entry["band"]: list(entry["curve"]) for entry in plan.values()}
+    points = halfway_points(blocks.presets(setup), curves)
+    for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "halfway", points)):
+        curves[point["band"]].append(point)
+    curves = {band: sorted(curve, key=lambda point: point["vctrl"]) for band, curve in curves.items()}
+
     # the regulator in each chosen band at the vctrl where it locks
-    curves = {entry["band"]: entry["curve"] for entry in plan.values()}
     operating = []
     for ratio, entry in plan.items():
         if any(point["band"] == entry["band"] for point in operating):

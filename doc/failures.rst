@@ -41,21 +41,23 @@ Lock at ss from the middle preset
 Model against transistors after a large phase step
    The model's bandwidth fitted to the acquisition at ss, N = 8 differed from the transistors' by 61 % (fitted pump scale 1.62), and its step response by 38.5 % (loop bench, ``signoff sim``, ss, 125 C, transistors against the model). That run starts with fdiv 1199 ps late, nearly half a reference period. The pump and filter had been found to agree with the model within 3 mV of vctrl there, and the regulator's fitted response, driven by the transistors' own vctrl, stays within about 8 mV of their vreg. Most of the gap was in the ring's gain. The intervals between fdiv edges in that run match the ring's band curve taken against vreg within 0.3 % at every cycle of the recovery, while the model's curve against vctrl gave 3.8 % too little frequency at 0.363 V and 9.6 instead of 13.6 GHz/V at the lock point.
 
-   That curve was wrong because the bench read the high preset too early. After the 1 ns ramp to 0.41 V and 1 ns more, vreg at ss, 125 C was still rising with a time constant near 1.4 ns, so band 2 was read at 475 mV and 3.77 GHz, where the settled read gives 514 mV and 4.18 GHz. The same read gave the logic's trim a gain count of 78 instead of 99, so the transistors also ran at pump code 32 instead of 25, about 30 % more current than the logic would set after its own preset wait. The oscillator runs now wait 8 ns at each new level before the settling time. The model bench's band runs had the same fault on the first bands read after each level change (at ss, band 0 at 0.33 V about 8 mV low and band 7 at 0.41 V about 20 mV low) and get the same wait.
+   That curve was wrong because the bench read the high preset too early. After the 1 ns ramp to 0.41 V and 1 ns more, vreg at ss, 125 C was still rising with a time constant near 1.4 ns, so band 2 was read at 475 mV and 3.77 GHz, where the settled read gives 514 mV and 4.18 GHz. The same read gave the logic's trim a gain count of 78 instead of 99, so the transistors also ran at pump code 32 instead of 25, about 30 % more current than the logic would set after its own preset wait. The oscillator runs now hold each new level 8 ns before the usual settling time. The model bench's band runs had the same fault on the first bands read after each level change (at ss, band 0 at 0.33 V about 8 mV low and band 7 at 0.41 V about 20 mV low) and get the same wait.
 
    Before we found the read, we tried three changes to the model, each offline on that run's raw files:
 
-   1. The regulator's falling slew in the plant. vreg fell no faster than the ring's current (``ring_amps`` of the band curves) over the regulator's 96 pF, because the transistors' vreg fell at 5 to 7 mV/ns from 19 to 27 ns while the linear fit fell faster. It gave 50.6 % at N = 8 (scale 1.52), and N = 16 went from 12.3 to 12.9 %. Not kept, because the slew acts only after the fifth cycle, when most of the phase is already recovered, and it made N = 16 worse.
+   1. The regulator's falling slew in the plant. vreg fell no faster than the ring's current (``ring_amps`` of the band curves) over the regulator's 96 pF, because the transistors' vreg fell at 5 to 7 mV/ns from 19 to 27 ns while the linear fit fell faster. It gave 50.6 % at N = 8 (scale 1.52), and N = 16 went from 12.3 to 12.9 %. Not kept, because the slew acts only from about the fourth cycle on, when most of the phase is already recovered, and it made N = 16 worse.
    2. The ring's curve against vreg, with the regulator's map from vctrl following its nominal gain of 1.25 up to the top point's vreg, as if the regulator ran out of headroom there. It gave 5.0 % at N = 8 and 11.7 % at N = 16 (step errors 11.6 and 16.7 %). Not kept in that form, because the knee stood in for a regulator still rising during the read. The model bench reads band 2 at 514 mV at the same vctrl.
    3. The ring's curve against vreg with vreg interpolated linearly between the points, without the knee. On the early read it gave 78.5 % at N = 8, which pointed at the top point itself.
 
-   We kept the settled read and the curve of the third attempt. The parameter sets now carry vreg at each band point (``band_vreg_v``), and the model's frequency against vctrl is the ring's curve against vreg, reached through vreg's linear interpolation between the points. A smooth curve straight through the vctrl points mixes the ring's bend with the bend of vreg's offset, and puts the wrong slope at the middle preset. With the settled read the ss run reads 2.9 % at N = 8 and 5.7 % at N = 16, with step errors of 9.5 and 11.8 % (loop bench, ``signoff sim``, ss, 125 C). The curve straight through the vctrl points gives 5.6 and 8.4 % on the same run (offline).
+   We kept the settled read and the curve of the third attempt. The parameter sets now carry vreg at each band point (``band_vreg_v``), and the model's frequency against vctrl is the ring's curve against vreg, reached through vreg's linear interpolation between the points. A smooth curve straight through the vctrl points mixes the ring's bend with the bend of vreg's offset, and puts the wrong slope at the middle preset. With the settled read the ss run read 2.9 % at N = 8 and 5.7 % at N = 16, with step errors of 9.5 and 11.8 % (loop bench, ``signoff sim``, ss, 125 C). The curve straight through the vctrl points gave 5.6 and 8.4 % on the same run (offline).
+
+   The settled read made tt, N = 16 worse, 7.0 % against 3.0 % before (loop bench, ``signoff sim``, tt). The transistors' run there is unchanged. The earlier read of the high preset in band 5 had vreg 6 mV above its settled level, and that happened to give the right gain near the lock point. Through that acquisition the ring follows its curve against vreg within 0.15 %, and one more curve point at the lock, taken from the run itself, brings the figure to 0.1 % (offline). Three presets 80 mV apart are too few for the ring's bend. The loop bench therefore also reads the chosen bands halfway between the presets, for the model only, which costs about 20 CPU-s a corner. With those points ss reads 4.9 % at N = 8 and 4.7 % at N = 16, with step errors of 10.2 and 10.5 % (loop bench, ``signoff sim``, ss, 125 C), and tt reads 2.5 % at N = 8 and 4.8 % at N = 16, with step errors of 15.7 and 8.1 % (loop bench, ``signoff sim``, tt). On those runs the curve straight through the vctrl points would give 6.0 and 7.5 % at ss and 3.1 and 4.5 % at tt (offline). The figures at ff were not run again.
 
 Model bench
 -----------
 
 Band readings after a vctrl step
-   The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits there longer than after a band change, and steps only the band within a level. The wait was 1 ns at first and is now 8 ns, because at ss, 125 C vreg also rises slowly after the ramp (see the loop bench's note on the model against transistors).
+   The first band runs stepped vctrl by 80 mV between segments. The regulator overshot, and vreg then came down only as fast as the ring discharged its 80 pF (about 8 mV/ns at the middle preset), so the first band read at each new level was up to 3 % fast. Each run now keeps vctrl rising, reaches each level by a 1 ns ramp and waits there longer than after a band change, and steps only the band within a level. The wait was 1 ns at first and is now 8 ns, because at ss, 125 C vreg also rises slowly after the ramp (see the loop bench's note on the model against transistors). With it the model bench at ss reads a bandwidth of 16.0 to 16.6 MHz after trim instead of 14.7 to 17.6 MHz, a least margin of 65.7 instead of 65.5 deg, and a random jitter estimate of 4.10 instead of 3.67 ps, with the pump code at N = 16 down from 29 to 27 (model bench, ``signoff sim``, ss, 125 C).
 
 Kicks read at clk_div
    The first ISF run read the phase at clk_div and found every kick delayed by 7 ps, whatever its sign. clk_div comes through an AC-coupled restorer whose bias settles through 100 kOhm and 10 fF, so its edges drift for several nanoseconds after the start. The kicks and the held-vreg currents are now read at the ring node phase1, which runs at a steady period within a few cycles. At ff, -40 C the same restorer took about 3 ns to start toggling at all in band 0 at 0.25 V, so the band runs now start its input and output at vdd/2, near its threshold.

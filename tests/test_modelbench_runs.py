@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import loop  # noqa: E402
 import model  # noqa: E402
 import model_blocks as blocks  # noqa: E402
 import model_noise as noise_runs  # noqa: E402
@@ -84,3 +85,9 @@ def test_pump_reading_signs():
             return -super().vector(name)
     with pytest.raises(SimulationFailed):
         blocks.read_pump(Backwards(), (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9))
+
+
+def test_halfway_points_rise_between_the_presets():
+    points = loop.halfway_points([0.27, 0.35, 0.43], {5: [], 0: []})
+    assert [band for band, _ in points] == [0, 5, 0, 5]
+    assert [volts for _, volts in points] == pytest.approx([0.31, 0.31, 0.39, 0.39])
