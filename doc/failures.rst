@@ -51,7 +51,7 @@ Model against transistors after a large phase step
 
    We kept the settled read and the curve of the third attempt. The parameter sets now carry vreg at each band point (``band_vreg_v``), and the model's frequency against vctrl is the ring's curve against vreg, reached through vreg's linear interpolation between the points. A smooth curve straight through the vctrl points mixes the ring's bend with the bend of vreg's offset, and puts the wrong slope at the middle preset. With the settled read the ss run read 2.9 % at N = 8 and 5.7 % at N = 16, with step errors of 9.5 and 11.8 % (loop bench, ``signoff sim``, ss, 125 C). The curve straight through the vctrl points gave 5.6 and 8.4 % on the same run (offline).
 
-   The settled read made tt, N = 16 worse, 7.0 % against 3.0 % before (loop bench, ``signoff sim``, tt). The transistors' run there is unchanged. The earlier read of the high preset in band 5 had vreg 6 mV above its settled level, and that happened to give the right gain near the lock point. Through that acquisition the ring follows its curve against vreg within 0.15 %, and one more curve point at the lock, taken from the run itself, brings the figure to 0.1 % (offline). Three presets 80 mV apart are too few for the ring's bend. The loop bench therefore also reads the chosen bands halfway between the presets, for the model only, which costs about 20 CPU-s a corner. With those points ss reads 4.9 % at N = 8 and 4.7 % at N = 16, with step errors of 10.2 and 10.5 % (loop bench, ``signoff sim``, ss, 125 C), and tt reads 2.5 % at N = 8 and 4.8 % at N = 16, with step errors of 15.7 and 8.1 % (loop bench, ``signoff sim``, tt). On those runs the curve straight through the vctrl points would give 6.0 and 7.5 % at ss and 3.1 and 4.5 % at tt (offline). The figures at ff were not run again.
+   The settled read made tt, N = 16 worse, 7.0 % against 3.0 % before (loop bench, ``signoff sim``, tt). The transistors' run there is unchanged. The earlier read of the high preset in band 5 had vreg 6 mV above its settled level, and that happened to give the right gain near the lock point. Through that acquisition the ring follows its curve against vreg within 0.15 %, and one more curve point at the lock, taken from the run itself, brings the figure to 0.1 % (offline). Three presets 80 mV apart are too few for the ring's bend. The loop bench therefore also reads the chosen bands halfway between the presets, for the model only, which costs about 20 CPU-s a corner. With those points ss reads 4.9 % at N = 8 and 4.7 % at N = 16, with step errors of 10.2 and 10.5 % (loop bench, ``signoff sim``, ss, 125 C), and tt reads 2.5 % at N = 8 and 4.8 % at N = 16, with step errors of 15.7 and 8.1 % (loop bench, ``signoff sim``, tt). On those runs the curve straight through the vctrl points would give 6.0 and 7.5 % at ss and 3.1 and 4.5 % at tt (offline). At ff the loop bench reads 0.4 % at N = 8 and 3.0 % at N = 16, with step errors of 5.7 and 5.9 %, where it read 4.9 % before (loop bench, ``signoff sim``, ff).
 
 Model bench
 -----------
