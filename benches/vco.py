@@ -27,9 +27,7 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # instead of the 20 to 45 ns that the bias cell takes from zero.
 START_NS = 2.5
 SETTLE_NS = 0.2
-# After each vctrl level the regulator overshoots by 4 to 7 mV for 3 to 5 ns at 125 C, where it
-# crosses over at only 53 to 180 MHz, and is within 1 mV by about 10 ns.
-LEVEL_SETTLE_NS = 8.0
+LEVEL_SETTLE_NS = 1.2
 
 # how far the other temperature end can move a point's frequency, either way
 DRIFT_FACTOR = 1.5
