@@ -319,3 +319,6 @@ Timestep too small at a static node
 
 Segments too short at 125 C
    Frequencies at the top of the range are about 35 % lower at 125 C than at -40 C, so segments sized from the -40 C curve left too few edges at 125 C. Segments are now sized for the slower end, and any point with fewer than two whole periods is run again in a longer segment.
+
+Longer settle after each vctrl level (not kept)
+   To read ``reg_error`` as the static error it stands for, we let each vctrl level settle 8 ns instead of 1.2 ns before the first band was read. The bench then read 1.50 and 1.65 mV at tt and 2.11 and 2.33 mV at ss (-40 and 125 C), with every other vco row met there (vco bench, ``signoff sim``, schematic). It cost 1242 CPU-s at tt against 563, and at ff the run at 125 C stopped in its drift run at -40 C on "timestep too small" at vctrl's source, on a level change. The step was sized for the ring's frequency read after a short settle, so with the settled readings the run at ss, -40 C kept only 45.5 steps a cycle at its fastest point. The change was reverted. Reading the regulator settled needs the vco runs split so that a level change does not cost a long settle at the fastest band's step.
