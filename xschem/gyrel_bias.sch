@@ -4,361 +4,606 @@ K {}
 V {}
 S {}
 E {}
-T {enable inverter} -350 -800 0 0 0.2 0.2 {}
-T {drives three small gates} 60 -845 0 0 0.2 0.2 {}
-T {minimum size} 510 -845 0 0 0.2 0.2 {}
-T {vdd fraction for V/R} -350 -560 0 0 0.2 0.2 {}
-T {vdd/2, so the pump reference follows vdd} 60 -605 0 0 0.2 0.2 {}
-T {400k keeps the divider under 1 uA} 510 -605 0 0 0.2 0.2 {}
-T {footer, its drop is under 0.1 % of vdd} 960 -605 0 0 0.2 0.2 {}
-T {amplifier tail} -350 -320 0 0 0.2 0.2 {}
-T {tail supply switch} 60 -365 0 0 0.2 0.2 {}
-T {tail current from vdd, so the reference has no zero-current state} 510 -365 0 0 0.2 0.2 {}
-T {tail diode} 960 -365 0 0 0.2 0.2 {}
-T {about 5 uA at tt, slews the mirror gate in about 20 ns} 1410 -365 0 0 0.2 0.2 {}
-T {holds the tail off while en is low} 1860 -365 0 0 0.2 0.2 {}
-T {amplifier} -350 -80 0 0 0.2 0.2 {}
-T {vx goes on the diode side for negative feedback} 60 -125 0 0 0.2 0.2 {}
-T {l=40n pair for lower offset} 510 -125 0 0 0.2 0.2 {}
-T {mirror load} 960 -125 0 0 0.2 0.2 {}
-T {matches N10} 1410 -125 0 0 0.2 0.2 {}
-T {dominant pole, and it ties the mirror gate to vdd at high frequency} 1860 -125 0 0 0.2 0.2 {}
-T {pulls the mirror gate to vdd while en is low} 2310 -125 0 0 0.2 0.2 {}
-T {reference and mirrors} -350 160 0 0 0.2 0.2 {}
-T {reference pfet, its drain at vdd/2 sits near the port voltage} 60 115 0 0 0.2 0.2 {}
-T {70k gives 5 uA at vdd/2, same kind as the filter resistor} 510 115 0 0 0.2 0.2 {}
-T {1:1 with N13} 960 115 0 0 0.2 0.2 {}
-T {1:1 with N13} 1410 115 0 0 0.2 0.2 {}
-T {1:1 with N13} 1860 115 0 0 0.2 0.2 {}
-T {1:1 with N13} 2310 115 0 0 0.2 0.2 {}
-T {preset decode} -350 400 0 0 0.2 0.2 {}
-T {act_n = hold nand en} 60 355 0 0 0.2 0.2 {}
-T {minimum size logic} 510 355 0 0 0.2 0.2 {}
-T {drives N34 slowly, which is fine} 960 355 0 0 0.2 0.2 {}
-T {minimum size logic} 1410 355 0 0 0.2 0.2 {}
-T {act, minimum size} 1860 355 0 0 0.2 0.2 {}
-T {minimum size logic} 2310 355 0 0 0.2 0.2 {}
-T {upper leg B is off only for code 00} 60 595 0 0 0.2 0.2 {}
-T {minimum size logic} 510 595 0 0 0.2 0.2 {}
-T {minimum size logic} 960 595 0 0 0.2 0.2 {}
-T {minimum size logic} 1410 595 0 0 0.2 0.2 {}
-T {minimum size logic} 1860 595 0 0 0.2 0.2 {}
-T {minimum size logic} 2310 595 0 0 0.2 0.2 {}
-T {lower leg B is on unless presel1} 60 835 0 0 0.2 0.2 {}
-T {minimum size logic} 510 835 0 0 0.2 0.2 {}
-T {minimum size logic} 960 835 0 0 0.2 0.2 {}
-T {minimum size logic} 1410 835 0 0 0.2 0.2 {}
-T {preset legs} -350 1120 0 0 0.2 0.2 {}
-T {rail switches get full gate drive, about 10 % of each leg} 60 1075 0 0 0.2 0.2 {}
-T {leg values allow for the switch, so the fractions hold at tt} 510 1075 0 0 0.2 0.2 {}
-T {fins scaled with the leg conductance} 960 1075 0 0 0.2 0.2 {}
-T {leg B is 27/16 of leg A} 1410 1075 0 0 0.2 0.2 {}
-T {mirror image of the upper legs} 60 1315 0 0 0.2 0.2 {}
-T {rvt keeps the off leakage low at 125 C} 510 1315 0 0 0.2 0.2 {}
-T {same as R6} 960 1315 0 0 0.2 0.2 {}
-T {fins scaled with the leg conductance} 1410 1315 0 0 0.2 0.2 {}
-T {keeper} -350 1600 0 0 0.2 0.2 {}
-T {keeps vpre near vdd/2 while hold is low, so the open filter switches barely leak} 60 1555 0 0 0.2 0.2 {}
-T {0.9 uA, enough against the leg switch leakage} 510 1555 0 0 0.2 0.2 {}
-T {keeper off while en is low} 960 1555 0 0 0.2 0.2 {}
-T {wire loads} -350 1840 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 -800 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -770 0 0 {name=l1 lab=enb}
-C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 -830 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -800 0 0 {name=l4 lab=vdd}
-C {asap7/nfet.sym} 450 -800 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 470 -830 0 0 {name=l5 lab=enb}
-C {lab_pin.sym} 430 -800 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 470 -770 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 470 -800 0 0 {name=l8 lab=vss}
-C {asap7/res.sym} 0 -560 0 0 {name=R1 value="\{400k*res_scale\}"}
-C {lab_pin.sym} 0 -590 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 0 -530 0 0 {name=l10 lab=vref}
-C {asap7/res.sym} 450 -560 0 0 {name=R2 value="\{400k*res_scale\}"}
-C {lab_pin.sym} 450 -590 0 0 {name=l11 lab=vref}
-C {lab_pin.sym} 450 -530 0 0 {name=l12 lab=dfoot}
-C {asap7/nfet.sym} 900 -560 0 0 {name=N3 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 920 -590 0 0 {name=l13 lab=dfoot}
-C {lab_pin.sym} 880 -560 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 920 -530 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 920 -560 0 0 {name=l16 lab=vss}
-C {asap7/pfet.sym} 0 -320 0 0 {name=N4 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -290 0 0 {name=l17 lab=tsup}
-C {lab_pin.sym} -20 -320 0 0 {name=l18 lab=enb}
-C {lab_pin.sym} 20 -350 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 20 -320 0 0 {name=l20 lab=vdd}
-C {asap7/res.sym} 450 -320 0 0 {name=R3 value="\{50k*res_scale\}"}
-C {lab_pin.sym} 450 -350 0 0 {name=l21 lab=tsup}
-C {lab_pin.sym} 450 -290 0 0 {name=l22 lab=tbias}
-C {asap7/nfet.sym} 900 -320 0 0 {name=N5 model=nmos_lvt l=60n nfin=2}
-C {lab_pin.sym} 920 -350 0 0 {name=l23 lab=tbias}
-C {lab_pin.sym} 880 -320 0 0 {name=l24 lab=tbias}
-C {lab_pin.sym} 920 -290 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 920 -320 0 0 {name=l26 lab=vss}
-C {asap7/nfet.sym} 1350 -320 0 0 {name=N6 model=nmos_lvt l=60n nfin=2}
-C {lab_pin.sym} 1370 -350 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 1330 -320 0 0 {name=l28 lab=tbias}
-C {lab_pin.sym} 1370 -290 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} 1370 -320 0 0 {name=l30 lab=vss}
-C {asap7/nfet.sym} 1800 -320 0 0 {name=N7 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1820 -350 0 0 {name=l31 lab=tbias}
-C {lab_pin.sym} 1780 -320 0 0 {name=l32 lab=enb}
-C {lab_pin.sym} 1820 -290 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 1820 -320 0 0 {name=l34 lab=vss}
-C {asap7/nfet.sym} 0 -80 0 0 {name=N8 model=nmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 20 -110 0 0 {name=l35 lab=amp1}
-C {lab_pin.sym} -20 -80 0 0 {name=l36 lab=vx}
-C {lab_pin.sym} 20 -50 0 0 {name=l37 lab=tail}
-C {lab_pin.sym} 20 -80 0 0 {name=l38 lab=vss}
-C {asap7/nfet.sym} 450 -80 0 0 {name=N9 model=nmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 470 -110 0 0 {name=l39 lab=pgate}
-C {lab_pin.sym} 430 -80 0 0 {name=l40 lab=vref}
-C {lab_pin.sym} 470 -50 0 0 {name=l41 lab=tail}
-C {lab_pin.sym} 470 -80 0 0 {name=l42 lab=vss}
-C {asap7/pfet.sym} 900 -80 0 0 {name=N10 model=pmos_lvt l=60n nfin=2}
-C {lab_pin.sym} 920 -50 0 0 {name=l43 lab=amp1}
-C {lab_pin.sym} 880 -80 0 0 {name=l44 lab=amp1}
-C {lab_pin.sym} 920 -110 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 920 -80 0 0 {name=l46 lab=vdd}
-C {asap7/pfet.sym} 1350 -80 0 0 {name=N11 model=pmos_lvt l=60n nfin=2}
-C {lab_pin.sym} 1370 -50 0 0 {name=l47 lab=pgate}
-C {lab_pin.sym} 1330 -80 0 0 {name=l48 lab=amp1}
-C {lab_pin.sym} 1370 -110 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1370 -80 0 0 {name=l50 lab=vdd}
-C {asap7/cap.sym} 1800 -80 0 0 {name=C1 value="\{0.15p*cap_scale\}"}
-C {lab_pin.sym} 1800 -110 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1800 -50 0 0 {name=l52 lab=pgate}
-C {asap7/pfet.sym} 2250 -80 0 0 {name=N12 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2270 -50 0 0 {name=l53 lab=pgate}
-C {lab_pin.sym} 2230 -80 0 0 {name=l54 lab=en}
-C {lab_pin.sym} 2270 -110 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 2270 -80 0 0 {name=l56 lab=vdd}
-C {asap7/pfet.sym} 0 160 0 0 {name=N13 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 20 190 0 0 {name=l57 lab=vx}
-C {lab_pin.sym} -20 160 0 0 {name=l58 lab=pgate}
-C {lab_pin.sym} 20 130 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 20 160 0 0 {name=l60 lab=vdd}
-C {asap7/res.sym} 450 160 0 0 {name=R4 value="\{70k*res_scale\}"}
-C {lab_pin.sym} 450 130 0 0 {name=l61 lab=vx}
-C {lab_pin.sym} 450 190 0 0 {name=l62 lab=vss}
-C {asap7/pfet.sym} 900 160 0 0 {name=N14 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 920 190 0 0 {name=l63 lab=ibias_cp}
-C {lab_pin.sym} 880 160 0 0 {name=l64 lab=pgate}
-C {lab_pin.sym} 920 130 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 920 160 0 0 {name=l66 lab=vdd}
-C {asap7/pfet.sym} 1350 160 0 0 {name=N15 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1370 190 0 0 {name=l67 lab=ibias_amp}
-C {lab_pin.sym} 1330 160 0 0 {name=l68 lab=pgate}
-C {lab_pin.sym} 1370 130 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1370 160 0 0 {name=l70 lab=vdd}
-C {asap7/pfet.sym} 1800 160 0 0 {name=N16 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1820 190 0 0 {name=l71 lab=ibias_reg}
-C {lab_pin.sym} 1780 160 0 0 {name=l72 lab=pgate}
-C {lab_pin.sym} 1820 130 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1820 160 0 0 {name=l74 lab=vdd}
-C {asap7/pfet.sym} 2250 160 0 0 {name=N17 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 2270 190 0 0 {name=l75 lab=ibleed}
-C {lab_pin.sym} 2230 160 0 0 {name=l76 lab=pgate}
-C {lab_pin.sym} 2270 130 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 2270 160 0 0 {name=l78 lab=vdd}
-C {asap7/pfet.sym} 0 400 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 430 0 0 {name=l79 lab=act_n}
-C {lab_pin.sym} -20 400 0 0 {name=l80 lab=hold}
-C {lab_pin.sym} 20 370 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 20 400 0 0 {name=l82 lab=vdd}
-C {asap7/pfet.sym} 450 400 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 470 430 0 0 {name=l83 lab=act_n}
-C {lab_pin.sym} 430 400 0 0 {name=l84 lab=en}
-C {lab_pin.sym} 470 370 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 470 400 0 0 {name=l86 lab=vdd}
-C {asap7/nfet.sym} 900 400 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 370 0 0 {name=l87 lab=act_n}
-C {lab_pin.sym} 880 400 0 0 {name=l88 lab=hold}
-C {lab_pin.sym} 920 430 0 0 {name=l89 lab=nand_m}
-C {lab_pin.sym} 920 400 0 0 {name=l90 lab=vss}
-C {asap7/nfet.sym} 1350 400 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1370 370 0 0 {name=l91 lab=nand_m}
-C {lab_pin.sym} 1330 400 0 0 {name=l92 lab=en}
-C {lab_pin.sym} 1370 430 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1370 400 0 0 {name=l94 lab=vss}
-C {asap7/pfet.sym} 1800 400 0 0 {name=N22 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1820 430 0 0 {name=l95 lab=act}
-C {lab_pin.sym} 1780 400 0 0 {name=l96 lab=act_n}
-C {lab_pin.sym} 1820 370 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 1820 400 0 0 {name=l98 lab=vdd}
-C {asap7/nfet.sym} 2250 400 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2270 370 0 0 {name=l99 lab=act}
-C {lab_pin.sym} 2230 400 0 0 {name=l100 lab=act_n}
-C {lab_pin.sym} 2270 430 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 2270 400 0 0 {name=l102 lab=vss}
-C {asap7/pfet.sym} 0 640 0 0 {name=N24 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 670 0 0 {name=l103 lab=tb_gate}
-C {lab_pin.sym} -20 640 0 0 {name=l104 lab=act}
-C {lab_pin.sym} 20 610 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 20 640 0 0 {name=l106 lab=vdd}
-C {asap7/pfet.sym} 450 640 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 470 670 0 0 {name=l107 lab=oai_p}
-C {lab_pin.sym} 430 640 0 0 {name=l108 lab=presel1}
-C {lab_pin.sym} 470 610 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 470 640 0 0 {name=l110 lab=vdd}
-C {asap7/pfet.sym} 900 640 0 0 {name=N26 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 670 0 0 {name=l111 lab=tb_gate}
-C {lab_pin.sym} 880 640 0 0 {name=l112 lab=presel0}
-C {lab_pin.sym} 920 610 0 0 {name=l113 lab=oai_p}
-C {lab_pin.sym} 920 640 0 0 {name=l114 lab=vdd}
-C {asap7/nfet.sym} 1350 640 0 0 {name=N27 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1370 610 0 0 {name=l115 lab=tb_gate}
-C {lab_pin.sym} 1330 640 0 0 {name=l116 lab=act}
-C {lab_pin.sym} 1370 670 0 0 {name=l117 lab=oai_n}
-C {lab_pin.sym} 1370 640 0 0 {name=l118 lab=vss}
-C {asap7/nfet.sym} 1800 640 0 0 {name=N28 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1820 610 0 0 {name=l119 lab=oai_n}
-C {lab_pin.sym} 1780 640 0 0 {name=l120 lab=presel1}
-C {lab_pin.sym} 1820 670 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 1820 640 0 0 {name=l122 lab=vss}
-C {asap7/nfet.sym} 2250 640 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2270 610 0 0 {name=l123 lab=oai_n}
-C {lab_pin.sym} 2230 640 0 0 {name=l124 lab=presel0}
-C {lab_pin.sym} 2270 670 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 2270 640 0 0 {name=l126 lab=vss}
-C {asap7/pfet.sym} 0 880 0 0 {name=N30 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 910 0 0 {name=l127 lab=nor_p}
-C {lab_pin.sym} -20 880 0 0 {name=l128 lab=act_n}
-C {lab_pin.sym} 20 850 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 20 880 0 0 {name=l130 lab=vdd}
-C {asap7/pfet.sym} 450 880 0 0 {name=N31 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 470 910 0 0 {name=l131 lab=bb_gate}
-C {lab_pin.sym} 430 880 0 0 {name=l132 lab=presel1}
-C {lab_pin.sym} 470 850 0 0 {name=l133 lab=nor_p}
-C {lab_pin.sym} 470 880 0 0 {name=l134 lab=vdd}
-C {asap7/nfet.sym} 900 880 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 850 0 0 {name=l135 lab=bb_gate}
-C {lab_pin.sym} 880 880 0 0 {name=l136 lab=act_n}
-C {lab_pin.sym} 920 910 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 920 880 0 0 {name=l138 lab=vss}
-C {asap7/nfet.sym} 1350 880 0 0 {name=N33 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1370 850 0 0 {name=l139 lab=bb_gate}
-C {lab_pin.sym} 1330 880 0 0 {name=l140 lab=presel1}
-C {lab_pin.sym} 1370 910 0 0 {name=l141 lab=vss}
-C {lab_pin.sym} 1370 880 0 0 {name=l142 lab=vss}
-C {asap7/pfet.sym} 0 1120 0 0 {name=N34 model=pmos_rvt l=20n nfin=108}
-C {lab_pin.sym} 20 1150 0 0 {name=l143 lab=ta}
-C {lab_pin.sym} -20 1120 0 0 {name=l144 lab=act_n}
-C {lab_pin.sym} 20 1090 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 20 1120 0 0 {name=l146 lab=vdd}
-C {asap7/res.sym} 450 1120 0 0 {name=R5 value="\{1090*res_scale\}"}
-C {lab_pin.sym} 450 1090 0 0 {name=l147 lab=ta}
-C {lab_pin.sym} 450 1150 0 0 {name=l148 lab=vpre}
-C {asap7/pfet.sym} 900 1120 0 0 {name=N35 model=pmos_rvt l=20n nfin=64}
-C {lab_pin.sym} 920 1150 0 0 {name=l149 lab=tb}
-C {lab_pin.sym} 880 1120 0 0 {name=l150 lab=tb_gate}
-C {lab_pin.sym} 920 1090 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 920 1120 0 0 {name=l152 lab=vdd}
-C {asap7/res.sym} 1350 1120 0 0 {name=R6 value="\{1840*res_scale\}"}
-C {lab_pin.sym} 1350 1090 0 0 {name=l153 lab=tb}
-C {lab_pin.sym} 1350 1150 0 0 {name=l154 lab=vpre}
-C {asap7/res.sym} 0 1360 0 0 {name=R7 value="\{1084*res_scale\}"}
-C {lab_pin.sym} 0 1330 0 0 {name=l155 lab=vpre}
-C {lab_pin.sym} 0 1390 0 0 {name=l156 lab=ba}
-C {asap7/nfet.sym} 450 1360 0 0 {name=N36 model=nmos_rvt l=20n nfin=72}
-C {lab_pin.sym} 470 1330 0 0 {name=l157 lab=ba}
-C {lab_pin.sym} 430 1360 0 0 {name=l158 lab=act}
-C {lab_pin.sym} 470 1390 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 470 1360 0 0 {name=l160 lab=vss}
-C {asap7/res.sym} 900 1360 0 0 {name=R8 value="\{1834*res_scale\}"}
-C {lab_pin.sym} 900 1330 0 0 {name=l161 lab=vpre}
-C {lab_pin.sym} 900 1390 0 0 {name=l162 lab=bb}
-C {asap7/nfet.sym} 1350 1360 0 0 {name=N37 model=nmos_rvt l=20n nfin=44}
-C {lab_pin.sym} 1370 1330 0 0 {name=l163 lab=bb}
-C {lab_pin.sym} 1330 1360 0 0 {name=l164 lab=bb_gate}
-C {lab_pin.sym} 1370 1390 0 0 {name=l165 lab=vss}
-C {lab_pin.sym} 1370 1360 0 0 {name=l166 lab=vss}
-C {asap7/res.sym} 0 1600 0 0 {name=R9 value="\{400k*res_scale\}"}
-C {lab_pin.sym} 0 1570 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 0 1630 0 0 {name=l168 lab=vpre}
-C {asap7/res.sym} 450 1600 0 0 {name=R10 value="\{400k*res_scale\}"}
-C {lab_pin.sym} 450 1570 0 0 {name=l169 lab=vpre}
-C {lab_pin.sym} 450 1630 0 0 {name=l170 lab=kfoot}
-C {asap7/nfet.sym} 900 1600 0 0 {name=N38 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 920 1570 0 0 {name=l171 lab=kfoot}
-C {lab_pin.sym} 880 1600 0 0 {name=l172 lab=en}
-C {lab_pin.sym} 920 1630 0 0 {name=l173 lab=vss}
-C {lab_pin.sym} 920 1600 0 0 {name=l174 lab=vss}
-C {asap7/cap.sym} 0 1990 0 0 {name=C2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 1960 0 0 {name=l175 lab=enb}
-C {lab_pin.sym} 0 2020 0 0 {name=l176 lab=vss}
-C {asap7/cap.sym} 150 1990 0 0 {name=C3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 150 1960 0 0 {name=l177 lab=vref}
-C {lab_pin.sym} 150 2020 0 0 {name=l178 lab=vss}
-C {asap7/cap.sym} 300 1990 0 0 {name=C4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 300 1960 0 0 {name=l179 lab=dfoot}
-C {lab_pin.sym} 300 2020 0 0 {name=l180 lab=vss}
-C {asap7/cap.sym} 450 1990 0 0 {name=C5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 450 1960 0 0 {name=l181 lab=tsup}
-C {lab_pin.sym} 450 2020 0 0 {name=l182 lab=vss}
-C {asap7/cap.sym} 600 1990 0 0 {name=C6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 600 1960 0 0 {name=l183 lab=tbias}
-C {lab_pin.sym} 600 2020 0 0 {name=l184 lab=vss}
-C {asap7/cap.sym} 750 1990 0 0 {name=C7 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 750 1960 0 0 {name=l185 lab=tail}
-C {lab_pin.sym} 750 2020 0 0 {name=l186 lab=vss}
-C {asap7/cap.sym} 900 1990 0 0 {name=C8 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 900 1960 0 0 {name=l187 lab=amp1}
-C {lab_pin.sym} 900 2020 0 0 {name=l188 lab=vss}
-C {asap7/cap.sym} 1050 1990 0 0 {name=C9 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1050 1960 0 0 {name=l189 lab=pgate}
-C {lab_pin.sym} 1050 2020 0 0 {name=l190 lab=vss}
-C {asap7/cap.sym} 0 2140 0 0 {name=C10 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 2110 0 0 {name=l191 lab=vx}
-C {lab_pin.sym} 0 2170 0 0 {name=l192 lab=vss}
-C {asap7/cap.sym} 150 2140 0 0 {name=C11 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 150 2110 0 0 {name=l193 lab=act_n}
-C {lab_pin.sym} 150 2170 0 0 {name=l194 lab=vss}
-C {asap7/cap.sym} 300 2140 0 0 {name=C12 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 300 2110 0 0 {name=l195 lab=nand_m}
-C {lab_pin.sym} 300 2170 0 0 {name=l196 lab=vss}
-C {asap7/cap.sym} 450 2140 0 0 {name=C13 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 450 2110 0 0 {name=l197 lab=act}
-C {lab_pin.sym} 450 2170 0 0 {name=l198 lab=vss}
-C {asap7/cap.sym} 600 2140 0 0 {name=C14 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 600 2110 0 0 {name=l199 lab=tb_gate}
-C {lab_pin.sym} 600 2170 0 0 {name=l200 lab=vss}
-C {asap7/cap.sym} 750 2140 0 0 {name=C15 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 750 2110 0 0 {name=l201 lab=oai_p}
-C {lab_pin.sym} 750 2170 0 0 {name=l202 lab=vss}
-C {asap7/cap.sym} 900 2140 0 0 {name=C16 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 900 2110 0 0 {name=l203 lab=oai_n}
-C {lab_pin.sym} 900 2170 0 0 {name=l204 lab=vss}
-C {asap7/cap.sym} 1050 2140 0 0 {name=C17 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1050 2110 0 0 {name=l205 lab=nor_p}
-C {lab_pin.sym} 1050 2170 0 0 {name=l206 lab=vss}
-C {asap7/cap.sym} 0 2290 0 0 {name=C18 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 2260 0 0 {name=l207 lab=bb_gate}
-C {lab_pin.sym} 0 2320 0 0 {name=l208 lab=vss}
-C {asap7/cap.sym} 150 2290 0 0 {name=C19 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 150 2260 0 0 {name=l209 lab=ta}
-C {lab_pin.sym} 150 2320 0 0 {name=l210 lab=vss}
-C {asap7/cap.sym} 300 2290 0 0 {name=C20 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 300 2260 0 0 {name=l211 lab=tb}
-C {lab_pin.sym} 300 2320 0 0 {name=l212 lab=vss}
-C {asap7/cap.sym} 450 2290 0 0 {name=C21 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 450 2260 0 0 {name=l213 lab=ba}
-C {lab_pin.sym} 450 2320 0 0 {name=l214 lab=vss}
-C {asap7/cap.sym} 600 2290 0 0 {name=C22 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 600 2260 0 0 {name=l215 lab=bb}
-C {lab_pin.sym} 600 2320 0 0 {name=l216 lab=vss}
-C {asap7/cap.sym} 750 2290 0 0 {name=C23 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 750 2260 0 0 {name=l217 lab=kfoot}
-C {lab_pin.sym} 750 2320 0 0 {name=l218 lab=vss}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=en}
-C {ipin.sym} -400 -180 0 0 {name=p2 lab=hold}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=presel1}
-C {ipin.sym} -400 -140 0 0 {name=p4 lab=presel0}
-C {opin.sym} -400 -120 0 0 {name=p5 lab=ibias_cp}
-C {opin.sym} -400 -100 0 0 {name=p6 lab=ibias_reg}
-C {opin.sym} -400 -80 0 0 {name=p7 lab=ibias_amp}
-C {opin.sym} -400 -60 0 0 {name=p8 lab=ibleed}
-C {opin.sym} -400 -40 0 0 {name=p9 lab=vpre}
-C {iopin.sym} -400 -20 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 0 0 0 {name=p11 lab=vss}
+T {enable inverter} -140 -160 0 0 0.2 0.2 {}
+T {drives three small gates} -140 -130 0 0 0.2 0.2 {}
+T {minimum size} -40 110 0 0 0.2 0.2 {}
+T {wire load} 140 -80 0 0 0.2 0.2 {}
+T {amplifier tail} 240 -400 0 0 0.2 0.2 {}
+T {tail supply switch} 240 -300 0 0 0.2 0.2 {}
+T {tail current from vdd, so the
+reference has no zero-current state} 320 20 0 0 0.2 0.2 {}
+T {tail diode} 300 220 0 0 0.2 0.2 {}
+T {holds the tail off
+while en is low} 120 220 0 0 0.2 0.2 {}
+T {wire load} 400 -140 0 0 0.2 0.2 {}
+T {reference pfet, its drain at vdd/2
+sits near the port voltage} 400 -300 0 0 0.2 0.2 {}
+T {70k gives 5 uA at vdd/2,
+same kind as the filter resistor} 560 60 0 1 0.2 0.2 {}
+T {wire load} 500 -50 0 1 0.2 0.2 {}
+T {amplifier} 780 -400 0 0 0.2 0.2 {}
+T {vx goes on the diode side
+for negative feedback} 680 60 0 0 0.2 0.2 {}
+T {l=40n pair for lower offset} 1000 70 0 0 0.2 0.2 {}
+T {mirror load} 780 -300 0 0 0.2 0.2 {}
+T {matches N10} 940 -300 0 0 0.2 0.2 {}
+T {about 5 uA at tt, slews the
+mirror gate in about 20 ns} 920 220 0 0 0.2 0.2 {}
+T {wire load} 420 170 0 0 0.2 0.2 {}
+T {wire load} 1000 150 0 0 0.2 0.2 {}
+T {wire load} 760 -130 0 1 0.2 0.2 {}
+T {vdd fraction for V/R} 1240 -200 0 0 0.2 0.2 {}
+T {vdd/2, so the pump reference follows vdd} 1300 -100 0 0 0.2 0.2 {}
+T {400k keeps the divider under 1 uA} 1300 0 0 0 0.2 0.2 {}
+T {footer, its drop is
+under 0.1 % of vdd} 1300 110 0 0 0.2 0.2 {}
+T {wire load} 1120 10 0 0 0.2 0.2 {}
+T {wire load} 1480 80 0 0 0.2 0.2 {}
+T {dominant pole, and it ties the
+mirror gate to vdd at high frequency} 1500 -460 0 0 0.2 0.2 {}
+T {pulls the mirror gate
+to vdd while en is low} 1720 -460 0 0 0.2 0.2 {}
+T {wire load} 1600 -210 0 0 0.2 0.2 {}
+T {1:1 with N13} 1840 -310 0 0 0.2 0.2 {}
+T {1:1 with N13} 1980 -310 0 0 0.2 0.2 {}
+T {1:1 with N13} 2120 -310 0 0 0.2 0.2 {}
+T {1:1 with N13} 2260 -310 0 0 0.2 0.2 {}
+T {preset decode} 60 380 0 0 0.2 0.2 {}
+T {act_n = hold nand en} 120 550 0 0 0.2 0.2 {}
+T {minimum size logic} 280 550 0 0 0.2 0.2 {}
+T {drives N34 slowly, which is fine} 120 770 0 0 0.2 0.2 {}
+T {minimum size logic} 120 870 0 0 0.2 0.2 {}
+T {wire load} 240 850 0 0 0.2 0.2 {}
+T {act, minimum size} 500 560 0 0 0.2 0.2 {}
+T {minimum size logic} 500 810 0 0 0.2 0.2 {}
+T {wire load} 340 770 0 0 0.2 0.2 {}
+T {upper leg B is off
+only for code 00} 760 550 0 0 0.2 0.2 {}
+T {minimum size logic} 1000 550 0 0 0.2 0.2 {}
+T {minimum size logic} 1000 650 0 0 0.2 0.2 {}
+T {minimum size logic} 760 770 0 0 0.2 0.2 {}
+T {minimum size logic} 760 870 0 0 0.2 0.2 {}
+T {minimum size logic} 1000 870 0 0 0.2 0.2 {}
+T {wire load} 580 770 0 0 0.2 0.2 {}
+T {wire load} 1140 630 0 0 0.2 0.2 {}
+T {wire load} 1140 850 0 0 0.2 0.2 {}
+T {lower leg B is on
+unless presel1} 760 1110 0 0 0.2 0.2 {}
+T {minimum size logic} 780 1210 0 0 0.2 0.2 {}
+T {minimum size logic} 760 1330 0 0 0.2 0.2 {}
+T {minimum size logic} 1000 1330 0 0 0.2 0.2 {}
+T {wire load} 960 1190 0 0 0.2 0.2 {}
+T {preset legs} 1260 380 0 0 0.2 0.2 {}
+T {fins scaled with the leg conductance} 1320 490 0 0 0.2 0.2 {}
+T {leg B is 27/16 of leg A} 1340 720 0 0 0.2 0.2 {}
+T {same as R6} 1340 1200 0 0 0.2 0.2 {}
+T {fins scaled with the
+leg conductance} 1320 1340 0 0 0.2 0.2 {}
+T {rail switches get full gate drive,
+about 10 % of each leg} 1640 490 0 0 0.2 0.2 {}
+T {leg values allow for the switch,
+so the fractions hold at tt} 1660 720 0 0 0.2 0.2 {}
+T {mirror image of the upper legs} 1660 1200 0 0 0.2 0.2 {}
+T {rvt keeps the off leakage
+low at 125 C} 1640 1340 0 0 0.2 0.2 {}
+T {wire load} 1480 640 0 0 0.2 0.2 {}
+T {wire load} 1800 640 0 0 0.2 0.2 {}
+T {wire load} 1480 1290 0 0 0.2 0.2 {}
+T {wire load} 1800 1290 0 0 0.2 0.2 {}
+T {wire load} 1200 770 0 0 0.2 0.2 {}
+T {wire load} 1120 1330 0 0 0.2 0.2 {}
+T {keeper} 1900 380 0 0 0.2 0.2 {}
+T {keeps vpre near vdd/2 while hold is low,
+so the open filter switches barely leak} 1960 720 0 0 0.2 0.2 {}
+T {0.9 uA, enough against
+the leg switch leakage} 1960 1200 0 0 0.2 0.2 {}
+T {keeper off while en is low} 1940 1340 0 0 0.2 0.2 {}
+T {wire load} 2100 1290 0 0 0.2 0.2 {}
+N -160 0 -20 0 {lab=en}
+N -20 -60 -20 0 {lab=en}
+N -20 0 -20 60 {lab=en}
+N 20 -30 20 0 {lab=enb}
+N 20 0 20 30 {lab=enb}
+N 20 -90 20 -320 {lab=vdd}
+N 20 90 20 320 {lab=vss}
+N 20 -60 40 -60 {lab=vdd}
+N 20 60 40 60 {lab=vss}
+N 20 0 60 0 {lab=enb}
+N 120 -60 120 -40 {lab=vss}
+N 60 -220 260 -220 {lab=enb}
+N 60 0 60 170 {lab=enb}
+N 60 170 160 170 {lab=enb}
+N 300 -250 300 -320 {lab=vdd}
+N 300 -220 320 -220 {lab=vdd}
+N 260 170 260 100 {lab=tbias}
+N 260 100 300 100 {lab=tbias}
+N 200 140 200 100 {lab=tbias}
+N 200 100 260 100 {lab=tbias}
+N 300 200 300 320 {lab=vss}
+N 200 200 200 320 {lab=vss}
+N 300 170 320 170 {lab=vss}
+N 200 170 220 170 {lab=vss}
+N 380 -120 380 -100 {lab=vss}
+N 540 -220 520 -220 {lab=pgate}
+N 580 -250 580 -320 {lab=vdd}
+N 580 -220 600 -220 {lab=vdd}
+N 580 -40 580 -30 {lab=vx}
+N 580 30 580 50 {lab=vss}
+N 580 -90 520 -90 {lab=vx}
+N 520 -30 520 -10 {lab=vss}
+N 840 -40 860 -40 {lab=vss}
+N 960 -40 940 -40 {lab=vss}
+N 840 -10 840 10 {lab=tail}
+N 900 10 960 10 {lab=tail}
+N 960 10 960 -10 {lab=tail}
+N 860 100 860 170 {lab=tbias}
+N 400 100 400 130 {lab=tbias}
+N 400 190 400 210 {lab=vss}
+N 900 200 900 320 {lab=vss}
+N 900 170 920 170 {lab=vss}
+N 900 110 980 110 {lab=tail}
+N 980 170 980 190 {lab=vss}
+N 840 -250 840 -320 {lab=vdd}
+N 960 -250 960 -320 {lab=vdd}
+N 840 -220 820 -220 {lab=vdd}
+N 960 -220 980 -220 {lab=vdd}
+N 880 -220 900 -220 {lab=amp1}
+N 900 -220 920 -220 {lab=amp1}
+N 900 -220 900 -150 {lab=amp1}
+N 840 -150 840 -70 {lab=amp1}
+N 840 -170 780 -170 {lab=amp1}
+N 780 -110 780 -90 {lab=vss}
+N 960 -190 960 -150 {lab=pgate}
+N 960 -150 960 -70 {lab=pgate}
+N 1280 -100 1280 -120 {lab=vdd}
+N 1100 -40 1100 -30 {lab=vref}
+N 1100 30 1100 50 {lab=vss}
+N 1460 100 1460 120 {lab=vss}
+N 1240 80 1220 80 {lab=en}
+N 1280 110 1280 320 {lab=vss}
+N 1280 80 1300 80 {lab=vss}
+N 1480 -150 1480 -280 {lab=pgate}
+N 1560 -370 1560 -390 {lab=vdd}
+N 1560 -310 1560 -280 {lab=pgate}
+N 1740 -390 1740 -410 {lab=vdd}
+N 1740 -330 1740 -280 {lab=pgate}
+N 1700 -360 1680 -360 {lab=en}
+N 1740 -360 1760 -360 {lab=vdd}
+N 1580 -280 1580 -250 {lab=pgate}
+N 1580 -190 1580 -170 {lab=vss}
+N 1840 -220 1840 -280 {lab=pgate}
+N 1880 -250 1900 -250 {lab=vdd}
+N 1880 -220 1900 -220 {lab=vdd}
+N 1880 -190 1880 -70 {lab=ibias_cp}
+N 1880 -70 2440 -70 {lab=ibias_cp}
+N 1980 -220 1980 -280 {lab=pgate}
+N 2020 -250 2040 -250 {lab=vdd}
+N 2020 -220 2040 -220 {lab=vdd}
+N 2020 -190 2020 -100 {lab=ibias_amp}
+N 2020 -100 2440 -100 {lab=ibias_amp}
+N 2120 -220 2120 -280 {lab=pgate}
+N 2160 -250 2180 -250 {lab=vdd}
+N 2160 -220 2180 -220 {lab=vdd}
+N 2160 -190 2160 -130 {lab=ibias_reg}
+N 2160 -130 2440 -130 {lab=ibias_reg}
+N 2260 -220 2260 -280 {lab=pgate}
+N 2300 -250 2320 -250 {lab=vdd}
+N 2300 -220 2320 -220 {lab=vdd}
+N 2300 -190 2300 -160 {lab=ibleed}
+N 2300 -160 2440 -160 {lab=ibleed}
+N 120 510 120 440 {lab=vdd}
+N 120 540 140 540 {lab=vdd}
+N 280 510 280 440 {lab=vdd}
+N 280 540 300 540 {lab=vdd}
+N 120 760 140 760 {lab=vss}
+N 120 860 140 860 {lab=vss}
+N 120 570 120 700 {lab=act_n}
+N 120 700 280 700 {lab=act_n}
+N 280 700 280 570 {lab=act_n}
+N 120 700 120 730 {lab=act_n}
+N 120 790 120 810 {lab=nand_m}
+N 120 810 120 830 {lab=nand_m}
+N 220 870 220 890 {lab=vss}
+N 120 890 120 920 {lab=vss}
+N 80 540 80 650 {lab=hold}
+N 80 650 80 760 {lab=hold}
+N -160 650 80 650 {lab=hold}
+N 240 540 220 540 {lab=en}
+N 80 860 60 860 {lab=en}
+N 460 600 460 700 {lab=act_n}
+N 460 700 460 800 {lab=act_n}
+N 500 630 500 700 {lab=act}
+N 500 700 500 770 {lab=act}
+N 500 570 500 440 {lab=vdd}
+N 500 830 500 920 {lab=vss}
+N 500 600 520 600 {lab=vdd}
+N 500 800 520 800 {lab=vss}
+N 320 700 320 730 {lab=act_n}
+N 320 790 320 810 {lab=vss}
+N 720 540 720 700 {lab=act}
+N 720 700 720 760 {lab=act}
+N 560 700 560 730 {lab=act}
+N 560 790 560 810 {lab=vss}
+N 760 510 760 440 {lab=vdd}
+N 1000 510 1000 440 {lab=vdd}
+N 760 540 780 540 {lab=vdd}
+N 1000 540 1020 540 {lab=vdd}
+N 1000 640 1020 640 {lab=vdd}
+N 760 760 780 760 {lab=vss}
+N 760 860 780 860 {lab=vss}
+N 1000 860 1020 860 {lab=vss}
+N 1000 570 1000 590 {lab=oai_p}
+N 1000 590 1000 610 {lab=oai_p}
+N 1120 650 1120 670 {lab=vss}
+N 760 570 760 700 {lab=tb_gate}
+N 760 700 1000 700 {lab=tb_gate}
+N 1000 700 1000 670 {lab=tb_gate}
+N 760 700 760 730 {lab=tb_gate}
+N 760 790 760 810 {lab=oai_n}
+N 760 810 760 830 {lab=oai_n}
+N 1000 810 1000 830 {lab=oai_n}
+N 1000 810 1120 810 {lab=oai_n}
+N 1120 870 1120 890 {lab=vss}
+N 760 890 760 920 {lab=vss}
+N 1000 890 1000 920 {lab=vss}
+N 960 540 940 540 {lab=presel1}
+N 960 640 940 640 {lab=presel0}
+N 720 860 700 860 {lab=presel1}
+N 960 860 940 860 {lab=presel0}
+N 760 1070 760 1000 {lab=vdd}
+N 760 1100 780 1100 {lab=vdd}
+N 760 1200 740 1200 {lab=vdd}
+N 760 1320 780 1320 {lab=vss}
+N 1000 1320 1020 1320 {lab=vss}
+N 940 1210 940 1230 {lab=vss}
+N 760 1230 760 1260 {lab=bb_gate}
+N 760 1260 760 1290 {lab=bb_gate}
+N 760 1260 1000 1260 {lab=bb_gate}
+N 1000 1260 1000 1290 {lab=bb_gate}
+N 760 1350 760 1420 {lab=vss}
+N 1000 1350 1000 1420 {lab=vss}
+N 720 1100 680 1100 {lab=act_n}
+N 680 1320 720 1320 {lab=act_n}
+N 680 1200 660 1200 {lab=act_n}
+N 800 1200 820 1200 {lab=presel1}
+N 960 1320 940 1320 {lab=presel1}
+N 1320 510 1320 440 {lab=vdd}
+N 1320 540 1340 540 {lab=vdd}
+N 1640 510 1640 440 {lab=vdd}
+N 1640 540 1660 540 {lab=vdd}
+N 1320 1350 1320 1420 {lab=vss}
+N 1320 1320 1340 1320 {lab=vss}
+N 1640 1350 1640 1420 {lab=vss}
+N 1640 1320 1660 1320 {lab=vss}
+N 1460 660 1460 680 {lab=vss}
+N 1780 660 1780 680 {lab=vss}
+N 1460 1310 1460 1330 {lab=vss}
+N 1780 1310 1780 1330 {lab=vss}
+N 1320 730 1320 960 {lab=vpre}
+N 1640 730 1640 960 {lab=vpre}
+N 1320 960 1320 1150 {lab=vpre}
+N 1640 960 1640 1150 {lab=vpre}
+N 1260 700 1260 540 {lab=tb_gate}
+N 1260 540 1280 540 {lab=tb_gate}
+N 1180 700 1180 730 {lab=tb_gate}
+N 1180 790 1180 810 {lab=vss}
+N 1260 1260 1260 1320 {lab=bb_gate}
+N 1260 1320 1280 1320 {lab=bb_gate}
+N 1100 1260 1100 1290 {lab=bb_gate}
+N 1100 1350 1100 1370 {lab=vss}
+N 1600 540 1580 540 {lab=act_n}
+N 1600 1320 1580 1320 {lab=act}
+N 1940 670 1940 440 {lab=vdd}
+N 1940 730 1940 960 {lab=vpre}
+N 1940 960 1940 1150 {lab=vpre}
+N 2080 1310 2080 1330 {lab=vss}
+N 1940 1350 1940 1420 {lab=vss}
+N 1940 1320 1960 1320 {lab=vss}
+N 1900 1320 1880 1320 {lab=en}
+N 620 1000 760 1000 {lab=vdd}
+N 60 -120 100 -120 {lab=enb}
+N 100 -120 120 -120 {lab=enb}
+N 60 0 60 -120 {lab=enb}
+N 60 -120 60 -220 {lab=enb}
+N 300 -190 300 -180 {lab=tsup}
+N 300 -180 300 -70 {lab=tsup}
+N 300 -10 300 100 {lab=tbias}
+N 300 100 300 140 {lab=tbias}
+N 300 -180 340 -180 {lab=tsup}
+N 340 -180 380 -180 {lab=tsup}
+N 580 -190 580 -90 {lab=vx}
+N 580 -90 580 -40 {lab=vx}
+N 580 -40 740 -40 {lab=vx}
+N 740 -40 800 -40 {lab=vx}
+N 840 10 880 10 {lab=tail}
+N 880 10 900 10 {lab=tail}
+N 900 10 900 110 {lab=tail}
+N 900 110 900 140 {lab=tail}
+N 460 100 860 100 {lab=tbias}
+N 900 -150 870 -150 {lab=amp1}
+N 870 -150 840 -150 {lab=amp1}
+N 840 -190 840 -170 {lab=amp1}
+N 840 -170 840 -150 {lab=amp1}
+N 1280 -40 1180 -40 {lab=vref}
+N 1280 20 1280 40 {lab=dfoot}
+N 1280 40 1280 50 {lab=dfoot}
+N 1280 40 1370 40 {lab=dfoot}
+N 1370 40 1460 40 {lab=dfoot}
+N 960 -150 1100 -150 {lab=pgate}
+N 1100 -150 1480 -150 {lab=pgate}
+N -160 -320 20 -320 {lab=vdd}
+N 120 810 160 810 {lab=nand_m}
+N 160 810 220 810 {lab=nand_m}
+N 340 700 460 700 {lab=act_n}
+N 500 700 560 700 {lab=act}
+N 1000 590 1060 590 {lab=oai_p}
+N 1060 590 1120 590 {lab=oai_p}
+N 760 810 850 810 {lab=oai_n}
+N 850 810 1000 810 {lab=oai_n}
+N 760 1130 760 1150 {lab=nor_p}
+N 760 1150 760 1170 {lab=nor_p}
+N 760 1150 840 1150 {lab=nor_p}
+N 840 1150 940 1150 {lab=nor_p}
+N 680 1100 680 1200 {lab=act_n}
+N 680 1200 680 1320 {lab=act_n}
+N 1320 570 1320 600 {lab=tb}
+N 1320 600 1320 670 {lab=tb}
+N 1640 570 1640 600 {lab=ta}
+N 1640 600 1640 670 {lab=ta}
+N 1320 1210 1320 1250 {lab=bb}
+N 1320 1250 1320 1290 {lab=bb}
+N 1640 1210 1640 1250 {lab=ba}
+N 1640 1250 1640 1290 {lab=ba}
+N 1320 600 1380 600 {lab=tb}
+N 1380 600 1460 600 {lab=tb}
+N 1640 600 1700 600 {lab=ta}
+N 1700 600 1780 600 {lab=ta}
+N 1320 1250 1380 1250 {lab=bb}
+N 1380 1250 1460 1250 {lab=bb}
+N 1640 1250 1700 1250 {lab=ba}
+N 1700 1250 1780 1250 {lab=ba}
+N 1180 700 1260 700 {lab=tb_gate}
+N 1000 1260 1100 1260 {lab=bb_gate}
+N 1940 1210 1940 1250 {lab=kfoot}
+N 1940 1250 1940 1290 {lab=kfoot}
+N 1940 1250 2010 1250 {lab=kfoot}
+N 2010 1250 2080 1250 {lab=kfoot}
+N 1940 960 2440 960 {lab=vpre}
+N 0 920 120 920 {lab=vss}
+N 1640 1420 1940 1420 {lab=vss}
+N 300 100 400 100 {lab=tbias}
+N 400 100 460 100 {lab=tbias}
+N 1180 -40 1100 -40 {lab=vref}
+N 1100 -40 1000 -40 {lab=vref}
+N 1480 -280 1560 -280 {lab=pgate}
+N 200 320 300 320 {lab=vss}
+N 300 320 900 320 {lab=vss}
+N 900 320 1280 320 {lab=vss}
+N 280 700 320 700 {lab=act_n}
+N 320 700 340 700 {lab=act_n}
+N 560 700 620 700 {lab=act}
+N 620 700 720 700 {lab=act}
+N 1000 700 1080 700 {lab=tb_gate}
+N 1080 700 1180 700 {lab=tb_gate}
+N 1100 1260 1180 1260 {lab=bb_gate}
+N 1180 1260 1260 1260 {lab=bb_gate}
+N 1320 960 1640 960 {lab=vpre}
+N 1640 960 1940 960 {lab=vpre}
+N 0 440 120 440 {lab=vdd}
+N 120 440 280 440 {lab=vdd}
+N 120 920 500 920 {lab=vss}
+N 1560 -280 1580 -280 {lab=pgate}
+N 1580 -280 1740 -280 {lab=pgate}
+N 1740 -280 1840 -280 {lab=pgate}
+N 1840 -280 1980 -280 {lab=pgate}
+N 1980 -280 2120 -280 {lab=pgate}
+N 2120 -280 2260 -280 {lab=pgate}
+N 20 -320 300 -320 {lab=vdd}
+N 300 -320 580 -320 {lab=vdd}
+N 580 -320 840 -320 {lab=vdd}
+N 840 -320 960 -320 {lab=vdd}
+N -160 320 20 320 {lab=vss}
+N 20 320 200 320 {lab=vss}
+N 760 440 1000 440 {lab=vdd}
+N 1000 440 1320 440 {lab=vdd}
+N 500 920 760 920 {lab=vss}
+N 760 920 1000 920 {lab=vss}
+N 620 1420 760 1420 {lab=vss}
+N 760 1420 1000 1420 {lab=vss}
+N 1000 1420 1320 1420 {lab=vss}
+N 1320 1420 1640 1420 {lab=vss}
+N 280 440 500 440 {lab=vdd}
+N 500 440 760 440 {lab=vdd}
+N 1320 440 1640 440 {lab=vdd}
+N 1640 440 1940 440 {lab=vdd}
+C {ipin.sym} -160 0 0 0 {name=p1 lab=en}
+C {ipin.sym} -160 650 0 0 {name=p2 lab=hold}
+C {ipin.sym} -160 1100 0 0 {name=p3 lab=presel1}
+C {ipin.sym} -160 1140 0 0 {name=p4 lab=presel0}
+C {opin.sym} 2440 -70 0 0 {name=p5 lab=ibias_cp}
+C {opin.sym} 2440 -130 0 0 {name=p6 lab=ibias_reg}
+C {opin.sym} 2440 -100 0 0 {name=p7 lab=ibias_amp}
+C {opin.sym} 2440 -160 0 0 {name=p8 lab=ibleed}
+C {opin.sym} 2440 960 0 0 {name=p9 lab=vpre}
+C {iopin.sym} -160 -320 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -160 320 0 1 {name=p11 lab=vss}
+C {asap7/pfet.sym} 0 -60 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 0 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 40 -60 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 40 60 0 1 {name=l2 lab=vss}
+C {asap7/cap.sym} 120 -90 0 0 {name=C2 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 120 -40 0 1 {name=l3 lab=vss}
+C {lab_wire.sym} 100 -120 0 0 {name=l4 lab=enb}
+C {asap7/pfet.sym} 280 -220 0 0 {name=N4 model=pmos_lvt l=20n nfin=2}
+C {asap7/res.sym} 300 -40 0 0 {name=R3 value=\{50k*res_scale\}}
+C {asap7/nfet.sym} 280 170 0 0 {name=N5 model=nmos_lvt l=60n nfin=2}
+C {asap7/nfet.sym} 180 170 0 0 {name=N7 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 -220 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 170 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 220 170 0 1 {name=l7 lab=vss}
+C {asap7/cap.sym} 380 -150 0 0 {name=C5 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 380 -100 0 1 {name=l8 lab=vss}
+C {lab_wire.sym} 340 -180 0 0 {name=l9 lab=tsup}
+C {asap7/pfet.sym} 560 -220 0 0 {name=N13 model=pmos_lvt l=60n nfin=4}
+C {asap7/res.sym} 580 0 0 0 {name=R4 value=\{70k*res_scale\}}
+C {lab_pin.sym} 520 -220 0 0 {name=l10 lab=pgate}
+C {lab_pin.sym} 600 -220 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 50 0 0 {name=l12 lab=vss}
+C {asap7/cap.sym} 520 -60 0 1 {name=C10 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 520 -10 0 0 {name=l13 lab=vss}
+C {asap7/nfet.sym} 820 -40 0 0 {name=N8 model=nmos_lvt l=40n nfin=4}
+C {asap7/nfet.sym} 980 -40 0 1 {name=N9 model=nmos_lvt l=40n nfin=4}
+C {asap7/pfet.sym} 860 -220 0 1 {name=N10 model=pmos_lvt l=60n nfin=2}
+C {asap7/pfet.sym} 940 -220 0 0 {name=N11 model=pmos_lvt l=60n nfin=2}
+C {asap7/nfet.sym} 880 170 0 0 {name=N6 model=nmos_lvt l=60n nfin=2}
+C {lab_wire.sym} 740 -40 0 0 {name=l14 lab=vx}
+C {lab_pin.sym} 860 -40 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 940 -40 0 0 {name=l16 lab=vss}
+C {lab_wire.sym} 880 10 0 0 {name=l17 lab=tail}
+C {lab_wire.sym} 460 100 0 0 {name=l18 lab=tbias}
+C {asap7/cap.sym} 400 160 0 0 {name=C6 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 400 210 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 920 170 0 1 {name=l20 lab=vss}
+C {asap7/cap.sym} 980 140 0 0 {name=C7 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 980 190 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 820 -220 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 980 -220 0 1 {name=l23 lab=vdd}
+C {lab_wire.sym} 870 -150 0 0 {name=l24 lab=amp1}
+C {asap7/cap.sym} 780 -140 0 1 {name=C8 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 780 -90 0 0 {name=l25 lab=vss}
+C {asap7/res.sym} 1280 -70 0 0 {name=R1 value=\{400k*res_scale\}}
+C {asap7/res.sym} 1280 -10 0 0 {name=R2 value=\{400k*res_scale\}}
+C {asap7/nfet.sym} 1260 80 0 0 {name=N3 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1280 -120 0 1 {name=l26 lab=vdd}
+C {lab_wire.sym} 1180 -40 0 0 {name=l27 lab=vref}
+C {asap7/cap.sym} 1100 0 0 0 {name=C3 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1100 50 0 1 {name=l28 lab=vss}
+C {asap7/cap.sym} 1460 70 0 0 {name=C4 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1460 120 0 1 {name=l29 lab=vss}
+C {lab_wire.sym} 1370 40 0 0 {name=l30 lab=dfoot}
+C {lab_pin.sym} 1220 80 0 0 {name=l31 lab=en}
+C {lab_pin.sym} 1300 80 0 1 {name=l32 lab=vss}
+C {lab_wire.sym} 1100 -150 0 0 {name=l33 lab=pgate}
+C {asap7/cap.sym} 1560 -340 0 0 {name=C1 value=\{0.15p*cap_scale\}}
+C {asap7/pfet.sym} 1720 -360 0 0 {name=N12 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1560 -390 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 1740 -410 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1680 -360 0 0 {name=l36 lab=en}
+C {lab_pin.sym} 1760 -360 0 1 {name=l37 lab=vdd}
+C {asap7/cap.sym} 1580 -220 0 0 {name=C9 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1580 -170 0 1 {name=l38 lab=vss}
+C {asap7/pfet.sym} 1860 -220 0 0 {name=N14 model=pmos_lvt l=60n nfin=4}
+C {lab_pin.sym} 1900 -250 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 1900 -220 0 1 {name=l40 lab=vdd}
+C {asap7/pfet.sym} 2000 -220 0 0 {name=N15 model=pmos_lvt l=60n nfin=4}
+C {lab_pin.sym} 2040 -250 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 2040 -220 0 1 {name=l42 lab=vdd}
+C {asap7/pfet.sym} 2140 -220 0 0 {name=N16 model=pmos_lvt l=60n nfin=4}
+C {lab_pin.sym} 2180 -250 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 2180 -220 0 1 {name=l44 lab=vdd}
+C {asap7/pfet.sym} 2280 -220 0 0 {name=N17 model=pmos_lvt l=60n nfin=4}
+C {lab_pin.sym} 2320 -250 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 2320 -220 0 1 {name=l46 lab=vdd}
+C {asap7/pfet.sym} 100 540 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 260 540 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 100 760 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 100 860 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 140 540 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 300 540 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 140 760 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 140 860 0 1 {name=l50 lab=vss}
+C {asap7/cap.sym} 220 840 0 0 {name=C12 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 220 890 0 1 {name=l51 lab=vss}
+C {lab_wire.sym} 160 810 0 0 {name=l52 lab=nand_m}
+C {lab_pin.sym} 220 540 0 0 {name=l53 lab=en}
+C {lab_pin.sym} 60 860 0 0 {name=l54 lab=en}
+C {asap7/pfet.sym} 480 600 0 0 {name=N22 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 480 800 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 520 600 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 520 800 0 1 {name=l56 lab=vss}
+C {lab_wire.sym} 340 700 0 0 {name=l57 lab=act_n}
+C {asap7/cap.sym} 320 760 0 0 {name=C11 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 320 810 0 1 {name=l58 lab=vss}
+C {asap7/pfet.sym} 740 540 0 0 {name=N24 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 980 540 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 980 640 0 0 {name=N26 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 740 760 0 0 {name=N27 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 740 860 0 0 {name=N28 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 980 860 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
+C {lab_wire.sym} 620 700 0 0 {name=l59 lab=act}
+C {asap7/cap.sym} 560 760 0 0 {name=C13 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 560 810 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 780 540 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1020 540 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 1020 640 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 780 760 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 780 860 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1020 860 0 1 {name=l66 lab=vss}
+C {asap7/cap.sym} 1120 620 0 0 {name=C15 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1120 670 0 1 {name=l67 lab=vss}
+C {lab_wire.sym} 1060 590 0 0 {name=l68 lab=oai_p}
+C {asap7/cap.sym} 1120 840 0 0 {name=C16 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1120 890 0 1 {name=l69 lab=vss}
+C {lab_wire.sym} 850 810 0 0 {name=l70 lab=oai_n}
+C {lab_pin.sym} 940 540 0 0 {name=l71 lab=presel1}
+C {lab_pin.sym} 940 640 0 0 {name=l72 lab=presel0}
+C {lab_pin.sym} 700 860 0 0 {name=l73 lab=presel1}
+C {lab_pin.sym} 940 860 0 0 {name=l74 lab=presel0}
+C {asap7/pfet.sym} 740 1100 0 0 {name=N30 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 780 1200 0 1 {name=N31 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 740 1320 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 980 1320 0 0 {name=N33 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 780 1100 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 740 1200 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 780 1320 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1020 1320 0 1 {name=l78 lab=vss}
+C {asap7/cap.sym} 940 1180 0 0 {name=C17 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 940 1230 0 1 {name=l79 lab=vss}
+C {lab_wire.sym} 840 1150 0 0 {name=l80 lab=nor_p}
+C {lab_pin.sym} 660 1200 0 0 {name=l81 lab=act_n}
+C {lab_pin.sym} 820 1200 0 1 {name=l82 lab=presel1}
+C {lab_pin.sym} 940 1320 0 0 {name=l83 lab=presel1}
+C {asap7/pfet.sym} 1300 540 0 0 {name=N35 model=pmos_rvt l=20n nfin=64}
+C {asap7/res.sym} 1320 700 0 0 {name=R6 value=\{1840*res_scale\}}
+C {asap7/res.sym} 1320 1180 0 0 {name=R8 value=\{1834*res_scale\}}
+C {asap7/nfet.sym} 1300 1320 0 0 {name=N37 model=nmos_rvt l=20n nfin=44}
+C {asap7/pfet.sym} 1620 540 0 0 {name=N34 model=pmos_rvt l=20n nfin=108}
+C {asap7/res.sym} 1640 700 0 0 {name=R5 value=\{1090*res_scale\}}
+C {asap7/res.sym} 1640 1180 0 0 {name=R7 value=\{1084*res_scale\}}
+C {asap7/nfet.sym} 1620 1320 0 0 {name=N36 model=nmos_rvt l=20n nfin=72}
+C {lab_pin.sym} 1340 540 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 1660 540 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1340 1320 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1660 1320 0 1 {name=l87 lab=vss}
+C {asap7/cap.sym} 1460 630 0 0 {name=C20 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1460 680 0 1 {name=l88 lab=vss}
+C {lab_wire.sym} 1380 600 0 0 {name=l89 lab=tb}
+C {asap7/cap.sym} 1780 630 0 0 {name=C19 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1780 680 0 1 {name=l90 lab=vss}
+C {lab_wire.sym} 1700 600 0 0 {name=l91 lab=ta}
+C {asap7/cap.sym} 1460 1280 0 0 {name=C22 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1460 1330 0 1 {name=l92 lab=vss}
+C {lab_wire.sym} 1380 1250 0 0 {name=l93 lab=bb}
+C {asap7/cap.sym} 1780 1280 0 0 {name=C21 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1780 1330 0 1 {name=l94 lab=vss}
+C {lab_wire.sym} 1700 1250 0 0 {name=l95 lab=ba}
+C {lab_wire.sym} 1080 700 0 0 {name=l96 lab=tb_gate}
+C {asap7/cap.sym} 1180 760 0 0 {name=C14 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1180 810 0 1 {name=l97 lab=vss}
+C {lab_wire.sym} 1180 1260 0 0 {name=l98 lab=bb_gate}
+C {asap7/cap.sym} 1100 1320 0 0 {name=C18 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 1100 1370 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1580 540 0 0 {name=l100 lab=act_n}
+C {lab_pin.sym} 1580 1320 0 0 {name=l101 lab=act}
+C {asap7/res.sym} 1940 700 0 0 {name=R9 value=\{400k*res_scale\}}
+C {asap7/res.sym} 1940 1180 0 0 {name=R10 value=\{400k*res_scale\}}
+C {asap7/nfet.sym} 1920 1320 0 0 {name=N38 model=nmos_lvt l=20n nfin=2}
+C {asap7/cap.sym} 2080 1280 0 0 {name=C23 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2080 1330 0 1 {name=l102 lab=vss}
+C {lab_wire.sym} 2010 1250 0 0 {name=l103 lab=kfoot}
+C {lab_pin.sym} 1960 1320 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1880 1320 0 0 {name=l105 lab=en}
+C {lab_pin.sym} 0 440 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 0 920 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l108 lab=vdd}
+C {lab_pin.sym} 620 1420 0 0 {name=l109 lab=vss}
