@@ -11,30 +11,56 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure names the run that made it and whether it comes from transistors (schematic netlists written by xschem, simulated in ngspice) or the model. Nothing is drawn yet, so no figure comes from an extracted layout. The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/gyrel.toml` whole), except where a row says otherwise. That run ended SIGNOFF FAIL: the loop bench stopped in its comparison with the model at every corner (since mended; the loop figures here are recomputed from that run's raw files), the model bench stopped at ff (since mended, figures from `signoff sim ... model --corner ff`), and the vco bench stopped at ff, 125 C.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8998dd5 (`signoff run signoff/gyrel.toml` whole, 2026-12-22), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. Nothing is drawn as layout yet, so no figure comes from extraction. Where a row is judged at both temperature ends, the worse end is given. The schematics were redrawn with wires after that run with their netlists unchanged, device by device.
 
-| Row | Source | Limit | tt | ss | ff |
+| Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.96 ps (before the C1 change) | 5.63 ps (`signoff sim`, C1 = 9.4 pF) | 1.83 ps (`signoff sim`, C1 = 9.4 pF) |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 2.23 ps | 4.26 ps | not run |
-| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -49.9 dBc | -42.3 dBc | not run |
-| Power at 6.4 GHz (`power`) | loop, transistors | 15 mW | 1.41 mW | | |
-| Model against transistors, bandwidth (`model_agreement`) | loop | 25 % | 2.8 % | 59 % (N = 8) | not run |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.9 ps (before the C1 change) | 5.04 ps (`signoff sim`) | 2.83 ps (`signoff sim`) |
-| Supply-induced TIE, both temperature ends (`supply_jitter`) | psj, transistors | 8 ps | 6.32 ps | 6.96 ps | 2.49 ps |
-| Lowest and highest frequency (`range_low`, `range_high`) | vco, transistors | 3.2 / 6.4 GHz | 1.46 / 9.78 GHz | 1.22 / 8.78 GHz | 1.95 / 10.44 GHz (125 C stopped) |
-| Pump mismatch, no offsets / offsets / 16 seeds | pump, transistors (`signoff sim`, after the off-branch buffer mend) | 2 / 10 / 10 % | 1.39 / 5.14 / 0.80 % | 1.98 / 6.52 / 0.87 % | 1.31 / 5.36 / 0.97 % |
-| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | model | 12 / 20 MHz | 15.5 / 16.6 MHz | 15.0 / 19.6 MHz | 14.7 / 18.6 MHz |
-| Least phase margin (`phase_margin`) | model | 55 deg | 71.5 deg | 68.1 deg | 67.4 deg |
-| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`) | model | 5 ps | 3.49 ps | | |
+| Lowest frequency (`range_low`) | vco, transistors | at most 3.2 GHz | 1.79 GHz | 1.54 GHz | 2.02 GHz |
+| Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.78 GHz | 8.78 GHz | 10.44 GHz |
+| Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.4 % | 69.7 % |
+| Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.39 % | 1.98 % | 1.31 % |
+| Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.14 % | 6.52 % | 5.36 % |
+| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.80 % | 0.87 % | 0.97 % |
+| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.57 ps | 5.60 ps | 1.83 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.80 ps | 6.05 ps | 4.41 ps |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -94.9 dBc | -61.2 dBc | -91.4 dBc |
+| Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.41 mW | | |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 4.8 % | 4.9 % | 3.0 % |
+| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 15.7 % | 10.5 % | 5.9 % |
+| Static phase error (stretch, missed) | loop, transistors | 3 ps | 3.55 ps | 4.75 ps | 1.83 ps |
+| Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 6.32 ps | 6.96 ps | 2.49 ps |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 4.00 ps | 5.59 ps | 4.41 ps |
+| Bandwidth after trim, least and most | model | 12 to 20 MHz | 16.0 to 16.8 MHz | 16.0 to 16.6 MHz | 16.3 to 18.9 MHz |
+| Least phase margin (`phase_margin`) | model | 55 deg | 65.6 deg | 65.7 deg | 59.7 deg |
+| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.49 ps | | |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
-| Logic bench failures, unknown outputs after reset | logic | 0 | 0, 0 | | |
+| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 54.2 ns | 60.5 ns | 42.1 ns |
+| Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | 21 % | 10 % | 33 % |
+| Band drift between temperature ends (`band_drift`, own row, missed) | vco, transistors | at least 0 mV | 64.6 mV | 64.7 mV | -12.6 mV |
+| Regulator loop phase margin (own row) | vco, transistors and .ac | 45 deg | 62.2 deg | 64.3 deg | 54.8 deg |
+| vreg against 1.25 vctrl (`reg_error`, own row, missed) | vco, transistors | 5 mV | 5.73 mV | 6.50 mV | 6.55 mV |
+| Regulator rejection at 100 MHz at lock (own row) | vco, transistors and .ac | -30 dB | -35.4 dB | -35.0 dB | -36.5 dB |
+| Logic bench failures, unknown outputs after reset | logic, RTL | 0 | 0, 0 | | |
 
-The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt is in `doc/plots/lock_tt.png` (from the first closed loop's run; not yet redrawn from the preset), the tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png`.
+The three faults were caught in the same run: the logic's lock without the running difference (logic bench, 2 failures), the pump servo's input flavour (pump_mismatch 8.16 % at ss) and the filter resistor (phase_margin 24.2 deg at ff). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt is in `doc/plots/lock_tt.png`, the tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png`, all from `signoff sim` runs at tt on 2026-12-22 at the same design.
 
 ## Simulation cost
 
-The whole `.ci/run` took 68 minutes on 8 cores and 347 CPU-minutes, against an aim of 30 minutes and a budget of 180 CPU-minutes, so it would not finish on a machine of 2 cores. On this machine a run of the whole core cost 7 to 8 CPU-s a simulated ns, against the 2.8 of the first closed loop, because every bench ran side by side. Per corner the loop bench costs about 55 CPU-minutes (the N = 16 acquisition about 31), the vco and psj benches 12 to 17 each at each temperature end, the model bench about 7 and the pump bench about 6.
+The same `.ci/run` took 35 minutes on 8 cores and 197 CPU-minutes (user and system time of the whole run), over the budget of 180 CPU-minutes. On 2 cores it would take about 100 minutes. An earlier run on a slower machine took 68 minutes and 347 CPU-minutes for nearly the same benches, so these figures depend on the machine. CPU seconds of each bench's ngspice runs, from the benches' own records in that run:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1620 | 1513 | 1729 |
+| vco (-40 C and 125 C) | 339 + 313 | 347 + 312 | 407 + 315 |
+| psj (-40 C and 125 C) | 402 + 396 | 408 + 408 | 404 + 407 |
+| model | 250 | 231 | 334 |
+| pump | 150 | 141 | 147 |
+| logic (no corner) | 39 | | |
+| faults: pump servo input (pump bench) | 124 | 118 | 131 |
+| faults: filter resistor (model bench) | 212 | 192 | 273 |
+| faults: logic (no corner) | 39 | | |
+
+The loop bench is the longest, about 15 minutes of wall time a corner, so its `minutes` stays at 100 to leave room for a slower machine.
 
 ## Sign-off
 
@@ -71,7 +97,7 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 
 ## Design
 
-The leaf cells are xschem schematics in `xschem/`, drawn with the project's own ASAP7 device symbols in `xschem/asap7/` (the fet symbols write junction areas from the fin count). `spice/gyrel_core.spice` is the hand-written top level, with 1 fF times `wire_scale` on every net between blocks. Inside each cell every net carries 0.15 fF times `wire_scale`.
+The leaf cells are xschem schematics in `xschem/`, drawn with the project's own ASAP7 device symbols in `xschem/asap7/` (the fet symbols write junction areas from the fin count). The analog cells (pump, filter, regulator, ring, bias and buffer) are drawn with wires in signal-flow order, with labels left on supplies, bias lines and decoders. The PFD and the dividers still connect every terminal by net labels. `spice/gyrel_core.spice` is the hand-written top level, with 1 fF times `wire_scale` on every net between blocks. Inside each cell every net carries 0.15 fF times `wire_scale`.
 
 | Cell | Ports | Content |
 |---|---|---|
