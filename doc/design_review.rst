@@ -153,6 +153,11 @@ First closed loop and the remaining work
      - style
      - One script a bench under ``benches/`` on the shared module ``benches/bench.py``.
      - Reading.
+   * - L9
+     - The leaf schematics had no wires. Every terminal carried a net label, so a cell's topology could not be read from the drawing.
+     - style, and blocks review of the cells
+     - gyrel_cp, gyrel_reg, gyrel_bias, gyrel_lf, gyrel_buf and gyrel_ring are drawn with wires in signal-flow order, with labels on supplies, bias lines and decoders only and one label on each named internal net. The PFD and the dividers are not redrawn yet.
+     - For each cell the netlist that xschem writes was compared, sorted, with the one from the landed drawing, and they are the same device by device (186, 50, 71, 14, 11 and 232 devices). Each drawing's commit message records its comparison.
    * - L10
      - The locked loop under supply ripple carried five times the regulator's ripple on vctrl.
      - the differentiator is at its limit
@@ -172,7 +177,7 @@ First closed loop and the remaining work
      - The wire-load work contradicted itself.
      - blocks the third piece of work as written
      - The redraw lands first with unchanged netlists, then mends follow one cell at a time.
-     - Not built yet.
+     - The six analog cells were redrawn and landed before any mend. The wire-load runs and their mends are not built yet.
    * - M4
      - The regulator's response with a resistor for the ring would misstate the load by about three times.
      - corrupts the model and the load-step jitter
