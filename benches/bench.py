@@ -211,9 +211,15 @@ def operating_start(setup, name, core, codes, frequency=6.4e9):
     lines = header(setup, name) + [text, ""] + supplies(vdd) + controls(codes_at_start(codes), vdd)
     lines += BENCH_INVERTER + clock("ref", None, vdd, 1e-9)
     # At ff, -40 C the pump's operating point converges only with a shunt on every node, at most
-    # 74 pA here; the transient that starts from it runs without.
-    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f", ".options rshunt=1e10", ".op", ".end"]
-    plot = simulate(setup, name, "\n".join(lines) + "\n")
+    # 74 pA here; the transient that starts from it runs without. Whether gmin stepping gets through
+    # can hang on the last digit of a held vctrl (tt, 360.927 mV), so a failed point is tried once
+    # more with a ten times stronger shunt, at most 0.74 nA.
+    lines += [f"xcore {CORE_PORTS} gyrel_core", "cspine clkout 0 40f"]
+    try:
+        plot = simulate(setup, name, "\n".join(lines + [".options rshunt=1e10", ".op", ".end"]) + "\n")
+    except SimulationFailed:
+        setup["op_retries"] = setup.get("op_retries", 0) + 1
+        plot = simulate(setup, f"{name}_retry", "\n".join(lines + [".options rshunt=1e9", ".op", ".end"]) + "\n")
     removed = ("xcore.xpfd.", "xcore.xring.", "xcore.xbuf.", "xcore.xdiv2.", "xcore.xdivn.")
     start = {}
     for variable in plot.variables:

@@ -328,6 +328,7 @@ def main():
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    print(f"op_retries = {setup.get('op_retries', 0)}")
     for name, seconds in setup["cpu_s"].items():
         print(f"{name}_cpu_s = {seconds:.0f}")
     print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")

@@ -35,6 +35,9 @@ Settling run ending on a digital event
 Ripple run not settled at ss
    The ripple run starts the loop at the vctrl solved from the held-vctrl sweep, with the reference on a divider edge, and first turned the ripple on 10 ns later. At tt that was enough (phase error within 3 ps before the ripple starts), but at ss the loop was still pulling in. The phase error swung from -34 to +16 ps through the ripple window, so the run read 38 ps TIE at clk_buf, while the last one to three ripple periods read 5.6 to 6.3 ps (ripple bench, transistors, ss). The ripple then started 30 ns after the pump, and with the smaller C1 of the next note the run read 5.0 ps at ss and 2.8 ps at ff (loop bench, ``signoff sim``, transistors). The ss run was still pulling in, though, with a worst phase error of 47 ps and a mean of -35 ps through the ripple window, because the vctrl solved from the held-vctrl curve (341.3 mV) was 1.7 mV above the one where the acquisition locked (339.6 mV), and that offset drains through the filter's zero. The ripple run now starts at the vctrl where the N = 16 acquisition locked, after that run. At ss it then reads a worst phase error of 5.0 ps (mean -2.0 ps) and 5.6 ps TIE at clk_buf (loop bench, ``signoff sim``, transistors), and the loop bench takes 15 minutes there instead of 13.
 
+Operating point lost with the netlist's order
+   After the analog cells were redrawn, their netlists held the same devices in another order. The next CI run's ripple run at tt found no operating point for its start at the locked vctrl of 360.927 mV (gmin stepping stopped on a singular matrix in the pump), where the run before had found one. The same deck converged with vctrl at 360.9 or 361.5 mV, or with the shunt on every node at 1 GOhm or 100 GOhm instead of 10 GOhm, so the point is sound and the solver's path is fragile. A failed operating point is now tried once more with a 1 GOhm shunt, and the loop bench prints how often that happened (``op_retries``).
+
 Lock at ss from the middle preset
    The acquisition from the middle preset at ss, 125 C, N = 16 ended with a worst phase error of 20.1 ps over the last 20 cycles and a mean of 10.9 ps (fdiv late), against 4.0 and 1.0 ps at tt (CI run of the loop bench, transistors). We first read the mean as a static offset of the pump, because the pump bench reads +9.1 ps of lock offset at ss. The phase error at each reference edge shows otherwise: it falls from 280 ps at 30 ns to 142 ps at 100 ns and 6 ps at 250 ns, a tail with a time constant near 80 ns, while vctrl creeps from 336 to 339.4 mV. That is the loop's slow pole near the filter's zero, 1/(R C1) = 86 ns at ss with both passives 20 % high. The start at the middle preset leaves band 7 3.1 % slow, the C1 node must move by 7 mV, and the pump can only move it in proportion to the phase error, so the area under the tail is fixed by C1 and the tail decays with R C1. The model shows the same tail (32 ps over the last 20 cycles at 250 ns). C1 went from 15.7 to 9.4 pF, which puts the zero at about fc/3.6 instead of fc/6. In the model with the earlier runs' parameters and C1 scaled, the least phase margin falls from 67.5 to 59.1 deg (ff), 68.1 to 64.8 deg (ss) and 71.5 to 65.6 deg (tt), and the bandwidth stays within 15.0 to 19.5 MHz. On transistors the ss run now reads 5.6 ps with a mean of -4.8 ps and settles in 136 ns, and ff reads 1.8 ps (loop bench, ``signoff sim``). C1's area falls by 40 %.
 
