@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8998dd5 (`signoff run signoff/gyrel.toml` whole, 2026-12-22), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. Nothing is drawn as layout yet, so no figure comes from extraction. Where a row is judged at both temperature ends, the worse end is given. The schematics were redrawn with wires after that run with their netlists unchanged, device by device.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8c6a568 (`signoff run signoff/gyrel.toml` whole, 2026-12-22), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. Nothing is drawn as layout yet, so no figure comes from extraction. Where a row is judged at both temperature ends, the worse end is given.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -20,12 +20,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 89
 | Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.4 % | 69.7 % |
 | Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.39 % | 1.98 % | 1.31 % |
 | Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.14 % | 6.52 % | 5.36 % |
-| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.80 % | 0.87 % | 0.97 % |
+| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.80 % | 0.87 % | 0.99 % |
 | Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.57 ps | 5.60 ps | 1.83 ps |
 | Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.80 ps | 6.05 ps | 4.41 ps |
 | Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -94.9 dBc | -61.2 dBc | -91.4 dBc |
 | Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.41 mW | | |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 4.8 % | 4.9 % | 3.0 % |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 4.8 % | 5.1 % | 3.0 % |
 | Model against transistors, step (stretch) | loop, model and transistors | 20 % | 15.7 % | 10.5 % | 5.9 % |
 | Static phase error (stretch, missed) | loop, transistors | 3 ps | 3.55 ps | 4.75 ps | 1.83 ps |
 | Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 6.32 ps | 6.96 ps | 2.49 ps |
@@ -46,19 +46,19 @@ The three faults were caught in the same run: the logic's lock without the runni
 
 ## Simulation cost
 
-The same `.ci/run` took 35 minutes on 8 cores and 197 CPU-minutes (user and system time of the whole run), over the budget of 180 CPU-minutes. On 2 cores it would take about 100 minutes. An earlier run on a slower machine took 68 minutes and 347 CPU-minutes for nearly the same benches, so these figures depend on the machine. CPU seconds of each bench's ngspice runs, from the benches' own records in that run:
+The same `.ci/run` took 32 minutes on 8 cores and 179 CPU-minutes (user and system time of the whole run), against the budget of 180 CPU-minutes. On 2 cores it would take about 90 minutes. The run before it, on the same machine with the same benches and other jobs beside it, took 35 minutes and 197 CPU-minutes, and an earlier run on a slower machine 68 minutes and 347 CPU-minutes, so the budget is met only at its edge. CPU seconds of each bench's ngspice runs, from the benches' own records in that run:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1620 | 1513 | 1729 |
-| vco (-40 C and 125 C) | 339 + 313 | 347 + 312 | 407 + 315 |
-| psj (-40 C and 125 C) | 402 + 396 | 408 + 408 | 404 + 407 |
-| model | 250 | 231 | 334 |
-| pump | 150 | 141 | 147 |
-| logic (no corner) | 39 | | |
-| faults: pump servo input (pump bench) | 124 | 118 | 131 |
-| faults: filter resistor (model bench) | 212 | 192 | 273 |
-| faults: logic (no corner) | 39 | | |
+| loop | 1473 | 1318 | 1500 |
+| vco (-40 C and 125 C) | 329 + 301 | 347 + 312 | 397 + 314 |
+| psj (-40 C and 125 C) | 341 + 332 | 353 + 338 | 363 + 364 |
+| model | 228 | 211 | 318 |
+| pump | 141 | 127 | 151 |
+| logic (no corner) | 35 | | |
+| faults: pump servo input (pump bench) | 113 | 106 | 133 |
+| faults: filter resistor (model bench) | 200 | 177 | 269 |
+| faults: logic (no corner) | 29 | | |
 
 The loop bench is the longest, about 15 minutes of wall time a corner, so its `minutes` stays at 100 to leave room for a slower machine.
 
