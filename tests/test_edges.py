@@ -64,3 +64,21 @@ def test_bad_edges_raise():
         tie_pp([0, 1e-9])
     with pytest.raises(ValueError, match="increasing"):
         tie_pp([0, 2e-9, 1e-9, 3e-9])
+
+
+def test_cubic_crossings_of_a_coarse_sine():
+    # 50 samples a cycle: linear crossings of a sine at 0.3 sit about 0.1 ps off, the cubic's far less
+    t, v = sine(points=50)
+    exact = (np.arange(20) + np.arcsin(0.3) / (2 * np.pi)) * PERIOD
+    linear = crossings(t, v, 0.3, "rise")
+    cubic = crossings(t, v, 0.3, "rise", cubic=True)
+    assert np.max(np.abs(linear - exact)) > 20 * np.max(np.abs(cubic - exact))
+    assert np.max(np.abs(cubic - exact)) < 2e-15
+    fall = crossings(t, v, 0.3, "fall", cubic=True)
+    assert np.allclose(fall, (np.arange(20) + 0.5 - np.arcsin(0.3) / (2 * np.pi)) * PERIOD, rtol=0, atol=2e-15)
+
+
+def test_cubic_crossings_at_the_record_ends_fall_back_to_linear():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([-1.0, 1.0, 3.0])
+    assert crossings(t, v, 0.0, cubic=True) == pytest.approx([0.5])
