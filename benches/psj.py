@@ -8,7 +8,7 @@ import numpy as np
 
 from bench import SimulationFailed, corner, finish, preset_scale, print_figures, start, transient
 from gyrel import edges, rawfile, tuning
-from vco import FASTEST_GHZ, PRESETS, TARGETS, circuit, segment, start_point, step_for, sweep_runs
+from vco import PRESETS, TARGETS, circuit, fastest_frequency, segment, start_point, step_for, sweep_runs
 
 RIPPLE_VOLTS = 20e-3
 RIPPLE_HZ = 100e6
@@ -35,7 +35,7 @@ def search(setup):
     ring's sensitivity there from three levels of that band."""
     middle = PRESETS[1] * preset_scale(setup)
     schedule = [(band, middle, segment(setup, band, middle, False)) for band in range(8)]
-    points = sweep_runs(setup, [("search", schedule, step_for(0.75 * FASTEST_GHZ.get(setup["name"], 15.0) * 1e9))])
+    points = sweep_runs(setup, [("search", schedule, step_for(0.75 * fastest_frequency(setup)))])
     middles = [point.frequency for point in points]
     if not all(np.isfinite(middles)):
         raise SimulationFailed("the ring stopped in a band at the middle preset")

@@ -71,9 +71,11 @@ CIRCUIT = [
 ]
 
 # Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and
-# band 7 at 0.45 V at the faster one. A point that the estimate leaves too short is run again.
+# the saturated ring in band 7 at -40 and at 125 C, about 12 % over band 7 at 0.45 V (tt 12.4 and
+# 9.8 GHz, ss 11.2 and 8.8, ff 13.2 and 10.4). A point that the slow estimate leaves too short is run
+# again, and the bench prints the fewest steps a cycle that any point got.
 SLOWEST_GHZ = {"tt": 1.3, "ss": 0.9, "ff": 1.6}
-FASTEST_GHZ = {"tt": 13.5, "ss": 11.0, "ff": 16.5}
+FASTEST_GHZ = {"tt": (13.9, 11.0), "ss": (12.6, 9.8), "ff": (14.8, 11.7)}
 
 
 class Point:
@@ -206,6 +208,15 @@ def band_schedule(setup, bands, levels, estimate=None):
             frequency = estimate(band, level) if estimate else None
             schedule.append((band, level, segment(setup, band, level, position == 0 and index > 0, frequency)))
     return schedule
+
+
+def fastest_frequency(setup):
+    """The step's frequency estimate at this corner and temperature, linear in temperature between the
+    two ends; an unknown corner gets 15 GHz."""
+    cold, hot = FASTEST_GHZ.get(setup["name"], (15.0, 15.0))
+    share = (min(max(setup["temp"], TEMPERATURE_ENDS[0]), TEMPERATURE_ENDS[1]) - TEMPERATURE_ENDS[0]) / (
+        TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
+    return (cold + share * (hot - cold)) * 1e9
 
 
 def segment_frequency(setup, band, vctrl):
@@ -444,7 +455,7 @@ def main():
             schedule = band_schedule(setup, bands, LEVELS)
             if number == len(BAND_GROUPS) - 1:
                 schedule.append((7, setup["vdd"], segment(setup, 7, 0.45, True)))
-            top = FASTEST_GHZ.get(setup["name"], 15.0) * 1e9 * 1.13 ** (max(bands) - 7)
+            top = fastest_frequency(setup) * 1.13 ** (max(bands) - 7)
             runs.append((f"bands{number}", schedule, step_for(top)))
         points = sweep_runs(setup, runs)
         saturated = points.pop()
