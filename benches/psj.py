@@ -127,6 +127,8 @@ def main():
         print(f"psj: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
+    for name, seconds in setup["cpu_s"].items():
+        print(f"{name}_cpu_s = {seconds:.0f}")
     print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
     return 0
 
