@@ -15,7 +15,13 @@ RIPPLE_HZ = 100e6
 # Two periods of the ripple after the start has settled: the steady state repeats each period, and the
 # second shows that it does.
 RIPPLE_PERIODS = 2
-STEPS_PER_CYCLE = 200
+# The TIE here is deterministic, so the ripple runs take 100 steps a cycle instead of the 200 for random
+# jitter, and read crossings from a cubic through four samples. At tt, at both lock points and both
+# temperature ends, this reads within 0.01 ps of 200 steps at clk_buf and 0.05 ps at clkout. At 50 steps
+# clk_buf at 3.2 GHz, -40 C read 0.15 ps high and clkout 0.79 ps high. There the 13 to 24 ps edges span
+# two to four steps of 6.25 ps, and the integration error moves each edge by an amount that depends on
+# where it falls between steps.
+STEPS_PER_CYCLE = 100
 SEARCH_LEVELS = (0.25, 0.35, 0.45)
 # The run starts from an operating point with the ring stopped, and vreg settles for several ns after
 # the ring starts. Read from 3 ns over three periods, the TIE at tt, 125 C, 6.4 GHz was 6.31 ps, of
@@ -79,7 +85,7 @@ def read_ripple(setup, plot):
     level = setup["vdd"] / 2
     figures = {}
     for net in ("clk_buf", "clkout"):
-        rises = edges.crossings(time, plot.vector(f"v({net})"), level, "rise")
+        rises = edges.crossings(time, plot.vector(f"v({net})"), level, "rise", cubic=True)
         rises = rises[(rises >= begin) & (rises <= end)]
         if rises.size < 50:
             raise SimulationFailed(f"{net} has {rises.size} edges over the ripple periods")

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import psj  # noqa: E402
+from gyrel import edges  # noqa: E402
 
 VDD = 0.7
 RING_HZ = 6.4e9
@@ -49,6 +50,42 @@ def test_known_modulation():
     assert len(figures["periods"]) == psj.RIPPLE_PERIODS
     assert figures["periods"][0] == pytest.approx(figures["periods"][-1], rel=0.03)
     assert figures["rejection_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def sharp_plot(tie_amplitude, frequency):
+    """clk_buf and clkout at the 3.2 GHz lock point's step, with edges of about 13 ps (10 to 90 %) as
+    the ring's buffers give, crossing vdd/2 below the middle of each edge, and moved by tie_amplitude
+    at 100 MHz."""
+    tstop = psj.SETTLE_NS * 1e-9 + psj.RIPPLE_PERIODS / psj.RIPPLE_HZ + 0.2e-9
+    time = np.arange(0.0, tstop, 1 / (psj.STEPS_PER_CYCLE * 3.2e9))
+    tone = np.sin(2 * np.pi * psj.RIPPLE_HZ * time)
+    sharpness = 2.2 / (2 * np.pi * frequency * 13e-12)
+    clock = VDD / 2 * (1.3 + np.tanh(sharpness * np.sin(2 * np.pi * frequency * (time + tie_amplitude * tone))))
+    vectors = {"v(clk_buf)": clock, "v(clkout)": clock, "v(vdd)": VDD + 10e-3 * tone, "v(vreg)": 0.45 + 1e-3 * tone}
+    return Plot(time, vectors)
+
+
+def test_sharp_edges_off_the_step_grid_read_flat():
+    # The ring runs a little off the step grid, so each edge falls at another phase of the steps. At
+    # 100 steps a cycle linear crossings read 0.13 ps here, the cubic's 0.035 ps.
+    figures = psj.read_ripple({"vdd": VDD}, sharp_plot(0.0, 0.995 * 3.2e9))
+    assert figures["clk_buf"] < 0.06e-12
+    assert figures["clkout"] < 0.06e-12
+
+
+def test_sharp_edges_read_the_modulation():
+    frequency = 0.995 * 3.2e9
+    figures = psj.read_ripple({"vdd": VDD}, sharp_plot(1.5e-12, frequency))
+
+    # exact edges: each crossing solves t + a sin(w t) = (n + phase) / f, by fixed-point iteration
+    phase = np.arcsin(np.arctanh(-0.3) / (2.2 / (2 * np.pi * frequency * 13e-12))) / (2 * np.pi)
+    exact = (np.arange(int(30e-9 * frequency)) + phase) / frequency
+    for _ in range(20):
+        exact = (np.arange(exact.size) + phase) / frequency - 1.5e-12 * np.sin(2 * np.pi * psj.RIPPLE_HZ * exact)
+    begin = psj.SETTLE_NS * 1e-9
+    window = exact[(exact >= begin) & (exact <= begin + psj.RIPPLE_PERIODS / psj.RIPPLE_HZ)]
+    assert figures["clk_buf"] == pytest.approx(edges.tie_pp(window), abs=0.06e-12)
+    assert figures["clk_buf"] > 3e-12
 
 
 def test_twice_the_modulation_reads_twice():
