@@ -741,6 +741,62 @@ TIE read while vreg settles
 
    Read again from the same tt run, the TIE was 2.93 ps from 8 to 28 ns and 2.89 ps from 13 to 33 ns, so the start had settled by 8 ns at tt. The bench now reads two ripple periods from 8 ns, the settle that its lock search already allows vreg after each step, and prints the TIE of each period on its own (``tie_first_period_*``, ``tie_last_period_*``). The runs are 15 % shorter. At ss, 125 C, 3.2 GHz the two periods still read 2.75 and 1.51 ps and the figure over both is 3.77 ps (psj bench, ``signoff sim`` at 2fdde67), so there the regulator is still settling at 8 ns (the rejection bench needed 30 ns at ss for the same reason) and the figure still holds part of the start. It reads high, which the row can bear. Every other run reads its two periods within 0.5 ps of each other.
 
+50 steps a cycle too coarse at 3.2 GHz
+   The ripple runs took 200 steps a ring cycle, most of the bench's CPU. A deterministic TIE may be read at 50 steps with crossings from a cubic through four samples, once it agrees with 200 steps within 0.1 ps at one corner. At tt, 50 steps read clk_buf's TIE at 3.2 GHz, -40 C 0.145 ps higher than 200 steps, so the bench now takes 100 steps and reads cubic crossings at clk_buf and clkout. All figures are peak-to-peak TIE in ps (psj bench, ``signoff sim signoff/gyrel.toml psj --corner tt``, schematic, transistors). The 200-step run is that of 520e743, read as the bench read it (linear crossings) and again offline with cubic crossings. The 50 and 100-step runs are the bench of e664b52 and the same bench with 50 steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output, lock point, temperature
+        - 200 steps, linear
+        - 200 steps, cubic
+        - 100 steps, cubic
+        - 50 steps, cubic
+      * - clk_buf, 3.2 GHz, -40 C
+        - 0.615
+        - 0.609
+        - 0.618 (+0.008)
+        - 0.754 (+0.145)
+      * - clk_buf, 6.4 GHz, -40 C
+        - 1.988
+        - 1.988
+        - 1.990 (+0.002)
+        - 1.989 (+0.001)
+      * - clk_buf, 3.2 GHz, 125 C
+        - 1.426
+        - 1.426
+        - 1.430 (+0.004)
+        - 1.436 (+0.010)
+      * - clk_buf, 6.4 GHz, 125 C
+        - 2.928
+        - 2.927
+        - 2.936 (+0.009)
+        - 2.937 (+0.010)
+      * - clkout, 3.2 GHz, -40 C
+        - 1.558
+        - 1.555
+        - 1.514 (-0.041)
+        - 2.349 (+0.794)
+      * - clkout, 6.4 GHz, -40 C
+        - 2.287
+        - 2.284
+        - 2.282 (-0.001)
+        - 2.299 (+0.015)
+      * - clkout, 3.2 GHz, 125 C
+        - 2.211
+        - 2.208
+        - 2.199 (-0.009)
+        - 2.243 (+0.035)
+      * - clkout, 6.4 GHz, 125 C
+        - 3.039
+        - 3.038
+        - 3.041 (+0.003)
+        - 3.025 (-0.012)
+
+   The differences are against 200 steps read with cubic crossings, so they are the step's own. Cubic and linear crossings of the 200-step runs differ by at most 0.006 ps, and of the 50-step runs by up to 0.11 ps. Each period of clk_buf on its own agrees within 0.05 ps at 100 steps, the most at 6.4 GHz, 125 C (2.217 and 2.288 ps against 2.261 and 2.293 ps). At 50 steps the 100 MHz part of clkout's TIE at 3.2 GHz, -40 C is unchanged (1.44 ps), but what is left after the 100 and 200 MHz parts grows from 0.24 to 1.22 ps peak to peak. The clock edges take 13 to 24 ps from 10 to 90 %, only two to four steps of 6.25 ps at 3.2 GHz, and the integration error moves each edge by an amount that depends on where it falls between steps. The ring also runs a little faster at each coarser step (3.195, 3.200 and 3.207 GHz at 3.2 GHz, 125 C for 200, 100 and 50 steps).
+
+   The bench took 403 and 406 CPU-s (-40 and 125 C) at 200 steps and 307 and 295 CPU-s at 100, from its ``cpu_s`` lines. These depend on the load that other work put on the machine, so the ripple runs at 125 C were also run again side by side from the benches' own decks: 95 and 202 CPU-s at 3.2 and 6.4 GHz at 200 steps, 51 and 102 at 100, and 29 and 61 at 50. 100 steps halves the ripple runs, about 145 CPU-s at each temperature end. The rest of the bench is the band search (33 to 44 CPU-s), the level run that solves the lock vctrl (75 to 122 CPU-s) and four operating points (under 1 CPU-s each), unchanged.
+
 Load step
 ---------
 
