@@ -166,6 +166,99 @@ Reference spur predicted from the pump's pulses
 
    The first prediction lies 6 to 40 dB above every simulated figure, and the second 2 to 20 dB above, except at ss, N = 16, where it is 11 dB under. The pump's current mismatch alone would move fdiv by only 0.05 to 0.35 ps, so most of each offset is not charge that the pump has to make up, and the leakage reading is an upper bound. Folded over the last 20 cycles, vctrl at tt swings 82 uV within each period but holds only 0.5 uV at 400 MHz, so its charge cancels within the pulse better still than the second reading assumes. The loop bench at tt at commit 9231fd5 (``make lock``, transistors) prints -55.2 and -75.5 dBc against -88.1 dBc at N = 16 (static offset -3.51 ps), and -66.4 and -87.1 dBc against -98.4 dBc at N = 8 (-1.80 ps).
 
+Half-reference cycle at ff, N = 8 from the time step (open in the bench)
+   In the acquisition at ff, N = 8 (band 0, code 15, locked at 317.6 mV) the loop settled into a cycle of two reference periods. The phase error read 3.4 and 4.4 ps on alternate edges, vctrl carried 54.7 uV at 200 MHz against 3.6 uV at 400 MHz, and clkout's rising edges carried -44.2 dBc at 200 MHz over the last 20 cycles (loop bench, ``signoff sim``, ff, fc5d465, transistors). The circuit does not cause it. The N = 8 runs take 50 steps of a 3.2 GHz cycle, 6.25 ps, so the lock pulses of 28 to 34 ps get five to seven time points, and in lock the grid fell on the pulse at two placements that took turns from one cycle to the next. The charge that each pulse left on the filter (C1 and C2, read from vctrl and the C1 node a period apart) then alternated between +34 and -36 aC. The pump's 10.5 uA over the 0.9 ps between the two phase errors accounts for only 9.5 aC of that, and with the opposite sign, because the cycle with the larger phase error delivered less charge. The same deck with a step of 3.125 ps, which the N = 16 runs already use, settles smoothly and reads -107.9 dBc at 200 MHz, and with 1.5625 ps it reads -103.0 dBc.
+
+   The design review named the pump's servo, the dividers at divide by 4 and the PFD's reset as candidates. Each run below is a copy of the bench's deck with more nodes saved, at 6.25 ps unless it says otherwise, read over the same last 20 cycles. The sideband comes from clkout's rising edges through ``spur_from_edges``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copy of the ff, N = 8 deck
+        - Phase error on alternate edges
+        - Sideband at 200 MHz
+        - CPU
+      * - As the bench runs it
+        - 3.42 and 4.32 ps
+        - -44.2 dBc
+        - 591 s
+      * - Servo's hold switches and their dummies kept open from 150 ns
+        - 4.00 and 4.18 ps
+        - -58.2 dBc
+        - 578 s
+      * - Ideal follower of vctrl in place of the off-branch buffer's output
+        - 3.41 and 4.31 ps
+        - -44.4 dBc
+        - 544 s
+      * - Off-branch buffer's input fed from an ideal copy of vctrl
+        - 4.25 and 3.44 ps
+        - -45.0 dBc
+        - 539 s
+      * - Breakpoints every 10 ps through each pulse
+        - 3.41 and 3.42 ps
+        - -79.5 dBc (-48.8 dBc at 400 MHz)
+        - 462 s
+      * - Step of 3.125 ps
+        - 3.06 and 3.07 ps
+        - -107.9 dBc
+        - 768 s
+      * - Step of 1.5625 ps
+        - 3.42 and 3.43 ps
+        - -103.0 dBc
+        - 1243 s
+
+   The servo takes no part. Its gate moved by 1 uV between alternate cycles, where the damping node on C64 moved by 0.19 mV and vctrl by 0.04 mV. With the pump, PFD and bias cell alone at ff, code 15, vctrl held at 317.6 mV and lock-like pulses 3.9 ps apart, the gate's error after its power-up slew fell from 1.65 to 0.17 to 0.02 mV on successive reference edges, so the servo's loop sampled at the reference has a gain of +0.1 a period at this bias. A cycle of two periods would need -1. Keeping the servo's switches open reduces the cycle only because the off branch then drifts away from vctrl and changes the pulses' charge sharing. The off-branch buffer rings at about 8 GHz for 1 ns after each pulse, but an ideal follower in its place leaves the cycle as it was. The dividers and the PFD were not tried on their own, because halving the step ends the cycle with both of them unchanged.
+
+   Breakpoints through each pulse give the pulses fine steps for less CPU time, and the phase error settles where it does at 1.5625 ps, but the ring then runs on an uneven grid that repeats every reference period. Its edges then carry a false sideband of -48.8 dBc at 400 MHz (-49.5 dBc with crossings from a cubic), so that was dropped. The loop bench must run N = 8 at the 3.125 ps step of N = 16. That makes the N = 8 acquisition cost 30 to 65 % more CPU time, about 4 CPU-minutes a corner (table below; the machine was shared, so the figures vary by some 15 %). The locked phase error at ff, N = 8 then reads 3.14 ps worst over the last 20 cycles instead of 4.42 ps, still drifting by 0.23 ps over the window (3.48 ps at 1.5625 ps). At tt and ss, N = 8 shows no cycle at either step, and the finer step moves the phase error by 0.5 to 0.7 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - N = 8
+        - Step
+        - Worst phase error, last 20 cycles
+        - 200 MHz at clkout
+        - 400 MHz at clkout
+        - CPU of the N = 8 run
+      * - tt
+        - 6.25 ps
+        - 1.87 ps
+        - -131.9 dBc
+        - -110.7 dBc
+        - 421 s
+      * - tt
+        - 3.125 ps
+        - 2.37 ps
+        - -124.9 dBc
+        - -102.9 dBc
+        - 648 s
+      * - ss
+        - 6.25 ps
+        - 6.52 ps
+        - -109.6 dBc
+        - -87.9 dBc
+        - 379 s
+      * - ss
+        - 3.125 ps
+        - 7.24 ps
+        - -103.2 dBc
+        - -87.3 dBc
+        - 627 s
+      * - ff
+        - 6.25 ps
+        - 4.42 ps
+        - -44.2 dBc
+        - -67.2 dBc
+        - 591 s
+      * - ff
+        - 3.125 ps
+        - 3.14 ps
+        - -107.9 dBc
+        - -89.5 dBc
+        - 768 s
+
+   The 6.25 ps rows at tt and ss are the loop bench's own runs (``signoff sim``, fc5d465, transistors). The 3.125 ps rows rerun those decks with only the step changed, and the ff rows are the copies with more nodes saved. Every sideband is read from clkout's rising edges over the last 20 reference cycles with ``spur_from_edges``. At ss the tail is still moving by 0.05 ps a cycle at the end of the window at both steps (design review, P5).
+
 Model bench
 -----------
 
