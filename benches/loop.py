@@ -9,10 +9,10 @@ import numpy as np
 import model_blocks as blocks
 import model_measure as measure
 import model_noise as noise_runs
-import ripple
+import ripple as ripple_reading
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, finish,
-                   operating_start, print_figures, pwl, simulate, stage, start)
-from gyrel import compare, edges, power, rawfile, rules, spur
+                   operating_start, print_figures, stage, start)
+from gyrel import compare, edges, power, rawfile, rules, settling, spur
 from gyrel.parameters import CornerParameters
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
@@ -30,6 +30,19 @@ HOLD_NS = 10.0
 ACQUIRE_NS = {16: 230.0, 8: 230.0}
 # the reference's first rising edge; the divider's phase at release is whatever the power-up leaves
 REFERENCE_OFFSET_NS = 1.0
+
+# The static error is where an exponential through the last 24 cycles is heading, because at ss the
+# last 20 cycles still drift. Over 40 cycles the N = 16 tail at ss still holds a faster part from its
+# swing through zero, and one exponential leaves 0.35 ps rms where over 24 it leaves 0.013 ps.
+TAIL_CYCLES = 24
+HALF_REFERENCE = FREF / 2
+
+# The N = 16 run goes on in lock after its acquisition with 20 mV peak to peak at 100 MHz on vdd,
+# from the acquisition's end. The jitter here is deterministic, so the run keeps 50 steps a cycle and
+# reads clk_buf and clkout by cubic crossings.
+RIPPLE_RATIO = 16
+RIPPLE_SETTLE_NS = 20.0
+RIPPLE_PERIODS = 3
 
 
 # the logic's choices from counts
@@ -139,22 +152,38 @@ def model_parameters(setup, plan):
 
 def acquisition_deck(setup, ratio, band, code, frequency):
     """Hold asserted at the middle preset with the pump idle, then hold released and cp_en asserted on
-    a reference edge, the reference at its own phase. frequency is the band's at the middle preset."""
+    a reference edge, the reference at its own phase. frequency is the band's at the middle preset.
+
+    At N = 16 the run goes on after the acquisition's end with the ripple on vdd, through a settle
+    and the ripple's reading window. Returns the deck, the release, the acquisition's end, the stop
+    time and the reading window (None at N = 8).
+    """
     length = (HOLD_NS + ACQUIRE_NS[ratio]) * 1e-9
+    ripple = window = None
+    if ratio == RIPPLE_RATIO:
+        length += (RIPPLE_SETTLE_NS + 1) * 1e-9 + RIPPLE_PERIODS / ripple_reading.RIPPLE_HZ
     reference = REFERENCE_OFFSET_NS * 1e-9 + np.arange(int(length * FREF) + 2) / FREF
 
     # cp_en rises half a period before a reference edge, as the logic's flop would set it
     release = reference[np.searchsorted(reference, HOLD_NS * 1e-9)] - 0.5 / FREF
-    tstop = release + ACQUIRE_NS[ratio] * 1e-9
+    acquired = release + ACQUIRE_NS[ratio] * 1e-9
+    tstop = acquired
+    saves = ("v(ref)", "v(fdiv)", "v(cp_en)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
+    if ratio == RIPPLE_RATIO:
+        begin = acquired + RIPPLE_SETTLE_NS * 1e-9
+        window = (begin, begin + RIPPLE_PERIODS / ripple_reading.RIPPLE_HZ)
+        tstop = window[1] + 0.5e-9
+        ripple = (ripple_reading.RIPPLE_VOLTS, ripple_reading.RIPPLE_HZ, acquired)
+        saves += ("v(xcore.clk_buf)",)
 
     codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1,
              "hold": [(0.0, 1), (release, 0)], "en": 1, "cp_en": [(0.0, 0), (release, 1)]}
     core = core_text(setup["behavioural"])
     start = operating_start(setup, f"lock_n{ratio}_op", core, codes, frequency)
     step = 1 / (TARGETS[ratio] * STEPS_PER_CYCLE)
-    saves = ("v(ref)", "v(fdiv)", "v(cp_en)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
-    text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, step, core, reference[reference < tstop], saves)
-    return text, release, tstop
+    text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, step, core, reference[reference < tstop], saves,
+                     ripple=ripple)
+    return text, release, acquired, tstop, window
 
 
 def judge_lock(setup, plot, release, ratio, gain, parameters, pump):
@@ -174,12 +203,18 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump):
     counted = np.count_nonzero((fdiv > window[0] - 0.5 / FREF) & (fdiv <= window[1] - 0.5 / FREF))
     if counted != LAST_CYCLES:
         raise SimulationFailed(f"lock_n{ratio}: {counted} divider edges against {LAST_CYCLES} reference edges in the last window")
-    output = edges.crossings(time, plot.vector("v(clkout)"), vdd / 2, "rise")
-    output = output[(output > window[0]) & (output <= window[1])]
+    rising = edges.crossings(time, plot.vector("v(clkout)"), vdd / 2, "rise", cubic=True)
+    output = rising[(rising > window[0]) & (rising <= window[1])]
     target = ratio * FREF
     if len(output) < 2 or abs((len(output) - 1) / (output[-1] - output[0]) / target - 1) > 1e-3:
         raise SimulationFailed(f"lock_n{ratio}: clkout does not run at {target / 1e9:g} GHz in the last window")
 
+    # clkout's edges over exactly the last 20 reference periods, one more edge closing the last
+    first = np.flatnonzero(rising > window[0])[0]
+    spanned = rising[first:first + LAST_CYCLES * ratio + 1]
+    if len(spanned) != LAST_CYCLES * ratio + 1:
+        raise SimulationFailed(f"lock_n{ratio}: clkout stops before the end of the last window")
+    tail = settling.settled_error(ref, errors, TAIL_CYCLES, 1 / FREF)
 
     # settled from the reference edge after the last one outside 10 ps
     outside = np.flatnonzero(np.abs(errors) > LOCK_LIMIT)
@@ -194,10 +229,16 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump):
         "fout_ghz": (len(output) - 1) / (output[-1] - output[0]) / 1e9,
         "first_error_ps": errors[0] * 1e12,
         "lock_error_ps": np.max(np.abs(last)) * 1e12,
-        "static_error_ps": abs(np.mean(last)) * 1e12,
+        "static_error_ps": abs(tail["final_s"]) * 1e12,
+        "static_error_last20_ps": abs(offset) * 1e12,
         "static_offset_ps": offset * 1e12,
+        "static_offset_settled_ps": tail["final_s"] * 1e12,
+        "static_error_tau_ns": tail["tau_s"] * 1e9,
+        "static_error_fit_rms_ps": tail["rms_s"] * 1e12,
+        "lock_drift_ps_per_cycle": settling.drift_per_cycle(errors, LAST_CYCLES) * 1e12,
         "settle_ns": settle * 1e9,
         "spur_dbc": spur.spur_from_ripple(time[inside], plot.vector("v(xcore.vctrl)")[inside], FREF, gain),
+        "half_ref_spur_dbc": spur.spur_from_edges(spanned, HALF_REFERENCE),
         "spur_predicted_dbc": spur.predicted_spur_dbc(spur.pump_pulses(*pump, p.pfd_reset_s, offset),
                                                       FREF, p.r_ohm, p.c1_f, p.c2_f, gain),
         "spur_predicted_on_time_dbc": spur.predicted_spur_dbc(spur.pump_pulses(*pump, p.pfd_reset_s, offset, True),
@@ -223,56 +264,10 @@ def slope_gain(curve, frequency):
 
 # the locked loop with supply ripple
 
-# The jitter here is deterministic, so the run keeps 50 steps a cycle, the rule for frequency, rather
-# than the 200 of the random-jitter runs. At tt, clk_buf crossings found by a cubic through four samples
-# differ from the linear ones by at most 0.04 ps.
-RIPPLE_PROBE_NS = 8.0
-# The run starts at the vctrl where the N = 16 acquisition ended in lock. The vctrl solved from the
-# held-vctrl curve was up to 1.7 mV off at ss, and the loop was still pulling in with a mean phase
-# error of 35 ps through the ripple window. The pump still starts 30 ns ahead of the ripple.
-RIPPLE_SETTLE_NS = 30.0
-RIPPLE_PERIODS = 3
-
-
-def ripple_deck(setup, band, vctrl, code, frequency):
-    """The core started in lock at N = 16 (vctrl and the C1 node at the vctrl where the acquisition
-    locked, bias, pump and regulator at their operating point), the pump enabled 1 ns before a divider edge with the
-    reference on that edge, then 20 mV peak to peak at 100 MHz on vdd with a clean reference.
-
-    The divider's phase is found by a short run of the same deck with the pump off, which the main
-    run repeats exactly up to that point.
-    """
-    ratio = 16
-    codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1, "hold": 0, "en": 1, "cp_en": 0}
-    held = core_text(setup["behavioural"], pwl([(0.0, vctrl)]))
-    initial = operating_start(setup, "ripple_op", held, codes, frequency)
-    core = core_text(setup["behavioural"])
-    step = 1 / (TARGETS[ratio] * STEPS_PER_CYCLE)
-
-    tstop = RIPPLE_PROBE_NS * 1e-9
-    probe = simulate(setup, "ripple_probe", core_deck(setup, "ripple_probe", codes, initial, tstop, step, core,
-                                                     saves=("v(fdiv)",)), tstop)
-    fdiv = edges.crossings(probe.time, probe.vector("v(fdiv)"), setup["vdd"] / 2, "rise", required=False)
-    fdiv = fdiv[fdiv > tstop / 2]
-    if not len(fdiv):
-        raise SimulationFailed("ripple_probe: no divider edge in the second half of the probe")
-
-    first = fdiv[-1]
-    codes["cp_en"] = [(0.0, 0), (first - 1e-9, 1)]
-    ripple_start = first + RIPPLE_SETTLE_NS * 1e-9
-    window = (ripple_start, ripple_start + RIPPLE_PERIODS / ripple.RIPPLE_HZ)
-    tstop = window[1] + 0.5e-9
-    reference = first + np.arange(-int(first * FREF), int((tstop - first) * FREF) + 2) / FREF
-    reference = reference[(reference > 0.1e-9) & (reference < tstop)]
-    saves = ("v(ref)", "v(fdiv)", "v(xcore.clk_buf)", "v(clkout)", "v(xcore.vctrl)", "v(xcore.vreg)")
-    text = core_deck(setup, "ripple", codes, initial, tstop, step, core, reference, saves,
-                     ripple=(ripple.RIPPLE_VOLTS, ripple.RIPPLE_HZ, ripple_start))
-    return text, window, tstop, saves
-
-
-def ripple_figures(setup, plot, window, saves):
-    waves = {name.removeprefix("v(xcore.").removeprefix("v(").rstrip(")"): plot.vector(name) for name in saves}
-    return ripple.ripple_figures(plot.time, waves, window, setup["vdd"])
+def ripple_figures(setup, plot, window):
+    names = ("ref", "fdiv", "xcore.clk_buf", "clkout", "xcore.vctrl", "xcore.vreg")
+    waves = {name.removeprefix("xcore."): plot.vector(f"v({name})") for name in names}
+    return ripple_reading.ripple_figures(plot.time, waves, window, setup["vdd"])
 
 
 def model_comparison(parameters, band, ratio, code, errors, vctrl0):
@@ -304,20 +299,24 @@ def main():
         plan, figures = choose(setup)
         print_figures(figures)
 
-        # N = 16 and N = 8 side by side with the model's block runs, then the ripple run from where
-        # N = 16 locked
-        stage(setup, "acquisition at N = 16 and N = 8 on transistors, block runs for the model beside it")
+        # N = 16 and N = 8 side by side with the model's block runs; N = 16 goes on with ripple on vdd
+        stage(setup, "acquisition at N = 16 and N = 8 on transistors, then ripple at N = 16, "
+                     "block runs for the model beside it")
         runs = {}
         for ratio in TARGETS:
-            text, release, tstop = acquisition_deck(setup, ratio, plan[ratio]["band"], plan[ratio]["code"],
-                                                    plan[ratio]["curve"][1]["frequency"])
-            runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, tstop)
+            text, release, acquired, tstop, window = acquisition_deck(
+                setup, ratio, plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["curve"][1]["frequency"])
+            runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, acquired, tstop, window)
         parameters, pump = model_parameters(setup, plan)
         parameters.save(setup["folder"] / "parameters.json")
 
-        agreement = {}
-        for ratio, (started, release, tstop) in runs.items():
-            plot = finish(setup, started, tstop)
+        agreement, rippled = {}, {}
+        for ratio, (started, release, acquired, tstop, window) in runs.items():
+            whole = finish(setup, started, tstop)
+            # lock figures only from the acquisition, before the ripple starts
+            plot = whole.until(acquired)
+            if window:
+                rippled = ripple_figures(setup, whole, window)
             vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
             lock, errors = judge_lock(setup, plot, release, ratio, gain, parameters, pump[plan[ratio]["code"]])
             lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9,
@@ -328,17 +327,12 @@ def main():
             prefix = "" if ratio == 16 else f"n{ratio}_"
             print_figures({prefix + name: value for name, value in lock.items()})
             print_figures({f"n{ratio}_{name}": value for name, value in agreement[ratio].items()})
-            if ratio == 16:
-                stage(setup, "locked run at N = 16 with supply ripple")
-                text, window, ripple_stop, ripple_saves = ripple_deck(
-                    setup, plan[16]["band"], lock["vctrl_locked_mv"] / 1e3, plan[16]["code"], TARGETS[16])
-                rippled = start(setup, "ripple", text)
 
         # the rows hold the worse of the two ratios
         print_figures({name: max(found[name] for found in agreement.values())
                        for name in ("model_bw_error_pct", "step_error_pct")})
 
-        print_figures(ripple_figures(setup, finish(setup, rippled, ripple_stop), window, ripple_saves))
+        print_figures(rippled)
     except (SimulationFailed, rawfile.RawFileError, measure.MeasurementError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

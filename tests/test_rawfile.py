@@ -87,3 +87,15 @@ def test_missing_or_foreign_file_raises(tmp_path):
         rawfile.read(tmp_path / "missing.raw")
     with pytest.raises(RawFileError, match="not an ngspice raw file"):
         rawfile.read(DECK)
+
+
+def test_cut_transient(raw):
+    plot = plot_named(raw, "Transient Analysis")
+    cut = plot.until(2e-9)
+    assert cut.time[-1] <= 2e-9 < plot.time[cut.points]
+    assert np.array_equal(cut.vector("out"), plot.vector("out")[:cut.points])
+    assert plot.until(1.0).points == plot.points
+    with pytest.raises(ValueError, match="starts at"):
+        plot.until(-1e-9)
+    with pytest.raises(KeyError, match="not time"):
+        plot_named(raw, "AC Analysis").until(1.0)

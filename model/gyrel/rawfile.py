@@ -67,6 +67,14 @@ class Plot:
             raise KeyError(f"plot {self.name!r} has scale {self.variables[0]!r}, not time")
         return self.scale
 
+    def until(self, stop):
+        """A transient plot cut after the last point at or before stop (s)."""
+        time = self.time
+        if not time[0] <= stop:
+            raise ValueError(f"plot {self.name!r} starts at {time[0]:g} s, after {stop:g} s")
+        keep = int(np.searchsorted(time, stop, side="right"))
+        return Plot(self.title, self.name, self.variables, self._data[:, :keep].copy())
+
 
 def _line(path, content, position):
     if position >= len(content):
