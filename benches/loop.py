@@ -41,7 +41,7 @@ HALF_REFERENCE = FREF / 2
 # from the acquisition's end. The jitter here is deterministic, so the run keeps 50 steps a cycle and
 # reads clk_buf and clkout by cubic crossings.
 RIPPLE_RATIO = 16
-RIPPLE_SETTLE_NS = 20.0
+RIPPLE_SETTLE_NS = 10.0
 RIPPLE_PERIODS = 3
 
 
