@@ -41,6 +41,9 @@ HALF_REFERENCE = FREF / 2
 # from the acquisition's end. The jitter here is deterministic, so the run keeps 50 steps a cycle and
 # reads clk_buf and clkout by cubic crossings.
 RIPPLE_RATIO = 16
+# The tone's start steps clk_buf's phase by about -4 ps at ss, decaying in about 4 ns, and the reading
+# fits that step out. At ss clk_buf reads 4.625 ps after 10 ns, and 4.603 ps after 110 ns on the same
+# deck run 110 ns longer, but 4.967 ps after 5 ns (loop bench, signoff sim, ss, transistors, 6f82a64).
 RIPPLE_SETTLE_NS = 10.0
 RIPPLE_PERIODS = 3
 

@@ -166,6 +166,51 @@ Reference spur predicted from the pump's pulses
 
    The first prediction lies 6 to 40 dB above every simulated figure, and the second 2 to 20 dB above, except at ss, N = 16, where it is 11 dB under. The pump's current mismatch alone would move fdiv by only 0.05 to 0.35 ps, so most of each offset is not charge that the pump has to make up, and the leakage reading is an upper bound. Folded over the last 20 cycles, vctrl at tt swings 82 uV within each period but holds only 0.5 uV at 400 MHz, so its charge cancels within the pulse better still than the second reading assumes. The loop bench at tt at commit 9231fd5 (``make lock``, transistors) prints -55.2 and -75.5 dBc against -88.1 dBc at N = 16 (static offset -3.51 ps), and -66.4 and -87.1 dBc against -98.4 dBc at N = 8 (-1.80 ps).
 
+Ripple run reading the tail of its own start
+   The ripple run started the core in lock from an operating point and enabled the pump 30 ns ahead of the ripple, so its reading window still held the tail of that start. In the design review's runs at ff (Design review, section Review of the built specification, P3) a fit of a tone plus a decaying step gave a steady TIE of 3.1 ps at clk_buf where the bench's reading gave 10.3 ps. At ss the step is smaller: read again with the fit below, the run's 5.60 ps becomes 5.34 ps, with a step of -3.9 ps decaying in 4.4 ns taken out. The run also cost a whole run of the core of its own. At ss its operating point, probe and run took 1, 25 and 288 CPU-s of the bench's 1593 (loop bench, ``signoff sim``, ss, transistors, fc5d465).
+
+   The separate run is gone. The N = 16 acquisition now goes on after its 20-cycle lock window, with 20 mV peak to peak at 100 MHz on vdd from the acquisition's end (230 ns after release), a settle of 10 ns and a reading window of three ripple periods. Every lock figure, the model's comparison included, is read on the run cut at the acquisition's end, and at ss they equal those of fc5d465 to the last printed digit. clk_buf and clkout are read by cubic crossings at 50 steps a cycle. Their TIE is fitted with an offset, a slope, the tone and its harmonics up to 800 MHz and an exponential whose time constant is fitted too, and the peak to peak is taken with the offset, the slope and the exponential removed (``settling.tie_without_step``). The bench also prints the plain reading (``ripple_tie_with_step_pp_ps``) and the step it took out. The fit also changes the reading of a steady tone. A tone that is not even about the window's middle leaks into the slope of the line that the plain reading fits, so over three periods a tone of 5 ps in the worst phase read 5.80 ps without any step, and 5.00 ps with the fit (offline, 64 edges a period).
+
+   The tone's start leaves its own step in the phase, about -4 ps at ss, decaying in about 4 ns. To check the settle, the run's N = 16 deck was run again with its stop time 110 ns later, which is the same deck up to the bench's stop time (1060 CPU-s), and read over three ripple periods after each settle (ss, transistors, 6f82a64):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settle after the tone's start
+        - TIE at clk_buf
+        - TIE at clkout
+        - Plain reading at clk_buf
+      * - 0 ns
+        - 5.308 ps
+        - 5.425 ps
+        - 5.591 ps
+      * - 5 ns
+        - 4.967 ps
+        - 5.066 ps
+        - 5.482 ps
+      * - 10 ns (the bench)
+        - 4.625 ps
+        - 4.858 ps
+        - 4.869 ps
+      * - 20 ns
+        - 4.624 ps
+        - 4.847 ps
+        - 4.755 ps
+      * - 110 ns
+        - 4.603 ps
+        - 4.819 ps
+        - 4.723 ps
+
+   The bench's own run at ss printed the same 4.625 ps (``loop_ripple``). At tt a run with a 20 ns settle read 3.846 ps, and the same run read over the window from 10 ns gives 3.845 ps (loop bench, ``signoff sim``, tt, da772b9). The reading window now sits on the acquisition's own slow tail (next note), so at ss ``ripple_lock_error_ps`` reads 8.18 ps with a mean of -5.38 ps, against 4.78 and -1.58 ps in the separate run. The N = 16 run now simulates 40.5 ns more than the acquisition, where the ripple run simulated a probe of 8 ns and 68.2 ns of its own after an operating point.
+
+Static error read on a drifting tail
+   At ss the last 20 cycles of the N = 16 acquisition still move by -0.16 ps a cycle, from -1.70 to -5.01 ps, so their mean of -3.71 ps is not where the loop settles (loop bench, ``signoff sim``, ss, transistors, fc5d465). The bench now fits the last 24 cycles with a final value, an exponential whose time constant is fitted too and a term that alternates from cycle to cycle (``settling.settled_error``), and ``static_error_ps``, which the stretch row reads, is that final value. At ss it gives -6.82 ps with a time constant of 48 ns and 0.012 ps rms left over. Over the last 40 cycles one exponential does not fit (0.35 ps rms), because the tail there still holds a faster part from the error's swing through zero. The fitted value still moves with the window (-7.26 ps over 16 cycles, -6.21 ps over 32), and two exponentials over 24 to 32 cycles give -7.7 to -8.1 ps, so the bench's figure is if anything small. The settle check's run above goes on from the same acquisition with the ripple on, and its mean over each ripple period reaches -6.57 ps 150 ns after the acquisition's end, still falling by 0.02 ps a period. At N = 8 the tail moves the other way, by 0.04 ps a cycle, and the fit gives -5.20 ps against a mean of -6.05 ps. At tt both tails are flat within 0.006 ps a cycle, and the fit gives -3.63 and -1.80 ps against means of -3.56 and -1.83 ps. We have not found which slow path sets the tail at ss. Over the last 40 ns vctrl moves by only 11 uV.
+
+   The bench prints the last window's drift (``lock_drift_ps_per_cycle``, ``n8_lock_drift_ps_per_cycle``), the fit's time constant and what it leaves, and the plain mean under ``static_error_last20_ps``. The lock rows still read the last 20 cycles.
+
+Sideband at half the reference
+   The reference spur's row reads vctrl at 400 MHz only, and at ff, N = 8 the design review found a limit cycle at 200 MHz that it cannot see (-44.1 dBc from clkout's edges). The bench now reads the sideband at 200 MHz from clkout's rising edges over the last 20 reference cycles of each acquisition (``half_ref_spur_dbc``, ``n8_half_ref_spur_dbc``, exactly 320 and 160 periods of clkout), and two rows of the project's own hold it at -60 dBc. The edges carry the phase alone, and a small phase modulation puts equal sidebands on either side of the carrier, so one figure stands for both. At tt it reads -103.9 dBc at N = 16 and -111.1 dBc at N = 8, and at ss -85.0 and -104.7 dBc.
+
 Model bench
 -----------
 

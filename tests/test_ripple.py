@@ -21,17 +21,19 @@ def clock(t, frequency, delay):
     return VDD / 2 * (1 + np.tanh(3 * np.sin(2 * np.pi * frequency * (t - delay))))
 
 
-def waves(tie_buf_ps, tie_out_ps, vctrl_mv, vreg_mv):
+def waves(tie_buf_ps, tie_out_ps, vctrl_mv, vreg_mv, step_ps=0.0):
     # uneven steps, as a transient gives them
     steps = np.random.default_rng(3).uniform(0.5e-12, 2e-12, 80000)
     t = np.cumsum(np.concatenate(([0], steps)))
     t = t[t < 110e-9]
     # A cosine over whole periods has no part along the fitted clock's slope, so tie_pp reads its full swing.
     ripple = np.cos(2 * np.pi * FM * t)
+    # the tail of the ripple's own start, decaying from before the window
+    step = step_ps * 1e-12 * np.exp(-np.maximum(t - START + 10e-9, 0) / 8e-9)
     return t, {
         "ref": clock(t, FREF, 0),
         "fdiv": clock(t, FREF, -3e-12 + 2e-12 * ripple),
-        "clk_buf": clock(t, FOUT, tie_buf_ps / 2e12 * ripple),
+        "clk_buf": clock(t, FOUT, tie_buf_ps / 2e12 * ripple + step),
         "clkout": clock(t, FOUT, 20e-12 + tie_out_ps / 2e12 * ripple),
         "vctrl": 0.35 + 2e3 * t + vctrl_mv * 1e-3 * np.sin(2 * np.pi * FM * t + 0.4)
                  + 1e-3 * np.cos(2 * np.pi * FREF * t),
@@ -50,6 +52,16 @@ def test_known_ripple(buf, out, vctrl, vreg):
     # fdiv 3 ps early with 2 ps of modulation
     assert figures["ripple_lock_error_ps"] == pytest.approx(5.0, abs=0.05)
     assert figures["ripple_static_offset_ps"] == pytest.approx(-3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("step", [6.0, -6.0])
+def test_decaying_step_taken_out(step):
+    t, signals = waves(5.0, 7.0, 0.4, 0.1, step)
+    figures = ripple_figures(t, signals, WINDOW, VDD)
+    assert figures["ripple_tie_pp_ps"] == pytest.approx(5.0, rel=0.02)
+    assert figures["ripple_tie_with_step_pp_ps"] > 5.5
+    assert figures["ripple_step_ps"] == pytest.approx(step * np.exp(-10 / 8), rel=0.05)
+    assert figures["ripple_step_tau_ns"] == pytest.approx(8.0, rel=0.05)
 
 
 def test_garbled_input_raises():
