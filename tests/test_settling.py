@@ -99,11 +99,22 @@ def test_flat_tail_reads_its_mean(level):
     assert found["final_s"] == pytest.approx(np.mean(errors[-24:]), abs=0.05e-12)
 
 
-def test_noisy_flat_tail_stays_near_its_mean():
+def test_noisy_flat_tail_reads_its_mean():
     times, errors = tail(2e-12, 0.0, 34e-9)
     errors = errors + 0.1e-12 * np.random.default_rng(5).standard_normal(errors.size)
     found = settling.settled_error(times, errors, 24, REFERENCE)
-    assert found["final_s"] == pytest.approx(2e-12, abs=0.1e-12)
+    assert found["final_s"] == pytest.approx(np.mean(errors[-24:]), abs=0.03e-12)
+
+
+@pytest.mark.parametrize("level", [3.9e-12, -3.9e-12])
+def test_irregular_limit_cycle_reads_its_mean(level):
+    # an alternation whose size wanders, with a slight rise under it, as at ff, N = 8
+    times, errors = tail(level, 0.0, 34e-9)
+    size = 0.45e-12 * (1 + 0.5 * np.sin(2 * np.pi * np.arange(errors.size) / 7.3))
+    errors = errors + size * (-1.0) ** np.arange(errors.size) + 0.005e-12 * np.arange(errors.size)
+    found = settling.settled_error(times, errors, 24, REFERENCE)
+    assert found["tau_s"] == 0.0
+    assert found["final_s"] == pytest.approx(np.mean(errors[-24:]), abs=0.05e-12)
 
 
 def test_too_few_or_garbled_cycles_fail():

@@ -81,8 +81,10 @@ def settled_error(times, errors, tail, period):
 
     The last tail errors (one a reference cycle, at the given times) are fitted with a final value,
     an exponential whose time constant is fitted from two cycles to twice the tail's length, and a
-    term that alternates from cycle to cycle, which takes up a limit cycle at half the reference. A
-    flat tail gives its mean, since the exponential then has nothing to take.
+    term that alternates from cycle to cycle, which takes up a limit cycle at half the reference.
+    The exponential is kept only where it leaves less than half the rms that a flat tail (final value
+    and alternating term alone) leaves. Otherwise the tail has no decay that the fit can follow, as
+    under an irregular limit cycle, and it reads its mean with tau_s and remaining_s 0.
 
     Returns a dict: final_s, tau_s, remaining_s (the exponential's part at the last cycle) and
     rms_s (what the fit leaves).
@@ -102,12 +104,16 @@ def settled_error(times, errors, tail, period):
         raise ValueError("tail times are not one reference period apart")
 
     time = times - times[0]
-    alternating = (-1.0) ** np.arange(tail)
-    coefficients, tau, fitted = fit_with_decay(time, errors, [np.ones(tail), alternating],
-                                               (2 * period, 2 * tail * period))
+    columns = [np.ones(tail), (-1.0) ** np.arange(tail)]
+    coefficients, tau, fitted = fit_with_decay(time, errors, columns, (2 * period, 2 * tail * period))
+    rms = float(np.sqrt(np.mean((errors - fitted) ** 2)))
+
+    flat, *_ = np.linalg.lstsq(np.column_stack(columns), errors, rcond=None)
+    flat_rms = float(np.sqrt(np.mean((errors - np.column_stack(columns) @ flat) ** 2)))
+    if rms >= flat_rms / 2:
+        return {"final_s": float(flat[0]), "tau_s": 0.0, "remaining_s": 0.0, "rms_s": flat_rms}
     return {"final_s": float(coefficients[0]), "tau_s": tau,
-            "remaining_s": float(coefficients[-1] * np.exp(-time[-1] / tau)),
-            "rms_s": float(np.sqrt(np.mean((errors - fitted) ** 2)))}
+            "remaining_s": float(coefficients[-1] * np.exp(-time[-1] / tau)), "rms_s": rms}
 
 
 def drift_per_cycle(errors, cycles):
