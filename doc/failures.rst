@@ -204,7 +204,7 @@ Ripple run reading the tail of its own start
    The bench's own run at ss printed the same 4.625 ps (``loop_ripple``). At tt a run with a 20 ns settle read 3.846 ps, and the same run read over the window from 10 ns gives 3.845 ps (loop bench, ``signoff sim``, tt, da772b9). With the 10 ns settle the bench reads 3.845 ps at tt, 4.625 ps at ss and 2.479 ps at ff at clk_buf, and 4.469, 4.858 and 2.919 ps at clkout, where the separate run read 3.93, 5.60 and 4.70 ps at clk_buf in the CI run of a5a5082 (loop bench, ``signoff sim``, transistors, 6f82a64). The reading window now sits on the acquisition's own slow tail (next note), so at ss ``ripple_lock_error_ps`` reads 8.18 ps with a mean of -5.38 ps, against 4.78 and -1.58 ps in the separate run. The N = 16 run now simulates 40.5 ns more than the acquisition, where the ripple run simulated a probe of 8 ns and 68.2 ns of its own after an operating point. At the rate of the N = 16 run at ss (797 CPU-s for 280 ns) the added length costs about 115 CPU-s, against 314 CPU-s for the operating point, probe and run of fc5d465 at ss. The bench took 1354, 1222 and 1419 CPU-s at tt, ss and ff, and 1593 CPU-s at ss before. These were measured with other work on the machine, which moved the CPU time of the unchanged N = 8 run between 357 and 420 CPU-s at ss, so only the run-by-run split is a fair comparison. The separate run no longer follows the acquisition, so the bench's wall time also falls by that run's.
 
 Static error read on a drifting tail
-   At ss the last 20 cycles of the N = 16 acquisition still move by -0.16 ps a cycle, from -1.70 to -5.01 ps, so their mean of -3.71 ps is not where the loop settles (loop bench, ``signoff sim``, ss, transistors, fc5d465). The bench now fits the last 24 cycles with a final value, an exponential whose time constant is fitted too and a term that alternates from cycle to cycle (``settling.settled_error``), and ``static_error_ps``, which the stretch row reads, is that final value. At ss it gives -6.82 ps with a time constant of 48 ns and 0.012 ps rms left over. Over the last 40 cycles one exponential does not fit (0.35 ps rms), because the tail there still holds a faster part from the error's swing through zero. The fitted value still moves with the window (-7.26 ps over 16 cycles, -6.21 ps over 32), and two exponentials over 24 to 32 cycles give -7.7 to -8.1 ps, so the bench's figure is if anything small. The settle check's run above goes on from the same acquisition with the ripple on, and its mean over each ripple period reaches -6.57 ps 150 ns after the acquisition's end, still falling by 0.02 ps a period. At N = 8 the tail moves the other way, by 0.04 ps a cycle, and the fit gives -5.20 ps against a mean of -6.05 ps. At tt both tails are flat within 0.006 ps a cycle, and the fit gives -3.63 and -1.80 ps against means of -3.56 and -1.83 ps. At ff, N = 16 the tail is flat to 0.0001 ps a cycle and both read -1.82 ps. At ff, N = 8 the limit cycle of the next note wanders in size, so one exponential took out almost nothing (0.261 against 0.270 ps rms) and, with its time constant pinned at 120 ns, extrapolated to +4.35 ps against a mean of +3.87 ps (loop bench, ``signoff sim``, ff, transistors, 6f82a64). The exponential is now kept only where it leaves less than half the rms of a flat tail, and otherwise the tail reads its mean (time constant printed as 0). At tt and ss the exponential leaves 17 to 100 times less rms than a flat tail. We have not found which slow path sets the tail at ss. Over the last 40 ns vctrl moves by only 11 uV.
+   At ss the last 20 cycles of the N = 16 acquisition still move by -0.16 ps a cycle, from -1.70 to -5.01 ps, so their mean of -3.71 ps is not where the loop settles (loop bench, ``signoff sim``, ss, transistors, fc5d465). The bench now fits the last 24 cycles with a final value, an exponential whose time constant is fitted too and a term that alternates from cycle to cycle (``settling.settled_error``), and ``static_error_ps``, which the stretch row reads, is that final value. At ss it gives -6.82 ps with a time constant of 48 ns and 0.012 ps rms left over. Over the last 40 cycles one exponential does not fit (0.35 ps rms), because the tail there still holds a faster part from the error's swing through zero. The fitted value still moves with the window (-7.26 ps over 16 cycles, -6.21 ps over 32), and two exponentials over 24 to 32 cycles give -7.7 to -8.1 ps, so the bench's figure is if anything small. The settle check's run above goes on from the same acquisition with the ripple on, and its mean over each ripple period reaches -6.57 ps 150 ns after the acquisition's end, still falling by 0.02 ps a period. At N = 8 the tail moves the other way, by 0.04 ps a cycle, and the fit gives -5.20 ps against a mean of -6.05 ps. At tt both tails are flat within 0.006 ps a cycle, and the fit gives -3.63 and -1.80 ps against means of -3.56 and -1.83 ps. At ff, N = 16 the tail is flat to 0.0001 ps a cycle and both read -1.82 ps. At ff, N = 8 the limit cycle of the next note wanders in size, so one exponential took out almost nothing (0.261 against 0.270 ps rms) and, with its time constant pinned at 120 ns, extrapolated to +4.35 ps against a mean of +3.87 ps (loop bench, ``signoff sim``, ff, transistors, 6f82a64). The exponential is now kept only where it leaves less than half the rms of a flat tail, and otherwise the tail reads its mean (time constant printed as 0). With that, ff, N = 8 reads +3.87 ps and every other figure of the run stays as it was (loop bench, ``signoff sim``, ff, transistors, 24e86b1). At tt and ss the exponential leaves 17 to 100 times less rms than a flat tail. We have not found which slow path sets the tail at ss. Over the last 40 ns vctrl moves by only 11 uV.
 
    The bench prints the last window's drift (``lock_drift_ps_per_cycle``, ``n8_lock_drift_ps_per_cycle``), the fit's time constant and what it leaves, and the plain mean under ``static_error_last20_ps``. The lock rows still read the last 20 cycles.
 
