@@ -166,7 +166,52 @@ Reference spur predicted from the pump's pulses
 
    The first prediction lies 6 to 40 dB above every simulated figure, and the second 2 to 20 dB above, except at ss, N = 16, where it is 11 dB under. The pump's current mismatch alone would move fdiv by only 0.05 to 0.35 ps, so most of each offset is not charge that the pump has to make up, and the leakage reading is an upper bound. Folded over the last 20 cycles, vctrl at tt swings 82 uV within each period but holds only 0.5 uV at 400 MHz, so its charge cancels within the pulse better still than the second reading assumes. The loop bench at tt at commit 9231fd5 (``make lock``, transistors) prints -55.2 and -75.5 dBc against -88.1 dBc at N = 16 (static offset -3.51 ps), and -66.4 and -87.1 dBc against -98.4 dBc at N = 8 (-1.80 ps).
 
-Half-reference cycle at ff, N = 8 from the time step (open in the bench)
+Ripple run reading the tail of its own start
+   The ripple run started the core in lock from an operating point and enabled the pump 30 ns ahead of the ripple, so its reading window still held the tail of that start. In the design review's runs at ff (Design review, section Review of the built specification, P3) a fit of a tone plus a decaying step gave a steady TIE of 3.1 ps at clk_buf where the bench's reading gave 10.3 ps. At ss the step is smaller: read again with the fit below, the run's 5.60 ps becomes 5.34 ps, with a step of -3.9 ps decaying in 4.4 ns taken out. The run also cost a whole run of the core of its own. At ss its operating point, probe and run took 1, 25 and 288 CPU-s of the bench's 1593 (loop bench, ``signoff sim``, ss, transistors, fc5d465).
+
+   The separate run is gone. The N = 16 acquisition now goes on after its 20-cycle lock window, with 20 mV peak to peak at 100 MHz on vdd from the acquisition's end (230 ns after release), a settle of 10 ns and a reading window of three ripple periods. Every lock figure, the model's comparison included, is read on the run cut at the acquisition's end, and at ss they equal those of fc5d465 to the last printed digit. clk_buf and clkout are read by cubic crossings at 50 steps a cycle. Their TIE is fitted with an offset, a slope, the tone and its harmonics up to 800 MHz and an exponential whose time constant is fitted too, and the peak to peak is taken with the offset, the slope and the exponential removed (``settling.tie_without_step``). The bench also prints the plain reading (``ripple_tie_with_step_pp_ps``) and the step it took out. The fit also changes the reading of a steady tone. A tone that is not even about the window's middle leaks into the slope of the line that the plain reading fits, so over three periods a tone of 5 ps in the worst phase read 5.80 ps without any step, and 5.00 ps with the fit (offline, 64 edges a period).
+
+   The tone's start leaves its own step in the phase, about -4 ps at ss, decaying in about 4 ns. To check the settle, the run's N = 16 deck was run again with its stop time 110 ns later, which is the same deck up to the bench's stop time (1060 CPU-s), and read over three ripple periods after each settle (ss, transistors, 6f82a64):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settle after the tone's start
+        - TIE at clk_buf
+        - TIE at clkout
+        - Plain reading at clk_buf
+      * - 0 ns
+        - 5.308 ps
+        - 5.425 ps
+        - 5.591 ps
+      * - 5 ns
+        - 4.967 ps
+        - 5.066 ps
+        - 5.482 ps
+      * - 10 ns (the bench)
+        - 4.625 ps
+        - 4.858 ps
+        - 4.869 ps
+      * - 20 ns
+        - 4.624 ps
+        - 4.847 ps
+        - 4.755 ps
+      * - 110 ns
+        - 4.603 ps
+        - 4.819 ps
+        - 4.723 ps
+
+   The bench's own run at ss printed the same 4.625 ps (``loop_ripple``). At tt a run with a 20 ns settle read 3.846 ps, and the same run read over the window from 10 ns gives 3.845 ps (loop bench, ``signoff sim``, tt, da772b9). With the 10 ns settle the bench reads 3.845 ps at tt, 4.625 ps at ss and 2.479 ps at ff at clk_buf, and 4.469, 4.858 and 2.919 ps at clkout, where the separate run read 3.93, 5.60 and 4.70 ps at clk_buf in the CI run of a5a5082 (loop bench, ``signoff sim``, transistors, 6f82a64). The reading window now sits on the acquisition's own slow tail (next note), so at ss ``ripple_lock_error_ps`` reads 8.18 ps with a mean of -5.38 ps, against 4.78 and -1.58 ps in the separate run. The N = 16 run now simulates 40.5 ns more than the acquisition, where the ripple run simulated a probe of 8 ns and 68.2 ns of its own after an operating point. At the rate of the N = 16 run at ss (797 CPU-s for 280 ns) the added length costs about 115 CPU-s, against 314 CPU-s for the operating point, probe and run of fc5d465 at ss. The bench took 1354, 1222 and 1419 CPU-s at tt, ss and ff, and 1593 CPU-s at ss before. These were measured with other work on the machine, which moved the CPU time of the unchanged N = 8 run between 357 and 420 CPU-s at ss, so only the run-by-run split is a fair comparison. The separate run no longer follows the acquisition, so the bench's wall time also falls by that run's.
+
+Static error read on a drifting tail
+   At ss the last 20 cycles of the N = 16 acquisition still move by -0.16 ps a cycle, from -1.70 to -5.01 ps, so their mean of -3.71 ps is not where the loop settles (loop bench, ``signoff sim``, ss, transistors, fc5d465). The bench now fits the last 24 cycles with a final value, an exponential whose time constant is fitted too and a term that alternates from cycle to cycle (``settling.settled_error``), and ``static_error_ps``, which the stretch row reads, is that final value. At ss it gives -6.82 ps with a time constant of 48 ns and 0.012 ps rms left over. Over the last 40 cycles one exponential does not fit (0.35 ps rms), because the tail there still holds a faster part from the error's swing through zero. The fitted value still moves with the window (-7.26 ps over 16 cycles, -6.21 ps over 32), and two exponentials over 24 to 32 cycles give -7.7 to -8.1 ps, so the bench's figure is if anything small. The settle check's run above goes on from the same acquisition with the ripple on, and its mean over each ripple period reaches -6.57 ps 150 ns after the acquisition's end, still falling by 0.02 ps a period. At N = 8 the tail moves the other way, by 0.04 ps a cycle, and the fit gives -5.20 ps against a mean of -6.05 ps. At tt both tails are flat within 0.006 ps a cycle, and the fit gives -3.63 and -1.80 ps against means of -3.56 and -1.83 ps. At ff, N = 16 the tail is flat to 0.0001 ps a cycle and both read -1.82 ps. At ff, N = 8 the limit cycle of the next note wanders in size, so one exponential took out almost nothing (0.261 against 0.270 ps rms) and, with its time constant pinned at 120 ns, extrapolated to +4.35 ps against a mean of +3.87 ps (loop bench, ``signoff sim``, ff, transistors, 6f82a64). The exponential is now kept only where it leaves less than half the rms of a flat tail, and otherwise the tail reads its mean (time constant printed as 0). With that, ff, N = 8 reads +3.87 ps and every other figure of the run stays as it was (loop bench, ``signoff sim``, ff, transistors, 24e86b1). At tt and ss the exponential leaves 17 to 100 times less rms than a flat tail. We have not found which slow path sets the tail at ss. Over the last 40 ns vctrl moves by only 11 uV.
+
+   The bench prints the last window's drift (``lock_drift_ps_per_cycle``, ``n8_lock_drift_ps_per_cycle``), the fit's time constant and what it leaves, and the plain mean under ``static_error_last20_ps``. The lock rows still read the last 20 cycles.
+
+Sideband at half the reference
+   The reference spur's row reads vctrl at 400 MHz only, and at ff, N = 8 the design review found a limit cycle at 200 MHz that it cannot see (-44.1 dBc from clkout's edges). The bench now reads the sideband at 200 MHz from clkout's rising edges over the last 20 reference cycles of each acquisition (``half_ref_spur_dbc``, ``n8_half_ref_spur_dbc``, exactly 320 and 160 periods of clkout), and two rows of the project's own hold it at -60 dBc. The edges carry the phase alone, and a small phase modulation puts equal sidebands on either side of the carrier, so one figure stands for both. At tt it reads -103.9 dBc at N = 16 and -111.1 dBc at N = 8, at ss -85.0 and -104.7 dBc, and at ff -123.9 and -44.7 dBc (loop bench, ``signoff sim``, transistors, 6f82a64). ff, N = 8 missed the row by 15 dB. That is the limit cycle of the next note, which the simulation's step made.
+
+Half-reference cycle at ff, N = 8 from the time step
    In the acquisition at ff, N = 8 (band 0, code 15, locked at 317.6 mV) the loop settled into a cycle of two reference periods. The phase error read 3.4 and 4.4 ps on alternate edges, vctrl carried 54.7 uV at 200 MHz against 3.6 uV at 400 MHz, and clkout's rising edges carried -44.2 dBc at 200 MHz over the last 20 cycles (loop bench, ``signoff sim``, ff, fc5d465, transistors). The circuit does not cause it. The N = 8 runs take 50 steps of a 3.2 GHz cycle, 6.25 ps, so the lock pulses of 28 to 34 ps get five to seven time points, and in lock the grid fell on the pulse at two placements that took turns from one cycle to the next. The charge that each pulse left on the filter (C1 and C2, read from vctrl and the C1 node a period apart) then alternated between +34 and -36 aC. The pump's 10.5 uA over the 0.9 ps between the two phase errors accounts for only 9.5 aC of that, and with the opposite sign, because the cycle with the larger phase error delivered less charge. The same deck with a step of 3.125 ps, which the N = 16 runs already use, settles smoothly and reads -107.9 dBc at 200 MHz, and with 1.5625 ps it reads -103.0 dBc.
 
    The design review named the pump's servo, the dividers at divide by 4 and the PFD's reset as candidates. Each run below is a copy of the bench's deck with more nodes saved, at 6.25 ps unless it says otherwise, read over the same last 20 cycles. The sideband comes from clkout's rising edges through ``spur_from_edges``.
@@ -209,7 +254,9 @@ Half-reference cycle at ff, N = 8 from the time step (open in the bench)
 
    The servo takes no part. Its gate moved by 1 uV between alternate cycles, where the damping node on C64 moved by 0.19 mV and vctrl by 0.04 mV. With the pump, PFD and bias cell alone at ff, code 15, vctrl held at 317.6 mV and lock-like pulses 3.9 ps apart, the gate's error after its power-up slew fell from 1.65 to 0.17 to 0.02 mV on successive reference edges, so the servo's loop sampled at the reference has a gain of +0.1 a period at this bias. A cycle of two periods would need -1. Keeping the servo's switches open reduces the cycle only because the off branch then drifts away from vctrl and changes the pulses' charge sharing. The off-branch buffer rings at about 8 GHz for 1 ns after each pulse, but an ideal follower in its place leaves the cycle as it was. The dividers and the PFD were not tried on their own, because halving the step ends the cycle with both of them unchanged.
 
-   Breakpoints through each pulse give the pulses fine steps for less CPU time, and the phase error settles where it does at 1.5625 ps, but the ring then runs on an uneven grid that repeats every reference period. Its edges then carry a false sideband of -48.8 dBc at 400 MHz (-49.5 dBc with crossings from a cubic), so that was dropped. The loop bench must run N = 8 at the 3.125 ps step of N = 16. That makes the N = 8 acquisition cost 30 to 65 % more CPU time, about 4 CPU-minutes a corner (table below; the machine was shared, so the figures vary by some 15 %). The locked phase error at ff, N = 8 then reads 3.14 ps worst over the last 20 cycles instead of 4.42 ps, still drifting by 0.23 ps over the window (3.48 ps at 1.5625 ps). At tt and ss, N = 8 shows no cycle at either step, and the finer step moves the phase error by 0.5 to 0.7 ps.
+   Breakpoints through each pulse give the pulses fine steps for less CPU time, and the phase error settles where it does at 1.5625 ps, but the ring then runs on an uneven grid that repeats every reference period. Its edges then carry a false sideband of -48.8 dBc at 400 MHz (-49.5 dBc with crossings from a cubic), so that was dropped. A step of 3.125 ps at N = 8, the step of N = 16, makes the N = 8 acquisition cost 30 to 65 % more CPU time, about 4 CPU-minutes a corner (table below; the machine was shared, so the figures vary by some 15 %). The locked phase error at ff, N = 8 then reads 3.14 ps worst over the last 20 cycles instead of 4.42 ps, still drifting by 0.23 ps over the window (3.48 ps at 1.5625 ps). At tt and ss, N = 8 shows no cycle at either step, and the finer step moves the phase error by 0.5 to 0.7 ps.
+
+   Two cheaper steps and a tighter truncation control were then tried on the same ff deck (fc5d465's netlists, run alone with ngspice, the CPU time shared with other runs). At 5 ps the 200 MHz sideband reads -102.4 dBc, 400 MHz -88.0 dBc, the worst phase error 3.55 ps and the alternate edges 3.23 and 3.27 ps, for 496 CPU-s. At 4.17 ps it reads -87.6 dBc (527 CPU-s). The bench's 6.25 ps with ``trtol=1`` still cycles, at -68.5 dBc at 200 MHz and -63.5 dBc at 400 MHz (569 CPU-s), so the truncation control alone does not put points on the pulses. The loop bench now takes the finer of 50 steps a cycle and 5 ps (``PULSE_STEP``), which leaves N = 16 at 3.125 ps and puts N = 8 at 5 ps.
 
    .. list-table::
       :header-rows: 1
