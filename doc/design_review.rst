@@ -162,7 +162,7 @@ First closed loop and the remaining work
      - The locked loop under supply ripple carried five times the regulator's ripple on vctrl.
      - the differentiator is at its limit
      - The path was split block by block: the pump's off branch (its up and down currents differ at 100 MHz and the error is shared into vctrl at every pulse) and the bias cell's reference, which follows vdd. With the present cells the locked loop carries 0.137 mV at 100 MHz on vctrl at tt and reads 4.00 ps at clk_buf at tt, 5.59 ps at ss and 4.41 ps at ff (loop bench, ``signoff sim`` at 6293f40). 0.05 pF on vref cut the reference's share at 100 MHz 8.5 times, but moved those figures by at most 0.33 ps, because on the same deck with 0.05 pF the pump alone gives 0.055 mV on vctrl, the regulator 0.043 mV and the bias cell 0.008 mV. Combined with the servo's mend it stopped the pump bench at ff, so it was taken out again (design failure notes, Bias cell). Neither path is cut.
-     - Loop bench's run started in lock with the ripple, row ``loop_ripple`` of the project's own (8 ps).
+     - Loop bench, row ``loop_ripple`` of the project's own (8 ps), read on the N = 16 acquisition after its lock window (P3 below).
    * - M1
      - A lock run, a separate phase step and a full characterisation would have cost about 72 CPU-minutes a corner.
      - misses CI's aim
@@ -183,3 +183,43 @@ First closed loop and the remaining work
      - corrupts the model and the load-step jitter
      - The model bench replaces the ring by its measured incremental conductance (2.7 to 3.5 times I/vreg) and capacitance, and checks the fit against a step with the ring running.
      - Model bench, ``regulator*_fit_error_pct`` and ``regulator_step_error_pct``.
+
+Built specification
+-------------------
+
+The whole specification as built was reviewed in turn (P1 to P5). The sweep against ripple frequency and the phase pushing of P3 and P4 belong to the work on supply paths that follows, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The same benches took 238 CPU-minutes on another machine of this workplace, against 166 and 193 on ours, so CI would not end within 120 minutes on 2 cores of that kind.
+     - blocks every landing on a small machine
+     - The psj bench takes 100 steps a cycle with crossings from a cubic through four samples. At 50 steps clk_buf's TIE at tt, 3.2 GHz, -40 C read 0.145 ps over the 200-step run, and at 100 steps every TIE at tt agrees within 0.009 ps at clk_buf and 0.041 ps at clkout (design failure notes, psj bench). The loop bench's separate ripple run is gone (P3). The vco and psj benches size their step from the saturated ring at their own temperature end.
+     - README's CPU table. The clean-clone run of 41c1dde took 218.6 CPU-minutes on a day when unchanged benches ran 1.2 to 1.6 times slower than for a5a5082's 166, so the budget of 130 is not met (``signoff/pending``, ci-cpu).
+   * - P2
+     - At ff, N = 8 the locked loop alternated between two states, -44.1 dBc at 200 MHz on clkout, which the reference spur's row at 400 MHz cannot see.
+     - a spur the rows cannot see
+     - The cause is the simulation, not the circuit. At 6.25 ps (50 steps of a 3.2 GHz cycle) a 28 to 34 ps lock pulse got five to seven time points, and their placement on the pulse took turns from cycle to cycle. Holding the servo's switches open, an ideal off-branch buffer and an ideal copy of vctrl at the buffer's input left the cycle in place. The N = 8 acquisition now runs at 5 ps, where the same ff deck reads -102.4 dBc (design failure notes, Loop bench).
+     - Loop bench, rows ``half_ref_spur`` and ``half_ref_spur_n8`` of the project's own (-60 dBc): -103.9 and -115.5 dBc at tt, -85.0 and -100.0 dBc at ss, -123.9 and -88.2 dBc at ff (CI of 41c1dde).
+   * - P3
+     - The loop's ripple run read the tail of its own start, and no run looks at ripple near the reference's harmonics.
+     - a misread row, and an unmeasured path at the differentiator
+     - The N = 16 acquisition goes on after its lock window with the tone on vdd, and the TIE is read after a 10 ns settle over three ripple periods, with the tone's own decaying step fitted out (``settling.tie_without_step``, with a pytest case of a tone plus a decaying step). At ss the reading is 4.625 ps after 10 ns and 4.603 ps after 110 ns on the same deck. The sweep against ripple frequency is not built yet. It belongs to the work on supply paths.
+     - Loop bench, row ``loop_ripple``: 3.85, 4.63 and 2.48 ps at tt, ss and ff (CI of 41c1dde), against 3.93, 5.60 and 4.70 ps read on the old run. The sweep: not built.
+   * - P4
+     - Phase pushing is missing from the model, and the load-step figures hold a share of unknown size.
+     - the model misses a path
+     - Not started. It belongs to the work on supply paths, with the sweep of P3.
+     - not built
+   * - P5
+     - At ss the last 20 cycles still move, so the static error that the stretch row reads is not the settled one.
+     - misreads a figure
+     - The loop bench prints the last window's drift and the static error from a fit of the last 24 cycles with a final value, an exponential and an alternating term, which the stretch row ``static_phase_error`` reads. The lock rows keep reading the last 20 cycles. At ss, N = 16 the fit reads 6.82 ps against a mean of 3.71 ps, so the stretch row is further from its 3 ps there than it looked (design failure notes, Loop bench).
+     - Loop bench, stretch row ``static_phase_error``: 3.63, 6.82 and 1.82 ps at tt, ss and ff (CI of 41c1dde), with the drift printed as ``lock_drift_ps_per_cycle``.

@@ -256,7 +256,7 @@ Half-reference cycle at ff, N = 8 from the time step
 
    Breakpoints through each pulse give the pulses fine steps for less CPU time, and the phase error settles where it does at 1.5625 ps, but the ring then runs on an uneven grid that repeats every reference period. Its edges then carry a false sideband of -48.8 dBc at 400 MHz (-49.5 dBc with crossings from a cubic), so that was dropped. A step of 3.125 ps at N = 8, the step of N = 16, makes the N = 8 acquisition cost 30 to 65 % more CPU time, about 4 CPU-minutes a corner (table below; the machine was shared, so the figures vary by some 15 %). The locked phase error at ff, N = 8 then reads 3.14 ps worst over the last 20 cycles instead of 4.42 ps, still drifting by 0.23 ps over the window (3.48 ps at 1.5625 ps). At tt and ss, N = 8 shows no cycle at either step, and the finer step moves the phase error by 0.5 to 0.7 ps.
 
-   Two cheaper steps and a tighter truncation control were then tried on the same ff deck (fc5d465's netlists, run alone with ngspice, the CPU time shared with other runs). At 5 ps the 200 MHz sideband reads -102.4 dBc, 400 MHz -88.0 dBc, the worst phase error 3.55 ps and the alternate edges 3.23 and 3.27 ps, for 496 CPU-s. At 4.17 ps it reads -87.6 dBc (527 CPU-s). The bench's 6.25 ps with ``trtol=1`` still cycles, at -68.5 dBc at 200 MHz and -63.5 dBc at 400 MHz (569 CPU-s), so the truncation control alone does not put points on the pulses. The loop bench now takes the finer of 50 steps a cycle and 5 ps (``PULSE_STEP``), which leaves N = 16 at 3.125 ps and puts N = 8 at 5 ps.
+   Two cheaper steps and a tighter truncation control were then tried on the same ff deck (fc5d465's netlists, run alone with ngspice, the CPU time shared with other runs). At 5 ps the 200 MHz sideband reads -102.4 dBc, 400 MHz -88.0 dBc, the worst phase error 3.55 ps and the alternate edges 3.23 and 3.27 ps, for 496 CPU-s. At 4.17 ps it reads -87.6 dBc (527 CPU-s). The bench's 6.25 ps with ``trtol=1`` still cycles, at -68.5 dBc at 200 MHz and -63.5 dBc at 400 MHz (569 CPU-s), so the truncation control alone does not put points on the pulses. The loop bench now takes the finer of 50 steps a cycle and 5 ps (``PULSE_STEP``), which leaves N = 16 at 3.125 ps and puts N = 8 at 5 ps. In the clean-clone CI run of 41c1dde the N = 8 sideband reads -115.5, -100.0 and -88.2 dBc at tt, ss and ff, and the N = 8 lock error 2.16, 6.94 and 3.47 ps. The model now matches the N = 8 acquisition less well at tt: its bandwidth error reads 5.0 % (3.2 % before, the row allows 25 %) and its step error 21.0 %, over the 20 % of the stretch row, against 15.7 % at 6.25 ps. We have not looked into why the finer step moves the transistors' response away from the model there.
 
    .. list-table::
       :header-rows: 1

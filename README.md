@@ -11,32 +11,33 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a5a5082 (`signoff run signoff/gyrel.toml` whole, 2026-12-23), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners), the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 41c1dde (`signoff run signoff/gyrel.toml` whole, 2026-12-23), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Lowest frequency (`range_low`) | vco, transistors | at most 3.2 GHz | 1.79 GHz | 1.54 GHz | 2.02 GHz |
-| Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.78 GHz | 8.78 GHz | 10.44 GHz |
+| Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.78 GHz | 8.78 GHz | 10.45 GHz |
 | Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.4 % | 69.7 % |
 | Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.46 % | 1.90 % | 1.44 % |
 | Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.13 % | 6.52 % | 5.49 % |
 | Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.78 % | 0.89 % | 1.04 % |
 | Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.60 ps | 5.02 ps | 1.82 ps |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.87 ps | 6.52 ps | 4.42 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 2.16 ps | 6.94 ps | 3.47 ps |
 | Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -88.4 dBc | -57.2 dBc | -91.6 dBc |
 | Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.41 mW | | |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 3.2 % | 5.5 % | 1.8 % |
-| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 14.2 % | 11.3 % | 5.7 % |
-| Static phase error (stretch, missed) | loop, transistors | 3 ps | 3.56 ps | 3.71 ps | 1.82 ps |
-| Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 2.93 ps | 3.77 ps | 2.38 ps |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.93 ps | 5.60 ps | 4.70 ps |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 5.0 % | 5.5 % | 1.8 % |
+| Model against transistors, step (stretch, missed at tt) | loop, model and transistors | 20 % | 21.0 % | 11.3 % | 5.7 % |
+| Static phase error, fitted to the settling tail (stretch, missed) | loop, transistors | 3 ps | 3.63 ps | 6.82 ps | 1.82 ps |
+| Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 2.94 ps | 3.81 ps | 2.39 ps |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.85 ps | 4.63 ps | 2.48 ps |
+| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -103.9, -115.5 dBc | -85.0, -100.0 dBc | -123.9, -88.2 dBc |
 | Bandwidth after trim, least and most | model | 12 to 20 MHz | 16.0 to 16.9 MHz | 16.1 to 16.6 MHz | 16.5 to 18.9 MHz |
 | Least phase margin (`phase_margin`) | model | 55 deg | 65.7 deg | 65.7 deg | 59.8 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.50 ps | | |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
 | Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.3 ns | 26.2 ns |
 | Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | at least 94.9 % | at least 77.2 % | at least 94.9 % |
-| Band drift between temperature ends (`band_drift`, own row, missed) | vco, transistors | at least 0 mV | 64.6 mV | 64.7 mV | -12.6 mV |
+| Band drift between temperature ends (`band_drift`, own row, missed) | vco, transistors | at least 0 mV | 64.6 mV | 64.7 mV | -12.5 mV |
 | Regulator loop phase margin (own row) | vco, transistors and .ac | 45 deg | 62.2 deg | 64.3 deg | 54.8 deg |
 | vreg against 1.25 vctrl (`reg_error`, own row, missed) | vco, transistors | 5 mV | 5.73 mV | 6.50 mV | 6.55 mV |
 | Regulator rejection at 100 MHz at lock (own row) | vco, transistors and .ac | -30 dB | -35.4 dB | -35.0 dB | -36.5 dB |
@@ -48,19 +49,32 @@ The four faults were caught in the same run: the logic's lock without the runnin
 
 ## Simulation cost
 
-`.ci/run` on a clean clone of a5a5082, with nothing else on the machine, took 28 minutes on 8 cores and 166 CPU-minutes (user and system time of the whole run), against the budget of 180 CPU-minutes. The run of 1fca549 took 203 CPU-minutes and the run of 2fdde67 178. Most of the difference comes from running no more ngspice processes than there are cores: signoff runs several benches at once and each bench starts its runs side by side, so the machine held up to about twice as many runs as cores, and each cost more CPU time for the same work. The benches now take a slot from one pool of ngspice slots, one per core, before each run (`bench.take_slot`). The psj bench's ripple runs are also 15 % shorter (two ripple periods after an 8 ns start, see the datasheet). On 2 cores CI would take about 85 minutes, inside its 120. CPU seconds of each bench's ngspice runs in the run of a5a5082, from the benches' own records (`cpu_s`):
+CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower. It is not met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of 41c1dde took 36:41 on 8 cores and 218.6 CPU-minutes (12995 s user and 122 s system from `/usr/bin/time -v`), with nothing else on the machine. The run of a5a5082 took 166 and the same benches 193 the next time. This machine ran slower on the day of 41c1dde than on the day of a5a5082: the pump, model, flow and logic benches, which did not change, took 1.61, 1.18, 1.16 and 1.3 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 1238 | 1126 | 1293 |
-| vco (-40 C and 125 C) | 257 + 230 | 267 + 241 | 377 + 247 |
-| psj (-40 C and 125 C) | 316 + 299 | 326 + 322 | 330 + 311 |
-| model | 206 | 193 | 202 |
-| pump | 108 | 100 | 130 |
-| logic (no corner) | 29 | | |
-| flow (no corner, the OpenROAD flow's own CPU) | 368 | | |
+CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU:
 
-The four faults rerun their benches: the pump at three corners (346 CPU-s), the model at three corners (587), the flow (373) and the logic (28), 22 CPU-minutes in all and 379 s of wall time. A second clean-clone run of the same benches (ffe5a87, which changes only documents) took 32 minutes and 193 CPU-minutes, so the total varies by about 15 % from run to run and is not reliably under the budget (`signoff/pending`, ci-cpu). The loop bench is the longest, about 15 minutes of wall time a corner, so its `minutes` stays at 100 to leave room for a slower machine.
+| Bench | a5a5082 tt | ss | ff | 41c1dde tt | ss | ff |
+|---|---|---|---|---|---|---|
+| loop | 1238 | 1126 | 1293 | 1686 | 1540 | 1744 |
+| vco (-40 C and 125 C) | 257 + 230 | 267 + 241 | 377 + 247 | 484 + 401 | 515 + 426 | 611 + 368 |
+| psj (-40 C and 125 C) | 316 + 299 | 326 + 322 | 330 + 311 | 326 + 275 | 311 + 238 | 253 + 236 |
+| model | 206 | 193 | 202 | 229 | 230 | 249 |
+| pump | 108 | 100 | 130 | 197 | 161 | 186 |
+| logic (no corner) | 29 | | | 38 | | |
+| flow (no corner) | 368 | | | 427 | | |
+
+The faults rerun the pump and the model at three corners, the flow and the logic: 22 CPU-minutes in the run of a5a5082 and about 32 in the run of 41c1dde (the total less the benches, pytest and the netlists), in 488 s of wall time.
+
+Because the machine's speed moved between the two days, each change was also measured side by side with the code before it, on the same machine at the same time:
+
+| Change | Before | After |
+|---|---|---|
+| psj ripple runs at 100 steps a cycle with cubic crossings, not 200 (tt, 125 C) | 95 and 202 CPU-s | 51 and 102 CPU-s |
+| loop ripple read on the N = 16 acquisition, not in a run of its own (ss) | 314 CPU-s for its own run | about 115 CPU-s for 40.5 ns more of the acquisition |
+| vco step from the saturated ring at each temperature end (tt, 125 C) | 349 CPU-s | 301 CPU-s |
+| N = 8 acquisition at 5 ps, not 6.25 ps, to end the simulation's limit cycle at ff | 421 CPU-s at tt | about a fifth more, estimated from 3.125 ps (648 CPU-s) |
+
+The next pieces of work add, by estimate: phase pushing from short block decks at vdd and vdd plus and minus 10 mV (about 3 CPU-minutes over the three corners), the closed loop at its worst ripple frequency on the N = 16 acquisition's tail (about 6), and a settled reading of the regulator at each level (about 6), some 15 CPU-minutes in all. What the budget still needs is a cut of about 100 CPU-minutes at the speed of the run of 41c1dde. The loop bench's acquisitions at 50 steps a cycle are the largest single cost (about 1200 CPU-s a corner today), and the faults' reruns of the model and pump benches the largest repeated work. The loop bench is also the longest in wall time, about 20 minutes a corner, so its `minutes` stays at 100 to leave room for a slower machine.
 
 ## Sign-off
 
@@ -93,10 +107,10 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 
 | Bench | Cells | What it does |
 |---|---|---|
-| loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side, and a third run started in lock with 20 mV peak to peak at 100 MHz on vdd. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
+| loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
 | pump | pfd, cp, lf, bias | Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets, with 15 mV worst-direction offsets found device by device, and over 16 named seeds at 5 mV sigma |
 | vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load |
-| psj | bias, reg, ring, div2, divn, buf | TIE at clk_buf and clkout at 3.2 and 6.4 GHz with vctrl held and 20 mV peak to peak at 100 MHz on vdd |
+| psj | bias, reg, ring, div2, divn, buf | TIE at clk_buf and clkout at 3.2 and 6.4 GHz with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle with crossings from a cubic through four samples |
 | model | every cell | Block runs at the corner (filter, pump per code, bands, regulator, preset path, PFD), the model's bandwidth and margin after trim at every N, the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model |
 | logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, the reset test with X and Z on every input, and Verilator's lint |
 
