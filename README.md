@@ -49,7 +49,7 @@ The four faults were caught in the same run: the logic's lock without the runnin
 
 ## Simulation cost
 
-CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower. It is not met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of 41c1dde took 36:41 on 8 cores and 218.6 CPU-minutes (12995 s user and 122 s system from `/usr/bin/time -v`), with nothing else on the machine. The run of a5a5082 took 166 and the same benches 193 the next time. This machine ran slower on the day of 41c1dde than on the day of a5a5082: the pump, model, flow and logic benches, which did not change, took 1.61, 1.18, 1.16 and 1.3 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
+CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower. It is not met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of 41c1dde took 36:41 on 8 cores and 218.6 CPU-minutes (12995 s user and 122 s system from `/usr/bin/time -v`), with nothing else on the machine, and a second run of the same benches (badab0d, which changes only documents) 186.9 CPU-minutes and 31:28. The run of a5a5082 took 166 and the same benches 193 the next time. This machine ran slower on the day of 41c1dde than on the day of a5a5082: the pump, model, flow and logic benches, which did not change, took 1.61, 1.18, 1.16 and 1.3 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
 
 CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU:
 
