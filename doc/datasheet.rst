@@ -360,16 +360,16 @@ The three corners pair slow transistors with a hot die, a low supply and large p
 
 Every crossing fixes the temperature. The vco and psj rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). At ss, 0.665 V and -40 C the vco bench has exactly the settings of the ss corner's own run at -40 C, and it read the same figures to every printed digit. The psj bench is left out there for that reason (2.84 ps in ``doc/margins.csv``). It runs at ff, 0.665 V and 125 C, which no corner covers, and at ss with passives at 0.8, where the vco bench reads the weakest rejection at 100 MHz we have seen (-32.8 dB). At ff with passives at 1.2 the rejection keeps 10 dB of margin, so psj is not run there.
 
-The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 6cae8d5, 13 runs that took 56 CPU-minutes and 20 minutes of wall time with two at once. The psj run at ss with passives at 0.8 was added afterwards and run alone by the same code at 476a6c6 (6.1 CPU-minutes), with the design unchanged. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin and, for a failed run, the reason.
+The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 54d85dd, 14 runs that took 48 CPU-minutes and 19 minutes of wall time with two at once. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
 
 .. include:: generated/crossings.rst
 
-Most rows hold at every crossing where they were measured. The exceptions are these:
+Every bench runs through at every crossing, and most rows hold. The exceptions are these:
 
-- The pump bench stopped at ss, -40 C in its seeded runs, on a deck that did not converge at its first time point. Before that it had printed ``pump_mismatch`` at 2.32 % and the servo still moving at the end of its 110 ns record. With the held decks' start mended and C64 at 0.125 pF the bench runs through there (``signoff sim`` at a4e08d5): the servo settles in 55.5 ns, but ``pump_mismatch`` reads 2.44 % and ``pump_mismatch_offsets`` 10.3 %, both listed in ``signoff/pending``.
-- ``pump_servo_settle`` missed at ff, -40 C with passives at 1.2. The up gate undershot and crept back through the servo's damping branch. With C64 at 0.125 pF instead of 0.5 pF it settles in 46.2 ns there, and in 29.6, 27.3 and 26.2 ns at tt, ss and ff (``signoff sim`` at a4e08d5).
-- The model bench stopped at ss, -40 C (the ring had not started in band 0, and its read window was too short for 1.22 GHz) and at ff with passives at 1.2 (no operating point in a pump-current deck). Both are mended (design failure notes, Model bench), and the bench now runs through at both, at commit 4bd74f2: bandwidth 15.4 to 16.2 MHz, phase margin 67.3 deg and cold start 2.06 us at ss, -40 C, and 15.1 to 17.5 MHz, 67.4 deg and 2.06 us at ff with passives at 1.2 (``signoff sim``, schematic). The table above still shows these runs as they were at 6cae8d5, because ``make crossings`` has not been run again. The random-jitter estimate reads 5.04 ps at ss, -40 C, over the 5 ps that the specification sets at tt alone, and 3.27 ps at ff with passives at 1.2.
-- ``band_drift`` misses at ff with passives at 1.2 (-11.4 mV), about as at the ff corner (-12.6 mV).
-- ``reg_error`` misses at ff, 0.665 V, 125 C (5.81 mV) and at ss with passives at 0.8 (7.13 mV), as it does at four of the corners' temperature ends.
+- At ss, 0.665 V, -40 C ``pump_mismatch`` reads 2.44 % and ``pump_mismatch_offsets`` 10.3 %, both listed in ``signoff/pending``. The first is charge gained at the switching edges of the pulsed check at 0.45 V. The second is not yet trustworthy there, because the held current still moves inside its read window (design failure notes, Charge pump).
+- ``band_drift`` misses at ff with passives at 1.2 (-10.8 mV), about as at the ff corner (-12.0 mV).
+- ``reg_error`` misses at ff, 0.665 V, 125 C (5.75 mV) and at ss with passives at 0.8 (7.14 mV), as it does at four of the corners' temperature ends.
 
-Of the rows that are met, the closest are ``pump_mismatch_offsets`` at ff with passives at 1.2 (9.67 % against 10 %) and ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB). Each case is described in ``doc/failures.rst`` under its block.
+Earlier runs stopped at some crossings and were mended: the pump bench's seeded decks at ss, -40 C, the servo's settling at ff, -40 C with passives at 1.2 (46.2 ns now, 109 ns before C64 went to 0.125 pF), and the model bench at ss, -40 C and at ff with passives at 1.2 (design failure notes, Charge pump and Model bench). The random-jitter estimate that the model bench prints in this run reads 5.04 ps at ss, 0.665 V, -40 C, over the 5 ps that the specification sets at tt alone, and 3.11 to 3.27 ps at the other three crossings.
+
+Of the rows that are met, the closest are ``pump_mismatch_offsets`` at ff with passives at 1.2 (9.62 % against 10 %) and ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB). Each case is described in ``doc/failures.rst`` under its block.
