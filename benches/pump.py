@@ -295,11 +295,9 @@ def power_up(setup, codes):
     nothing switches. Returns the middle code's run and every code's end state.
 
     With en low the servo carries no current, so its load diode and the up gate float up to vdd.
-    The runs start them there, the farthest they can be from balance. The buffer's input filter
-    (R12, C66) does not depend on en and already sits at the held vctrl, so it starts there. Only
-    the middle code's run must show the settling. The others are shorter, and at ss, 0.665 V, -40 C
-    code 1 ended 18 mV below balance with the off branch 130 mV low, from where its DC sweep found
-    no operating point.
+    The runs start them there, the farthest they can be from balance. Only the middle code's run
+    must show the settling. The others are shorter, and at ss, 0.665 V, -40 C code 1 ended 18 mV
+    below balance with the off branch 130 mV low, from where its DC sweep found no operating point.
     The servo's balance does not depend on the code, so each end state takes every node but its
     own code bits' from the middle code's settled run.
     """
@@ -308,7 +306,7 @@ def power_up(setup, codes):
     for code in codes:
         tag, point = f"i{code}", (CONTROL_RANGE[1], code)
         initial = [("vdd", vdd), ("vdrv", vdd), (f"vctrl__{tag}", point[0]), (f"vout__{tag}", point[0]),
-                   (f"xcp__{tag}.vgp", vdd), (f"xcp__{tag}.servomirror", vdd), (f"xcp__{tag}.vctrlf", point[0])]
+                   (f"xcp__{tag}.vgp", vdd), (f"xcp__{tag}.servomirror", vdd)]
         tstop = IDLE_STOP if point == MIDDLE else IDLE_STOP_OTHERS
         text = deck(setup, f"idle_{code}", [(tag, point, None, None, None)], {}, tstop, IDLE_STEP, en_at=EN_AT,
                     initial=initial, uic=True)

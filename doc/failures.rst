@@ -78,6 +78,8 @@ Pump reference following supply ripple (open)
 
    C24 was not kept. Merged with the smaller C64 of the pump's servo (Charge pump, Servo settling at the crossings), the pump bench stopped at ff on "timestep too small" in its power-up deck for code 43, 5.5 ns in, and at ss, 0.665 V, -40 C no operating point was found for the DC sweep of code 14 (pump bench, ``signoff sim`` at 96cf4ee, schematic). Each change ran through on its own. There was no time left to find the cause, so the servo's change was kept, because it mends a row at two crossings, and C24 was taken out again. The bias cell therefore still passes supply ripple into the pump's reference.
 
+   A block deck of the pump, its bias cell and the PFD (Charge pump, Supply ripple through the off branch) later showed why C24 did so little in the loop. At tt the bias cell's share reaches vctrl at about 130 degrees from the pump's own share and partly cancels it, so C24 alone raises the current into vctrl at 100 MHz from 13.4 to 17.2 nA. At ss it lowers it from 28.9 to 21.3 nA, and at ff it raises it from 12.9 to 15.5 nA, which matches the loop's figures above. Since C24 makes tt and ff worse, it was not put back, and its power-up and the stops beside C64 were not looked into again (attempt 3 in that note).
+
 Closing the loop
 ----------------
 
@@ -776,6 +778,197 @@ Supply ripple through the off branch (open)
         - 1.9 ps
 
    The blocks' 100 MHz components on vctrl add up to the whole within 8 %. About 1.1 ps of each TIE is the lock's own wander over the window, which is there with almost no ripple at all. The pump's own share is the largest of any single block on vctrl, but it is less than half of the whole, and with it gone vctrl would carry about 0.1 mV at tt. loop_ripple is met at every corner (3.9, 5.3 and 4.4 ps at tt, ss and ff), so no change to gyrel_cp was made for it, and the pump's share is still open.
+
+   To find where the pump's share comes from we built a block deck: the pump, its bias cell and the PFD, vctrl held at 0.35 V by a source, code 23, ref and fb at 400 MHz on the same edges so that the PFD makes lock-like pulses, and 20 mV peak to peak of 100 MHz on the supply of chosen blocks from 3 ns. It reads the 100 MHz component of the current into vctrl from 13 to 43 ns, starting from the pump bench's idle operating point (tt, our own deck, about 20 s a run). The filter's impedance at 100 MHz is 2.92 kOhm, so 13.4 nA stands for about 0.039 mV on vctrl, and the same deck with the filter in place of the source read 0.038 mV. Against the loop bench's own deck with the ripple on one block at a time (lock_n16 of the loop bench at tt at 54d85dd, run offline), the block deck gives 0.049 mV for the pump alone (loop 0.057 mV) and 0.020 mV for the bias cell alone (loop 0.020 mV).
+
+   The pump's supply was then split by device group, with the ripple on one group at a time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ripple on
+        - Current into vctrl at 100 MHz
+        - Phase against vdd
+      * - the pump and the bias cell
+        - 13.4 nA
+        - 117 deg
+      * - the pump alone
+        - 16.7 nA
+        - 95 deg
+      * - the bias cell alone
+        - 7.0 nA
+        - -137 deg
+      * - the buffer's loads (N49 to N52, N56's well)
+        - 6.9 nA
+        - 92 deg
+      * - the wells of the vctrl switches (N31 to N33)
+        - 6.0 nA
+        - 96 deg
+      * - the up sources and their hold capacitor C1
+        - 5.9 nA
+        - 85 deg
+      * - the servo's loads and switches
+        - 2.8 nA
+        - -134 deg
+      * - the code switches and the logic
+        - 0.8 and 0.4 nA
+        - 175 and -44 deg
+
+   With cp_en low, so that nothing switches, the buffer's loads still give 6.9 nA and the switches' wells 6.0 nA, both at 90 degrees. These two parts are not the off branch at all. They are capacitance from a node that follows vdd into vctrl: N47's gate-drain capacitance (about 1.1 fF), whose drain sits on a diode load from vdd, and the junctions of N31 and the dummy N33, whose p+ drains on vctrl sit in an n-well at vdd (about 0.95 fF). The off branch carries the rest, the up sources' drain (5.9 nA) and the servo, and the bias cell's reference adds its own share through the same branch at nearly the opposite phase.
+
+   Attempts 1 and 2 are the two recorded before, 0.3 pF on voff (above) and C24 on vref (Bias cell). The ones below were first run in the block deck with the ripple on the pump and the bias cell (tt, 13.4 nA before).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Block deck
+        - Result
+      * - 3
+        - C24 = 0.05 pF on vref again
+        - 17.2 nA at tt, 21.3 nA at ss (28.9), 15.5 nA at ff (12.9)
+        - Not kept (Bias cell)
+      * - 4
+        - 25 or 50 fF from the up gate vgp to vss, to make the up sources' Vsg fall as vdd rises
+        - the up sources' share 20.2 and 35.0 nA (5.9)
+        - Dropped. The sign is wrong: the drain effect is cancelled only by a gate that moves more than vdd, and a capacitor to vss makes it move less
+      * - 5
+        - R11 at 10 kOhm
+        - 14.5 nA
+        - Dropped
+      * - 6
+        - N47 and N48 at 48 fins
+        - 10.7 nA
+        - Not run further, since the fins hold the buffer's tail out of triode at 0.25 V (note on pulsed mismatch at ff)
+      * - 7
+        - N47's gate through 25 kOhm, with 0.4 pF to vss (10 ns), b9558b1 with C66 at 0.4 pF
+        - 7.8 nA, the pump alone 9.7 nA, the bias cell alone 6.5 nA
+        - Not kept (below)
+      * - 8
+        - The same with 0.1 pF (2.5 ns), b9558b1
+        - 8.2 nA, the pump alone 11.6 nA, the bias cell alone 6.8 nA
+        - Not kept (below)
+
+   100 kOhm with 0.1 pF reads the same as attempt 7 in the block deck (7.9 nA). The filter costs the pump gain on short pulses, because the buffer no longer follows vctrl's steps across R1, so the off branch is left behind and the switching nodes share charge into it at every edge. With fb 50 ps late and the filter in place of the held source, the net current into vctrl was 288.5 nA without the filter, 274.4 nA with 10 ns and 285.6 nA with 2.5 ns (block deck, tt). At ss and ff, attempt 7 takes the pump and the bias cell from 28.9 to 23.4 nA and from 12.9 to 6.4 nA. The pump bench's power-up starts the filter node at the held vctrl, which it holds while en is low. Every other bench starts the pump from an operating point.
+
+   The pump bench (``signoff sim``, schematic) gave the figures below. Before is 54d85dd, run at tt in this checkout and elsewhere in a clone of the same commit, on the same day.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - pump_servo_settle, before, 7, 8
+        - pump_mismatch
+        - pump_mismatch_offsets
+        - pump_mismatch_seeded
+        - CPU s
+      * - tt
+        - 29.6, 29.4, 29.4 ns
+        - 1.46, 1.46, 1.46 %
+        - 5.13, 8.37, 8.36 %
+        - 0.78, 0.70, 0.70 %
+        - 114, 106, 106
+      * - ss
+        - 27.3, 27.3, 27.2 ns
+        - 1.90, 1.90, 1.90 %
+        - 6.52, 8.46, 8.45 %
+        - 0.89, 0.89, 0.88 %
+        - 97, 98, 98
+      * - ff
+        - 26.2, 26.2, 26.2 ns
+        - 1.44, 1.44, 1.44 %
+        - 5.49, 5.13, 5.13 %
+        - 1.04, 1.03, 1.03 %
+        - 121, 126, 138
+      * - ss, 0.665 V, -40 C
+        - 55.5, 55.3, 55.3 ns
+        - 2.442, 2.447, 2.451 %
+        - 10.3, 7.95, 9.02 %
+        - 0.86, 0.87, 0.87 %
+        - 219, 218, 234
+      * - ff, 0.665 V, 125 C
+        - 15.0, 15.0, 15.0 ns
+        - 1.06, 1.06, 1.06 %
+        - 7.24, 7.51, 7.59 %
+        - 1.00, 0.99, 0.99 %
+        - 143, 111, 116
+      * - ss, passives 0.8, 125 C
+        - 15.2, 15.2, 15.2 ns
+        - 1.64, 1.65, 1.65 %
+        - 8.46, 8.87, 15.9 %
+        - 1.07, 0.94, 0.94 %
+        - 109, 103, 109
+      * - ff, passives 1.2, -40 C
+        - 46.2, 46.2, 46.0 ns
+        - 1.46, 1.46, 1.46 %
+        - 9.62, 8.70, 8.71 %
+        - 1.08, 1.03, 1.04 %
+        - 141, 138, 119
+
+   Attempt 8 fails ``pump_mismatch_offsets`` at ss with passives at 0.8 (15.9 %, limit 10). The worst-direction set that the bench picked there draws 55 uA at 0.25 V, code 43, the case of the note on worst-direction offsets after the bench change. The reason is the bench's held read more than the cell. When up or dn is held, the buffer takes over the off branch and N47's tail swings, which kicks charge into the gate through its capacitance. Without the filter that charge reaches vctrl within the edge, before the read from 0.8 ns. With it the charge comes back through R12 with the filter's time constant, so part of it falls into the read window as a current that grows with the pump's current. The nominal case at 0.25 V, code 14 moved from +0.02 to +0.09 % (tt). At ss with passives at 0.8 the bias cell's N13, which moves the whole current, read +0.0070 % per mV before and +0.0000 with attempt 8, and six other devices changed sign. At the slow, cold crossing ``pump_mismatch`` also reads 0.005 and 0.009 % higher, the widened pulse's share of the same charge. Over the seven runs the bench took 944, 900 and 920 CPU s, which is within the spread of the held retries.
+
+   The loop bench at tt (``signoff sim``, schematic, transistors) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before (54d85dd)
+        - Attempt 7
+        - Attempt 8
+      * - ripple_vctrl_mv
+        - 0.144
+        - 0.110
+        - 0.113
+      * - ripple_vreg_mv
+        - 0.201
+        - 0.153
+        - 0.166
+      * - ripple_tie_pp_ps
+        - 3.85
+        - 3.33
+        - 3.47
+      * - ripple_tie_clkout_pp_ps
+        - 4.47
+        - 3.94
+        - 4.06
+      * - lock_error_ps
+        - 3.588
+        - 3.577
+        - 3.589
+      * - n8_lock_error_ps
+        - 2.23
+        - 2.21
+        - 2.23
+      * - half_ref_spur_dbc, N = 16 and 8
+        - -106.7, -109.3
+        - -106.2, -110.6
+        - -107.6, -109.4
+      * - spur_dbc
+        - -85.0
+        - -82.1
+        - -84.3
+      * - model_bw_error_pct
+        - 5.0
+        - 3.3
+        - 2.2
+      * - step_error_pct (stretch)
+        - 20.7
+        - 22.8
+        - 21.5
+      * - static_error_ps (stretch)
+        - 3.63
+        - 3.70
+        - 3.64
+      * - n8_fit_scale
+        - 1.053
+        - 0.968
+        - 1.023
+
+   With the ripple on one block at a time in the loop bench's deck of each run (offline), the pump alone gives 0.057, 0.030 and 0.036 mV on vctrl and 0.89, 0.48 and 0.57 ps at clk_buf, and the bias cell alone 0.020, 0.017 and 0.017 mV. Attempt 7 slows the loop's small-signal response (n8_fit_scale) and worsens the step agreement, the static error and the sidebands at N = 16. Attempt 8 keeps most of the gain, but it still worsens the step agreement and breaks the worst-direction row. Neither was kept, and b9558b1 was taken out again.
+
+   The path is therefore out of reach within the pump's bias, off branch, buffer and servo. The best figures measured are 0.110 mV and 3.33 ps at tt (attempt 7) and 0.113 mV and 3.47 ps (attempt 8), against 0.144 mV and 3.85 ps. Most of the pump's own share (12.9 of 16.7 nA in the block deck) is capacitance into vctrl from nodes that follow vdd, not the off branch. Cutting the buffer's part without a filter needs N47's drain on a node that vss sets, such as a folded stage with its cascodes biased from vss, and the present buffer has no headroom for that at 0.665 V with vctrl at 0.45 V. The switches' part needs the wells of N31 and N33 on a quiet supply. The off branch's parts (the up sources' drain, the servo and the bias cell) partly cancel each other at tt, so taking out one of them alone, as C24 does, raises the total.
 
 Servo settling at the crossings
    ``make crossings`` at 6cae8d5 read ``pump_servo_settle`` as 109 ns, the whole idle record, at ff, -40 C with res_scale and cap_scale at 1.2 (pump bench, schematic). The bench could not tell the settled value, because the up gate still moved 0.42 mV over the record's last fifth against the 0.2 mV allowed. In the raw file the gate slews down from near vdd, undershoots its final level by 18 mV at 38 ns after en and then creeps back. It stays within 1 mV of its value at 110 ns only from 77 ns after en, against the 80 ns preset wait, and it is still rising there. The run at ss, 0.665 V, -40 C shows the same shape more slowly, with an undershoot of 19 mV at 48 ns, 1 mV from its value at 110 ns only from 87 ns, and 1.0 mV of movement over the last fifth. At the corners it settles in 42 to 60 ns.
