@@ -36,11 +36,19 @@ SERVO_TOLERANCE = 1e-3
 # settled, long before the hold capacitor droops (about 10 uV a ns). These runs use gear: trap
 # rings from step to step in the held node's current, the other copies of a deck set the steps,
 # and the same case then read up to 0.25 % apart, against 0.03 % with gear.
+#
+# After the edge the held current rings with a period of about 0.3 ns (the buffer's and the servo's
+# inputs sit on vctrl). At ss, 0.665 V, -40 C it is still 1.5 % off its later value at 0.8 ns and
+# 0.2 % off at 1.4 ns, at tt 0.12 % off at 1.4 ns, and after that only the hold capacitor's droop of
+# about 0.04 % a ns is left (10 ps steps to 4 ns). So we read from 1.4 to 2.0 ns, two periods of
+# the ringing, with steps of at most 0.1 ns, which gives at least six samples. Two runs of the
+# crossing, one at trtol 7 and one at trtol 1, then read every nominal case within 0.026 %, where
+# the old window of 0.8 to 1.4 ns at 0.2 ns steps read up to 0.37 % from the second.
 CP_EN_AT = 0.05e-9
 EDGE_AT = 0.3e-9
-HELD_STOP = 1.4e-9
-READ_FROM = 0.8e-9
-HELD_STEP = 0.2e-9
+HELD_STOP = 2.0e-9
+READ_FROM = 1.4e-9
+HELD_STEP = 0.1e-9
 
 # At ss, 0.665 V, -40 C the nodes that only leakage holds (the PFD's stacks in reset) are weak, and
 # both held decks of one seed found no operating point from the nominal idle state while a fifth
@@ -80,6 +88,12 @@ PULSED_STEP = 5e-12
 # the least trimmed code.
 SENSE_VCTRL = CONTROL_RANGE[0]
 SEED_CODE = TRIMMED_CODES[0]
+
+# A device's change of mismatch for the 15 mV step moved by up to 0.016 % between two runs at ss,
+# 0.665 V, -40 C, one at trtol 7 (a third repeated at trtol 3) and one at trtol 1, and 12 of the
+# smallest changed sign. A change within 0.015 % therefore has no sign we can read, and such a
+# device keeps +1, as one with no change at all does. Both runs then give the same sign set.
+SIGN_RESOLUTION = 0.015
 
 # One copy a deck. At ff, -40 C the operating point of two or more copies side by side does not
 # converge although each copy alone does, and a single copy is cheaper at tt too (0.6 s against
@@ -362,9 +376,11 @@ def servo_settle_ns(plot, tag):
     return settle * 1e9
 
 
-def quasi_static(setup, stage, cases, states):
+def quasi_static(setup, stage, cases, states, options=HELD_OPTIONS, repeated=None):
     """Up and down currents of every case [(label, variant, point)], each from its own idle operating
-    point, in decks of COPIES_PER_DECK copies. Returns {label: (iup, idn)}."""
+    point, in decks of COPIES_PER_DECK copies. Returns {label: (iup, idn)}. Runs made with options
+    other than HELD_RETRY_OPTIONS are repeated with those once if they stop, and each repeated one
+    adds (label, "up" or "down") to repeated."""
     copies = []
     for index, (label, variant, point) in enumerate(cases):
         copies.append((f"{stage[0]}{index}u", point, EDGE_AT, None, variant, label))
@@ -375,16 +391,21 @@ def quasi_static(setup, stage, cases, states):
         initial = [item for tag, point, *_ in chunk for item in for_copy(states[point], tag)]
         variants = {copy[4]: setup["variants"][copy[4]] for copy in chunk if copy[4] is not None}
         texts = [deck(setup, f"{stage}_{number}", [copy[:5] for copy in chunk], variants, HELD_STOP, HELD_STEP,
-                      cp_en_at=CP_EN_AT, initial=initial, options=options, shunt=HELD_SHUNT,
+                      cp_en_at=CP_EN_AT, initial=initial, options=chosen, shunt=HELD_SHUNT,
                       saves=[f"i(vsense__{copy[0]})" for copy in chunk])
-                 for options in (HELD_OPTIONS, HELD_RETRY_OPTIONS)]
+                 for chosen in (options, HELD_RETRY_OPTIONS)]
         decks.append((f"{stage}_{number}", texts[0], HELD_STOP))
-        retries[f"{stage}_{number}"] = texts[1]
-    plots = run_decks(setup, decks, retries)
+        if options != HELD_RETRY_OPTIONS:
+            retries[f"{stage}_{number}"] = texts[1]
+    left = dict(retries)
+    plots = run_decks(setup, decks, left)
     found = {}
     for number, first in enumerate(range(0, len(copies), COPIES_PER_DECK)):
-        plot = plots[f"{stage}_{number}"]
+        name = f"{stage}_{number}"
+        plot = plots[name]
         for tag, _, _, _, _, label in copies[first:first + COPIES_PER_DECK]:
+            if repeated is not None and name in retries and name not in left:
+                repeated.add((label, "up" if tag.endswith("u") else "down"))
             current = pump.mean_current(plot.time, plot.vector(f"i(vsense__{tag})"), READ_FROM)
             iup, idn = found.get(label, (None, None))
             found[label] = (current, idn) if tag.endswith("u") else (iup, -current)
@@ -478,14 +499,27 @@ def main():
             variant = f"s{number}"
             setup["variants"][variant] = variant_cells(setup, variant, {key: OFFSET})
             cases.append((variant, variant, (SENSE_VCTRL, sense_code(key))))
-        sensed = quasi_static(setup, "sense", cases, states)
+        repeated = set()
+        sensed = quasi_static(setup, "sense", cases, states, repeated=repeated)
+
+        # A device's run is compared with a nominal run made with the same options. A repeated run
+        # took the retry options and gets the nominal run of its point repeated with them too.
+        again = sorted({point for label, variant, point in cases if (label, "up") in repeated or (label, "down") in repeated})
+        renominal = quasi_static(setup, "renominal", [(f"renominal_{POINTS.index(point)}", None, point) for point in again],
+                                 states, options=HELD_RETRY_OPTIONS) if again else {}
         signs = {}
         for number, key in enumerate(offset_devices()):
-            point = cases[number][2]
-            change = pump.mismatch_pct(*sensed[f"s{number}"]) - pump.mismatch_pct(*nominal[f"nominal_{POINTS.index(point)}"])
-            signs.update(pump.worst_signs({key: change}))
-            print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.4f} % per mV")
-        print(f"# stage sense: {stage_cpu(setup, 'sense'):.0f} CPU s")
+            label, _, point = cases[number]
+            base = list(nominal[f"nominal_{POINTS.index(point)}"])
+            for side, direction in enumerate(("up", "down")):
+                if (label, direction) in repeated:
+                    base[side] = renominal[f"renominal_{POINTS.index(point)}"][side]
+            change = pump.mismatch_pct(*sensed[label]) - pump.mismatch_pct(*base)
+            signs.update(pump.worst_signs({key: change}, SIGN_RESOLUTION))
+            print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.5f} % per mV, "
+                  f"sign {signs[key]:+d}")
+        print(f"# signs: {''.join('+' if signs[key] > 0 else '-' for key in offset_devices())}")
+        print(f"# stage sense: {stage_cpu(setup, 'sense') + stage_cpu(setup, 'renominal'):.0f} CPU s")
 
         # worst direction, both ways, each case from its own operating point
         cases = []

@@ -88,6 +88,16 @@ def test_worst_signs_follow_the_change():
         worst_signs({"servo_pair": float("nan")})
 
 
+def test_worst_signs_ignore_changes_under_the_resolution():
+    changes = {"servo_pair": 0.03, "hold_switch": -0.03, "bias_diode": -0.004, "preset": 0.004}
+    assert worst_signs(changes, 0.005) == {"servo_pair": 1, "hold_switch": -1, "bias_diode": 1, "preset": 1}
+    assert worst_signs(changes, 0.0)["bias_diode"] == -1
+    with pytest.raises(ValueError):
+        worst_signs(changes, -0.005)
+    with pytest.raises(ValueError):
+        worst_signs(changes, float("nan"))
+
+
 def test_mean_current_cancels_step_to_step_ringing():
     t = np.concatenate([np.linspace(0, 0.5e-9, 6), 0.5e-9 + np.cumsum([0.1e-9] * 10)])
     i = 16e-6 + 2.3e-6 * (-1.0) ** np.arange(t.size)

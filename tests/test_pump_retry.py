@@ -93,3 +93,44 @@ def test_second_stop_fails(monkeypatch):
     with pytest.raises(SimulationFailed, match="too small"):
         bench.run_decks({"cpu_s": {}}, [("a", "deck a", 1.0)], {"a": "fine a"})
     assert len(reruns) == 1
+
+
+class FlatPlot:
+    def __init__(self, current):
+        self.time = bench.np.linspace(0, bench.HELD_STOP, 41)
+        self.current = current
+
+    def vector(self, name):
+        return bench.np.full(self.time.size, self.current)
+
+
+def fake_quasi_static(monkeypatch, stopped):
+    """Held runs that read 10 uA, the ones named in stopped repeated by run_decks."""
+    passed = {}
+
+    def run_decks(setup, decks, retries=None):
+        passed.update(retries or {})
+        for name in stopped:
+            retries.pop(name)
+        return {name: FlatPlot(10e-6) for name, _, _ in decks}
+
+    monkeypatch.setattr(bench, "deck", lambda setup, name, *args, options="", **kwargs: f"{name} {options}")
+    monkeypatch.setattr(bench, "for_copy", lambda state, tag: [])
+    monkeypatch.setattr(bench, "run_decks", run_decks)
+    return passed
+
+
+def test_repeated_runs_are_named_by_case_and_side(monkeypatch):
+    fake_quasi_static(monkeypatch, ["sense_1", "sense_2"])
+    cases = [("s0", None, (0.25, 14)), ("s1", None, (0.25, 23))]
+    repeated = set()
+    found = bench.quasi_static({}, "sense", cases, {(0.25, 14): {}, (0.25, 23): {}}, repeated=repeated)
+    assert repeated == {("s0", "down"), ("s1", "up")}
+    assert found["s1"] == pytest.approx((10e-6, -10e-6))
+
+
+def test_runs_with_the_retry_options_are_not_repeated(monkeypatch):
+    passed = fake_quasi_static(monkeypatch, [])
+    cases = [("renominal_0", None, (0.25, 14))]
+    bench.quasi_static({}, "renominal", cases, {(0.25, 14): {}}, options=bench.HELD_RETRY_OPTIONS)
+    assert passed == {}

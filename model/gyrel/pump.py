@@ -97,17 +97,19 @@ def settle_time(t, v, start, tolerance):
     return float(t[min(outside[-1] + 1, t.size - 1)] - start)
 
 
-def worst_signs(sensitivities):
+def worst_signs(sensitivities, resolution=0.0):
     """Signs that push a linear response up, from {name: change for a positive step}.
 
-    Names with no measurable change keep +1, since their sign cannot matter.
+    Names whose change is no larger than resolution keep +1, since their sign cannot be told.
     """
     if not sensitivities:
         raise ValueError("no sensitivities given")
+    if not resolution >= 0:
+        raise ValueError(f"resolution must not be negative, not {resolution}")
     signs = {}
     for name, change in sensitivities.items():
         change = float(change)
         if not np.isfinite(change):
             raise ValueError(f"sensitivity of {name} is {change}")
-        signs[name] = -1 if change < 0 else 1
+        signs[name] = -1 if change < -resolution else 1
     return signs
