@@ -352,8 +352,11 @@ def idle_states(setup, starts):
         tag, name = f"c{code}", f"sweep_{code}"
         sweeps = [f".dc vheld__{tag} {middle} {high + 1e-6} {(high - middle) / 2}",
                   f".dc vheld__{tag} {middle} {low - 1e-6} {(low - middle) / 2}"]
+        # The sweeps carry the held decks' shunt. With the off switches' gate resistors, the sweeps
+        # of codes 14 and 43 at ss, 0.665 V, -40 C lost their operating point on the way down to
+        # 0.25 V with 10 GOhm, and converged directly with 1 GOhm.
         text = deck(setup, name, [(tag, (middle, code), None, None, None)], {}, None, None,
-                    initial=for_copy(start_state, tag), analysis=sweeps)
+                    initial=for_copy(start_state, tag), analysis=sweeps, shunt=HELD_SHUNT)
         simulate(setup, name, text)
         for plot in rawfile.read(setup["folder"] / f"{name}.raw"):
             for vctrl in CONTROL_RANGE:
