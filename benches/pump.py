@@ -37,8 +37,8 @@ SERVO_TOLERANCE = 1e-3
 # rings from step to step in the held node's current, the other copies of a deck set the steps,
 # and the same case then read up to 0.25 % apart, against 0.03 % with gear.
 #
-# After the edge the held current rings with a period of about 0.3 ns (the buffer's and the servo's
-# inputs sit on vctrl). At ss, 0.665 V, -40 C it is still 1.5 % off its later value at 0.8 ns and
+# After the edge the held current rings with a period of about 0.3 ns and a time constant of about
+# 0.4 ns. At ss, 0.665 V, -40 C it is still 1.5 % off its later value at 0.8 ns and
 # 0.2 % off at 1.4 ns, at tt 0.12 % off at 1.4 ns, and after that only the hold capacitor's droop of
 # about 0.04 % a ns is left (10 ps steps to 4 ns). So we read from 1.4 to 2.0 ns, two periods of
 # the ringing, with steps of at most 0.1 ns, which gives at least six samples. Two runs of the

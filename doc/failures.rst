@@ -874,9 +874,90 @@ Servo settling at the crossings
 
    A capacitor on vref, as proposed in the bias cell's note on supply ripple, would undo this. With en low the divider is off and vref sits at vdd, so when en rises the pump's reference starts at twice its current and decays with the divider's time constant, 20 ns with 0.1 pF and 29 ns with both passives at 1.2, and the servo has to follow it. With 0.1 pF from vref to vss added to a copy of the netlist and the cell of attempt 1, the idle run settles in 71 ns at tt, 111 ns at ss, 46 ns at ff, 96 ns at ss, -40 C and 83 ns at ff, -40 C with passives at 1.2 (our own deck, 300 ns record). vref would have to start near vdd/2 when en rises, in the bias cell itself and not only in the benches.
 
-Pulsed mismatch at ss, 0.665 V, -40 C (open)
-   The 2.32 % of the crossing's ``pump_mismatch`` is the pulsed check at 0.45 V, code 23 (up 12.64 uA, down 12.35 uA), against -0.18 % held at the same point (pump bench, ss, 0.665 V, -40 C, schematic, 6293f40). It is the pump at low supply and not the servo settling. Every pulsed run starts from the DC operating point of its idle state, where the servo is balanced by construction, so the power-up does not enter it, and the up gate moved 0.3 mV over the train and less than 1 uV a period at its end. The widened up pulse delivers 1.6 % more than the held up current (12.45 uA) and the widened down pulse 0.9 % less than the held down current (12.47 uA), so the charge is gained at the pulses' edges, where the switches inject or take it, and not in the steady currents. At 0.45 V the up side has 0.215 V of headroom. Attempt 1 above leaves it at 2.44 %, and the ss corner, at 125 C, reads 1.90 %. Nothing was changed for it.
+Pulsed mismatch at ss, 0.665 V, -40 C
+   The 2.32 % of the crossing's ``pump_mismatch`` is the pulsed check at 0.45 V, code 23 (up 12.64 uA, down 12.35 uA), against -0.18 % held at the same point (pump bench, ss, 0.665 V, -40 C, schematic, 6293f40). It is the pump at low supply and not the servo settling. Every pulsed run starts from the DC operating point of its idle state, where the servo is balanced by construction, so the power-up does not enter it, and the up gate moved 0.3 mV over the train and less than 1 uV a period at its end. The widened up pulse delivers 1.6 % more than the held up current (12.45 uA) and the widened down pulse 0.9 % less than the held down current (12.47 uA), so the charge is gained at the pulses' edges, where the switches inject or take it, and not in the steady currents. At 0.45 V the up side has 0.215 V of headroom. Attempt 1 above leaves it at 2.44 %, and the ss corner, at 125 C, reads 1.90 %.
 
+   We split the current into vctrl by device, with 0 V sources in series with N31, N34, both vctrl dummies and the buffer's and servo's inputs on vctrl (our own copy of the crossing's pulsed deck at 0.45 V, 54d85dd). The inputs and dummies return within each period what they take. The steering switches themselves deliver more than the held current during their own widened pulse, N31 1.2 % more in the widened up period and N34 1.7 % more in the widened down period. When a pulse starts, nup rises by about 20 mV before the incoming switch conducts (the sink pulls ndn down by about 30 mV). Both gates have to cross nup minus a threshold, about 120 mV above ground for the up pair and close to vdd for the down pair, so the outgoing switch stops conducting first. A widened pulse passes all of that charge into vctrl, and a lock-like pulse hands part of it back to the off branch at its reset. A second effect works against the down pulse at 0.45 V. While the widened down pulse is on, the buffer sinks the up current through its switch (N55, N56) and the off branch rises to 493 mV. nup follows it 40 mV up through the off switch, which is in triode there, and gives 0.33 fC into vctrl when up turns on for the reset. At 0.25 V the down pair is in triode instead and the widened up period loses charge the same way through ndn (-1.59 %).
+
+   Every attempt below was first run in our own copies of the crossing's three pulsed decks with the cell edited (schematic, cell of 54d85dd), and the figures are the pulsed mismatch at 0.25, 0.35 and 0.45 V, code 23. The cell of 54d85dd reads -1.59, +1.02 and +2.44 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Pulsed mismatch
+        - Result
+      * - 2
+        - Steering switches' sizes and flavour. N31 to N33 at 12, 12 and 6 fins (the best of the sizes) or 8, 8 and 4, N31 alone at 8 fins with N33 at 4, the down pair at 8, 8 and 4 fins, all six lvt, the off switches N32 and N35 lvt.
+        - -1.55, +0.75, +2.12 %. N31 to N33 at 8, 8 and 4 fins +1.70 % at 0.45 V. N31 at 8 fins -4.41, -1.63, +0.79 %. Down pair +2.47 % at 0.45 V. All lvt -1.31, +0.76, +2.42 %. Off switches lvt -5.99, +2.25, +7.34 %, since the pair's drops then differ and nup jumps at every edge.
+        - A weaker vctrl switch only shifts every point, and narrower pairs take headroom from the larger codes, which we did not check further. Not kept.
+      * - 3
+        - Dummies. N33 at 16 fins, removed, or gated by upb, N36 removed or at 12 fins, and dummies on the switching nodes themselves, a 16-fin pfet on nup gated by upb and a 12-fin nfet on ndn gated by dnb.
+        - The vctrl dummies move 0.45 V by under 0.1 %. The nup dummy -2.73, -0.36, +1.31 %, the ndn dummy -2.31, +0.10, +1.55 %, both -3.09, -0.83, +0.86 %.
+        - Dummies shift all three points the same way and leave the spread of 4 %. Not kept.
+      * - 4
+        - The off switches' gates (N32, N35) through 40 kOhm (R12, R13), so that each off switch turns about 15 ps after the vctrl switch and the pair makes before it breaks when a pulse starts.
+        - -1.30, +0.74, +1.73 % in the decks, with the resistors not scaled by res_scale (1.2 here). 20 kOhm gave -1.53, +0.83, +1.99 % and 80 kOhm -0.83, +0.59, +1.52 %.
+        - Kept with 40 kOhm, see below.
+
+   A wider buffer switch (N55, N56 at 16 fins instead of 4) holds the off branch nearer vctrl and gives -0.65, +0.57, +1.09 % in the same decks. It is part of the off branch and was not changed here.
+
+   Attempt 4 went into the cell as R12 and R13, 40 kOhm times res_scale (4a36c75). The whole bench at the crossing reads -1.18, +0.71 and +1.66 % in the pulsed check, and the held check reads 0.15 %. Its idle sweeps of codes 14 and 43 first found no operating point on the way down to 0.25 V, with the same DC circuit but two more nodes, and they converge directly with the held decks' 1 GOhm shunt, which the sweeps now carry too. The pump bench then reads as follows (``signoff sim``, schematic, 4a36c75, with the held read of the note on the held current above). The figures in brackets are from the CI of a38928b for the corners and from attempt 1 for the crossings.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - pump_mismatch
+        - offsets
+        - seeded
+        - pump_servo_settle
+        - CPU
+      * - tt
+        - 1.17 % (1.46)
+        - 5.83 % (5.13)
+        - 0.95 % (0.78)
+        - 29.6 ns (29.6)
+        - 109 s
+      * - ss
+        - 1.28 % (1.90)
+        - 5.25 % (6.52)
+        - 1.02 % (0.89)
+        - 27.2 ns (27.3)
+        - 100 s
+      * - ff
+        - 1.20 % (1.44)
+        - 4.27 % (5.49)
+        - 1.16 % (1.04)
+        - 26.1 ns (26.2)
+        - 122 s
+      * - ss, 0.665 V, -40 C
+        - 1.66 % (2.44)
+        - 5.16 % (10.3)
+        - 1.03 % (0.86)
+        - 55.4 ns (55.5)
+        - 221 s
+      * - ff, 0.665 V, 125 C
+        - 1.13 %
+        - 6.30 %
+        - 1.24 %
+        - 15.0 ns
+        - 118 s
+      * - ss, passives 0.8, 125 C
+        - 1.14 %
+        - 8.43 %
+        - 1.25 %
+        - 15.3 ns
+        - 129 s
+      * - ff, passives 1.2, -40 C
+        - 0.68 % (1.46)
+        - 5.70 % (9.62)
+        - 1.13 % (1.08)
+        - 46.2 ns (46.2)
+        - 140 s
+
+   The pulsed check reads -1.17, -0.03 and +0.90 % at tt, -1.28, +0.14 and +1.18 % at ss, and -0.94, -0.36 and -1.20 % at ff (0.25, 0.35 and 0.45 V). The offsets and seeded figures moved mostly with the new held read, and the worst offsets case is -8.43 % at 0.25 V, code 43 with passives at 0.8. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still fails ``pump_mismatch`` at ss with this cell, at 7.80 %. LOOP_PLACEHOLDER
 Pump bench stopped at ss, -40 C
    In the same run 12 of the 36 worst-sign decks and 19 of the seeded decks stopped on "timestep too small" at 0.2 ns steps and were run again at 5 ps. seed_48 stopped again, at its first time point ("Transient op failed, timestep too small", trouble with node en). The bench allows one retry, so it stopped there, and the offsets and seeded rows are not measured at this crossing. At ff, -40 C about one held run in a hundred needs the retry.
 
@@ -885,6 +966,47 @@ Pump bench stopped at ss, -40 C
    The runs that stop partway stop at the PFD's up edge, 0.345 ns into the run, after ngspice has taken a step of 11 ps across it. From there every Newton iterate is NaN at any smaller step, and ngspice names en only because it is the first node it checks after the supplies (``set ngdebug``). The same runs stop at the down edge in decks with dn on. trtol = 3, or 1, runs every one of them through at 0.2 ns steps. Of the 49 runs of our set that stopped, KLU, pivrel = 0.01 or a first step of 0.1 ps still stopped 31 to 46, and 20 ps steps one. trtol = 3 on every held run costs about 21 % more iterations at tt (sample of 57 held decks), so a held run that stops partway is now repeated once with trtol = 3 instead of 5 ps steps, a run without an operating point is never repeated, and the bench prints ``held_retries`` (7189f92). With the cell of 6293f40 the crossing then runs through with 95 retries out of 286 held decks, and the corners take 0 (tt, ss) and 2 (ff).
 
    The worst-direction row is not trustworthy at this crossing yet. The held current there still moves by about 2 % in the read window from 0.8 to 1.4 ns, which the steps of 100 to 200 ps sample with four points, so the same deck reads up to 0.44 % apart with trtol at 7, 3 or 1 (median 0.03 to 0.09 %). A sensitivity whose device case and nominal case were integrated differently carries that error, and with a third of the decks repeated, many devices with near-zero sensitivity change sign from run to run. Three runs gave 7.47 % and 6.06 % (the cell of 6293f40, before and after the sweeps' start changed) and 10.3 % (attempt 1). With the sign sets held fixed, C64 moves the figure by under 0.01 % (6.37 % and 10.30 % for the two sets with either C64, our own decks from the bench's worst decks, trtol = 3). The sign set of 10.3 % draws about 6 uA at code 43 in its down case, against 16 uA for the other. The read window or the step in it has to change before this row can be judged at the crossing, and the sign choice is still the fragile point that the note on worst-direction offsets after the bench change describes.
+
+Held current read inside its ringing (bench)
+   After the PFD's edge the held current rings with a period of about 0.3 ns and decays with a time constant of about 0.4 ns. We reran held decks of the crossing at 10 ps steps to 4 ns (our own decks from the pump bench at ss, 0.665 V, -40 C, 54d85dd). The up current at 0.45 V, code 23 was still 1.5 % off its later value at 0.8 ns and 0.2 % off at 1.4 ns (0.12 % at tt), and after 1.4 ns it only follows the hold capacitor's droop of about 0.04 % a ns. The old window from 0.8 to 1.4 ns, at 0.2 ns steps, sampled the ringing with four points, which is why the same deck read up to 0.44 % apart with trtol. The held runs now end at 2.0 ns and are read from 1.4 ns, two periods of the ringing, at steps of at most 0.1 ns, which gives at least six samples (5a0d417). We ran the crossing twice with it, once as the bench runs (trtol 7, with 95 held runs repeated at trtol 3) and once with trtol 1 for every held run. The 22 nominal cases read within 0.026 % of each other, while the old read differs from the second run by up to 0.37 %.
+
+   The sensitivities still moved by up to 0.016 % between the two runs, and 12 of the smallest changed sign, since each is the difference of two held reads. Two more changes make the sign set repeatable. A sensitivity run that was repeated with trtol 3 is now compared with the nominal run of its point repeated with trtol 3 too, and a device whose change for the 15 mV step is within 0.015 % keeps the +1 sign, as a device without any change did before. 49 of the 66 devices are within it at the crossing, and the nearest changes on either side of the limit are 0.009 % and 0.019 %. Both runs then give the same sign set, and so does a third with the final bench (pump bench, ss, 0.665 V, -40 C, 5a0d417, schematic, the cell of 54d85dd). This makes the set repeatable but not right, since the signs are still taken at code 14 and 0.25 V, and the note on worst-direction offsets after the bench change still applies.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - offsets
+        - seeded
+        - held mismatch
+        - repeated held runs
+        - CPU
+      * - ss, 0.665 V, -40 C, old read (54d85dd)
+        - 10.30 %
+        - 0.86 %
+        - 0.16 %
+        - 92
+        - 234 s
+      * - ss, 0.665 V, -40 C, new read (5a0d417)
+        - 5.14 %
+        - 1.02 %
+        - 0.26 %
+        - 94
+        - 224 s
+      * - tt, old read (54d85dd)
+        - 5.13 %
+        - 0.78 %
+        - 0.20 %
+        - 0
+        - 116 s
+      * - tt, new read (5a0d417)
+        - 5.72 %
+        - 0.95 %
+        - 0.31 %
+        - 0
+        - 132 s
+
+   The worst-direction row is met at the crossing with the cell of 54d85dd. Its worst case is now -5.14 % at 0.25 V, code 43 (12 uA down), and at tt -5.72 % at the same point (44 uA down). The held mismatch rose by about 0.1 %, because the old window read the up current during its ringing. On a sample of 15 held decks at tt the new read takes 8.6 % more Newton iterations and 15 % more time points, and 14 % more CPU time (mean of three serial runs), so the bench, of which the held decks are about 60 % at tt, costs about 5 to 9 % more. Whole runs at tt took 112 and 132 CPU-s, and 109 with the cell of attempt 4 in the next note, against 116 before, which mostly shows the machine's load. The same window at the old 0.2 ns step would cost 3.6 % more iterations, with four samples, but we have not checked its repeatability.
 
 vco bench
 ---------
