@@ -957,7 +957,7 @@ Pulsed mismatch at ss, 0.665 V, -40 C
         - 46.2 ns (46.2)
         - 140 s
 
-   The pulsed check reads -1.17, -0.03 and +0.90 % at tt, -1.28, +0.14 and +1.18 % at ss, and -0.94, -0.36 and -1.20 % at ff (0.25, 0.35 and 0.45 V). The offsets and seeded figures moved mostly with the new held read, and the worst offsets case is -8.43 % at 0.25 V, code 43 with passives at 0.8. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still fails ``pump_mismatch`` at ss with this cell, at 7.80 %. LOOP_PLACEHOLDER
+   The pulsed check reads -1.17, -0.03 and +0.90 % at tt, -1.28, +0.14 and +1.18 % at ss, and -0.94, -0.36 and -1.20 % at ff (0.25, 0.35 and 0.45 V). The offsets and seeded figures moved mostly with the new held read, and the worst offsets case is -8.43 % at 0.25 V, code 43 with passives at 0.8. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still fails ``pump_mismatch`` at ss with this cell, at 7.80 %. The loop bench at tt with this cell reads 2.81 ps for ``lock_error_ps``, 1.76 ps for ``n8_lock_error_ps``, 3.73 ps for ``ripple_tie_pp_ps``, -105.6 and -113.1 dBc at half the reference and 2.33 % for ``model_agreement``, against 3.59, 2.23 and 3.85 ps, -106.7 and -109.3 dBc and 5.0 % in the CI of a38928b (``signoff sim``, schematic, 4a36c75, 1088 CPU-s). The stretch rows read 2.81 ps for ``static_phase_error`` (at most 3 ps) and 20.0 % for ``model_agreement_step`` (at most 20 %). The loop bench was not run at ss or ff. We kept attempt 4.
 Pump bench stopped at ss, -40 C
    In the same run 12 of the 36 worst-sign decks and 19 of the seeded decks stopped on "timestep too small" at 0.2 ns steps and were run again at 5 ps. seed_48 stopped again, at its first time point ("Transient op failed, timestep too small", trouble with node en). The bench allows one retry, so it stopped there, and the offsets and seeded rows are not measured at this crossing. At ff, -40 C about one held run in a hundred needs the retry.
 
