@@ -957,7 +957,7 @@ Pulsed mismatch at ss, 0.665 V, -40 C
         - 46.2 ns (46.2)
         - 140 s
 
-   The pulsed check reads -1.17, -0.03 and +0.90 % at tt, -1.28, +0.14 and +1.18 % at ss, and -0.94, -0.36 and -1.20 % at ff (0.25, 0.35 and 0.45 V). The offsets and seeded figures moved mostly with the new held read, and the worst offsets case is -8.43 % at 0.25 V, code 43 with passives at 0.8. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still fails ``pump_mismatch`` at ss with this cell, at 7.80 %. The loop bench at tt with this cell reads 2.81 ps for ``lock_error_ps``, 1.76 ps for ``n8_lock_error_ps``, 3.73 ps for ``ripple_tie_pp_ps``, -105.6 and -113.1 dBc at half the reference and 2.33 % for ``model_agreement``, against 3.59, 2.23 and 3.85 ps, -106.7 and -109.3 dBc and 5.0 % in the CI of a38928b (``signoff sim``, schematic, 4a36c75, 1088 CPU-s). The stretch rows read 2.81 ps for ``static_phase_error`` (at most 3 ps) and 20.0 % for ``model_agreement_step`` (at most 20 %). The loop bench was not run at ss or ff. We kept attempt 4.
+   The pulsed check reads -1.17, -0.03 and +0.90 % at tt, -1.28, +0.14 and +1.18 % at ss, and -0.94, -0.36 and -1.20 % at ff (0.25, 0.35 and 0.45 V). The offsets and seeded figures moved mostly with the new held read, and the worst offsets case is -8.43 % at 0.25 V, code 43 with passives at 0.8. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still fails ``pump_mismatch`` at ss with this cell, at 7.80 %. The loop bench at tt with this cell reads 2.81 ps for ``lock_error_ps``, 1.76 ps for ``n8_lock_error_ps``, 3.73 ps for ``ripple_tie_pp_ps``, -105.6 and -113.1 dBc at half the reference and 2.33 % for ``model_agreement``, against 3.59, 2.23 and 3.85 ps, -106.7 and -109.3 dBc and 5.0 % in the CI of a38928b (``signoff sim``, schematic, 4a36c75, 1088 CPU-s). The stretch rows read 2.81 ps for ``static_phase_error`` (at most 3 ps) and 20.0 % for ``model_agreement_step`` (at most 20 %). The loop bench was not run at ss or ff. The model bench at tt, which measures the pump's currents on the same cell, reads 16.01 and 16.89 MHz, 65.7 deg, 3.50 ps and 2.055 us as before (``signoff sim``, schematic, 4a36c75, 200 CPU-s). We kept attempt 4.
 Pump bench stopped at ss, -40 C
    In the same run 12 of the 36 worst-sign decks and 19 of the seeded decks stopped on "timestep too small" at 0.2 ns steps and were run again at 5 ps. seed_48 stopped again, at its first time point ("Transient op failed, timestep too small", trouble with node en). The bench allows one retry, so it stopped there, and the offsets and seeded rows are not measured at this crossing. At ff, -40 C about one held run in a hundred needs the retry.
 
@@ -1006,7 +1006,7 @@ Held current read inside its ringing (bench)
         - 0
         - 132 s
 
-   The worst-direction row is met at the crossing with the cell of 54d85dd. Its worst case is now -5.14 % at 0.25 V, code 43 (12 uA down), and at tt -5.72 % at the same point (44 uA down). The held mismatch rose by about 0.1 %, because the old window read the up current during its ringing. On a sample of 15 held decks at tt the new read takes 8.6 % more Newton iterations and 15 % more time points, and 14 % more CPU time (mean of three serial runs), so the bench, of which the held decks are about 60 % at tt, costs about 5 to 9 % more. Whole runs at tt took 112 and 132 CPU-s, and 109 with the cell of attempt 4 in the next note, against 116 before, which mostly shows the machine's load. The same window at the old 0.2 ns step would cost 3.6 % more iterations, with four samples, but we have not checked its repeatability.
+   The worst-direction row is met at the crossing with the cell of 54d85dd. Its worst case is now -5.14 % at 0.25 V, code 43 (12 uA down), and at tt -5.72 % at the same point (44 uA down). The held mismatch rose by about 0.1 %, because the old window read the up current during its ringing. On a sample of 15 held decks at tt the new read takes 8.6 % more Newton iterations and 15 % more time points. All 286 held decks of the two tt runs, rerun by hand, took 104 and 108 CPU-s one after the other and 100 and 108 CPU-s side by side, so the held decks cost 4 to 9 % more and the bench, of which they are about 60 % at tt, about 2 to 5 % more. Whole runs at tt took 112 and 132 CPU-s, and 109 with the cell of attempt 4 in the next note, against 116 before, which mostly shows the machine's load. The same window at the old 0.2 ns step would cost 3.6 % more iterations, with four samples, but we have not checked its repeatability.
 
 vco bench
 ---------
