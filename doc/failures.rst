@@ -1163,7 +1163,7 @@ Pump bench stopped at ss, -40 C
 Held current read inside its ringing (bench)
    After the PFD's edge the held current rings with a period of about 0.3 ns and decays with a time constant of about 0.4 ns. We reran held decks of the crossing at 10 ps steps to 4 ns (our own decks from the pump bench at ss, 0.665 V, -40 C, 54d85dd). The up current at 0.45 V, code 23 was still 1.5 % off its later value at 0.8 ns and 0.2 % off at 1.4 ns (0.12 % at tt), and after 1.4 ns it only follows the hold capacitor's droop of about 0.04 % a ns. The old window from 0.8 to 1.4 ns, at 0.2 ns steps, sampled the ringing with four points, which is why the same deck read up to 0.44 % apart with trtol. The held runs now end at 2.0 ns and are read from 1.4 ns, two periods of the ringing, at steps of at most 0.1 ns, which gives at least six samples (5a0d417). We ran the crossing twice with it, once as the bench runs (trtol 7, with 95 held runs repeated at trtol 3) and once with trtol 1 for every held run. The 22 nominal cases read within 0.026 % of each other, while the old read differs from the second run by up to 0.37 %.
 
-   The sensitivities still moved by up to 0.016 % between the two runs, and 12 of the smallest changed sign, since each is the difference of two held reads. Two more changes make the sign set repeatable. A sensitivity run that was repeated with trtol 3 is now compared with the nominal run of its point repeated with trtol 3 too, and a device whose change for the 15 mV step is within 0.015 % keeps the +1 sign, as a device without any change did before. 49 of the 66 devices are within it at the crossing, and the nearest changes on either side of the limit are 0.009 % and 0.019 %. Both runs then give the same sign set, and so does a third with the final bench (pump bench, ss, 0.665 V, -40 C, 5a0d417, schematic, the cell of 54d85dd). This makes the set repeatable but not right, since the signs are still taken at code 14 and 0.25 V, and the note on worst-direction offsets after the bench change still applies.
+   The sensitivities still moved by up to 0.016 % between the two runs, and 12 of the smallest changed sign, since each is the difference of two held reads. Two more changes make the sign set repeatable. A sensitivity run that was repeated with trtol 3 is now compared with the nominal run of its point repeated with trtol 3 too, and a device whose change for the 15 mV step is within 0.015 % keeps the +1 sign, as a device without any change did before. 49 of the 66 devices are within it at the crossing, and the nearest changes on either side of the limit are 0.009 % and 0.019 %. Both runs then give the same sign set, and so does a third with the final bench (pump bench, ss, 0.665 V, -40 C, 5a0d417, schematic, the cell of 54d85dd). This makes the set repeatable but not right, since the signs are still taken at code 14 and 0.25 V, and the note on worst-direction offsets after the bench change still applies. For a response that is linear in the offsets, a device given the wrong sign costs twice its change, so the 49 devices inside the resolution could lower the figure by at most 2 x 49 x 0.015 = 1.5 % if every one of them were wrong. Before this change their signs followed run-to-run noise, which is no better than the fixed +1.
 
    .. list-table::
       :header-rows: 1
