@@ -83,7 +83,7 @@ The ``ref_spur`` row reads the spur from the locked run itself. The loop bench f
 
 The leakage reading is an upper bound, and lies well above the simulation wherever the static offset is more than a picosecond or so. In the CI run of 8c6a568 the pump's current mismatch alone would have moved fdiv by only 0.05 to 0.35 ps (design failure notes, Loop bench), so most of each offset is not charge that the pump has to make up over the period, and the pulse that the leakage reading assumes is not there. The on-time reading is nearer but still high in most cases, because vctrl's charge cancels within each pulse better still than it assumes. In the same run vctrl at tt swung 82 uV within each period but held only 0.5 uV at 400 MHz.
 
-A simulated spur above the on-time reading is not explained by the pump's currents and timing. In the table's run that is the case at ss, N = 16, with the simulation 17.5 dB above it (-57.2 against -74.7 dBc), and at ss, N = 8 by 1.6 dB. In the CI run of 8c6a568 it was the case at ss, N = 16 alone, by 11 dB (-61.2 against -72.5 dBc). The prediction leaves out the switches' charge injection and clock feedthrough and any coupling from the dividers' supply current into vctrl, and we have not separated those in the locked run. Every corner still meets -35 dBc in simulation, with 22 dB to spare at worst (ss, N = 16) in the table's run.
+A simulated spur above the on-time reading is not explained by the pump's currents and timing. In the table's run that is the case at ss, N = 16, with the simulation 20.8 dB above it (-57.6 against -78.4 dBc), and at ss, N = 8 by 2.7 dB. The CI run of a38928b, before the pump's off switches got their gate resistors, had 17.5 and 1.6 dB there, and the CI run of 8c6a568 11 dB at ss, N = 16 alone (-61.2 against -72.5 dBc). The prediction leaves out the switches' charge injection and clock feedthrough and any coupling from the dividers' supply current into vctrl, and we have not separated those in the locked run. Every corner still meets -35 dBc in simulation, with 22.6 dB to spare at worst (ss, N = 16) in the table's run.
 
 Margins at doubled wire loads
 -----------------------------
@@ -360,16 +360,21 @@ The three corners pair slow transistors with a hot die, a low supply and large p
 
 Every crossing fixes the temperature. The vco and psj rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). At ss, 0.665 V and -40 C the vco bench has exactly the settings of the ss corner's own run at -40 C, and it read the same figures to every printed digit. The psj bench is left out there for that reason (2.84 ps in ``doc/margins.csv``). It runs at ff, 0.665 V and 125 C, which no corner covers, and at ss with passives at 0.8, where the vco bench reads the weakest rejection at 100 MHz we have seen (-32.8 dB). At ff with passives at 1.2 the rejection keeps 10 dB of margin, so psj is not run there.
 
-The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 54d85dd, 14 runs that took 48 CPU-minutes and 19 minutes of wall time with two at once. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
+The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 61ea1dd, 14 runs that took 47 CPU-minutes with two at once, while other runs shared the machine. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
 
 .. include:: generated/crossings.rst
 
 Every bench runs through at every crossing, and most rows hold. The exceptions are these:
 
-- At ss, 0.665 V, -40 C ``pump_mismatch`` reads 2.44 % and ``pump_mismatch_offsets`` 10.3 %, both listed in ``signoff/pending``. The first is charge gained at the switching edges of the pulsed check at 0.45 V. The second is not yet trustworthy there, because the held current still moves inside its read window (design failure notes, Charge pump).
 - ``band_drift`` misses at ff with passives at 1.2 (-10.8 mV), about as at the ff corner (-12.0 mV).
 - ``reg_error`` misses at ff, 0.665 V, 125 C (5.75 mV) and at ss with passives at 0.8 (7.14 mV), as it does at four of the corners' temperature ends.
 
-Earlier runs stopped at some crossings and were mended: the pump bench's seeded decks at ss, -40 C, the servo's settling at ff, -40 C with passives at 1.2 (46.2 ns now, 109 ns before C64 went to 0.125 pF), and the model bench at ss, -40 C and at ff with passives at 1.2 (design failure notes, Charge pump and Model bench). The random-jitter estimate that the model bench prints in this run reads 5.04 ps at ss, 0.665 V, -40 C, over the 5 ps that the specification sets at tt alone, and 3.11 to 3.27 ps at the other three crossings.
+Earlier runs missed rows or stopped at some crossings, and these were mended:
 
-Of the rows that are met, the closest are ``pump_mismatch_offsets`` at ff with passives at 1.2 (9.62 % against 10 %) and ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB). Each case is described in ``doc/failures.rst`` under its block.
+- At ss, 0.665 V, -40 C ``pump_mismatch`` read 2.44 %, from charge gained at the switching edges, and ``pump_mismatch_offsets`` 10.3 %, from a held current read during its ringing (``make crossings`` at 54d85dd). With gate resistors on the pump's off switches and the held current read after its ringing they read 1.66 % and 5.16 %.
+- The pump bench's seeded decks stopped at ss, -40 C, and the servo's settling missed at ff, -40 C with passives at 1.2 (46.2 ns now, 109 ns before C64 went to 0.125 pF).
+- The model bench stopped at ss, -40 C and at ff with passives at 1.2.
+
+The design failure notes (Charge pump and Model bench) describe each. The random-jitter estimate that the model bench prints in this run reads 5.04 ps at ss, 0.665 V, -40 C, over the 5 ps that the specification sets at tt alone, and 3.11 to 3.28 ps at the other three crossings.
+
+Of the rows that are met, the closest are ``pump_mismatch_offsets`` at ss with passives at 0.8 (8.43 % against 10 %) and ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB). Each case is described in ``doc/failures.rst`` under its block.

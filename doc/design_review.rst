@@ -21,7 +21,7 @@ First round
      - Pump offsets. With one bias input, 15 mV on each of four mirror devices moves the currents by about 18 % at any bias that fits under 0.665 V, against the specification's 10 %.
      - blocks the design
      - A servo amplifier sets the up sources' gate so that the up and down currents are matched through the same two sources. Offsets then act only on the servo, the switches and the dummies.
-     - Pump bench rows ``pump_mismatch``, ``pump_mismatch_offsets``, ``pump_mismatch_seeded``, read with the servo settled. All three are met, the offsets row at 6.5 % at worst (ss).
+     - Pump bench rows ``pump_mismatch``, ``pump_mismatch_offsets``, ``pump_mismatch_seeded``, read with the servo settled. All three are met at every corner and at the four crossings, the offsets row at 5.83 % at worst of the corners (tt, CI of 719bc6c) and 8.43 % of the crossings (ss with passives at 0.8, ``make crossings`` at 61ea1dd).
    * - R2
      - Restoring stages. At vctrl = 0.25 V the ring swings only to about 0.31 V (0.354 V at ff, 0.735 V), below the threshold of an inverter on vdd, so clk_div stops and the gain count reads near zero.
      - blocks the design
@@ -142,7 +142,7 @@ First closed loop and the remaining work
      - Pump mismatch with worst-direction offsets of 15 to 24 % after lock-like pulses, and no operating point at ff, code 43.
      - misses ``pump_mismatch_offsets``
      - Most of the first figure came from the bench's own uic start. The pump bench now starts every case from its settled operating point. The sinks' headroom at 0.25 V and code 43 then set the figure, and the off-branch buffer's lvt input pair brought it under the limit (design failure notes, Charge pump).
-     - Pump bench, ``pump_mismatch_offsets``: 5.14 % at tt (``signoff sim`` today), 6.52 % at ss and 5.36 % at ff (earlier ``signoff sim`` runs).
+     - Pump bench, ``pump_mismatch_offsets``: 5.83, 5.25 and 4.27 % at tt, ss and ff (CI of 719bc6c), with the held current read after its ringing (design failure notes, Charge pump).
    * - L7
      - S read 6.3 /V at the bottom of band 0.
      - may miss ``supply_jitter`` at 3.2 GHz
@@ -207,12 +207,12 @@ The whole specification as built was reviewed in turn (P1 to P5). The sweep agai
      - At ff, N = 8 the locked loop alternated between two states, -44.1 dBc at 200 MHz on clkout, which the reference spur's row at 400 MHz cannot see.
      - a spur the rows cannot see
      - The cause is the simulation, not the circuit. At 6.25 ps (50 steps of a 3.2 GHz cycle) a 28 to 34 ps lock pulse got five to seven time points, and their placement on the pulse took turns from cycle to cycle. Holding the servo's switches open, an ideal off-branch buffer and an ideal copy of vctrl at the buffer's input left the cycle in place. The N = 8 acquisition now runs at 5 ps, where the same ff deck reads -102.4 dBc (design failure notes, Loop bench).
-     - Loop bench, rows ``half_ref_spur`` and ``half_ref_spur_n8`` of the project's own (-60 dBc): -106.7 and -109.3 dBc at tt, -85.0 and -100.0 dBc at ss, -99.0 and -88.2 dBc at ff (CI of a38928b).
+     - Loop bench, rows ``half_ref_spur`` and ``half_ref_spur_n8`` of the project's own (-60 dBc): -105.6 and -113.1 dBc at tt, -82.0 and -97.0 dBc at ss, -93.2 and -82.7 dBc at ff (CI of 719bc6c).
    * - P3
      - The loop's ripple run read the tail of its own start, and no run looks at ripple near the reference's harmonics.
      - a misread row, and an unmeasured path at the differentiator
      - The N = 16 acquisition goes on after its lock window with the tone on vdd, and the TIE is read after a 10 ns settle over three ripple periods, with the tone's own decaying step fitted out (``settling.tie_without_step``, with a pytest case of a tone plus a decaying step). At ss the reading is 4.625 ps after 10 ns and 4.603 ps after 110 ns on the same deck. The sweep against ripple frequency is not built yet. It belongs to the work on supply paths.
-     - Loop bench, row ``loop_ripple``: 3.85, 4.63 and 2.48 ps at tt, ss and ff (CI of a38928b), against 3.93, 5.60 and 4.70 ps read on the old run. The sweep: not built.
+     - Loop bench, row ``loop_ripple``: 3.73, 4.49 and 2.48 ps at tt, ss and ff (CI of 719bc6c), against 3.93, 5.60 and 4.70 ps read on the old run. The sweep: not built.
    * - P4
      - Phase pushing is missing from the model, and the load-step figures hold a share of unknown size.
      - the model misses a path
@@ -222,4 +222,4 @@ The whole specification as built was reviewed in turn (P1 to P5). The sweep agai
      - At ss the last 20 cycles still move, so the static error that the stretch row reads is not the settled one.
      - misreads a figure
      - The loop bench prints the last window's drift and the static error from a fit of the last 24 cycles with a final value, an exponential and an alternating term, which the stretch row ``static_phase_error`` reads. The lock rows keep reading the last 20 cycles. At ss, N = 16 the fit reads 6.82 ps against a mean of 3.71 ps, so the stretch row is further from its 3 ps there than it looked (design failure notes, Loop bench).
-     - Loop bench, stretch row ``static_phase_error``: 3.63, 6.82 and 1.82 ps at tt, ss and ff (CI of a38928b), with the drift printed as ``lock_drift_ps_per_cycle``.
+     - Loop bench, stretch row ``static_phase_error``: 2.81, 5.16 and 1.28 ps at tt, ss and ff (CI of 719bc6c), with the drift printed as ``lock_drift_ps_per_cycle``.

@@ -11,31 +11,31 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a38928b (`signoff run signoff/gyrel.toml` whole, 2026-12-23), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 719bc6c (`signoff run signoff/gyrel.toml` whole, 2026-12-24), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Lowest frequency (`range_low`) | vco, transistors | at most 3.2 GHz | 1.79 GHz | 1.54 GHz | 2.02 GHz |
 | Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.78 GHz | 8.78 GHz | 10.45 GHz |
 | Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.4 % | 69.7 % |
-| Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.46 % | 1.90 % | 1.44 % |
-| Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.13 % | 6.52 % | 5.49 % |
-| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.78 % | 0.89 % | 1.04 % |
-| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 3.59 ps | 5.02 ps | 1.89 ps |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 2.23 ps | 6.94 ps | 3.47 ps |
-| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -85.0 dBc | -57.2 dBc | -97.8 dBc |
+| Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.17 % | 1.28 % | 1.20 % |
+| Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.83 % | 5.25 % | 4.27 % |
+| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.95 % | 1.02 % | 1.16 % |
+| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.81 ps | 3.86 ps | 1.32 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.76 ps | 6.10 ps | 4.38 ps |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -95.0 dBc | -57.6 dBc | -86.9 dBc |
 | Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.41 mW | | |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 5.0 % | 5.5 % | 1.8 % |
-| Model against transistors, step (stretch, missed at tt) | loop, model and transistors | 20 % | 20.7 % | 11.3 % | 5.7 % |
-| Static phase error, fitted to the settling tail (stretch, missed) | loop, transistors | 3 ps | 3.63 ps | 6.82 ps | 1.82 ps |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 2.3 % | 4.2 % | 1.6 % |
+| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 20.0 % | 9.3 % | 5.6 % |
+| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.81 ps | 5.16 ps | 1.28 ps |
 | Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 2.94 ps | 3.81 ps | 2.39 ps |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.85 ps | 4.63 ps | 2.48 ps |
-| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -106.7, -109.3 dBc | -85.0, -100.0 dBc | -99.0, -88.2 dBc |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.73 ps | 4.49 ps | 2.48 ps |
+| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -105.6, -113.1 dBc | -82.0, -97.0 dBc | -93.2, -82.7 dBc |
 | Bandwidth after trim, least and most | model | 12 to 20 MHz | 16.0 to 16.9 MHz | 16.1 to 16.6 MHz | 16.5 to 18.9 MHz |
 | Least phase margin (`phase_margin`) | model | 55 deg | 65.7 deg | 65.7 deg | 59.8 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.50 ps | | |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
-| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.3 ns | 26.2 ns |
+| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.2 ns | 26.1 ns |
 | Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | at least 94.9 % | at least 77.2 % | at least 94.9 % |
 | Band drift between temperature ends (`band_drift`, own row, missed) | vco, transistors | at least 0 mV | 64.6 mV | 64.7 mV | -12.0 mV |
 | Regulator loop phase margin (own row) | vco, transistors and .ac | 45 deg | 62.2 deg | 64.3 deg | 54.8 deg |
@@ -49,7 +49,7 @@ The four faults were caught in the same run: the logic's lock without the runnin
 
 ## Simulation cost
 
-CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower, and its wall time on 8 cores should stay under 25 minutes. Neither is met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of a38928b took 167.7 CPU-minutes (9961 s user and 100 s system from `/usr/bin/time -v`) and 27:22 on 8 cores, with nothing else on the machine. A second clean-clone run, of d272866 (which adds only documents and a redrawn plot), printed the same figures and took 160.4 CPU-minutes (9524 s user and 100 s system) and 26:33. The clean-clone runs of 41c1dde and badab0d (the same benches) took 218.6 and 186.9 CPU-minutes and 36:41 and 31:28, and the run of a5a5082 166. This machine's speed moves from day to day: on the day of 41c1dde the unchanged pump, model and flow benches took 1.61, 1.18 and 1.16 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
+CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower, and its wall time on 8 cores should stay under 25 minutes. Neither is met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of a38928b took 167.7 CPU-minutes (9961 s user and 100 s system from `/usr/bin/time -v`) and 27:22 on 8 cores, with nothing else on the machine. A second clean-clone run, of d272866 (which adds only documents and a redrawn plot), printed the same figures and took 160.4 CPU-minutes (9524 s user and 100 s system) and 26:33. The clean-clone run of 719bc6c, which gives the results above, took 147.6 CPU-minutes (8762 s user and 91 s system) and 32:48, but `make crossings` and two loop runs shared the machine with it for most of its first 20 minutes, so its wall time is not comparable. The clean-clone runs of 41c1dde and badab0d (the same benches) took 218.6 and 186.9 CPU-minutes and 36:41 and 31:28, and the run of a5a5082 166. This machine's speed moves from day to day: on the day of 41c1dde the unchanged pump, model and flow benches took 1.61, 1.18 and 1.16 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
 
 CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU:
 
@@ -77,6 +77,7 @@ Because the machine's speed moves between days, each change was also measured be
 | each acquisition as long as the model's worst-phase settle, plus 25 % and 24 cycles, at most 230 ns | 280.25 and 239.75 ns at every corner | 270.25 and 217.25 ns at tt, 250.25 and 239.75 ns at ff, unchanged at ss |
 | vco and psj steps from corrected estimates of each run's fastest point (tt, both ends, band, drift, search and level runs) | 98.5k and 45.4k steps | 91.2k and 39.0k steps |
 | the flow with two sites of cell padding and the router on global routing's pin access | 426 CPU-s | 336 CPU-s |
+| pump bench's held read from 1.4 to 2.0 ns at steps of at most 0.1 ns, after the held current's ringing (tt, the 286 held decks run by hand) | 104 and 100 CPU-s | 108 CPU-s |
 
 Budget in CPU-minutes, from the run of a38928b, with what the next pieces of work add by estimate:
 
