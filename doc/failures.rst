@@ -906,7 +906,7 @@ Supply ripple through the off branch (open)
         - 1.08, 1.03, 1.04 %
         - 141, 138, 119
 
-   Attempt 8 fails ``pump_mismatch_offsets`` at ss with passives at 0.8 (15.9 %, limit 10). The worst-direction set that the bench picked there draws 55 uA at 0.25 V, code 43, the case of the note on worst-direction offsets after the bench change. The reason is the bench's held read more than the cell. When up or dn is held, the buffer takes over the off branch and N47's tail swings, which kicks charge into the gate through its capacitance. Without the filter that charge reaches vctrl within the edge, before the read from 0.8 ns. With it the charge comes back through R12 with the filter's time constant, so part of it falls into the read window as a current that grows with the pump's current. The nominal case at 0.25 V, code 14 moved from +0.02 to +0.09 % (tt). At ss with passives at 0.8 the bias cell's N13, which moves the whole current, read +0.0070 % per mV before and +0.0000 with attempt 8, and six other devices changed sign. At the slow, cold crossing ``pump_mismatch`` also reads 0.005 and 0.009 % higher, the widened pulse's share of the same charge. Over the seven runs the bench took 944, 900 and 920 CPU s, which is within the spread of the held retries.
+   Attempt 8 fails ``pump_mismatch_offsets`` at ss with passives at 0.8 (15.9 %, limit 10). The worst-direction set that the bench picked there draws 55 uA at 0.25 V, code 43, the case of the note on worst-direction offsets after the bench change. The reason is the bench's held read more than the cell. When up or dn is held, the buffer takes over the off branch and N47's tail swings, which kicks charge into the gate through its capacitance. Without the filter that charge reaches vctrl within the edge, before the read from 0.8 ns. With it the charge comes back through the filter's resistor (R12 in b9558b1, since given to the off switches' gate resistor) with the filter's time constant, so part of it falls into the read window as a current that grows with the pump's current. The nominal case at 0.25 V, code 14 moved from +0.02 to +0.09 % (tt). At ss with passives at 0.8 the bias cell's N13, which moves the whole current, read +0.0070 % per mV before and +0.0000 with attempt 8, and six other devices changed sign. At the slow, cold crossing ``pump_mismatch`` also reads 0.005 and 0.009 % higher, the widened pulse's share of the same charge. Over the seven runs the bench took 944, 900 and 920 CPU s, which is within the spread of the held retries. Attempt 8 was not run again with the held read that now starts at 1.4 ns (note on the held current read inside its ringing), so whether the row still misses with it is not known.
 
    The loop bench at tt (``signoff sim``, schematic, transistors) gave:
 
