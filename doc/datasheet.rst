@@ -92,6 +92,8 @@ Every net carries its estimated wire load times wire_scale, which is 1 at every 
 
 .. include:: generated/margins.rst
 
+The pump and loop rows come from ``make margins`` at 61ea1dd, with the pump's off switches behind their gate resistors, and the others from the earlier runs that ``doc/margins.csv`` names. With doubled wire loads ``pump_mismatch`` misses at ff (2.008 % against 2 %), in the pulsed check at 0.45 V. The gate resistors' delay grows with the wire on the off switches' gates, and at ff the longer delay lets the widened down pulse deliver more. The row is met at every corner and crossing with the loads as estimated, and the trade between this case and the slow, cold crossing is described in the design failure notes (Charge pump).
+
 Regulator rejection
 -------------------
 

@@ -1201,6 +1201,77 @@ Held current read inside its ringing (bench)
 
    The worst-direction row is met at the crossing with the cell of 54d85dd. Its worst case is now -5.14 % at 0.25 V, code 43 (12 uA down), and at tt -5.72 % at the same point (44 uA down). The held mismatch rose by about 0.1 %, because the old window read the up current during its ringing. On a sample of 15 held decks at tt the new read takes 8.6 % more Newton iterations and 15 % more time points. All 286 held decks of the two tt runs, rerun by hand, took 104 and 108 CPU-s one after the other and 100 and 108 CPU-s side by side, so the held decks cost 4 to 9 % more and the bench, of which they are about 60 % at tt, about 2 to 5 % more. Whole runs at tt took 112 and 132 CPU-s, and 109 with the cell of attempt 4 in the next note, against 116 before, which mostly shows the machine's load. The same window at the old 0.2 ns step would cost 3.6 % more iterations, with four samples, but we have not checked its repeatability.
 
+Pulsed mismatch at ff with doubled wire loads (open)
+   ``make margins`` for the pump and loop benches at 61ea1dd read ``pump_mismatch`` at 2.008 % at ff with wire_scale at 2, against 1.204 % at wire_scale 1 (pump bench, schematic). It is the pulsed check at 0.45 V, code 23, which reads -0.70 % with the cell of a38928b, -1.20 % with the off switches' gate resistors and -2.01 % with those and doubled wires. Each resistor and its off switch's gate (with its wire) set the delay that makes the steering pair make before it breaks, so doubling the wire lengthens it, and at ff a longer delay on the up pair lets the widened down pulse deliver more. At ss, 0.665 V, -40 C the same delay is what brought the check at 0.45 V from 2.44 to 1.66 %. The row itself is met at every corner and crossing with wire_scale at 1.
+
+   We tried other values in our own copies of the pulsed decks of those runs, with the resistors edited in the cells (schematic, 61ea1dd). The table gives the check at 0.25, 0.35 and 0.45 V, code 23.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - R12 (up pair), R13 (down pair)
+        - ff, wire_scale 2
+        - ss, 0.665 V, -40 C
+        - ss, wire_scale 2
+        - ff, wire_scale 1
+      * - 40k, 40k (as built)
+        - -0.25, +0.21, -2.01 %
+        - -1.18, +0.71, +1.66 %
+        - -0.40, +0.31, +0.51 %
+        - -0.94, -0.36, -1.20 %
+      * - 20k, 20k
+        - -0.58, +0.42, -1.78 %
+        - -1.49, +0.81, +1.92 %
+        - -0.38, +0.59, +0.99 %
+        - -1.27, -0.19, -1.01 %
+      * - 80k, 80k
+        - +0.28, -0.01, -2.41 %
+        - -0.72, +0.54, +1.48 %
+        - -0.30, -0.07, -0.06 %
+        - -0.54, -0.46, -1.55 %
+      * - 40k on the up pair alone
+        - -1.48, +0.64, -2.06 %
+        - -2.39, -0.15, +1.01 %
+        - -1.75, -1.15, -0.65 %
+        - -1.82, +0.06, -1.08 %
+      * - 40k on the down pair alone
+        - +0.64, +0.33, -1.19 %
+        - -0.11, +1.61, +2.83 %
+        - +1.54, +2.02, +2.61 %
+        - -0.43, -0.39, -0.64 %
+      * - 10k, 40k
+        - +0.22, +0.35, -1.46 %
+        - -0.62, +1.32, +2.48 %
+        - +0.83, +1.48, +1.96 %
+        - -0.77, -0.30, -0.93 %
+      * - 20k, 40k
+        - -0.03, +0.38, -1.69 %
+        - -0.94, +1.08, +2.17 %
+        - +0.32, +1.04, +1.38 %
+        - -0.88, -0.28, -1.04 %
+      * - 30k, 40k
+        - -0.17, +0.30, -1.85 %
+        - -1.11, +0.88, +1.90 %
+        - -0.08, +0.65, +0.90 %
+        - -0.91, -0.33, -1.15 %
+      * - 20k, 60k
+        - +0.38, +0.60, -1.70 %
+        - -0.63, +1.30, +2.42 %
+        - +0.89, +1.32, +1.66 %
+        - -0.62, -0.11, -1.10 %
+      * - 30k, 60k
+        - +0.25, +0.52, -1.85 %
+        - -0.77, +1.11, +2.17 %
+        - +0.48, +0.95, +1.19 %
+        - -0.65, -0.19, -1.21 %
+      * - 20k, 80k
+        - +0.65, +0.77, -1.75 %
+        - -0.45, +1.50, +2.66 %
+        - +1.34, +1.51, +1.88 %
+        - -0.45, -0.02, -1.19 %
+
+   The first row repeats the bench's figures in every column. The slow, cold crossing wants the up pair's delay long and ff with doubled wires wants it short, and no pair of values in the table keeps both under 1.9 %. The three directions we tried, both values together, one resistor alone and the two set apart, all run into that. The best balance is 30 kOhm on the up pair and 40 kOhm on the down pair, at 1.90 % and 1.85 %, inside the limit by only 0.1 % at both ends. It has not been run on the whole pump bench, at the other corners or in the loop. A fixed resistor gives the same delay at every process corner while the switches' own edges are faster at ff, which is why the same delay helps at ss and hurts at ff. A delay that follows the devices, such as an always-on transmission gate in place of each resistor, is the next thing to try, and it is not built. We kept 40 kOhm for both for now, since it gives the most margin at the corners and crossings with wire_scale at 1 and is the cell that every bench has run.
+
 vco bench
 ---------
 
