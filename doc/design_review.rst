@@ -132,7 +132,7 @@ First closed loop and the remaining work
      - fdiv led the reference by 3.6 ps at tt and 4.7 ps at ss.
      - erodes the lock margin
      - The PFD's own offset is 0.1 to 0.6 ps (block run), so most of the error was the pump's. The faster servo, settled at its pulsed balance, gave 0.53 ps at tt and N = 16 in one acquisition from the preset. With the present cells fdiv leads by 3.55 ps at tt and 4.77 ps at ss (N = 16). The cause is the pump switches' on-times: for pulses of equal width at vdd/2 the up switch conducts longer than the down switch, because the PFD's 40 ps pulses have 16 to 21 ps edges and the two switches turn on near opposite rails. Three changes to the PFD's output stages brought the offset to within 1 ps or past zero, but each pushed the pump's pulsed mismatch at ss over its 2 % limit, so none was kept (design failure notes, PFD).
-     - Loop bench, ``static_phase_error`` (stretch, missed at tt and ss), and the pump bench's ``lock_offset_ps``. With doubled wire loads the static error at ss grows to 7.2 ps and the lock error to 8.3 ps, which keeps 35 % of the lock row's margin (``doc/margins.csv``).
+     - Loop bench, ``static_phase_error`` (stretch, missed at ss), and the pump bench's ``lock_offset_ps``. With the pump's off switches behind their gate resistors the stretch row reads 2.81, 5.16 and 1.28 ps at tt, ss and ff (CI of 719bc6c). With doubled wire loads the static error at ss grows to 8.98 ps and the lock error to 7.57 ps, which keeps 40 % of the lock row's margin (``doc/margins.csv``, 61ea1dd).
    * - L5
      - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.
      - degrades supply rejection and the loop's margin
@@ -177,7 +177,7 @@ First closed loop and the remaining work
      - The wire-load work contradicted itself.
      - blocks the third piece of work as written
      - The redraw lands first with unchanged netlists, then mends follow one cell at a time.
-     - The six analog cells were redrawn and landed before any mend. ``make margins`` then ran every transistor bench at both wire scales (``doc/margins.csv``, from the run at 34e0520). With doubled loads every binding row kept at least a fifth of its margin except the vco bench's divider checks, which read the dividers' delay crossing a clock period as a slip, and a patch run too short to judge the dividers. Both were bench faults, mended in the bench (design failure notes, Dividers and vco bench), so no cell needed a mend.
+     - The six analog cells were redrawn and landed before any mend. ``make margins`` then ran every transistor bench at both wire scales (``doc/margins.csv``, from the run at 34e0520). With doubled loads every binding row kept at least a fifth of its margin except the vco bench's divider checks, which read the dividers' delay crossing a clock period as a slip, and a patch run too short to judge the dividers. Both were bench faults, mended in the bench (design failure notes, Dividers and vco bench), so no cell needed a mend. The pump and loop benches ran again at 61ea1dd, after the pump's off switches got their gate resistors, and with doubled loads ``pump_mismatch`` then misses at ff (2.008 %, ``signoff/pending``, wire-pump-ff).
    * - M4
      - The regulator's response with a resistor for the ring would misstate the load by about three times.
      - corrupts the model and the load-step jitter
