@@ -140,7 +140,7 @@ The leaf cells are xschem schematics in `xschem/`, drawn with the project's own 
 | Cell | Ports | Content |
 |---|---|---|
 | gyrel_pfd | ref fb en up upb dn dnb vdd vss | Tri-state PFD with an OAI21 reset of about 40 ps, held in reset while en is low |
-| gyrel_cp | up upb dn dnb ibias iamp icp6..icp0 vctrl en vdd vss | Drain-side current steering with half-size dummies, a 7-bit down DAC of 0.7 uA a step, a servo on the up sources' gate that updates only while up and dn are both idle (4 uA tail, 0.25 pF hold, damped towards the buffer) and is preset to its load diode while en is low, and a unity-gain amplifier on the off branch |
+| gyrel_cp | up upb dn dnb ibias iamp icp6..icp0 vctrl en vdd vss | Drain-side current steering with half-size dummies and the off switches driven through 40 kOhm, so each pair makes before it breaks, a 7-bit down DAC of 0.7 uA a step, a servo on the up sources' gate that updates only while up and dn are both idle (4 uA tail, 0.25 pF hold, damped towards the buffer) and is preset to its load diode while en is low, and a unity-gain amplifier on the off branch |
 | gyrel_lf | vctrl vpre hold vdd vss | 3.8 kOhm and 9.4 pF in series (zero near fc/3.6), 0.33 pF across, and rvt transmission gates that tie vctrl and the C1 node to vpre during hold |
 | gyrel_reg | vctrl vreg ibias ibleed band2..band0 en vdd vss | Five-transistor error amplifier with a 32-fin slvt mirror, 720-fin slvt pass device with a 5 kOhm and 0.4 pF gate network, divider for vreg = 1.25 vctrl, 80 pF on vreg and a band-switched bleed |
 | gyrel_ring | vreg band2..band0 clk_div clk_buf vdd vss | Three slvt stages at 80 nm with seven thermometer legs, and two AC-coupled restoring stages on vdd |
