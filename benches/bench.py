@@ -268,11 +268,18 @@ def check_run(name, returncode, log_path, raw_path, tstop=None):
     return plot
 
 
-# Every bench of every corner shares one pool of ngspice slots, one per core. signoff runs several
-# benches at once and each starts its runs side by side, so without the pool more runs than cores share
-# the machine, and each then costs more CPU time for the same work.
+# Every bench of every corner shares one pool of ngspice slots, one per core that this process may
+# run on. signoff runs several benches at once and each starts its runs side by side, so without the
+# pool more runs than cores share the machine, and each then costs more CPU time for the same work.
+# The count comes from the affinity mask, not the machine's core count, so a run confined by taskset
+# starts as many runs at once as a machine of that size would.
 SLOTS = Path(tempfile.gettempdir()) / f"gyrel-ngspice-slots-{os.getuid()}"
 SLOT_POLL_SECONDS = 0.2
+
+
+def usable_cores():
+    """Cores in this process's affinity mask."""
+    return max(len(os.sched_getaffinity(0)), 1)
 
 
 def take_slot(slots=SLOTS, count=None):
@@ -281,7 +288,7 @@ def take_slot(slots=SLOTS, count=None):
     The run that inherits the file holds the lock until it ends, so a slot comes back when its run
     ends, whether or not its bench has reaped it yet.
     """
-    count = count or os.cpu_count() or 1
+    count = count or usable_cores()
     slots.mkdir(parents=True, exist_ok=True)
     while True:
         for index in range(count):

@@ -1,5 +1,6 @@
 """The pool of ngspice slots that the benches share."""
 
+import os
 import subprocess
 import sys
 import threading
@@ -51,3 +52,27 @@ def test_an_unwritable_pool_fails(tmp_path):
     blocked.write_text("")
     with pytest.raises(OSError):
         bench.take_slot(blocked / "slots", 1)
+
+
+def test_the_pool_follows_the_affinity_mask():
+    # one core from the mask, as taskset -c would leave it
+    code = ("import os, sys; sys.path.insert(0, 'benches'); import bench; "
+            "os.sched_setaffinity(0, {sorted(os.sched_getaffinity(0))[0]}); print(bench.usable_cores())")
+    done = subprocess.run([sys.executable, "-c", code], cwd=Path(bench.ROOT), capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "1"
+    assert bench.usable_cores() == len(os.sched_getaffinity(0))
+
+
+def test_a_pool_sized_by_the_mask_holds_that_many(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "usable_cores", lambda: 2)
+    held = [bench.take_slot(tmp_path), bench.take_slot(tmp_path)]
+    taken = []
+    waiter = threading.Thread(target=lambda: taken.append(bench.take_slot(tmp_path)))
+    waiter.start()
+    time.sleep(3 * bench.SLOT_POLL_SECONDS)
+    assert not taken, "a third run got a slot from a mask of two cores"
+    held[0].close()
+    waiter.join(timeout=5)
+    assert taken
+    for slot in held[1:] + taken:
+        slot.close()
