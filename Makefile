@@ -8,7 +8,7 @@ CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-BENCHES := loop pump vco psj model logic
+BENCHES := loop pump pump_offsets vco psj model loop_gain logic
 CORNER ?= tt
 
 .PHONY: all netlists check test lock tuning noise margins crossings rejection load-step datasheet flow logic-layout clean $(BENCHES)
@@ -65,7 +65,7 @@ noise: netlists
 # every transistor bench at tt, ss and ff with wire loads at 1 and 2 times (about 320 CPU-minutes)
 # MARGIN_BENCHES=pump MARGIN_CORNERS=tt narrows it while working
 MARGIN_JOBS ?= 3
-MARGIN_BENCHES ?= loop vco psj model pump
+MARGIN_BENCHES ?= loop vco psj model loop_gain pump pump_offsets
 MARGIN_CORNERS ?= tt ss ff
 
 margins: netlists

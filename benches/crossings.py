@@ -32,12 +32,14 @@ class Crossing:
 # end has exactly these settings, and at ff with passives at 1.2, where the regulator's rejection at
 # 100 MHz keeps 10 dB of margin.
 CROSSINGS = (
-    Crossing("slow_cold", "ss, 0.665 V, -40 C", "ss", {"vdd": 0.665, "temp": -40}, ("pump", "vco", "model")),
-    Crossing("fast_hot", "ff, 0.665 V, 125 C", "ff", {"vdd": 0.665, "temp": 125}, ("pump", "vco", "psj", "model")),
+    Crossing("slow_cold", "ss, 0.665 V, -40 C", "ss", {"vdd": 0.665, "temp": -40},
+             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
+    Crossing("fast_hot", "ff, 0.665 V, 125 C", "ff", {"vdd": 0.665, "temp": 125},
+             ("pump", "pump_offsets", "vco", "psj", "model", "loop_gain")),
     Crossing("ss_passives_low", "ss, passives 0.8", "ss", {"res_scale": 0.8, "cap_scale": 0.8, "temp": 125},
-             ("pump", "vco", "psj", "model")),
+             ("pump", "pump_offsets", "vco", "psj", "model", "loop_gain")),
     Crossing("ff_passives_high", "ff, passives 1.2", "ff", {"res_scale": 1.2, "cap_scale": 1.2, "temp": -40},
-             ("pump", "vco", "model")),
+             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
 )
 
 

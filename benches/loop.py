@@ -6,17 +6,14 @@ import sys
 
 import numpy as np
 
-import model_blocks as blocks
 import model_measure as measure
-import model_noise as noise_runs
 import ripple as ripple_reading
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, finish,
                    operating_start, print_figures, stage, start)
-from gyrel import compare, edges, power, rawfile, rules, settling, spur
-from gyrel.parameters import CornerParameters
+from gyrel import compare, edges, power, rawfile, settling, spur
+from loop_gain import choose, model_parameters, slope_gain
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
-TRIM_CONSTANT = 309
 STEPS_PER_CYCLE = 50
 LAST_CYCLES = 20
 LOCK_LIMIT = 10e-12
@@ -79,109 +76,6 @@ RIPPLE_RATIO = 16
 # deck run 110 ns longer, but 4.967 ps after 5 ns (loop bench, signoff sim, ss, transistors, 6f82a64).
 RIPPLE_SETTLE_NS = 10.0
 RIPPLE_PERIODS = 3
-
-
-# the logic's choices from counts
-
-def choose(setup):
-    """Band by the closest count at the middle preset, and the pump code from the gain counts at the
-    low and high presets in that band, for each ratio, as the logic's rules give them.
-
-    The ring is read on the model bench's oscillator deck (bias, regulator, ring and its loads), with
-    vctrl held and rising only, as the logic measures it.
-    """
-    low, middle, high = blocks.presets(setup)
-    found = blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "bands", [(band, middle) for band in range(8)]))
-    per_band = {point["band"]: point for point in found}
-    figures = {f"band{band}_ghz": per_band[band]["frequency"] / 1e9 for band in range(8)}
-
-    bands = {}
-    for ratio in TARGETS:
-        counts = {band: rules.band_count(point["frequency"], ratio, FREF) for band, point in per_band.items()}
-        bands[ratio] = rules.search_band(counts)
-
-    chosen = sorted(set(bands.values()))
-    points = [(band, volts) for volts in (low, high) for band in chosen]
-    trims = {(point["band"], point["vctrl"]): point
-             for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "trim", points))}
-
-    plan = {}
-    for ratio, band in bands.items():
-        curve = [trims[(band, low)], per_band[band], trims[(band, high)]]
-        count_low, count_high = rules.gain_counts(curve[0]["frequency"], curve[2]["frequency"], FREF)
-        code = rules.trim_code(count_high - count_low, ratio, TRIM_CONSTANT)
-        plan[ratio] = {"band": band, "code": code, "curve": curve}
-        tag = f"n{ratio}_"
-        figures |= {f"{tag}band": band, f"{tag}dcount": count_high - count_low, f"{tag}icp_code": code,
-                    f"{tag}kvco_secant_ghz_per_v": (curve[2]["frequency"] - curve[0]["frequency"]) / (high - low) / 1e9}
-    return plan, figures
-
-
-def halfway_points(presets, bands):
-    """(band, vctrl) halfway between adjacent presets in each band, vctrl rising.
-
-    The ring's gain bends within the 76 to 80 mV between presets, so the model's curves get these points
-    too. At tt, N = 16 the presets alone put Kvco at the lock 5 % low.
-    """
-    levels = [(low + high) / 2 for low, high in zip(presets, presets[1:])]
-    return [(band, volts) for volts in levels for band in sorted(bands)]
-
-
-def model_parameters(setup, plan):
-    """The model's parameters from this bench's own short block runs: the filter from the netlist, the
-    pump at the chosen codes, the chosen bands' curves and the regulator's response in them. Also
-    returns the up and down currents at each chosen code."""
-    scales = {name: setup[name] for name in ("res_scale", "cap_scale", "wire_scale")}
-    r, c1, c2 = measure.filter_values(setup["netlist"].read_text(), scales)
-
-    codes = sorted({entry["code"] for entry in plan.values()})
-    runs, up, down, tstop = blocks.pump_current_runs(setup, blocks.presets(setup)[1], codes)
-    started = [start(setup, f"pump_{code}", text) for code, text in runs]
-    currents, pump = [], {}
-    for (code, _), run in zip(runs, started):
-        up_amps, down_amps, _ = blocks.read_pump(finish(setup, run, tstop), up, down)
-        currents.append((code, (up_amps + down_amps) / 2))
-        pump[code] = (up_amps, down_amps)
-    # the model interpolates the pump between codes, so a single code gets a line through zero
-    if len(currents) == 1:
-        currents.insert(0, (0, 0.0))
-
-    curves = {entry["band"]: list(entry["curve"]) for entry in plan.values()}
-    points = halfway_points(blocks.presets(setup), curves)
-    for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "halfway", points)):
-        curves[point["band"]].append(point)
-    curves = {band: sorted(curve, key=lambda point: point["vctrl"]) for band, curve in curves.items()}
-
-    # the regulator in each chosen band at the vctrl where it locks
-    operating = []
-    for ratio, entry in plan.items():
-        if any(point["band"] == entry["band"] for point in operating):
-            continue
-        curve = entry["curve"]
-        vctrl, _ = slope_gain(curve, TARGETS[ratio])
-        volts = [point["vctrl"] for point in curve]
-        operating.append(dict(band=entry["band"], vctrl=vctrl, frequency=TARGETS[ratio],
-                              vreg=float(np.interp(vctrl, volts, [point["vreg"] for point in curve])),
-                              ring_amps=float(np.interp(vctrl, volts, [point["ring_amps"] for point in curve]))))
-    loads = noise_runs.held_ring_run(setup, operating)
-    capacitance = noise_runs.ring_capacitance(setup, operating)
-    frequency, responses = blocks.regulator_ac(setup, operating, [(load["conductance"], value)
-                                                                  for load, value in zip(loads, capacitance)])
-    fits = {point["band"]: blocks.fit_regulator(frequency, response)[:2] for point, response in zip(operating, responses)}
-    tau, _ = blocks.preset_run(setup)
-    reset, _ = blocks.pfd_run(setup)
-
-    parameters = CornerParameters(
-        corner=setup["name"], vdd=setup["vdd"], fref=FREF, r_ohm=r, c1_f=c1, c2_f=c2,
-        pump_codes=[code for code, _ in currents], pump_currents_a=[amps for _, amps in currents],
-        band_vctrl_v={band: [point["vctrl"] for point in curve] for band, curve in curves.items()},
-        band_frequency_hz={band: [point["frequency"] for point in curve] for band, curve in curves.items()},
-        band_vreg_v={band: [point["vreg"] for point in curve] for band, curve in curves.items()},
-        regulator_num={band: fit[0] for band, fit in fits.items()},
-        regulator_den={band: fit[1] for band, fit in fits.items()},
-        preset_v=blocks.presets(setup), preset_tau_s=tau, pfd_reset_s=reset, trim_constant=TRIM_CONSTANT,
-        note=f"Measured by the loop bench at corner {setup['name']} in the chosen bands only.")
-    return parameters, pump
 
 
 # the whole core from the middle preset
@@ -326,19 +220,6 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump, shortened, b
     return figures, errors
 
 
-def slope_gain(curve, frequency):
-    """The vctrl for the frequency and the ring's gain there, from the quadratic through the three
-    preset points."""
-    volts = np.array([point["vctrl"] for point in curve])
-    frequencies = np.array([point["frequency"] for point in curve])
-    fit = np.polyfit(volts, frequencies, 2)
-    roots = [root.real for root in np.roots(fit - np.array([0, 0, frequency])) if abs(root.imag) < 1e-12]
-    if not roots:
-        raise SimulationFailed(f"no vctrl reaches {frequency / 1e9:g} GHz in the chosen band")
-    vctrl = min(roots, key=lambda root: abs(root - volts[1]))
-    return vctrl, float(np.polyval(np.polyder(fit), vctrl))
-
-
 # the locked loop with supply ripple
 
 def ripple_figures(setup, plot, window):
@@ -375,7 +256,7 @@ def main():
 
     try:
         stage(setup, "characterisation: bands at the middle preset, gain counts in the chosen bands")
-        plan, figures = choose(setup)
+        plan, figures = choose(setup, TARGETS)
         print_figures(figures)
 
         # The model sets each acquisition's length, so its block runs come first.

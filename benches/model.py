@@ -14,22 +14,13 @@ import model_noise as noise_runs
 from bench import FREF, ROOT, SimulationFailed, corner, finish, print_figures, start
 from gyrel import loop, noise, rawfile
 from gyrel.parameters import CornerParameters
+from loop_gain import row_figures, rtl_trim_constant
 
-RTL = ROOT / "rtl" / "gyrel_ctrl.sv"
 COLD_START = ROOT / "benches" / "model_coldstart.py"
 LOCK_RATIO = 16
 KICK_CHARGE = 0.5e-15
 SOURCES = {"ring": "rj_ring_ps", "pump": "rj_pump_ps", "regulator": "rj_regulator_ps",
            "filter resistor": "rj_resistor_ps", "reference (assumed)": "rj_reference_ps"}
-
-
-def rtl_trim_constant(path=RTL):
-    """The trim constant's reset value in the logic."""
-    text = path.read_text()
-    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[\d+:0\]\s*TRIM_CONSTANT\s*=\s*\d*'d(\d+)\s*;", text)
-    if len(found) != 1:
-        raise SimulationFailed(f"{path.name}: found {len(found)} TRIM_CONSTANT reset values, not one")
-    return int(found[0])
 
 
 # blocks
@@ -217,12 +208,7 @@ def main():
         design_constant = loop.design_trim_constant(parameters, log=None)
         print_figures({"trim_constant_rtl": parameters.trim_constant, "trim_constant_design": design_constant})
         rows = loop.bandwidth_rows(parameters)
-        print_figures({name: rows[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")})
-        for ratio, found in rows["per_ratio"].items():
-            picked = found[0]
-            print_figures({f"n{ratio}_band": picked["band"], f"n{ratio}_code": picked["code"],
-                           f"n{ratio}_fc_mhz": picked["fc_hz"] / 1e6, f"n{ratio}_pm_deg": picked["pm_deg"],
-                           f"n{ratio}_bands_covered": len(found)})
+        print_figures(row_figures(rows))
         parameters.save(setup["folder"] / "parameters.json")
 
         lock = rows["per_ratio"][LOCK_RATIO][0]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump bench: currents into a held vctrl with the servo settled, with and without offsets."""
+"""Pump bench: currents into a held vctrl with the servo settled and no offsets, and the servo's settling."""
 
 import re
 import sys
@@ -18,10 +18,6 @@ END_CODES = (1, 127)
 PULSED_CODE = 23
 POINTS = [(vctrl, code) for vctrl in CONTROL_RANGE for code in TRIMMED_CODES]
 MIDDLE = (0.35, PULSED_CODE)
-
-OFFSET = 15e-3
-SIGMA = 5e-3
-SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 157, 163)
 
 # idle power-up
 EN_AT = 1e-9
@@ -83,88 +79,12 @@ WINDOW = (-1.1e-9, PERIOD - 1.1e-9)
 # same at ff, -40 C. 5 ps runs through at every corner.
 PULSED_STEP = 5e-12
 
-# Sensitivities are read at the bottom of the control range, where the buffer and the sinks have
-# the least headroom, with a code that turns the device on. Seeds are read at every vctrl with
-# the least trimmed code.
-SENSE_VCTRL = CONTROL_RANGE[0]
-SEED_CODE = TRIMMED_CODES[0]
-
-# A device's change of mismatch for the 15 mV step moved by up to 0.016 % between two runs at ss,
-# 0.665 V, -40 C, one at trtol 7 (a third repeated at trtol 3) and one at trtol 1, and 12 of the
-# smallest changed sign. A change within 0.015 % therefore has no sign we can read, and such a
-# device keeps +1, as one with no change at all does. Both runs then give the same sign set.
-SIGN_RESOLUTION = 0.015
-
 # One copy a deck. At ff, -40 C the operating point of two or more copies side by side does not
 # converge although each copy alone does, and a single copy is cheaper at tt too (0.6 s against
 # 3.8 s for four).
 COPIES_PER_DECK = 1
 
 WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "vout", "ibias_cp", "ibias_amp", "vpre")
-
-
-# devices with offsets
-
-# Every device in both current paths, the servo, the buffer and the bias cell's pump reference.
-# Logic gates carry none.
-OFFSET_DEVICES = {
-    "cp": ["N1"] + [f"N{n}" for n in range(3, 57)] + ["N109", "N110"],
-    "bias": ["N5", "N6", "N8", "N9", "N10", "N11", "N13", "N14", "N15"],
-}
-LOGIC = {"cp": {"N57", "N58"} | {f"N{n}" for n in range(59, 67)}}
-
-
-def offset_devices():
-    return [(cell, device) for cell, names in OFFSET_DEVICES.items() for device in names
-            if device not in LOGIC.get(cell, ())]
-
-
-def sense_code(key):
-    """The least trimmed code that turns on a source, sink or code switch of the device's bit."""
-    cell, device = key
-    number = int(device[1:])
-    if cell == "cp" and 3 <= number <= 30:
-        bit = (number - 3) // 2 if number <= 16 else (number - 17) // 2
-        for code in TRIMMED_CODES:
-            if code >> bit & 1:
-                return code
-    return TRIMMED_CODES[0]
-
-
-def seeded_offsets(seed):
-    generator = np.random.default_rng(seed)
-    return {key: float(generator.normal(0.0, SIGMA)) for key in offset_devices()}
-
-
-def variant_cells(setup, variant, offsets):
-    """gyrel_cp and gyrel_bias renamed for one variant, with delvtrand on the given devices.
-
-    delvtrand lowers the threshold's magnitude for both device types in BSIM-CMG, so a positive
-    offset makes an nfet or a pfet stronger.
-    """
-    text = setup["netlist"].read_text()
-    found = set()
-    bodies = []
-    for cell in OFFSET_DEVICES:
-        match = re.search(rf"(?ims)^\.subckt\s+gyrel_{cell}\b.*?^\.ends\b", text)
-        if not match:
-            raise SimulationFailed(f"{setup['netlist']} has no gyrel_{cell}")
-        lines = match[0].split("\n")
-        lines[0] = re.sub(rf"(?i)gyrel_{cell}\b", f"gyrel_{cell}_{variant}", lines[0], count=1)
-        for index, line in enumerate(lines):
-            words = line.split()
-            key = (cell, words[0]) if words else None
-            if key in offsets:
-                end = index
-                while end + 1 < len(lines) and lines[end + 1].startswith("+"):
-                    end += 1
-                lines[end] += f" delvtrand={offsets[key]:.6g}"
-                found.add(key)
-        bodies.append("\n".join(lines))
-    missing = set(offsets) - found
-    if missing:
-        raise SimulationFailed(f"no instance {', '.join(sorted(f'{c}.{d}' for c, d in missing))} in the netlist")
-    return "\n".join(bodies) + "\n"
 
 
 # decks
@@ -459,6 +379,32 @@ def worst(values):
     return abs(pump.worst_mismatch_pct(values))
 
 
+# shared by the pump benches
+
+def settled_states(setup, codes):
+    """Power-up at each code and the idle state of every point of the control range. Returns the
+    middle code's power-up run, its tag and the states by point."""
+    idle, tag, starts = power_up(setup, codes)
+    states = idle_states(setup, starts)
+    print(f"# stage idle: {stage_cpu(setup, 'idle') + stage_cpu(setup, 'sweep'):.0f} CPU s")
+    return idle, tag, states
+
+
+def nominal_currents(setup, points, states, stage="nominal", options=HELD_OPTIONS):
+    """Quasi-static currents with no offsets at each point, printed. Returns {point: (iup, idn)}."""
+    cases = [(f"{stage}_{index}", None, point) for index, point in enumerate(points)]
+    found = quasi_static(setup, stage, cases, states, options=options)
+    for label, _, point in cases:
+        report(label, point, *found[label])
+    print(f"# stage {stage}: {stage_cpu(setup, stage):.0f} CPU s")
+    return {point: found[label] for label, _, point in cases}
+
+
+def closing_lines(setup):
+    print(f"held_retries = {setup.get('held_retries', 0)}")
+    print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
+
+
 # the bench
 
 def main():
@@ -467,19 +413,12 @@ def main():
     figures = {}
     try:
         # idle power-up and the servo's settling, then the settled state of every point
-        idle, tag, starts = power_up(setup, TRIMMED_CODES + END_CODES)
+        idle, tag, states = settled_states(setup, TRIMMED_CODES + END_CODES)
         figures["servo_settle_ns"] = servo_settle_ns(idle, tag)
-        states = idle_states(setup, starts)
-        points = POINTS + [(CONTROL_RANGE[1], code) for code in END_CODES]
-        print(f"# stage idle: {stage_cpu(setup, 'idle') + stage_cpu(setup, 'sweep'):.0f} CPU s")
 
-        # no offsets
-        cases = [(f"nominal_{index}", None, point) for index, point in enumerate(points)]
-        nominal = quasi_static(setup, "nominal", cases, states)
-        for label, _, point in cases:
-            report(label, point, *nominal[label])
-        trimmed = [nominal[label] for label, _, point in cases if point in POINTS]
-        print(f"# stage nominal: {stage_cpu(setup, 'nominal'):.0f} CPU s")
+        ends = [(CONTROL_RANGE[1], code) for code in END_CODES]
+        nominal = nominal_currents(setup, POINTS + ends, states)
+        trimmed = [nominal[point] for point in POINTS]
 
         lock_like = pulsed(setup, [(vctrl, PULSED_CODE) for vctrl in CONTROL_RANGE], states)
         print(f"# stage pulsed: {stage_cpu(setup, 'pulsed'):.0f} CPU s")
@@ -490,71 +429,15 @@ def main():
         figures["mismatch_pct"] = max(worst(trimmed), worst([values[:2] for values in lock_like.values()]))
         figures["mismatch_quasi_static_pct"] = worst(trimmed)
         figures["mismatch_pulsed_pct"] = worst([values[:2] for values in lock_like.values()])
-        figures["mismatch_ends_pct"] = worst([nominal[label] for label, _, point in cases if point not in POINTS])
+        figures["mismatch_ends_pct"] = worst([nominal[point] for point in ends])
         middle = lock_like[MIDDLE]
         figures["lock_offset_ps"] = pump.balance_offset(middle[2], middle[0], middle[1]) * 1e12
         figures["iup_ua"], figures["idn_ua"] = middle[0] * 1e6, middle[1] * 1e6
-        print_figures(figures)
-
-        # sensitivity of every device, one at a time
-        cases = []
-        for number, key in enumerate(offset_devices()):
-            variant = f"s{number}"
-            setup["variants"][variant] = variant_cells(setup, variant, {key: OFFSET})
-            cases.append((variant, variant, (SENSE_VCTRL, sense_code(key))))
-        repeated = set()
-        sensed = quasi_static(setup, "sense", cases, states, repeated=repeated)
-
-        # A device's run is compared with a nominal run made with the same options. A repeated run
-        # took the retry options and gets the nominal run of its point repeated with them too.
-        again = sorted({point for label, variant, point in cases if (label, "up") in repeated or (label, "down") in repeated})
-        renominal = quasi_static(setup, "renominal", [(f"renominal_{POINTS.index(point)}", None, point) for point in again],
-                                 states, options=HELD_RETRY_OPTIONS) if again else {}
-        signs = {}
-        for number, key in enumerate(offset_devices()):
-            label, _, point = cases[number]
-            base = list(nominal[f"nominal_{POINTS.index(point)}"])
-            for side, direction in enumerate(("up", "down")):
-                if (label, direction) in repeated:
-                    base[side] = renominal[f"renominal_{POINTS.index(point)}"][side]
-            change = pump.mismatch_pct(*sensed[label]) - pump.mismatch_pct(*base)
-            signs.update(pump.worst_signs({key: change}, SIGN_RESOLUTION))
-            print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.5f} % per mV, "
-                  f"sign {signs[key]:+d}")
-        print(f"# signs: {''.join('+' if signs[key] > 0 else '-' for key in offset_devices())}")
-        print(f"# stage sense: {stage_cpu(setup, 'sense') + stage_cpu(setup, 'renominal'):.0f} CPU s")
-
-        # worst direction, both ways, each case from its own operating point
-        cases = []
-        for direction, label in ((1, "up"), (-1, "down")):
-            variant = f"worst_{label}"
-            setup["variants"][variant] = variant_cells(setup, variant, {key: direction * sign * OFFSET
-                                                                         for key, sign in signs.items()})
-            cases += [(f"{variant}_{index}", variant, point) for index, point in enumerate(POINTS)]
-        offsets = quasi_static(setup, "worst", cases, states)
-        for label, _, point in cases:
-            report(label, point, *offsets[label])
-        figures["mismatch_offsets_pct"] = worst(list(offsets.values()))
-        print(f"# stage worst: {stage_cpu(setup, 'worst'):.0f} CPU s")
-
-        # seeds
-        cases = []
-        for seed in SEEDS:
-            variant = f"seed{seed}"
-            setup["variants"][variant] = variant_cells(setup, variant, seeded_offsets(seed))
-            cases += [(f"{variant}_{vctrl}", variant, (vctrl, SEED_CODE)) for vctrl in CONTROL_RANGE]
-        seeded = quasi_static(setup, "seed", cases, states)
-        for seed in SEEDS:
-            values = [seeded[f"seed{seed}_{vctrl}"] for vctrl in CONTROL_RANGE]
-            print(f"# seed {seed}: worst {pump.worst_mismatch_pct(values):+.2f} %")
-        figures["mismatch_seeded_pct"] = worst(list(seeded.values()))
-        print(f"# stage seed: {stage_cpu(setup, 'seed'):.0f} CPU s")
     except (SimulationFailed, rawfile.RawFileError, ValueError, KeyError) as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
-    print_figures({name: figures[name] for name in ("mismatch_offsets_pct", "mismatch_seeded_pct")})
-    print(f"held_retries = {setup.get('held_retries', 0)}")
-    print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
+    print_figures(figures)
+    closing_lines(setup)
     return 0
 
 

@@ -91,7 +91,9 @@ def test_values_csv_with_a_garbled_line_fails(tmp_path):
 
 
 def test_sources_of_rows():
-    assert datasheet.source_of(Row("phase_margin", "", "model", [("min", 55.0)])) == "model"
+    assert datasheet.source_of(Row("phase_margin", "", "loop_gain", [("min", 55.0)])) == "model"
+    assert datasheet.source_of(Row("cold_start", "", "model", [("max", 3.0)])) == "model"
+    assert datasheet.source_of(Row("pump_mismatch_offsets", "", "pump_offsets", [("max", 10.0)])) == "transistors"
     assert datasheet.source_of(Row("model_agreement", "", "loop", [("max", 25.0)])) == "model and transistors"
     assert datasheet.source_of(Row("flow_setup", "", "flow", [("min", 0.0)])) == "layout"
     assert datasheet.source_of(Row("logic_bench", "", "logic", [("max", 0.0)])) == "RTL"

@@ -6,8 +6,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import loop  # noqa: E402
-import model  # noqa: E402
 import model_blocks as blocks  # noqa: E402
 import model_noise as noise_runs  # noqa: E402
 from bench import SimulationFailed  # noqa: E402
@@ -106,18 +104,6 @@ def test_held_vreg_between_two_points():
     assert noise_runs.held_vreg_for(load, 6.4e9) == pytest.approx(0.45)
 
 
-def test_trim_constant_from_the_logic(tmp_path):
-    rtl = tmp_path / "gyrel_ctrl.sv"
-    rtl.write_text("module m;\n  localparam logic [11:0] TRIM_CONSTANT = 12'd309;\nendmodule\n")
-    assert model.rtl_trim_constant(rtl) == 309
-    rtl.write_text("module m;\n  localparam logic [11:0] TRIM_CONST = 12'd309;\nendmodule\n")
-    with pytest.raises(SimulationFailed):
-        model.rtl_trim_constant(rtl)
-    rtl.write_text("  localparam logic [11:0] TRIM_CONSTANT = 12'd309;\n  localparam logic [11:0] TRIM_CONSTANT = 12'd310;\n")
-    with pytest.raises(SimulationFailed):
-        model.rtl_trim_constant(rtl)
-
-
 def test_pump_reading_signs():
     class Plot:
         time = np.linspace(0, 3.2e-9, 3201)
@@ -139,9 +125,3 @@ def test_pump_reading_signs():
             return -super().vector(name)
     with pytest.raises(SimulationFailed):
         blocks.read_pump(Backwards(), (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9))
-
-
-def test_halfway_points_rise_between_the_presets():
-    points = loop.halfway_points([0.27, 0.35, 0.43], {5: [], 0: []})
-    assert [band for band, _ in points] == [0, 5, 0, 5]
-    assert [volts for _, volts in points] == pytest.approx([0.31, 0.31, 0.39, 0.39])

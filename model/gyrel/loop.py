@@ -143,13 +143,17 @@ def covered_bands(counts, target=32):
     return bands
 
 
-def bandwidth_rows(parameters, method="impulse", log=print):
-    """Crossover and margin after trim at every ratio, over every band the search can pick."""
+def bandwidth_rows(parameters, method="impulse", log=print, counts=None):
+    """Crossover and margin after trim at every ratio, over every band the search can pick.
+
+    counts {ratio: {band: count}} gives the search's counts where the parameters hold only the bands
+    it picks. Without it they come from every band's curve."""
+    if counts is None:
+        counts = {ratio: band_counts(parameters, ratio) for ratio in RATIOS}
     per_ratio = {}
-    for ratio in RATIOS:
-        counts = band_counts(parameters, ratio)
+    for ratio, by_band in sorted(counts.items()):
         rows = []
-        for band in covered_bands(counts):
+        for band in covered_bands(by_band):
             try:
                 row = loop_in_band(parameters, band, ratio, method)
             except ValueError as error:
@@ -158,7 +162,7 @@ def bandwidth_rows(parameters, method="impulse", log=print):
                     log(f"bandwidth, corner {parameters.corner}, N {ratio}: band {band} left out ({error})")
                     continue
                 raise
-            row["count"] = counts[band]
+            row["count"] = by_band[band]
             rows.append(row)
         per_ratio[ratio] = rows
         if log:
