@@ -182,10 +182,8 @@ def main():
     except (SimulationFailed, rawfile.RawFileError, measure.MeasurementError, ValueError, KeyError) as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 1
-    print_figures(figures)
-    for name, seconds in setup["cpu_s"].items():
-        print(f"{name}_cpu_s = {seconds:.0f}")
-    print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
+    cpu = {f"{name}_cpu_s": round(seconds) for name, seconds in setup["cpu_s"].items()}
+    print_figures(figures | cpu | {"cpu_s": round(sum(setup["cpu_s"].values()))})
     return 0
 
 

@@ -400,45 +400,52 @@ def nominal_currents(setup, points, states, stage="nominal", options=HELD_OPTION
     return {point: found[label] for label, _, point in cases}
 
 
-def closing_lines(setup):
+def run_bench(name, measure):
+    """Runs measure(setup), which returns the figures, at this corner and prints them; 1 on a failure."""
+    setup = read_corner()
+    setup["variants"] = {}
+    try:
+        figures = measure(setup)
+    except (SimulationFailed, rawfile.RawFileError, ValueError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
     print(f"held_retries = {setup.get('held_retries', 0)}")
     print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
+    return 0
 
 
 # the bench
 
-def main():
-    setup = read_corner()
-    setup["variants"] = {}
+def no_offsets(setup):
     figures = {}
-    try:
-        # idle power-up and the servo's settling, then the settled state of every point
-        idle, tag, states = settled_states(setup, TRIMMED_CODES + END_CODES)
-        figures["servo_settle_ns"] = servo_settle_ns(idle, tag)
 
-        ends = [(CONTROL_RANGE[1], code) for code in END_CODES]
-        nominal = nominal_currents(setup, POINTS + ends, states)
-        trimmed = [nominal[point] for point in POINTS]
+    # idle power-up and the servo's settling, then the settled state of every point
+    idle, tag, states = settled_states(setup, TRIMMED_CODES + END_CODES)
+    figures["servo_settle_ns"] = servo_settle_ns(idle, tag)
 
-        lock_like = pulsed(setup, [(vctrl, PULSED_CODE) for vctrl in CONTROL_RANGE], states)
-        print(f"# stage pulsed: {stage_cpu(setup, 'pulsed'):.0f} CPU s")
-        unsettled = [point for point, values in lock_like.items() if values[3] > PULSED_TOLERANCE]
-        if unsettled:
-            raise SimulationFailed(f"pulsed balance not reached in {TRAIN} periods at "
-                                   f"{', '.join(f'{vctrl:.2f} V' for vctrl, _ in unsettled)}")
-        figures["mismatch_pct"] = max(worst(trimmed), worst([values[:2] for values in lock_like.values()]))
-        figures["mismatch_quasi_static_pct"] = worst(trimmed)
-        figures["mismatch_pulsed_pct"] = worst([values[:2] for values in lock_like.values()])
-        figures["mismatch_ends_pct"] = worst([nominal[point] for point in ends])
-        middle = lock_like[MIDDLE]
-        figures["lock_offset_ps"] = pump.balance_offset(middle[2], middle[0], middle[1]) * 1e12
-        figures["iup_ua"], figures["idn_ua"] = middle[0] * 1e6, middle[1] * 1e6
-    except (SimulationFailed, rawfile.RawFileError, ValueError, KeyError) as error:
-        print(f"pump: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    closing_lines(setup)
-    return 0
+    ends = [(CONTROL_RANGE[1], code) for code in END_CODES]
+    nominal = nominal_currents(setup, POINTS + ends, states)
+    trimmed = [nominal[point] for point in POINTS]
+
+    lock_like = pulsed(setup, [(vctrl, PULSED_CODE) for vctrl in CONTROL_RANGE], states)
+    print(f"# stage pulsed: {stage_cpu(setup, 'pulsed'):.0f} CPU s")
+    unsettled = [point for point, values in lock_like.items() if values[3] > PULSED_TOLERANCE]
+    if unsettled:
+        raise SimulationFailed(f"pulsed balance not reached in {TRAIN} periods at "
+                               f"{', '.join(f'{vctrl:.2f} V' for vctrl, _ in unsettled)}")
+    figures["mismatch_pct"] = max(worst(trimmed), worst([values[:2] for values in lock_like.values()]))
+    figures["mismatch_quasi_static_pct"] = worst(trimmed)
+    figures["mismatch_pulsed_pct"] = worst([values[:2] for values in lock_like.values()])
+    figures["mismatch_ends_pct"] = worst([nominal[point] for point in ends])
+    middle = lock_like[MIDDLE]
+    figures["lock_offset_ps"] = pump.balance_offset(middle[2], middle[0], middle[1]) * 1e12
+    figures["iup_ua"], figures["idn_ua"] = middle[0] * 1e6, middle[1] * 1e6
+    return figures
+
+
+def main():
+    return run_bench("pump", no_offsets)
 
 
 if __name__ == "__main__":

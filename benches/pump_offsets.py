@@ -6,11 +6,10 @@ import sys
 
 import numpy as np
 
-from bench import SimulationFailed, print_figures
-from bench import corner as read_corner
-from pump import (CONTROL_RANGE, HELD_RETRY_OPTIONS, POINTS, TRIMMED_CODES, closing_lines, nominal_currents,
-                  quasi_static, report, settled_states, stage_cpu, worst)
-from gyrel import pump, rawfile
+from bench import SimulationFailed
+from pump import (CONTROL_RANGE, HELD_RETRY_OPTIONS, POINTS, TRIMMED_CODES, nominal_currents, quasi_static, report,
+                  run_bench, settled_states, stage_cpu, worst)
+from gyrel import pump
 
 OFFSET = 15e-3
 SIGMA = 5e-3
@@ -94,72 +93,69 @@ def variant_cells(setup, variant, offsets):
 
 # the bench
 
-def main():
-    setup = read_corner()
-    setup["variants"] = {}
+def worst_offsets(setup):
     figures = {}
-    try:
-        # The sensitivities are compared with nominal runs of this bench's own, at their own points.
-        _, _, states = settled_states(setup, TRIMMED_CODES)
-        cases = []
-        for number, key in enumerate(offset_devices()):
-            variant = f"s{number}"
-            setup["variants"][variant] = variant_cells(setup, variant, {key: OFFSET})
-            cases.append((variant, variant, (SENSE_VCTRL, sense_code(key))))
-        nominal = nominal_currents(setup, sorted({point for _, _, point in cases}), states)
 
-        # sensitivity of every device, one at a time
-        repeated = set()
-        sensed = quasi_static(setup, "sense", cases, states, repeated=repeated)
+    # The sensitivities are compared with nominal runs of this bench's own, at their own points.
+    _, _, states = settled_states(setup, TRIMMED_CODES)
+    cases = []
+    for number, key in enumerate(offset_devices()):
+        variant = f"s{number}"
+        setup["variants"][variant] = variant_cells(setup, variant, {key: OFFSET})
+        cases.append((variant, variant, (SENSE_VCTRL, sense_code(key))))
+    nominal = nominal_currents(setup, sorted({point for _, _, point in cases}), states)
 
-        # A device's run is compared with a nominal run made with the same options. A repeated run
-        # took the retry options and gets the nominal run of its point repeated with them too.
-        again = sorted({point for label, _, point in cases if (label, "up") in repeated or (label, "down") in repeated})
-        renominal = nominal_currents(setup, again, states, "renominal", HELD_RETRY_OPTIONS) if again else {}
-        signs = {}
-        for key, (label, _, point) in zip(offset_devices(), cases):
-            base = list(nominal[point])
-            for side, direction in enumerate(("up", "down")):
-                if (label, direction) in repeated:
-                    base[side] = renominal[point][side]
-            change = pump.mismatch_pct(*sensed[label]) - pump.mismatch_pct(*base)
-            signs.update(pump.worst_signs({key: change}, SIGN_RESOLUTION))
-            print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.5f} % per mV, "
-                  f"sign {signs[key]:+d}")
-        print(f"# signs: {''.join('+' if signs[key] > 0 else '-' for key in offset_devices())}")
-        print(f"# stage sense: {stage_cpu(setup, 'sense'):.0f} CPU s")
+    # sensitivity of every device, one at a time
+    repeated = set()
+    sensed = quasi_static(setup, "sense", cases, states, repeated=repeated)
 
-        # worst direction, both ways, each case from its own operating point
-        cases = []
-        for direction, label in ((1, "up"), (-1, "down")):
-            variant = f"worst_{label}"
-            setup["variants"][variant] = variant_cells(setup, variant, {key: direction * sign * OFFSET
-                                                                         for key, sign in signs.items()})
-            cases += [(f"{variant}_{index}", variant, point) for index, point in enumerate(POINTS)]
-        offsets = quasi_static(setup, "worst", cases, states)
-        for label, _, point in cases:
-            report(label, point, *offsets[label])
-        figures["mismatch_offsets_pct"] = worst(list(offsets.values()))
-        print(f"# stage worst: {stage_cpu(setup, 'worst'):.0f} CPU s")
+    # A device's run is compared with a nominal run made with the same options. A repeated run
+    # took the retry options and gets the nominal run of its point repeated with them too.
+    again = sorted({point for label, _, point in cases if (label, "up") in repeated or (label, "down") in repeated})
+    renominal = nominal_currents(setup, again, states, "renominal", HELD_RETRY_OPTIONS) if again else {}
+    signs = {}
+    for key, (label, _, point) in zip(offset_devices(), cases):
+        base = list(nominal[point])
+        for side, direction in enumerate(("up", "down")):
+            if (label, direction) in repeated:
+                base[side] = renominal[point][side]
+        change = pump.mismatch_pct(*sensed[label]) - pump.mismatch_pct(*base)
+        signs.update(pump.worst_signs({key: change}, SIGN_RESOLUTION))
+        print(f"# sensitivity {key[0]}.{key[1]} at code {point[1]}: {change / (OFFSET * 1e3):+.5f} % per mV, "
+              f"sign {signs[key]:+d}")
+    print(f"# signs: {''.join('+' if signs[key] > 0 else '-' for key in offset_devices())}")
+    print(f"# stage sense: {stage_cpu(setup, 'sense'):.0f} CPU s")
 
-        # seeds
-        cases = []
-        for seed in SEEDS:
-            variant = f"seed{seed}"
-            setup["variants"][variant] = variant_cells(setup, variant, seeded_offsets(seed))
-            cases += [(f"{variant}_{vctrl}", variant, (vctrl, SEED_CODE)) for vctrl in CONTROL_RANGE]
-        seeded = quasi_static(setup, "seed", cases, states)
-        for seed in SEEDS:
-            values = [seeded[f"seed{seed}_{vctrl}"] for vctrl in CONTROL_RANGE]
-            print(f"# seed {seed}: worst {pump.worst_mismatch_pct(values):+.2f} %")
-        figures["mismatch_seeded_pct"] = worst(list(seeded.values()))
-        print(f"# stage seed: {stage_cpu(setup, 'seed'):.0f} CPU s")
-    except (SimulationFailed, rawfile.RawFileError, ValueError, KeyError) as error:
-        print(f"pump_offsets: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    closing_lines(setup)
-    return 0
+    # worst direction, both ways, each case from its own operating point
+    cases = []
+    for direction, label in ((1, "up"), (-1, "down")):
+        variant = f"worst_{label}"
+        setup["variants"][variant] = variant_cells(setup, variant, {key: direction * sign * OFFSET
+                                                                     for key, sign in signs.items()})
+        cases += [(f"{variant}_{index}", variant, point) for index, point in enumerate(POINTS)]
+    offsets = quasi_static(setup, "worst", cases, states)
+    for label, _, point in cases:
+        report(label, point, *offsets[label])
+    figures["mismatch_offsets_pct"] = worst(list(offsets.values()))
+    print(f"# stage worst: {stage_cpu(setup, 'worst'):.0f} CPU s")
+
+    # seeds
+    cases = []
+    for seed in SEEDS:
+        variant = f"seed{seed}"
+        setup["variants"][variant] = variant_cells(setup, variant, seeded_offsets(seed))
+        cases += [(f"{variant}_{vctrl}", variant, (vctrl, SEED_CODE)) for vctrl in CONTROL_RANGE]
+    seeded = quasi_static(setup, "seed", cases, states)
+    for seed in SEEDS:
+        values = [seeded[f"seed{seed}_{vctrl}"] for vctrl in CONTROL_RANGE]
+        print(f"# seed {seed}: worst {pump.worst_mismatch_pct(values):+.2f} %")
+    figures["mismatch_seeded_pct"] = worst(list(seeded.values()))
+    print(f"# stage seed: {stage_cpu(setup, 'seed'):.0f} CPU s")
+    return figures
+
+
+def main():
+    return run_bench("pump_offsets", worst_offsets)
 
 
 if __name__ == "__main__":
