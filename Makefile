@@ -62,7 +62,7 @@ noise: netlists
 	signoff sim signoff/gyrel.toml model --corner tt | tee build/model_tt.txt
 	python3 benches/plot_noise.py $(MODEL_TT)/phase_noise.json doc/plots/phase_noise_tt.png "Phase noise at 6.4 GHz by source, tt (model bench, estimate)"
 
-# every transistor bench at tt, ss and ff with wire loads at 1 and 2 times (about 320 CPU-minutes)
+# every transistor bench at tt, ss and ff with wire loads at 1 and 2 times (about 330 CPU-minutes)
 # MARGIN_BENCHES=pump MARGIN_CORNERS=tt narrows it while working
 MARGIN_JOBS ?= 3
 MARGIN_BENCHES ?= loop vco psj model loop_gain pump pump_offsets
@@ -87,7 +87,7 @@ datasheet:
 		$(if $(LOGIC_AREA),--logic-area $(LOGIC_AREA))
 
 # each block's shortest bench at ss, -40 C and ff, 125 C at 0.665 V, and with the passives against the
-# transistors (14 runs, about 60 CPU-minutes)
+# transistors (22 runs, about 70 CPU-minutes)
 CROSSING_JOBS ?= 2
 
 crossings: netlists

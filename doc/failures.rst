@@ -314,6 +314,12 @@ Acquisition cut to the model's settle time at ff, N = 8
 Hold released at 4.75 ns
    The acquisitions hold at the middle preset for 9.75 ns before release. In the tt and ff runs of the loop bench (``signoff sim``, schematic, tt at dc75c0c and ff at 403d877) and the ss run below, the ring toggles from 0.3 to 0.7 ns and fdiv runs at its steady period from 2.8 to 4.6 ns, and vctrl is back within 0.6 mV of its 9.75 ns level by 4.75 ns, so we tried releasing there. The ring had started at every corner, but the earlier release moved the phase at release. At ss, N = 8 the first phase error read +1111 ps, near half a reference period, and the model's bandwidth fit to that step needed a pump scale of 1.21, so ``model_agreement`` read 20.5 % against 5.5 % in the CI run of 41c1dde (row limit 25 %), and ``model_agreement_step`` 17.2 % against 11.3 % (loop bench, ``signoff sim``, ss, schematic, a35fd0f). The cut saved about 5 ns of each run's 240 to 280 ns, so we kept the release at 9.75 ns. The check that clkout runs within 5 % of the band's frequency over the last eight periods before release stays.
 
+Loop gain bench
+---------------
+
+Trim codes one step above the model bench's at tt (open)
+   The loop gain bench reads a bandwidth of 16.21 to 17.44 MHz and a least margin of 65.65 deg at tt, where the model bench reads 16.01 to 16.89 MHz and 65.7 deg (loop gain bench at ab59e49 and model bench at 7b6ff95, ``signoff sim``, tt, schematic). Both run the same sampled loop over the same bands, but the loop gain bench takes its gain counts from the loop bench's characterisation. It reads every band at the middle preset, then the picked bands and their neighbours at the low preset and, after one ramp, at the high preset, while the model bench reads every band at five levels in 80 mV steps. Its low-preset reads come out 0.1 to 0.8 % above the model bench's and its high-preset reads 0.2 to 0.7 % below, so the gain counts are one to three lower (120 against 121 at N = 8, 150 against 152 in band 2, 240 against 243 in band 6). The code is then one step higher (21 against 20) at N = 8, in band 2 at N = 10 and in band 6 at N = 16. A step is 5 % of the pump current and moves the crossover by about as much, which is why the highest bandwidth reads 17.44 against 16.48 MHz in band 6. The trim run's first point, band 0 at the low preset, is read 3 ns after the start while vreg still falls from its start-up overshoot (339.9 to 338.8 mV over the read, against 337.9 mV in the model bench's read), and the high-preset reads fall by 3.5 mV from band 0 to band 6 as the band is stepped up. The logic counts after a 32-cycle wait, so neither bench reads as settled as the logic does. The loop bench runs its acquisitions with these codes, so the two benches keep one characterisation, and a longer first read would move both.
+
 Model bench
 -----------
 

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -134,3 +135,54 @@ def test_row_figures_refuse_a_ratio_without_a_band():
     with pytest.raises(IndexError):
         loop_gain.row_figures(dict(bw_min_mhz=16.0, bw_max_mhz=16.0, pm_min_deg=65.0, per_ratio={8: []}))
 
+
+
+def fake_blocks(monkeypatch):
+    """Pump, regulator, preset and PFD runs that return fixed values; the regulator's points are kept."""
+    read = []
+
+    def pump_current_runs(setup, vctrl, codes):
+        return [(code, f"pump_{code}") for code in codes], (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9), 3.2e-9
+
+    def read_pump(plot, up, down):
+        code = int(plot.removeprefix("pump_"))
+        return code * 0.7e-6, code * 0.69e-6, 0.4
+
+    def regulator_ac(setup, operating, loads):
+        read.extend(operating)
+        return np.logspace(6, 10, 5), [np.ones(5)] * len(operating)
+
+    monkeypatch.setattr(loop_gain.measure, "filter_values", lambda text, scales: (3800.0, 9.4e-12, 0.33e-12))
+    monkeypatch.setattr(loop_gain.blocks, "pump_current_runs", pump_current_runs)
+    monkeypatch.setattr(loop_gain.blocks, "read_pump", read_pump)
+    monkeypatch.setattr(loop_gain, "start", lambda setup, name, text: text)
+    monkeypatch.setattr(loop_gain, "finish", lambda setup, run, tstop: run)
+    monkeypatch.setattr(loop_gain.noise_runs, "held_ring_run", lambda setup, operating: [{"conductance": 5e-3}] * len(operating))
+    monkeypatch.setattr(loop_gain.noise_runs, "ring_capacitance", lambda setup, operating: [0.12e-12] * len(operating))
+    monkeypatch.setattr(loop_gain.blocks, "regulator_ac", regulator_ac)
+    monkeypatch.setattr(loop_gain.blocks, "fit_regulator", lambda frequency, response: ([1.0], [0.2e-9, 1.0], 0.0))
+    monkeypatch.setattr(loop_gain.blocks, "preset_run", lambda setup: (5e-9, 0.43))
+    monkeypatch.setattr(loop_gain.blocks, "pfd_run", lambda setup: (36e-12, [36e-12, 86e-12]))
+    return read
+
+
+def test_parameters_hold_the_picked_bands_and_their_neighbours(monkeypatch, tmp_path):
+    fake_ring(monkeypatch)
+    regulated = fake_blocks(monkeypatch)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* filter values come from the fake\n")
+    setup = {"vdd": 0.70, "name": "tt", "netlist": netlist, "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
+    plan, _ = loop_gain.choose(setup, (16, 8), neighbours=True)
+    parameters, pump = loop_gain.model_parameters(setup, plan)
+
+    assert parameters.pump_codes == [37, 39, 42] and pump[42] == pytest.approx((42 * 0.7e-6, 42 * 0.69e-6))
+    assert sorted(parameters.band_vctrl_v) == [0, 5, 6]
+    assert parameters.band_vctrl_v[6] == pytest.approx([0.27, 0.31, 0.35, 0.39, 0.43])
+    # the picked bands' regulators at their own lock points first, then band 5 at its lock as N = 16's neighbour
+    assert [point["band"] for point in regulated] == [6, 0, 5]
+    locks = [0.35 + (6.4e9 / ring(6, 0.35) - 1) / 2.5, 0.35, 0.35 + (6.4e9 / ring(5, 0.35) - 1) / 2.5]
+    assert [point["vctrl"] for point in regulated] == pytest.approx(locks, abs=1e-6)
+
+    rows = loop.bandwidth_rows(parameters, log=None, counts={ratio: entry["counts"] for ratio, entry in plan.items()})
+    assert [row["band"] for row in rows["per_ratio"][16]] == [6, 5]
+    assert [row["code"] for row in rows["per_ratio"][16]] == [37, 42] and rows["per_ratio"][8][0]["code"] == 39
