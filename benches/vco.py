@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco bench: every band's tuning curve at clk_div, the gains, the divider's margin and the band drift."""
+"""vco bench: every band's tuning curve at clk_div, the gains, the divider's margin, the band drift and the supply-induced TIE."""
 
 import csv
 import math
@@ -35,6 +35,24 @@ DRIFT_FACTOR = 1.5
 DIVIDER_STEP = 1.1
 DIVIDER_STEPS = 8
 DIVIDER_CYCLES = 16
+
+# supply ripple at the lock points, vctrl held
+RIPPLE_VOLTS = 20e-3
+RIPPLE_HZ = 100e6
+# Two periods of the ripple after the start has settled: the steady state repeats each period, and the
+# second shows that it does.
+RIPPLE_PERIODS = 2
+# The TIE here is deterministic, so the ripple runs take 100 steps a cycle instead of the 200 for random
+# jitter, and read crossings from a cubic through four samples. At tt, at both lock points and both
+# temperature ends, this reads within 0.01 ps of 200 steps at clk_buf and 0.05 ps at clkout. At 50 steps
+# clk_buf at 3.2 GHz, -40 C read 0.15 ps high and clkout 0.79 ps high. There the 13 to 24 ps edges span
+# two to four steps of 6.25 ps, and the integration error moves each edge by an amount that depends on
+# where it falls between steps.
+RIPPLE_STEPS_PER_CYCLE = 100
+# The run starts from an operating point with the ring stopped, and vreg settles for several ns after
+# the ring starts. Read from 3 ns over three periods, the TIE at tt, 125 C, 6.4 GHz was 6.31 ps, of
+# which the 100 MHz part was 2.9 ps: from 8 ns it reads 2.93 ps over two periods and 2.89 ps from 13 ns.
+RIPPLE_SETTLE_NS = 8.0
 
 AC_POINTS = 40
 AC_START = 1e6
@@ -206,6 +224,10 @@ def step_for(frequency):
     return 1 / (STEPS_PER_CYCLE * frequency)
 
 
+def label(target):
+    return f"{target / 1e9:.1f}".replace(".", "g")
+
+
 # runs
 
 def band_schedule(setup, bands, levels, estimate=None):
@@ -369,6 +391,68 @@ def read_divider(setup, plot, frequencies, times):
     return found
 
 
+# supply ripple
+
+def ripple_run(setup, name, band, vctrl, target):
+    """Start a run with vctrl held and the ripple on vdd, at this corner's own temperature."""
+    vdd = setup["vdd"]
+    start_time = 0.5e-9
+    supply = f"dc {vdd} sin({vdd} {RIPPLE_VOLTS / 2:.6g} {RIPPLE_HZ:.6g} {start_time:.6g})"
+    tstop = RIPPLE_SETTLE_NS * 1e-9 + RIPPLE_PERIODS / RIPPLE_HZ + 0.2e-9
+    lines = circuit(setup, name, band, f"{vctrl:.6g}", supply=supply)
+    lines += [f".ic v({node})={volts:.6g}" for node, volts in start_point(setup, f"{name}_op", band, vctrl).items()]
+    lines += [transient(1 / (RIPPLE_STEPS_PER_CYCLE * target), tstop), ".save v(clk_buf) v(clkout) v(vreg) v(vdd)",
+              ".end"]
+    return start(setup, name, "\n".join(lines) + "\n"), tstop
+
+
+def read_ripple(setup, plot):
+    time = plot.time
+    begin = RIPPLE_SETTLE_NS * 1e-9
+    end = begin + RIPPLE_PERIODS / RIPPLE_HZ
+    level = setup["vdd"] / 2
+    figures = {}
+    for net in ("clk_buf", "clkout"):
+        rises = edges.crossings(time, plot.vector(f"v({net})"), level, "rise", cubic=True)
+        rises = rises[(rises >= begin) & (rises <= end)]
+        if rises.size < 50:
+            raise SimulationFailed(f"{net} has {rises.size} edges over the ripple periods")
+        figures[net] = edges.tie_pp(rises)
+        if net == "clk_buf":
+            figures["frequency"] = (rises.size - 1) / (rises[-1] - rises[0])
+            # each period on its own, to show whether the start has settled: a run still settling
+            # reads differently in its two periods, and its figure over both holds the drift too
+            bounds = begin + np.arange(RIPPLE_PERIODS + 1) / RIPPLE_HZ
+            figures["periods"] = [edges.tie_pp(rises[(rises >= low) & (rises <= high)])
+                                  for low, high in zip(bounds, bounds[1:])]
+    inside = (time >= begin) & (time <= end)
+    supply = tuning.tone_amplitude(time[inside], plot.vector("v(vdd)")[inside], RIPPLE_HZ)
+    regulated = tuning.tone_amplitude(time[inside], plot.vector("v(vreg)")[inside], RIPPLE_HZ)
+    figures["rejection_db"] = 20 * math.log10(regulated / supply)
+    return figures
+
+
+def ripple_figures(results, sensitivities):
+    """The printed figures of the ripple runs, each target's own and the worst of both."""
+    figures = {}
+    for target, result in results.items():
+        name = label(target)
+        figures[f"tie_pp_{name}_ps"] = result["clk_buf"] * 1e12
+        figures[f"tie_pp_clkout_{name}_ps"] = result["clkout"] * 1e12
+        figures[f"ring_{name}_ghz"] = result["frequency"] / 1e9
+        figures[f"ring_error_{name}_pct"] = 100 * (result["frequency"] / target - 1)
+        first, *_, last = result["periods"]
+        figures[f"tie_first_period_{name}_ps"] = first * 1e12
+        figures[f"tie_last_period_{name}_ps"] = last * 1e12
+        figures[f"s_{name}_per_v"] = sensitivities[target]
+        figures[f"vreg_ripple_{name}_db"] = result["rejection_db"]
+    figures["tie_pp_ps"] = max(result["clk_buf"] for result in results.values()) * 1e12
+    figures["tie_pp_clkout_ps"] = max(result["clkout"] for result in results.values()) * 1e12
+    figures["ripple_steps_per_cycle_min"] = min(RIPPLE_STEPS_PER_CYCLE * target / result["frequency"]
+                                                for target, result in results.items())
+    return figures
+
+
 # regulator loop
 
 REGULATOR_PROBE = "gyrel_reg_probe"
@@ -518,22 +602,28 @@ def main():
 
         # lock points of the bands that the search picks
         middles = [tuning.frequency_at(volts, [point.frequency for point in curves[band]], middle) for band in range(8)]
-        picked = {}
+        picked, sensitivities = {}, {}
         for target in TARGETS:
-            label = f"{target / 1e9:.1f}".replace(".", "g")
+            name = label(target)
             band = tuning.pick_band(middles, target)
             frequencies = [point.frequency for point in curves[band]]
             lock = tuning.vctrl_for(volts, frequencies, target)
             slope = tuning.slope_at(volts, frequencies, lock)
             secant = tuning.secant(volts, frequencies, low, high)
             picked[target] = (band, lock)
-            figures[f"band_{label}"] = band
-            figures[f"vctrl_{label}_mv"] = lock * 1e3
-            figures[f"kvco_secant_{label}_ghz_per_v"] = secant / 1e9
-            figures[f"kvco_slope_{label}_ghz_per_v"] = slope / 1e9
-            figures[f"kvco_ratio_{label}"] = secant / slope
+            vregs = [point.vreg for point in curves[band]]
+            sensitivities[target] = tuning.slope_at(vregs, frequencies, np.interp(lock, volts, vregs)) / target
+            figures[f"band_{name}"] = band
+            figures[f"vctrl_{name}_mv"] = lock * 1e3
+            figures[f"kvco_secant_{name}_ghz_per_v"] = secant / 1e9
+            figures[f"kvco_slope_{name}_ghz_per_v"] = slope / 1e9
+            figures[f"kvco_ratio_{name}"] = secant / slope
         print_figures(figures)
         figures = {}
+
+        # The ripple runs are the longest of the bench, so they start here and run beside the rest.
+        ripples = {target: ripple_run(setup, f"ripple_{label(target)}", band, lock, target)
+                   for target, (band, lock) in picked.items()}
 
         # the picked bands at the other temperature end, beside the divider from a source
         bands = sorted({band for band, _ in picked.values()})
@@ -554,8 +644,7 @@ def main():
                 raise SimulationFailed(f"the divider miscounts in band {band} at {other:g} C, or the ring stopped")
             other_lock = tuning.vctrl_for(volts, [point.frequency for point in curve], target)
             needed.append(other_lock)
-            label = f"{target / 1e9:.1f}".replace(".", "g")
-            figures[f"vctrl_{label}_other_temp_mv"] = other_lock * 1e3
+            figures[f"vctrl_{label(target)}_other_temp_mv"] = other_lock * 1e3
 
             # regulation over the span that lock needs here and at the other end
             span = sorted((min(max(lock, LEVELS[0]), LEVELS[-1]), min(max(other_lock, LEVELS[0]), LEVELS[-1])))
@@ -599,12 +688,21 @@ def main():
         figures["ring_conductance_ratio_max"] = max(case[4] * case[2] / case[3] for case in cases)
         figures["steps_per_cycle_min"] = setup["steps_per_cycle"]
         figures["patched_points"] = setup.get("patched", 0)
+
+        # supply-induced TIE
+        results = {}
+        for target, (started, tstop) in ripples.items():
+            results[target] = read_ripple(setup, finish(setup, started, tstop))
+            check_temperature(setup, started[0], None)
+        figures.update(ripple_figures(results, sensitivities))
     except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
         print_figures(figures)
         print(f"vco: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     write_csv(setup, points + drifted, other)
+    for name, seconds in setup["cpu_s"].items():
+        print(f"{name}_cpu_s = {seconds:.0f}")
     print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
     return 0
 
