@@ -8,7 +8,7 @@ CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-BENCHES := loop pump vco psj model logic
+BENCHES := loop pump vco model logic
 CORNER ?= tt
 
 .PHONY: all netlists check test lock tuning noise margins crossings rejection load-step datasheet flow logic-layout clean $(BENCHES)
@@ -65,14 +65,14 @@ noise: netlists
 # every transistor bench at tt, ss and ff with wire loads at 1 and 2 times (about 320 CPU-minutes)
 # MARGIN_BENCHES=pump MARGIN_CORNERS=tt narrows it while working
 MARGIN_JOBS ?= 3
-MARGIN_BENCHES ?= loop vco psj model pump
+MARGIN_BENCHES ?= loop vco model pump
 MARGIN_CORNERS ?= tt ss ff
 
 margins: netlists
 	python3 benches/margins.py --jobs $(MARGIN_JOBS) --benches "$(MARGIN_BENCHES)" --corners "$(MARGIN_CORNERS)"
 
 # TIE under a neighbouring tensor array's load step (tests/cases/load_step.toml), from the model, the
-# rejection sweep and the model and psj benches' run folders that make test leaves
+# rejection sweep and the model and vco benches' run folders that make test leaves
 LOAD_STEP_RUNS ?= build/signoff/gyrel/spec
 
 load-step:
@@ -87,7 +87,7 @@ datasheet:
 		$(if $(LOGIC_AREA),--logic-area $(LOGIC_AREA))
 
 # each block's shortest bench at ss, -40 C and ff, 125 C at 0.665 V, and with the passives against the
-# transistors (14 runs, about 60 CPU-minutes)
+# transistors (12 runs, about 60 CPU-minutes)
 CROSSING_JOBS ?= 2
 
 crossings: netlists

@@ -28,14 +28,12 @@ class Crossing:
 
 
 # Every crossing fixes the temperature, which takes the place of the vco rows' list of both ends, so
-# each bench runs once. psj is left out at ss and -40 C because the ss corner's own psj run at that
-# end has exactly these settings, and at ff with passives at 1.2, where the regulator's rejection at
-# 100 MHz keeps 10 dB of margin.
+# each bench runs once. The vco bench reads the supply jitter at every crossing.
 CROSSINGS = (
     Crossing("slow_cold", "ss, 0.665 V, -40 C", "ss", {"vdd": 0.665, "temp": -40}, ("pump", "vco", "model")),
-    Crossing("fast_hot", "ff, 0.665 V, 125 C", "ff", {"vdd": 0.665, "temp": 125}, ("pump", "vco", "psj", "model")),
+    Crossing("fast_hot", "ff, 0.665 V, 125 C", "ff", {"vdd": 0.665, "temp": 125}, ("pump", "vco", "model")),
     Crossing("ss_passives_low", "ss, passives 0.8", "ss", {"res_scale": 0.8, "cap_scale": 0.8, "temp": 125},
-             ("pump", "vco", "psj", "model")),
+             ("pump", "vco", "model")),
     Crossing("ff_passives_high", "ff, passives 1.2", "ff", {"res_scale": 1.2, "cap_scale": 1.2, "temp": -40},
              ("pump", "vco", "model")),
 )

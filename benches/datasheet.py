@@ -238,13 +238,13 @@ def jitter_tables(run, rows):
     supply = []
     for corner in CORNERS:
         for temp in TEMPERATURES:
-            found = [run.attempt(run.figure, "psj", name, corner, temp) for name in names]
+            found = [run.attempt(run.figure, "vco", name, corner, temp) for name in names]
             at_buffer = [value for value in (found[0], found[2]) if value is not None]
             left = f"{margins.margin(kind, limit, max(at_buffer)):.2f} ps" if len(at_buffer) == 2 else "missing"
             supply.append([corner, f"{temp} C"] + [fixed(value, 2) for value in found] + [left])
     header = ["Corner", "Temperature", "clk_buf, 3.2 GHz", "clkout, 3.2 GHz", "clk_buf, 6.4 GHz", "clkout, 6.4 GHz",
               f"Margin at clk_buf against {limit:g} ps"]
-    first = list_table("Peak-to-peak TIE for 20 mV peak to peak at 100 MHz on vdd, vctrl held (psj bench, transistors)",
+    first = list_table("Peak-to-peak TIE for 20 mV peak to peak at 100 MHz on vdd, vctrl held (vco bench, transistors)",
                        header, supply)
 
     kind, limit = row_limit(rows, "loop_ripple")

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from gyrel import edges, rawfile, supply  # noqa: E402
 from gyrel.parameters import CornerParameters  # noqa: E402
-import psj  # noqa: E402
+import vco  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -29,9 +29,9 @@ TARGETS = (3.2e9, 6.4e9)
 FREF = 400e6
 STEP_S = 50e-12
 
-# the psj bench's ripple run: 20 mV peak to peak at 100 MHz, read over the bench's own window
-PSJ_RIPPLE_HZ = psj.RIPPLE_HZ
-PSJ_WINDOW_S = (psj.SETTLE_NS * 1e-9, psj.SETTLE_NS * 1e-9 + psj.RIPPLE_PERIODS / psj.RIPPLE_HZ)
+# the vco bench's ripple run: 20 mV peak to peak at 100 MHz, read over the bench's own window
+RIPPLE_HZ = vco.RIPPLE_HZ
+RIPPLE_WINDOW_S = (vco.RIPPLE_SETTLE_NS * 1e-9, vco.RIPPLE_SETTLE_NS * 1e-9 + vco.RIPPLE_PERIODS / vco.RIPPLE_HZ)
 TONE_VOLTS_PP = 20e-3
 
 
@@ -82,9 +82,9 @@ def read_load(path):
     return rail, points
 
 
-def psj_paths(folder, target):
-    """The ring's sensitivity to vreg as the psj bench printed it, and its other paths from vdd fitted to
-    the same run's clk_buf and clkout edges."""
+def ripple_paths(folder, target):
+    """The ring's sensitivity to vreg as the vco bench printed it, and its other paths from vdd fitted to
+    the same bench's ripple run, from its clk_buf and clkout edges."""
     figures = read_figures(folder / "command.log")
     name = label(target)
     sensitivity = figures[f"s_{name}_per_v"]
@@ -92,7 +92,7 @@ def psj_paths(folder, target):
     time, vdd = plot.time, plot.vector("v(vdd)")
     level = np.mean(vdd) / 2
     rises = {net: edges.crossings(time, plot.vector(f"v({net})"), level, "rise") for net in ("clk_buf", "clkout")}
-    clk_buf = rises["clk_buf"][(rises["clk_buf"] >= PSJ_WINDOW_S[0]) & (rises["clk_buf"] <= PSJ_WINDOW_S[1])]
+    clk_buf = rises["clk_buf"][(rises["clk_buf"] >= RIPPLE_WINDOW_S[0]) & (rises["clk_buf"] <= RIPPLE_WINDOW_S[1])]
     paths = supply.supply_paths(time, vdd, plot.vector("v(vreg)"), clk_buf, rises["clkout"], sensitivity)
     return int(figures[f"band_{name}"]), sensitivity, paths
 
@@ -121,9 +121,9 @@ def provenance(outputs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff/gyrel/spec",
-                        help="a signoff spec folder holding model/CORNER/parameters.json and psj/CORNER_temp_T/")
+                        help="a signoff spec folder holding model/CORNER/parameters.json and vco/CORNER_temp_T/")
     parser.add_argument("--model", type=Path, help="folder of the model bench's CORNER folders, if not under --runs")
-    parser.add_argument("--psj", type=Path, help="folder of the psj bench's CORNER_temp_T folders, if not under --runs")
+    parser.add_argument("--vco", type=Path, help="folder of the vco bench's CORNER_temp_T folders, if not under --runs")
     parser.add_argument("--source", default="", help="where the run folders come from, for the CSV's first line")
     parser.add_argument("--profile", type=Path, default=ROOT / "tests/cases/load_step.toml")
     parser.add_argument("--rejection", type=Path, default=ROOT / "doc/rejection.csv")
@@ -131,15 +131,15 @@ def main():
     parser.add_argument("--plot", type=Path, default=ROOT / "doc/plots/load_step.png")
     arguments = parser.parse_args()
     model_folder = arguments.model or arguments.runs / "model"
-    psj_folder = arguments.psj or arguments.runs / "psj"
+    vco_folder = arguments.vco or arguments.runs / "vco"
 
     missing = [str(path) for path in
                [model_folder / corner / "parameters.json" for corner in CORNERS]
-               + [psj_folder / f"{corner}_temp_{temperature}" / "command.log"
+               + [vco_folder / f"{corner}_temp_{temperature}" / "command.log"
                   for corner in CORNERS for temperature in TEMPERATURES] if not path.exists()]
     if missing:
         print("load-step: missing " + ", ".join(missing) + "; run make test, or signoff sim signoff/gyrel.toml "
-              "model and psj at tt, ss and ff, and give their folders", file=sys.stderr)
+              "model and vco at tt, ss and ff, and give their folders", file=sys.stderr)
         return 1
 
     # vdd under the load step
@@ -153,7 +153,7 @@ def main():
           f"first droop {-deviation.min() * 1e3:.1f} mV, overshoot {deviation.max() * 1e3:.1f} mV")
 
     # the check: the specification's tone over 200 whole periods
-    tone = TONE_VOLTS_PP / 2 * np.sin(2 * np.pi * PSJ_RIPPLE_HZ * time)
+    tone = TONE_VOLTS_PP / 2 * np.sin(2 * np.pi * RIPPLE_HZ * time)
 
     sweeps = read_rejection(arguments.rejection)
     rows, worst = [], {}
@@ -162,7 +162,7 @@ def main():
         for target in TARGETS:
             error, chosen = supply.loop_error(parameters, round(target / FREF), grid)
             for temperature in TEMPERATURES:
-                band, sensitivity, paths = psj_paths(psj_folder / f"{corner}_temp_{temperature}", target)
+                band, sensitivity, paths = ripple_paths(vco_folder / f"{corner}_temp_{temperature}", target)
                 frequencies, decibels = sweeps[(corner, temperature, round(target / 1e9, 1))]
                 rejection = supply.minimum_phase(frequencies, decibels, grid)
                 vreg_only, clk_buf, clkout, buf_wave, out_wave = case_ties(deviation, rejection, sensitivity, paths, error)
@@ -190,7 +190,7 @@ def main():
     # outputs
     commit = provenance({str(path.resolve().relative_to(ROOT)) for path in (arguments.csv, arguments.plot)
                          if path.resolve().is_relative_to(ROOT)})
-    source = arguments.source or f"the model and psj benches' run folders in {arguments.runs}"
+    source = arguments.source or f"the model and vco benches' run folders in {arguments.runs}"
     columns = ["corner", "temp_c", "lock_ghz", "band", "s_per_v", "direct_per_v", "delay_ps_per_mv",
                "buffer_delay_ps_per_mv", "fit_residual_ps", "model_fc_mhz", "tie_vreg_path_ps", "tie_clk_buf_ps",
                "tie_clkout_ps", "tone_tie_clk_buf_ps", "worse_end"]

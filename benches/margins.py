@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gyrel.toml"
-BENCHES = ("loop", "vco", "psj", "model", "pump")
+BENCHES = ("loop", "vco", "model", "pump")
 CORNERS = ("tt", "ss", "ff")
 WIRE_SCALES = (1, 2)
 RUNS = Path("build/margins")

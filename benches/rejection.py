@@ -12,9 +12,8 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from bench import ROOT, SimulationFailed, corner, finish, print_figures, start, transient
+from bench import ROOT, SimulationFailed, corner, finish, preset_scale, print_figures, start, transient
 from gyrel import rawfile, tuning
-import psj
 import vco
 
 matplotlib.use("Agg")
@@ -25,6 +24,11 @@ SWEEP_START = 1e6
 SWEEP_STOP = 1e9
 POINTS_PER_DECADE = 20
 CORNERS = ("tt", "ss", "ff")
+
+# The lock is solved from three levels 100 mV apart in the picked band, each read once vreg has settled
+# from the step. Read 1.2 ns after the step, the 6.4 GHz lock at ss, 125 C put the ring at 6.84 GHz.
+SEARCH_LEVELS = (0.25, 0.35, 0.45)
+SEARCH_SETTLE_NS = 8.0
 
 # ring load read this far either side of the lock vctrl, each level after the first given time to settle
 LOAD_STEP = 0.02
@@ -122,16 +126,45 @@ def tone_amplitudes(time, values, frequencies, begin, end):
 # runs
 
 def label(target):
-    return psj.label(target)
+    return vco.label(target)
+
+
+def search(setup):
+    """The band the search picks for each target, at the middle preset, then the lock vctrl there from
+    three levels of that band."""
+    middle = vco.PRESETS[1] * preset_scale(setup)
+    schedule = [(band, middle, vco.segment(setup, band, middle, False)) for band in range(8)]
+    points = vco.sweep_runs(setup, [("search", schedule, vco.step_for(0.75 * vco.fastest_frequency(setup)))])
+    middles = [point.frequency for point in points]
+    if not all(np.isfinite(middles)):
+        raise SimulationFailed("the ring stopped in a band at the middle preset")
+    picked = {target: tuning.pick_band(middles, target) for target in vco.TARGETS}
+
+    bands = sorted(set(picked.values()))
+    schedule = []
+    for index, level in enumerate(SEARCH_LEVELS):
+        for position, band in enumerate(bands if index % 2 == 0 else bands[::-1]):
+            schedule.append((band, level, vco.segment(setup, band, level, position == 0 and index > 0,
+                                                      level_settle_ns=SEARCH_SETTLE_NS)))
+    # The faster band's top at 0.45 V: the vco bench's estimate, or 1.8 times its middle frequency
+    # where that is lower. The top runs 1.28 to 1.50 times as fast as the middle at tt and ff.
+    top = min(max(middles[band] for band in bands) * 1.8, vco.band_top(setup, max(bands)))
+    points = vco.sweep_runs(setup, [("levels", schedule, vco.step_for(top))])
+    found = {}
+    for target, band in picked.items():
+        curve = sorted((point for point in points if point.band == band), key=lambda point: point.vctrl)
+        lock = tuning.vctrl_for([point.vctrl for point in curve], [point.frequency for point in curve], target)
+        found[target] = (band, lock)
+    return found
 
 
 def lock_load(setup, target, band, lock):
     """The ring's incremental load where band reaches target, from its current at the lock vctrl and
     20 mV either side.
 
-    The search reads its levels 1.2 ns after each 100 mV step, before vreg has settled at 125 C, so
-    its lock vctrl can be several percent off (6.84 GHz for 6.4 GHz at ss, 125 C). The three levels
-    are therefore centred again, once, on the lock that they give when it lies over 3 mV away.
+    A search that read its levels 1.2 ns after each 100 mV step, before vreg had settled at 125 C, put
+    its lock vctrl several percent off (6.84 GHz for 6.4 GHz at ss, 125 C). The three levels are
+    therefore centred again, once, on the lock that they give when it lies over 3 mV away.
     """
     for attempt in range(2):
         schedule = []
@@ -182,8 +215,8 @@ def run_corner():
     setup = corner()
     figures, cases = {}, []
     try:
-        found = psj.search(setup)
-        for target, (band, lock, _) in sorted(found.items()):
+        found = search(setup)
+        for target, (band, lock) in sorted(found.items()):
             load, frequency = lock_load(setup, target, band, lock)
             cases.append({"target_hz": target, "search_vctrl": lock, "ring_hz": frequency, "load": load})
 

@@ -432,6 +432,15 @@ def read_ripple(setup, plot):
     return figures
 
 
+def ring_sensitivity(curve, lock, target):
+    """S, the ring's frequency change per volt of vreg as a share of target, at the lock vctrl. It is
+    read against the band's measured vreg, not 1.25 vctrl, so the regulator's error stays out of it."""
+    volts = [point.vctrl for point in curve]
+    vregs = [point.vreg for point in curve]
+    frequencies = [point.frequency for point in curve]
+    return tuning.slope_at(vregs, frequencies, float(np.interp(lock, volts, vregs))) / target
+
+
 def ripple_figures(results, sensitivities):
     """The printed figures of the ripple runs, each target's own and the worst of both."""
     figures = {}
@@ -611,8 +620,7 @@ def main():
             slope = tuning.slope_at(volts, frequencies, lock)
             secant = tuning.secant(volts, frequencies, low, high)
             picked[target] = (band, lock)
-            vregs = [point.vreg for point in curves[band]]
-            sensitivities[target] = tuning.slope_at(vregs, frequencies, np.interp(lock, volts, vregs)) / target
+            sensitivities[target] = ring_sensitivity(curves[band], lock, target)
             figures[f"band_{name}"] = band
             figures[f"vctrl_{name}_mv"] = lock * 1e3
             figures[f"kvco_secant_{name}_ghz_per_v"] = secant / 1e9

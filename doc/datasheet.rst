@@ -59,9 +59,11 @@ The table gives every row of the specification and of the project at tt, ss and 
 Supply-induced jitter
 ---------------------
 
-The psj bench puts 20 mV peak to peak at 100 MHz on vdd with vctrl held at the lock point of the band that the search picks at that temperature, at both lock points and both temperature ends. It reads the peak-to-peak TIE at clk_buf, which the ``supply_jitter`` row judges, and at clkout after the buffer and its 40 fF spine. The buffer runs from vdd, so clkout adds the buffer's own delay change to what the ring makes. clkout has no row of its own and is shown beside clk_buf for comparison.
+The vco bench puts 20 mV peak to peak at 100 MHz on vdd with vctrl held at the lock point of the band that the search picks at that temperature, at both lock points and both temperature ends. The band and the lock vctrl come from the bench's own tuning curves, which it has just read at the same corner and temperature. It reads the peak-to-peak TIE at clk_buf, which the ``supply_jitter`` row judges, and at clkout after the buffer and its 40 fF spine. The buffer runs from vdd, so clkout adds the buffer's own delay change to what the ring makes. clkout has no row of its own and is shown beside clk_buf for comparison.
 
 The loop bench repeats the ripple with the loop closed at 6.4 GHz (N = 16), after lock. The loop then takes out the slow part of the phase, but the ripple also reaches vctrl through the pump and the bias cell (design failure notes, Charge pump and Bias cell), which the held-vctrl run cannot show.
+
+The table comes from the CI run of 719bc6c, in which the psj bench, since folded into the vco bench, ran the same ripple runs at lock points from a search of its own.
 
 .. include:: generated/jitter.rst
    :end-before: .. random jitter by source
@@ -88,7 +90,7 @@ A simulated spur above the on-time reading is not explained by the pump's curren
 Margins at doubled wire loads
 -----------------------------
 
-Every net carries its estimated wire load times wire_scale, which is 1 at every corner, and ``make margins`` runs the pump, vco, psj, model and loop benches on transistors at tt, ss and ff with wire_scale at 1 and again at 2. For each binding row the table gives the worst figure over corners and temperature ends at each setting, and the least fraction of the row's margin (the distance from figure to limit) that is kept when the loads double. A row that still meets its limit but keeps under a fifth of its margin is marked so, and every corner's figures are in ``doc/margins.csv``.
+Every net carries its estimated wire load times wire_scale, which is 1 at every corner, and ``make margins`` runs the pump, vco, model and loop benches on transistors at tt, ss and ff with wire_scale at 1 and again at 2. For each binding row the table gives the worst figure over corners and temperature ends at each setting, and the least fraction of the row's margin (the distance from figure to limit) that is kept when the loads double. A row that still meets its limit but keeps under a fifth of its margin is marked so, and every corner's figures are in ``doc/margins.csv``.
 
 .. include:: generated/margins.rst
 
@@ -224,11 +226,11 @@ The step is typed in, with the reason for each number, in ``tests/cases/load_ste
 For each corner, lock point and temperature end the script follows vdd's change through these steps:
 
 1. vreg follows through the regulator's rejection from ``doc/rejection.csv``, interpolated in log frequency and held at its end values outside 1 MHz to 1 GHz. The sweep gives only the magnitude, so we use the minimum phase that goes with it.
-2. The ring's frequency moves by S times vreg's change, with S as the psj bench prints it at that lock point and temperature, and by a direct share of vdd's change (below).
+2. The ring's frequency moves by S times vreg's change, with S as the vco bench prints it at that lock point and temperature, and by a direct share of vdd's change (below).
 3. The phase that follows is left at 1 / (1 + L), where L is the model's sampled open loop in the band and at the pump code that the logic picks, from the model bench's parameters at the corner's own temperature. Above 200 MHz, where the loop has little gain, L is the continuous loop with half a reference period of delay.
 4. clk_buf adds the delay change of the ring's output stage, and clkout adds the buffer's.
 
-The direct share and the two delays come from the psj bench's own ripple runs (20 mV peak to peak at 100 MHz with vctrl held). clk_buf's TIE, less what vreg's measured waveform explains through S, is fitted by a frequency term and a delay term in vdd, and the clk_buf to clkout delay by a slope against vdd. Over the 12 runs the fit leaves 0.004 to 0.27 ps rms.
+The direct share and the two delays come from the vco bench's own ripple runs (20 mV peak to peak at 100 MHz with vctrl held). The figures below were fitted to the same runs made by the psj bench, before it was folded into the vco bench. clk_buf's TIE, less what vreg's measured waveform explains through S, is fitted by a frequency term and a delay term in vdd, and the clk_buf to clkout delay by a slope against vdd. Over the 12 runs the fit leaves 0.004 to 0.27 ps rms.
 
 .. list-table:: The ring's paths from vdd, fitted to the psj bench's ripple runs (transistors)
    :header-rows: 1
@@ -346,13 +348,13 @@ The three corners pair slow transistors with a hot die, a low supply and large p
      - 0.665 V
      - 125 C
      - 0.8
-     - pump, vco, psj, model
+     - pump, vco, model
    * - Small passives, slow transistors
      - ss
      - 0.665 V
      - 125 C
      - 0.8
-     - pump, vco, psj, model
+     - pump, vco, model
    * - Large passives, fast transistors
      - ff
      - 0.735 V
@@ -360,7 +362,7 @@ The three corners pair slow transistors with a hot die, a low supply and large p
      - 1.2
      - pump, vco, model
 
-Every crossing fixes the temperature. The vco and psj rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). At ss, 0.665 V and -40 C the vco bench has exactly the settings of the ss corner's own run at -40 C, and it read the same figures to every printed digit. The psj bench is left out there for that reason (2.84 ps in ``doc/margins.csv``). It runs at ff, 0.665 V and 125 C, which no corner covers, and at ss with passives at 0.8, where the vco bench reads the weakest rejection at 100 MHz we have seen (-32.8 dB). At ff with passives at 1.2 the rejection keeps 10 dB of margin, so psj is not run there.
+Every crossing fixes the temperature. The vco rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). At ss, 0.665 V and -40 C the vco bench has exactly the settings of the ss corner's own run at -40 C, and it read the same figures to every printed digit. The vco bench now reads the supply jitter at every crossing. In the run below the supply jitter still came from the separate psj bench, which ran only at ff, 0.665 V and 125 C, which no corner covers, and at ss with passives at 0.8, where the vco bench reads the weakest rejection at 100 MHz we have seen (-32.8 dB). At ss, 0.665 V and -40 C it was left out as a repeat of the ss corner's own run (2.84 ps in ``doc/margins.csv``), and at ff with passives at 1.2 because the rejection there keeps 10 dB of margin.
 
 The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 61ea1dd, 14 runs that took 47 CPU-minutes with two at once, while other runs shared the machine. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
 

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -23,6 +24,15 @@ def values_file(tmp_path, text):
     path.parent.mkdir(parents=True)
     path.write_text(text)
     return path
+
+
+# the crossings' benches
+
+def test_every_crossing_runs_configured_benches_and_reads_the_supply_jitter():
+    configured = {bench["name"] for bench in tomllib.loads((margins.ROOT / margins.CONFIG).read_text())["bench"]}
+    for crossing in crossings.CROSSINGS:
+        assert set(crossing.benches) <= configured, crossing.name
+        assert "vco" in crossing.benches, crossing.name
 
 
 # where columns

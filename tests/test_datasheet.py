@@ -173,6 +173,37 @@ def test_logic_area_from_the_flow(tmp_path):
         datasheet.logic_area(tmp_path / "no_flow")
 
 
+# jitter
+
+JITTER_ROWS = [Row("supply_jitter", "", "vco", [("max", 8.0)], "ps", at={"temp": [-40, 125]}),
+               Row("loop_ripple", "", "loop", [("max", 8.0)], "ps")]
+
+
+def test_supply_jitter_comes_from_the_vco_runs(tmp_path):
+    run = whole_run(tmp_path)
+    figures = {-40: (0.62, 1.56, 1.99, 2.28), 125: (2.94, 3.04, 1.43, 2.20)}
+    for temp, values in figures.items():
+        folder = run.place("vco", "tt", temp)
+        folder.mkdir(parents=True)
+        names = ("tie_pp_3g2_ps", "tie_pp_clkout_3g2_ps", "tie_pp_6g4_ps", "tie_pp_clkout_6g4_ps")
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in zip(names, values)))
+    # a psj folder left from an older run is never read
+    stale = run.place("psj", "ss", -40)
+    stale.mkdir(parents=True)
+    (stale / "command.log").write_text("tie_pp_3g2_ps = 1.0\ntie_pp_clkout_3g2_ps = 1.0\n"
+                                       "tie_pp_6g4_ps = 1.0\ntie_pp_clkout_6g4_ps = 1.0\n")
+    supply, _ = datasheet.jitter_tables(run, JITTER_ROWS)
+    text = "\n".join(supply)
+    assert "(vco bench, transistors)" in text
+    cells = [line.split("- ", 1)[1] for line in supply if line.startswith(("   * - ", "     - "))]
+    rows = [cells[index:index + 7] for index in range(0, len(cells), 7)]
+    # the worse lock point at clk_buf sets the margin: 6.4 GHz at -40 C, 3.2 GHz at 125 C
+    assert rows[1] == ["tt", "-40 C", "0.62", "1.56", "1.99", "2.28", "6.01 ps"]
+    assert rows[2] == ["tt", "125 C", "2.94", "3.04", "1.43", "2.20", "5.06 ps"]
+    assert rows[3] == ["ss", "-40 C", "missing", "missing", "missing", "missing", "missing"]
+    assert any("spec/vco/ss_temp_-40/command.log" in note for note in run.missing)
+
+
 # whole command
 
 def test_run_without_benches_writes_every_table_and_fails(tmp_path, capsys):

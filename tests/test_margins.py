@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -30,6 +31,17 @@ def test_rows_follow_the_include_and_keep_their_settings():
     assert rows["range_high"].limits == [("min", 6.4)]
     assert rows["supply_jitter_stretch"].stretch and not rows["supply_jitter"].stretch
     assert rows["pump_servo_settle"].bench == "pump"
+
+
+def configured_benches():
+    return {bench["name"] for bench in tomllib.loads((margins.ROOT / margins.CONFIG).read_text())["bench"]}
+
+
+def test_every_bench_run_is_configured_and_runs_the_supply_jitter_rows():
+    rows = {row.name: row for row in margins.read_rows()}
+    assert set(margins.BENCHES) <= configured_benches()
+    assert rows["supply_jitter"].bench == rows["supply_jitter_stretch"].bench == "vco"
+    assert "vco" in margins.BENCHES
 
 
 def test_places_cover_temperature_ends_and_corner_lists():

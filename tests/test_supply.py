@@ -131,7 +131,7 @@ def test_garbled_tie_inputs_raise():
 
 def ripple_run(direct, delay, buffer, sensitivity=3.0):
     """Edges of a 6.4 GHz ring under 10 mV at 100 MHz on vdd, with vreg carrying a shifted share and a
-    settling drift, as the psj bench sees it."""
+    settling drift, as the vco bench's ripple runs see it."""
     time = np.arange(0, 33e-9, 0.1e-12)
     vdd = 0.7 + 10e-3 * np.sin(2 * np.pi * 100e6 * time)
     vreg = 0.45 + 0.1e-3 * np.sin(2 * np.pi * 100e6 * time - 1.0) + 0.5e-3 * np.exp(-time / 10e-9)
@@ -171,15 +171,30 @@ def test_garbled_ripple_run_raises():
         supply.supply_paths(time, vdd, vreg[:-1], clk_buf, clkout, 3.0)
 
 
-# the psj bench's printed figures
+# the vco bench's printed figures
 
 def test_read_figures(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("tie_pp_3g2_ps = 1.965\nband_3g2 = 0\ns_3g2_per_v = 4.939\npsj: a note\n")
+    log.write_text("tie_pp_3g2_ps = 1.965\nband_3g2 = 0\ns_3g2_per_v = 4.939\nvco: a note\n")
     assert load_step.read_figures(log) == {"tie_pp_3g2_ps": 1.965, "band_3g2": 0.0, "s_3g2_per_v": 4.939}
     log.write_text("s_3g2_per_v = four\n")
     with pytest.raises(ValueError, match="s_3g2_per_v is not a number"):
         load_step.read_figures(log)
-    log.write_text("psj: the ring stopped\n")
+    log.write_text("vco: the ring stopped\n")
     with pytest.raises(ValueError, match="no figures"):
         load_step.read_figures(log)
+
+
+def test_load_step_reads_the_vco_run_folders(tmp_path, monkeypatch, capsys):
+    for corner in ("tt", "ss", "ff"):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "parameters.json").write_text("{}")
+        for temperature in (-40, 125):
+            (tmp_path / "psj" / f"{corner}_temp_{temperature}").mkdir(parents=True)
+            (tmp_path / "psj" / f"{corner}_temp_{temperature}" / "command.log").write_text("s_3g2_per_v = 4.9\n")
+    monkeypatch.setattr(sys, "argv", ["load_step.py", "--runs", str(tmp_path)])
+    assert load_step.main() == 1
+    message = capsys.readouterr().err
+    assert str(tmp_path / "vco" / "tt_temp_-40" / "command.log") in message
+    assert str(tmp_path / "vco" / "ff_temp_125" / "command.log") in message
+    assert "psj" not in message
