@@ -432,16 +432,23 @@ def read_ripple(setup, plot):
     return figures
 
 
-def ring_sensitivity(curve, lock, target):
-    """S, the ring's frequency change per volt of vreg as a share of target, at the lock vctrl. It is
-    read against the band's measured vreg, not 1.25 vctrl, so the regulator's error stays out of it."""
-    volts = [point.vctrl for point in curve]
+def ripple_lock(curve, target):
+    """(vctrl, S) for a ripple run in one band: the vreg at which the band's measured points reach
+    target, over the regulator's gain of 1.25, and there the ring's frequency change per volt of vreg
+    as a share of target.
+
+    The band runs read each point 0.2 to 1.2 ns after a step, with vreg still 2 to 6 mV over its
+    settled value near the lock points at tt. A lock solved on vctrl put the ring 1.0 to 1.5 % under
+    target. The frequency against the vreg read with it does not depend on that settling, and settled
+    vreg sits within about 1 mV of 1.25 vctrl there.
+    """
     vregs = [point.vreg for point in curve]
     frequencies = [point.frequency for point in curve]
-    return tuning.slope_at(vregs, frequencies, float(np.interp(lock, volts, vregs))) / target
+    vreg = tuning.vctrl_for(vregs, frequencies, target)
+    return vreg / 1.25, tuning.slope_at(vregs, frequencies, vreg) / target
 
 
-def ripple_figures(results, sensitivities):
+def ripple_figures(results, locks):
     """The printed figures of the ripple runs, each target's own and the worst of both."""
     figures = {}
     for target, result in results.items():
@@ -453,7 +460,8 @@ def ripple_figures(results, sensitivities):
         first, *_, last = result["periods"]
         figures[f"tie_first_period_{name}_ps"] = first * 1e12
         figures[f"tie_last_period_{name}_ps"] = last * 1e12
-        figures[f"s_{name}_per_v"] = sensitivities[target]
+        figures[f"ripple_vctrl_{name}_mv"] = locks[target][0] * 1e3
+        figures[f"s_{name}_per_v"] = locks[target][1]
         figures[f"vreg_ripple_{name}_db"] = result["rejection_db"]
     figures["tie_pp_ps"] = max(result["clk_buf"] for result in results.values()) * 1e12
     figures["tie_pp_clkout_ps"] = max(result["clkout"] for result in results.values()) * 1e12
@@ -611,7 +619,7 @@ def main():
 
         # lock points of the bands that the search picks
         middles = [tuning.frequency_at(volts, [point.frequency for point in curves[band]], middle) for band in range(8)]
-        picked, sensitivities = {}, {}
+        picked, ripple_locks = {}, {}
         for target in TARGETS:
             name = label(target)
             band = tuning.pick_band(middles, target)
@@ -620,7 +628,7 @@ def main():
             slope = tuning.slope_at(volts, frequencies, lock)
             secant = tuning.secant(volts, frequencies, low, high)
             picked[target] = (band, lock)
-            sensitivities[target] = ring_sensitivity(curves[band], lock, target)
+            ripple_locks[target] = ripple_lock(curves[band], target)
             figures[f"band_{name}"] = band
             figures[f"vctrl_{name}_mv"] = lock * 1e3
             figures[f"kvco_secant_{name}_ghz_per_v"] = secant / 1e9
@@ -630,8 +638,8 @@ def main():
         figures = {}
 
         # The ripple runs are the longest of the bench, so they start here and run beside the rest.
-        ripples = {target: ripple_run(setup, f"ripple_{label(target)}", band, lock, target)
-                   for target, (band, lock) in picked.items()}
+        ripples = {target: ripple_run(setup, f"ripple_{label(target)}", band, ripple_locks[target][0], target)
+                   for target, (band, _) in picked.items()}
 
         # the picked bands at the other temperature end, beside the divider from a source
         bands = sorted({band for band, _ in picked.values()})
@@ -702,7 +710,7 @@ def main():
         for target, (started, tstop) in ripples.items():
             results[target] = read_ripple(setup, finish(setup, started, tstop))
             check_temperature(setup, started[0], None)
-        figures.update(ripple_figures(results, sensitivities))
+        figures.update(ripple_figures(results, ripple_locks))
     except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
         print_figures(figures)
         print(f"vco: {error}", file=sys.stderr)

@@ -130,19 +130,32 @@ def band_curve(sensitivity, target, offset=-4e-3):
     return curve
 
 
-def test_sensitivity_is_read_against_vreg():
-    # reading against vctrl instead would give 1.25 times the answer
+@pytest.mark.parametrize("offset", [-4e-3, 4e-3])
+def test_lock_is_read_against_vreg(offset):
+    # vreg read off its settled value moves the vctrl curve, not the ring's frequency against vreg.
+    # Read against vctrl, S would come out 1.25 times too large.
+    vctrl, sensitivity = vco.ripple_lock(band_curve(4.0, 3.2e9, offset), 3.2e9)
+    assert vctrl == pytest.approx(0.45 / 1.25, abs=1e-6)
+    assert sensitivity == pytest.approx(4.0, rel=1e-6)
+
+
+def test_lock_of_a_faster_target_on_the_same_band():
     curve = band_curve(4.0, 3.2e9)
-    lock = (0.45 + 4e-3) / 1.25
-    assert vco.ring_sensitivity(curve, lock, 3.2e9) == pytest.approx(4.0, rel=1e-6)
-    assert vco.ring_sensitivity(curve, lock, 6.4e9) == pytest.approx(2.0, rel=1e-6)
+    vctrl, sensitivity = vco.ripple_lock(curve, 3.2e9 * (1 + 4.0 * 0.05))
+    assert vctrl == pytest.approx(0.50 / 1.25, abs=1e-6)
+    assert sensitivity == pytest.approx(4.0 / 1.2, rel=1e-6)
 
 
-def test_sensitivity_of_a_curve_with_a_missing_point_fails():
+def test_lock_of_a_curve_with_a_missing_point_fails():
     curve = band_curve(4.0, 3.2e9)
     curve[2].vreg = float("nan")
     with pytest.raises(ValueError, match="missing point"):
-        vco.ring_sensitivity(curve, 0.36, 3.2e9)
+        vco.ripple_lock(curve, 3.2e9)
+
+
+def test_lock_out_of_the_band_fails():
+    with pytest.raises(ValueError, match="does not reach"):
+        vco.ripple_lock(band_curve(4.0, 3.2e9), 9.6e9)
 
 
 def result(clk_buf, clkout, frequency):
@@ -155,7 +168,7 @@ def test_figures_take_the_worse_lock_point_at_each_output(order):
     # clk_buf is worse at 6.4 GHz and clkout at 3.2 GHz, in either order of the runs
     results = {3.2e9: result(1.4e-12, 2.2e-12, 3.18e9), 6.4e9: result(2.9e-12, 2.0e-12, 6.48e9)}
     results = {target: results[target] for target in order}
-    figures = vco.ripple_figures(results, {3.2e9: 4.9, 6.4e9: 2.6})
+    figures = vco.ripple_figures(results, {3.2e9: (0.3341, 4.9), 6.4e9: (0.3445, 2.6)})
     assert figures["tie_pp_ps"] == pytest.approx(2.9)
     assert figures["tie_pp_clkout_ps"] == pytest.approx(2.2)
     assert figures["tie_pp_3g2_ps"] == pytest.approx(1.4)
@@ -166,11 +179,12 @@ def test_figures_take_the_worse_lock_point_at_each_output(order):
     assert figures["ring_error_3g2_pct"] == pytest.approx(-0.625)
     assert figures["ring_error_6g4_pct"] == pytest.approx(1.25)
     assert figures["s_6g4_per_v"] == 2.6
+    assert figures["ripple_vctrl_3g2_mv"] == pytest.approx(334.1)
     assert figures["vreg_ripple_6g4_db"] == -35.0
     # the faster ring has the fewer steps a cycle
     assert figures["ripple_steps_per_cycle_min"] == pytest.approx(100 * 6.4 / 6.48)
 
 
-def test_figures_without_a_sensitivity_fail():
+def test_figures_without_a_lock_fail():
     with pytest.raises(KeyError):
         vco.ripple_figures({3.2e9: result(1.4e-12, 2.2e-12, 3.18e9)}, {})
