@@ -1302,6 +1302,42 @@ Patch run at the saturated ring's step
 Runs split by band or by level (not kept)
    Counting steps in the tt run of dc75c0c, one run per band would take 50.8k steps at -40 C against 39.7k for the two band runs, and pairs of bands 40.4k. Every run pays START_NS and every level change 1.2 ns at its own step, while the steps saved are few, because a band spans 3.6:1 in frequency from 0.25 to 0.45 V at -40 C and bands 0 to 3 only 1.4:1 at a level. Runs of one level each would take 26k to 28k steps, but then each level is read after a start from its operating point instead of 1.2 ns after a 50 mV step of vctrl. We ran bands 4 to 7 at 0.40 and at 0.45 V that way at tt, 125 C (our own decks from the bench's circuit). The frequencies moved 0.3 to 1.0 % from the bench's (band 4 at 0.45 V 6.621 GHz against 6.553), and vreg sat 0.5 to 10.5 mV under 1.25 vctrl against 12.3 mV under to 2.1 mV over in the bench, because the regulator settles in neither case. The split would therefore move ``reg_error`` and ``band_drift`` through the regulator's settling rather than the measurement, so it was not kept. The saturated point in a run of its own would need START_NS and 32 ring periods before its divider check, about 5.6 ns at the saturated step against 1.9 ns at the end of bands1 plus the 7 % of bands1 that a step sized for band 7 saves, so it stays in bands1.
 
+Ripple runs held at a lock read before vreg settles
+   The vco bench now makes the psj bench's ripple runs at the lock points of its own tuning curves, and the psj bench and its search are gone. The first version held vctrl at the lock solved on the picked band's vctrl curve, and the ring then ran at 3.167 and 6.379 GHz at -40 C and at 3.150 and 6.325 GHz at 125 C, 1.05, 0.33, 1.55 and 1.17 % under target (vco bench, ``signoff sim``, tt, schematic, 2bc6e3b). The band runs read each point 0.2 to 1.2 ns after a step, and near the lock points vreg was still 2.4 mV (band 0 at 0.35 V, -40 C) to 5.8 mV (band 1 at 0.35 V, 125 C) over 1.25 vctrl. In the ripple runs it settled to within -0.25 to 1.18 mV of 1.25 vctrl. Through S of 3.2 to 5.1 per volt that offset accounts for the shortfall. The psj bench's levels settled 8 ns and put its lock 0.2 to 3.8 mV higher (333.1 against 332.4 mV at 3.2 GHz, -40 C and 338.8 against 335.0 mV at 3.2 GHz, 125 C).
+
+   A settle of 8 ns at every level cost 2.2 times the CPU (above), so the ripple run now takes its vctrl from the vreg at which the band's measured points reach the target, over 1.25. The ring's frequency against the vreg read with it does not depend on how far vreg has settled. The rings then run within 0.33 % of target, and every TIE agrees with the psj bench within 0.06 ps. The table gives peak-to-peak TIE in ps, the ring's frequency in the ripple run and the vctrl it was held at (psj bench at 7b6ff95 with ``--at temp=-40,125``, vco bench at 1a08178, both ``signoff sim``, tt, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lock point, temperature
+        - clk_buf, psj and vco
+        - clkout, psj and vco
+        - Ring, psj and vco (GHz)
+        - vctrl, psj and vco (mV)
+      * - 3.2 GHz, -40 C (band 0)
+        - 0.621, 0.612
+        - 1.560, 1.612
+        - 3.182, 3.202
+        - 333.1, 334.1
+      * - 6.4 GHz, -40 C (band 5)
+        - 1.990, 1.987
+        - 2.283, 2.291
+        - 6.387, 6.392
+        - 344.4, 344.5
+      * - 3.2 GHz, 125 C (band 1)
+        - 1.429, 1.423
+        - 2.197, 2.169
+        - 3.198, 3.211
+        - 338.8, 339.8
+      * - 6.4 GHz, 125 C (band 6)
+        - 2.935, 2.939
+        - 3.038, 3.044
+        - 6.388, 6.395
+        - 341.7, 342.0
+
+   clkout at 3.2 GHz, -40 C moves most (+0.052 ps). The ripple runs of the first version, of the psj bench and of 1a08178 read 1.497, 1.560 and 1.612 ps there. Run again at 200 steps a cycle (the same decks with half the step, read by the bench's code) they read 1.544, 1.558 and 1.555 ps, and clk_buf 0.610, 0.609 and 0.619 ps. The spread at clkout is therefore the 100-step reading's own error, which depends on where the edges fall between steps (psj bench notes below), and the lock point moves clkout by no more than 0.014 ps.
+
 Logic flow
 ----------
 
@@ -1407,6 +1443,9 @@ psj bench
 
 Lock read before vreg settles
    The psj bench solves each lock vctrl from three levels 100 mV apart in the picked band, and read each level 1.2 ns after its step, the vco bench's wait. The rejection bench, which uses the same search, found that at ss, 125 C this put the 6.4 GHz run where the ring runs at 6.84 GHz. Each level now settles 8 ns. The ripple runs at ss then run the ring at 6.34 and 6.33 GHz for 6.4 GHz and at 3.16 and 3.17 GHz for 3.2 GHz (-40 and 125 C), within 1.1 % of the target, and read 6.96 ps TIE at clk_buf at 125 C, 3.2 GHz, as before (psj bench, ``signoff sim``, ss, transistors). The bench prints the ring's frequency in each ripple run (``ring_6g4_ghz``, ``ring_3g2_ghz``).
+
+Run once at 25 C after the limits moved
+   Once the locked limits read ``supply_jitter`` from the vco bench, no row named the psj bench, so ``signoff sim signoff/gyrel.toml psj --corner tt`` at 7b6ff95 ran it once at 25 C, in a folder named tt, and printed 0.887 and 2.360 ps at clk_buf. The comparison with the vco bench ran it again with ``--at temp=-40,125``.
 
 Rejection bench
 ---------------
