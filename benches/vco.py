@@ -637,7 +637,7 @@ def main():
         print_figures(figures)
         figures = {}
 
-        # The ripple runs are the longest of the bench, so they start here and run beside the rest.
+        # ripple runs at the lock points, beside the drift, divider and regulator runs
         ripples = {target: ripple_run(setup, f"ripple_{label(target)}", band, ripple_locks[target][0], target)
                    for target, (band, _) in picked.items()}
 

@@ -116,7 +116,7 @@ def test_a_run_cut_short_fails():
         vco.read_ripple({"vdd": VDD}, short)
 
 
-# sensitivity at the lock point and the printed figures
+# the ripple runs' lock point and printed figures
 
 def band_curve(sensitivity, target, offset=-4e-3):
     """A band whose frequency rises by sensitivity times target per volt of vreg, with vreg sitting
