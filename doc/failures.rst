@@ -1338,7 +1338,7 @@ Ripple runs held at a lock read before vreg settles
 
    clkout at 3.2 GHz, -40 C moves most (+0.052 ps). The ripple runs of the first version, of the psj bench and of 1a08178 read 1.497, 1.560 and 1.612 ps there. Run again at 200 steps a cycle (the same decks with half the step, read by the bench's code) they read 1.544, 1.558 and 1.555 ps, and clk_buf 0.610, 0.609 and 0.619 ps. The spread at clkout is therefore the 100-step reading's own error, which depends on where the edges fall between steps (psj bench notes below), and the lock point moves clkout by no more than 0.014 ps.
 
-   At ss and ff the vco bench at 1a08178 agrees with the psj bench's figures of the CI run of 719bc6c (same circuits, given to 0.01 ps) within 0.07 ps, with every ring within 0.33 % of target, except clkout at 3.2 GHz at ff, 125 C. There it reads 1.628 ps against 1.52. The psj bench at 7b6ff95, run again at ff with ``--at temp=125``, read 1.523 ps with the ring at 3.199 GHz and vctrl at 350.7 mV, against 3.210 GHz and 351.6 mV for the vco bench, and clk_buf agrees within 0.004 ps. The vco bench's deck at 200 steps a cycle reads 1.572 ps at clkout, and the psj bench's read 1.567 and 1.565 ps at 200 steps (above), so the 0.105 ps is again the 100-step reading's own error at clkout, 0.056 ps high in one run and 0.044 ps low in the other. The bench's S is 1.2 to 3.1 % over the psj bench's at tt and ff, 125 C (5.105 against 4.952 /V at 3.2 GHz, tt, -40 C). It comes from the local quadratic through points 50 mV apart, where the psj bench had three levels 100 mV apart.
+   At ss and ff the vco bench at 1a08178 agrees with the psj bench's figures of the CI run of 719bc6c (same circuits, given to 0.01 ps) within 0.07 ps, with every ring within 0.33 % of target, except clkout at 3.2 GHz at ff, 125 C. There it reads 1.628 ps against 1.52. The psj bench at 7b6ff95, run again at ff with ``--at temp=125``, read 1.523 ps with the ring at 3.199 GHz and vctrl at 350.7 mV, against 3.210 GHz and 351.6 mV for the vco bench, and clk_buf agrees within 0.004 ps. The vco bench's deck at 200 steps a cycle reads 1.572 ps at clkout, and the psj bench's read 1.567 and 1.565 ps at 200 steps at dc75c0c and 635b4cc (psj bench notes below), so the 0.105 ps is again the 100-step reading's own error at clkout, 0.056 ps high in one run and 0.044 ps low in the other. The bench's S is 1.2 to 3.1 % over the psj bench's at tt and ff, 125 C (5.105 against 4.952 /V at 3.2 GHz, tt, -40 C). It comes from the local quadratic through points 50 mV apart, where the psj bench had three levels 100 mV apart.
 
 Logic flow
 ----------
