@@ -106,14 +106,14 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 | Command | What it does |
 |---|---|
 | `make netlists` | Writes the SPICE netlist of each leaf cell from its xschem schematic into `build/netlist/` |
-| `make loop`, `make pump`, `make vco`, `make psj`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
+| `make loop`, `make pump`, `make pump_offsets`, `make vco`, `make loop_gain`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
 | `make lock` | Runs the loop bench at tt, showing each run and its simulated time so far on stderr, and writes the acquisition from the preset to `doc/plots/lock_tt.png` |
 | `make tuning` | Runs the vco bench at tt and draws every band's tuning curve at both temperature ends into `doc/plots/tuning_tt.png` |
 | `make noise` | Runs the model bench at tt and draws the phase noise by source into `doc/plots/phase_noise_tt.png` |
-| `make margins` | Runs the pump, vco, psj, model and loop benches at tt, ss and ff with `wire_scale` 1 and 2 (30 `signoff sim` runs, `MARGIN_JOBS=3` at once) and writes `doc/margins.csv` and the datasheet's table `doc/generated/margins.rst`. It costs about 320 CPU-minutes and is never part of CI. `MARGIN_BENCHES=pump MARGIN_CORNERS=tt` narrows it while working |
-| `make crossings` | Runs the pump, vco and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2), and psj at two of them, into `doc/crossings.csv` and the datasheet's table. About 60 CPU-minutes, never part of CI |
+| `make margins` | Runs the pump, pump_offsets, vco, loop_gain, model and loop benches at tt, ss and ff with `wire_scale` 1 and 2 (36 `signoff sim` runs, `MARGIN_JOBS=3` at once) and writes `doc/margins.csv` and the datasheet's table `doc/generated/margins.rst`. It costs about 330 CPU-minutes by estimate and is never part of CI. `MARGIN_BENCHES=pump MARGIN_CORNERS=tt` narrows it while working |
+| `make crossings` | Runs the pump, pump_offsets, vco, loop_gain and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2) into `doc/crossings.csv` and the datasheet's table. About 75 CPU-minutes by estimate, never part of CI |
 | `make rejection` | Sweeps the regulator's rejection from vdd to vreg from 1 MHz to 1 GHz at every corner and both temperature ends, at the 3.2 and 6.4 GHz lock points, with transient checks at 10 and 100 MHz, into `doc/rejection.csv` and `doc/plots/rejection.png`. It runs the bench `rejection` of `sweeps/gyrel.sweeps.toml` and costs about 50 CPU-minutes (3004 CPU-s of ngspice in its last run) |
-| `make load-step` | Drives the z-domain model with the supply of a neighbouring tensor array stepping its load (`tests/cases/load_step.toml`), through the measured rejection, and writes the TIE at clk_buf and clkout to `doc/load_step.csv` and `doc/plots/load_step.png`. It reads the model and psj run folders that `make test` leaves in `build/signoff/gyrel/spec` (`LOAD_STEP_RUNS=` for others) and runs no transistor simulation |
+| `make load-step` | Drives the z-domain model with the supply of a neighbouring tensor array stepping its load (`tests/cases/load_step.toml`), through the measured rejection, and writes the TIE at clk_buf and clkout to `doc/load_step.csv` and `doc/plots/load_step.png`. It reads the model and vco run folders that `make test` leaves in `build/signoff/gyrel/spec` (`LOAD_STEP_RUNS=` for others) and runs no transistor simulation |
 | `make flow` | Takes the control logic through the stock ASAP7 OpenROAD flow in `build/flow/` (the CI bench `flow`), then draws `doc/plots/logic_layout.png` (`make logic-layout` alone) |
 | `make check` | Netlists and the pytest tests of the measurement code and the model |
 | `make test` | What CI runs: `make check`, then `signoff run signoff/gyrel.toml` whole, then prints `signoff/pending` |
@@ -127,10 +127,11 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 | Bench | Cells | What it does |
 |---|---|---|
 | loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
-| pump | pfd, cp, lf, bias | Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets, with 15 mV worst-direction offsets found device by device, and over 16 named seeds at 5 mV sigma |
-| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load |
-| psj | bias, reg, ring, div2, divn, buf | TIE at clk_buf and clkout at 3.2 and 6.4 GHz with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle with crossings from a cubic through four samples |
-| model | every cell | Block runs at the corner (filter, pump per code, bands, regulator, preset path, PFD), the model's bandwidth and margin after trim at every N, the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model |
+| pump | pfd, cp, lf, bias | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
+| pump_offsets | pfd, cp, lf, bias | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
+| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
+| loop_gain | every cell | Every band at the middle preset as the logic counts it, the gain counts and trim code in the bands that the search picks at N = 8 to 16 and their neighbours, the pump at those codes and the regulator near the lock points, then the model's bandwidth and phase margin after trim at every N. It runs the loop bench's own characterisation code. Short, because the filter's fault reruns it |
+| model | every cell | Block runs at the corner (filter, pump per code, every band's curve, regulator, preset path, PFD), the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model. It prints the model's bandwidth and margin too, which no row reads |
 | logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, the reset test with X and Z on every input, and Verilator's lint |
 
 ## Design
