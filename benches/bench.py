@@ -1,6 +1,7 @@
 """Decks and ngspice runs shared by Gyrel's benches."""
 
 import fcntl
+import math
 import os
 import re
 import resource
@@ -60,6 +61,40 @@ def corner():
 def preset_scale(setup):
     """The presets and the pump reference are fractions of vdd."""
     return setup["vdd"] / 0.70
+
+
+# ring frequency estimates, for run lengths and steps
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+STEPS_PER_CYCLE = 50
+# Band 7 at 0.45 V at -40 and 125 C. The vco bench read 12.36 and 9.78 GHz at tt and 13.20 and
+# 10.45 GHz at ff (signoff sim, schematic, dc75c0c). At ss the figures are older readings (11.2 and
+# 8.8 GHz). Each band runs about 13 % under the one above, and below 0.45 V the ring slows at least as
+# fast as vctrl to the power 1.2 (1.38 to 1.8 in the loop bench's band reads at tt and ff).
+BAND7_GHZ = {"tt": (12.9, 10.2), "ss": (11.7, 9.2), "ff": (13.75, 10.9)}
+BAND_RATIO = 1.13
+TOP_VCTRL = 0.45
+VCTRL_POWER = 1.2
+
+
+def end_estimate(setup, table, unknown):
+    """A table's frequency (Hz) at this corner and temperature from its (cold, hot) GHz, linear in
+    temperature between the two ends and held at them beyond. A corner not in the table gets unknown."""
+    temperature = float(setup["temp"])
+    if not math.isfinite(temperature):
+        raise ValueError(f"no frequency estimate at {temperature} C")
+    cold, hot = table.get(setup["name"], unknown)
+    low, high = TEMPERATURE_ENDS
+    share = (min(max(temperature, low), high) - low) / (high - low)
+    return (cold + share * (hot - cold)) * 1e9
+
+
+def band_top(setup, band, vctrl=TOP_VCTRL):
+    """A high estimate of a band's frequency (Hz), at 0.45 V or at vctrl, for the step of a run whose
+    fastest point is there; an unknown corner runs at 15 GHz in band 7."""
+    if not (0 <= band <= 7 and vctrl > 0):
+        raise ValueError(f"no frequency estimate in band {band} at {vctrl} V")
+    return end_estimate(setup, BAND7_GHZ, (15.0, 15.0)) * BAND_RATIO ** (band - 7) * (vctrl / TOP_VCTRL) ** VCTRL_POWER
 
 
 # netlist

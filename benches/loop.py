@@ -2,6 +2,7 @@
 """Loop bench: the ring counted as the logic counts it, then the whole core on transistors from the middle preset."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -39,23 +40,23 @@ STARTED_TOLERANCE = 0.05
 # than the model, four times the worst bandwidth disagreement measured (5.5 % at ss), and the N = 8
 # step response that misses the model by 21 % rms at tt. There the model's settle from each run's own
 # start was 113.8 ns against 106.3 ns at N = 16 and 61.3 ns against 66.3 ns at N = 8 (loop bench,
-# signoff sim, tt, schematic, dc75c0c), and the worst phase gives 126.3 and 116.3 ns. The ceiling is
-# the fixed length used before, whose slowest runs settled in 139 ns (N = 16) and 131 ns (N = 8) at ss.
-# At ss the model's worst phase settles in 186 and 166 ns, so there the ceiling rules and leaves
-# fewer settled cycles than the rule asks for a start at the worst phase.
+# signoff sim, tt, schematic, dc75c0c), and the worst phase gives 126.3 and 116.3 ns. No ceiling
+# holds the length down. A worst phase that has not settled within the modelled span gets a span twice
+# as long, up to MODEL_CYCLES_MOST.
 #
-# A band that starts more than 10 % off the target keeps the ceiling. The pull-in then moves vctrl by
-# tens of mV, and the transistors' static error keeps a slow tail that the model does not have. At
+# A band that starts more than 10 % off the target gets at least 230 ns. The pull-in then moves vctrl
+# by tens of mV, and the transistors' static error keeps a slow tail that the model does not have. At
 # ff, N = 8 (+32 %, vctrl from 367.5 to 317.1 mV) it dipped to 2.0 ps 20 ns after the 10 ps settle and
-# rose to 3.47 ps with a time constant near R C1. At 212.5 ns the last 24 cycles still rose, and the
-# fit read 5.71 ps with its time constant at the bound, against 3.67 ps at 230 ns (loop bench, signoff
-# sim, ff, schematic, 403d877, and its N = 8 deck run again to 230 ns). The pull-ins that read well
-# when cut were -4.8 % and +0.06 % at tt and -5.2 % at ff, N = 16.
+# rose to 3.47 ps with a time constant near R C1. The rule gave 212.5 ns there, where the last 24
+# cycles still rose and the fit read 5.71 ps with its time constant at the bound. The same deck run to
+# 230 ns read 3.67 ps with a time constant of 26.6 ns (loop bench, signoff sim, ff, schematic, 403d877).
 SETTLE_MARGIN = 0.25
 START_PHASES = 64
 ACQUIRE_FLOOR_NS = 100.0
-ACQUIRE_CEILING_NS = 230.0
 PULL_IN_LIMIT = 0.10
+PULL_IN_FLOOR_NS = 230.0
+MODEL_CYCLES = 92
+MODEL_CYCLES_MOST = 736
 # At N = 8, 50 steps of a 3.2 GHz cycle (6.25 ps) put five to seven time points on a lock pulse of
 # 28 to 34 ps. At ff the grid then fell on the pulse at two placements that took turns from cycle to
 # cycle, a limit cycle of the simulation at half the reference (-44.2 dBc at 200 MHz on clkout). The
@@ -187,39 +188,46 @@ def model_parameters(setup, plan):
 # the whole core from the middle preset
 
 def acquisition_length(parameters, ratio, band, code):
-    """Acquisition after release (s) by the length rule above, and the model's worst settle time (s),
-    which reads as the modelled span when some start phase has not settled within it."""
+    """Acquisition after release (s) by the length rule above, the model's worst settle time (s) and the
+    start phase of fdiv that gives it (s)."""
     period = 1 / FREF
+    cycles = MODEL_CYCLES
+    while True:
+        settle, phase = compare.worst_settle(parameters, band, ratio, code, parameters.middle_preset_v, LOCK_LIMIT,
+                                             cycles, START_PHASES)
+        if settle is not None:
+            break
+        if cycles >= MODEL_CYCLES_MOST:
+            raise SimulationFailed(f"lock_n{ratio}: the model from phase {phase * 1e12:.0f} ps has not settled "
+                                   f"to {LOCK_LIMIT * 1e12:g} ps within {cycles} cycles")
+        cycles *= 2
+
     pull_in = parameters.frequency(band, parameters.middle_preset_v) / TARGETS[ratio] - 1
-    cycles = int(np.ceil(ACQUIRE_CEILING_NS * 1e-9 / period))
-    settle, _ = compare.worst_settle(parameters, band, ratio, code, parameters.middle_preset_v, LOCK_LIMIT,
-                                     cycles, START_PHASES)
-    length = compare.acquisition_length(settle, SETTLE_MARGIN, TAIL_CYCLES * period, period,
-                                        ACQUIRE_FLOOR_NS * 1e-9, ACQUIRE_CEILING_NS * 1e-9)
-    if abs(pull_in) > PULL_IN_LIMIT:
-        length = ACQUIRE_CEILING_NS * 1e-9
-    return length, settle if settle is not None else cycles * period
+    floor = PULL_IN_FLOOR_NS if abs(pull_in) > PULL_IN_LIMIT else ACQUIRE_FLOOR_NS
+    length = compare.acquisition_length(settle, SETTLE_MARGIN, TAIL_CYCLES * period, period, floor * 1e-9)
+    return length, settle, phase
 
 
-def acquisition_deck(setup, ratio, band, code, frequency, acquire):
+def acquisition_deck(setup, ratio, band, code, frequency, acquire, first_edge=None):
     """Hold asserted at the middle preset with the pump idle, then hold released and cp_en asserted on
-    a reference edge, the reference at its own phase. frequency is the band's at the middle preset and
-    acquire the acquisition's length after release (s).
+    a reference edge. frequency is the band's at the middle preset, acquire the acquisition's length
+    after release (s) and first_edge the reference edge after release (s), by default the first at or
+    after HOLD_NS with the reference at its own phase.
 
     At N = 16 the run goes on after the acquisition's end with the ripple on vdd, through a settle
     and the ripple's reading window. Returns the deck, the release, the acquisition's end, the stop
     time and the reading window (None at N = 8).
     """
-    length = HOLD_NS * 1e-9 + acquire
-    ripple = window = None
-    if ratio == RIPPLE_RATIO:
-        length += (RIPPLE_SETTLE_NS + 1) * 1e-9 + RIPPLE_PERIODS / ripple_reading.RIPPLE_HZ
-    reference = REFERENCE_OFFSET_NS * 1e-9 + np.arange(int(length * FREF) + 2) / FREF
+    period = 1 / FREF
+    if first_edge is None:
+        first_edge = reference_grid(REFERENCE_OFFSET_NS * 1e-9, HOLD_NS * 1e-9 + period)
+        first_edge = first_edge[np.searchsorted(first_edge, HOLD_NS * 1e-9)]
 
     # cp_en rises half a period before a reference edge, as the logic's flop would set it
-    release = reference[np.searchsorted(reference, HOLD_NS * 1e-9)] - 0.5 / FREF
+    release = first_edge - 0.5 * period
     acquired = release + acquire
     tstop = acquired
+    ripple = window = None
     saves = ("v(ref)", "v(fdiv)", "v(cp_en)", "v(xcore.vctrl)", "v(xcore.vreg)", "i(vsupply)", "v(clkout)")
     if ratio == RIPPLE_RATIO:
         begin = acquired + RIPPLE_SETTLE_NS * 1e-9
@@ -227,15 +235,51 @@ def acquisition_deck(setup, ratio, band, code, frequency, acquire):
         tstop = window[1] + 0.5e-9
         ripple = (ripple_reading.RIPPLE_VOLTS, ripple_reading.RIPPLE_HZ, acquired)
         saves += ("v(xcore.clk_buf)",)
+    earliest = first_edge % period
+    reference = reference_grid(earliest if earliest >= 0.5e-9 else earliest + period, tstop)
 
     codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1,
              "hold": [(0.0, 1), (release, 0)], "en": 1, "cp_en": [(0.0, 0), (release, 1)]}
     core = core_text(setup["behavioural"])
     start = operating_start(setup, f"lock_n{ratio}_op", core, codes, frequency)
-    step = min(1 / (TARGETS[ratio] * STEPS_PER_CYCLE), PULSE_STEP)
-    text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, step, core, reference[reference < tstop], saves,
+    text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, acquisition_step(ratio), core, reference, saves,
                      ripple=ripple)
     return text, release, acquired, tstop, window
+
+
+def reference_grid(first, stop):
+    """Reference rising edges from first (s), one a period, before stop (s)."""
+    edges = first + np.arange(int((stop - first) * FREF) + 2) / FREF
+    return edges[edges < stop]
+
+
+def acquisition_step(ratio):
+    return min(1 / (TARGETS[ratio] * STEPS_PER_CYCLE), PULSE_STEP)
+
+
+def held_fdiv(setup, ratio, band, code, frequency):
+    """Rising edges of fdiv (s) with hold asserted throughout, which match the acquisition deck's up to
+    its release, over the first HOLD_NS and three reference periods."""
+    period = 1 / FREF
+    tstop = HOLD_NS * 1e-9 + 3 * period
+    codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1, "hold": 1, "en": 1, "cp_en": 0}
+    core = core_text(setup["behavioural"])
+    initial = operating_start(setup, f"held_n{ratio}_op", core, codes, frequency)
+    text = core_deck(setup, f"held_n{ratio}", codes, initial, tstop, acquisition_step(ratio), core,
+                     reference_grid(REFERENCE_OFFSET_NS * 1e-9, tstop), ("v(fdiv)",))
+    plot = finish(setup, start(setup, f"held_n{ratio}", text), tstop)
+    return edges.crossings(plot.time, plot.vector("v(fdiv)"), setup["vdd"] / 2, "rise")
+
+
+def edge_for_phase(fdiv, phase):
+    """The reference edge after release that puts fdiv phase (s) after it, fdiv late positive: the
+    first at or after HOLD_NS that an fdiv edge of the held run gives."""
+    candidates = np.asarray(fdiv, float) - phase
+    candidates = candidates[candidates >= HOLD_NS * 1e-9]
+    if not len(candidates):
+        raise SimulationFailed(f"no fdiv edge of the held run falls {phase * 1e12:.0f} ps after a reference edge "
+                               f"past {HOLD_NS:g} ns")
+    return float(candidates[0])
 
 
 def ring_started(rising, release, frequency):
@@ -250,11 +294,11 @@ def ring_started(rising, release, frequency):
     return bool(np.all(np.abs(np.diff(before) * frequency - 1) < STARTED_TOLERANCE))
 
 
-def judge_lock(setup, plot, release, ratio, gain, parameters, pump, shortened, band_frequency):
+def judge_lock(setup, plot, release, ratio, gain, parameters, pump, band_frequency):
     """Phase error at each reference edge after release, and the figures of the last 20 cycles.
     pump holds the up and down currents at the run's code and band_frequency is the band's at the
-    middle preset. A run that the length rule cut below the ceiling must end with every cycle that
-    the static error reads settled and its tail no longer drifting."""
+    middle preset. The run must end with every cycle that the static error reads settled and its tail
+    no longer drifting."""
     vdd, time = setup["vdd"], plot.time
     ref = edges.crossings(time, plot.vector("v(ref)"), vdd / 2, "rise")
     fdiv = edges.crossings(time, plot.vector("v(fdiv)"), vdd / 2, "rise")
@@ -286,15 +330,12 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump, shortened, b
     tail = settling.settled_error(ref, errors, TAIL_CYCLES, 1 / FREF)
 
     # settled from the reference edge after the last one outside 10 ps
-    outside = np.flatnonzero(np.abs(errors) > LOCK_LIMIT)
-    settled = not len(outside) or outside[-1] + 1 < len(ref)
-    settle = ref[outside[-1] + 1] - release if len(outside) and settled else (0.0 if settled else ref[-1] - release)
-    settled_edges = len(ref) - (outside[-1] + 1 if len(outside) else 0)
-    if shortened and settled_edges < TAIL_CYCLES:
+    settle, settled_edges = compare.settle_time(errors, LOCK_LIMIT, ref, release)
+    if settled_edges < TAIL_CYCLES:
         raise SimulationFailed(f"lock_n{ratio}: only {settled_edges} reference edges after settling, fewer than the "
                                f"{TAIL_CYCLES} read, so the length rule cut the acquisition too short")
     # a time constant at the fit's upper bound is a tail still on its way
-    if shortened and tail["tau_s"] >= 0.99 * settling.longest_tau(TAIL_CYCLES, 1 / FREF):
+    if tail["tau_s"] >= 0.99 * settling.longest_tau(TAIL_CYCLES, 1 / FREF):
         raise SimulationFailed(f"lock_n{ratio}: the static error's last {TAIL_CYCLES} cycles still drift, so the "
                                f"length rule cut the acquisition too short")
 
@@ -302,7 +343,6 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump, shortened, b
     offset = np.mean(last)
     p = parameters
     figures = {
-        "settled": float(settled),
         "fout_ghz": (len(output) - 1) / (output[-1] - output[0]) / 1e9,
         "first_error_ps": errors[0] * 1e12,
         "lock_error_ps": np.max(np.abs(last)) * 1e12,
@@ -352,7 +392,7 @@ def model_comparison(parameters, band, ratio, code, errors, vctrl0):
     edge) through the same acquisition, and the bandwidth fitted to the transistors' response."""
     fitted_fc, model_fc, scale = compare.fit_bandwidth(errors, parameters, band, ratio, code, vctrl0, vctrl0, errors[0])
     modelled = compare.acquisition(parameters, band, ratio, code, vctrl0, vctrl0, errors[0], len(errors))
-    settle = compare.settle_time(modelled, LOCK_LIMIT, 1 / FREF)
+    settle, _ = compare.settle_time(modelled, LOCK_LIMIT, compare.reference_edges(len(errors), 1 / FREF), 0.0)
     return {"model_fc_mhz": model_fc / 1e6, "fitted_fc_mhz": fitted_fc / 1e6, "fit_scale": scale,
             "model_settle_ns": settle * 1e9 if settle is not None else len(errors) / FREF * 1e9,
             "model_bw_error_pct": compare.model_bw_error_pct(fitted_fc, model_fc),
@@ -363,6 +403,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to replace by behavioural models, for bring-up by hand only")
+    parser.add_argument("--start-phase", choices=("power-up", "worst"),
+                        default=os.environ.get("GYREL_LOOP_START_PHASE", "power-up"),
+                        help="fdiv's phase at release: what the power-up leaves, or the model's worst phase, "
+                             "for a run by hand only (signoff sim passes it as GYREL_LOOP_START_PHASE)")
     arguments = parser.parse_args()
 
     setup = corner()
@@ -372,6 +416,7 @@ def main():
         raise SystemExit(f"loop: no block named {', '.join(sorted(unknown))}")
     setup["behavioural"] = behavioural
     print(f"behavioural_blocks = {len(behavioural)}")
+    print(f"worst_start_phase = {int(arguments.start_phase == 'worst')}")
 
     try:
         stage(setup, "characterisation: bands at the middle preset, gain counts in the chosen bands")
@@ -382,11 +427,17 @@ def main():
         stage(setup, "block runs for the model, acquisition lengths from the model")
         parameters, pump = model_parameters(setup, plan)
         parameters.save(setup["folder"] / "parameters.json")
-        lengths = {}
+        print_figures({"steps_per_cycle_min": setup["steps_per_cycle"]})
+        lengths, first_edges = {}, {}
         for ratio in TARGETS:
-            lengths[ratio], settle = acquisition_length(parameters, ratio, plan[ratio]["band"], plan[ratio]["code"])
+            band, code, frequency = plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["curve"][1]["frequency"]
+            lengths[ratio], settle, phase = acquisition_length(parameters, ratio, band, code)
             prefix = "" if ratio == 16 else f"n{ratio}_"
-            print_figures({f"{prefix}acquire_ns": lengths[ratio] * 1e9, f"{prefix}settle_predicted_ns": settle * 1e9})
+            print_figures({f"{prefix}acquire_ns": lengths[ratio] * 1e9, f"{prefix}settle_predicted_ns": settle * 1e9,
+                           f"{prefix}worst_phase_ps": phase * 1e12})
+            first_edges[ratio] = None
+            if arguments.start_phase == "worst":
+                first_edges[ratio] = edge_for_phase(held_fdiv(setup, ratio, band, code, frequency), phase)
 
         # N = 16 and N = 8 side by side; N = 16 goes on with ripple on vdd
         stage(setup, "acquisition at N = 16 and N = 8 on transistors, then ripple at N = 16")
@@ -394,7 +445,7 @@ def main():
         for ratio in TARGETS:
             text, release, acquired, tstop, window = acquisition_deck(
                 setup, ratio, plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["curve"][1]["frequency"],
-                lengths[ratio])
+                lengths[ratio], first_edges[ratio])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, acquired, tstop, window)
 
         agreement, rippled = {}, {}
@@ -405,9 +456,8 @@ def main():
             if window:
                 rippled = ripple_figures(setup, whole, window)
             vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
-            shortened = lengths[ratio] < ACQUIRE_CEILING_NS * 1e-9 * (1 - 1e-9)
             lock, errors = judge_lock(setup, plot, release, ratio, gain, parameters, pump[plan[ratio]["code"]],
-                                      shortened, plan[ratio]["curve"][1]["frequency"])
+                                      plan[ratio]["curve"][1]["frequency"])
             lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9,
                      "start_frequency_error_pct": (plan[ratio]["curve"][1]["frequency"] / TARGETS[ratio] - 1) * 100}
             start_vctrl = float(np.interp(release, plot.time, plot.vector("v(xcore.vctrl)")))

@@ -5,11 +5,15 @@ import math
 import numpy as np
 
 import model_measure as measure
-from bench import (BENCH_INVERTER, SimulationFailed, clock, controls, filter_node, finish, header, pwl, simulate, start,
-                   transient)
+from bench import (BENCH_INVERTER, STEPS_PER_CYCLE, SimulationFailed, band_top, clock, controls, end_estimate, filter_node,
+                   finish, header, pwl, simulate, start, transient)
 from gyrel import edges
 
-FREQUENCY_STEP = 1 / (6.4e9 * 50)
+# The regulator's step check reads vreg's cycle means at the 6.4 GHz lock point, not a frequency.
+LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
+# A run's step comes from a high estimate of its fastest point. A read that finds fewer steps a cycle
+# than this means the estimate was low, and fails rather than pass on a coarse grid.
+STEPS_LEAST = 45
 PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
 CONTROL_RANGE = (0.25, 0.45)
 PRESETS = (0.27, 0.35, 0.43)
@@ -98,14 +102,26 @@ READ_PERIODS = 2.0
 
 
 def slow_frequency(setup, band, vctrl):
-    """A pessimistic (low) estimate of the ring's frequency at this corner and temperature, linear in
-    temperature between the two ends; an unknown corner gets the slow one."""
+    """A pessimistic (low) estimate of the ring's frequency at this corner and temperature; an unknown
+    corner gets the slow one."""
     temperature = float(setup["temp"])
     if not (math.isfinite(temperature) and vctrl > 0 and 0 <= band <= 7):
         raise SimulationFailed(f"no frequency estimate at {temperature} C, band {band}, vctrl {vctrl} V")
-    cold, hot = BAND0_GHZ.get(setup["name"], BAND0_GHZ["ss"])
-    share = min(max((temperature + 40) / 165, 0.0), 1.0)
-    return (cold + (hot - cold) * share) * 1e9 * 1.13 ** band * (vctrl / 0.25) ** 1.2
+    return end_estimate(setup, BAND0_GHZ, BAND0_GHZ["ss"]) * 1.13 ** band * (vctrl / 0.25) ** 1.2
+
+
+def run_step(setup, points):
+    """Step of a run over (band, vctrl) points, 50 steps a cycle of its fastest point's high estimate."""
+    return 1 / (STEPS_PER_CYCLE * max(band_top(setup, band, vctrl) for band, vctrl in points))
+
+
+def count_steps(setup, name, frequencies, step):
+    """Record the fewest steps a cycle that a run's reads got, and fail below STEPS_LEAST."""
+    fewest = 1 / (max(frequencies) * step)
+    setup["steps_per_cycle"] = min(setup.get("steps_per_cycle", math.inf), fewest)
+    if fewest < STEPS_LEAST:
+        raise SimulationFailed(f"{name}: {max(frequencies) / 1e9:.3f} GHz read at {step * 1e12:.3f} ps, "
+                               f"{fewest:.1f} steps a cycle, so its step's estimate is too low")
 
 
 def read_ns(setup, band, vctrl):
@@ -147,13 +163,14 @@ def oscillator_run(setup, name, points, first_ns=3.0, settle_ns=0.6, ramp_ns=1.0
     tstop = float(ends[-1])
     schedule = [(time, point[0]) for time, point in zip(starts, points)]
     saves = ("v(clk_div)", "v(vreg)", "i(vring)")
-    lines = oscillator_lines(setup, name, schedule, " ".join(held), FREQUENCY_STEP, tstop, initial, saves)
+    step = run_step(setup, points)
+    lines = oscillator_lines(setup, name, schedule, " ".join(held), step, tstop, initial, saves)
     lines.append(".end")
     segments = [(end - read_ns(setup, *point) * 1e-9, end) for point, end in zip(points, ends)]
-    return start(setup, name, "\n".join(lines) + "\n"), points, segments, tstop
+    return start(setup, name, "\n".join(lines) + "\n"), points, segments, tstop, step
 
 
-def read_oscillator(setup, started, points, segments, tstop):
+def read_oscillator(setup, started, points, segments, tstop, step):
     """Frequency at clk_div, vreg and the ring's current at each point, over each segment's end."""
     plot = finish(setup, started, tstop)
     time = plot.time
@@ -169,6 +186,7 @@ def read_oscillator(setup, started, points, segments, tstop):
         found.append(dict(band=band, vctrl=vctrl, frequency=frequency,
                           vreg=measure.window_mean(time, plot.vector("v(vreg)"), *window),
                           ring_amps=measure.window_mean(time, plot.vector("i(vring)"), *window)))
+    count_steps(setup, started[0], [point["frequency"] for point in found], step)
     return found
 
 
@@ -364,7 +382,7 @@ def step_check(setup, band, vctrl, ring_amps, num, den, step_v=0.008):
     initial = regulator_start(setup, "step_start", vctrl, band, ring_amps)
     initial["vreg"] = initial.get("xreg.vreg", 1.25 * vctrl)
     held = pwl([(0.0, vctrl), (step_at, vctrl + step_v)], 20e-12)
-    lines = oscillator_lines(setup, "step", band, held, FREQUENCY_STEP, tstop, initial, ("v(clk_div)", "v(vreg)"))
+    lines = oscillator_lines(setup, "step", band, held, LOCK_STEP, tstop, initial, ("v(clk_div)", "v(vreg)"))
     lines.append(".end")
     plot = simulate(setup, "step", "\n".join(lines) + "\n", tstop)
     time = plot.time

@@ -248,6 +248,8 @@ def run_plain(setup, name, lines):
 # ring current and frequency on a held vreg
 
 HELD_STEP_V = 0.015
+# 15 mV more on vreg runs the ring about 3 % over its lock frequency, so the step allows 10 %.
+HELD_HEADROOM = 1.1
 
 
 def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
@@ -262,6 +264,7 @@ def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
     ends = np.cumsum(lengths)
     starts = [0.0] + list(ends[:-1])
     tstop = float(ends[-1])
+    step = 1 / (blocks.STEPS_PER_CYCLE * HELD_HEADROOM * max(point["frequency"] for point in operating))
     lines = ring_lines(setup, "held_ring", points[0][0], points[0][1])
     held = [f"0 {points[0][1]:.6f}"]
     for time, (_, vreg) in zip(starts[1:], points[1:]):
@@ -273,7 +276,7 @@ def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
         lines.append(f"vband{bit} band{bit}_src 0 pwl({pwl(levels, 20e-12)})")
         lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
     lines += [f".ic v(vdd)={vdd} v(xring.phase1)={points[0][1]:.6f} v(xring.phase2)=0",
-              transient(blocks.FREQUENCY_STEP, tstop), ".save v(xring.phase1) i(vreg)", ".end"]
+              transient(step, tstop), ".save v(xring.phase1) i(vreg)", ".end"]
     plot = simulate(setup, "held_ring", "\n".join(lines) + "\n", tstop)
     time = plot.time
     phase1 = plot.vector("v(xring.phase1)")
@@ -287,6 +290,7 @@ def held_ring_run(setup, operating, first_ns=1.0, settle_ns=0.4, periods=2.5):
         # i(vreg) runs into the source's positive node, so the ring's current is its negative
         amps = -measure.window_mean(time, plot.vector("i(vreg)"), rises[0], rises[-1])
         found.append(dict(band=band, vreg=vreg, frequency=(len(rises) - 1) / (rises[-1] - rises[0]), ring_amps=amps))
+    blocks.count_steps(setup, "held_ring", [point["frequency"] for point in found], step)
     loads = []
     for low, high in zip(found[0::2], found[1::2]):
         conductance = (high["ring_amps"] - low["ring_amps"]) / (high["vreg"] - low["vreg"])

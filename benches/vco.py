@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import (BENCH_INVERTER, SimulationFailed, check_run, control, corner, finish, header, preset_scale, print_figures,
-                   pwl, start, transient)
+from bench import (BENCH_INVERTER, TEMPERATURE_ENDS, SimulationFailed, band_top, check_run, control, corner, end_estimate,
+                   finish, header, preset_scale, print_figures, pwl, start, transient)
 from gyrel import edges, rawfile, tuning
 import model_measure as measure
 
@@ -21,7 +21,6 @@ TARGETS = (3.2e9, 6.4e9)
 RATIO = 8
 STEPS_PER_CYCLE = 50
 BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
-TEMPERATURE_ENDS = (-40.0, 125.0)
 
 # The bias and regulator start from their operating point, so the ring settles in about 2 ns
 # instead of the 20 to 45 ns that the bias cell takes from zero.
@@ -70,16 +69,15 @@ CIRCUIT = [
     "cload_fdiv fdiv_load 0 1f",
 ]
 
-# Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, the
-# saturated ring in band 7 and band 7 at 0.45 V, each at -40 and at 125 C. The bench read the
-# saturated ring at 13.59 and 10.24 GHz at tt and 15.13 and 11.39 GHz at ff, and band 7 at 0.45 V
-# at 12.36 and 9.78 GHz at tt and 13.20 and 10.45 GHz at ff (signoff sim, schematic, dc75c0c). At
-# ss the figures are older readings of band 7 (11.2 and 8.8 GHz). The saturated ring runs 5 to 15 %
-# over band 7, most at ff, -40 C, where vdd is 0.735 V. A point that the slow estimate leaves too
-# short is run again, and the bench prints the fewest steps a cycle that any point got.
+# Ring frequencies for sizing the runs only: band 0 at 0.25 V at the slower temperature end, and the
+# saturated ring in band 7 at -40 and at 125 C (band 7 at 0.45 V is in the shared estimates). The
+# bench read the saturated ring at 13.59 and 10.24 GHz at tt and 15.13 and 11.39 GHz at ff (signoff
+# sim, schematic, dc75c0c). At ss the figures come from older readings of band 7 (11.2 and 8.8 GHz).
+# The saturated ring runs 5 to 15 % over band 7, most at ff, -40 C, where vdd is 0.735 V. A point that
+# the slow estimate leaves too short is run again, and the bench prints the fewest steps a cycle that
+# any point got.
 SLOWEST_GHZ = {"tt": 1.3, "ss": 0.9, "ff": 1.6}
 FASTEST_GHZ = {"tt": (13.9, 10.7), "ss": (12.6, 9.8), "ff": (15.6, 11.7)}
-BAND7_GHZ = {"tt": (12.9, 10.2), "ss": (11.7, 9.2), "ff": (13.75, 10.9)}
 
 # The picked bands at the other temperature end, against their top at this end: band 3 and up run
 # at most 1.30 times as fast at -40 C as at 125 C, and at least 0.79 times as fast at 125 C as at
@@ -220,23 +218,9 @@ def band_schedule(setup, bands, levels, estimate=None):
     return schedule
 
 
-def end_estimate(setup, table):
-    """A table's frequency at this corner and temperature, linear in temperature between the two ends;
-    an unknown corner gets 15 GHz."""
-    cold, hot = table.get(setup["name"], (15.0, 15.0))
-    share = (min(max(setup["temp"], TEMPERATURE_ENDS[0]), TEMPERATURE_ENDS[1]) - TEMPERATURE_ENDS[0]) / (
-        TEMPERATURE_ENDS[1] - TEMPERATURE_ENDS[0])
-    return (cold + share * (hot - cold)) * 1e9
-
-
 def fastest_frequency(setup):
     """The saturated ring's frequency estimate, for the step of a run that holds it."""
-    return end_estimate(setup, FASTEST_GHZ)
-
-
-def band_top(setup, band):
-    """A band's frequency estimate at 0.45 V, for the step of a run whose fastest point is there."""
-    return end_estimate(setup, BAND7_GHZ) * 1.13 ** (band - 7)
+    return end_estimate(setup, FASTEST_GHZ, (15.0, 15.0))
 
 
 def drift_frequency(setup, other, tops):

@@ -84,19 +84,28 @@ def step_error_pct(model_errors, measured_errors):
     return 100 * rms(model - measured) / spread
 
 
-# acquisition length from the model
+# settling and the acquisition length from the model
 
-def settle_time(errors, limit_s, period_s):
-    """Time from release, half a period before the first edge, to the edge after the last phase error
-    outside +-limit_s: half a period when none is outside, None when the last one is."""
+def reference_edges(count, period_s):
+    """The model's reference edges from release, which falls half a period before the first."""
+    return (np.arange(count) + 0.5) * period_s
+
+
+def settle_time(errors, limit_s, edges_s, release_s):
+    """Time from release_s to the reference edge after the last phase error outside +-limit_s, and how
+    many edges follow from that one on, that one included. errors[i] is read at edges_s[i]. Returns
+    (None, 0) when the last error is outside."""
     errors = _checked(errors, "errors")
-    if not (limit_s > 0 and period_s > 0):
-        raise ValueError(f"limit {limit_s!r} and period {period_s!r} must be positive")
+    edges = np.asarray(edges_s, float)
+    if edges.shape != errors.shape or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite, rising and one for each phase error")
+    if not (limit_s > 0 and math.isfinite(release_s) and edges[0] >= release_s):
+        raise ValueError(f"limit {limit_s!r} must be positive and release {release_s!r} at or before the first edge")
     outside = np.flatnonzero(np.abs(errors) > limit_s)
     first = outside[-1] + 1 if len(outside) else 0
     if first == len(errors):
-        return None
-    return (first + 0.5) * period_s
+        return None, 0
+    return float(edges[first] - release_s), len(errors) - int(first)
 
 
 def worst_settle(parameters, band, ratio, code, vctrl0, limit_s, cycles, phases=64):
@@ -106,10 +115,11 @@ def worst_settle(parameters, band, ratio, code, vctrl0, limit_s, cycles, phases=
     if phases < 8:
         raise ValueError(f"{phases} start phases are too few to find the worst")
     period = 1 / parameters.fref
+    edges = reference_edges(cycles, period)
     worst, worst_phase = 0.0, None
     for phase in (np.arange(phases) / phases - 0.5) * period:
-        settle = settle_time(acquisition(parameters, band, ratio, code, vctrl0, vctrl0, phase, cycles),
-                             limit_s, period)
+        settle, _ = settle_time(acquisition(parameters, band, ratio, code, vctrl0, vctrl0, phase, cycles),
+                                limit_s, edges, 0.0)
         if settle is None:
             return None, float(phase)
         if settle > worst:
@@ -117,15 +127,13 @@ def worst_settle(parameters, band, ratio, code, vctrl0, limit_s, cycles, phases=
     return worst, worst_phase
 
 
-def acquisition_length(settle_s, margin, tail_s, period_s, floor_s, ceiling_s):
+def acquisition_length(settle_s, margin, tail_s, period_s, floor_s):
     """settle_s stretched by the margin, then the tail that is read, in whole reference periods and
-    held within floor_s and ceiling_s. A settle_s of None gives the ceiling."""
-    if not (0 <= margin < 1 and tail_s > 0 and period_s > 0 and 0 < floor_s <= ceiling_s):
-        raise ValueError(f"margin {margin!r}, tail {tail_s!r}, period {period_s!r}, floor {floor_s!r} "
-                         f"and ceiling {ceiling_s!r} do not make a length rule")
-    if settle_s is None:
-        return ceiling_s
-    if not (math.isfinite(settle_s) and settle_s >= 0):
+    at least floor_s."""
+    if not (0 <= margin < 1 and tail_s > 0 and period_s > 0 and floor_s > 0):
+        raise ValueError(f"margin {margin!r}, tail {tail_s!r}, period {period_s!r} and floor {floor_s!r} "
+                         f"do not make a length rule")
+    if settle_s is None or not (math.isfinite(settle_s) and settle_s >= 0):
         raise ValueError(f"settle time {settle_s!r} must be finite and not negative")
     periods = math.ceil((settle_s * (1 + margin) + tail_s) / period_s - 1e-9)
-    return min(max(periods * period_s, floor_s), ceiling_s)
+    return max(periods * period_s, floor_s)
