@@ -191,6 +191,7 @@ def acquisition_length(parameters, ratio, band, code):
     """Acquisition after release (s) by the length rule above, the model's worst settle time (s) and the
     start phase of fdiv that gives it (s)."""
     period = 1 / FREF
+    pull_in = parameters.frequency(band, parameters.middle_preset_v) / TARGETS[ratio] - 1
     cycles = MODEL_CYCLES
     while True:
         settle, phase = compare.worst_settle(parameters, band, ratio, code, parameters.middle_preset_v, LOCK_LIMIT,
@@ -202,7 +203,6 @@ def acquisition_length(parameters, ratio, band, code):
                                    f"to {LOCK_LIMIT * 1e12:g} ps within {cycles} cycles")
         cycles *= 2
 
-    pull_in = parameters.frequency(band, parameters.middle_preset_v) / TARGETS[ratio] - 1
     floor = PULL_IN_FLOOR_NS if abs(pull_in) > PULL_IN_LIMIT else ACQUIRE_FLOOR_NS
     length = compare.acquisition_length(settle, SETTLE_MARGIN, TAIL_CYCLES * period, period, floor * 1e-9)
     return length, settle, phase

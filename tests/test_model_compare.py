@@ -78,22 +78,38 @@ PERIOD = 2.5e-9
 
 def test_settle_time_known_answer():
     errors = np.array([120, -60, 30, 11, -4, 2, 1, 0.5]) * 1e-12
-    assert compare.settle_time(errors, 10e-12, PERIOD) == pytest.approx(4.5 * PERIOD)
-    assert compare.settle_time(errors, 50e-12, PERIOD) == pytest.approx(2.5 * PERIOD)
-    assert compare.settle_time(-errors, 10e-12, PERIOD) == pytest.approx(4.5 * PERIOD)
-    assert compare.settle_time(errors[4:], 10e-12, PERIOD) == pytest.approx(0.5 * PERIOD)
-    assert compare.settle_time(errors[:4], 10e-12, PERIOD) is None
+    grid = compare.reference_edges(len(errors), PERIOD)
+    assert compare.settle_time(errors, 10e-12, grid, 0.0) == (pytest.approx(4.5 * PERIOD), 4)
+    assert compare.settle_time(errors, 50e-12, grid, 0.0) == (pytest.approx(2.5 * PERIOD), 6)
+    assert compare.settle_time(-errors, 10e-12, grid, 0.0) == (pytest.approx(4.5 * PERIOD), 4)
+    assert compare.settle_time(errors[4:], 10e-12, grid[4:], 4 * PERIOD) == (pytest.approx(0.5 * PERIOD), 4)
 
 
-def test_settle_time_bad_input_fails():
+def test_settle_time_on_uneven_edges():
+    # transistor reference edges after a release 1.25 ns before the first
+    edges = 11e-9 + np.array([0, 2.5, 5.0, 7.5, 10.0, 12.5]) * 1e-9
+    errors = np.array([300, 40, 12, -9, 3, 1]) * 1e-12
+    assert compare.settle_time(errors, 10e-12, edges, 9.75e-9) == (pytest.approx(8.75e-9), 3)
+    assert compare.settle_time(errors, 10e-12, edges, 8.75e-9) == (pytest.approx(9.75e-9), 3)
+
+
+def test_settle_time_of_a_record_that_never_settles():
+    errors = np.array([120, -60, 30, 11, -4, 12]) * 1e-12
+    assert compare.settle_time(errors, 10e-12, compare.reference_edges(6, PERIOD), 0.0) == (None, 0)
+
+
+@pytest.mark.parametrize("errors, edges, limit, release", [
+    ([], [], 10e-12, 0.0),
+    ([1e-12, np.nan], [1e-9, 2e-9], 10e-12, 0.0),
+    ([1e-12, 2e-12], [1e-9], 10e-12, 0.0),
+    ([1e-12, 2e-12], [2e-9, 1e-9], 10e-12, 0.0),
+    ([1e-12, 2e-12], [1e-9, np.inf], 10e-12, 0.0),
+    ([1e-12], [1e-9], -10e-12, 0.0),
+    ([1e-12], [1e-9], 10e-12, 2e-9),
+])
+def test_settle_time_garbled_input_fails(errors, edges, limit, release):
     with pytest.raises(ValueError):
-        compare.settle_time([], 10e-12, PERIOD)
-    with pytest.raises(ValueError):
-        compare.settle_time([1e-12, np.nan], 10e-12, PERIOD)
-    with pytest.raises(ValueError):
-        compare.settle_time([1e-12], -10e-12, PERIOD)
-    with pytest.raises(ValueError):
-        compare.settle_time([1e-12], 10e-12, 0)
+        compare.settle_time(errors, limit, edges, release)
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +128,8 @@ def test_worst_settle_at_tt(loop_tt):
 
     # no start phase settles later than the worst
     for phase in (-700e-12, 0.0, 600e-12):
-        single = compare.settle_time(compare.acquisition(loop_tt, 0, 8, 21, 0.35, 0.35, phase, 92), 10e-12, PERIOD)
+        single, _ = compare.settle_time(compare.acquisition(loop_tt, 0, 8, 21, 0.35, 0.35, phase, 92), 10e-12,
+                                        compare.reference_edges(92, PERIOD), 0.0)
         assert single <= settle
 
 
@@ -124,24 +141,26 @@ def test_worst_settle_beyond_the_cycles_is_none(loop_tt):
 
 
 def test_acquisition_length_known_answers():
-    rule = dict(margin=0.25, tail_s=24 * PERIOD, period_s=PERIOD, floor_s=100e-9, ceiling_s=230e-9)
+    rule = dict(margin=0.25, tail_s=24 * PERIOD, period_s=PERIOD, floor_s=100e-9)
     assert compare.acquisition_length(100e-9, **rule) == pytest.approx(185e-9)
     # rounded up to whole reference periods
     assert compare.acquisition_length(101e-9, **rule) == pytest.approx(187.5e-9)
     assert compare.acquisition_length(10e-9, **rule) == pytest.approx(100e-9)
-    assert compare.acquisition_length(150e-9, **rule) == pytest.approx(230e-9)
-    assert compare.acquisition_length(None, **rule) == pytest.approx(230e-9)
+    # no ceiling: the review's ss case, the model's worst phase at 186 ns
+    assert compare.acquisition_length(186e-9, **rule) == pytest.approx(292.5e-9)
+    assert compare.acquisition_length(150e-9, **rule | dict(floor_s=230e-9)) == pytest.approx(247.5e-9)
+    assert compare.acquisition_length(100e-9, **rule | dict(floor_s=230e-9)) == pytest.approx(230e-9)
 
 
 @pytest.mark.parametrize("change", [dict(margin=-0.1), dict(margin=1.5), dict(tail_s=0), dict(period_s=0),
-                                    dict(floor_s=300e-9), dict(floor_s=0)])
+                                    dict(floor_s=0)])
 def test_acquisition_length_bad_rule_fails(change):
-    rule = dict(margin=0.25, tail_s=24 * PERIOD, period_s=PERIOD, floor_s=100e-9, ceiling_s=230e-9) | change
+    rule = dict(margin=0.25, tail_s=24 * PERIOD, period_s=PERIOD, floor_s=100e-9) | change
     with pytest.raises(ValueError):
         compare.acquisition_length(100e-9, **rule)
 
 
-@pytest.mark.parametrize("settle", [-1e-9, float("nan"), float("inf")])
+@pytest.mark.parametrize("settle", [None, -1e-9, float("nan"), float("inf")])
 def test_acquisition_length_bad_settle_fails(settle):
     with pytest.raises(ValueError):
-        compare.acquisition_length(settle, 0.25, 24 * PERIOD, PERIOD, 100e-9, 230e-9)
+        compare.acquisition_length(settle, 0.25, 24 * PERIOD, PERIOD, 100e-9)
