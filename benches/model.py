@@ -210,7 +210,8 @@ def main():
                                                      "from transistor runs of the schematic netlists in ngspice.")
         point = operating[lock_band]
         error, gain = blocks.step_check(setup, lock_band, point["vctrl"], point["ring_amps"], *fits[lock_band])
-        print_figures({"regulator_step_error_pct": error, "regulator_step_gain": gain})
+        print_figures({"regulator_step_error_pct": error, "regulator_step_gain": gain,
+                       "steps_per_cycle_min": setup["steps_per_cycle"]})
         kicks = noise_runs.read_kicks(setup, kick_run)
 
         # rows after trim
