@@ -64,6 +64,12 @@ MODEL_CYCLES_MOST = 736
 PULSE_STEP = 5e-12
 # the reference's first rising edge; the divider's phase at release is whatever the power-up leaves
 REFERENCE_OFFSET_NS = 1.0
+# A run from the model's worst phase puts fdiv's edge at least this long after release when the worst
+# is half a period early. Release is cp_en rising, and an fdiv edge that comes with it goes unseen by
+# the PFD. At ss, N = 16 fdiv came 12 ps before release, so the loop started from fdiv 1.2 ns late
+# instead (loop bench, signoff sim, ss, schematic, 74bffea). The model settles alike from -1250 to
+# -1150 ps there.
+START_GUARD_PS = 100.0
 
 # The static error is where an exponential through the last 24 cycles is heading, because at ss the
 # last 20 cycles still drift. Over 40 cycles the N = 16 tail at ss still holds a faster part from its
@@ -437,7 +443,9 @@ def main():
                            f"{prefix}worst_phase_ps": phase * 1e12})
             first_edges[ratio] = None
             if arguments.start_phase == "worst":
+                phase = max(phase, START_GUARD_PS * 1e-12 - 0.5 / FREF)
                 first_edges[ratio] = edge_for_phase(held_fdiv(setup, ratio, band, code, frequency), phase)
+                print_figures({f"{prefix}start_phase_ps": phase * 1e12})
 
         # N = 16 and N = 8 side by side; N = 16 goes on with ripple on vdd
         stage(setup, "acquisition at N = 16 and N = 8 on transistors, then ripple at N = 16")
