@@ -41,15 +41,18 @@ STARTED_TOLERANCE = 0.05
 # step response that misses the model by 21 % rms at tt. There the model's settle from each run's own
 # start was 113.8 ns against 106.3 ns at N = 16 and 61.3 ns against 66.3 ns at N = 8 (loop bench,
 # signoff sim, tt, schematic, dc75c0c), and the worst phase gives 126.3 and 116.3 ns. No ceiling
-# holds the length down. A worst phase that has not settled within the modelled span gets a span twice
-# as long, up to MODEL_CYCLES_MOST.
+# holds the length down. At ss the worst phase needs 186.3 and 166.2 ns, so the runs take 295 and
+# 270 ns, and they settled to 10 ps in 146.3 and 133.8 ns with the tail's time constant at 41 ns
+# (loop bench, signoff sim, ss, schematic, 74bffea). A worst phase that has not settled within the
+# modelled span gets a span twice as long, up to MODEL_CYCLES_MOST.
 #
 # A band that starts more than 10 % off the target gets at least 230 ns. The pull-in then moves vctrl
 # by tens of mV, and the transistors' static error keeps a slow tail that the model does not have. At
 # ff, N = 8 (+32 %, vctrl from 367.5 to 317.1 mV) it dipped to 2.0 ps 20 ns after the 10 ps settle and
 # rose to 3.47 ps with a time constant near R C1. The rule gave 212.5 ns there, where the last 24
 # cycles still rose and the fit read 5.71 ps with its time constant at the bound. The same deck run to
-# 230 ns read 3.67 ps with a time constant of 26.6 ns (loop bench, signoff sim, ff, schematic, 403d877).
+# 230 ns read 3.67 ps with a time constant of 26.6 ns (loop bench, signoff sim, ff, schematic, 403d877),
+# and 4.36 ps with 10.5 ns at 0554ebe.
 SETTLE_MARGIN = 0.25
 START_PHASES = 64
 ACQUIRE_FLOOR_NS = 100.0

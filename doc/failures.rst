@@ -314,6 +314,65 @@ Acquisition cut to the model's settle time at ff, N = 8
 Hold released at 4.75 ns
    The acquisitions hold at the middle preset for 9.75 ns before release. In the tt and ff runs of the loop bench (``signoff sim``, schematic, tt at dc75c0c and ff at 403d877) and the ss run below, the ring toggles from 0.3 to 0.7 ns and fdiv runs at its steady period from 2.8 to 4.6 ns, and vctrl is back within 0.6 mV of its 9.75 ns level by 4.75 ns, so we tried releasing there. The ring had started at every corner, but the earlier release moved the phase at release. At ss, N = 8 the first phase error read +1111 ps, near half a reference period, and the model's bandwidth fit to that step needed a pump scale of 1.21, so ``model_agreement`` read 20.5 % against 5.5 % in the CI run of 41c1dde (row limit 25 %), and ``model_agreement_step`` 17.2 % against 11.3 % (loop bench, ``signoff sim``, ss, schematic, a35fd0f). The cut saved about 5 ns of each run's 240 to 280 ns, so we kept the release at 9.75 ns. The check that clkout runs within 5 % of the band's frequency over the last eight periods before release stays.
 
+Acquisitions held at a 230 ns ceiling
+   The length rule above stopped at 230 ns, and at that ceiling the bench skipped its own settle and drift checks. At ss the model's worst phase needs 186.3 ns at N = 16 and 166.2 ns at N = 8, so the rule asks for 295 and 270 ns, and the four start phases that the design review ran at 230 ns still drifted by 0.05 to 0.27 ps a cycle. The ceiling is gone. Each acquisition now takes the model's worst-phase settle at its own corner, band and code, stretched by 25 %, plus the 24 cycles, in whole reference periods. A worst phase that has not settled within the modelled 92 cycles is modelled again over twice as many, up to 736. The settle check (24 settled cycles after the last error outside 10 ps) and the drift check (the tail fit's time constant under its bound) apply at every length. A band that starts more than 10 % off its target gets at least 230 ns, the length that read well at ff, N = 8 in the note above, where the rule alone gives 212.5 ns.
+
+   The loop bench (``signoff sim``, schematic, ss at 74bffea, tt and ff at 0554ebe, which changes only tests and the model bench) read the following. Every lock, agreement, spur and ripple row is met, and the static error stays over its stretch limit at ss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Acquisition, N = 16 and N = 8
+        - 220 and 207.5 ns
+        - 295 and 270 ns
+        - 200 and 230 ns
+      * - Model's worst-phase settle
+        - 126.3 and 116.2 ns
+        - 186.3 and 166.2 ns
+        - 111.2 and 121.2 ns
+      * - Settled to 10 ps
+        - 108.8 and 68.8 ns
+        - 146.3 and 133.8 ns
+        - 71.3 and 126.3 ns
+      * - Lock error, N = 16 and N = 8
+        - 2.81 and 1.76 ps
+        - 5.29 and 5.18 ps
+        - 1.32 and 4.38 ps
+      * - Static error, N = 16 and N = 8
+        - 2.81 and 1.62 ps
+        - 5.68 and 4.67 ps
+        - 1.28 and 4.36 ps
+      * - Tail time constant, N = 16 and N = 8
+        - 16.3 and 30.6 ns
+        - 40.9 and 40.5 ns
+        - 6.6 and 10.5 ns
+      * - Model bandwidth and step errors
+        - 1.54 % and 17.2 %
+        - 4.16 % and 9.50 %
+        - 0.67 % and 5.48 %
+      * - Ripple TIE at clk_buf
+        - 3.73 ps
+        - 4.47 ps
+        - 2.48 ps
+      * - Half the reference, N = 16 and N = 8
+        - -105.6 and -113.1 dBc
+        - -98.8 and -105.8 dBc
+        - -93.2 and -82.7 dBc
+      * - CPU of the N = 16 and N = 8 acquisitions
+        - 749 and 382 s
+        - 905 and 509 s
+        - 726 and 467 s
+      * - CPU of the bench
+        - 1215 s
+        - 1490 s
+        - 1282 s
+
+   Only ss runs longer than before (345.25 and 279.75 ns simulated in place of 280.25 and 239.75 ns), about 4 CPU-minutes more. At ss the lock error at N = 16 reads 5.29 ps where the CI run of 719bc6c read 3.86 ps at 230 ns, because the phase error was still on its way to the static offset of about 5.7 ps there.
+
 Model bench
 -----------
 
