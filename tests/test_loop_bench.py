@@ -56,6 +56,9 @@ CASES = Path(__file__).parent / "cases"
     ("ff", 16, 3, 22, 200.0, 111.25),
     # band 0 starts 32 % fast, so the floor for a large pull-in
     ("ff", 8, 0, 15, 230.0, 121.25),
+    # past the 230 ns that once held every run
+    ("ss", 16, 7, 28, 295.0, 186.25),
+    ("ss", 8, 2, 25, 270.0, 166.25),
 ])
 def test_acquisition_length_from_the_model(corner, ratio, band, code, length_ns, settle_ns):
     parameters = CornerParameters.load(CASES / f"loop_parameters_{corner}.json")
