@@ -373,6 +373,44 @@ Acquisitions held at a 230 ns ceiling
 
    Only ss runs longer than before (345.25 and 279.75 ns simulated in place of 280.25 and 239.75 ns), about 4 CPU-minutes more. At ss the lock error at N = 16 reads 5.29 ps where the CI run of 719bc6c read 3.86 ps at 230 ns, because the phase error was still on its way to the static offset of about 5.7 ps there.
 
+Lock rows from the model's worst start phase at ss
+   The acquisitions start from whatever phase the power-up leaves, and the length rule is sized for the model's worst. To see whether the rows depend on the start, the loop bench was run at ss with ``--start-phase worst`` (``GYREL_LOOP_START_PHASE=worst`` under ``signoff sim``, since signoff passes no arguments to a bench). It first runs each deck with hold asserted to find fdiv's edges, then places the reference's first edge after release so that fdiv falls at the model's worst phase. At ss that is fdiv half a period early at both ratios, where the model settles in 186.3 and 166.2 ns.
+
+   The first such run put fdiv's edge 12 ps before cp_en rose, so the PFD never saw it, and the loop started from the next edge, fdiv 1.2 ns late. It settled in 46 ns against the model's 191 ns from -1262 ps, and the model's bandwidth fit read 181 and 190 % (loop bench, ``signoff sim``, ss, schematic, 74bffea). The model settles alike from -1250 to -1150 ps at N = 16 and within 2.5 ns of it at N = 8, so the option now keeps fdiv at least 100 ps after release (``START_GUARD_PS``), and the run starts from -1150 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Power-up phase
+        - Model's worst phase
+      * - First phase error, N = 16 and N = 8
+        - -443 and +1201 ps
+        - -1162 and -1162 ps
+      * - Settled to 10 ps (model from the same start)
+        - 146.3 (176.2) and 133.8 (138.8) ns
+        - 161.3 (188.8) and 151.3 (171.2) ns
+      * - ``lock_error_ps``, ``n8_lock_error_ps``
+        - 5.29 and 5.18 ps
+        - 5.14 and 3.91 ps
+      * - ``static_error_ps``, ``n8_static_error_ps``
+        - 5.68 and 4.67 ps
+        - 5.82 and 4.80 ps
+      * - Mean of the last 20 cycles, N = 16 and N = 8
+        - -4.96 and -4.97 ps
+        - -4.66 and -3.33 ps
+      * - Drift, N = 16 and N = 8
+        - -0.043 and 0.018 ps a cycle
+        - -0.061 and -0.071 ps a cycle
+      * - Model bandwidth and step errors
+        - 4.16 % and 9.50 %
+        - 4.01 % and 16.03 %
+      * - Ripple TIE, half-reference sidebands
+        - 4.47 ps, -98.8 and -105.8 dBc
+        - 4.48 ps, -96.3 and -99.4 dBc
+
+   The fitted static errors agree within 0.15 ps and the lock error at N = 16 within 0.15 ps (loop bench, ``signoff sim``, ss, schematic, the power-up phase at 74bffea and the worst phase at 6e56e3f). The lock error at N = 8 does not. From the worst phase the last 20 cycles still lie on the tail as it rises towards -4.80 ps (time constant 51 ns), so their worst reads 3.91 ps, where from the power-up phase they come down towards -4.67 ps from beyond it and read 5.18 ps. Both are far inside the 10 ps row, and the power-up phase reads the higher. The worst-phase runs cost 1340 CPU-s with 67 CPU-s for the held runs, against 1490 CPU-s for the power-up phase.
+
 Model bench
 -----------
 
