@@ -70,7 +70,8 @@ STEPS_PER_CYCLE = 50
 # Band 7 at 0.45 V at -40 and 125 C. The vco bench read 12.36 and 9.78 GHz at tt and 13.20 and
 # 10.45 GHz at ff (signoff sim, schematic, dc75c0c). At ss the figures are older readings (11.2 and
 # 8.8 GHz). Each band runs about 13 % under the one above, and below 0.45 V the ring slows at least as
-# fast as vctrl to the power 1.2 (1.38 to 1.8 in the loop bench's band reads at tt and ff).
+# fast as vctrl to the power 1.2 (1.38 to 1.8 in the loop bench's band reads at tt and ff, dc75c0c and
+# 403d877).
 BAND7_GHZ = {"tt": (12.9, 10.2), "ss": (11.7, 9.2), "ff": (13.75, 10.9)}
 BAND_RATIO = 1.13
 TOP_VCTRL = 0.45

@@ -248,7 +248,7 @@ def run_plain(setup, name, lines):
 # ring current and frequency on a held vreg
 
 HELD_STEP_V = 0.015
-# 15 mV more on vreg runs the ring about 3 % over its lock frequency, so the step allows 10 %.
+# 15 mV more on vreg runs the ring a few % over its operating point, so the step allows 10 %.
 HELD_HEADROOM = 1.1
 
 
