@@ -558,7 +558,7 @@ Static phase error from the switches' on-times (open)
 Upper bands read under 50 steps a cycle
    The model bench's two band runs and the loop bench's band, trim and halfway runs all ran at 3.125 ps, 50 steps of 6.4 GHz, so bands 3 to 7 got 48 down to 29 steps a cycle at their top (band 7 at 0.45 V, tt). Each oscillator run now takes 50 steps a cycle of its fastest point, from a high estimate of each point's frequency: band 7's frequency at 0.45 V at the run's corner and temperature (the vco bench's table), 13 % less a band below it, and vctrl to the power 1.2 below 0.45 V. The loop bench's band reads at tt and ff fall at least as fast as that power (1.38 to 1.8). Both benches print the fewest steps a cycle that a read got (``steps_per_cycle_min``), and a read under 45 fails, since it means the estimate was low. The held-ring run, which reads each band's frequency on a held vreg 15 mV either side of its operating point, takes its step from 1.1 times the fastest operating point's frequency. The regulator's step check reads vreg's cycle means at the 6.4 GHz lock point, not a frequency, and stays at 3.125 ps, as do the pump, preset and PFD decks, which hold no ring.
 
-   At tt the model bench's steps went from 3.125 ps to 3.119 ps in the run that holds the low levels and to 1.69 ps in the run that holds band 7 at 0.45 V. The bands read up to 0.11 % faster (band 7 at the middle preset 7.8331 GHz against 7.8244 GHz), the bandwidth after trim 16.02 to 16.93 MHz against 16.01 to 16.89 MHz, the least margin 65.65 against 65.70 deg, and the fewest steps a cycle 52.2. The bench took 233 CPU-s against 186 CPU-s for 7b6ff95 run beside it, of which the band runs 144.7 against 104.8 CPU-s (model bench, ``signoff sim``, tt, schematic, 0554ebe). Splitting the two runs by band group (bands 0 to 3 and 4 to 7 at all five levels) would have left the fast group just as fine and doubled the level changes, at 9 ns each, and the estimate priced it at 63.1k steps against 43.5k for the split by level and 31.3k before, so the split by level stays. The loop bench's band, trim and halfway runs went to 2.28, 2.28 and 2.56 ps at tt, 3.13, 2.44 and 2.75 ps at ss and 1.86, 2.36 and 2.66 ps at ff. They cost 67, 60 and 71 CPU-s at tt, ss and ff, and the fewest steps a cycle read 52.3, 51.1 and 52.4 (the loop bench runs of the Loop bench notes).
+   At tt the model bench's steps went from 3.125 ps to 3.119 ps in the run that holds the low levels and to 1.69 ps in the run that holds band 7 at 0.45 V. The bands read up to 0.11 % faster (band 7 at the middle preset 7.8331 GHz against 7.8244 GHz), the bandwidth after trim 16.02 to 16.93 MHz against 16.01 to 16.89 MHz, the least margin 65.65 against 65.70 deg, and the fewest steps a cycle 52.2. The bench took 233 CPU-s against 186 CPU-s for 7b6ff95 run beside it, of which the band runs 144.7 against 104.8 CPU-s (model bench, ``signoff sim``, tt, schematic, 0554ebe). At ss and ff the same bench took 176 and 252 CPU-s, with the band runs at 4.27 and 2.17 ps and at 2.53 and 1.45 ps, a fewest steps a cycle of 52.6 and 52.1, and a least margin of 65.66 and 59.88 deg (model bench, ``signoff sim``, schematic, 7e23f7c). Splitting the two runs by band group (bands 0 to 3 and 4 to 7 at all five levels) would have left the fast group just as fine and doubled the level changes, at 9 ns each, and the estimate priced it at 63.1k steps against 43.5k for the split by level and 31.3k before, so the split by level stays. The loop bench's band, trim and halfway runs went to 2.28, 2.28 and 2.56 ps at tt, 3.13, 2.44 and 2.75 ps at ss and 1.86, 2.36 and 2.66 ps at ff. They cost 67, 60 and 71 CPU-s at tt, ss and ff, and the fewest steps a cycle read 52.3, 51.1 and 52.4 (the loop bench runs of the Loop bench notes).
 
 Dividers
 --------
