@@ -314,6 +314,103 @@ Acquisition cut to the model's settle time at ff, N = 8
 Hold released at 4.75 ns
    The acquisitions hold at the middle preset for 9.75 ns before release. In the tt and ff runs of the loop bench (``signoff sim``, schematic, tt at dc75c0c and ff at 403d877) and the ss run below, the ring toggles from 0.3 to 0.7 ns and fdiv runs at its steady period from 2.8 to 4.6 ns, and vctrl is back within 0.6 mV of its 9.75 ns level by 4.75 ns, so we tried releasing there. The ring had started at every corner, but the earlier release moved the phase at release. At ss, N = 8 the first phase error read +1111 ps, near half a reference period, and the model's bandwidth fit to that step needed a pump scale of 1.21, so ``model_agreement`` read 20.5 % against 5.5 % in the CI run of 41c1dde (row limit 25 %), and ``model_agreement_step`` 17.2 % against 11.3 % (loop bench, ``signoff sim``, ss, schematic, a35fd0f). The cut saved about 5 ns of each run's 240 to 280 ns, so we kept the release at 9.75 ns. The check that clkout runs within 5 % of the band's frequency over the last eight periods before release stays.
 
+Acquisitions held at a 230 ns ceiling
+   The length rule above stopped at 230 ns, and at that ceiling the bench skipped its own settle and drift checks. At ss the model's worst phase needs 186.3 ns at N = 16 and 166.2 ns at N = 8, so the rule asks for 295 and 270 ns, and the four start phases that the design review ran at 230 ns still drifted by 0.05 to 0.27 ps a cycle. The ceiling is gone. Each acquisition now takes the model's worst-phase settle at its own corner, band and code, stretched by 25 %, plus the 24 cycles, in whole reference periods. A worst phase that has not settled within the modelled 92 cycles is modelled again over twice as many, up to 736. The settle check (24 settled cycles after the last error outside 10 ps) and the drift check (the tail fit's time constant under its bound) apply at every length. A band that starts more than 10 % off its target gets at least 230 ns, the length that read well at ff, N = 8 in the note above, where the rule alone gives 212.5 ns.
+
+   The loop bench (``signoff sim``, schematic, ss at 74bffea, tt and ff at 0554ebe, which changes only tests and the model bench) read the following. Every lock, agreement, spur and ripple row is met, and the static error stays over its stretch limit at ss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Acquisition, N = 16 and N = 8
+        - 220 and 207.5 ns
+        - 295 and 270 ns
+        - 200 and 230 ns
+      * - Model's worst-phase settle
+        - 126.3 and 116.2 ns
+        - 186.3 and 166.2 ns
+        - 111.2 and 121.2 ns
+      * - Settled to 10 ps
+        - 108.8 and 68.8 ns
+        - 146.3 and 133.8 ns
+        - 71.3 and 126.3 ns
+      * - Lock error, N = 16 and N = 8
+        - 2.81 and 1.76 ps
+        - 5.29 and 5.18 ps
+        - 1.32 and 4.38 ps
+      * - Static error, N = 16 and N = 8
+        - 2.81 and 1.62 ps
+        - 5.68 and 4.67 ps
+        - 1.28 and 4.36 ps
+      * - Tail time constant, N = 16 and N = 8
+        - 16.3 and 30.6 ns
+        - 40.9 and 40.5 ns
+        - 6.6 and 10.5 ns
+      * - Model bandwidth and step errors
+        - 1.54 % and 17.2 %
+        - 4.16 % and 9.50 %
+        - 0.67 % and 5.48 %
+      * - Ripple TIE at clk_buf
+        - 3.73 ps
+        - 4.47 ps
+        - 2.48 ps
+      * - Half the reference, N = 16 and N = 8
+        - -105.6 and -113.1 dBc
+        - -98.8 and -105.8 dBc
+        - -93.2 and -82.7 dBc
+      * - CPU of the N = 16 and N = 8 acquisitions
+        - 749 and 382 s
+        - 905 and 509 s
+        - 726 and 467 s
+      * - CPU of the bench
+        - 1215 s
+        - 1490 s
+        - 1282 s
+
+   Only ss runs longer than before (345.25 and 279.75 ns simulated in place of 280.25 and 239.75 ns), about 4 CPU-minutes more. At ss the lock error at N = 16 reads 5.29 ps where the CI run of 719bc6c read 3.86 ps at 230 ns, because the phase error was still on its way to the static offset of about 5.7 ps there.
+
+Lock rows from the model's worst start phase at ss
+   The acquisitions start from whatever phase the power-up leaves, and the length rule is sized for the model's worst. To see whether the rows depend on the start, the loop bench was run at ss with ``--start-phase worst`` (``GYREL_LOOP_START_PHASE=worst`` under ``signoff sim``, since signoff passes no arguments to a bench). It first runs each deck with hold asserted to find fdiv's edges, then places the reference's first edge after release so that fdiv falls at the model's worst phase. At ss that is fdiv half a period early at both ratios, where the model settles in 186.3 and 166.2 ns.
+
+   The first such run put fdiv's edge 12 ps before cp_en rose, so the PFD never saw it, and the loop started from the next edge, fdiv 1.2 ns late. It settled in 46 ns against the model's 191 ns from -1262 ps, and the model's bandwidth fit read 181 and 190 % (loop bench, ``signoff sim``, ss, schematic, 74bffea). The model settles alike from -1250 to -1150 ps at N = 16 and within 2.5 ns of it at N = 8, so the option now keeps fdiv at least 100 ps after release (``START_GUARD_PS``), and the run starts from -1150 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Power-up phase
+        - Model's worst phase
+      * - First phase error, N = 16 and N = 8
+        - -443 and +1201 ps
+        - -1162 and -1162 ps
+      * - Settled to 10 ps (model from the same start)
+        - 146.3 (176.2) and 133.8 (138.8) ns
+        - 161.3 (188.8) and 151.3 (171.2) ns
+      * - ``lock_error_ps``, ``n8_lock_error_ps``
+        - 5.29 and 5.18 ps
+        - 5.14 and 3.91 ps
+      * - ``static_error_ps``, ``n8_static_error_ps``
+        - 5.68 and 4.67 ps
+        - 5.82 and 4.80 ps
+      * - Mean of the last 20 cycles, N = 16 and N = 8
+        - -4.96 and -4.97 ps
+        - -4.66 and -3.33 ps
+      * - Drift, N = 16 and N = 8
+        - -0.043 and 0.018 ps a cycle
+        - -0.061 and -0.071 ps a cycle
+      * - Model bandwidth and step errors
+        - 4.16 % and 9.50 %
+        - 4.01 % and 16.03 %
+      * - Ripple TIE, half-reference sidebands
+        - 4.47 ps, -98.8 and -105.8 dBc
+        - 4.48 ps, -96.3 and -99.4 dBc
+
+   The fitted static errors agree within 0.15 ps and the lock error at N = 16 within 0.15 ps (loop bench, ``signoff sim``, ss, schematic, the power-up phase at 74bffea and the worst phase at 6e56e3f). The lock error at N = 8 does not. From the worst phase the last 20 cycles still lie on the tail as it rises towards -4.80 ps (time constant 51 ns), so their worst reads 3.91 ps, where from the power-up phase they come down towards -4.67 ps from beyond it and read 5.18 ps. Both are far inside the 10 ps row, and the power-up phase reads the higher. The worst-phase runs cost 1340 CPU-s with 67 CPU-s for the held runs, against 1490 CPU-s for the power-up phase.
+
 Loop gain bench
 ---------------
 
@@ -463,6 +560,11 @@ Static phase error from the switches' on-times (open)
         - overshoots, and pump_mismatch missed at ss, not kept
 
    Every change to the switches' edges moves the pump's pulsed mismatch at ss, which sits at 1.98 % against the 2 % limit, so the static phase error cannot be traded against it from the PFD side alone. The next thing to try is to give the pump's pulsed mismatch margin first (the down switches' charge injection at ss), then balance the edges.
+
+Upper bands read under 50 steps a cycle
+   The model bench's two band runs and the loop bench's band, trim and halfway runs all ran at 3.125 ps, 50 steps of 6.4 GHz, so bands 3 to 7 got 48 down to 29 steps a cycle at their top (band 7 at 0.45 V, tt). Each oscillator run now takes 50 steps a cycle of its fastest point, from a high estimate of each point's frequency: band 7's frequency at 0.45 V at the run's corner and temperature (the vco bench's table), 13 % less a band below it, and vctrl to the power 1.2 below 0.45 V. The loop bench's band reads at tt and ff fall at least as fast as that power (1.38 to 1.8). Both benches print the fewest steps a cycle that a read got (``steps_per_cycle_min``), and a read under 45 fails, since it means the estimate was low. The held-ring run, which reads each band's frequency on a held vreg 15 mV either side of its operating point, takes its step from 1.1 times the fastest operating point's frequency. The regulator's step check reads vreg's cycle means at the 6.4 GHz lock point, not a frequency, and stays at 3.125 ps, as do the pump, preset and PFD decks, which hold no ring.
+
+   At tt the model bench's steps went from 3.125 ps to 3.119 ps in the run that holds the low levels and to 1.69 ps in the run that holds band 7 at 0.45 V. The bands read up to 0.11 % faster (band 7 at the middle preset 7.8331 GHz against 7.8244 GHz), the bandwidth after trim 16.02 to 16.93 MHz against 16.01 to 16.89 MHz, the least margin 65.65 against 65.70 deg, and the fewest steps a cycle 52.2. The bench took 233 CPU-s against 186 CPU-s for 7b6ff95 run beside it, of which the band runs 144.7 against 104.8 CPU-s (model bench, ``signoff sim``, tt, schematic, 0554ebe). At ss and ff the same bench took 176 and 252 CPU-s, with the band runs at 4.27 and 2.17 ps and at 2.53 and 1.45 ps, a fewest steps a cycle of 52.6 and 52.1, and a least margin of 65.66 and 59.88 deg (model bench, ``signoff sim``, schematic, 7e23f7c). Splitting the two runs by band group (bands 0 to 3 and 4 to 7 at all five levels) would have left the fast group just as fine and doubled the level changes, at 9 ns each, and the estimate priced it at 63.1k steps against 43.5k for the split by level and 31.3k before, so the split by level stays. The loop bench's band, trim and halfway runs went to 2.28, 2.28 and 2.56 ps at tt, 3.13, 2.44 and 2.75 ps at ss and 1.86, 2.36 and 2.66 ps at ff. They cost 67, 60 and 71 CPU-s at tt, ss and ff, and the fewest steps a cycle read 52.3, 51.1 and 52.4 (the loop bench runs of the Loop bench notes).
 
 Dividers
 --------
