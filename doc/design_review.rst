@@ -61,7 +61,7 @@ First round
      - Supply-jitter budget. At 3.2 GHz the ring's sensitivity reaches 5 /V, not 3 /V, so -30 dB of rejection gives 5 ps before the vdd-side share, and -30 dB was tied to no corner.
      - degrades the ``supply_jitter`` margin
      - Budgeted at 5 /V, with -30 dB at 100 MHz held at every corner and both temperatures. The row is read at clk_buf and the datasheet adds clkout.
-     - psj bench at 3.2 and 6.4 GHz at both temperature ends, row ``supply_jitter``, and the vco bench's rejection at 100 MHz (row ``reg_rejection``). ``make rejection`` sweeps 1 MHz to 1 GHz at every corner and both temperature ends (``doc/rejection.csv``), and every lock point holds -35.0 dB or better at 100 MHz.
+     - vco bench's supply-jitter runs at its own 3.2 and 6.4 GHz lock points at both temperature ends, row ``supply_jitter``, and the vco bench's rejection at 100 MHz (row ``reg_rejection``). ``make rejection`` sweeps 1 MHz to 1 GHz at every corner and both temperature ends (``doc/rejection.csv``), and every lock point holds -35.0 dB or better at 100 MHz.
    * - R10
      - The fdiv domain is untimed. During the gain measurement at N = 8 the Gray counter runs at up to 1.17 GHz while the flow times only 400 MHz.
      - degrades the logic's margin
@@ -146,8 +146,8 @@ First closed loop and the remaining work
    * - L7
      - S read 6.3 /V at the bottom of band 0.
      - may miss ``supply_jitter`` at 3.2 GHz
-     - The psj bench runs at the 3.2 GHz operating point of the band the search picks, where S is 4.95 /V at tt, -40 C.
-     - psj bench, ``supply_jitter``.
+     - The supply-jitter runs sit at the 3.2 GHz operating point of the band the search picks, where S was 4.95 /V at tt, -40 C when a psj bench of its own ran them. The vco bench now runs them at the lock points that its own band reads found.
+     - vco bench, ``supply_jitter``.
    * - L8
      - The README named folders that did not exist, and one script was to hold five benches.
      - style
@@ -223,3 +223,48 @@ The whole specification as built was reviewed in turn (P1 to P5). The sweep agai
      - misreads a figure
      - The loop bench prints the last window's drift and the static error from a fit of the last 24 cycles with a final value, an exponential and an alternating term, which the stretch row ``static_phase_error`` reads. The lock rows keep reading the last 20 cycles. At ss, N = 16 the fit reads 6.82 ps against a mean of 3.71 ps, so the stretch row is further from its 3 ps there than it looked (design failure notes, Loop bench).
      - Loop bench, stretch row ``static_phase_error``: 2.81, 5.16 and 1.28 ps at tt, ss and ff (CI of 719bc6c), with the drift printed as ``lock_drift_ps_per_cycle``.
+
+Repaired specification
+----------------------
+
+The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on two cores of another machine. Q1, Q2's bench part and Q4 are repaired below. Q2's design part (the acquisition from the predicted lock point, with the loop at the crossings), Q3 and Q5 belong to the work on acquisition that follows, and Q6 to the modes beyond the specification, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - CI on a clean clone confined to two cores of another machine took 2:02:14 and 226 CPU-minutes, past the 120 minutes at which CI is stopped. The benches also sized their pool of runs from the machine's core count, so a run confined to two cores started eight at a time.
+     - blocks every landing on a 2-core machine
+     - The pool of ngspice runs is sized from the affinity mask. Each fault's row comes from a short bench: ``pump`` keeps the no-offset rows and the servo (49 CPU-s at tt against 146 for the whole pump bench before), ``pump_offsets`` takes the worst-direction offsets and the seeds, and ``loop_gain`` measures the bandwidth and phase margin on the loop bench's own characterisation (about 120 CPU-s a corner against the model bench's 186 to 253). The vco bench runs the supply-jitter runs at the lock points that its own band reads found, so the psj bench's search and level runs are gone (771 to 799 CPU-s at tt for both ends, against 961 for the old vco and psj benches on the same day). The pump fault still fails ``pump_mismatch`` at ss (7.80 %), and the filter fault fails ``phase_margin`` on ``loop_gain`` (30.7 deg at tt, 24.6 deg at ff), both on patched copies run by hand.
+     - README's cost table and the clean-clone run under ``taskset -c 0,1`` (CIRUN).
+   * - Q2
+     - At ss the 230 ns ceiling cut every acquisition before the model's worst-phase settle, and there the bench skipped its own settle and drift checks. At ff with passives at 1.2 the loop does not lock within 230 ns.
+     - lock not shown at a crossing, lock rows read an unsettled tail at ss
+     - Bench part: no ceiling. Each acquisition is as long as the model's worst-phase settle at its own corner, band and code, stretched by 25 % and followed by 24 cycles, and a band more than 10 % off its target gets at least 230 ns. The settle and drift checks apply at every length. At ss the acquisitions now run 295 and 270 ns after release. At ss the lock rows and the fitted static error from the start phase that power-up leaves and from the model's worst phase agree within 0.15 ps, except the lock error at N = 8 (5.18 against 3.91 ps), where the worst phase's last 20 cycles still lie on the rising tail (design failure notes, Loop bench). Design part (the acquisition from the predicted lock point through a finer preset, and the loop bench at the crossings): not built, it belongs to the work on acquisition that follows.
+     - Loop bench at every corner (CIRUN); the loop at the crossings is not built.
+   * - Q3
+     - The off switches' make-before-break delay comes from ideal resistors, so it spreads with the passives and the wire, and ``pump_mismatch`` reads 2.008 % at ff with doubled wire loads.
+     - misses a row at doubled wire loads
+     - Not started. It belongs to the work on acquisition that follows.
+     - ``signoff/pending``, wire-pump-ff.
+   * - Q4
+     - The model bench's band runs and the loop bench's characterisation read every band at 3.125 ps, so bands 3 to 7 got 48 down to 29 steps a cycle at their top.
+     - misreads a figure
+     - Each oscillator run takes 50 steps of its own fastest point's estimate (one estimate for the vco, model and loop benches), and a read under 45 steps a cycle fails. The band reads moved by at most 0.11 % at tt, and the model bench went from 186 to 233 CPU-s there (design failure notes, Model bench).
+     - ``steps_per_cycle_min`` of the model, loop_gain and loop benches (CIRUN).
+   * - Q5
+     - A tile calibrated cold and run hot sits 69 to 95 mV of vctrl away from the preset it was released from, across the off preset switches at their leakiest.
+     - costs static error and spur at 125 C, unseen by CI
+     - Not started. It belongs to the work on acquisition that follows.
+     - not built
+   * - Q6
+     - A ratio change while locked restarts the search, whose first probe runs clkout up to 71 % above the new target.
+     - blocks the planned mode
+     - Belongs to the modes beyond the specification, after the work on supply paths.
+     - not built
