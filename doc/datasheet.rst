@@ -52,7 +52,7 @@ Overview
 Corners
 -------
 
-The table gives every row of the specification and of the project at tt, ss and ff, as ``make test`` judged it. Where a row is read at both temperature ends, each corner shows the worse end, named in brackets, and the least margin is taken over corners and ends. The source follows the bench. The model bench's bandwidth, phase margin, random jitter and cold start come from the z-domain model with parameters that the same bench measures on transistors at that corner. ``model_agreement`` and ``model_agreement_step`` compare the model with the locked run on transistors. The logic rows are the RTL in Icarus and Verilator, and the flow rows the logic's layout from the OpenROAD flow. A stretch row gates nothing, and a row listed in ``signoff/pending`` is marked pending with the reason given there.
+The table gives every row of the specification and of the project at tt, ss and ff, as ``make test`` judged it. Where a row is read at both temperature ends, each corner shows the worse end, named in brackets, and the least margin is taken over corners and ends. The source follows the bench. The bandwidth and phase margin (loop_gain bench) and the random jitter and cold start (model bench) come from the z-domain model with parameters that the same bench measures on transistors at that corner. loop_gain measures only the bands that the search picks at each ratio and their neighbours, with the loop bench's own characterisation. ``model_agreement`` and ``model_agreement_step`` compare the model with the locked run on transistors. The logic rows are the RTL in Icarus and Verilator, and the flow rows the logic's layout from the OpenROAD flow. A stretch row gates nothing, and a row listed in ``signoff/pending`` is marked pending with the reason given there.
 
 .. include:: generated/corners.rst
 
@@ -63,7 +63,7 @@ The vco bench puts 20 mV peak to peak at 100 MHz on vdd with vctrl held at the l
 
 The loop bench repeats the ripple with the loop closed at 6.4 GHz (N = 16), after lock. The loop then takes out the slow part of the phase, but the ripple also reaches vctrl through the pump and the bias cell (design failure notes, Charge pump and Bias cell), which the held-vctrl run cannot show.
 
-The table comes from the CI run of 719bc6c, in which the psj bench, since folded into the vco bench, ran the same ripple runs at lock points from a search of its own.
+The table comes from the clean-clone CI run of c3634c0 on two cores. The psj bench that ran these runs before, at lock points from a search of its own, read every clk_buf figure within 0.07 ps of the vco bench at every corner and end, and clkout within 0.11 ps (design failure notes, vco and psj benches).
 
 .. include:: generated/jitter.rst
    :end-before: .. random jitter by source

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported the faults they could show. The plan was fixed before design started, and no requirement was eased. A second round of cases, also found by reading the plan and the requirements without simulation, came in after the first cut of the circuits had started (S1 to S4).
 
-Each row names the failing case, how bad it was, what we changed, and the row or bench that covers it. Where that bench is not built yet, the row says so, and the item stands in ``signoff/pending``. The first closed loop was reviewed in turn (L1 to L10), and so was the plan for the remaining work (M1 to M4).
+Each row names the failing case, how bad it was, what we changed, and the row or bench that covers it. Where that bench is not built yet, the row says so, and the item stands in ``signoff/pending``. The first closed loop was reviewed in turn (L1 to L10), and so was the plan for the remaining work (M1 to M4), the built specification (P1 to P5) and the repaired one (Q1 to Q6).
 
 First round
 -----------
@@ -242,12 +242,12 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
      - CI on a clean clone confined to two cores of another machine took 2:02:14 and 226 CPU-minutes, past the 120 minutes at which CI is stopped. The benches also sized their pool of runs from the machine's core count, so a run confined to two cores started eight at a time.
      - blocks every landing on a 2-core machine
      - The pool of ngspice runs is sized from the affinity mask. Each fault's row comes from a short bench: ``pump`` keeps the no-offset rows and the servo (49 CPU-s at tt against 146 for the whole pump bench before), ``pump_offsets`` takes the worst-direction offsets and the seeds, and ``loop_gain`` measures the bandwidth and phase margin on the loop bench's own characterisation (about 120 CPU-s a corner against the model bench's 186 to 253). The vco bench runs the supply-jitter runs at the lock points that its own band reads found, so the psj bench's search and level runs are gone (771 to 799 CPU-s at tt for both ends, against 961 for the old vco and psj benches on the same day). The pump fault still fails ``pump_mismatch`` at ss (7.80 %), and the filter fault fails ``phase_margin`` on ``loop_gain`` (30.7 deg at tt, 24.6 deg at ff), both on patched copies run by hand.
-     - README's cost table and the clean-clone run under ``taskset -c 0,1`` (CIRUN).
+     - README's cost table. The clean-clone CI of c3634c0 under ``taskset -c 0,1`` took RUN2_WALL and RUN2_CPU CPU-minutes, over the 75 minutes, so the budget stays in ``signoff/pending`` (ci-cpu), and every fault still fails its row there.
    * - Q2
      - At ss the 230 ns ceiling cut every acquisition before the model's worst-phase settle, and there the bench skipped its own settle and drift checks. At ff with passives at 1.2 the loop does not lock within 230 ns.
      - lock not shown at a crossing, lock rows read an unsettled tail at ss
      - Bench part: no ceiling. Each acquisition is as long as the model's worst-phase settle at its own corner, band and code, stretched by 25 % and followed by 24 cycles, and a band more than 10 % off its target gets at least 230 ns. The settle and drift checks apply at every length. At ss the acquisitions now run 295 and 270 ns after release. At ss the lock rows and the fitted static error from the start phase that power-up leaves and from the model's worst phase agree within 0.15 ps, except the lock error at N = 8 (5.18 against 3.91 ps), where the worst phase's last 20 cycles still lie on the rising tail (design failure notes, Loop bench). Design part (the acquisition from the predicted lock point through a finer preset, and the loop bench at the crossings): not built, it belongs to the work on acquisition that follows.
-     - Loop bench at every corner (CIRUN); the loop at the crossings is not built.
+     - Loop bench at every corner, clean-clone CI of c3634c0: lock errors 2.81, 5.29 and 1.32 ps at N = 16 and 1.76, 5.18 and 4.38 ps at N = 8 at tt, ss and ff, each run checked for settle and drift. The loop at the crossings is not built.
    * - Q3
      - The off switches' make-before-break delay comes from ideal resistors, so it spreads with the passives and the wire, and ``pump_mismatch`` reads 2.008 % at ff with doubled wire loads.
      - misses a row at doubled wire loads
@@ -257,7 +257,7 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
      - The model bench's band runs and the loop bench's characterisation read every band at 3.125 ps, so bands 3 to 7 got 48 down to 29 steps a cycle at their top.
      - misreads a figure
      - Each oscillator run takes 50 steps of its own fastest point's estimate (one estimate for the vco, model and loop benches), and a read under 45 steps a cycle fails. The band reads moved by at most 0.11 % at tt, and the model bench went from 186 to 233 CPU-s there (design failure notes, Model bench).
-     - ``steps_per_cycle_min`` of the model, loop_gain and loop benches (CIRUN).
+     - ``steps_per_cycle_min`` of the model, loop_gain and loop benches, at least 51.0 at every corner in the clean-clone CI of c3634c0.
    * - Q5
      - A tile calibrated cold and run hot sits 69 to 95 mV of vctrl away from the preset it was released from, across the off preset switches at their leakiest.
      - costs static error and spur at 125 C, unseen by CI

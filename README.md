@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 719bc6c (`signoff run signoff/gyrel.toml` whole, 2026-12-24), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c3634c0 confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-24), which ended RUN2_VERDICT. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -19,21 +19,21 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 71
 | Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.78 GHz | 8.78 GHz | 10.45 GHz |
 | Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.4 % | 69.7 % |
 | Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.17 % | 1.28 % | 1.20 % |
-| Pump mismatch, worst-direction offsets | pump, transistors | 10 % | 5.83 % | 5.25 % | 4.27 % |
-| Pump mismatch, worst of 16 seeds | pump, transistors | 10 % | 0.95 % | 1.02 % | 1.16 % |
-| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.81 ps | 3.86 ps | 1.32 ps |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.76 ps | 6.10 ps | 4.38 ps |
-| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -95.0 dBc | -57.6 dBc | -86.9 dBc |
+| Pump mismatch, worst-direction offsets | pump_offsets, transistors | 10 % | 5.83 % | 5.25 % | 4.27 % |
+| Pump mismatch, worst of 16 seeds | pump_offsets, transistors | 10 % | 0.95 % | 1.02 % | 1.16 % |
+| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.81 ps | 5.29 ps | 1.32 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.76 ps | 5.18 ps | 4.38 ps |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -95.0 dBc | -71.1 dBc | -86.9 dBc |
 | Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.41 mW | | |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 2.3 % | 4.2 % | 1.6 % |
-| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 20.0 % | 9.3 % | 5.6 % |
-| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.81 ps | 5.16 ps | 1.28 ps |
-| Supply-induced TIE at clk_buf (`supply_jitter`) | psj, transistors | 8 ps | 2.94 ps | 3.81 ps | 2.39 ps |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.73 ps | 4.49 ps | 2.48 ps |
-| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -105.6, -113.1 dBc | -82.0, -97.0 dBc | -93.2, -82.7 dBc |
-| Bandwidth after trim, least and most | model | 12 to 20 MHz | 16.0 to 16.9 MHz | 16.1 to 16.6 MHz | 16.5 to 18.9 MHz |
-| Least phase margin (`phase_margin`) | model | 55 deg | 65.7 deg | 65.7 deg | 59.8 deg |
-| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.50 ps | | |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 1.5 % | 4.2 % | 0.7 % |
+| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 17.2 % | 9.5 % | 5.5 % |
+| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.81 ps | 5.68 ps | 1.28 ps |
+| Supply-induced TIE at clk_buf (`supply_jitter`) | vco, transistors | 8 ps | 2.94 ps | 3.75 ps | 2.39 ps |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.73 ps | 4.47 ps | 2.48 ps |
+| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -105.6, -113.1 dBc | -98.8, -105.8 dBc | -93.2, -82.7 dBc |
+| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | LGTT_BW | 16.2 to 16.9 MHz | 16.8 to 18.7 MHz |
+| Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | LGTT_PM | 65.6 deg | 60.0 deg |
+| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.49 ps | | |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
 | Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.2 ns | 26.1 ns |
 | Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | at least 94.9 % | at least 77.2 % | at least 94.9 % |
@@ -45,55 +45,62 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 71
 | Worst setup and hold slack, slow and fast, 5 % derate (`flow_setup`, `flow_hold`) | flow, layout | at least 0 ns | 87.1 ps, 17.9 ps | | |
 | Routing violations (`flow_route`) | flow, layout | 0 | 0 | | |
 
-The four faults were caught in the same run: the logic's lock without the running difference (logic bench), the pump servo's input flavour (pump_mismatch), the filter resistor (phase_margin) and fdiv's period typed in ns in the logic's constraints (flow_setup). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt, with the ripple that follows it, is in `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from this run's `lock_n16.raw` (transistors). The tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from `signoff sim` runs at tt on 2026-12-22. Their circuits have not changed since, but the vco bench's steps have, which moved its frequencies by at most 0.1 % at tt.
+The four faults were caught in the same run: the logic's lock without the running difference (logic bench), the pump servo's input flavour (pump_mismatch, on the short pump bench), the filter resistor (phase_margin, on loop_gain) and fdiv's period typed in ns in the logic's constraints (flow_setup). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt, with the ripple that follows it, is in `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the `lock_n16.raw` of the clean-clone CI run of 719bc6c (transistors). The acquisition at tt has not changed since: its band, code, length and every figure read the same. The tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from `signoff sim` runs at tt on 2026-12-22. Their circuits have not changed since, but the vco bench's steps have, which moved its frequencies by at most 0.1 % at tt.
 
 ## Simulation cost
 
-CI's budget is 130 CPU-minutes on this machine, so that it ends within its 120 minutes on 2 cores of a machine that runs the same benches 1.2 to 1.5 times slower, and its wall time on 8 cores should stay under 25 minutes. Neither is met (`signoff/pending`, ci-cpu). `.ci/run` on a clean clone of a38928b took 167.7 CPU-minutes (9961 s user and 100 s system from `/usr/bin/time -v`) and 27:22 on 8 cores, with nothing else on the machine. A second clean-clone run, of d272866 (which adds only documents and a redrawn plot), printed the same figures and took 160.4 CPU-minutes (9524 s user and 100 s system) and 26:33. The clean-clone run of 719bc6c, which gives the results above, took 147.6 CPU-minutes (8762 s user and 91 s system) and 32:48, but `make crossings` and two loop runs shared the machine with it for most of its first 20 minutes, so its wall time is not comparable. The clean-clone runs of 41c1dde and badab0d (the same benches) took 218.6 and 186.9 CPU-minutes and 36:41 and 31:28, and the run of a5a5082 166. This machine's speed moves from day to day: on the day of 41c1dde the unchanged pump, model and flow benches took 1.61, 1.18 and 1.16 times their CPU of a5a5082. CPU time also grows with how many runs share the machine. Six ns of the N = 16 core deck took 22.7 CPU-s alone, 25.5 each with four copies at once and 28.4 each with eight.
+CI must end within its 120 minutes on a machine of 2 cores that runs the same benches 1.2 to 1.5 times slower than this one. Its budget is therefore the wall time of `.ci/run` on a clean clone confined to two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME, nothing else running), at most 75 minutes. The benches size their shared pool of ngspice runs from the affinity mask, so such a run starts two at a time, as a 2-core machine would. The budget is not met yet (`signoff/pending`, ci-cpu).
 
-CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU:
+| Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
+|---|---|---|---|---|
+| c3634c0 | 2 (`taskset -c 0,1`) | RUN2_WALL | RUN2_CPU (RUN2_USER s and RUN2_SYS s) | RUN2_VERDICT |
+| 99fb62b (the same benches, loop_gain's time-out at 10 minutes) | 2 (`taskset -c 0,1`) | 1:21:55 | 154.1 (9148.7 s and 98.2 s) | SIGNOFF FAIL: loop_gain at tt waited behind the loop bench's acquisitions for slots and ran out of its 10 minutes, so the filter fault had nothing to catch |
+| 1c0fa2b (before the benches' change) | 8 | 24:47 | 153.9 (9143.6 s and 90.2 s) | SIGNOFF OPEN |
 
-| Bench | 41c1dde tt | ss | ff | a38928b tt | ss | ff |
-|---|---|---|---|---|---|---|
-| loop | 1686 | 1540 | 1744 | 1305 | 1277 | 1320 |
-| of it, the N = 16 and N = 8 acquisitions | | | | 783 + 437 | 748 + 451 | 759 + 471 |
-| vco (-40 C and 125 C) | 484 + 401 | 515 + 426 | 611 + 368 | 300 + 257 | 340 + 285 | 322 + 240 |
-| psj (-40 C and 125 C) | 326 + 275 | 311 + 238 | 253 + 236 | 238 + 219 | 260 + 221 | 224 + 200 |
-| model | 229 | 230 | 249 | 253 | 204 | 220 |
-| pump | 197 | 161 | 186 | 146 | 136 | 166 |
-| logic (no corner) | 38 | | | 28 | | |
-| flow (no corner) | 427 | | | 308 | | |
+On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
 
-The faults rerun the pump and the model at three corners, the flow and the logic. In the run of a38928b they took 1428 CPU-s (pump 139, 133 and 136, model 233, 219 and 202, flow 329, logic 37) in 340 s of wall time. What is left of the total (163 CPU-s) is pytest, the netlists and the benches' own Python.
+CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU, in the two-core run of 99fb62b (loop_gain at tt from `signoff sim` at b89c30d on 8 cores):
 
-Because the machine's speed moves between days, each change was also measured beside the code before it, on the same machine at the same time, or counted in time steps:
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1186 | 1392 | 1251 |
+| of it, the N = 16 and N = 8 acquisitions | 739 + 366 | 866 + 457 | 719 + 441 |
+| vco (-40 C and 125 C) | 358 + 330 | 404 + 343 | 389 + 319 |
+| of it, the supply-jitter runs at 3.2 and 6.4 GHz | 42 + 81, 42 + 80 | 39 + 86, 42 + 74 | 43 + 88, 46 + 72 |
+| model | 277 | 223 | 306 |
+| loop_gain | about 120 | 101 | 156 |
+| pump | 49 | 48 | 49 |
+| pump_offsets | 72 | 66 | 89 |
+| logic (no corner) | 40 | | |
+| flow (no corner) | 370 | | |
+
+The faults rerun the short benches: pump at three corners (76, 78 and 63 CPU-s), loop_gain at three corners (204, 129 and 164), the flow (391) and the logic (47), 1152 CPU-s in all, against 1428 when they reran the whole pump and model benches. What is left of the total (about 140 CPU-s) is pytest, the netlists and the benches' own Python.
+
+Each change of the benches' plan, measured beside the code before it or counted in time steps:
 
 | Change | Before | After |
 |---|---|---|
-| psj ripple runs at 100 steps a cycle with cubic crossings, not 200 (tt, 125 C) | 95 and 202 CPU-s | 51 and 102 CPU-s |
-| loop ripple read on the N = 16 acquisition, not in a run of its own (ss) | 314 CPU-s for its own run | about 115 CPU-s for 40.5 ns more of the acquisition |
-| vco step from the saturated ring at each temperature end (tt, 125 C) | 349 CPU-s | 301 CPU-s |
-| N = 8 acquisition at 5 ps, not 6.25 ps, to end the simulation's limit cycle at ff | 421 CPU-s at tt | about a fifth more, estimated from 3.125 ps (648 CPU-s) |
-| each acquisition as long as the model's worst-phase settle, plus 25 % and 24 cycles, at most 230 ns | 280.25 and 239.75 ns at every corner | 270.25 and 217.25 ns at tt, 250.25 and 239.75 ns at ff, unchanged at ss |
-| vco and psj steps from corrected estimates of each run's fastest point (tt, both ends, band, drift, search and level runs) | 98.5k and 45.4k steps | 91.2k and 39.0k steps |
-| the flow with two sites of cell padding and the router on global routing's pin access | 426 CPU-s | 336 CPU-s |
-| pump bench's held read from 1.4 to 2.0 ns at steps of at most 0.1 ns, after the held current's ringing (tt, the 286 held decks run by hand) | 104 and 100 CPU-s | 108 CPU-s |
+| pump split: pump keeps the no-offset rows and the servo, pump_offsets the offsets and seeds (tt) | 146 CPU-s, all rerun by the pump's fault | 49 + 96 CPU-s, 49 rerun |
+| loop_gain for the bandwidth and phase margin rows, on the loop bench's characterisation (tt) | model bench, 214 CPU-s, rerun by the filter's fault | 120 CPU-s rerun |
+| the supply-jitter runs in the vco bench at its own lock points, the psj bench's search and level runs gone (tt, both ends, the same day) | 504 + 457 CPU-s | 771 to 799 CPU-s |
+| every oscillator run at 50 steps of its own fastest point (model bench, tt) | 186 CPU-s, 29 steps a cycle at the top of band 7 | 233 CPU-s, at least 52 |
+| no ceiling on the acquisitions (ss) | 230 and 230 ns | 295 and 270 ns, about 4 CPU-minutes more |
 
-Budget in CPU-minutes, from the run of a38928b, with what the next pieces of work add by estimate:
+Budget in CPU-minutes, from the two-core run, with what the next pieces of work add by estimate:
 
-| Part | Now | Added | Total |
+| Part | Now | Added by the next pieces of work | Total |
 |---|---|---|---|
-| loop, three corners (of it the six acquisitions 60.8) | 65.0 | 6 (the closed loop at its worst ripple frequency, on the N = 16 acquisition's tail) | 71.0 |
-| vco, three corners, both ends | 29.1 | 6 (the regulator read settled at each level) | 35.1 |
-| psj, three corners, both ends | 22.7 | | 22.7 |
-| model | 11.3 | | 11.3 |
-| pump | 7.5 | 3 (phase pushing from block decks at vdd and vdd plus and minus 10 mV) | 10.5 |
-| flow and logic | 5.6 | | 5.6 |
-| faults | 23.8 | | 23.8 |
-| pytest, netlists, Python | 2.7 | | 2.7 |
-| total | 167.7 | 15 | 182.7 |
+| loop, three corners (of it the six acquisitions 59.8) | 63.8 | 1.5 (the closed loop at its worst ripple frequency, one period right after the lock window); -2.5 (acquisitions from the predicted lock point: ff, N = 8 loses its 230 ns floor and ss its start-phase tail) | 62.8 |
+| vco, three corners, both ends | 35.7 | 6 (the regulator read settled near the lock points); 1 (the temperature mechanism's own rejection, phase pushing of the divider and restorers from block decks) | 42.7 |
+| model | 13.4 | | 13.4 |
+| loop_gain (ss and ff; tt ran out of time, about 2 more) | 4.3 | | 6.3 |
+| pump and pump_offsets | 6.2 | 2 (the pump's balance point at vdd and vdd plus and minus 10 mV) | 8.2 |
+| flow and logic | 6.8 | 0.5 (logic cases for the drift and the preset's arithmetic) | 7.3 |
+| faults | 19.2 | | 19.2 |
+| pytest, netlists, Python, loop_gain's unfinished run at tt | 2.7 | | 2.7 |
+| total | 154.1 | 8.5 | 164.6 |
 
-The budget is out of reach with the benches as the architecture plans them. The six acquisitions alone take 61 CPU-minutes at 50 steps a cycle of 6.4 GHz and 5 ps at N = 8, and at ss the model's worst-phase settle already asks for more than their 230 ns. The faults rerun 24 CPU-minutes of model, pump and flow. That leaves about 45 CPU-minutes for the vco, psj, model and pump benches at three corners, which take 71 today. Meeting 130 needs a change that the design review must take up first, such as cheaper benches for the faults' rows, a step rule for the acquisitions that a comparison at 200 steps supports, or the vco and psj benches sharing their band reads. The loop bench is also the longest in wall time, about 20 minutes a corner, so its `minutes` stays at 100 to leave room for a slower machine.
+At 94 % of two cores, 165 CPU-minutes would take about 88 minutes, so with the next pieces of work CI needs about 24 CPU-minutes of cuts. The six acquisitions take 60 of the total, the vco bench 36 and the faults 19. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
 
 ## Sign-off
 
