@@ -242,7 +242,7 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
      - CI on a clean clone confined to two cores of another machine took 2:02:14 and 226 CPU-minutes, past the 120 minutes at which CI is stopped. The benches also sized their pool of runs from the machine's core count, so a run confined to two cores started eight at a time.
      - blocks every landing on a 2-core machine
      - The pool of ngspice runs is sized from the affinity mask. Each fault's row comes from a short bench: ``pump`` keeps the no-offset rows and the servo (49 CPU-s at tt against 146 for the whole pump bench before), ``pump_offsets`` takes the worst-direction offsets and the seeds, and ``loop_gain`` measures the bandwidth and phase margin on the loop bench's own characterisation (about 120 CPU-s a corner against the model bench's 186 to 253). The vco bench runs the supply-jitter runs at the lock points that its own band reads found, so the psj bench's search and level runs are gone (771 to 799 CPU-s at tt for both ends, against 961 for the old vco and psj benches on the same day). The pump fault still fails ``pump_mismatch`` at ss (7.80 %), and the filter fault fails ``phase_margin`` on ``loop_gain`` (30.7 deg at tt, 24.6 deg at ff), both on patched copies run by hand.
-     - README's cost table. The clean-clone CI of c3634c0 under ``taskset -c 0,1`` took RUN2_WALL and RUN2_CPU CPU-minutes, over the 75 minutes, so the budget stays in ``signoff/pending`` (ci-cpu), and every fault still fails its row there.
+     - README's cost table. The clean-clone CI of c3634c0 under ``taskset -c 0,1`` took 1:36:16 and 183.0 CPU-minutes, over the 75 minutes, so the budget stays in ``signoff/pending`` (ci-cpu), and every fault still fails its row there.
    * - Q2
      - At ss the 230 ns ceiling cut every acquisition before the model's worst-phase settle, and there the bench skipped its own settle and drift checks. At ff with passives at 1.2 the loop does not lock within 230 ns.
      - lock not shown at a crossing, lock rows read an unsettled tail at ss

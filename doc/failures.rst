@@ -1661,6 +1661,6 @@ CI over its budget of 130 CPU-minutes
 CI on two cores over 75 minutes
    The budget is now the wall time of a clean-clone CI run confined to two cores (``taskset -c 0,1``), at most 75 minutes on this machine. The fourth round of cuts followed the plan's change. The benches size their pool of ngspice runs from the affinity mask. The pump's fault reruns a short pump bench (49 CPU-s at tt against 146), since the offsets and seeds moved to pump_offsets. The filter's fault reruns loop_gain (about 120 CPU-s against the model bench's 214), which runs the loop bench's own characterisation at every ratio. The vco bench runs the supply-jitter runs at the lock points that its own band reads found, so the psj bench's search and level runs went (771 to 799 CPU-s at tt for both ends, against 961 for the two benches on the same day). Every oscillator run now takes 50 steps of its own fastest point, which made the model bench dearer (186 to 233 CPU-s at tt), and the acquisitions at ss run 295 and 270 ns without a ceiling (about 4 CPU-minutes more).
 
-   The two-core run of 99fb62b took 1:21:55 and 154.1 CPU-minutes (9148.7 s user and 98.2 s system), 94 % of two cores, and ended SIGNOFF FAIL. loop_gain at tt waited for slots behind the loop bench's acquisitions and ran out of its 10 minutes, so the filter fault, with its row failing without the fault too, had nothing to catch. Every bench but logic and flow now gets 60 minutes. The run of c3634c0, with that change only, took RUN2_WALL and RUN2_CPU CPU-minutes (RUN2_VERDICT).
+   The two-core run of 99fb62b took 1:21:55 and 154.1 CPU-minutes (9148.7 s user and 98.2 s system), 94 % of two cores, and ended SIGNOFF FAIL. loop_gain at tt waited for slots behind the loop bench's acquisitions and ran out of its 10 minutes, so the filter fault, with its row failing without the fault too, had nothing to catch. Every bench but logic and flow now gets 60 minutes. The run of c3634c0, with that change only, took 1:36:16 and 183.0 CPU-minutes (SIGNOFF OPEN with every failure on the pending list).
 
    Because two cores stay busy throughout, the wall time follows the CPU total, and 75 minutes needs about 141 CPU-minutes. The six acquisitions take 60, the vco bench 36, the faults 19 and the model bench 13. The cuts left that keep every row each lose a figure or a check: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period right after the lock window (about 2.5). Together they reach about 145, still over. We left the budget pending.

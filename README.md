@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c3634c0 confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-24), which ended RUN2_VERDICT. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c3634c0 confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-24), which ended SIGNOFF OPEN with every failure on the pending list. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit c3
 | Supply-induced TIE at clk_buf (`supply_jitter`) | vco, transistors | 8 ps | 2.94 ps | 3.75 ps | 2.39 ps |
 | Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 3.73 ps | 4.47 ps | 2.48 ps |
 | Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -105.6, -113.1 dBc | -98.8, -105.8 dBc | -93.2, -82.7 dBc |
-| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | LGTT_BW | 16.2 to 16.9 MHz | 16.8 to 18.7 MHz |
-| Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | LGTT_PM | 65.6 deg | 60.0 deg |
+| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.3 to 17.5 MHz | 16.2 to 16.9 MHz | 16.8 to 18.7 MHz |
+| Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 65.7 deg | 65.6 deg | 60.0 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 3.49 ps | | |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
 | Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.2 ns | 26.1 ns |
@@ -53,11 +53,11 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
-| c3634c0 | 2 (`taskset -c 0,1`) | RUN2_WALL | RUN2_CPU (RUN2_USER s and RUN2_SYS s) | RUN2_VERDICT |
+| c3634c0 | 2 (`taskset -c 0,1`) | 1:36:16 | 183.0 (10874.0 s and 103.4 s) | SIGNOFF OPEN with every failure on the pending list |
 | 99fb62b (the same benches, loop_gain's time-out at 10 minutes) | 2 (`taskset -c 0,1`) | 1:21:55 | 154.1 (9148.7 s and 98.2 s) | SIGNOFF FAIL: loop_gain at tt waited behind the loop bench's acquisitions for slots and ran out of its 10 minutes, so the filter fault had nothing to catch |
 | 1c0fa2b (before the benches' change) | 8 | 24:47 | 153.9 (9143.6 s and 90.2 s) | SIGNOFF OPEN |
 
-On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
+The run of c3634c0 ran the same decks as that of 99fb62b a few hours later, and every bench took 1.2 to 1.4 times the CPU (loop at tt 1536 against 1186 CPU-s, vco at tt, -40 C 477 against 358), so the machine's speed moved between the two, as it has from day to day before. The bench tables below give the faster run, 99fb62b, where each bench ran to its end except loop_gain at tt. On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
 
 CPU seconds of each bench's ngspice runs, from the benches' own records (`cpu_s`), and the flow's own CPU, in the two-core run of 99fb62b (loop_gain at tt from `signoff sim` at b89c30d on 8 cores):
 
