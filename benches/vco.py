@@ -41,13 +41,16 @@ RIPPLE_HZ = 100e6
 # Two periods of the ripple after the start has settled: the steady state repeats each period, and the
 # second shows that it does.
 RIPPLE_PERIODS = 2
-# The TIE here is deterministic, so the ripple runs take 100 steps a cycle instead of the 200 for random
-# jitter, and read crossings from a cubic through four samples. At tt, at both lock points and both
-# temperature ends, this reads within 0.01 ps of 200 steps at clk_buf and 0.05 ps at clkout. At 50 steps
-# clk_buf at 3.2 GHz, -40 C read 0.15 ps high and clkout 0.79 ps high. There the 13 to 24 ps edges span
-# two to four steps of 6.25 ps, and the integration error moves each edge by an amount that depends on
-# where it falls between steps.
-RIPPLE_STEPS_PER_CYCLE = 100
+# The TIE here is deterministic, so the ripple runs read crossings from a cubic through four samples
+# instead of taking the 200 steps a cycle of random jitter. The 3.2 GHz runs take 100 steps a cycle:
+# at tt, at both lock points and both temperature ends, that reads within 0.01 ps of 200 steps at
+# clk_buf and 0.05 ps at clkout, while at 50 steps clk_buf at 3.2 GHz, -40 C read 0.15 ps high and
+# clkout 0.79 ps high. There the 13 to 24 ps edges span two to four steps of 6.25 ps, and the
+# integration error moves each edge by an amount that depends on where it falls between steps. The
+# 6.4 GHz runs take 50 steps a cycle: against 200 at tt, clk_buf read 1.962 against 1.988 ps at -40 C
+# and 2.927 against 2.937 ps at 125 C, clkout 2.201 against 2.285 ps and 3.057 against 3.041 ps (the
+# bench's decks of the CI run of c3634c0 at both steps, transistors), all within 0.1 ps.
+RIPPLE_STEPS_PER_CYCLE = {3.2e9: 100, 6.4e9: 50}
 # The run starts from an operating point with the ring stopped, and vreg settles for several ns after
 # the ring starts. Read from 3 ns over three periods, the TIE at tt, 125 C, 6.4 GHz was 6.31 ps, of
 # which the 100 MHz part was 2.9 ps: from 8 ns it reads 2.93 ps over two periods and 2.89 ps from 13 ns.
@@ -385,7 +388,7 @@ def ripple_run(setup, name, band, vctrl, target):
     tstop = RIPPLE_SETTLE_NS * 1e-9 + RIPPLE_PERIODS / RIPPLE_HZ + 0.2e-9
     lines = circuit(setup, name, band, f"{vctrl:.6g}", supply=supply)
     lines += [f".ic v({node})={volts:.6g}" for node, volts in start_point(setup, f"{name}_op", band, vctrl).items()]
-    lines += [transient(1 / (RIPPLE_STEPS_PER_CYCLE * target), tstop), ".save v(clk_buf) v(clkout) v(vreg) v(vdd)",
+    lines += [transient(1 / (RIPPLE_STEPS_PER_CYCLE[target] * target), tstop), ".save v(clk_buf) v(clkout) v(vreg) v(vdd)",
               ".end"]
     return start(setup, name, "\n".join(lines) + "\n"), tstop
 
@@ -449,7 +452,7 @@ def ripple_figures(results, locks):
         figures[f"vreg_ripple_{name}_db"] = result["rejection_db"]
     figures["tie_pp_ps"] = max(result["clk_buf"] for result in results.values()) * 1e12
     figures["tie_pp_clkout_ps"] = max(result["clkout"] for result in results.values()) * 1e12
-    figures["ripple_steps_per_cycle_min"] = min(RIPPLE_STEPS_PER_CYCLE * target / result["frequency"]
+    figures["ripple_steps_per_cycle_min"] = min(RIPPLE_STEPS_PER_CYCLE[target] * target / result["frequency"]
                                                 for target, result in results.items())
     return figures
 

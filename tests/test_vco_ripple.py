@@ -13,7 +13,7 @@ from gyrel import edges  # noqa: E402
 
 VDD = 0.7
 RING_HZ = 6.4e9
-STEP = 1 / (vco.RIPPLE_STEPS_PER_CYCLE * RING_HZ)
+STEP = 1 / (vco.RIPPLE_STEPS_PER_CYCLE[RING_HZ] * RING_HZ)
 
 
 class Plot:
@@ -57,7 +57,7 @@ def sharp_plot(tie_amplitude, frequency):
     the ring's buffers give, crossing vdd/2 below the middle of each edge, and moved by tie_amplitude
     at 100 MHz."""
     tstop = vco.RIPPLE_SETTLE_NS * 1e-9 + vco.RIPPLE_PERIODS / vco.RIPPLE_HZ + 0.2e-9
-    time = np.arange(0.0, tstop, 1 / (vco.RIPPLE_STEPS_PER_CYCLE * 3.2e9))
+    time = np.arange(0.0, tstop, 1 / (vco.RIPPLE_STEPS_PER_CYCLE[3.2e9] * 3.2e9))
     tone = np.sin(2 * np.pi * vco.RIPPLE_HZ * time)
     sharpness = 2.2 / (2 * np.pi * frequency * 13e-12)
     clock = VDD / 2 * (1.3 + np.tanh(sharpness * np.sin(2 * np.pi * frequency * (time + tie_amplitude * tone))))
@@ -181,8 +181,8 @@ def test_figures_take_the_worse_lock_point_at_each_output(order):
     assert figures["s_6g4_per_v"] == 2.6
     assert figures["ripple_vctrl_3g2_mv"] == pytest.approx(334.1)
     assert figures["vreg_ripple_6g4_db"] == -35.0
-    # the faster ring has the fewer steps a cycle
-    assert figures["ripple_steps_per_cycle_min"] == pytest.approx(100 * 6.4 / 6.48)
+    # the run with the fewest steps a cycle: 50 at 6.4 GHz, read on a ring at 6.48 GHz
+    assert figures["ripple_steps_per_cycle_min"] == pytest.approx(50 * 6.4 / 6.48)
 
 
 def test_figures_without_a_lock_fail():
