@@ -86,21 +86,21 @@ Each change of the benches' plan, measured beside the code before it or counted 
 | every oscillator run at 50 steps of its own fastest point (model bench, tt) | 186 CPU-s, 29 steps a cycle at the top of band 7 | 233 CPU-s, at least 52 |
 | no ceiling on the acquisitions (ss) | 230 and 230 ns | 295 and 270 ns, about 4 CPU-minutes more |
 
-Budget in CPU-minutes, from the two-core run, with what the next pieces of work add by estimate:
+Budget in CPU-minutes, from the two-core run, with what the next pieces of work add by estimate. The lock across temperature lowers the search preset and reads the regulator settled; the acquisition from the predicted lock point and the supply paths follow it.
 
-| Part | Now | Added by the next pieces of work | Total |
-|---|---|---|---|
-| loop, three corners (of it the six acquisitions 59.8) | 63.8 | 1.5 (the closed loop at its worst ripple frequency, one period right after the lock window); -2.5 (acquisitions from the predicted lock point: ff, N = 8 loses its 230 ns floor and ss its start-phase tail) | 62.8 |
-| vco, three corners, both ends | 35.7 | 6 (the regulator read settled near the lock points); 1 (the temperature mechanism's own rejection, phase pushing of the divider and restorers from block decks) | 42.7 |
-| model | 13.4 | | 13.4 |
-| loop_gain (ss and ff; tt ran out of time, about 2 more) | 4.3 | | 6.3 |
-| pump and pump_offsets | 6.2 | 2 (the pump's balance point at vdd and vdd plus and minus 10 mV) | 8.2 |
-| flow and logic | 6.8 | 0.5 (logic cases for the drift and the preset's arithmetic) | 7.3 |
-| faults | 19.2 | | 19.2 |
-| pytest, netlists, Python, loop_gain's unfinished run at tt | 2.7 | | 2.7 |
-| total | 154.1 | 8.5 | 164.6 |
+| Part | Now | Lock across temperature | Acquisition from the predicted lock point, supply paths | Total |
+|---|---|---|---|---|
+| loop, three corners (of it the six acquisitions 59.8) | 63.8 | 4 (acquisitions from the lower preset: the model's worst settle at ss, N = 16 rises from 181 to 224 ns with a pull-in of -14 %, at tt, N = 8 from 119 to 136 ns) | 1.5 (the closed loop at its worst ripple frequency, one period right after the lock window); -6.5 (the predicted preset removes the pull-in again, and ff, N = 8 its 230 ns floor) | 62.8 |
+| vco, three corners, both ends | 35.7 | 9 (vreg read settled over each picked band's lock span at both ends, about 90 CPU-s a run); -3.3 (the 6.4 GHz supply-jitter runs at 50 steps a cycle, measured) | 1 (the temperature run's rejection, phase pushing of the divider and restorers from block decks) | 42.4 |
+| model | 13.4 | | | 13.4 |
+| loop_gain (ss and ff; tt ran out of time, about 2 more) | 4.3 | | | 6.3 |
+| pump and pump_offsets | 6.2 | | 2 (the pump's balance point at vdd and vdd plus and minus 10 mV) | 8.2 |
+| flow and logic | 6.8 | 0.3 (the logic bench's drift case) | 0.2 (the preset's arithmetic) | 7.3 |
+| faults | 19.2 | | | 19.2 |
+| pytest, netlists, Python, loop_gain's unfinished run at tt | 2.7 | | | 2.7 |
+| total | 154.1 | 10.0 | -1.8 | 162.3 |
 
-At 94 % of two cores, 165 CPU-minutes would take about 88 minutes, so with the next pieces of work CI needs about 24 CPU-minutes of cuts. The six acquisitions take 60 of the total, the vco bench 36 and the faults 19. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
+At 94 % of two cores, 162 CPU-minutes would take about 86 minutes, so with the next pieces of work CI needs about 21 CPU-minutes of cuts. The six acquisitions take 60 of the total, the vco bench 36 and the faults 19. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
 
 ## Sign-off
 
