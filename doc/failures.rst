@@ -1664,3 +1664,5 @@ CI on two cores over 75 minutes
    The two-core run of 99fb62b took 1:21:55 and 154.1 CPU-minutes (9148.7 s user and 98.2 s system), 94 % of two cores, and ended SIGNOFF FAIL. loop_gain at tt waited for slots behind the loop bench's acquisitions and ran out of its 10 minutes, so the filter fault, with its row failing without the fault too, had nothing to catch. Every bench but logic and flow now gets 60 minutes. The run of c3634c0, with that change only, took 1:36:16 and 183.0 CPU-minutes (SIGNOFF OPEN with every failure on the pending list).
 
    Because two cores stay busy throughout, the wall time follows the CPU total, and 75 minutes needs about 141 CPU-minutes. The six acquisitions take 60, the vco bench 36, the faults 19 and the model bench 13. The cuts left that keep every row each lose a figure or a check: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period right after the lock window (about 2.5). Together they reach about 145, still over. We left the budget pending.
+
+   A fifth round looked for what the acquisitions and the vco bench could still give without losing a row. KLU in place of ngspice's own sparse solver changed nothing: the first 20 ns of the N = 16 deck at tt took 50.7 CPU-s with SPARSE 1.3 and 52.2 with KLU, because 91 % of the time is the BSIM-CMG devices' load (3.7 Newton iterations a time point, ``.option acct`` over 12 ns). The step of that deck is already the 3.125 ps limit throughout (87800 points in 270 ns). The loop's ripple over two periods instead of three is not open as the TIE is read now, since the fit that takes out the tone's decaying step needs more than two periods of edges (19.8 ns of clk_buf's edges in 20 ns). A release aligned to the reference would cut every worst-phase settle (the model from the lock point with the phases aligned settles at once), but the specification asks for an acquisition with a phase error, so it was not taken. The 6.4 GHz supply-jitter runs of the vco bench now take 50 steps a cycle instead of 100. Against 200 steps at tt clk_buf read 1.962 against 1.988 ps at -40 C and 2.927 against 2.937 ps at 125 C, and clkout 2.201 against 2.285 ps and 3.057 against 3.041 ps (the bench's decks of the CI run of c3634c0 rerun at both steps, transistors), and each 50-step run took 59 to 61 CPU-s against about 100 at 100 steps. That is about 3.3 CPU-minutes a CI run. The 3.2 GHz runs keep 100 steps, since 50 read 0.15 ps high at clk_buf there.
