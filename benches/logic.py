@@ -23,7 +23,7 @@ CORNERS = ["tt", "ss", "ff"]
 CASES = [f"cold_start/corner={corner}" for corner in CORNERS] + [
     "pinned_low", "slip_after_lock", "band_gap", "ratio_change", "acquisition_timeout",
     "trim_rounding", "registers", "dead_ring", "search_table",
-]
+] + [f"temperature_drift/calibrated={end}" for end in ("cold", "hot")]
 RESET_CASE = "reset_unknown_inputs"
 SIMULATION_TIMEOUT_S = 900
 
@@ -183,9 +183,8 @@ def main():
     if "unknown_outputs" in reset_figures:
         print(f"unknown_outputs = {reset_figures['unknown_outputs']}")
     icarus = figures(folder / "icarus")
-    for corner in CORNERS:
-        name = f"cold_start_{corner}_us"
-        if name in icarus:
+    for name in sorted(icarus):
+        if name.startswith(("cold_start_", "drift_")):
             print(f"{name} = {icarus[name]}")
     print(f"lint_warnings = {len(warnings)}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")

@@ -74,3 +74,28 @@ def scaled(parameters, factor):
     frequencies = {band: [f * factor for f in points]
                    for band, points in parameters.band_frequency_hz.items()}
     return replace(parameters, band_frequency_hz=frequencies)
+
+
+class Watch:
+    """The plant with its band, fdiv edges, vctrl and frequency kept each period once keep() is called."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.readings = None
+
+    def keep(self):
+        self.readings = []
+
+    def step(self, controls):
+        edges = self.plant.step(controls)
+        if self.readings is not None:
+            self.readings.append((controls.band, edges, self.plant.vctrl, self.plant.frequency_hz))
+        return edges
+
+    @property
+    def frequency_hz(self):
+        return self.plant.frequency_hz
+
+    @property
+    def vctrl(self):
+        return self.plant.vctrl

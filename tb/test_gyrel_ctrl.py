@@ -7,7 +7,7 @@ import cocotb
 
 from gyrel import rules
 from harness import FREF, STATE, Loop, idle_inputs, microseconds, record_figure
-from sources import BandTable, DeadRing, PumpDisabled, clamped, scaled
+from sources import BandTable, DeadRing, PumpDisabled, Watch, clamped, scaled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -16,6 +16,13 @@ LOCK_TIMEOUT = 4000
 WINDOW = 32
 ACQUIRE_CYCLES = 32 * WINDOW
 TWENTY_MHZ = 20_000_000
+
+# A drift over 4000 reference cycles (10 us) is far slower than the loop and far faster than a tile
+# heats. The phase error it leaves is the loop's tracking error of the frequency ramp, so it scales
+# with the drift's rate and is some hundred times smaller over the milliseconds of a tile.
+DRIFT_SETTLE = 200
+DRIFT_CYCLES = 4000
+DRIFT_HOLD = 400
 
 
 def parameters(corner):
@@ -376,4 +383,57 @@ async def search_table(dut):
             if count != counts[measured]:
                 failures.append(f"band {measured} counted {count}, source gives {counts[measured]}")
     assert not failures, "; ".join(failures)
+    check_shared(loop)
+
+
+# 9. temperature drift after lock at ff
+
+@cocotb.test()
+@cocotb.parametrize(calibrated=["cold", "hot"])
+async def temperature_drift(dut, calibrated):
+    from gyrel.drift import COLD_C, HOT_C, BandDrift, DriftPlant, LinearRamp
+    drift = BandDrift(parameters("ff_cold"), parameters("ff_hot"))
+    first_c, last_c = (COLD_C, HOT_C) if calibrated == "cold" else (HOT_C, COLD_C)
+    loop_plant = DriftPlant(drift, first_c)
+    watch = Watch(loop_plant)
+    loop = await start(dut, watch)
+
+    assert await loop.run_until(lambda: loop.locked, LOCK_TIMEOUT), f"no lock at {first_c:g} C"
+    locked_at = loop.cycle
+    band = loop.controls.band
+    watch.keep()
+    await loop.run_for(DRIFT_SETTLE)
+    vctrl_first = loop_plant.vctrl
+
+    loop_plant.temperature = LinearRamp(first_c, last_c, loop_plant.periods, DRIFT_CYCLES)
+    drift_start = len(watch.readings)
+    await loop.run_for(DRIFT_CYCLES + DRIFT_HOLD)
+    assert loop_plant.temp_c == last_c
+    vctrl_last = loop_plant.vctrl
+
+    # phase error of each fdiv edge against its reference edge
+    period = 1 / FREF
+    errors = [edge if edge < period / 2 else edge - period
+              for _, edges, _, _ in watch.readings[drift_start:] for edge in edges]
+    worst_ps = max(abs(error) for error in errors) * 1e12
+    vctrl = [reading[2] for reading in watch.readings]
+    offsets = [reading[3] / (16 * FREF) - 1 for reading in watch.readings]
+    name = f"drift_{calibrated}"
+    record_figure(f"{name}_band", band)
+    record_figure(f"{name}_vctrl_first_v", round(vctrl_first, 5))
+    record_figure(f"{name}_vctrl_last_v", round(vctrl_last, 5))
+    record_figure(f"{name}_phase_error_ps", round(worst_ps, 3))
+    dut._log.info("%s: band %d, vctrl %.4f V at %g C and %.4f V at %g C (%.4f to %.4f V), worst phase error "
+                  "%.2f ps, frequency %+.3f to %+.3f %%", calibrated, band, vctrl_first, first_c, vctrl_last,
+                  last_c, min(vctrl), max(vctrl), worst_ps, 100 * min(offsets), 100 * max(offsets))
+
+    assert loop.locked and loop.lock_cycles == [locked_at] and not loop.unlock_cycles, \
+        f"locked rose at {loop.lock_cycles} and fell at {loop.unlock_cycles}"
+    assert not loop.entries("PRESET", since=locked_at + 1), "a loss restarted the acquisition"
+    assert await loop.read("status") & 0x20 == 0, "a loss of lock was counted"
+    bands = {reading[0] for reading in watch.readings}
+    assert bands == {band}, f"band moved from {band} to {sorted(bands)}"
+    assert 0.25 <= min(vctrl) and max(vctrl) <= 0.45, f"vctrl ran over {min(vctrl):.4f} to {max(vctrl):.4f} V"
+    assert max(abs(offset) for offset in offsets) * WINDOW < 1, \
+        f"clkout ran {100 * min(offsets):+.3f} to {100 * max(offsets):+.3f} % off 6.4 GHz"
     check_shared(loop)
