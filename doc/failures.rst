@@ -1448,6 +1448,15 @@ Ripple runs held at a lock read before vreg settles
 
    At ss and ff the vco bench at 1a08178 agrees with the psj bench's figures of the CI run of 719bc6c (same circuits, given to 0.01 ps) within 0.07 ps, with every ring within 0.33 % of target, except clkout at 3.2 GHz at ff, 125 C. There it reads 1.628 ps against 1.52. The psj bench at 7b6ff95, run again at ff with ``--at temp=125``, read 1.523 ps with the ring at 3.199 GHz and vctrl at 350.7 mV, against 3.210 GHz and 351.6 mV for the vco bench, and clk_buf agrees within 0.004 ps. The vco bench's deck at 200 steps a cycle reads 1.572 ps at clkout, and the psj bench's read 1.567 and 1.565 ps at 200 steps at dc75c0c and 635b4cc (psj bench notes below), so the 0.105 ps is again the 100-step reading's own error at clkout, 0.056 ps high in one run and 0.044 ps low in the other. The bench's S is 1.2 to 3.1 % over the psj bench's at tt and ff, 125 C (5.105 against 4.952 /V at 3.2 GHz, tt, -40 C). It comes from the local quadratic through points 50 mV apart, where the psj bench had three levels 100 mV apart.
 
+Logic bench
+-----------
+
+Typed-in ff set against the vco bench's bands at -40 C
+   The drift cases were to take ff at -40 C from the typed-in set of the first closed loop. Against the vco bench's tuning reads at ff, -40 C of the clean-clone CI run of c3634c0 (transistors) its bands run 0.1 to 26.5 % fast, least near 0.4 V and most at 0.25 V (15.5 % in band 7 to 26.5 % in band 0), because the set makes each band linear in vctrl. At 0.35 V the two agree within 1.3 to 2.3 %. Both ends of the drift cases are now generated from that run, with vreg, by ``tests/cases/parameters_ff_ends.py``, which prints the difference. The typed-in set stays as it was for the other cases.
+
+Drift cases not selected by their bare name
+   ``benches/logic.py --testcase temperature_drift`` ran no case, and the bench rightly counted the case as not run, because cocotb matches the filter against the whole name of a parametrised case (``temperature_drift/calibrated=cold``). Each case is now selected with its parameter, as the bench's own list names it.
+
 Logic flow
 ----------
 
