@@ -56,6 +56,17 @@ RIPPLE_STEPS_PER_CYCLE = {3.2e9: 100, 6.4e9: 50}
 # which the 100 MHz part was 2.9 ps: from 8 ns it reads 2.93 ps over two periods and 2.89 ps from 13 ns.
 RIPPLE_SETTLE_NS = 8.0
 
+# Settled regulator reads. After a 50 mV vctrl step at 125 C, vreg read in windows of about 1 ns of
+# whole ring periods agreed within 0.1 mV from 9.6 ns on at tt, 14.7 ns at ss and 5.5 ns at ff (band
+# 1 near 0.34 V), and from 8.7 ns at tt in band 6. From the operating point the first level agreed
+# from 5.7 ns on at worst. A slower edge does not help: with the same step over 4 ns the windows
+# agreed only from 12.2 ns (tt) and 17.6 ns (ss) after the ramp began. Each hold is that time, a
+# nanosecond of margin and the two read windows.
+SETTLED_WINDOW_NS = 0.8
+SETTLED_AGREE = 0.1e-3
+FIRST_HOLD_NS = 6.0
+STEP_HOLD_NS = {"tt": 12.2, "ss": 17.3, "ff": 8.1}
+
 AC_POINTS = 40
 AC_START = 1e6
 AC_STOP = 30e9
@@ -144,13 +155,15 @@ def circuit(setup, title, band, vctrl, temperature=None, supply=None):
 DRIVEN = {"vdd", "vctrl", "en", "hold", "presel0", "presel1", "band0", "band1", "band2", "divsel0", "divsel1", "divsel2"}
 
 
-def start_point(setup, name, band, vctrl, temperature=None):
-    """Node voltages of the bias cell and regulator at their operating point, with the ring as a resistor."""
+def start_point(setup, name, band, vctrl, temperature=None, resistance=None):
+    """Node voltages of the bias cell and regulator at their operating point, with the ring as a
+    resistor, by default one that draws the current that the ring is guessed to draw."""
     vreg = 1.25 * vctrl
+    resistance = resistance or vreg / ring_current_guess(band, vreg)
     lines = circuit(setup, name, band, vctrl, temperature)
     ring_side = {"ring_supply", "clk_div", "clk_buf", "clkout", "div2_out", "fdiv", "fdiv_load"}
     lines = [line for line in lines if not ring_side & set(line.split())]
-    lines += [f"rring vreg 0 {vreg / ring_current_guess(band, vreg):.4g}", ".op", ".end"]
+    lines += [f"rring vreg 0 {resistance:.4g}", ".op", ".end"]
     plot = simulate_now(setup, name, "\n".join(lines) + "\n")
     voltages = {}
     for variable in plot.variables:
@@ -457,6 +470,112 @@ def ripple_figures(results, locks):
     return figures
 
 
+# regulation error, read settled
+
+class Hold:
+    def __init__(self, band, vctrl, begin, end, direction, temperature):
+        self.band, self.vctrl, self.begin, self.end = band, vctrl, begin, end
+        self.direction, self.temperature = direction, temperature
+        self.vreg = self.overshoot = self.frequency = self.step = float("nan")
+
+    @property
+    def error(self):
+        return self.vreg - 1.25 * self.vctrl
+
+
+def clamped(vctrl):
+    return min(max(vctrl, LEVELS[0]), LEVELS[-1])
+
+
+def settled_levels(spans, band):
+    """The levels of one band's settled runs here and at the other end. spans holds (band, lock here,
+    lock at the other end) for each target. Here the run holds both ends of each span in the band and
+    the sweep's levels inside it, there the other end's locks."""
+    here, there = set(), set()
+    for picked_band, lock, other_lock in spans:
+        if picked_band != band:
+            continue
+        low, high = sorted((clamped(lock), clamped(other_lock)))
+        here |= {round(low, 4), round(high, 4)} | {level for level in LEVELS if low < level < high}
+        there.add(round(clamped(other_lock), 4))
+    return sorted(here), sorted(there)
+
+
+def step_hold(setup):
+    return max(STEP_HOLD_NS.values()) if setup["name"] not in STEP_HOLD_NS else STEP_HOLD_NS[setup["name"]]
+
+
+def settled_run(setup, name, band, levels, curve, temperature=None):
+    """Start a run that holds vctrl at each level in rising order with the band's ring running. It
+    starts from the operating point with the ring as a resistor that draws what the sweep measured at
+    the first level, so that level settles quickly."""
+    volts = [point.vctrl for point in curve]
+    vreg = np.interp(levels[0], volts, [point.vreg for point in curve])
+    current = np.interp(levels[0], volts, [point.current for point in curve])
+    voltages = start_point(setup, f"{name}_op", band, levels[0], temperature, vreg / current)
+
+    holds, time, previous = [], START_NS * 1e-9, None
+    for level in levels:
+        length = (FIRST_HOLD_NS if previous is None else step_hold(setup)) * 1e-9
+        direction = 0 if previous is None else int(np.sign(level - previous))
+        holds.append(Hold(band, level, time, time + length, direction,
+                          setup["temp"] if temperature is None else temperature))
+        time, previous = time + length, level
+    schedule = [(0.0, levels[0])] + [(before.end, hold.vctrl) for before, hold in zip(holds, holds[1:])]
+
+    frequencies = [point.frequency for point in curve]
+    step = step_for(max(tuning.frequency_at(volts, frequencies, level) for level in levels))
+    for hold in holds:
+        hold.step = step
+    lines = circuit(setup, name, band, schedule, temperature)
+    lines += [f".ic v({node})={volts:.6g}" for node, volts in voltages.items()]
+    lines += [transient(step, time), ".save v(clk_div) v(vreg)", ".end"]
+    return (start(setup, name, "\n".join(lines) + "\n"), temperature, time), holds
+
+
+def read_hold(time, vreg, clock, hold, window=SETTLED_WINDOW_NS * 1e-9):
+    """Fill in one hold from its run: vreg over the last whole ring periods (an even count, at least
+    window long) before its end, which must agree with the same count of periods before them, and
+    the largest excursion of vreg past that value, in the step's direction, in two-period means
+    after the step."""
+    inside = clock[(clock >= hold.begin) & (clock <= hold.end)]
+    if inside.size < 5:
+        raise SimulationFailed(f"band {hold.band} at {hold.vctrl:.4f} V: {inside.size} ring edges in the hold")
+    count = math.ceil(window * (inside.size - 1) / (inside[-1] - inside[0]))
+    count += count % 2
+    if inside.size < 2 * count + 1:
+        raise SimulationFailed(f"band {hold.band} at {hold.vctrl:.4f} V: {inside.size - 1} ring periods in the hold")
+    first, middle, last = inside[-1 - 2 * count], inside[-1 - count], inside[-1]
+    hold.vreg = measure.window_mean(time, vreg, middle, last)
+    before = measure.window_mean(time, vreg, first, middle)
+    if abs(hold.vreg - before) > SETTLED_AGREE:
+        raise SimulationFailed(f"band {hold.band} at {hold.vctrl:.4f} V, {hold.temperature:g} C: vreg moved "
+                               f"{(hold.vreg - before) * 1e3:.2f} mV between the last two windows of its hold")
+    hold.frequency = count / (last - middle)
+    hold.overshoot = 0.0
+    if hold.direction:
+        means = [measure.window_mean(time, vreg, low, high) for low, high in zip(inside, inside[2:]) if high <= middle]
+        hold.overshoot = max([0.0] + [hold.direction * (mean - hold.vreg) for mean in means])
+    return hold
+
+
+def read_settled(setup, plot, holds):
+    clock = edges.crossings(plot.time, plot.vector("v(clk_div)"), setup["vdd"] / 2, "rise", required=False)
+    vreg = plot.vector("v(vreg)")
+    return [read_hold(plot.time, vreg, clock, hold) for hold in holds]
+
+
+def settled_figures(holds):
+    """The worst static error of the holds with its point, the largest overshoot, and the fewest steps
+    a cycle of any hold."""
+    worst = max(holds, key=lambda hold: abs(hold.error))
+    return {"reg_error_mv": abs(worst.error) * 1e3, "reg_error_signed_mv": worst.error * 1e3,
+            "reg_error_band": worst.band, "reg_error_vctrl_mv": worst.vctrl * 1e3,
+            "reg_error_temp_c": worst.temperature,
+            "reg_overshoot_mv": max(hold.overshoot for hold in holds) * 1e3,
+            "settled_steps_per_cycle_min": min(1 / (hold.frequency * hold.step) for hold in holds)}
+
+
 # regulator loop
 
 REGULATOR_PROBE = "gyrel_reg_probe"
@@ -640,24 +759,37 @@ def main():
             point.other = True
         steps = read_divider(setup, finish(setup, divider, tstop), frequencies, times)
 
-        needed, errors = [], []
+        needed, spans, unsettled = [], [], []
+        drift_curves = {band: sorted((point for point in drifted if point.band == band), key=lambda point: point.vctrl)
+                        for band in bands}
         for target, (band, lock) in picked.items():
-            curve = sorted((point for point in drifted if point.band == band), key=lambda point: point.vctrl)
+            curve = drift_curves[band]
             if not all(point.divider_ok for point in curve):
                 raise SimulationFailed(f"the divider miscounts in band {band} at {other:g} C, or the ring stopped")
             other_lock = tuning.vctrl_for(volts, [point.frequency for point in curve], target)
             needed.append(other_lock)
+            spans.append((band, lock, other_lock))
             figures[f"vctrl_{label(target)}_other_temp_mv"] = other_lock * 1e3
 
-            # regulation over the span that lock needs here and at the other end
-            span = sorted((min(max(lock, LEVELS[0]), LEVELS[-1]), min(max(other_lock, LEVELS[0]), LEVELS[-1])))
-            for source, at in ((curves[band], span), (curve, [other_lock])):
+            # the sweep's own reading of the span, a period or so after each step
+            span = sorted((clamped(lock), clamped(other_lock)))
+            inside = [vctrl for vctrl in volts if span[0] <= vctrl <= span[1]]
+            for source, at, temperature in ((curves[band], span + inside, setup["temp"]), (curve, [other_lock], other)):
                 error = np.array([point.vreg - 1.25 * point.vctrl for point in source])
-                inside = [vctrl for vctrl in volts if span[0] <= vctrl <= span[1]]
-                for vctrl in list(at) + (inside if source is curves[band] else []):
-                    errors.append(float(np.interp(vctrl, volts, error)))
+                unsettled += [(float(np.interp(vctrl, volts, error)), band, vctrl, temperature) for vctrl in at]
         figures["band_drift_margin_mv"] = tuning.window_margin_mv(needed)
-        figures["reg_error_mv"] = max(abs(error) for error in errors) * 1e3
+        worst = max(unsettled, key=lambda read: abs(read[0]))
+        figures["reg_error_unsettled_mv"] = abs(worst[0]) * 1e3
+        figures["reg_error_unsettled_band"] = worst[1]
+        figures["reg_error_unsettled_vctrl_mv"] = worst[2] * 1e3
+        figures["reg_error_unsettled_temp_c"] = worst[3]
+
+        # regulation settled over the same spans, read after the ripple runs
+        settled = []
+        for band in bands:
+            here, there = settled_levels(spans, band)
+            settled.append(settled_run(setup, f"settled{band}", band, here, curves[band]))
+            settled.append(settled_run(setup, f"settled{band}_other", band, there, drift_curves[band], other))
 
         # divider margin over the ring with the regulator saturated
         if not saturated.divider_ok:
@@ -698,6 +830,13 @@ def main():
             results[target] = read_ripple(setup, finish(setup, started, tstop))
             check_temperature(setup, started[0], None)
         figures.update(ripple_figures(results, ripple_locks))
+
+        holds = []
+        for (started, temperature, tstop), run_holds in settled:
+            plot = finish(setup, started, tstop)
+            check_temperature(setup, started[0], temperature)
+            holds += read_settled(setup, plot, run_holds)
+        figures.update(settled_figures(holds))
     except (SimulationFailed, rawfile.RawFileError, ValueError) as error:
         print_figures(figures)
         print(f"vco: {error}", file=sys.stderr)
