@@ -56,16 +56,19 @@ RIPPLE_STEPS_PER_CYCLE = {3.2e9: 100, 6.4e9: 50}
 # which the 100 MHz part was 2.9 ps: from 8 ns it reads 2.93 ps over two periods and 2.89 ps from 13 ns.
 RIPPLE_SETTLE_NS = 8.0
 
-# Settled regulator reads. After a 50 mV vctrl step at 125 C, vreg read in windows of about 1 ns of
-# whole ring periods agreed within 0.1 mV from 9.6 ns on at tt, 14.7 ns at ss and 5.5 ns at ff (band
-# 1 near 0.34 V), and from 8.7 ns at tt in band 6. From the operating point the first level agreed
-# from 5.7 ns on at worst. A slower edge does not help: with the same step over 4 ns the windows
-# agreed only from 12.2 ns (tt) and 17.6 ns (ss) after the ramp began. Each hold is that time, a
-# nanosecond of margin and the two read windows.
-SETTLED_WINDOW_NS = 0.8
+# Settled regulator reads, each from the last two windows of whole ring periods of a hold, which
+# must agree within 0.1 mV. The holds come from the bench's own runs with longer holds at every corner
+# and from 50 mV steps held 20 ns at 125 C. In windows of 0.5 ns, vreg agreed within 0.1 mV from 5.2
+# ns (tt), 6.9 ns (ss) and 5.3 ns (ff) after a start from the operating point, and from 9.6, 14.7 and
+# 5.8 ns after a step, at 125 C. At -40 C the regulator is faster (4.8, 5.5 and 3.5 ns from the
+# start, 6.5, 9.5 and 4.4 ns after a step). Each hold adds a nanosecond of margin and the two windows.
+# The levels inside a span are not held: in every span read with them, at all three corners, the
+# static error there lay between the errors at the span's ends.
+SETTLED_WINDOW_NS = 0.5
 SETTLED_AGREE = 0.1e-3
-FIRST_HOLD_NS = 6.0
-STEP_HOLD_NS = {"tt": 12.2, "ss": 17.3, "ff": 8.1}
+# (-40 C, 125 C), the first after START_NS
+FIRST_HOLD_NS = {"tt": (4.5, 5.0), "ss": (5.5, 7.0), "ff": (3.5, 5.5)}
+STEP_HOLD_NS = {"tt": (9.0, 12.0), "ss": (12.0, 17.0), "ff": (7.0, 8.5)}
 
 AC_POINTS = 40
 AC_START = 1e6
@@ -489,20 +492,21 @@ def clamped(vctrl):
 
 def settled_levels(spans, band):
     """The levels of one band's settled runs here and at the other end. spans holds (band, lock here,
-    lock at the other end) for each target. Here the run holds both ends of each span in the band and
-    the sweep's levels inside it, there the other end's locks."""
+    lock at the other end) for each target. Here the run holds both ends of each span in the band,
+    there the other end's locks."""
     here, there = set(), set()
     for picked_band, lock, other_lock in spans:
-        if picked_band != band:
-            continue
-        low, high = sorted((clamped(lock), clamped(other_lock)))
-        here |= {round(low, 4), round(high, 4)} | {level for level in LEVELS if low < level < high}
-        there.add(round(clamped(other_lock), 4))
+        if picked_band == band:
+            here |= {round(clamped(lock), 4), round(clamped(other_lock), 4)}
+            there.add(round(clamped(other_lock), 4))
     return sorted(here), sorted(there)
 
 
-def step_hold(setup):
-    return max(STEP_HOLD_NS.values()) if setup["name"] not in STEP_HOLD_NS else STEP_HOLD_NS[setup["name"]]
+def hold_length(setup, table, temperature):
+    """A hold from a (-40 C, 125 C) table at the run's temperature end; an unknown corner takes the
+    longest."""
+    cold, hot = table.get(setup["name"], tuple(max(holds) for holds in zip(*table.values())))
+    return (cold if temperature < np.mean(TEMPERATURE_ENDS) else hot) * 1e-9
 
 
 def settled_run(setup, name, band, levels, curve, temperature=None):
@@ -515,11 +519,11 @@ def settled_run(setup, name, band, levels, curve, temperature=None):
     voltages = start_point(setup, f"{name}_op", band, levels[0], temperature, vreg / current)
 
     holds, time, previous = [], START_NS * 1e-9, None
+    temperature_here = setup["temp"] if temperature is None else temperature
     for level in levels:
-        length = (FIRST_HOLD_NS if previous is None else step_hold(setup)) * 1e-9
+        length = hold_length(setup, FIRST_HOLD_NS if previous is None else STEP_HOLD_NS, temperature_here)
         direction = 0 if previous is None else int(np.sign(level - previous))
-        holds.append(Hold(band, level, time, time + length, direction,
-                          setup["temp"] if temperature is None else temperature))
+        holds.append(Hold(band, level, time, time + length, direction, temperature_here))
         time, previous = time + length, level
     schedule = [(0.0, levels[0])] + [(before.end, hold.vctrl) for before, hold in zip(holds, holds[1:])]
 

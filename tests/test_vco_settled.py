@@ -56,7 +56,7 @@ def test_settled_value_and_overshoot():
 def test_overshoot_follows_the_step():
     time, vreg, clock = waveform(bump=-3e-3)
     assert vco.read_hold(time, vreg, clock, hold(direction=-1)).overshoot == pytest.approx(3e-3, abs=0.05e-3)
-    assert vco.read_hold(time, vreg, clock, hold(direction=1)).overshoot == 0.0
+    assert vco.read_hold(time, vreg, clock, hold(direction=1)).overshoot == pytest.approx(0.0, abs=1e-9)
     assert vco.read_hold(time, vreg, clock, hold(direction=0)).overshoot == 0.0
 
 
@@ -106,8 +106,8 @@ def test_worst_error_in_either_order(errors):
 def test_levels_from_the_spans():
     spans = [(1, 0.3324, 0.372), (5, 0.378, 0.462), (1, 0.3180, 0.305)]
     here, there = vco.settled_levels(spans, 1)
-    assert here == [0.305, 0.318, 0.3324, 0.35, 0.372]
+    assert here == [0.305, 0.318, 0.3324, 0.372]
     assert there == [0.305, 0.372]
     here, there = vco.settled_levels(spans, 5)
-    assert here == [0.378, 0.40, 0.45] and there == [0.45]
+    assert here == [0.378, 0.45] and there == [0.45]
     assert vco.settled_levels(spans, 3) == ([], [])
