@@ -66,6 +66,7 @@ RIPPLE_SETTLE_NS = 8.0
 # static error there lay between the errors at the span's ends.
 SETTLED_WINDOW_NS = 0.5
 SETTLED_AGREE = 0.1e-3
+ROW_ERROR = 5e-3
 # (-40 C, 125 C), the first after START_NS
 FIRST_HOLD_NS = {"tt": (4.5, 5.0), "ss": (5.5, 7.0), "ff": (3.5, 5.5)}
 STEP_HOLD_NS = {"tt": (9.0, 12.0), "ss": (12.0, 17.0), "ff": (7.0, 8.5)}
@@ -527,8 +528,11 @@ def settled_run(setup, name, band, levels, curve, temperature=None):
         time, previous = time + length, level
     schedule = [(0.0, levels[0])] + [(before.end, hold.vctrl) for before, hold in zip(holds, holds[1:])]
 
-    frequencies = [point.frequency for point in curve]
-    step = step_for(max(tuning.frequency_at(volts, frequencies, level) for level in levels))
+    # The sweep read each point with vreg still moving, so its frequency at a level can be under the
+    # settled ring's. Against the vreg read with it, it does not depend on that, and there it is read
+    # at the most that the row allows over 1.25 vctrl.
+    vregs, frequencies = [point.vreg for point in curve], [point.frequency for point in curve]
+    step = step_for(max(tuning.frequency_at(vregs, frequencies, 1.25 * level + ROW_ERROR) for level in levels))
     for hold in holds:
         hold.step = step
     lines = circuit(setup, name, band, schedule, temperature)
