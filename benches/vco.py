@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""vco bench: every band's tuning curve at clk_div, the gains, the divider's margin, the band drift and the supply-induced TIE."""
+"""vco bench: every band's tuning curve at clk_div, the gains, the divider's margin, the band drift, the settled regulation error and the supply-induced TIE."""
 
 import csv
 import math
@@ -58,12 +58,12 @@ RIPPLE_SETTLE_NS = 8.0
 
 # Settled regulator reads, each from the last two windows of whole ring periods of a hold, which
 # must agree within 0.1 mV. The holds come from the bench's own runs with longer holds at every corner
-# and from 50 mV steps held 20 ns at 125 C. In windows of 0.5 ns, vreg agreed within 0.1 mV from 5.2
+# and from 50 mV steps held 20 ns at 125 C. In windows of 0.5 to 1 ns, vreg agreed within 0.1 mV from 5.2
 # ns (tt), 6.9 ns (ss) and 5.3 ns (ff) after a start from the operating point, and from 9.6, 14.7 and
 # 5.8 ns after a step, at 125 C. At -40 C the regulator is faster (4.8, 5.5 and 3.5 ns from the
 # start, 6.5, 9.5 and 4.4 ns after a step). Each hold adds a nanosecond of margin and the two windows.
-# The levels inside a span are not held: in every span read with them, at all three corners, the
-# static error there lay between the errors at the span's ends.
+# The levels inside a span are not held, because in every span read with them, at all three corners,
+# the static error there lay between the errors at the span's ends.
 SETTLED_WINDOW_NS = 0.5
 SETTLED_AGREE = 0.1e-3
 ROW_ERROR = 5e-3
