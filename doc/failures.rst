@@ -645,7 +645,7 @@ Loop phase margin at high pass current
 Regulator crossover under the plan's bandwidth at 125 C (open)
    The vco bench at tt, 125 C puts the regulator's loop-gain crossover at 82 to 180 MHz over the bands and the control range (146 to 427 MHz at -40 C), lowest in band 0 at 0.25 V. The plan asks for a closed-loop bandwidth of at least 167 MHz. The first cut's network gave 130 to 270 MHz at tt, 125 C with estimated ring loads, so it missed too, and the 5 kOhm gate resistor lowered it by about a third. The loop model must take the regulator's pole from the bench at each corner until this is mended.
 
-Regulation error read during the step response (open)
+Regulation error read during the step response
    With the averaging fixed (see the vco bench's notes), the bench reads ``reg_error`` as 6.55 mV at ff, -40 C, 6.25 mV at ff, 125 C, 5.73 mV at tt, 125 C, 6.50 mV at ss, 125 C, 4.77 mV at tt, -40 C and 1.33 mV at ss, -40 C (vco bench, schematic). Each figure over 5 mV comes from a point read at 125 C in a band the search picks, for example band 0 near 0.35 V at 125 C in the run at ff, -40 C and band 2 at 0.30 V in the run at ss, 125 C. Most of it is the regulator still settling. The first band after each 50 mV vctrl step gets 1.2 ns and about a period before it is read, while the loop crosses over at only 53 to 180 MHz at 125 C. A step of vctrl from 0.30 to 0.35 V into the regulator with a Thevenin ring load (our own deck) overshoots by 4 to 7 mV above its final value between 3 and 5 ns after the step at 125 C, and settles within 1 mV after 10 ns. The static error is much smaller. The regulator's operating point with the ring as its measured load (which the bench computes for the .ac) gives +2.2 mV over the span of band 2 at ss, 125 C, where the bench reads 6.5 mV, and +2.2 to +1.2 mV over band 1's span at tt, 125 C, where it reads 5.7 mV. At ff, -40 C this operating point agrees with the running ring within 0.5 mV.
 
    The static error follows the five-transistor amplifier's finite gain, because the pass gate moves by about 0.15 V over 1 to 4 mA of pass current. At 125 C the PMOS loads have only 0.12 to 0.2 V across them when the pass gate is high, so a longer channel gains little there (a 40 nm input pair takes the slope over 1 to 4 mA at ff, 125 C from 9.5 to 8.0 mV, 40 nm loads to 8.9 mV, from a DC sweep of load current in our own deck). We made three attempts.
@@ -670,10 +670,58 @@ Regulation error read during the step response (open)
         - Phase margin 45.7 deg at ff, -40 C and 56.8 deg at ss, 125 C, worst rejection over the range -21.6 dB at ff, -40 C, and the crossover at ss, 125 C falls to 33 MHz (the bench's .ac on the ring loads of the vco runs, our own deck). The step overshoot at 125 C stays at 6 to 8 mV
         - Static error gone, but settling slower and rejection worse, with 20 pF more. Not run on the bench, not kept
 
-   A larger gate resistor (7 kOhm) raises the crossover at 125 C by about 10 % and cuts the overshoot at tt, 125 C from 7.6 to 5.7 mV, but leaves 47.6 deg at ff, -40 C and the static +3 to +4 mV at 125 C, so it would not meet the row either. The row as the bench reads it needs the regulator settled to 5 mV (8 % of the step) within about 2 ns of a 62.5 mV step at every corner, that is a well-damped closed-loop bandwidth over about 300 MHz at ss, 125 C, while the same loop crosses over at up to 0.7 GHz at ff, -40 C with the pass gate's pole close by. We see no change of the single stage that does both. In lock vctrl moves far more slowly than the bench's steps, so the static error (under 2.5 mV in the lock spans we checked) is what the ring sees. We propose that the bench reads vreg only after the regulator has settled (a longer settle after each level change, at some CPU cost) or judges the row at the regulator's operating point with the measured ring load. That is a change to how the row is measured and is left to the integrator.
+   A larger gate resistor (7 kOhm) raises the crossover at 125 C by about 10 % and cuts the overshoot at tt, 125 C from 7.6 to 5.7 mV, but leaves 47.6 deg at ff, -40 C and the static +3 to +4 mV at 125 C, so it would not meet the row either. The row as the bench reads it needs the regulator settled to 5 mV (8 % of the step) within about 2 ns of a 62.5 mV step at every corner, that is a well-damped closed-loop bandwidth over about 300 MHz at ss, 125 C, while the same loop crosses over at up to 0.7 GHz at ff, -40 C with the pass gate's pole close by. We see no change of the single stage that does both. In lock vctrl moves far more slowly than the bench's steps, so the static error (under 2.5 mV in the lock spans we checked) is what the ring sees. We propose that the bench reads vreg only after the regulator has settled (a longer settle after each level change, at some CPU cost) or judges the row at the regulator's operating point with the measured ring load. That is a change to how the row is measured and is left to the integrator. The bench now reads the row settled (see the note on the settled reading below).
 
 Regulation error at the regulator's operating point (not kept)
    The regulator deck that the vco bench runs for the loop's .ac also solves the regulator's operating point with the ring as its measured load (a Thevenin source through each measured point with the measured slope). Judged there over the same spans, ``reg_error`` read 1.75 and 1.79 mV at tt, 0.52 and 1.71 mV at ss and 3.79 and 1.84 mV at ff (-40 and 125 C, vco bench with a second regulator deck at the other temperature, ``signoff sim`` at 7a42abe with the change). To see whether the operating point stands for the running ring, we held vctrl for 30 ns at four points at ff and read vreg over whole ring periods in each 6 ns from 6 ns on (our own deck from the bench's circuit, transistors). Every window read the same to 0.02 mV, so the ring had settled. Band 3 at 0.30 V at -40 C read +0.61 mV against +0.71 mV at the operating point, and band 0 at 0.35 V at 125 C +0.62 against +0.90 mV. At 0.45 V, where the pass device carries its largest current, band 7 at -40 C read -4.44 against -3.62 mV and band 3 at 125 C -5.28 against -3.79 mV. The operating point reads up to 1.5 mV too small there, so it cannot stand in for the running ring, and the change was dropped. The last point is the one that sets the row at ff: at 125 C the 6.4 GHz lock in band 3 needs 0.463 V (``band_drift``), so the span runs to 0.45 V, where the settled ring misses the row by 0.28 mV. The row therefore misses at ff even with the regulator settled, and a mend of ``band_drift`` that brings that lock below 0.45 V would help it too.
+
+Regulation error read settled
+   The vco bench now reads ``reg_error`` after the regulator has settled, with the running ring as its load. After the picks, each picked band runs on its own with vctrl held in turn at both ends of the span that lock needs (the lock here and the lock that the drift run finds at the other temperature end, each clamped to 0.25 to 0.45 V), and a second run at the other temperature end holds the other end's lock. vreg is read over whole ring periods at the end of each hold, and the row takes the largest difference of those reads from 1.25 vctrl, either way. The sweep's old reading is kept beside it as ``reg_error_unsettled_mv``. How the runs are built and how long they hold is in the vco bench's notes. The table gives the figures of the bench at 3d122b1 (``signoff sim``, schematic, transistors), which equal those at 748fc69, with the old reading, which equals the CI run of c3634c0 at every corner. The worst read is given as band, vctrl and the temperature it was read at, with its sign.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - ``reg_error``, settled
+        - Worst read
+        - Old reading (CI of c3634c0)
+        - ``reg_overshoot_mv``
+      * - tt, -40 C
+        - 1.65 mV
+        - band 5, 382.4 mV, 125 C, -1.65 mV
+        - 4.73 mV
+        - 4.93 mV
+      * - tt, 125 C
+        - 1.94 mV
+        - band 1, 314.6 mV, 125 C, +1.94 mV
+        - 5.74 mV
+        - 2.65 mV
+      * - ss, -40 C
+        - 0.46 mV
+        - band 7, 335.0 mV, 125 C, -0.46 mV
+        - 1.32 mV
+        - 2.93 mV
+      * - ss, 125 C
+        - 1.79 mV
+        - band 2, 314.7 mV, 125 C, +1.79 mV
+        - 6.50 mV
+        - 2.20 mV
+      * - ff, -40 C
+        - 3.79 mV
+        - band 3, 450.0 mV, 125 C, -3.79 mV
+        - 6.53 mV
+        - 7.28 mV
+      * - ff, 125 C
+        - 1.85 mV
+        - band 0, 316.8 mV, 125 C, +1.85 mV
+        - 6.24 mV
+        - 3.71 mV
+
+   Read settled, the row is met at every corner and both temperature ends. The static error is largest at 125 C, positive at the bottom of the 3.2 GHz band's span and negative at the top of the 6.4 GHz band's. The same point read in two runs agrees within 0.05 mV whether it follows a step or a start from the operating point (band 0 at ff, 346.3 mV, 125 C read +0.95 and +1.00 mV, and at 316.6 and 316.8 mV, -40 C, +0.35 mV in both). At ff the 6.4 GHz lock at 125 C needs 0.462 V in band 3 (``band_drift``), so that span ends at 0.45 V, and the worst read of the row is there. Held 30 ns, from the bench's start and from a start with the guessed ring current, the same point read -3.794 mV in both, every window of eight ring periods within 0.01 mV of the last from 5 ns on (our own decks from the bench's at a11b873, transistors). The note above read -5.28 mV at that point at 7a42abe, which is more than the row allows, and -3.79 mV at the operating point. The vco bench's circuits have not changed since, and we have not found why the two readings of the running ring differ.
+
+   The spans come from the picks, so they follow the search preset. In a copy of 748fc69 with the bench's middle preset at 0.3175 V instead of 0.35 V (the bias cell still gives 0.35 V, so only the bench's pick moves), the run at tt picks bands 1 and 6 at -40 C and bands 2 and 7 at 125 C. It reads ``reg_error`` as 1.26 mV at -40 C (band 1, 336.5 mV, 125 C, +1.26 mV) and 2.52 mV at 125 C (band 2, 298.6 mV, 125 C, +2.52 mV), where the old reading gives 4.75 and 7.48 mV (``signoff sim``, schematic, transistors). The positive error at 125 C grows towards the bottom of the range, so the lower lock points take the worst read closer to the row.
+
+   ``reg_overshoot_mv`` is the largest excursion of vreg, in means over two ring periods, past its settled value after the step between the two ends of a span. It is 2.2 to 7.3 mV for steps of 12 to 72 mV, largest for the step from 378.2 mV to 0.45 V in band 3 at ff, -40 C. In lock vctrl moves far more slowly, so the overshoot is a figure for the datasheet and not part of the row.
 
 Regulation error at the crossings (open)
    ``make crossings`` at 6cae8d5 read ``reg_error`` as 5.81 mV at ff, 0.665 V, 125 C and 7.13 mV at ss, 125 C with res_scale and cap_scale at 0.8 (vco bench, schematic). We did not check which points gave them. With passives at 0.8, CREG is 64 pF and the gate network 4 kOhm and 0.32 pF, and the same run reads the weakest rejection at 100 MHz so far (-32.8 dB) and 59.0 deg of phase margin. The psj bench at that crossing reads 3.52 ps, well inside 8 ps. The figures at ss, 0.665 V, -40 C and ff, -40 C with passives at 1.2 meet the row (1.33 and 3.30 mV).
@@ -1447,6 +1495,72 @@ Ripple runs held at a lock read before vreg settles
    clkout at 3.2 GHz, -40 C moves most (+0.052 ps). The ripple runs of the first version, of the psj bench and of 1a08178 read 1.497, 1.560 and 1.612 ps there. Run again at 200 steps a cycle (the same decks with half the step, read by the bench's code) they read 1.544, 1.558 and 1.555 ps, and clk_buf 0.610, 0.609 and 0.619 ps. The spread at clkout is therefore the 100-step reading's own error, which depends on where the edges fall between steps (psj bench notes below), and the lock point moves clkout by no more than 0.014 ps.
 
    At ss and ff the vco bench at 1a08178 agrees with the psj bench's figures of the CI run of 719bc6c (same circuits, given to 0.01 ps) within 0.07 ps, with every ring within 0.33 % of target, except clkout at 3.2 GHz at ff, 125 C. There it reads 1.628 ps against 1.52. The psj bench at 7b6ff95, run again at ff with ``--at temp=125``, read 1.523 ps with the ring at 3.199 GHz and vctrl at 350.7 mV, against 3.210 GHz and 351.6 mV for the vco bench, and clk_buf agrees within 0.004 ps. The vco bench's deck at 200 steps a cycle reads 1.572 ps at clkout, and the psj bench's read 1.567 and 1.565 ps at 200 steps at dc75c0c and 635b4cc (psj bench notes below), so the 0.105 ps is again the 100-step reading's own error at clkout, 0.056 ps high in one run and 0.044 ps low in the other. The bench's S is 1.2 to 3.1 % over the psj bench's at tt and ff, 125 C (5.105 against 4.952 /V at 3.2 GHz, tt, -40 C). It comes from the local quadratic through points 50 mV apart, where the psj bench had three levels 100 mV apart.
+
+Settled runs for the regulation error
+   Each picked band gets a run of its own at this temperature end and one at the other end, so its step is 50 steps of that band's fastest level and not of the saturated ring (as the note on a longer settle above asks). The runs start once the drift run has given the other end's lock, beside the ripple runs, and are read after them. Each starts from the operating point of the bias cell and the regulator with the ring as a resistor that draws the current the band sweep measured at the first level. vctrl then moves to the second level with the sweep's 0.5 ns edge. Every hold ends in two windows of an even count of whole ring periods, each at least 0.5 ns long. The later window is the reading. If the two differ by more than 0.1 mV the bench stops, so a hold that is too short cannot pass as a settled read.
+
+   The holds were measured. Our own decks, made from the ripple decks of the CI run of c3634c0 at 125 C, stepped vctrl by 50 mV after 8 ns and held it 20 ns (band 1 near 0.34 V at tt, ss and ff, band 6 at tt). In windows of about 1 ns vreg agreed within 0.1 mV from 9.6, 14.7, 5.5 and 8.7 ns after the step. The bench's first version (a11b873) held the first level 6 ns after START_NS at every corner and each later level 12.2 ns at tt, 17.3 ns at ss and 8.1 ns at ff, and it also held the sweep's 50 mV levels inside each span. It ran through at tt and ff. At ss it stopped at both temperature ends on a first level at 125 C, where vreg moved 0.15 mV (band 1 at 369.4 mV) and 0.20 mV (band 2 at 314.7 mV) between the last two windows. Its raw files gave the settle times in windows of 0.5 ns. From the start, vreg was within 0.1 mV from 4.8 ns at tt, 5.5 ns at ss and 3.5 ns at ff at -40 C, and from 5.2, 6.9 and 5.3 ns at 125 C. After a step it was within 0.1 mV from 6.5, 9.5 and 4.4 ns at -40 C and from 9.4, 14.4 and 5.8 ns at 125 C. Each hold is now that time plus 1 ns and its two windows, by corner and temperature end. In the runs of 748fc69 and 3d122b1 every hold had settled at least 2.2 ns before its end, and so had each hold of the run at tt with the lower middle preset (see the Regulator's notes).
+
+   A slower vctrl edge does not shorten the hold. With the same 50 mV step spread over 4 ns, vreg agreed within 0.1 mV only from 12.2 ns at tt, 17.6 ns at ss and 8.8 ns at ff after the ramp began. The hold is set by the regulator's slow tail (a time constant of about 1.3 ns at tt and 2 ns at ss, 125 C), which a ramp of a few ns reduces only a little while adding its own length.
+
+   The levels inside a span are no longer held. In the five spans that the first version read with a level inside (bands 0 and 5 at tt, -40 C, band 1 at ss, -40 C, band 3 at ff, -40 C and band 5 at ff, 125 C) the settled error there lay between the errors at the span's ends. In band 3 at ff, -40 C, for example, 0.40 V read -0.99 mV between -0.59 mV at 378.2 mV and -2.07 mV at 0.45 V. The static error follows the pass gate, which moves steadily with vctrl within a band.
+
+   At 748fc69 the step came from the band sweep's frequency at each level. The sweep read it while vreg still moved, and the settled ring ran up to 0.7 % faster, so a hold got as few as 49.94 steps a cycle at ff and 49.66 at tt, 125 C with the lower middle preset. The step now comes from the sweep's frequency against the vreg read with it, at 5 mV over 1.25 vctrl (the most that the row allows), and every hold got 50.42 to 50.59 steps a cycle at the three corners. The table gives the CPU of the new runs (four in every bench run, ``settled*_cpu_s``) and the bench's total (``cpu_s``), against the CI run of c3634c0, which had no such runs. The bench's other runs cost the same as before within the machine's run-to-run spread, except ripple_6g4, which takes 50 steps a cycle since 20df9a1 (64 to 69 CPU-s at tt against 97 to 104).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - New runs, a11b873
+        - New runs, 748fc69
+        - New runs, 3d122b1
+        - Bench, CI of c3634c0
+        - Bench, 748fc69
+        - Bench, 3d122b1
+      * - tt, -40 C
+        - 186
+        - 89
+        - 111
+        - 477
+        - 530
+        - 527
+      * - tt, 125 C
+        - 129
+        - 88
+        - 108
+        - 441
+        - 475
+        - 464
+      * - ss, -40 C
+        - stopped
+        - 96
+        - 122
+        - 537
+        - 574
+        - 586
+      * - ss, 125 C
+        - stopped
+        - 107
+        - 117
+        - 475
+        - 532
+        - 495
+      * - ff, -40 C
+        - 112
+        - 77
+        - 97
+        - 533
+        - 536
+        - 641
+      * - ff, 125 C
+        - 116
+        - 72
+        - 82
+        - 416
+        - 484
+        - 519
+
+   The aim was 90 CPU-s for the new runs of one bench run. At 748fc69 they took 72 to 107 CPU-s, over the aim at ss, -40 and 125 C, where every hold after a step is 12 and 17 ns, and at 3d122b1 82 to 122 CPU-s. The runs of 3d122b1 simulate 1 to 3 % more time points than those of 748fc69 (6299 against 6199 in band 5 at tt, -40 C), yet the 6.4 GHz band's runs took 8 to 56 % more CPU (61 against 39 CPU-s there). Both ran two corners at once beside other benches on the machine, so most of the difference is the machine's load. Every run holds the two ends of a span here and one level at the other end, so no level is left to drop. The 6.4 GHz band's run at this end costs most (34 to 61 CPU-s in the runs of 748fc69 and 3d122b1), and only a faster-settling regulator would shorten its holds.
 
 Logic flow
 ----------
