@@ -719,7 +719,7 @@ Regulation error read settled
 
    Read settled, the row is met at every corner and both temperature ends. The static error is largest at 125 C, positive at the bottom of the 3.2 GHz band's span and negative at the top of the 6.4 GHz band's. The same point read in two runs agrees within 0.05 mV whether it follows a step or a start from the operating point (band 0 at ff, 346.3 mV, 125 C read +0.95 and +1.00 mV, and at 316.6 and 316.8 mV, -40 C, +0.35 mV in both). At ff the 6.4 GHz lock at 125 C needs 0.462 V in band 3 (``band_drift``), so that span ends at 0.45 V, and the worst read of the row is there. Held 30 ns, from the bench's start and from a start with the guessed ring current, the same point read -3.794 mV in both, every window of eight ring periods within 0.01 mV of the last from 5 ns on (our own decks from the bench's at a11b873, transistors). The note above read -5.28 mV at that point at 7a42abe, which is more than the row allows, and -3.79 mV at the operating point. The vco bench's circuits have not changed since, and we have not found why the two readings of the running ring differ.
 
-   The spans come from the picks, so they follow the search preset. In a copy of 748fc69 with the bench's middle preset at 0.3175 V instead of 0.35 V (the bias cell still gives 0.35 V, so only the bench's pick moves), the run at tt picks bands 1 and 6 at -40 C and bands 2 and 7 at 125 C. It reads ``reg_error`` as 1.26 mV at -40 C (band 1, 336.5 mV, 125 C, +1.26 mV) and 2.52 mV at 125 C (band 2, 298.6 mV, 125 C, +2.52 mV), where the old reading gives 4.75 and 7.48 mV (``signoff sim``, schematic, transistors). The positive error at 125 C grows towards the bottom of the range, so the lower lock points take the worst read closer to the row.
+   The spans come from the picks, so they follow the search preset. In copies of 748fc69 and ee64086 with the bench's middle preset at 0.3175 V instead of 0.35 V (the bias cell still gives 0.35 V, so only the bench's pick moves), the run at tt picks bands 1 and 6 at -40 C and bands 2 and 7 at 125 C. It reads ``reg_error`` as 1.26 mV at -40 C (band 1, 336.5 mV, 125 C, +1.26 mV) and 2.52 mV at 125 C (band 2, 298.6 mV, 125 C, +2.52 mV), where the old reading gives 4.75 and 7.48 mV, the same in both copies (``signoff sim``, schematic, transistors). The positive error at 125 C grows towards the bottom of the range, so the lower lock points take the worst read closer to the row.
 
    ``reg_overshoot_mv`` is the largest excursion of vreg, in means over two ring periods, past its settled value after the step between the two ends of a span. It is 2.2 to 7.3 mV for steps of 12 to 72 mV, largest for the step from 378.2 mV to 0.45 V in band 3 at ff, -40 C. In lock vctrl moves far more slowly, so the overshoot is a figure for the datasheet and not part of the row.
 
@@ -1505,7 +1505,7 @@ Settled runs for the regulation error
 
    The levels inside a span are no longer held. In the five spans that the first version read with a level inside (bands 0 and 5 at tt, -40 C, band 1 at ss, -40 C, band 3 at ff, -40 C and band 5 at ff, 125 C) the settled error there lay between the errors at the span's ends. In band 3 at ff, -40 C, for example, 0.40 V read -0.99 mV between -0.59 mV at 378.2 mV and -2.07 mV at 0.45 V. The static error follows the pass gate, which moves steadily with vctrl within a band.
 
-   At 748fc69 the step came from the band sweep's frequency at each level. The sweep read it while vreg still moved, and the settled ring ran up to 0.7 % faster, so a hold got as few as 49.94 steps a cycle at ff and 49.66 at tt, 125 C with the lower middle preset. The step now comes from the sweep's frequency against the vreg read with it, at 5 mV over 1.25 vctrl (the most that the row allows), and every hold got 50.42 to 50.59 steps a cycle at the three corners. The table gives the CPU of the new runs (four in every bench run, ``settled*_cpu_s``) and the bench's total (``cpu_s``), against the CI run of c3634c0, which had no such runs. The bench's other runs cost the same as before within the machine's run-to-run spread, except ripple_6g4, which takes 50 steps a cycle since 20df9a1 (64 to 69 CPU-s at tt against 97 to 104).
+   At 748fc69 the step came from the band sweep's frequency at each level. The sweep read it while vreg still moved, and the settled ring ran up to 0.7 % faster, so a hold got as few as 49.94 steps a cycle at ff and 49.66 at tt, 125 C with the lower middle preset. The step now comes from the sweep's frequency against the vreg read with it, at 5 mV over 1.25 vctrl (the most that the row allows), and every hold got 50.42 to 50.59 steps a cycle at the three corners and 50.39 to 50.43 at tt with the lower middle preset. The table gives the CPU of the new runs (four in every bench run, ``settled*_cpu_s``) and the bench's total (``cpu_s``), against the CI run of c3634c0, which had no such runs. The bench's other runs cost the same as before within the machine's run-to-run spread, except ripple_6g4, which takes 50 steps a cycle since 20df9a1 (64 to 69 CPU-s at tt against 97 to 104).
 
    .. list-table::
       :header-rows: 1
