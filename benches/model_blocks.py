@@ -16,7 +16,7 @@ LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
 STEPS_LEAST = 45
 PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
 CONTROL_RANGE = (0.25, 0.45)
-PRESETS = (0.27, 0.35, 0.43)
+PRESETS = (0.27, 0.3175, 0.43)
 
 def wires(nets):
     """Nets between blocks carry 1 fF times wire_scale, as in the core."""

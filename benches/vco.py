@@ -16,7 +16,7 @@ from gyrel import edges, rawfile, tuning
 import model_measure as measure
 
 LEVELS = (0.25, 0.30, 0.35, 0.40, 0.45)
-PRESETS = (0.27, 0.35, 0.43)
+PRESETS = (0.27, 0.3175, 0.43)
 TARGETS = (3.2e9, 6.4e9)
 RATIO = 8
 STEPS_PER_CYCLE = 50
