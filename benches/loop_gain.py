@@ -72,8 +72,8 @@ def choose(setup, ratios, neighbours=False):
 def halfway_points(presets, bands):
     """(band, vctrl) halfway between adjacent presets in each band, vctrl rising.
 
-    The ring's gain bends within the 76 to 80 mV between presets, so the model's curves get these points
-    too. At tt, N = 16 the presets alone put Kvco at the lock 5 % low.
+    The ring's gain bends between presets (47.5 and 112.5 mV apart at 0.7 V), so the model's curves get
+    these points too. At tt, N = 16 the presets of 0.27, 0.35 and 0.43 V alone put Kvco at the lock 5 % low.
     """
     levels = [(low + high) / 2 for low, high in zip(presets, presets[1:])]
     return [(band, volts) for volts in levels for band in sorted(bands)]

@@ -42,7 +42,7 @@ Ports
      - Ties vctrl and the C1 node to vpre
    * - presel[1:0]
      - out
-     - Preset: 0 low (0.27 V), 1 middle (0.35 V), 2 high (0.43 V), as fractions of vdd
+     - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd
    * - en
      - out
      - Bias, regulator, ring and pump currents

@@ -43,9 +43,12 @@ def test_slope_gain_of_a_known_quadratic():
         loop_gain.slope_gain(curve, 1e9)
 
 
-# bands 3.2 GHz times 1.13 a band at the middle preset, each 20 % off it at the low and high presets
+# bands 3.2 GHz times 1.13 a band at the middle preset, 2.5 times the fraction of a volt off it
+MIDDLE = 0.3175
+
+
 def ring(band, vctrl):
-    return 3.2e9 * 1.13 ** band * (1 + 2.5 * (vctrl - 0.35))
+    return 3.2e9 * 1.13 ** band * (1 + 2.5 * (vctrl - MIDDLE))
 
 
 def fake_ring(monkeypatch, missing=()):
@@ -68,13 +71,13 @@ def fake_ring(monkeypatch, missing=()):
 def test_choose_picks_as_the_logic_counts(monkeypatch):
     runs = fake_ring(monkeypatch)
     plan, figures = loop_gain.choose({"vdd": 0.70}, (16, 8))
-    # N = 8: band 0 counts exactly 32; gain counts 128 and 192, code 309 * 8 / 64 = 38.6
+    # N = 8: band 0 counts exactly 32; gain counts 141 and 205, code 309 * 8 / 64 = 38.6
     assert plan[8]["band"] == 0 and plan[8]["dcount"] == 64 and plan[8]["code"] == 39
-    # N = 16: band 6 counts 33 and band 5 29, so 6; gain counts 266 and 399, code 309 * 16 / 133 = 37.2
+    # N = 16: band 6 counts 33 and band 5 29, so 6; gain counts 293 and 426, code 309 * 16 / 133 = 37.2
     assert plan[16]["band"] == 6 and plan[16]["dcount"] == 133 and plan[16]["code"] == 37
     assert plan[16]["neighbours"] == [] and plan[16]["counts"][5] == 29
-    assert [point["vctrl"] for point in plan[16]["curve"]] == pytest.approx([0.27, 0.35, 0.43])
-    assert figures["n16_icp_code"] == 37 and figures["band6_ghz"] == pytest.approx(ring(6, 0.35) / 1e9)
+    assert [point["vctrl"] for point in plan[16]["curve"]] == pytest.approx([0.27, MIDDLE, 0.43])
+    assert figures["n16_icp_code"] == 37 and figures["band6_ghz"] == pytest.approx(ring(6, MIDDLE) / 1e9)
     # every band at the middle preset, then the picked bands alone at the low and high presets
     assert [name for name, _ in runs] == ["bands", "trim"]
     assert sorted((band, round(v, 6)) for band, v in runs[1][1]) == [(0, 0.27), (0, 0.43), (6, 0.27), (6, 0.43)]
@@ -177,10 +180,10 @@ def test_parameters_hold_the_picked_bands_and_their_neighbours(monkeypatch, tmp_
 
     assert parameters.pump_codes == [37, 39, 42] and pump[42] == pytest.approx((42 * 0.7e-6, 42 * 0.69e-6))
     assert sorted(parameters.band_vctrl_v) == [0, 5, 6]
-    assert parameters.band_vctrl_v[6] == pytest.approx([0.27, 0.31, 0.35, 0.39, 0.43])
+    assert parameters.band_vctrl_v[6] == pytest.approx([0.27, 0.29375, MIDDLE, 0.37375, 0.43])
     # the picked bands' regulators at their own lock points first, then band 5 at its lock as N = 16's neighbour
     assert [point["band"] for point in regulated] == [6, 0, 5]
-    locks = [0.35 + (6.4e9 / ring(6, 0.35) - 1) / 2.5, 0.35, 0.35 + (6.4e9 / ring(5, 0.35) - 1) / 2.5]
+    locks = [MIDDLE + (6.4e9 / ring(6, MIDDLE) - 1) / 2.5, MIDDLE, MIDDLE + (6.4e9 / ring(5, MIDDLE) - 1) / 2.5]
     assert [point["vctrl"] for point in regulated] == pytest.approx(locks, abs=1e-6)
 
     rows = loop.bandwidth_rows(parameters, log=None, counts={ratio: entry["counts"] for ratio, entry in plan.items()})

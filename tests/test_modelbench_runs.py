@@ -18,7 +18,7 @@ def test_band_points_cover_every_band_and_only_rise():
     assert len(every) == 40 and len(set(every)) == 40
     for band in range(8):
         levels = sorted(vctrl for b, vctrl in every if b == band)
-        assert levels == pytest.approx([0.25, 0.27 * 0.95, 0.35 * 0.95, 0.43 * 0.95, 0.45])
+        assert levels == pytest.approx([0.25, 0.27 * 0.95, 0.3175 * 0.95, 0.43 * 0.95, 0.45])
     for run in (first, second):
         volts = [vctrl for _, vctrl in run]
         assert volts == sorted(volts)

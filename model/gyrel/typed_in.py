@@ -25,8 +25,8 @@ PRESET_TAU_TT_S = 15e-9
 PUMP_STEP_A = 0.7e-6
 TRIM_CONSTANT = 309
 
-NOTE = ("Typed in from the first closed loop's figures (loop bench, transistors): band frequencies at "
-        "0.35 V at 0.7 V (its middle preset), spaced evenly in ratio between band 0 and band 7, each band linear in vctrl - vt with "
+NOTE = ("Typed in from the first closed loop's figures (loop bench, transistors): band frequencies at the "
+        "middle preset, spaced evenly in ratio between band 0 and band 7, each band linear in vctrl - vt with "
         "vt fitted so that the lock band has the measured gain, a single regulator pole at 700 MHz, "
         "0.7 uA a pump code and a preset time constant of 15 ns at tt scaled by cap_scale. A stand-in until "
         "the model bench writes measured sets.")
@@ -35,11 +35,10 @@ NOTE = ("Typed in from the first closed loop's figures (loop bench, transistors)
 def first_loop_parameters(corner):
     figures = FIRST_LOOP[corner]
     vdd = figures["vdd"]
-    # the first loop read its bands at 0.35 V, its middle preset then
-    measured = 0.35 * vdd / 0.70
+    middle = 0.35 * vdd / 0.70
     step = (figures["band_high_hz"] / figures["band_low_hz"]) ** (1 / 7)
-    measured_hz = [figures["band_low_hz"] * step ** band for band in range(8)]
-    threshold = measured - measured_hz[figures["lock_band"]] / figures["kvco"]
+    middle_hz = [figures["band_low_hz"] * step ** band for band in range(8)]
+    threshold = middle - middle_hz[figures["lock_band"]] / figures["kvco"]
 
     bands = range(8)
     return CornerParameters(
@@ -52,11 +51,11 @@ def first_loop_parameters(corner):
         pump_codes=[0, 127],
         pump_currents_a=[0.0, round(127 * PUMP_STEP_A, 12)],
         band_vctrl_v={band: list(VCTRL_POINTS) for band in bands},
-        band_frequency_hz={band: [round(measured_hz[band] * (v - threshold) / (measured - threshold), -3)
+        band_frequency_hz={band: [round(middle_hz[band] * (v - threshold) / (middle - threshold), -3)
                                   for v in VCTRL_POINTS] for band in bands},
         regulator_num={band: [1.0] for band in bands},
         regulator_den={band: [1 / (2 * math.pi * REGULATOR_POLE_HZ), 1.0] for band in bands},
-        preset_v=[round(fraction * vdd / 0.70, 6) for fraction in (0.27, 0.3175, 0.43)],
+        preset_v=[round(fraction * vdd / 0.70, 6) for fraction in (0.27, 0.35, 0.43)],
         preset_tau_s=PRESET_TAU_TT_S * figures["cap_scale"],
         pfd_reset_s=figures["pfd_reset_s"],
         trim_constant=TRIM_CONSTANT,
