@@ -74,19 +74,19 @@ T {minimum size logic} 760 1330 0 0 0.2 0.2 {}
 T {minimum size logic} 1000 1330 0 0 0.2 0.2 {}
 T {wire load} 960 1190 0 0 0.2 0.2 {}
 T {preset legs} 1260 380 0 0 0.2 0.2 {}
-T {switch about 127 Ohm at tt} 1320 490 0 0 0.2 0.2 {}
-T {2878 with its switch sets
-the middle preset at 45.36 % of vdd} 1340 720 0 0 0.2 0.2 {}
-T {1135 with its switch sets
-the low preset at 38.57 % of vdd} 1340 1200 0 0 0.2 0.2 {}
-T {switch about 134 Ohm at tt} 1320 1340 0 0 0.2 0.2 {}
+T {switch about 110 Ohm at tt} 1320 490 0 0 0.2 0.2 {}
+T {2879, on for presel 1 and 2,
+sets the middle preset at 45.36 % of vdd} 1340 720 0 0 0.2 0.2 {}
+T {1155, on for presel 0 and 1,
+sets the low preset at 38.57 % of vdd} 1340 1200 0 0 0.2 0.2 {}
+T {switch about 116 Ohm at tt} 1320 1340 0 0 0.2 0.2 {}
 T {rail switches get full gate drive,
-about 10 % of each leg} 1640 490 0 0 0.2 0.2 {}
-T {893 with its switch sets the high
-preset at 61.43 % of vdd, the leg
-values allow for the switch} 1660 720 0 0 0.2 0.2 {}
-T {1084, the reference leg
-that the others scale from} 1660 1200 0 0 0.2 0.2 {}
+4 to 9 % of each leg. Fins 15 % over
+the first cut, so the resistors' corners
+move each preset by at most 1 mV} 1640 490 0 0 0.2 0.2 {}
+T {902 sets the high preset at 61.43 % of vdd.
+Every leg value allows for its switch} 1660 720 0 0 0.2 0.2 {}
+T {1095, the leg that the others scale from} 1660 1200 0 0 0.2 0.2 {}
 T {rvt keeps the off leakage
 low at 125 C} 1640 1340 0 0 0.2 0.2 {}
 T {wire load} 1480 640 0 0 0.2 0.2 {}
@@ -566,14 +566,14 @@ C {lab_wire.sym} 840 1150 0 0 {name=l80 lab=nor_p}
 C {lab_pin.sym} 660 1200 0 0 {name=l81 lab=act_n}
 C {lab_pin.sym} 820 1200 0 1 {name=l82 lab=presel1}
 C {lab_pin.sym} 940 1320 0 0 {name=l83 lab=presel1}
-C {asap7/pfet.sym} 1300 540 0 0 {name=N35 model=pmos_rvt l=20n nfin=64}
-C {asap7/res.sym} 1320 700 0 0 {name=R6 value=\{2878*res_scale\}}
-C {asap7/res.sym} 1320 1180 0 0 {name=R8 value=\{1135*res_scale\}}
-C {asap7/nfet.sym} 1300 1320 0 0 {name=N37 model=nmos_rvt l=20n nfin=44}
-C {asap7/pfet.sym} 1620 540 0 0 {name=N34 model=pmos_rvt l=20n nfin=108}
-C {asap7/res.sym} 1640 700 0 0 {name=R5 value=\{893*res_scale\}}
-C {asap7/res.sym} 1640 1180 0 0 {name=R7 value=\{1084*res_scale\}}
-C {asap7/nfet.sym} 1620 1320 0 0 {name=N36 model=nmos_rvt l=20n nfin=72}
+C {asap7/pfet.sym} 1300 540 0 0 {name=N35 model=pmos_rvt l=20n nfin=74}
+C {asap7/res.sym} 1320 700 0 0 {name=R6 value=\{2879*res_scale\}}
+C {asap7/res.sym} 1320 1180 0 0 {name=R8 value=\{1155*res_scale\}}
+C {asap7/nfet.sym} 1300 1320 0 0 {name=N37 model=nmos_rvt l=20n nfin=51}
+C {asap7/pfet.sym} 1620 540 0 0 {name=N34 model=pmos_rvt l=20n nfin=124}
+C {asap7/res.sym} 1640 700 0 0 {name=R5 value=\{902*res_scale\}}
+C {asap7/res.sym} 1640 1180 0 0 {name=R7 value=\{1095*res_scale\}}
+C {asap7/nfet.sym} 1620 1320 0 0 {name=N36 model=nmos_rvt l=20n nfin=83}
 C {lab_pin.sym} 1340 540 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 1660 540 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1340 1320 0 1 {name=l86 lab=vss}
