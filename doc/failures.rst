@@ -774,6 +774,73 @@ Band drift: what each mechanism would need (open)
 
    The control range and the regulator's gain are not open to us.
 
+Band search from a lower middle preset
+   The middle preset, which the band search counts at and the acquisition starts from, is now 0.3175 V at 0.7 V (45.36 % of vdd) instead of 0.35 V. The low and high presets for the gain counts stay at 0.27 and 0.43 V. On the curves of the CI run of c3634c0 (offline, with the bench's own pick and lock fits) every preset from 0.3075 to 0.32 V keeps every case 48.2 mV inside the control range, 0.3225 to 0.345 V keeps 47.6 mV, and from 0.3475 V ff, -40 C picks band 3 again and reads -12.0 mV. 0.3175 V sits near the middle of that window. The RTL does not change.
+
+   In the bias cell the leg conductances go as 1.2046 (ta), 1 (ba), 0.3881 (tb) and 0.9185 (bb), switches included, which gives 0.3857, 0.4536 and 0.6143 of vdd for presel 0, 1 and 2. With the first cut's switches and only the resistors changed (R5 893, R6 2878, R8 1135 Ohm), the presets read within 0.13 mV of their fractions at tt, 25 C but 0.79 to 1.39 mV low at ss, 125 C (the bias cell alone with the loop filter, .op, our own deck). The switches do not follow res_scale, so the resistors' corners move each level. The switches are now 15 % wider (N34 124, N35 74, N36 83 and N37 51 fins) and the legs are R5 902, R6 2879, R7 1095 and R8 1155 Ohm. Each level then sits within 0.42 mV of its fraction at tt, 25 C, within 0.95 mV at ss, 125 C and within 0.99 mV at ff, -40 C. At the other temperature ends the error reaches 1.42 mV (ff, 125 C, presel 1), and at the crossings 1.26 mV (ss with passives at 0.8, presel 2). The source is 332 to 449 Ohm at tt, 25 C (454 Ohm at 125 C) and at most 549 Ohm at ss.
+
+   The runs (``signoff sim``, schematic) were made at 2ef1e6d for the vco bench and at ddf0dbd for the others. The vco bench holds hold low, so its preset legs are off and the two commits give it the same circuit. The vco figures are the worse temperature end. The crossings are compared with ``make crossings`` at 61ea1dd.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Bench, corner
+        - 0.35 V (CI of c3634c0, crossings at 61ea1dd)
+        - 0.3175 V
+      * - ``band_drift``
+        - vco, tt, ss, ff
+        - 64.6, 64.7, -12.0 mV
+        - 48.6, 49.1, 66.8 mV
+      * - ``band_drift``
+        - vco, crossings (ss 0.665 V -40 C, ff 0.665 V 125 C, ss passives 0.8, ff passives 1.2)
+        - 80.6, 55.6, 64.8, -10.8 mV
+        - 53.7, 50.0, 49.3, 95.5 mV
+      * - ``supply_jitter``
+        - vco, tt, ss, ff
+        - 2.94, 3.75, 2.39 ps
+        - 2.96, 4.62, 2.39 ps
+      * - ``reg_rejection``
+        - vco, tt, ss, ff
+        - -35.4, -35.0, -36.5 dB
+        - -35.6, -35.0, -36.6 dB
+      * - ``reg_phase_margin``
+        - vco, tt, ss, ff
+        - 62.2, 64.3, 54.8 deg
+        - 62.2, 64.3, 54.8 deg
+      * - ``reg_error``
+        - vco, tt, ss, ff
+        - 5.74, 6.50, 6.53 mV
+        - 7.48, 4.42, 6.47 mV
+      * - ``bandwidth_low``, ``bandwidth_high``
+        - loop_gain, tt, ss, ff
+        - 16.3 to 17.5, 16.2 to 16.9, 16.8 to 18.7 MHz
+        - 16.6 to 17.3, 15.7 to 17.3, 17.7 to 19.4 MHz
+      * - ``phase_margin``
+        - loop_gain, tt, ss, ff
+        - 65.7, 65.6, 60.0 deg
+        - 66.0, 65.5, 60.7 deg
+      * - ``random_jitter``, ``cold_start``
+        - model, tt
+        - 3.49 ps, 2.06 us
+        - 4.42 ps, 2.06 us
+      * - ``pump_servo_settle``
+        - pump, tt
+        - 29.6 ns
+        - 29.6 ns
+      * - ``lock_typical``, ``lock_ratio_8``, ``static_phase_error``
+        - loop, tt
+        - 2.81, 1.76, 2.81 ps
+        - 2.18, 1.07, 2.07 ps
+      * - ``ref_spur``, ``loop_ripple``, ``model_agreement``
+        - loop, tt
+        - -95.0 dBc, 3.73 ps, 1.5 %
+        - -89.6 dBc, 4.51 ps, 4.5 %
+
+   Range, overlap and divider margin read as before at every corner. Where the pick moves up a band, the lock point moves 17 to 53 mV down. At tt the loop bench's N = 16 now locks in band 7 at 308.9 mV with code 18 (band 5 at 361.6 mV and code 23 before), where the ring's gain is 35.3 instead of 26.2 GHz/V. That raises the regulator's and the filter resistor's shares of the random jitter (3.52 and 2.18 ps against 2.70 and 1.67 ps), so ``random_jitter`` keeps only 0.58 ps of margin. At ff the 6.4 GHz band moves from 3 to 5 and ``bandwidth_high`` reads 19.4 MHz against 20.
+
+   ``supply_jitter_stretch`` (4 ps) now misses at ss, 125 C. There 3.2 GHz is picked in band 3 at 305.7 mV instead of band 2 at 330.4 mV, S rises from 3.41 to 3.97 /V and the TIE from 3.75 to 4.62 ps. On the same curves a preset of 0.335 to 0.345 V picks band 2 there again and keeps 47.6 mV of ``band_drift``, but it leaves only 2.5 to 12.5 mV of preset before ff, -40 C goes back to band 3 and -12 mV. We kept 0.3175 V, because ``band_drift`` is a hard row and the stretch row is not. ``reg_error`` still misses, with the regulator read during its settling as before (see the Regulator's notes).
+
 Charge pump
 -----------
 
