@@ -81,9 +81,10 @@ T {1155, on for presel 0 and 1,
 sets the low preset at 38.57 % of vdd} 1340 1200 0 0 0.2 0.2 {}
 T {switch about 116 Ohm at tt} 1320 1340 0 0 0.2 0.2 {}
 T {rail switches get full gate drive,
-4 to 9 % of each leg. Fins 15 % over
-the first cut, so the resistors' corners
-move each preset by at most 1 mV} 1640 490 0 0 0.2 0.2 {}
+4 to 9 % of each leg. The switches do
+not follow res_scale, so their fins are
+15 % over the first cut to keep each
+preset within 1 mV at ss and ff} 1640 490 0 0 0.2 0.2 {}
 T {902 sets the high preset at 61.43 % of vdd.
 Every leg value allows for its switch} 1660 720 0 0 0.2 0.2 {}
 T {1095, the leg that the others scale from} 1660 1200 0 0 0.2 0.2 {}
