@@ -836,8 +836,16 @@ Band search from a lower middle preset
         - loop, tt
         - -95.0 dBc, 3.73 ps, 1.5 %
         - -89.6 dBc, 4.51 ps, 4.5 %
+      * - ``lock_corners``, ``lock_ratio_8``, ``static_phase_error``
+        - loop, ss
+        - 5.29, 5.18, 5.68 ps
+        - 5.32, 1.03, 5.64 ps
+      * - ``ref_spur``, ``loop_ripple``, ``model_agreement``, ``model_agreement_step``
+        - loop, ss
+        - -71.1 dBc, 4.47 ps, 4.2 %, 9.5 %
+        - -71.9 dBc, 4.47 ps, 7.5 %, 15.5 %
 
-   Range, overlap and divider margin read as before at every corner. Where the pick moves up a band, the lock point moves 17 to 53 mV down. At tt the loop bench's N = 16 now locks in band 7 at 308.9 mV with code 18 (band 5 at 361.6 mV and code 23 before), where the ring's gain is 35.3 instead of 26.2 GHz/V. That raises the regulator's and the filter resistor's shares of the random jitter (3.52 and 2.18 ps against 2.70 and 1.67 ps), so ``random_jitter`` keeps only 0.58 ps of margin. At ff the 6.4 GHz band moves from 3 to 5 and ``bandwidth_high`` reads 19.4 MHz against 20.
+   Range, overlap and divider margin read as before at every corner. Where the pick moves up a band, the lock point moves 17 to 53 mV down. At tt the loop bench's N = 16 now locks in band 7 at 308.9 mV with code 18 (band 5 at 361.6 mV and code 23 before), where the ring's gain is 35.3 instead of 26.2 GHz/V. That raises the regulator's and the filter resistor's shares of the random jitter (3.52 and 2.18 ps against 2.70 and 1.67 ps), so ``random_jitter`` keeps only 0.58 ps of margin. At ff the 6.4 GHz band moves from 3 to 5 and ``bandwidth_high`` reads 19.4 MHz against 20. At ss the N = 16 acquisition starts 14.6 % under its target (3.1 % before), so the model's worst settle rises from 186 to 226 ns, the run from 295 to 345 ns and the loop bench's CPU from 1728 to 1891 s. The static phase error at ss (a stretch row) still misses, at 5.64 ps.
 
    ``supply_jitter_stretch`` (4 ps) now misses at ss, 125 C. There 3.2 GHz is picked in band 3 at 305.7 mV instead of band 2 at 330.4 mV, S rises from 3.41 to 3.97 /V and the TIE from 3.75 to 4.62 ps. On the same curves a preset of 0.335 to 0.345 V picks band 2 there again and keeps 47.6 mV of ``band_drift``. We tried 0.34 V on the benches' constants alone (a copy of ddf0dbd, ``signoff sim``, schematic). The vco bench at ss, 125 C read 3.75 ps, and the model bench at tt picked band 6 for N = 16 and read 3.95 ps of random jitter. That window leaves only 2.5 to 12.5 mV of preset (7.5 mV at 0.34 V) before ff, -40 C goes back to band 3 and -12 mV, though, so we kept 0.3175 V, because ``band_drift`` is a hard row and the stretch row is not. ``reg_error`` still misses, with the regulator read during its settling as before (see the Regulator's notes).
 
