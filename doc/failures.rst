@@ -779,7 +779,7 @@ Band search from a lower middle preset
 
    In the bias cell the leg conductances go as 1.2046 (ta), 1 (ba), 0.3881 (tb) and 0.9185 (bb), switches included, which gives 0.3857, 0.4536 and 0.6143 of vdd for presel 0, 1 and 2. With the first cut's switches and only the resistors changed (R5 893, R6 2878, R8 1135 Ohm), the presets read within 0.13 mV of their fractions at tt, 25 C but 0.79 to 1.39 mV low at ss, 125 C (the bias cell alone with the loop filter, .op, our own deck). The switches do not follow res_scale, so the resistors' corners move each level. The switches are now 15 % wider (N34 124, N35 74, N36 83 and N37 51 fins) and the legs are R5 902, R6 2879, R7 1095 and R8 1155 Ohm. Each level then sits within 0.42 mV of its fraction at tt, 25 C, within 0.95 mV at ss, 125 C and within 0.99 mV at ff, -40 C. At the other temperature ends the error reaches 1.42 mV (ff, 125 C, presel 1), and at the crossings 1.26 mV (ss with passives at 0.8, presel 2). The source is 332 to 449 Ohm at tt, 25 C (454 Ohm at 125 C) and at most 549 Ohm at ss.
 
-   The runs (``signoff sim``, schematic) were made at 2ef1e6d for the vco bench and at ddf0dbd for the others. The vco bench holds hold low, so its preset legs are off and the two commits give it the same circuit. The vco figures are the worse temperature end. The crossings are compared with ``make crossings`` at 61ea1dd.
+   The runs (``signoff sim``, schematic) were made at 2ef1e6d for the vco bench at tt and ff and at ddf0dbd for the others. The vco bench holds hold low, so its preset legs are off and the two commits give it the same circuit. The vco figures are the worse temperature end. The crossings are compared with ``make crossings`` at 61ea1dd.
 
    .. list-table::
       :header-rows: 1
