@@ -775,7 +775,7 @@ Band drift: what each mechanism would need (open)
    The control range and the regulator's gain are not open to us.
 
 Band search from a lower middle preset
-   The middle preset, which the band search counts at and the acquisition starts from, is now 0.3175 V at 0.7 V (45.36 % of vdd) instead of 0.35 V. The low and high presets for the gain counts stay at 0.27 and 0.43 V. On the curves of the CI run of c3634c0 (offline, with the bench's own pick and lock fits) every preset from 0.3075 to 0.32 V keeps every case 48.2 mV inside the control range, 0.3225 to 0.345 V keeps 47.6 mV, and from 0.3475 V ff, -40 C picks band 3 again and reads -12.0 mV. 0.3175 V sits near the middle of that window. The RTL does not change.
+   The middle preset, which the band search counts at and the acquisition starts from, is now 0.3175 V at 0.7 V (45.36 % of vdd) instead of 0.35 V. The low and high presets for the gain counts stay at 0.27 and 0.43 V. On the curves of the CI run of c3634c0 (offline, with the bench's own pick and lock fits) every preset from 0.3075 to 0.32 V keeps every case 48.2 mV inside the control range, 0.3225 to 0.345 V keeps 47.6 mV, and from 0.3475 V ff, -40 C picks band 3 again and reads -12.0 mV. 0.3175 V lies 10 mV above the lower end of that window and 30 mV under the upper one. The RTL does not change.
 
    In the bias cell the leg conductances go as 1.2046 (ta), 1 (ba), 0.3881 (tb) and 0.9185 (bb), switches included, which gives 0.3857, 0.4536 and 0.6143 of vdd for presel 0, 1 and 2. With the first cut's switches and only the resistors changed (R5 893, R6 2878, R8 1135 Ohm), the presets read within 0.13 mV of their fractions at tt, 25 C but 0.79 to 1.39 mV low at ss, 125 C (the bias cell alone with the loop filter, .op, our own deck). The switches do not follow res_scale, so the resistors' corners move each level. The switches are now 15 % wider (N34 124, N35 74, N36 83 and N37 51 fins) and the legs are R5 902, R6 2879, R7 1095 and R8 1155 Ohm. Each level then sits within 0.42 mV of its fraction at tt, 25 C, within 0.95 mV at ss, 125 C and within 0.99 mV at ff, -40 C. At the other temperature ends the error reaches 1.42 mV (ff, 125 C, presel 1), and at the crossings 1.26 mV (ss with passives at 0.8, presel 2). The source is 332 to 449 Ohm at tt, 25 C (454 Ohm at 125 C) and at most 549 Ohm at ss.
 
