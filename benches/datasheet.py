@@ -258,6 +258,26 @@ def jitter_tables(run, rows):
     return first, second
 
 
+def temperature_table(run):
+    """Each pick's lock vctrl at the temperature it was made at and at the other end, the band drift's
+    margin, and the regulator's settled error with the overshoot after a step beside it."""
+    names = ("band_3g2", "vctrl_3g2_mv", "vctrl_3g2_other_temp_mv", "band_6g4", "vctrl_6g4_mv",
+             "vctrl_6g4_other_temp_mv", "band_drift_margin_mv", "reg_error_mv", "reg_overshoot_mv")
+    table = []
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            found = [run.attempt(run.figure, "vco", name, corner, temp) for name in names]
+            bands = [found[0], found[3]]
+            cells = [str(int(band)) if band is not None else "missing" for band in bands]
+            table.append([corner, f"{temp} C", cells[0], fixed(found[1]), fixed(found[2]), cells[1], fixed(found[4]),
+                          fixed(found[5]), fixed(found[6]), fixed(found[7], 2), fixed(found[8], 2)])
+    header = ["Corner", "Picked at", "Band, 3.2 GHz", "Lock here (mV)", "Lock at the other end (mV)", "Band, 6.4 GHz",
+              "Lock here (mV)", "Lock at the other end (mV)", "Band drift margin (mV)", "Regulator error, settled (mV)",
+              "Overshoot after a step (mV)"]
+    return list_table("Lock points of the picked bands at both temperature ends, and the regulator's static error "
+                      "(vco bench, transistors)", header, table)
+
+
 def noise_shares(run, corner):
     path = run.place("model", corner) / "phase_noise.json"
     if not path.exists():
@@ -617,10 +637,11 @@ def main(argv=None):
     # the datasheet includes the random jitter apart, from this marker on
     write(out / "jitter.rst", note, [*jitter_tables(run, rows), RANDOM_MARKER, random_table(run, rows)])
     write(out / "spur.rst", note, [spur_table(run)])
+    write(out / "temperature.rst", note, [temperature_table(run)])
     write(out / "power_area.rst", note, [power_table(run, netlists, blocks, settings["tt"]),
                                          *area_tables(run, netlists, flow_source)])
 
-    print(f"datasheet: wrote corners.rst, jitter.rst, spur.rst and power_area.rst in {out}")
+    print(f"datasheet: wrote corners.rst, jitter.rst, spur.rst, temperature.rst and power_area.rst in {out}")
     if run.missing:
         for reason in run.missing:
             print(f"datasheet: missing: {reason}", file=sys.stderr)
