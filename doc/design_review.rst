@@ -98,8 +98,8 @@ Second round
    * - S4
      - A band chosen at one end of the temperature range has no budget for drift to the other. The search can land half a step plus one count off centre, which leaves about 4 % for drift within the 0.25 to 0.45 V range.
      - may lose lock in the field
-     - The band's coverage must include the ring's full temperature shift. The vco bench must show that a band chosen at either temperature extreme holds its frequency at the other within 0.25 to 0.45 V.
-     - vco bench, row ``band_drift`` of the project's own.
+     - The band's coverage must include the ring's full temperature shift. The vco bench must show that a band chosen at either temperature extreme holds its frequency at the other within 0.25 to 0.45 V. The ring at ff runs 1.21 to 1.30 times as fast cold as hot above the middle preset, far more than the plan's 15 %, and the band picked cold for 6.4 GHz at ff needed 0.463 V hot. Of the mechanisms worked out from the tuning curves (design failure notes, Ring, "Band drift: what each mechanism would need"), the search now counts at a lower middle preset, 0.3175 V at 0.7 V (45.36 % of vdd), since picked cold a lock moves up by up to 90 mV and picked hot down by at most 30 mV. The bias cell's legs and switches were resized for it (design failure notes, Ring, "Band search from a lower middle preset").
+     - vco bench, row ``band_drift`` of the project's own, at every corner in CI (48.6, 49.1 and 66.8 mV at tt, ss and ff, ``signoff sim`` at ddf0dbd and 2ef1e6d, transistors) and at the four crossings of ``make crossings`` (49.3 to 95.5 mV, the vco bench at ddf0dbd with the crossings' settings). The logic bench's ``temperature_drift`` cases calibrate at ff at one end and drift to the other over 4000 reference cycles with ``locked`` high throughout (band 5, vctrl 0.327 to 0.354 V). The cost is jitter: ``supply_jitter_stretch`` misses at ss, 125 C (4.62 ps against 4, the binding 8 ps met), because the 3.2 GHz pick there moves from band 2 to band 3.
 
 First closed loop and the remaining work
 ----------------------------------------
@@ -137,7 +137,7 @@ First closed loop and the remaining work
      - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.
      - degrades supply rejection and the loop's margin
      - Gate network 5 kOhm and 0.4 pF, and a 32-fin slvt mirror, which also removes the mirror's systematic offset.
-     - vco bench, rows ``reg_phase_margin`` and ``reg_error`` of the project's own. ``reg_error`` is still missed at 125 C at every corner and at ff, -40 C (``signoff/pending``).
+     - vco bench, rows ``reg_phase_margin`` and ``reg_error`` of the project's own. ``reg_error`` now reads vreg after the regulator has settled at the ends of each picked band's lock span at both temperature ends, with the running ring as the load, and prints the overshoot after a step beside it. It read 5.74 to 6.53 mV during the step response before. Settled and with the lower middle preset it reads 1.26 and 2.52 mV at tt (vco bench at 748fc69 with the preset in a copy), and with the old preset 1.94, 1.79 and 3.79 mV at tt, ss and ff (``signoff sim`` at 3d122b1, transistors). The overshoot is 2.2 to 7.3 mV.
    * - L6
      - Pump mismatch with worst-direction offsets of 15 to 24 % after lock-like pulses, and no operating point at ff, code 43.
      - misses ``pump_mismatch_offsets``
