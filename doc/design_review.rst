@@ -137,7 +137,7 @@ First closed loop and the remaining work
      - Regulator loop margin 41 deg at ff, -40 C, top of band 7 out of regulation at ss, 125 C.
      - degrades supply rejection and the loop's margin
      - Gate network 5 kOhm and 0.4 pF, and a 32-fin slvt mirror, which also removes the mirror's systematic offset.
-     - vco bench, rows ``reg_phase_margin`` and ``reg_error`` of the project's own. ``reg_error`` now reads vreg after the regulator has settled at the ends of each picked band's lock span at both temperature ends, with the running ring as the load, and prints the overshoot after a step beside it. It read 5.74 to 6.53 mV during the step response before. Settled and with the lower middle preset it reads 1.26 and 2.52 mV at tt (vco bench at 748fc69 with the preset in a copy), and with the old preset 1.94, 1.79 and 3.79 mV at tt, ss and ff (``signoff sim`` at 3d122b1, transistors). The overshoot is 2.2 to 7.3 mV.
+     - vco bench, rows ``reg_phase_margin`` and ``reg_error`` of the project's own. ``reg_error`` now reads vreg after the regulator has settled at the ends of each picked band's lock span at both temperature ends, with the running ring as the load, and prints the overshoot after a step beside it. It read 5.74 to 6.53 mV during the step response before. Settled and with the lower middle preset it reads 2.52, 2.24 and 1.85 mV at tt, ss and ff, and 2.04 to 4.32 mV at the four crossings, with an overshoot of 0.9 to 4.5 mV (vco bench, ``signoff sim`` at 18458b4, transistors). With the old preset the span at ff reached 0.45 V, where the settled error read 3.79 mV.
    * - L6
      - Pump mismatch with worst-direction offsets of 15 to 24 % after lock-like pulses, and no operating point at ff, code 43.
      - misses ``pump_mismatch_offsets``
