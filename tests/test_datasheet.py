@@ -20,11 +20,11 @@ n16_band = 5
 """
 
 
-def whole_run(tmp_path):
+def whole_run(tmp_path, bench="loop", place="tt", log=LOOP_LOG):
     folder = tmp_path / "gyrel"
-    loop = folder / "spec" / "loop" / "tt"
-    loop.mkdir(parents=True)
-    (loop / "command.log").write_text(LOOP_LOG)
+    run_folder = folder / "spec" / bench / place
+    run_folder.mkdir(parents=True)
+    (run_folder / "command.log").write_text(log)
     return datasheet.Run(folder)
 
 
@@ -234,11 +234,7 @@ reg_overshoot_mv = 2.65
 
 
 def test_temperature_table_takes_each_end_and_keeps_what_is_missing(tmp_path):
-    folder = tmp_path / "gyrel"
-    hot = folder / "spec" / "vco" / "tt_temp_125"
-    hot.mkdir(parents=True)
-    (hot / "command.log").write_text(VCO_LOG)
-    run = datasheet.Run(folder)
+    run = whole_run(tmp_path, "vco", "tt_temp_125", VCO_LOG)
     table = datasheet.temperature_table(run)
     cells = [line.strip().removeprefix("* - ").removeprefix("- ") for line in table[3:] if line]
     hot_row = cells[cells.index("125 C") - 1:][:11]
