@@ -28,8 +28,8 @@ Overview
      - 0.70 V, 0.665 to 0.735 V
      - `Corners`_ (tt at 0.70 V, ss at 0.665 V, ff at 0.735 V)
    * - Temperature
-     - -40 to 125 C
-     - `Corners`_ (tt at 25 C, ss at 125 C, ff at -40 C, and both ends where a row has them)
+     - -40 to 125 C, with lock held from either end to the other
+     - `Corners`_ (tt at 25 C, ss at 125 C, ff at -40 C, and both ends where a row has them), `Lock across temperature`_
    * - Lock
      - Cold start with band search and trim within 3 us (model), and lock on transistors within 10 ps over the last 20 reference cycles
      - `Corners`_ (``cold_start``, ``lock_typical``, ``lock_corners``, ``lock_ratio_8``)
@@ -86,6 +86,21 @@ The ``ref_spur`` row reads the spur from the locked run itself. The loop bench f
 The leakage reading is an upper bound, and lies well above the simulation wherever the static offset is more than a picosecond or so. In the CI run of 8c6a568 the pump's current mismatch alone would have moved fdiv by only 0.05 to 0.35 ps (design failure notes, Loop bench), so most of each offset is not charge that the pump has to make up over the period, and the pulse that the leakage reading assumes is not there. The on-time reading is nearer but still high in most cases, because vctrl's charge cancels within each pulse better still than it assumes. In the same run vctrl at tt swung 82 uV within each period but held only 0.5 uV at 400 MHz.
 
 A simulated spur above the on-time reading is not explained by the pump's currents and timing. In the table's run that is the case at ss, N = 16, with the simulation 20.8 dB above it (-57.6 against -78.4 dBc), and at ss, N = 8 by 2.7 dB. The CI run of a38928b, before the pump's off switches got their gate resistors, had 17.5 and 1.6 dB there, and the CI run of 8c6a568 11 dB at ss, N = 16 alone (-61.2 against -72.5 dBc). The prediction leaves out the switches' charge injection and clock feedthrough and any coupling from the dividers' supply current into vctrl, and we have not separated those in the locked run. Every corner still meets -35 dBc in simulation, with 22.6 dB to spare at worst (ss, N = 16) in the table's run.
+
+Lock across temperature
+-----------------------
+
+A tile calibrates Gyrel at whatever temperature it wakes at, and then heats or cools by up to 165 C while it runs, so the band that the search picks must keep its lock inside the control range of 0.25 to 0.45 V at the other temperature end. The ring runs 1.21 to 1.30 times as fast cold as hot above the middle of the range at ff, so the drift is large and one-sided. Picked cold, a lock moves up by up to 90 mV of vctrl as the die heats, and picked hot it moves down by at most 30 mV. The band search therefore counts at a middle preset below the middle of the range, 0.3175 V at 0.7 V (45.36 % of vdd, 0.3016 V at 0.665 V and 0.3334 V at 0.735 V), which leaves the room where the drift needs it. The acquisition starts from the same preset, and the low and high presets of the gain counts stay at 0.27 and 0.43 V. The choice among the ring's temperature coefficient, a PTAT term in the regulator, a continuous fine trim and the lower preset was made on the tuning curves before anything was built, and is described in the design failure notes (Ring).
+
+The vco bench picks each target's band at the middle preset from its own tuning curves at each temperature end, and reads the same band at the other end. The table gives each pick's lock vctrl at both ends and the least distance from 0.25 and 0.45 V (``band_drift``). The regulator's error is read with the regulator settled at the ends of each picked band's lock span, at both ends, with the running ring as its load (``reg_error``), and the largest overshoot after a 50 mV step between those levels is shown beside it. The error inside each span read between its ends' errors, so only the ends are held.
+
+.. include:: generated/temperature.rst
+
+The same bench at the four crossings of ``make crossings`` gives a band drift margin of 53.7 mV at ss, 0.665 V, -40 C, 50.0 mV at ff, 0.665 V, 125 C, 49.3 mV at ss with passives at 0.8 and 95.5 mV at ff with passives at 1.2, and a regulator error of 2.11, 2.04, 4.32 and 2.06 mV there (``signoff sim`` at 18458b4 with the crossings' settings, transistors).
+
+The logic bench follows the drift in lock around the model. At ff the search and trim run at one end, the loop locks at N = 16, and the band curves then move to the other end over 4000 reference cycles (10 us), linearly per band and vctrl point between the vco bench's curves at -40 and 125 C. Both ways the loop stays in band 5 with ``locked`` high and no loss, vctrl moves between 0.327 and 0.354 V, clkout stays within 0.05 % of 6.4 GHz, and the largest phase error during the ramp is 12.4 ps cold to hot and 7.4 ps hot to cold (logic bench, RTL on Icarus and Verilator around the model, ``signoff sim`` at 18458b4). That error is the loop tracking a ramp that is far faster than a tile's, and it halves when the ramp takes twice as long.
+
+The lower preset costs no area to speak of (the four preset switches grew by 44 fins in all) and no power in lock, since the preset's legs conduct only while hold is asserted. In lock the loop now sits 20 to 40 mV lower, where the ring's gain is higher. At tt the 6.4 GHz lock moved from band 5 at 0.362 V to band 7 at 0.309 V, where the gain is 35.3 instead of 26.2 GHz/V, which raises the random-jitter estimate from 3.49 to 4.42 ps (model bench at tt) and the locked loop's ripple TIE from 3.73 to 4.51 ps (loop bench at tt), and lowers the core's power from 1.41 to 1.12 mW (``signoff sim`` at ddf0dbd against the CI of c3634c0, design failure notes, Ring). At ss, 125 C the 3.2 GHz pick moved from band 2 at 0.330 V to band 3 at 0.306 V, and the supply-induced TIE there rose from 3.75 to 4.62 ps, which meets the 8 ps limit but misses the 4 ps stretch row. A preset of 0.335 to 0.345 V keeps that pick in band 2, but lies within 2.5 to 12.5 mV of 0.3475 V, where ff, -40 C picks band 3 again and the band drift misses, so 0.3175 V was kept.
 
 Margins at doubled wire loads
 -----------------------------
