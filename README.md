@@ -136,10 +136,10 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 | loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
 | pump | pfd, cp, lf, bias | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
 | pump_offsets | pfd, cp, lf, bias | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
-| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
+| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the regulator's error with each picked band held settled at the ends of its lock span at both ends (the overshoot after each step beside it), the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
 | loop_gain | every cell | Every band at the middle preset as the logic counts it, the gain counts and trim code in the bands that the search picks at N = 8 to 16 and their neighbours, the pump at those codes and the regulator near the lock points, then the model's bandwidth and phase margin after trim at every N. It runs the loop bench's own characterisation code. Short, because the filter's fault reruns it |
 | model | every cell | Block runs at the corner (filter, pump per code, every band's curve, regulator, preset path, PFD), the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model. It prints the model's bandwidth and margin too, which no row reads |
-| logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, the reset test with X and Z on every input, and Verilator's lint |
+| logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, among them a calibration at ff at either temperature end followed by the band curves drifting to the other end in lock, the reset test with X and Z on every input, and Verilator's lint |
 
 ## Design
 
