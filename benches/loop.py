@@ -43,18 +43,17 @@ STARTED_TOLERANCE = 0.05
 # (loop bench, signoff sim, ss, schematic, 74bffea). A worst phase that has not settled within the
 # modelled span gets a span twice as long, up to MODEL_CYCLES_MOST.
 #
-# A band that starts more than 10 % off the target gets at least 230 ns. The pull-in then moves vctrl
-# by tens of mV, and the transistors' static error keeps a slow tail that the model does not have. At
-# ff, N = 8 (+32 %, vctrl from 367.5 to 317.1 mV) it dipped to 2.0 ps 20 ns after the 10 ps settle and
-# rose to 3.47 ps with a time constant near R C1. The rule gave 212.5 ns there, where the last 24
-# cycles still rose and the fit read 5.71 ps with its time constant at the bound. The same deck run to
-# 230 ns read 3.67 ps with a time constant of 26.6 ns (loop bench, signoff sim, ff, schematic, 403d877),
-# and 4.36 ps with 10.5 ns at 0554ebe.
+# Every acquisition takes at least 230 ns, because the transistors' static error keeps a slow tail
+# with a time constant near R C1 that the model does not have. At ff, N = 8 (+32 %, vctrl from 367.5 to
+# 317.1 mV) it dipped to 2.0 ps 20 ns after the 10 ps settle and rose to 3.47 ps. The rule gave 212.5 ns
+# there, where the last 24 cycles still rose and the fit read 5.71 ps with its time constant at the
+# bound. The same deck run to 230 ns read 3.67 ps with a time constant of 26.6 ns (loop bench, signoff
+# sim, ff, schematic, 403d877). The tail is there with a small pull-in too. From the lower middle preset
+# ff, N = 16 starts 3.2 % under its target, the rule gave 160 ns, and the error dipped to 1.72 ps and
+# was still rising by 0.01 ps a cycle at the end (clean-clone CI of a7f2204).
 SETTLE_MARGIN = 0.25
 START_PHASES = 64
-ACQUIRE_FLOOR_NS = 100.0
-PULL_IN_LIMIT = 0.10
-PULL_IN_FLOOR_NS = 230.0
+ACQUIRE_FLOOR_NS = 230.0
 MODEL_CYCLES = 92
 MODEL_CYCLES_MOST = 736
 # At N = 8, 50 steps of a 3.2 GHz cycle (6.25 ps) put five to seven time points on a lock pulse of
@@ -94,7 +93,6 @@ def acquisition_length(parameters, ratio, band, code):
     """Acquisition after release (s) by the length rule above, the model's worst settle time (s) and the
     start phase of fdiv that gives it (s)."""
     period = 1 / FREF
-    pull_in = parameters.frequency(band, parameters.middle_preset_v) / TARGETS[ratio] - 1
     cycles = MODEL_CYCLES
     while True:
         settle, phase = compare.worst_settle(parameters, band, ratio, code, parameters.middle_preset_v, LOCK_LIMIT,
@@ -106,8 +104,7 @@ def acquisition_length(parameters, ratio, band, code):
                                    f"to {LOCK_LIMIT * 1e12:g} ps within {cycles} cycles")
         cycles *= 2
 
-    floor = PULL_IN_FLOOR_NS if abs(pull_in) > PULL_IN_LIMIT else ACQUIRE_FLOOR_NS
-    length = compare.acquisition_length(settle, SETTLE_MARGIN, TAIL_CYCLES * period, period, floor * 1e-9)
+    length = compare.acquisition_length(settle, SETTLE_MARGIN, TAIL_CYCLES * period, period, ACQUIRE_FLOOR_NS * 1e-9)
     return length, settle, phase
 
 

@@ -51,10 +51,10 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.mark.parametrize("corner, ratio, band, code, length_ns, settle_ns", [
-    ("tt", 16, 5, 23, 220.0, 126.25),
-    ("tt", 8, 0, 21, 207.5, 116.25),
-    ("ff", 16, 3, 22, 200.0, 111.25),
-    # band 0 starts 32 % fast, so the floor for a large pull-in
+    # the rule asks for 220, 207.5 and 200 ns, under the floor of 230 ns
+    ("tt", 16, 5, 23, 230.0, 126.25),
+    ("tt", 8, 0, 21, 230.0, 116.25),
+    ("ff", 16, 3, 22, 230.0, 111.25),
     ("ff", 8, 0, 15, 230.0, 121.25),
     # past the 230 ns that once held every run
     ("ss", 16, 7, 28, 295.0, 186.25),
@@ -87,7 +87,7 @@ def test_acquisition_length_that_never_settles_fails(monkeypatch):
 
 def test_acquisition_length_beyond_the_band_fails():
     parameters = CornerParameters.load(CASES / "loop_parameters_tt.json")
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError, match="out of range"):
         loop.acquisition_length(parameters, 16, 3, 23)
 
 
