@@ -411,6 +411,9 @@ Lock rows from the model's worst start phase at ss
 
    The fitted static errors agree within 0.15 ps and the lock error at N = 16 within 0.15 ps (loop bench, ``signoff sim``, ss, schematic, the power-up phase at 74bffea and the worst phase at 6e56e3f). The lock error at N = 8 does not. From the worst phase the last 20 cycles still lie on the tail as it rises towards -4.80 ps (time constant 51 ns), so their worst reads 3.91 ps, where from the power-up phase they come down towards -4.67 ps from beyond it and read 5.18 ps. Both are far inside the 10 ps row, and the power-up phase reads the higher. The worst-phase runs cost 1340 CPU-s with 67 CPU-s for the held runs, against 1490 CPU-s for the power-up phase.
 
+Slow tail with a small pull-in
+   The clean-clone CI run of a7f2204 stopped the loop bench at ff: "the static error's last 24 cycles still drift, so the length rule cut the acquisition too short". From the lower middle preset ff, N = 16 picks band 5, which starts 3.2 % under its target, and the model's worst settle of 78.8 ns gave a run of 160 ns. On transistors the error settled to 10 ps in 86 ns, dipped to 1.72 ps and then rose to 2.54 ps by the end, still by 0.01 ps a cycle, and the exponential fitted to the last 24 cycles had its time constant at the 120 ns bound (our own reading of the run's raw file). This is the slow tail near R C1 that the 230 ns floor for a pull-in over 10 % was made for, so it appears with a small pull-in too. Every acquisition now takes at least 230 ns, which changes only ff, N = 16 and the tt runs (225 and 220 ns). The loop bench at ff then read a lock error of 2.62 ps (static error 2.62 ps with a time constant of 15.2 ns), 4.29 ps at N = 8, a spur of -88.8 dBc and 3.34 ps of ripple TIE, every row met (``signoff sim`` at a263b3f, transistors).
+
 Loop gain bench
 ---------------
 
@@ -1864,3 +1867,5 @@ CI on two cores over 75 minutes
    Because two cores stay busy throughout, the wall time follows the CPU total, and 75 minutes needs about 141 CPU-minutes. The six acquisitions take 60, the vco bench 36, the faults 19 and the model bench 13. The cuts left that keep every row each lose a figure or a check: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period right after the lock window (about 2.5). Together they reach about 145, still over. We left the budget pending.
 
    A fifth round looked for what the acquisitions and the vco bench could still give without losing a row. KLU in place of ngspice's own sparse solver changed nothing: the first 20 ns of the N = 16 deck at tt took 50.7 CPU-s with SPARSE 1.3 and 52.2 with KLU, because 91 % of the time is the BSIM-CMG devices' load (3.7 Newton iterations a time point, ``.option acct`` over 12 ns). The step of that deck is already the 3.125 ps limit throughout (87800 points in 270 ns). The loop's ripple over two periods instead of three is not open as the TIE is read now, since the fit that takes out the tone's decaying step needs more than two periods of edges (19.8 ns of clk_buf's edges in 20 ns). A release aligned to the reference would cut every worst-phase settle (the model from the lock point with the phases aligned settles at once), but the specification asks for an acquisition with a phase error, so it was not taken. The 6.4 GHz supply-jitter runs of the vco bench now take 50 steps a cycle instead of 100. Against 200 steps at tt clk_buf read 1.962 against 1.988 ps at -40 C and 2.927 against 2.937 ps at 125 C, and clkout 2.201 against 2.285 ps and 3.057 against 3.041 ps (the bench's decks of the CI run of c3634c0 rerun at both steps, transistors), and each 50-step run took 59 to 61 CPU-s against about 100 at 100 steps. That is about 3.3 CPU-minutes a CI run. The 3.2 GHz runs keep 100 steps, since 50 read 0.15 ps high at clk_buf there.
+
+   The clean-clone run of a7f2204 on two cores, with the lock across temperature (the lower middle preset, the settled regulator reads and the logic bench's drift cases) and the fifth round, took 1:37:38 and 186.3 CPU-minutes (11078.4 s user and 99.3 s system) on a day when the short benches ran about as slowly as for c3634c0. It ended SIGNOFF FAIL, because the loop bench at ff stopped (Loop bench, "Slow tail with a small pull-in"), so that bench's two acquisitions ran 160 and 230 ns and nothing after them. We left the budget pending.
