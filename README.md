@@ -53,6 +53,7 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 1267ffd (every acquisition at least 230 ns) | 8 | 37:23 | 198.7 (11814.8 s and 106.7 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; not measured on two cores |
 | a7f2204 (the lock across temperature) | 2 (`taskset -c 0,1`) | 1:37:38 | 186.3 (11078.4 s and 99.3 s) | SIGNOFF FAIL: the loop bench at ff stopped on an acquisition 160 ns long whose tail still drifted, so its CPU holds that bench's short runs only; the fault reruns all passed |
 | c3634c0 | 2 (`taskset -c 0,1`) | 1:36:16 | 183.0 (10874.0 s and 103.4 s) | SIGNOFF OPEN with every failure on the pending list |
 | 99fb62b (the same benches, loop_gain's time-out at 10 minutes) | 2 (`taskset -c 0,1`) | 1:21:55 | 154.1 (9148.7 s and 98.2 s) | SIGNOFF FAIL: loop_gain at tt waited behind the loop bench's acquisitions for slots and ran out of its 10 minutes, so the filter fault had nothing to catch |
