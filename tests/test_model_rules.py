@@ -62,3 +62,39 @@ def test_trim_code_without_a_gain_count():
 def test_gain_counts_at_ratio_8():
     low, high = rules.gain_counts(5.0e9, 6.35e9, 400e6)
     assert (low, high) == (250, 317)
+
+
+def test_predicted_preset_on_the_line_through_the_counts():
+    # 320 counts lie 25/55 of the way from 295 to 350: 0.3427 V at 0.7 V, code 27.7, one lower for the bow
+    assert rules.predicted_preset(295, 350, 16) == 27
+    # the target at the low preset's count gives the low preset's code less one
+    assert rules.predicted_preset(160, 220, 8) == 7
+    # and at the high preset's count the high preset's code less one (50.8 - 1)
+    assert rules.predicted_preset(100, 160, 8) == 50
+
+
+def test_predicted_preset_follows_the_ratio_and_the_sign_of_the_gain():
+    assert rules.predicted_preset(280, 360, 16) > rules.predicted_preset(280, 360, 14)
+    # counts in the wrong order are no gain, as equal counts are
+    assert rules.predicted_preset(360, 280, 16) == rules.PRESET_NO_GAIN
+    assert rules.predicted_preset(300, 300, 16) == rules.PRESET_NO_GAIN
+
+
+def test_predicted_preset_saturates_at_both_ends_of_the_ladder():
+    assert rules.predicted_preset(400, 500, 8) == 0
+    assert rules.predicted_preset(100, 120, 16) == rules.LADDER_MAX
+
+
+def test_predicted_preset_refuses_negative_inputs():
+    with pytest.raises(ValueError):
+        rules.predicted_preset(-1, 200, 8)
+    with pytest.raises(ValueError):
+        rules.predicted_preset(100, 200, 0)
+
+
+def test_ladder_fraction_spans_34_to_68_percent():
+    assert rules.ladder_fraction(0) == pytest.approx(0.34)
+    assert rules.ladder_fraction(63) == pytest.approx(0.68)
+    assert rules.ladder_fraction(21) == pytest.approx(0.4533, abs=1e-4)
+    with pytest.raises(ValueError):
+        rules.ladder_fraction(64)

@@ -40,3 +40,43 @@ def trim_code(dcount, ratio, trim_constant):
 def gain_counts(f_low_hz, f_high_hz, fref, cycles=160):
     return (band_count(f_low_hz, GAIN_RATIO, fref, cycles),
             band_count(f_high_hz, GAIN_RATIO, fref, cycles))
+
+
+# The acquisition preset: a ladder of 64 codes from 34 to 68 % of vdd, code k at vdd (34 + 34 k / 63) %.
+LADDER_BOTTOM = 0.34
+LADDER_SPAN = 0.34
+LADDER_MAX = 63
+# The low and high presets of the gain measurement and the middle preset, as fractions of vdd.
+LOW_FRACTION = 0.27 / 0.7
+HIGH_FRACTION = 0.43 / 0.7
+MIDDLE_FRACTION = 0.3175 / 0.7
+# The prediction in 64ths of a code: the low preset's code less one code for the bow of the band
+# curves, which lie above the line through the two counts at every corner (design failure notes,
+# Acquisition preset), and the codes between the low and high presets.
+PRESET_SCALE = 64
+PRESET_LOW_64THS = 478
+PRESET_SPAN_64THS = 2711
+# with no gain measured (equal counts, or none), the code nearest the middle preset
+PRESET_NO_GAIN = 21
+
+
+def ladder_fraction(code):
+    """Fraction of vdd of the acquisition preset's code."""
+    if code not in range(LADDER_MAX + 1):
+        raise ValueError(f"preset code {code!r} is outside 0..{LADDER_MAX}")
+    return LADDER_BOTTOM + LADDER_SPAN * code / LADDER_MAX
+
+
+def predicted_preset(count_low, count_high, ratio):
+    """Ladder code for the control voltage at which fdiv would count 20 N in the gain measurement's
+    160 cycles at N = 8, on the line through the counts at the low and high presets, rounded half up
+    and saturated at the ladder's ends."""
+    if ratio <= 0 or count_low < 0 or count_high < 0:
+        raise ValueError(f"counts {count_low}, {count_high} and ratio {ratio} must not be negative")
+    span = count_high - count_low
+    if span <= 0:
+        return PRESET_NO_GAIN
+    target = 20 * ratio
+    sixty_fourths = PRESET_LOW_64THS + ((target - count_low) * PRESET_SPAN_64THS) // span
+    code = (sixty_fourths + PRESET_SCALE // 2) // PRESET_SCALE
+    return min(max(code, 0), LADDER_MAX)
