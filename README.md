@@ -90,21 +90,23 @@ Each change of the benches' plan, measured beside the code before it or counted 
 | every oscillator run at 50 steps of its own fastest point (model bench, tt) | 186 CPU-s, 29 steps a cycle at the top of band 7 | 233 CPU-s, at least 52 |
 | no ceiling on the acquisitions (ss) | 230 and 230 ns | 295 and 270 ns, about 4 CPU-minutes more |
 
-Budget in CPU-minutes, from the two-core run, with what the next pieces of work add by estimate. The lock across temperature lowers the search preset and reads the regulator settled; the acquisition from the predicted lock point and the supply paths follow it.
+Budget in CPU-minutes, from the two-core run of a7f2204 (the loop bench at ff from `signoff sim` at a263b3f, since CI stopped it early), with what the next pieces of work add by estimate. The acquisition from the predicted lock point adds a ladder and a follower to the bias cell and a device delay to the pump, and releases every acquisition near its lock point; the supply paths follow it.
 
-| Part | Now | Lock across temperature | Acquisition from the predicted lock point, supply paths | Total |
+| Part | Now | Acquisition from the predicted lock point | Supply paths | Total |
 |---|---|---|---|---|
-| loop, three corners (of it the six acquisitions 59.8) | 63.8 | 4 (acquisitions from the lower preset: the model's worst settle at ss, N = 16 rises from 181 to 224 ns with a pull-in of -14 %, at tt, N = 8 from 119 to 136 ns) | 1.5 (the closed loop at its worst ripple frequency, one period right after the lock window); -6.5 (the predicted preset removes the pull-in again, and ff, N = 8 its 230 ns floor) | 62.8 |
-| vco, three corners, both ends | 35.7 | 9 (vreg read settled over each picked band's lock span at both ends, about 90 CPU-s a run); -3.3 (the 6.4 GHz supply-jitter runs at 50 steps a cycle, measured) | 1 (the temperature run's rejection, phase pushing of the divider and restorers from block decks) | 42.4 |
-| model | 13.4 | | | 13.4 |
-| loop_gain (ss and ff; tt ran out of time, about 2 more) | 4.3 | | | 6.3 |
-| pump and pump_offsets | 6.2 | | 2 (the pump's balance point at vdd and vdd plus and minus 10 mV) | 8.2 |
-| flow and logic | 6.8 | 0.3 (the logic bench's drift case) | 0.2 (the preset's arithmetic) | 7.3 |
-| faults | 19.2 | | | 19.2 |
-| pytest, netlists, Python, loop_gain's unfinished run at tt | 2.7 | | | 2.7 |
-| total | 154.1 | 10.0 | -1.8 | 162.3 |
+| loop, three corners (of it the six acquisitions 74.3) | 79.7 | -6.5 (ss, N = 16 from 345 to about 260 ns and N = 8 from 272.5 to the 230 ns floor, the model's worst settle from the lock point); 5.6 (at most 34 transistors more in the core, about 7 % more a time point on every loop run) | 1.5 (the closed loop at its worst ripple frequency, one period right after the lock window) | 80.3 |
+| vco, three corners, both ends | 50.4 | | 1 (phase pushing of the divider and restorers from block decks) | 51.4 |
+| model | 15.1 | 0.2 (the ladder read at a few codes in the preset path) | | 15.3 |
+| loop_gain | 7.8 | 0.3 (the core's new devices) | | 8.1 |
+| pump and pump_offsets | 8.5 | 0.2 (at most four transistors more in the pump) | 2 (the pump's balance point at vdd and vdd plus and minus 10 mV) | 10.7 |
+| flow and logic | 6.9 | 0.2 (the preset's arithmetic and its cases) | | 7.1 |
+| faults | 18.3 | 0.1 | | 18.4 |
+| pytest, netlists, the benches' Python (about) | 2.7 | | | 2.7 |
+| total | 189.4 | 0.1 | 4.5 | 194.0 |
 
-At 94 % of two cores, 162 CPU-minutes would take about 86 minutes, so with the next pieces of work CI needs about 21 CPU-minutes of cuts. The six acquisitions take 60 of the total, the vco bench 36 and the faults 19. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
+Outside CI the acquisition from the predicted lock point adds the loop bench at the four crossings in `make crossings` (about 110 CPU-minutes, 27 a crossing), the locked loop at ff, 125 C from a calibration at -40 C (about 25) and the model's table of worst settles (about 2).
+
+At 95 % of two cores, 194 CPU-minutes take about 102 minutes, so CI on two cores stays about 50 CPU-minutes over its budget of 75 minutes with every row kept. The six acquisitions take 74 of the total, the vco bench 50 and the faults 18. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
 
 ## Sign-off
 
