@@ -22,7 +22,7 @@ CORNERS = ["tt", "ss", "ff"]
 # results counts as failed, as does one that fails.
 CASES = [f"cold_start/corner={corner}" for corner in CORNERS] + [
     "pinned_low", "slip_after_lock", "band_gap", "ratio_change", "acquisition_timeout",
-    "trim_rounding", "registers", "dead_ring", "search_table",
+    "trim_rounding", "acquisition_preset", "registers", "dead_ring", "search_table",
 ] + [f"temperature_drift/calibrated={end}" for end in ("cold", "hot")]
 RESET_CASE = "reset_unknown_inputs"
 SIMULATION_TIMEOUT_S = 900

@@ -23,7 +23,7 @@ set_load 4 [all_outputs]
 
 # port budgets
 set bus_inputs [get_ports {addr[*] wdata[*] write}]
-set core_outputs [get_ports {band[*] icp[*] divsel[*] hold presel[*] en cp_en}]
+set core_outputs [get_ports {band[*] icp[*] divsel[*] hold presel[*] pre[*] en cp_en}]
 set status_outputs [get_ports {locked cal_fail}]
 
 # The tile's bus master launches on clk and keeps 40 % of the cycle for its own logic and wires

@@ -1,7 +1,8 @@
 // Start-up, calibration and lock control of the Gyrel PLL, clocked by the reference.
 // After reset it holds the loop at the middle preset, picks the ring band whose fdiv count is closest
 // to 32, measures the ring's gain between the low and high presets and sets the pump code from it.
-// It then releases hold and watches fdiv in 32-cycle windows for lock and loss of lock. fdiv is
+// From the same two counts it predicts the ladder code of the lock point, holds the loop there and
+// then releases hold and watches fdiv in 32-cycle windows for lock and loss of lock. fdiv is
 // counted by a Gray counter in its own domain, the only logic that fdiv clocks.
 
 module gyrel_ctrl (
@@ -17,6 +18,7 @@ module gyrel_ctrl (
     output logic [2:0] divsel,
     output logic       hold,
     output logic [1:0] presel,
+    output logic [5:0] pre,
     output logic       en,
     output logic       cp_en,
     output logic       locked,
@@ -33,6 +35,14 @@ module gyrel_ctrl (
   localparam logic [1:0] PRESET_LOW = 2'd0;
   localparam logic [1:0] PRESET_MIDDLE = 2'd1;
   localparam logic [1:0] PRESET_HIGH = 2'd2;
+  localparam logic [1:0] PRESET_LADDER = 2'd3;
+
+  // The acquisition preset in 64ths of a code is 478 at the low count and 2711 more at the high
+  // one, plus 32 to round. With the rounding folded into the numerator it takes one division:
+  // code = floor((510 dcount + 2711 (20 N - count_low)) / (64 dcount)), saturated at 0 and 63.
+  localparam logic signed [23:0] PRESET_SPAN = 24'sd2711;
+  localparam logic signed [23:0] PRESET_BASE = 24'sd510;
+  localparam logic [5:0] PRESET_NO_GAIN = 6'd21;
 
   localparam logic [7:0] POWER_UP_CYCLES = 8'd64;
   localparam logic [7:0] SETTLE_CYCLES = 8'd32;
@@ -42,6 +52,9 @@ module gyrel_ctrl (
   localparam logic [7:0] GAIN_CYCLES = 8'd160;
   localparam logic [7:0] WINDOW_CYCLES = 8'd32;
   localparam logic [7:0] DIVIDER_STEPS = 8'd18;
+  localparam logic [7:0] PRESET_STEPS = 8'd6;
+  // numerator, clamp, preset steps, then the trim's own setup, steps and result
+  localparam logic [7:0] TRIM_START = DIVIDER_STEPS + PRESET_STEPS + 8'd3;
   localparam logic [5:0] ACQUIRE_WINDOWS = 6'd32;
   localparam logic [2:0] LOCK_WINDOWS = 3'd4;
   localparam logic [10:0] COUNT_TARGET = 11'd32;
@@ -164,7 +177,7 @@ module gyrel_ctrl (
   assign register_file[2] = {trim_override, icp};
   assign register_file[3] = trim_constant[7:0];
   assign register_file[4] = {4'd0, trim_constant[11:8]};
-  assign register_file[5] = 8'd0;
+  assign register_file[5] = {2'd0, pre};
   assign register_file[6] = {1'b0, cal_fail, lost_lock, locked, state};
   assign register_file[7] = (gain_count > 10'd255) ? 8'd255 : gain_count[7:0];
   assign rdata = register_file[addr];
@@ -242,6 +255,19 @@ module gyrel_ctrl (
   assign numerator = {product, 1'b0} + {7'd0, dcount[10:0]};
   assign partial = {remainder, quotient[17]};
 
+  // Preset numerator, and its limit 64 dcount once dcount is in the divisor
+  logic [8:0]  preset_target;
+  logic signed [12:0] preset_offset;
+  logic signed [23:0] preset_sum;
+  logic [17:0] preset_scaled;
+  logic [17:0] preset_limit;
+
+  assign preset_target = 9'(ratio_n) * 9'd20;
+  assign preset_offset = signed'({4'd0, preset_target}) - signed'({2'd0, count_low});
+  assign preset_sum = PRESET_SPAN * 24'(preset_offset) + PRESET_BASE * signed'({13'd0, dcount[10:0]});
+  assign preset_scaled = 18'(preset_sum >>> 6);
+  assign preset_limit = {divisor, 6'd0};
+
   // Lock windows
   logic signed [6:0] difference_sum;
   logic signed [5:0] difference_next;
@@ -288,6 +314,7 @@ module gyrel_ctrl (
       remainder    <= 12'd0;
       divisor      <= 12'd0;
       code         <= 7'd0;
+      pre          <= PRESET_NO_GAIN;
       windows      <= 6'd0;
       good_windows <= 3'd0;
       difference   <= 6'sd0;
@@ -310,6 +337,7 @@ module gyrel_ctrl (
       research     <= 1'b0;
       locked       <= 1'b0;
       cal_fail     <= 1'b0;
+      pre          <= PRESET_NO_GAIN;
       state        <= calibrate_state;
     end else begin
       timer <= timer - 8'd1;
@@ -318,6 +346,7 @@ module gyrel_ctrl (
         POWER_UP:
           if (timer == 8'd0) begin
             timer <= SETTLE_CYCLES - 8'd1;
+            pre   <= PRESET_NO_GAIN;
             state <= calibrate_state;
           end
 
@@ -373,22 +402,42 @@ module gyrel_ctrl (
               dcount    <= signed'({1'b0, count_next}) - signed'({1'b0, count_low});
               gain_high <= 1'b0;
               state     <= TRIM;
-              timer     <= DIVIDER_STEPS + 8'd1;
+              timer     <= TRIM_START;
             end
           end
 
         TRIM:
-          if (timer == DIVIDER_STEPS + 8'd1) begin
+          if (timer == TRIM_START) begin
             gain_count <= (dcount <= 12'sd0) ? 10'd0 : (dcount > 12'sd1023) ? 10'd1023 : dcount[9:0];
             if (dcount <= 12'sd0) begin
               code  <= CODE_MAX;
+              pre   <= PRESET_NO_GAIN;
               state <= PRESET;
               timer <= SETTLE_CYCLES - 8'd1;
             end else begin
-              quotient  <= numerator;
-              remainder <= 12'd0;
-              divisor   <= {dcount[10:0], 1'b0};
+              quotient <= preset_scaled;
+              divisor  <= {1'b0, dcount[10:0]};
             end
+
+          // Clamp the numerator to 0 .. 64 dcount - 1, so that six steps give the saturated code
+          end else if (timer == TRIM_START - 8'd1) begin
+            if (quotient[17]) begin
+              remainder <= 12'd0;
+              quotient  <= 18'd0;
+            end else if (quotient >= preset_limit) begin
+              remainder <= divisor - 12'd1;
+              quotient  <= {6'h3f, 12'd0};
+            end else begin
+              remainder <= quotient[17:6];
+              quotient  <= {quotient[5:0], 12'd0};
+            end
+
+          end else if (timer == DIVIDER_STEPS + 8'd1) begin
+            pre       <= quotient[5:0];
+            quotient  <= numerator;
+            remainder <= 12'd0;
+            divisor   <= {dcount[10:0], 1'b0};
+
           end else if (timer != 8'd0) begin
             if (partial >= {1'b0, divisor}) begin
               remainder <= 12'(partial - {1'b0, divisor});
@@ -397,6 +446,7 @@ module gyrel_ctrl (
               remainder <= partial[11:0];
               quotient  <= {quotient[16:0], 1'b0};
             end
+
           end else begin
             code  <= (quotient > 18'(CODE_MAX)) ? CODE_MAX : quotient[6:0];
             state <= PRESET;
@@ -455,6 +505,7 @@ module gyrel_ctrl (
             end else begin
               second_loss <= 1'b0;
               research    <= 1'b1;
+              pre         <= PRESET_NO_GAIN;
               trial       <= 3'd4;
               sar         <= 3'd0;
               sar_bit     <= 3'b100;
@@ -485,8 +536,10 @@ module gyrel_ctrl (
       en     <= 1'b1;
       hold   <= !release_loop && !cp_en;
       cp_en  <= release_loop && !hold;
-      presel <= (state == GAIN_SETTLE || state == GAIN_COUNT)
-                ? (gain_high ? PRESET_HIGH : PRESET_LOW) : PRESET_MIDDLE;
+      // The ladder stays selected while the loop runs, so presel never moves on a hold edge
+      if (state == GAIN_SETTLE || state == GAIN_COUNT) presel <= gain_high ? PRESET_HIGH : PRESET_LOW;
+      else if (state == PRESET || release_loop) presel <= PRESET_LADDER;
+      else presel <= PRESET_MIDDLE;
       divsel <= (state == GAIN_SETTLE || state == GAIN_COUNT) ? 3'd0 : ratio;
       band   <= band_override ? band_forced : (searching ? trial : best_band);
       icp    <= trim_override ? code_forced : code;

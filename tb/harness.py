@@ -28,7 +28,8 @@ STATE = {name: code for code, name in enumerate(STATES)}
 REGISTER = {"ratio": 0, "band": 1, "trim": 2, "k_low": 3, "k_high": 4,
             "control": 5, "status": 6, "gain": 7}
 
-OUTPUTS = ["rdata", "band", "icp", "divsel", "hold", "presel", "en", "cp_en", "locked", "cal_fail"]
+OUTPUTS = ["rdata", "band", "icp", "divsel", "hold", "presel", "pre", "en", "cp_en", "locked", "cal_fail"]
+PRESET_LADDER = 3
 
 
 def microseconds(cycles):
@@ -61,8 +62,9 @@ def idle_inputs(dut):
 class Loop:
     """Drives the reference and fdiv from a plant, one reference period at a time.
 
-    Every cycle it checks that cp_en is never high while hold is, and it repeats each band search
-    and trim the logic makes with the project's rules on the counts the logic measured.
+    Every cycle it checks that cp_en is never high while hold is, and it repeats each band search,
+    trim and acquisition preset the logic makes with the project's rules on the counts the logic
+    measured.
     """
 
     def __init__(self, dut, plant):
@@ -81,9 +83,12 @@ class Loop:
         self.overlaps = 0
         self.searches = []
         self.trims = []
+        self.presets = []
         self.mismatches = []
         self._band_counts = {}
         self._gain_counts = {}
+        self._preset = None
+        self._preset_wrong = False
         self._carried_fall = None
         self._last_rise = None
         self._watch = None
@@ -205,6 +210,7 @@ class Loop:
             presel=int(dut.presel.value),
             en=bool(int(dut.en.value)),
             cp_en=bool(int(dut.cp_en.value)),
+            pre=int(dut.pre.value),
         )
         if self.controls.hold and self.controls.cp_en:
             self.overlaps += 1
@@ -221,7 +227,18 @@ class Loop:
             self.cal_fail_cycle = self.cycle
         self.cal_fail = cal_fail
 
+        # A restart with both overrides set goes from one preset wait straight into the next, and
+        # the write is still on the bus when the new state is read.
         state = int(dut.state.value)
+        if state == self.state == STATE["PRESET"] and int(dut.restart.value):
+            self._preset, self._preset_wrong = rules.PRESET_NO_GAIN, False
+
+        # The outputs follow the state one cycle later
+        if state == self.state == STATE["PRESET"] and not self._preset_wrong:
+            if (self.controls.presel, self.controls.pre) != (PRESET_LADDER, self._preset):
+                self._preset_wrong = True
+                self.mismatches.append(f"preset wait at cycle {self.cycle} drove presel {self.controls.presel} "
+                                       f"and pre {self.controls.pre}, not {PRESET_LADDER} and {self._preset}")
         if state != self.state:
             self._transition(self.state, state)
             self.transitions.append((self.cycle, state))
@@ -255,6 +272,9 @@ class Loop:
             if chosen != expected:
                 self.mismatches.append(f"search over {self._band_counts} chose band {chosen}, rule {expected}")
 
+        if new == STATE["PRESET"]:
+            self._check_preset(old)
+
         if old == STATE["TRIM"] and new == STATE["PRESET"]:
             low, high = self._gain_counts.get("low"), self._gain_counts.get("high")
             if low is None or high is None:
@@ -269,3 +289,27 @@ class Loop:
             if code != expected:
                 self.mismatches.append(f"trim of dcount {high - low} at N = {ratio}, K = {constant} "
                                        f"gave {code}, rule {expected}")
+
+    def _check_preset(self, old):
+        """The code a preset wait starts with: predicted after a trim, kept after a first loss, else 21.
+        A restart clears second_loss, so a restart straight into the preset is not taken for a loss."""
+        dut = self.dut
+        code = int(dut.pre.value)
+        self._preset_wrong = False
+        if old == STATE["TRIM"]:
+            low, high = self._gain_counts.get("low"), self._gain_counts.get("high")
+            if low is None or high is None:
+                self._preset = code
+                return
+            ratio = rules.ratio_from_divsel(int(dut.ratio.value))
+            expected = rules.predicted_preset(low, high, ratio)
+            self.presets.append({"cycle": self.cycle, "low": low, "high": high, "ratio": ratio,
+                                 "code": code, "rule": expected})
+            source = f"counts {low} and {high} at N = {ratio}"
+        elif old in (STATE["ACQUIRE"], STATE["LOCKED"]) and int(dut.second_loss.value):
+            expected, source = self._preset, "a loss"
+        else:
+            expected, source = rules.PRESET_NO_GAIN, "a calibration without gain counts"
+        if code != expected:
+            self.mismatches.append(f"preset after {source} gave code {code}, rule {expected}")
+        self._preset = expected

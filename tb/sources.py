@@ -22,7 +22,9 @@ class BandTable:
     def step(self, controls):
         if not controls.en:
             return []
-        frequency = Fraction(self.frequencies[controls.band][controls.presel])
+        # With no loop to pull it, the ring runs at its middle-preset frequency on the ladder
+        column = 1 if controls.presel == 3 else controls.presel
+        frequency = Fraction(self.frequencies[controls.band][column])
         if frequency <= 0:
             return []
         per_period = frequency / rules.ratio_from_divsel(controls.divsel) / self.fref

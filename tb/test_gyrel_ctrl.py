@@ -196,17 +196,20 @@ async def ratio_change(dut):
 @cocotb.test()
 async def acquisition_timeout(dut):
     base = parameters("tt")
-    # Take the ratio whose chosen band sits furthest off at the middle preset, so that the open
-    # loop cannot pass the lock test by chance.
+    # The predicted preset starts the open loop within the lock test's 1.5 % at every ratio, so the
+    # trim is overridden and the acquisition starts from code 21. The ratio whose chosen band sits
+    # furthest off there is taken, so that the open loop cannot pass the lock test by chance.
+    start_v = base.vdd * rules.ladder_fraction(rules.PRESET_NO_GAIN)
     offsets = {}
     for divsel in range(5):
         ratio = rules.ratio_from_divsel(divsel)
         band = rules.search_band(middle_counts(base, ratio))
-        offsets[divsel] = base.frequency(band, base.preset_v[1]) / (ratio * FREF) - 1
+        offsets[divsel] = base.frequency(band, start_v) / (ratio * FREF) - 1
     divsel = max(offsets, key=lambda key: abs(offsets[key]))
     assert abs(offsets[divsel]) >= 0.02, f"every ratio starts within 2 % of lock: {offsets}"
 
     loop = await start(dut, PumpDisabled(plant(base)))
+    await loop.write("trim", 0x80 | 23)
     await loop.write("ratio", divsel)
     assert await loop.run_until(lambda: loop.cal_fail, 16000), "cal_fail never rose"
 
@@ -220,6 +223,7 @@ async def acquisition_timeout(dut):
     assert len([cycle for cycle in acquire if cycle > searches[0]]) == 2
     assert loop.cal_fail_cycle > searches[0]
     assert not loop.lock_cycles, "locked rose"
+    assert not loop.presets and loop.controls.pre == rules.PRESET_NO_GAIN
 
     status = await loop.read("status")
     assert status == 0x60 | STATE["FAILED"], f"status 0x{status:02x}"
@@ -274,6 +278,69 @@ async def trim_rounding(dut):
     check_shared(loop)
 
 
+# 6b. acquisition preset from the gain counts
+
+PRESET_CASES = [
+    # divsel, count low, count high (a count above 2047 reads 2047), code
+    (4, 0, 2047, 14),       # both ends of the count range
+    (0, 0, 2047, 11),
+    (4, 100, 2300, 12),     # the high count saturates at 2047
+    (4, 300, 300, 21),      # no gain
+    (4, 0, 0, 21),
+    (4, 2300, 2300, 21),
+    (4, 400, 300, 21),      # gain of the wrong sign
+    (4, 300, 301, 63),      # far above the ladder
+    (0, 700, 800, 0),       # far below it
+    (0, 172, 245, 1),       # exactly 64ths 64 after the half code is added
+    (0, 173, 252, 0),       # 63 of them
+    (4, 207, 294, 62),      # 4031 of them, one under code 63
+    (0, 164, 221, 4),       # a negative offset floors, where truncation would give 5
+    (4, 200, 417, 31),      # the counts of the tt bench
+    (0, 150, 350, 10),      # the same counts at every ratio
+    (1, 150, 350, 18),
+    (2, 150, 350, 27),
+    (3, 150, 350, 35),
+    (4, 150, 350, 43),
+]
+
+
+@cocotb.test()
+async def acquisition_preset(dut):
+    source = BandTable(table(16, 300, 300))
+    loop = await start(dut, source)
+    await loop.write("band", 0x83)
+
+    failures = []
+    for divsel, low, high, code in PRESET_CASES:
+        ratio = rules.ratio_from_divsel(divsel)
+        source.frequencies = table(ratio, low, high)
+        await loop.write("ratio", divsel)
+        done = len(loop.presets)
+        assert await loop.run_until(lambda: len(loop.presets) > done, 800), "no preset after the trim"
+        await loop.run_for(2)
+        preset = loop.presets[-1]
+
+        rule = rules.predicted_preset(min(low, 2047), min(high, 2047), ratio)
+        register = await loop.read("control")
+        got = (preset["low"], preset["high"], preset["code"], loop.controls.pre, loop.controls.presel, register)
+        want = (min(low, 2047), min(high, 2047), code, code, 3, code)
+        if got != want or rule != code:
+            failures.append(f"N {ratio}, counts {low} and {high}: counts read, code, pre, presel, register 5 "
+                            f"{got}, expected {want}, rule {rule}")
+        assert loop.state == STATE["PRESET"], "the preset wait ended early"
+
+    # with the trim overridden no gain is measured, and the ladder starts at code 21
+    await loop.write("trim", 0x80 | 20)
+    restarted = loop.cycle
+    await loop.write("control", 1)
+    assert await loop.run_until(lambda: loop.entries("ACQUIRE", since=restarted), 100)
+    assert not loop.entries("GAIN_SETTLE", since=restarted)
+    assert (loop.controls.pre, await loop.read("control")) == (rules.PRESET_NO_GAIN, rules.PRESET_NO_GAIN)
+
+    assert not failures, "; ".join(failures)
+    check_shared(loop)
+
+
 # 7. registers
 
 @cocotb.test()
@@ -282,7 +349,7 @@ async def registers(dut):
     loop = await start(dut, source)
 
     reset_values = {"ratio": 0x04, "band": 0x04, "trim": 0x00, "k_low": 0x35, "k_high": 0x01,
-                    "control": 0x00, "status": 0x00, "gain": 0x00}
+                    "control": rules.PRESET_NO_GAIN, "status": 0x00, "gain": 0x00}
     for name, value in reset_values.items():
         got = await loop.read(name)
         assert got == value, f"{name} reads 0x{got:02x} after reset, not 0x{value:02x}"
@@ -301,6 +368,7 @@ async def registers(dut):
     assert await loop.read("band") == 0x03
     assert await loop.read("trim") == 39
     assert await loop.read("gain") == 200
+    assert await loop.read("control") == rules.predicted_preset(300, 500, 10) == 0
     assert loop.controls.divsel == 1
 
     await loop.write("trim", 0x80 | 45)
@@ -324,7 +392,7 @@ async def registers(dut):
 
     restarted = loop.cycle
     await loop.write("control", 1)
-    assert await loop.read("control") == 0
+    assert await loop.read("control") == rules.PRESET_NO_GAIN, "the restart kept the old prediction"
     assert loop.entries("BAND_SETTLE", since=restarted), "control restart did not start a search"
     assert await loop.run_until(lambda: loop.lock_cycles[-1] > restarted, LOCK_TIMEOUT), "no lock after restart"
 
@@ -336,6 +404,7 @@ async def registers(dut):
     assert await loop.run_until(lambda: loop.entries("ACQUIRE", since=restarted), 100)
     assert not loop.entries("BAND_SETTLE", since=restarted) and not loop.entries("GAIN_SETTLE", since=restarted)
     assert loop.controls.icp == 20 and loop.controls.band == 3
+    assert loop.controls.pre == rules.PRESET_NO_GAIN and await loop.read("control") == rules.PRESET_NO_GAIN
     check_shared(loop)
 
 

@@ -93,6 +93,33 @@ def test_hold_settles_to_the_preset(tt):
     assert plant.vc1 == pytest.approx(expected, abs=1e-6)
 
 
+def test_hold_settles_to_the_ladder_code(tt):
+    # codes 0, 30 and 63 sit at 34, 50.2 and 68 % of vdd
+    for code, fraction in ((0, 0.34), (30, 0.34 + 0.34 * 30 / 63), (63, 0.68)):
+        plant = Plant(tt, vctrl=0.30)
+        controls = run_controls(hold=True, presel=3, pre=code, cp_en=False)
+        for _ in range(8):
+            plant.step(controls)
+        target = fraction * tt.vdd
+        expected = target + (0.30 - target) * math.exp(-8 * PERIOD / tt.preset_tau_s)
+        assert plant.vctrl == pytest.approx(expected, abs=1e-6)
+        assert plant.vc1 == pytest.approx(expected, abs=1e-6)
+
+
+def test_ladder_code_moves_vpre_only_on_presel_3(tt):
+    settled = 1 - math.exp(-8 * PERIOD / tt.preset_tau_s)
+    low, high = Plant(tt, vctrl=0.30), Plant(tt, vctrl=0.30)
+    for _ in range(8):
+        low.step(run_controls(hold=True, presel=3, pre=10, cp_en=False))
+        high.step(run_controls(hold=True, presel=3, pre=50, cp_en=False))
+    assert high.vctrl - low.vctrl == pytest.approx(tt.vdd * 0.34 * 40 / 63 * settled, abs=1e-6)
+
+    middle = Plant(tt, vctrl=0.30)
+    for _ in range(8):
+        middle.step(run_controls(hold=True, presel=1, pre=50, cp_en=False))
+    assert middle.vctrl == pytest.approx(0.30 + (tt.preset_v[1] - 0.30) * settled, abs=1e-6)
+
+
 def test_edge_count_matches_the_band_count_rule(tt):
     for band in (0, 5, 7):
         plant = Plant(tt)
@@ -137,6 +164,12 @@ def test_controls_out_of_range_fail(tt):
         plant.step(run_controls(band=8))
     with pytest.raises(ValueError):
         plant.step(run_controls(divsel=5))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=4))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=3, pre=64))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=3, pre=-1))
 
 
 def test_plant_runs_on_the_measured_bands_alone():

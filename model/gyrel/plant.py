@@ -8,7 +8,7 @@ import scipy.linalg
 from scipy.signal import tf2ss
 
 from .parameters import CornerParameters
-from .rules import ratio_from_divsel
+from .rules import LADDER_MAX, ladder_fraction, ratio_from_divsel
 
 SUBSTEPS = 16
 NEWTON_STEPS = 5
@@ -24,6 +24,11 @@ class Controls:
     presel: int
     en: bool
     cp_en: bool
+    pre: int = 0
+
+
+# presel code of the acquisition preset's ladder, which pre selects
+PRESET_LADDER = 3
 
 
 class _Propagator:
@@ -214,7 +219,8 @@ class Plant:
         """Advance one reference period. Returns the times (s) of fdiv's rising edges inside it,
         measured from the reference's rising edge that starts the period, ascending, each in [0, 1/fref)."""
         p = self.parameters
-        if controls.band not in self._curves or controls.icp not in range(128) or controls.presel not in range(3):
+        if (controls.band not in self._curves or controls.icp not in range(128)
+                or controls.presel not in range(PRESET_LADDER + 1) or controls.pre not in range(LADDER_MAX + 1)):
             raise ValueError(f"controls out of range: {controls}")
         ratio = ratio_from_divsel(controls.divsel)
         self._select_band(controls.band)
@@ -227,7 +233,10 @@ class Plant:
         holding = bool(controls.hold) or not controls.en
         pumping = bool(controls.en and controls.cp_en and not controls.hold)
         propagator = self._system.hold if holding else self._system.run
-        vpre = p.preset_v[controls.presel]
+        if controls.presel == PRESET_LADDER:
+            vpre = p.vdd * ladder_fraction(controls.pre)
+        else:
+            vpre = p.preset_v[controls.presel]
         icp = p.pump_current(controls.icp)
         if not pumping:
             self._up = self._dn = False
