@@ -40,8 +40,6 @@ module gyrel_ctrl (
   // The acquisition preset in 64ths of a code is 478 at the low count and 2711 more at the high
   // one, plus 32 to round. With the rounding folded into the numerator it takes one division:
   // code = floor((510 dcount + 2711 (20 N - count_low)) / (64 dcount)), saturated at 0 and 63.
-  localparam logic signed [23:0] PRESET_SPAN = 24'sd2711;
-  localparam logic signed [23:0] PRESET_BASE = 24'sd510;
   localparam logic [5:0] PRESET_NO_GAIN = 6'd21;
 
   localparam logic [7:0] POWER_UP_CYCLES = 8'd64;
@@ -258,13 +256,20 @@ module gyrel_ctrl (
   // Preset numerator, and its limit 64 dcount once dcount is in the divisor
   logic [8:0]  preset_target;
   logic signed [12:0] preset_offset;
+  logic signed [23:0] offset_wide;
+  logic signed [23:0] span_wide;
   logic signed [23:0] preset_sum;
   logic [17:0] preset_scaled;
   logic [17:0] preset_limit;
 
   assign preset_target = 9'(ratio_n) * 9'd20;
   assign preset_offset = signed'({4'd0, preset_target}) - signed'({2'd0, count_low});
-  assign preset_sum = PRESET_SPAN * 24'(preset_offset) + PRESET_BASE * signed'({13'd0, dcount[10:0]});
+  assign offset_wide = 24'(preset_offset);
+  assign span_wide = signed'({13'd0, dcount[10:0]});
+
+  // 2711 = 2048 + 512 + 128 + 32 - 8 - 1 and 510 = 512 - 2, which synthesise smaller than the products
+  assign preset_sum = (offset_wide <<< 11) + (offset_wide <<< 9) + (offset_wide <<< 7) + (offset_wide <<< 5)
+                    - (offset_wide <<< 3) - offset_wide + (span_wide <<< 9) - (span_wide <<< 1);
   assign preset_scaled = 18'(preset_sum >>> 6);
   assign preset_limit = {divisor, 6'd0};
 

@@ -150,6 +150,18 @@ def test_ring_off_while_disabled(tt):
     assert plant.vctrl < 0.40
 
 
+def test_pfd_released_after_the_reference_edge_sees_fdiv_first(tt):
+    # fdiv 20 ps ahead of the reference when cp_en rises: a 20 ps dn pulse, not a period of up
+    lock = vctrl_for(tt, 5, 6.4e9)
+    held_at_lock = dataclasses.replace(tt, preset_v=[tt.preset_v[0], lock, tt.preset_v[2]])
+    plant = Plant(held_at_lock, vctrl=lock, phase_s=-20e-12)
+    for _ in range(4):
+        plant.step(run_controls(hold=True, presel=1, cp_en=False))
+    held = plant.vctrl
+    plant.step(run_controls())
+    assert -5e-3 < plant.vctrl - held < 0
+
+
 def test_pump_stays_off_during_hold(tt):
     lock = vctrl_for(tt, 5, 6.4e9)
     plant = Plant(tt, vctrl=lock, phase_s=200e-12)

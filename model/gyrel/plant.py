@@ -160,6 +160,7 @@ class Plant:
         self._up = self._dn = False
         self._reset_end = None
         self._ring_on = False
+        self._pumping = False
         self.periods = 0
 
     # readable state
@@ -244,7 +245,11 @@ class Plant:
 
         # The first period places fdiv's edge phase_s after the reference edge. A negative phase
         # starts the period early at that edge, so the pump's dn charge ahead of the reference counts.
+        # cp_en is launched by the reference edge that starts this period, so a PFD that leaves reset
+        # here misses that edge and sees fdiv's edge first.
         t = 0.0
+        enabled_late = pumping and self._started and not self._pumping
+        self._pumping = pumping
         if not self._started:
             self._started = True
             frequency = curve(float(output @ self._state))
@@ -260,7 +265,7 @@ class Plant:
         edges = []
         state = self._state
         cycles = self._cycles
-        reference_done = False
+        reference_done = enabled_late
         while True:
             if self._reset_end is not None and self._reset_end <= t:
                 self._up = self._dn = False
