@@ -1649,8 +1649,20 @@ Typed-in ff set against the vco bench's bands at -40 C
 Drift cases not selected by their bare name
    ``benches/logic.py --testcase temperature_drift`` ran no case, and the bench rightly counted the case as not run, because cocotb matches the filter against the whole name of a parametrised case (``temperature_drift/calibrated=cold``). Each case is now selected with its parameter, as the bench's own list names it.
 
+An open loop that passes the lock test from the predicted preset
+   acquisition_timeout disables the pump and expects two acquisitions, a new search, two more and then cal_fail. Released from the predicted preset, the open loop starts 0.6 to 1.9 % off its target at every ratio of the stand-in sets (``predicted_preset`` on their curves), inside the 1.5 % that four windows and a running difference within one allow. On Icarus the case at N = 10 (counts 120 and 250, code 34) locked 834 cycles after reset, lost lock 51 cycles later and kept doing so, and since a lock clears the failure condition, cal_fail never rose within 16000 cycles (a copy of the logic at 79cf6a9 with the case unchanged). The case now overrides the trim, so the acquisition starts from code 21 and the ratio whose band sits furthest off there (N = 10, 5.2 %) is taken, as before from the middle preset.
+
+A restart straight into the preset wait
+   The testbench's first check of the preset wait took its code from the last transition into the preset state. A restart with both overrides set, made during a preset wait, goes from one wait straight into the next, so no transition was seen and the check expected the old prediction against the logic's code 21. The check now also takes a restart seen on the bus during a preset wait, and a first loss is told from a restart by second_loss.
+
+A full period of up at release in the plant
+   The model bench's cold start at tt locked 2.155 us after reset, one window later than the 830 cycles of the logic bench's cold starts (``signoff sim``, tt, 79cf6a9, model on the schematic's block parameters). Released from code 19, the ring ran 0.35 % fast, but fdiv led the reference by 18 ps when cp_en rose. The plant counted the reference edge at the start of that period although cp_en is launched by it, so its PFD gave a full period of up, vctrl jumped, and the loop slipped a cycle in its first window. The PFD in the core is held in reset until cp_en rises after that edge, so it sees fdiv first and gives an 18 ps dn pulse. The plant now ignores the reference edge of the period in which the pump is enabled after a period without it. A plant that pumps from its first period, as the comparison with the transistors runs it, is unchanged. With that fix the same parameters lock at 2.075 us (model_coldstart.py run by hand at 3c48aa9).
+
 Logic flow
 ----------
+
+Area of the preset's arithmetic
+   The first version of the predicted preset wrote its numerator with two products of constants (2711 and 510). The flow bench at 79cf6a9 met every row (setup 73.0 ps, hold 17.7 ps, no routing violation), but the cell area grew from 249.7 to 345.6 um2, the cells from 2264 to 3280, and the flow's CPU from 336 to 506 s (``signoff sim``). Yosys alone gave 312.1 um2 against 219.3 um2 at 56fc058. The constants written as shifts and adds (2711 = 2048 + 512 + 128 + 32 - 8 - 1, 510 = 512 - 2) gave 274.0 um2. Building the numerator by Horner's rule one bit a cycle on the divider's registers gave 270.9 um2 for 12 more cycles, so the shifts and adds were kept (Yosys runs by hand, the flow's synthesis step alone).
 
 Detailed routing at 40 % utilisation
    The first floorplan put the logic at 40 % core utilisation with a placement density of 0.6. It met every flow row (setup 85 ps, hold 18 ps, no routing violation), but the flow took 452 CPU-s (4 min 25 s on 3 threads), of which detailed routing took 280 CPU-s. The router found 386 violations after its first pass and needed four passes to clear them. At 30 % and 0.5 it found 244 after the first pass, still needed four passes, and took 242 CPU-s, 406 CPU-s for the whole flow, with setup at 81 ps and hold at 18 ps. We kept 30 % and 0.5 (both runs by hand in ``build/flow`` with ``NUM_CORES=3``, timed by ``/usr/bin/time -v``). The die grows from 751 to 963 um2.

@@ -1,7 +1,7 @@
 Control logic
 =============
 
-``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
+``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code. From the same gain counts it predicts where the loop will lock, holds vctrl there on the bias cell's ladder, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
 
 Ports
 -----
@@ -42,7 +42,10 @@ Ports
      - Ties vctrl and the C1 node to vpre
    * - presel[1:0]
      - out
-     - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd
+     - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd, 3 the ladder code on pre
+   * - pre[5:0]
+     - out
+     - Acquisition preset code, vdd (0.34 + 0.34 pre / 63), 0.238 to 0.476 V at 0.7 V
    * - en
      - out
      - Bias, regulator, ring and pump currents
@@ -78,18 +81,18 @@ Start-up sequence
      - 2 x (32 + 160)
      - N = 8 (divsel 0) in the chosen band, fdiv counted for 160 cycles at the low preset and then at the high preset
    * - Trim
-     - 20
-     - Sequential divider for the pump code
+     - 28
+     - Sequential divider, first for the preset code (8 cycles), then for the pump code (20 cycles)
    * - Preset
      - 32
-     - Back to the middle preset at the target ratio, so that the pump's servo settles where acquisition starts
+     - presel 3 with the predicted code on pre, at the target ratio, so that vctrl and the pump's servo settle near the lock point
    * - Acquisition and lock test
      - 4 x 32 or more
      - hold released, cp_en asserted one cycle later, fdiv watched in 32-cycle windows
 
 cp_en is low whenever hold is asserted. Opening the loop drops cp_en one cycle before hold rises, and closing it releases hold one cycle before cp_en rises, so the pump never runs against a preset. A preset wait that follows an open loop is two cycles longer, so it still holds the preset for 32 cycles.
 
-In the logic bench every corner locks 822 cycles (2.055 us) after rst_n rises, from the model plant with the stand-in parameter sets (next section). The search there needs three counts, and the loop passes its first four windows.
+In the logic bench every corner locks 830 cycles (2.075 us) after rst_n rises, from the model plant with the stand-in parameter sets (section Verification). The search there needs three counts, and the loop passes its first four windows.
 
 Band search
 ~~~~~~~~~~~
@@ -103,6 +106,25 @@ Gain trim
 
 With dcount the high count minus the low count, the pump code is round(K N / dcount) with N the target ratio, rounded half up and held at 0 to 127, and 127 when dcount is 0 or negative. K is the trim constant register (reset value 309, the ``TRIM_CONSTANT`` localparam). The divider computes floor((2 K N + dcount) / (2 dcount)) by 18 restoring steps on an 18-bit numerator, so nothing is truncated or wrapped before the limit is applied. At tt the bench measures 200 and 417 at N = 16, so dcount is 217, 4944 / 217 = 22.78 and the code is 23.
 
+Acquisition preset
+~~~~~~~~~~~~~~~~~~
+
+The loop is released from the ladder code nearest the vctrl at which fdiv would count 20 N in the gain measurement's 160 cycles at N = 8, which is where the loop will lock at the target ratio. We draw a line through the two gain counts (count_low at the low preset, count_high at the high one) and read it at 20 N, in 64ths of a code:
+
+  code64 = 478 + floor((20 N - count_low) 2711 / (count_high - count_low))
+
+The code is floor((code64 + 32) / 64), held at 0 to 63. 2711 is the span from the low to the high preset in 64ths of a code (42.36 codes). 478 is the low preset's code (8.47) less one code, because the band curves bow above the line through the two counts. With no gain (count_high at or below count_low) the code is 21, the code nearest the middle preset. The rule is the project's ``predicted_preset``.
+
+For example, at tt the bench measures 200 and 417 at N = 16, so the line is read 120 counts above the low count, code64 = 478 + 1499 = 1977 and the code is 31 (0.3551 V at 0.7 V). The same counts at N = 8 give code64 = -22, which rounds to code 0.
+
+The logic folds the rounding into the numerator, which leaves one division by dcount:
+
+  code = floor(((510 dcount + 2711 (20 N - count_low)) / 64) / dcount)
+
+The numerator is formed in the first trim cycle, with the constants as shifts and adds, and clamped to 0 .. 64 dcount - 1 in the second, so six restoring steps on the trim's divider give the saturated code directly. The pump code's division follows on the same registers. We ran the RTL at 3c48aa9 through the trim for every pair of counts from 0 to 2047 at every ratio on Verilator (21 million pairs, a C++ testbench of our own that loads the counts into the sequencer's registers through ``--public-flat-rw``, not part of the logic bench), and every code and every read of register 5 agreed with ``predicted_preset``.
+
+pre keeps its code through the preset wait, the acquisition and lock, and presel stays 3 while the loop runs, so presel never changes on a hold edge. A loss presets the loop from the same code. Every new calibration (reset, a restart, a ratio write, the search after a second loss) starts from code 21, so with the trim overridden, when no gain is measured, the ladder sits at code 21.
+
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -110,7 +132,7 @@ From the release the logic counts fdiv in back-to-back 32-cycle windows and keep
 
 Once locked, the running difference is kept, and a window outside 31 to 33 or a difference of two either way drops locked at once and is a loss. A loop 2.5 % slow counts 31 or 32 in every window, but it slips a cycle every 40 reference cycles, so its difference reaches two in about 80 cycles. An acquisition that has not locked after 32 windows is a loss as well.
 
-A first loss opens the loop and presets it at the middle preset for 32 cycles, then acquires again in the same band with the same code. A second loss starts a new search and trim. If acquisition in the band chosen by that new search fails twice without locking, the logic stops with cal_fail asserted, hold asserted at the middle preset and locked low, until a restart or a write of the ratio. A lock clears that condition, so a later loss of lock only ever leads to a new search. Any write to the ratio register, and a restart, calibrates again from the band search.
+A first loss opens the loop and presets it for 32 cycles at the same ladder code, then acquires again in the same band with the same pump code. A second loss starts a new search and trim. If acquisition in the band chosen by that new search fails twice without locking, the logic stops with cal_fail asserted, hold asserted at the middle preset and locked low, until a restart or a write of the ratio. A lock clears that condition, so a later loss of lock only ever leads to a new search. Any write to the ratio register, and a restart, calibrates again from the band search.
 
 fdiv counter and reset
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -158,9 +180,9 @@ Registers
      - Trim constant K, bits 11:8
    * - 5
      - control
-     - 0
-     - 0x00
-     - Write 1 to restart calibration. Reads 0
+     - 0 (write), 5:0 (read)
+     - 0x15
+     - Write 1 to bit 0 to restart calibration. Reads the acquisition preset code pre
    * - 6
      - status
      - 6:0
@@ -206,7 +228,7 @@ Overrides act on the outputs at once. The band override makes calibration skip t
 Verification
 ------------
 
-The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search and trim with ``gyrel.rules`` on the counts the logic measured. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
+The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search, trim and acquisition preset with ``gyrel.rules`` on the counts the logic measured. Through every preset wait presel must read 3 and pre the rule's code (the prediction after a trim, the same code after a first loss and 21 otherwise). With presel at 3 the plant's vpre is vdd times ``ladder_fraction(pre)``. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
 
 The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyrel.toml logic --corner tt``) runs every case on Icarus 13 and on Verilator 5.046 with ``--timing``, then the reset test on Icarus, and lints the RTL with ``verilator --lint-only -Wall``. It prints ``failures`` (cases failed over both simulators, a case that did not run, a lint warning and a reset test that did not finish count as failures) and ``unknown_outputs``.
 
@@ -233,14 +255,17 @@ The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyre
      - plant
      - A write of N = 12 while locked drops locked, searches and trims again, and locks within 0.5 % of 4.8 GHz
    * - acquisition_timeout
-     - plant with the pump disabled
+     - plant with the pump disabled, trim overridden
      - First loss exactly 32 windows after release, two acquisitions, a new search, two more, then cal_fail and status 0x69
    * - trim_rounding
      - table
      - Codes 0, 1 (8 / 16), 0 (8 / 17), 21 (20.5), 52 (51.5), 43, and 127 for 247.2, for K = 4095 over dcount 1, and for dcount 0 and negative
+   * - acquisition_preset
+     - table
+     - Codes for counts 0 and 2047, a high count saturated at 2047, equal counts and a gain of the wrong sign (21), a prediction far above and far below the ladder (63 and 0), the rounding edges at both ends, a negative offset that floors, the tt counts, and 150 and 350 at every N from 8 to 16 (10, 18, 27, 35, 43). pre, presel and register 5 are read in each preset wait, and a restart with the trim overridden gives 21
    * - registers
      - table
-     - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1
+     - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1, register 5 after a trim and after a restart
    * - dead_ring
      - plant with no fdiv edges
      - Two searches, code 127 in both trims, cal_fail and locked low
@@ -315,7 +340,7 @@ The SDC is in the platform's units, ps and fF. fdiv is timed at 1.25 GHz because
    * - rst_n (in)
      - 50 to 1000
      - Only clears the two reset synchronisers, so it gets the bus budget
-   * - band, icp, divsel, hold, presel, en, cp_en (out)
+   * - band, icp, divsel, hold, presel, pre, en, cp_en (out)
      - 0 to 1250
      - The analog core takes them as levels, and half a cycle is left for the wires into it
    * - locked, cal_fail (out)

@@ -68,6 +68,14 @@ def table(ratio, low, high, chosen=3):
             for band in range(8)}
 
 
+async def start_in_band_3(dut):
+    """A table source with the band forced to 3, so that each calibration skips the search."""
+    source = BandTable(table(16, 300, 300))
+    loop = await start(dut, source)
+    await loop.write("band", 0x83)
+    return source, loop
+
+
 # 1. cold start at every corner
 
 @cocotb.test()
@@ -249,10 +257,7 @@ TRIM_CASES = [
 
 @cocotb.test()
 async def trim_rounding(dut):
-    source = BandTable(table(16, 300, 300))
-    loop = await start(dut, source)
-    await loop.write("band", 0x83)
-
+    source, loop = await start_in_band_3(dut)
     failures = []
     for constant, divsel, low, high, code in TRIM_CASES:
         source.frequencies = table(rules.ratio_from_divsel(divsel), low, high)
@@ -306,10 +311,7 @@ PRESET_CASES = [
 
 @cocotb.test()
 async def acquisition_preset(dut):
-    source = BandTable(table(16, 300, 300))
-    loop = await start(dut, source)
-    await loop.write("band", 0x83)
-
+    source, loop = await start_in_band_3(dut)
     failures = []
     for divsel, low, high, code in PRESET_CASES:
         ratio = rules.ratio_from_divsel(divsel)
