@@ -1656,7 +1656,7 @@ A restart straight into the preset wait
    The testbench's first check of the preset wait took its code from the last transition into the preset state. A restart with both overrides set, made during a preset wait, goes from one wait straight into the next, so no transition was seen and the check expected the old prediction against the logic's code 21. The check now also takes a restart seen on the bus during a preset wait, and a first loss is told from a restart by second_loss.
 
 A full period of up at release in the plant
-   The model bench's cold start at tt locked 2.155 us after reset, one window later than the 830 cycles of the logic bench's cold starts (``signoff sim``, tt, 79cf6a9, model on the schematic's block parameters). Released from code 19, the ring ran 0.35 % fast, but fdiv led the reference by 18 ps when cp_en rose. The plant counted the reference edge at the start of that period although cp_en is launched by it, so its PFD gave a full period of up, vctrl jumped, and the loop slipped a cycle in its first window. The PFD in the core is held in reset until cp_en rises after that edge, so it sees fdiv first and gives an 18 ps dn pulse. The plant now ignores the reference edge of the period in which the pump is enabled after a period without it. A plant that pumps from its first period, as the comparison with the transistors runs it, is unchanged. With that fix the same parameters lock at 2.075 us (model_coldstart.py run by hand at 3c48aa9).
+   The model bench's cold start at tt locked 2.155 us after reset, one window later than the 830 cycles of the logic bench's cold starts (``signoff sim``, tt, 79cf6a9, model on the schematic's block parameters). Released from code 19, the ring ran 0.35 % fast, but fdiv led the reference by 18 ps when cp_en rose. The plant counted the reference edge at the start of that period although cp_en is launched by it, so its PFD gave a full period of up, vctrl jumped, and the loop slipped a cycle in its first window. The PFD in the core is held in reset until cp_en rises after that edge, so it sees fdiv first and gives an 18 ps dn pulse. The plant now ignores the reference edge of the period in which the pump is enabled after a period without it. A plant that pumps from its first period, as the comparison with the transistors runs it, is unchanged. With that fix the same parameters lock at 2.075 us (model_coldstart.py run by hand at 3c48aa9), and so does the model bench's own cold start (``signoff sim``, tt, d0249ab, band 7, pump code 18).
 
 Logic flow
 ----------

@@ -285,7 +285,7 @@ After lock the temperature is held for 200 cycles, then moves linearly to the ot
 
 Calibrated hot at N = 16, the search counts band 5 at 30 and band 6 at 34 and keeps the lower band on the tie, so both cases lock in band 5. Band 5 needs 0.327 V at -40 C and 0.354 V at 125 C. From the same two sets, the lock point of every ratio stays within 0.25 to 0.45 V at both ends, whichever end picks the band. The tightest are N = 12 picked cold, at 0.394 V hot, and N = 14 picked hot, at 0.306 V cold (``search_band`` on the counts at the middle preset, not run on the logic).
 
-Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logic`` at 810a91f (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
+Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt --out build/logic-run2`` at d0249ab (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
 
 .. list-table::
    :header-rows: 1
@@ -293,12 +293,12 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logi
 
    * - Figure
      - Value
-   * - failures (28 cases over both simulators)
+   * - failures (30 cases over both simulators)
      - 0
    * - unknown_outputs
      - 0
    * - Lock after reset, tt, ss and ff
-     - 2.055 us each
+     - 2.075 us each
    * - Lint warnings
      - 0
    * - Drift cases, band
@@ -308,9 +308,9 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logi
    * - Largest phase error in the drift, cold to hot and hot to cold
      - 12.4 and 7.4 ps
    * - CPU time of the bench
-     - 47.8 s, against 34.5 s at 9ad078e without the drift cases
+     - 54.1 s, against 47.8 s at 810a91f without the acquisition preset
 
-The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy, slip_after_lock fails on both simulators and the bench prints ``failures = 2``.
+The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy of 3c48aa9, slip_after_lock failed on both simulators and the bench printed ``failures = 2`` (``signoff sim``, 56.6 CPU-s).
 
 Implementation
 --------------
@@ -350,7 +350,7 @@ The SDC is in the platform's units, ps and fF. fdiv is timed at 1.25 GHz because
 Results
 ~~~~~~~
 
-The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim``, one thread) at 8bf9969 (OpenROAD 26Q2, Yosys 0.69). A run of the same settings from a scratch copy gave the same slack to the picosecond.
+The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim``, one thread) at 3c48aa9 (OpenROAD 26Q2, Yosys 0.69), with the acquisition preset in the logic.
 
 .. list-table::
    :header-rows: 1
@@ -361,13 +361,13 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
      - fast
      - Worst path
    * - Setup slack (ns)
-     - 0.0871
-     - 0.3030
-     - addr[0] to rdata[1], set by the port budgets. Between registers the worst is 0.541 ns at slow (gray_sync into dcount), and in the fdiv domain 0.524 ns
+     - 0.0909
+     - 0.3057
+     - addr[1] to rdata[0], set by the port budgets. In the fdiv domain the worst is 0.519 ns
    * - Hold slack (ns)
-     - 0.0517
-     - 0.0179
-     - addr[1] into ratio at slow, and cp_en into hold at fast
+     - 0.0502
+     - 0.0176
+     - reset_sync[1] into en (removal) at fast
 
 .. list-table::
    :header-rows: 1
@@ -378,21 +378,21 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
    * - Routing violations
      - 0
    * - Die area
-     - 963.1 um2 (31.0 um square)
+     - 1171.1 um2 (34.2 um square)
    * - Cell area, fill excluded
-     - 249.7 um2
+     - 304.6 um2
    * - Cells, fill excluded (taps and ties included)
-     - 2264
+     - 2824
    * - CPU time of the flow (user and system)
-     - 336 s
+     - 464 s
    * - Wall time on one thread
-     - 337 s
+     - 476 s
 
-The cells are 220 flip-flops, 1050 logic gates, 307 inverters, 184 buffers from timing repair, 32 clock buffers and inverters, 248 taps and 223 ties. Detailed routing takes about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. 220 of the 223 tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own. The worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
+The cells are 227 flip-flops, 1383 logic gates, 479 inverters, 196 buffers from timing repair, 31 clock buffers and inverters, 278 taps and 230 ties. Before the acquisition preset (8bf9969) the block had 220 flip-flops in 2264 cells and 249.7 um2 on 963.1 um2 of die, and the flow took 336 CPU-s. The preset's arithmetic costs the rest (design failure notes, Logic flow). In the run at 8bf9969 detailed routing took about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. The tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own (220 of the 223 at 8bf9969). At 8bf9969 the worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
 
 ``doc/plots/logic_layout.png`` is the routed block from ``6_final.gds``, drawn by ``benches/plot_layout.py`` with KLayout's Python module (``make logic-layout``, run by ``make flow``). It shows the die outline and metals M1 to M6. M1 and M2 carry the rails and the cells' local wiring, M5 and M6 the power grid's stripes, and the pins sit on M4 and M5 along the left, right and bottom edges. The GDS and DEF stay in ``build/flow`` and are not committed.
 
 .. image:: plots/logic_layout.png
    :width: 50%
 
-The fault ``tests/faults/flow_fdiv_period_in_ns.patch`` types fdiv's period as 0.8, in ns, where the SDC counts in ps. With it applied to a copy of the project at 8bf9969, the flow bench there printed a setup slack of -0.2562 ns at slow and -0.1283 ns at fast, so ``flow_setup`` failed, while hold (0.0043 ns) and routing (0 violations) stayed met. That run took 351 CPU-s.
+The fault ``tests/faults/flow_fdiv_period_in_ns.patch`` types fdiv's period as 0.8, in ns, where the SDC counts in ps. With it applied to a copy of the project at 3c48aa9, the flow bench there (``signoff sim``) printed a setup slack of -0.2574 ns at slow and -0.1287 ns at fast, so ``flow_setup`` failed, while hold (0.0042 ns) and routing (0 violations) stayed met. That run took 466 CPU-s.
