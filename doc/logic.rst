@@ -1,7 +1,7 @@
 Control logic
 =============
 
-``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
+``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code. From the same gain counts it predicts where the loop will lock, holds vctrl there on the bias cell's ladder, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
 
 Ports
 -----
@@ -42,7 +42,10 @@ Ports
      - Ties vctrl and the C1 node to vpre
    * - presel[1:0]
      - out
-     - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd
+     - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd, 3 the ladder code on pre
+   * - pre[5:0]
+     - out
+     - Acquisition preset code, vdd (0.34 + 0.34 pre / 63), 0.238 to 0.476 V at 0.7 V
    * - en
      - out
      - Bias, regulator, ring and pump currents
@@ -78,18 +81,18 @@ Start-up sequence
      - 2 x (32 + 160)
      - N = 8 (divsel 0) in the chosen band, fdiv counted for 160 cycles at the low preset and then at the high preset
    * - Trim
-     - 20
-     - Sequential divider for the pump code
+     - 28
+     - Sequential divider, first for the preset code (8 cycles), then for the pump code (20 cycles)
    * - Preset
      - 32
-     - Back to the middle preset at the target ratio, so that the pump's servo settles where acquisition starts
+     - presel 3 with the predicted code on pre, at the target ratio, so that vctrl and the pump's servo settle near the lock point
    * - Acquisition and lock test
      - 4 x 32 or more
      - hold released, cp_en asserted one cycle later, fdiv watched in 32-cycle windows
 
 cp_en is low whenever hold is asserted. Opening the loop drops cp_en one cycle before hold rises, and closing it releases hold one cycle before cp_en rises, so the pump never runs against a preset. A preset wait that follows an open loop is two cycles longer, so it still holds the preset for 32 cycles.
 
-In the logic bench every corner locks 822 cycles (2.055 us) after rst_n rises, from the model plant with the stand-in parameter sets (next section). The search there needs three counts, and the loop passes its first four windows.
+In the logic bench every corner locks 830 cycles (2.075 us) after rst_n rises, from the model plant with the stand-in parameter sets (section Verification). The search there needs three counts, and the loop passes its first four windows.
 
 Band search
 ~~~~~~~~~~~
@@ -103,6 +106,25 @@ Gain trim
 
 With dcount the high count minus the low count, the pump code is round(K N / dcount) with N the target ratio, rounded half up and held at 0 to 127, and 127 when dcount is 0 or negative. K is the trim constant register (reset value 309, the ``TRIM_CONSTANT`` localparam). The divider computes floor((2 K N + dcount) / (2 dcount)) by 18 restoring steps on an 18-bit numerator, so nothing is truncated or wrapped before the limit is applied. At tt the bench measures 200 and 417 at N = 16, so dcount is 217, 4944 / 217 = 22.78 and the code is 23.
 
+Acquisition preset
+~~~~~~~~~~~~~~~~~~
+
+The loop is released from the ladder code nearest the vctrl at which fdiv would count 20 N in the gain measurement's 160 cycles at N = 8, which is where the loop will lock at the target ratio. We draw a line through the two gain counts (count_low at the low preset, count_high at the high one) and read it at 20 N, in 64ths of a code:
+
+  code64 = 478 + floor((20 N - count_low) 2711 / (count_high - count_low))
+
+The code is floor((code64 + 32) / 64), held at 0 to 63. 2711 is the span from the low to the high preset in 64ths of a code (42.36 codes). 478 is the low preset's code (8.47) less one code, because the band curves bow above the line through the two counts. With no gain (count_high at or below count_low) the code is 21, the code nearest the middle preset. The rule is the project's ``predicted_preset``.
+
+For example, at tt the bench measures 200 and 417 at N = 16, so the line is read 120 counts above the low count, code64 = 478 + 1499 = 1977 and the code is 31 (0.3551 V at 0.7 V). The same counts at N = 8 give code64 = -22, which rounds to code 0.
+
+The logic folds the rounding into the numerator, which leaves one division by dcount:
+
+  code = floor(((510 dcount + 2711 (20 N - count_low)) / 64) / dcount)
+
+The numerator is formed in the first trim cycle, with the constants as shifts and adds, and clamped to 0 .. 64 dcount - 1 in the second, so six restoring steps on the trim's divider give the saturated code directly. The pump code's division follows on the same registers. We ran the RTL at 3c48aa9 through the trim for every pair of counts from 0 to 2047 at every ratio on Verilator (21 million pairs, a C++ testbench of our own that loads the counts into the sequencer's registers through ``--public-flat-rw``, not part of the logic bench), and every code and every read of register 5 agreed with ``predicted_preset``.
+
+pre keeps its code through the preset wait, the acquisition and lock, and presel stays 3 while the loop runs, so presel never changes on a hold edge. A loss presets the loop from the same code. Every new calibration (reset, a restart, a ratio write, the search after a second loss) starts from code 21, so with the trim overridden, when no gain is measured, the ladder sits at code 21.
+
 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -110,7 +132,7 @@ From the release the logic counts fdiv in back-to-back 32-cycle windows and keep
 
 Once locked, the running difference is kept, and a window outside 31 to 33 or a difference of two either way drops locked at once and is a loss. A loop 2.5 % slow counts 31 or 32 in every window, but it slips a cycle every 40 reference cycles, so its difference reaches two in about 80 cycles. An acquisition that has not locked after 32 windows is a loss as well.
 
-A first loss opens the loop and presets it at the middle preset for 32 cycles, then acquires again in the same band with the same code. A second loss starts a new search and trim. If acquisition in the band chosen by that new search fails twice without locking, the logic stops with cal_fail asserted, hold asserted at the middle preset and locked low, until a restart or a write of the ratio. A lock clears that condition, so a later loss of lock only ever leads to a new search. Any write to the ratio register, and a restart, calibrates again from the band search.
+A first loss opens the loop and presets it for 32 cycles at the same ladder code, then acquires again in the same band with the same pump code. A second loss starts a new search and trim. If acquisition in the band chosen by that new search fails twice without locking, the logic stops with cal_fail asserted, hold asserted at the middle preset and locked low, until a restart or a write of the ratio. A lock clears that condition, so a later loss of lock only ever leads to a new search. Any write to the ratio register, and a restart, calibrates again from the band search.
 
 fdiv counter and reset
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -158,9 +180,9 @@ Registers
      - Trim constant K, bits 11:8
    * - 5
      - control
-     - 0
-     - 0x00
-     - Write 1 to restart calibration. Reads 0
+     - 0 (write), 5:0 (read)
+     - 0x15
+     - Write 1 to bit 0 to restart calibration. Reads the acquisition preset code pre
    * - 6
      - status
      - 6:0
@@ -206,7 +228,7 @@ Overrides act on the outputs at once. The band override makes calibration skip t
 Verification
 ------------
 
-The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search and trim with ``gyrel.rules`` on the counts the logic measured. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
+The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search, trim and acquisition preset with ``gyrel.rules`` on the counts the logic measured. Through every preset wait presel must read 3 and pre the rule's code (the prediction after a trim, the same code after a first loss and 21 otherwise). With presel at 3 the plant's vpre is vdd times ``ladder_fraction(pre)``. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
 
 The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyrel.toml logic --corner tt``) runs every case on Icarus 13 and on Verilator 5.046 with ``--timing``, then the reset test on Icarus, and lints the RTL with ``verilator --lint-only -Wall``. It prints ``failures`` (cases failed over both simulators, a case that did not run, a lint warning and a reset test that did not finish count as failures) and ``unknown_outputs``.
 
@@ -233,14 +255,17 @@ The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyre
      - plant
      - A write of N = 12 while locked drops locked, searches and trims again, and locks within 0.5 % of 4.8 GHz
    * - acquisition_timeout
-     - plant with the pump disabled
+     - plant with the pump disabled, trim overridden
      - First loss exactly 32 windows after release, two acquisitions, a new search, two more, then cal_fail and status 0x69
    * - trim_rounding
      - table
      - Codes 0, 1 (8 / 16), 0 (8 / 17), 21 (20.5), 52 (51.5), 43, and 127 for 247.2, for K = 4095 over dcount 1, and for dcount 0 and negative
+   * - acquisition_preset
+     - table
+     - Codes for counts 0 and 2047, a high count saturated at 2047, equal counts and a gain of the wrong sign (21), a prediction far above and far below the ladder (63 and 0), the rounding edges at both ends, a negative offset that floors, the tt counts, and 150 and 350 at every N from 8 to 16 (10, 18, 27, 35, 43). pre, presel and register 5 are read in each preset wait, and a restart with the trim overridden gives 21
    * - registers
      - table
-     - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1
+     - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1, register 5 after a trim and after a restart
    * - dead_ring
      - plant with no fdiv edges
      - Two searches, code 127 in both trims, cal_fail and locked low
@@ -260,7 +285,7 @@ After lock the temperature is held for 200 cycles, then moves linearly to the ot
 
 Calibrated hot at N = 16, the search counts band 5 at 30 and band 6 at 34 and keeps the lower band on the tie, so both cases lock in band 5. Band 5 needs 0.327 V at -40 C and 0.354 V at 125 C. From the same two sets, the lock point of every ratio stays within 0.25 to 0.45 V at both ends, whichever end picks the band. The tightest are N = 12 picked cold, at 0.394 V hot, and N = 14 picked hot, at 0.306 V cold (``search_band`` on the counts at the middle preset, not run on the logic).
 
-Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logic`` at 810a91f (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
+Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt --out build/logic-run2`` at d0249ab (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
 
 .. list-table::
    :header-rows: 1
@@ -268,12 +293,12 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logi
 
    * - Figure
      - Value
-   * - failures (28 cases over both simulators)
+   * - failures (30 cases over both simulators)
      - 0
    * - unknown_outputs
      - 0
    * - Lock after reset, tt, ss and ff
-     - 2.055 us each
+     - 2.075 us each
    * - Lint warnings
      - 0
    * - Drift cases, band
@@ -283,9 +308,9 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --out build/drift-logi
    * - Largest phase error in the drift, cold to hot and hot to cold
      - 12.4 and 7.4 ps
    * - CPU time of the bench
-     - 47.8 s, against 34.5 s at 9ad078e without the drift cases
+     - 54.1 s, against 47.8 s at 810a91f without the acquisition preset
 
-The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy, slip_after_lock fails on both simulators and the bench prints ``failures = 2``.
+The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy of 3c48aa9, slip_after_lock failed on both simulators and the bench printed ``failures = 2`` (``signoff sim``, 56.6 CPU-s).
 
 Implementation
 --------------
@@ -315,7 +340,7 @@ The SDC is in the platform's units, ps and fF. fdiv is timed at 1.25 GHz because
    * - rst_n (in)
      - 50 to 1000
      - Only clears the two reset synchronisers, so it gets the bus budget
-   * - band, icp, divsel, hold, presel, en, cp_en (out)
+   * - band, icp, divsel, hold, presel, pre, en, cp_en (out)
      - 0 to 1250
      - The analog core takes them as levels, and half a cycle is left for the wires into it
    * - locked, cal_fail (out)
@@ -325,7 +350,7 @@ The SDC is in the platform's units, ps and fF. fdiv is timed at 1.25 GHz because
 Results
 ~~~~~~~
 
-The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim``, one thread) at 8bf9969 (OpenROAD 26Q2, Yosys 0.69). A run of the same settings from a scratch copy gave the same slack to the picosecond.
+The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim``, one thread) at 3c48aa9 (OpenROAD 26Q2, Yosys 0.69), with the acquisition preset in the logic.
 
 .. list-table::
    :header-rows: 1
@@ -336,13 +361,13 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
      - fast
      - Worst path
    * - Setup slack (ns)
-     - 0.0871
-     - 0.3030
-     - addr[0] to rdata[1], set by the port budgets. Between registers the worst is 0.541 ns at slow (gray_sync into dcount), and in the fdiv domain 0.524 ns
+     - 0.0909
+     - 0.3057
+     - addr[1] to rdata[0], set by the port budgets. In the fdiv domain the worst is 0.519 ns
    * - Hold slack (ns)
-     - 0.0517
-     - 0.0179
-     - addr[1] into ratio at slow, and cp_en into hold at fast
+     - 0.0502
+     - 0.0176
+     - reset_sync[1] into en (removal) at fast
 
 .. list-table::
    :header-rows: 1
@@ -353,21 +378,21 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
    * - Routing violations
      - 0
    * - Die area
-     - 963.1 um2 (31.0 um square)
+     - 1171.1 um2 (34.2 um square)
    * - Cell area, fill excluded
-     - 249.7 um2
+     - 304.6 um2
    * - Cells, fill excluded (taps and ties included)
-     - 2264
+     - 2824
    * - CPU time of the flow (user and system)
-     - 336 s
+     - 464 s
    * - Wall time on one thread
-     - 337 s
+     - 476 s
 
-The cells are 220 flip-flops, 1050 logic gates, 307 inverters, 184 buffers from timing repair, 32 clock buffers and inverters, 248 taps and 223 ties. Detailed routing takes about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. 220 of the 223 tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own. The worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
+The cells are 227 flip-flops, 1383 logic gates, 479 inverters, 196 buffers from timing repair, 31 clock buffers and inverters, 278 taps and 230 ties. Before the acquisition preset (8bf9969) the block had 220 flip-flops in 2264 cells and 249.7 um2 on 963.1 um2 of die, and the flow took 336 CPU-s. The preset's arithmetic costs the rest (design failure notes, Logic flow). In the run at 8bf9969 detailed routing took about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. The tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own (220 of the 223 at 8bf9969). At 8bf9969 the worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
 
 ``doc/plots/logic_layout.png`` is the routed block from ``6_final.gds``, drawn by ``benches/plot_layout.py`` with KLayout's Python module (``make logic-layout``, run by ``make flow``). It shows the die outline and metals M1 to M6. M1 and M2 carry the rails and the cells' local wiring, M5 and M6 the power grid's stripes, and the pins sit on M4 and M5 along the left, right and bottom edges. The GDS and DEF stay in ``build/flow`` and are not committed.
 
 .. image:: plots/logic_layout.png
    :width: 50%
 
-The fault ``tests/faults/flow_fdiv_period_in_ns.patch`` types fdiv's period as 0.8, in ns, where the SDC counts in ps. With it applied to a copy of the project at 8bf9969, the flow bench there printed a setup slack of -0.2562 ns at slow and -0.1283 ns at fast, so ``flow_setup`` failed, while hold (0.0043 ns) and routing (0 violations) stayed met. That run took 351 CPU-s.
+The fault ``tests/faults/flow_fdiv_period_in_ns.patch`` types fdiv's period as 0.8, in ns, where the SDC counts in ps. With it applied to a copy of the project at 3c48aa9, the flow bench there (``signoff sim``) printed a setup slack of -0.2574 ns at slow and -0.1287 ns at fast, so ``flow_setup`` failed, while hold (0.0042 ns) and routing (0 violations) stayed met. That run took 466 CPU-s.

@@ -93,6 +93,33 @@ def test_hold_settles_to_the_preset(tt):
     assert plant.vc1 == pytest.approx(expected, abs=1e-6)
 
 
+def test_hold_settles_to_the_ladder_code(tt):
+    # codes 0, 30 and 63 sit at 34, 50.2 and 68 % of vdd
+    for code, fraction in ((0, 0.34), (30, 0.34 + 0.34 * 30 / 63), (63, 0.68)):
+        plant = Plant(tt, vctrl=0.30)
+        controls = run_controls(hold=True, presel=3, pre=code, cp_en=False)
+        for _ in range(8):
+            plant.step(controls)
+        target = fraction * tt.vdd
+        expected = target + (0.30 - target) * math.exp(-8 * PERIOD / tt.preset_tau_s)
+        assert plant.vctrl == pytest.approx(expected, abs=1e-6)
+        assert plant.vc1 == pytest.approx(expected, abs=1e-6)
+
+
+def test_ladder_code_moves_vpre_only_on_presel_3(tt):
+    settled = 1 - math.exp(-8 * PERIOD / tt.preset_tau_s)
+    low, high = Plant(tt, vctrl=0.30), Plant(tt, vctrl=0.30)
+    for _ in range(8):
+        low.step(run_controls(hold=True, presel=3, pre=10, cp_en=False))
+        high.step(run_controls(hold=True, presel=3, pre=50, cp_en=False))
+    assert high.vctrl - low.vctrl == pytest.approx(tt.vdd * 0.34 * 40 / 63 * settled, abs=1e-6)
+
+    middle = Plant(tt, vctrl=0.30)
+    for _ in range(8):
+        middle.step(run_controls(hold=True, presel=1, pre=50, cp_en=False))
+    assert middle.vctrl == pytest.approx(0.30 + (tt.preset_v[1] - 0.30) * settled, abs=1e-6)
+
+
 def test_edge_count_matches_the_band_count_rule(tt):
     for band in (0, 5, 7):
         plant = Plant(tt)
@@ -123,6 +150,18 @@ def test_ring_off_while_disabled(tt):
     assert plant.vctrl < 0.40
 
 
+def test_pfd_released_after_the_reference_edge_sees_fdiv_first(tt):
+    # fdiv 20 ps ahead of the reference when cp_en rises: a 20 ps dn pulse, not a period of up
+    lock = vctrl_for(tt, 5, 6.4e9)
+    held_at_lock = dataclasses.replace(tt, preset_v=[tt.preset_v[0], lock, tt.preset_v[2]])
+    plant = Plant(held_at_lock, vctrl=lock, phase_s=-20e-12)
+    for _ in range(4):
+        plant.step(run_controls(hold=True, presel=1, cp_en=False))
+    held = plant.vctrl
+    plant.step(run_controls())
+    assert -5e-3 < plant.vctrl - held < 0
+
+
 def test_pump_stays_off_during_hold(tt):
     lock = vctrl_for(tt, 5, 6.4e9)
     plant = Plant(tt, vctrl=lock, phase_s=200e-12)
@@ -137,6 +176,12 @@ def test_controls_out_of_range_fail(tt):
         plant.step(run_controls(band=8))
     with pytest.raises(ValueError):
         plant.step(run_controls(divsel=5))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=4))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=3, pre=64))
+    with pytest.raises(ValueError):
+        plant.step(run_controls(presel=3, pre=-1))
 
 
 def test_plant_runs_on_the_measured_bands_alone():
