@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 BENCHES := loop pump pump_offsets vco model loop_gain logic
 CORNER ?= tt
 
-.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step datasheet flow logic-layout clean $(BENCHES)
+.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table datasheet flow logic-layout clean $(BENCHES)
 
 all: netlists
 
@@ -77,6 +77,14 @@ LOAD_STEP_RUNS ?= build/signoff/gyrel/spec
 
 load-step:
 	python3 benches/load_step.py --runs $(LOAD_STEP_RUNS)
+
+# the model's worst settle from the middle and the predicted preset at every corner, ratio, temperature
+# end and passive end, from a whole run's loop, loop_gain and vco folders (about 10 CPU-minutes)
+SETTLE_RUNS ?= build/signoff/gyrel/spec
+SETTLE_NAME ?= $(SETTLE_RUNS)
+
+settle-table:
+	python3 benches/settle_table.py --runs $(SETTLE_RUNS) --name "$(SETTLE_NAME)"
 
 # datasheet tables from the whole run that make test leaves (make datasheet COMMIT=abc1234 DATE=2026-12-24);
 # LOGIC_AREA names the flow's result when the run has no flow bench

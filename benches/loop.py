@@ -89,14 +89,13 @@ RIPPLE_PERIODS = 3
 
 # the whole core from the middle preset
 
-def acquisition_length(parameters, ratio, band, code):
-    """Acquisition after release (s) by the length rule above, the model's worst settle time (s) and the
-    start phase of fdiv that gives it (s)."""
-    period = 1 / FREF
+def acquisition_length(parameters, ratio, band, code, vctrl0):
+    """Acquisition after release (s) by the length rule above from vctrl0 (V), the model's worst settle
+    time (s) and the start phase of fdiv that gives it (s)."""
+    period = 1 / parameters.fref
     cycles = MODEL_CYCLES
     while True:
-        settle, phase = compare.worst_settle(parameters, band, ratio, code, parameters.middle_preset_v, LOCK_LIMIT,
-                                             cycles, START_PHASES)
+        settle, phase = compare.worst_settle(parameters, band, ratio, code, vctrl0, LOCK_LIMIT, cycles, START_PHASES)
         if settle is not None:
             break
         if cycles >= MODEL_CYCLES_MOST:

@@ -62,7 +62,7 @@ CASES = Path(__file__).parent / "cases"
 ])
 def test_acquisition_length_from_the_model(corner, ratio, band, code, length_ns, settle_ns):
     parameters = CornerParameters.load(CASES / f"loop_parameters_{corner}.json")
-    length, settle, phase = loop.acquisition_length(parameters, ratio, band, code)
+    length, settle, phase = loop.acquisition_length(parameters, ratio, band, code, parameters.middle_preset_v)
     assert length == pytest.approx(length_ns * 1e-9, abs=1e-12)
     assert settle == pytest.approx(settle_ns * 1e-9, abs=3e-9)
     assert abs(phase) <= 0.5 / loop.FREF
@@ -72,7 +72,7 @@ def test_acquisition_length_past_the_modelled_span():
     # a pump at 0.3 of its current settles past the first 92 cycles, so the span doubles, and no
     # ceiling cuts the length
     parameters = compare.scaled_pump(CornerParameters.load(CASES / "loop_parameters_tt.json"), 0.3)
-    length, settle, _ = loop.acquisition_length(parameters, 16, 5, 23)
+    length, settle, _ = loop.acquisition_length(parameters, 16, 5, 23, parameters.middle_preset_v)
     assert settle == pytest.approx(363.75e-9, abs=3e-9)
     assert length == pytest.approx(np.ceil((1.25 * settle + 24 / loop.FREF) * loop.FREF - 1e-9) / loop.FREF)
     assert length > 400e-9
@@ -82,13 +82,13 @@ def test_acquisition_length_that_never_settles_fails(monkeypatch):
     parameters = compare.scaled_pump(CornerParameters.load(CASES / "loop_parameters_tt.json"), 0.3)
     monkeypatch.setattr(loop, "MODEL_CYCLES_MOST", 92)
     with pytest.raises(SimulationFailed):
-        loop.acquisition_length(parameters, 16, 5, 23)
+        loop.acquisition_length(parameters, 16, 5, 23, parameters.middle_preset_v)
 
 
 def test_acquisition_length_beyond_the_band_fails():
     parameters = CornerParameters.load(CASES / "loop_parameters_tt.json")
     with pytest.raises(ValueError, match="out of range"):
-        loop.acquisition_length(parameters, 16, 3, 23)
+        loop.acquisition_length(parameters, 16, 3, 23, parameters.middle_preset_v)
 
 
 # reference edge for a start phase
