@@ -414,6 +414,39 @@ Lock rows from the model's worst start phase at ss
 Slow tail with a small pull-in
    The clean-clone CI run of a7f2204 stopped the loop bench at ff: "the static error's last 24 cycles still drift, so the length rule cut the acquisition too short". From the lower middle preset ff, N = 16 picks band 5, which starts 3.2 % under its target, and the model's worst settle of 78.8 ns gave a run of 160 ns. On transistors the error settled to 10 ps in 86 ns, dipped to 1.72 ps and then rose to 2.54 ps by the end, still by 0.01 ps a cycle, and the exponential fitted to the last 24 cycles had its time constant at the 120 ns bound (our own reading of the run's raw file). This is the slow tail near R C1 that the 230 ns floor for a pull-in over 10 % was made for, so it appears with a small pull-in too. Every acquisition now takes at least 230 ns, which changes only ff, N = 16 and the tt runs (225 and 220 ns). The loop bench at ff then read a lock error of 2.62 ps (static error 2.62 ps with a time constant of 15.2 ns), 4.29 ps at N = 8, a spur of -88.8 dBc and 3.34 ps of ripple TIE, every row met (``signoff sim`` at a263b3f, transistors).
 
+Acquisition preset
+   From the middle preset the loop has to pull in by whatever the band search leaves, up to 17.4 % at ss, N = 16 in band 7, and the slowest of those starts sets the acquisition. The logic now releases from a ladder code that it predicts from the two gain counts, so we ran the model's worst settle over 64 start phases from both starts at every corner, ratio N = 8 to 16, both temperature ends and both ends of the passives (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). The release offsets from the target are below, with the worst settle and the acquisition length that the loop bench's rule gives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Offset from the middle preset
+        - Offset from the predicted preset
+        - Worst settle from the middle preset
+        - Worst settle from the predicted preset
+      * - tt
+        - -3.3 to +7.9 %
+        - -0.6 to +1.4 %
+        - 208.8 ns (N = 12, 125 C, passives 1.2), run 322.5 ns
+        - 168.8 ns (N = 16, -40 C, passives 1.2), run 272.5 ns
+      * - ss
+        - -17.4 to +7.1 %
+        - -1.8 to +2.8 %
+        - 231.2 ns (N = 16, 125 C, passives 1.2), run 350 ns
+        - 186.3 ns (N = 16, 125 C, passives 1.2), run 295 ns
+      * - ff
+        - -5.6 to +11.2 %
+        - -0.4 to +2.8 %
+        - 213.8 ns (N = 8, -40 C, passives 1.2), run 327.5 ns
+        - 173.8 ns (N = 8, 125 C, passives 1.2), run 277.5 ns
+
+   The worst cases are ss, N = 16 and ff, N = 8 with the passives at 1.2. At ss, N = 16 band 7 starts 17.4 % slow from the middle preset at 125 C and 13.5 % slow at -40 C, and the predicted codes 33 and 27 leave +2.8 and +0.1 %. The worst settle falls from 231.2 to 186.3 ns at 125 C and from 223.8 to 161.2 ns at -40 C. At ff, N = 8 band 0 starts 11.2 % fast at -40 C and 5.2 % slow at 125 C, and the codes 17 and 26 leave +0.3 and +2.3 %. There the worst settle falls from 213.8 to 143.8 ns at -40 C and from 183.8 to 173.8 ns at 125 C.
+
+   Most of the settle that remains is the phase at release, not the pull-in. From the lock voltage itself, ff, N = 8 with the passives at 1.2 still needs 138.8 ns at -40 C and 148.8 ns at 125 C, since a start phase near half a reference period must be recovered through the filter's zero, whose time constant R C1 is 44 % longer than nominal with both at 1.2. With the passives at 0.8 the worst settle from the predicted preset is 128.8 ns at tt, 141.2 ns at ss and 83.8 ns at ff, and only ss at -40 C gets more than the 230 ns floor (237.5 ns). The passives at 1.2 set the longer runs, up to 295 ns, so the floor and the 25 % margin stay as they are.
+
+   The model's inputs are mixed. The band curves and vreg are the vco bench's tuning CSVs at each temperature end, and the filter is the netlist's R, C1 and C2 at the passives' scale. The pump, the regulator's response, the preset's time constant and the PFD's reset are the loop and loop_gain benches' reads at the corner's own temperature and passives, with the pump extended along the line through its measured codes. A band that neither bench read takes the regulator of the nearest one that they did. These figures must be read again on transistors once the bias cell's ladder is in.
+
 Loop gain bench
 ---------------
 
