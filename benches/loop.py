@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the ring counted as the logic counts it, then the whole core on transistors from the middle preset."""
+"""Loop bench: the ring counted as the logic counts it, then the whole core on transistors from the predicted preset."""
 
 import argparse
 import os
@@ -7,12 +7,14 @@ import sys
 
 import numpy as np
 
+import model_blocks as blocks
 import model_measure as measure
 import ripple as ripple_reading
 from bench import (BLOCKS, FREF, SimulationFailed, core_deck, core_text, corner, finish,
                    operating_start, print_figures, stage, start)
-from gyrel import compare, edges, power, rawfile, settling, spur
+from gyrel import compare, edges, power, rawfile, rules, settling, spur
 from loop_gain import choose, model_parameters, slope_gain
+from vco import check_temperature
 
 TARGETS = {16: 6.4e9, 8: 3.2e9}
 STEPS_PER_CYCLE = 50
@@ -20,28 +22,29 @@ LAST_CYCLES = 20
 LOCK_LIMIT = 10e-12
 
 # The run starts at the end of the sequencer's preset wait: bias, regulator and the pump's servo at
-# their operating point with hold asserted at the middle preset (the pump bench holds the servo to
-# settling within that 32-cycle wait). A few cycles of hold let the ring start, then acquisition.
+# their operating point with hold asserted at the ladder code that the logic predicts (the pump bench
+# holds the servo to settling within that 32-cycle wait). A few cycles of hold let the ring start, then acquisition.
 # The ring toggles from 0.3 to 0.7 ns and fdiv at its steady period from 3 to 4.6 ns at every
 # corner, but a release at 4.75 ns was not kept, because it moves the phase at release and with it
 # the model's agreement (design failure notes, Loop bench). The bench checks that clkout runs at the
-# band's frequency over the last periods before release. The core runs up to 1.6 % slower there than
+# band's frequency at the preset, read on the ring with vctrl held there, over the last periods before
+# release. The core runs up to 1.6 % slower there than
 # the band's own read (ss, N = 8), so the check allows 5 %.
 HOLD_NS = 10.0
 STARTED_PERIODS = 8
 STARTED_TOLERANCE = 0.05
-# Each acquisition is as long as the model says its own corner, band and code need. The model runs
-# from the middle preset at 64 start phases of fdiv over one reference period, since the phase at
+# Each acquisition is as long as the model says its own corner, band, code and preset need. The model
+# runs from the preset at 64 start phases of fdiv over one reference period, since the phase at
 # release is whatever the power-up leaves, and the slowest settle to 10 ps is stretched by 25 % and
 # followed by the 24 cycles that the static error reads. The 25 % covers a transistor loop 20 % slower
 # than the model, four times the worst bandwidth disagreement measured (5.5 % at ss), and the N = 8
 # step response that misses the model by 21 % rms at tt. There the model's settle from each run's own
 # start was 113.8 ns against 106.3 ns at N = 16 and 61.3 ns against 66.3 ns at N = 8 (loop bench,
-# signoff sim, tt, schematic, dc75c0c), and the worst phase gives 126.3 and 116.3 ns. No ceiling
-# holds the length down. At ss the worst phase needs 186.3 and 166.2 ns, so the runs take 295 and
-# 270 ns, and they settled to 10 ps in 146.3 and 133.8 ns with the tail's time constant at 41 ns
-# (loop bench, signoff sim, ss, schematic, 74bffea). A worst phase that has not settled within the
-# modelled span gets a span twice as long, up to MODEL_CYCLES_MOST.
+# signoff sim, tt, schematic, dc75c0c), and the worst phase gives 126.3 and 116.3 ns. No ceiling holds
+# the length down. At ss the worst phase needs 186.3 and 166.2 ns, so the runs take 295 and 270 ns,
+# and they settled to 10 ps in 146.3 and 133.8 ns with the tail's time constant at 41 ns (loop bench,
+# signoff sim, ss, schematic, 74bffea). Those runs started from the middle preset. A worst phase that
+# has not settled within the modelled span gets a span twice as long, up to MODEL_CYCLES_MOST.
 #
 # Every acquisition takes at least 230 ns, because the transistors' static error keeps a slow tail
 # with a time constant near R C1 that the model does not have. At ff, N = 8 (+32 %, vctrl from 367.5 to
@@ -76,6 +79,9 @@ START_GUARD_PS = 100.0
 TAIL_CYCLES = 24
 HALF_REFERENCE = FREF / 2
 
+# presel = 3 hands the preset to the bias cell's ladder, whose code is on pre
+LADDER_PRESEL = 3
+
 # The N = 16 run goes on in lock after its acquisition with 20 mV peak to peak at 100 MHz on vdd,
 # from the acquisition's end. The jitter here is deterministic, so the run keeps 50 steps a cycle and
 # reads clk_buf and clkout by cubic crossings.
@@ -87,7 +93,17 @@ RIPPLE_SETTLE_NS = 10.0
 RIPPLE_PERIODS = 3
 
 
-# the whole core from the middle preset
+# the whole core from the predicted preset
+
+def preset_volts(vdd, code):
+    return vdd * rules.ladder_fraction(code)
+
+
+def deck_codes(ratio, band, code, preset, hold, cp_en):
+    """The logic's outputs for a run held at, or released from, the ladder's preset code."""
+    return {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": LADDER_PRESEL, "pre": preset,
+            "hold": hold, "en": 1, "cp_en": cp_en}
+
 
 def acquisition_length(parameters, ratio, band, code, vctrl0):
     """Acquisition after release (s) by the length rule above from vctrl0 (V), the model's worst settle
@@ -107,11 +123,39 @@ def acquisition_length(parameters, ratio, band, code, vctrl0):
     return length, settle, phase
 
 
-def acquisition_deck(setup, ratio, band, code, frequency, acquire, first_edge=None):
-    """Hold asserted at the middle preset with the pump idle, then hold released and cp_en asserted on
-    a reference edge. frequency is the band's at the middle preset, acquire the acquisition's length
-    after release (s) and first_edge the reference edge after release (s), by default the first at or
-    after HOLD_NS with the reference at its own phase.
+def calibration_setup(setup, temperature):
+    """This corner's setup with every deck at the calibration's temperature. A deck's last .temp is the
+    one ngspice keeps, so the header is included and then overridden."""
+    header = setup["folder"] / "header_calibration.spice"
+    header.write_text(f'.include "{setup["header"]}"\n.temp {temperature:g}\n')
+    return setup | {"header": header, "temp": temperature}
+
+
+def preset_reads(setup, plan, curves=False):
+    """The plan with each ratio's band read on the ring with vctrl held at its preset code
+    (preset_frequency, Hz) at this setup's temperature. With curves, the band's reads at the low,
+    middle and high presets are taken again here too, in place of the calibration's."""
+    presets = blocks.presets(setup)
+    wanted = {(entry["band"], preset_volts(setup["vdd"], entry["preset"])) for entry in plan.values()}
+    if curves:
+        wanted |= {(entry["band"], volts) for entry in plan.values() for volts in presets}
+    points = sorted(wanted, key=lambda point: (point[1], point[0]))
+    found = {(point["band"], point["vctrl"]): point
+             for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "ladder", points))}
+    updated = {}
+    for ratio, entry in plan.items():
+        band = entry["band"]
+        updated[ratio] = entry | {"preset_frequency": found[(band, preset_volts(setup["vdd"], entry["preset"]))]["frequency"]}
+        if curves:
+            updated[ratio] |= {"curve": [found[(band, volts)] for volts in presets], "neighbours": []}
+    return updated
+
+
+def acquisition_deck(setup, ratio, band, code, preset, frequency, acquire, first_edge=None):
+    """Hold asserted at the preset's ladder code with the pump idle, then hold released and cp_en
+    asserted on a reference edge. frequency is the band's at the preset, acquire the acquisition's
+    length after release (s) and first_edge the reference edge after release (s), by default the first
+    at or after HOLD_NS with the reference at its own phase.
 
     At N = 16 the run goes on after the acquisition's end with the ripple on vdd, through a settle
     and the ripple's reading window. Returns the deck, the release, the acquisition's end, the stop
@@ -137,8 +181,7 @@ def acquisition_deck(setup, ratio, band, code, frequency, acquire, first_edge=No
     earliest = first_edge % period
     reference = reference_grid(earliest if earliest >= 0.5e-9 else earliest + period, tstop)
 
-    codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1,
-             "hold": [(0.0, 1), (release, 0)], "en": 1, "cp_en": [(0.0, 0), (release, 1)]}
+    codes = deck_codes(ratio, band, code, preset, [(0.0, 1), (release, 0)], [(0.0, 0), (release, 1)])
     core = core_text(setup["behavioural"])
     start = operating_start(setup, f"lock_n{ratio}_op", core, codes, frequency)
     text = core_deck(setup, f"lock_n{ratio}", codes, start, tstop, acquisition_step(ratio), core, reference, saves,
@@ -156,12 +199,12 @@ def acquisition_step(ratio):
     return min(1 / (TARGETS[ratio] * STEPS_PER_CYCLE), PULSE_STEP)
 
 
-def held_fdiv(setup, ratio, band, code, frequency):
+def held_fdiv(setup, ratio, band, code, preset, frequency):
     """Rising edges of fdiv (s) with hold asserted throughout, which match the acquisition deck's up to
     its release, over the first HOLD_NS and three reference periods."""
     period = 1 / FREF
     tstop = HOLD_NS * 1e-9 + 3 * period
-    codes = {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": 1, "hold": 1, "en": 1, "cp_en": 0}
+    codes = deck_codes(ratio, band, code, preset, 1, 0)
     core = core_text(setup["behavioural"])
     initial = operating_start(setup, f"held_n{ratio}_op", core, codes, frequency)
     text = core_deck(setup, f"held_n{ratio}", codes, initial, tstop, acquisition_step(ratio), core,
@@ -183,7 +226,7 @@ def edge_for_phase(fdiv, phase):
 
 def ring_started(rising, release, frequency):
     """Whether clkout's last periods before release (rising edges given) are each within 5 % of the
-    band's period at the middle preset."""
+    band's period at the preset."""
     rising = np.asarray(rising, dtype=float)
     if not frequency > 0:
         raise ValueError(f"band frequency {frequency!r} must be positive")
@@ -196,7 +239,7 @@ def ring_started(rising, release, frequency):
 def judge_lock(setup, plot, release, ratio, gain, parameters, pump, band_frequency):
     """Phase error at each reference edge after release, and the figures of the last 20 cycles.
     pump holds the up and down currents at the run's code and band_frequency is the band's at the
-    middle preset. The run must end with every cycle that the static error reads settled and its tail
+    preset. The run must end with every cycle that the static error reads settled and its tail
     no longer drifting."""
     vdd, time = setup["vdd"], plot.time
     ref = edges.crossings(time, plot.vector("v(ref)"), vdd / 2, "rise")
@@ -285,7 +328,18 @@ def model_comparison(parameters, band, ratio, code, errors, vctrl0):
             "step_error_pct": compare.step_error_pct(modelled, errors)}
 
 
-def main():
+def temperature(text):
+    """A calibration temperature (C) within the specification's -40 to 125 C."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a temperature") from None
+    if not -40 <= value <= 125:
+        raise argparse.ArgumentTypeError(f"{text} C is outside -40 to 125 C")
+    return value
+
+
+def options(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to replace by behavioural models, for bring-up by hand only")
@@ -293,7 +347,14 @@ def main():
                         default=os.environ.get("GYREL_LOOP_START_PHASE", "power-up"),
                         help="fdiv's phase at release: what the power-up leaves, or the model's worst phase, "
                              "for a run by hand only (signoff sim passes it as GYREL_LOOP_START_PHASE)")
-    arguments = parser.parse_args()
+    parser.add_argument("--calibration-temp", type=temperature, default=os.environ.get("GYREL_LOOP_CALIBRATION_TEMP"),
+                        help="temperature (C) of the ring for the logic's band, pump code and preset, with the "
+                             "locked run at the corner's own (signoff sim passes it as GYREL_LOOP_CALIBRATION_TEMP)")
+    return parser.parse_args(argv)
+
+
+def main():
+    arguments = options()
 
     setup = corner()
     behavioural = [block for block in arguments.behavioural.split(",") if block]
@@ -303,11 +364,27 @@ def main():
     setup["behavioural"] = behavioural
     print(f"behavioural_blocks = {len(behavioural)}")
     print(f"worst_start_phase = {int(arguments.start_phase == 'worst')}")
+    calibrated = arguments.calibration_temp is not None
+    if calibrated:
+        print(f"calibration_temp_c = {arguments.calibration_temp:g}")
 
     try:
         stage(setup, "characterisation: bands at the middle preset, gain counts in the chosen bands")
-        plan, figures = choose(setup, TARGETS)
+        if calibrated:
+            calibration = calibration_setup(setup, arguments.calibration_temp)
+            plan, figures = choose(calibration, TARGETS)
+            for name in ("bands", "trim"):
+                check_temperature(calibration, name, arguments.calibration_temp)
+        else:
+            plan, figures = choose(setup, TARGETS)
         print_figures(figures)
+
+        # the chosen bands at their presets, and at the three presets again after a calibration elsewhere
+        plan = preset_reads(setup, plan, curves=calibrated)
+        check_temperature(setup, "ladder", None)
+        print_figures({f"n{ratio}_{name}": value for ratio, entry in plan.items() for name, value in
+                       (("preset_mv", preset_volts(setup["vdd"], entry["preset"]) * 1e3),
+                        ("preset_band_ghz", entry["preset_frequency"] / 1e9))})
 
         # The model sets each acquisition's length, so its block runs come first.
         stage(setup, "block runs for the model, acquisition lengths from the model")
@@ -316,15 +393,16 @@ def main():
         print_figures({"steps_per_cycle_min": setup["steps_per_cycle"]})
         lengths, first_edges = {}, {}
         for ratio in TARGETS:
-            band, code, frequency = plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["curve"][1]["frequency"]
-            lengths[ratio], settle, phase = acquisition_length(parameters, ratio, band, code)
+            band, code, preset, frequency = (plan[ratio][name] for name in ("band", "code", "preset", "preset_frequency"))
+            lengths[ratio], settle, phase = acquisition_length(parameters, ratio, band, code,
+                                                               preset_volts(parameters.vdd, preset))
             prefix = "" if ratio == 16 else f"n{ratio}_"
             print_figures({f"{prefix}acquire_ns": lengths[ratio] * 1e9, f"{prefix}settle_predicted_ns": settle * 1e9,
                            f"{prefix}worst_phase_ps": phase * 1e12})
             first_edges[ratio] = None
             if arguments.start_phase == "worst":
                 phase = max(phase, START_GUARD_PS * 1e-12 - 0.5 / FREF)
-                first_edges[ratio] = edge_for_phase(held_fdiv(setup, ratio, band, code, frequency), phase)
+                first_edges[ratio] = edge_for_phase(held_fdiv(setup, ratio, band, code, preset, frequency), phase)
                 print_figures({f"{prefix}start_phase_ps": phase * 1e12})
 
         # N = 16 and N = 8 side by side; N = 16 goes on with ripple on vdd
@@ -332,8 +410,8 @@ def main():
         runs = {}
         for ratio in TARGETS:
             text, release, acquired, tstop, window = acquisition_deck(
-                setup, ratio, plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["curve"][1]["frequency"],
-                lengths[ratio], first_edges[ratio])
+                setup, ratio, plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["preset"],
+                plan[ratio]["preset_frequency"], lengths[ratio], first_edges[ratio])
             runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, acquired, tstop, window)
 
         agreement, rippled = {}, {}
@@ -345,9 +423,9 @@ def main():
                 rippled = ripple_figures(setup, whole, window)
             vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
             lock, errors = judge_lock(setup, plot, release, ratio, gain, parameters, pump[plan[ratio]["code"]],
-                                      plan[ratio]["curve"][1]["frequency"])
+                                      plan[ratio]["preset_frequency"])
             lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9,
-                     "start_frequency_error_pct": (plan[ratio]["curve"][1]["frequency"] / TARGETS[ratio] - 1) * 100}
+                     "start_frequency_error_pct": (plan[ratio]["preset_frequency"] / TARGETS[ratio] - 1) * 100}
             start_vctrl = float(np.interp(release, plot.time, plot.vector("v(xcore.vctrl)")))
             agreement[ratio] = model_comparison(parameters, plan[ratio]["band"], ratio, plan[ratio]["code"],
                                                 errors, start_vctrl)

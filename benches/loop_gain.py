@@ -28,8 +28,9 @@ def rtl_trim_constant(path=RTL):
 # the logic's choices from counts
 
 def choose(setup, ratios, neighbours=False):
-    """Band by the closest count at the middle preset, and the pump code from the gain counts at the
-    low and high presets in that band, for each ratio, as the logic's rules give them.
+    """Band by the closest count at the middle preset, and the pump code and the acquisition preset's
+    ladder code from the gain counts at the low and high presets in that band, for each ratio, as the
+    logic's rules give them.
 
     With neighbours, each ratio's entry also lists the bands next to it that a small drift would hand
     the search to (gyrel.loop.covered_bands), each with its own code, and keeps the counts of every
@@ -59,11 +60,13 @@ def choose(setup, ratios, neighbours=False):
             curve = [trims[(band, low)], per_band[band], trims[(band, high)]]
             count_low, count_high = rules.gain_counts(curve[0]["frequency"], curve[2]["frequency"], FREF)
             entries.append({"band": band, "code": rules.trim_code(count_high - count_low, ratio, constant),
-                            "dcount": count_high - count_low, "curve": curve})
+                            "dcount": count_high - count_low, "curve": curve,
+                            "preset": rules.predicted_preset(count_low, count_high, ratio)})
         picked = entries[0]
         plan[ratio] = picked | {"neighbours": entries[1:], "counts": counts[ratio]}
         tag = f"n{ratio}_"
         figures |= {f"{tag}band": picked["band"], f"{tag}dcount": picked["dcount"], f"{tag}icp_code": picked["code"],
+                    f"{tag}preset_code": picked["preset"],
                     f"{tag}kvco_secant_ghz_per_v": (picked["curve"][2]["frequency"] - picked["curve"][0]["frequency"])
                     / (high - low) / 1e9}
     return plan, figures

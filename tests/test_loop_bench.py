@@ -110,3 +110,110 @@ def test_edge_for_phase_without_an_edge_fails():
 def test_reference_grid():
     grid = loop.reference_grid(1e-9, 11.1e-9)
     assert grid == pytest.approx(np.array([1.0, 3.5, 6.0, 8.5, 11.0]) * 1e-9)
+
+
+# the predicted preset
+
+def test_preset_volts_known_answer():
+    # code 17 at 0.735 V: (0.34 + 0.34 * 17 / 63) vdd
+    assert loop.preset_volts(0.735, 17) == pytest.approx(0.317333, abs=1e-6)
+    assert loop.preset_volts(0.70, 0) == pytest.approx(0.238)
+    assert loop.preset_volts(0.70, 63) == pytest.approx(0.476)
+    with pytest.raises(ValueError):
+        loop.preset_volts(0.70, 64)
+
+
+def test_deck_codes_select_the_ladder():
+    codes = loop.deck_codes(16, 5, 18, 20, [(0.0, 1), (5e-9, 0)], [(0.0, 0), (5e-9, 1)])
+    assert codes["presel"] == 3 and codes["pre"] == 20
+    assert (codes["band"], codes["icp"], codes["divsel"], codes["en"]) == (5, 18, 4, 1)
+    assert codes["hold"] == [(0.0, 1), (5e-9, 0)] and codes["cp_en"] == [(0.0, 0), (5e-9, 1)]
+    assert loop.deck_codes(8, 0, 15, 17, 1, 0)["divsel"] == 0
+
+
+def test_model_starts_from_the_preset():
+    # ff at -40 C, N = 8 in band 0: code 17 leaves 0.25 % to pull in against 11.2 % from the middle preset
+    parameters = CornerParameters.load(CASES / "parameters_ff_cold.json")
+    from_preset = loop.acquisition_length(parameters, 8, 0, 15, loop.preset_volts(parameters.vdd, 17))
+    from_middle = loop.acquisition_length(parameters, 8, 0, 15, parameters.middle_preset_v)
+    assert from_preset[1] == pytest.approx(128.75e-9, abs=1e-10)
+    assert from_middle[1] == pytest.approx(143.75e-9, abs=1e-10)
+    assert from_preset[0] == pytest.approx(230e-9) and from_middle[0] == pytest.approx(240e-9)
+
+
+def ring(band, vctrl):
+    return 3.2e9 * 1.13 ** band * (1 + 2.5 * (vctrl - 0.3175))
+
+
+def fake_oscillator(monkeypatch):
+    runs = []
+
+    def oscillator_run(setup, name, points):
+        runs.append((name, list(points)))
+        return name, points
+
+    def read_oscillator(setup, name, points):
+        return [{"band": band, "vctrl": vctrl, "frequency": ring(band, vctrl), "vreg": 1.25 * vctrl, "ring_amps": 1e-3}
+                for band, vctrl in points]
+
+    monkeypatch.setattr(loop.blocks, "oscillator_run", oscillator_run)
+    monkeypatch.setattr(loop.blocks, "read_oscillator", read_oscillator)
+    return runs
+
+
+PLAN = {16: {"band": 6, "code": 37, "preset": 16, "curve": [], "neighbours": []},
+        8: {"band": 0, "code": 39, "preset": 20, "curve": [], "neighbours": []}}
+
+
+def test_preset_reads_at_each_code(monkeypatch):
+    runs = fake_oscillator(monkeypatch)
+    plan = loop.preset_reads({"vdd": 0.70}, PLAN)
+    assert plan[16]["preset_frequency"] == pytest.approx(ring(6, 0.7 * (0.34 + 0.34 * 16 / 63)))
+    assert plan[8]["preset_frequency"] == pytest.approx(ring(0, 0.7 * (0.34 + 0.34 * 20 / 63)))
+    assert plan[16]["curve"] == [] and plan[16]["code"] == 37
+    # one run, vctrl rising
+    assert [name for name, _ in runs] == ["ladder"]
+    volts = [v for _, v in runs[0][1]]
+    assert volts == sorted(volts) and len(volts) == 2
+
+
+def test_preset_reads_take_the_curves_again(monkeypatch):
+    runs = fake_oscillator(monkeypatch)
+    plan = loop.preset_reads({"vdd": 0.70}, PLAN, curves=True)
+    assert [point["vctrl"] for point in plan[8]["curve"]] == pytest.approx([0.27, 0.3175, 0.43])
+    assert [point["band"] for point in plan[16]["curve"]] == [6, 6, 6]
+    assert plan[16]["curve"][1]["frequency"] == pytest.approx(ring(6, 0.3175))
+    volts = [v for _, v in runs[0][1]]
+    assert volts == sorted(volts) and len(volts) == 8
+
+
+# the calibration's temperature
+
+def test_calibration_temperature_parsing(monkeypatch):
+    monkeypatch.delenv("GYREL_LOOP_CALIBRATION_TEMP", raising=False)
+    assert loop.options([]).calibration_temp is None
+    assert loop.options(["--calibration-temp", "-40"]).calibration_temp == -40.0
+    monkeypatch.setenv("GYREL_LOOP_CALIBRATION_TEMP", "-40")
+    assert loop.options([]).calibration_temp == -40.0
+    assert loop.options(["--calibration-temp", "125"]).calibration_temp == 125.0
+
+
+@pytest.mark.parametrize("text", ["cold", "-40C", "", "nan", "-41", "126", "inf"])
+def test_garbled_calibration_temperature_fails(monkeypatch, text):
+    monkeypatch.delenv("GYREL_LOOP_CALIBRATION_TEMP", raising=False)
+    with pytest.raises(SystemExit):
+        loop.options(["--calibration-temp", text])
+    monkeypatch.setenv("GYREL_LOOP_CALIBRATION_TEMP", text)
+    with pytest.raises(SystemExit):
+        loop.options([])
+
+
+def test_calibration_setup_overrides_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n")
+    setup = {"folder": tmp_path, "header": header, "temp": 125.0, "cpu_s": {}}
+    calibration = loop.calibration_setup(setup, -40.0)
+    assert calibration["temp"] == -40.0 and setup["temp"] == 125.0 and setup["header"] == header
+    assert calibration["cpu_s"] is setup["cpu_s"]
+    lines = calibration["header"].read_text().splitlines()
+    assert lines == [f'.include "{header}"', ".temp -40"]

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop_gain  # noqa: E402
 from bench import SimulationFailed  # noqa: E402
-from gyrel import loop  # noqa: E402
+from gyrel import loop, rules  # noqa: E402
 from gyrel.parameters import CornerParameters  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -81,6 +81,17 @@ def test_choose_picks_as_the_logic_counts(monkeypatch):
     # every band at the middle preset, then the picked bands alone at the low and high presets
     assert [name for name, _ in runs] == ["bands", "trim"]
     assert sorted((band, round(v, 6)) for band, v in runs[1][1]) == [(0, 0.27), (0, 0.43), (6, 0.27), (6, 0.43)]
+
+
+def test_choose_predicts_the_preset_code(monkeypatch):
+    fake_ring(monkeypatch)
+    plan, figures = loop_gain.choose({"vdd": 0.70}, (16, 8), neighbours=True)
+    # N = 8: 478 + (160 - 141) 2711 / 64 = 1282 sixty-fourths, code 20 at 313.6 mV, one code under the lock
+    assert plan[8]["preset"] == 20 and figures["n8_preset_code"] == 20
+    # N = 16: 478 + (320 - 293) 2711 / 133 = 1028 sixty-fourths, code 16
+    assert plan[16]["preset"] == 16
+    assert plan[16]["neighbours"][0]["preset"] == rules.predicted_preset(
+        *rules.gain_counts(ring(5, 0.27), ring(5, 0.43), 400e6), 16)
 
 
 def test_choose_with_neighbours_adds_the_band_across_the_target(monkeypatch):
