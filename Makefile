@@ -94,8 +94,8 @@ datasheet:
 	python3 benches/datasheet.py --runs $(RUNS) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE)) \
 		$(if $(LOGIC_AREA),--logic-area $(LOGIC_AREA))
 
-# each block's shortest bench at ss, -40 C and ff, 125 C at 0.665 V, and with the passives against the
-# transistors (20 runs, about 75 CPU-minutes)
+# each block's shortest bench and the loop bench at ss, -40 C and ff, 125 C at 0.665 V, and with the
+# passives against the transistors (24 runs, about 175 CPU-minutes, 100 of them the loop bench's)
 CROSSING_JOBS ?= 2
 
 crossings: netlists

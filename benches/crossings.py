@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossings of process, supply, temperature and passives that the corners leave out."""
+"""Each block's shortest bench and the loop bench at the crossings of process, supply, temperature and passives that the corners leave out."""
 
 import argparse
 import csv
@@ -28,16 +28,17 @@ class Crossing:
 
 
 # Every crossing fixes the temperature, which takes the place of the vco rows' list of both ends, so
-# each bench runs once. The vco bench reads the supply jitter at every crossing.
+# each bench runs once. The vco bench reads the supply jitter at every crossing, and the loop bench
+# locks there from the predicted preset, each acquisition as long as its own length rule gives.
 CROSSINGS = (
     Crossing("slow_cold", "ss, 0.665 V, -40 C", "ss", {"vdd": 0.665, "temp": -40},
-             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
+             ("loop", "pump", "pump_offsets", "vco", "model", "loop_gain")),
     Crossing("fast_hot", "ff, 0.665 V, 125 C", "ff", {"vdd": 0.665, "temp": 125},
-             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
+             ("loop", "pump", "pump_offsets", "vco", "model", "loop_gain")),
     Crossing("ss_passives_low", "ss, passives 0.8", "ss", {"res_scale": 0.8, "cap_scale": 0.8, "temp": 125},
-             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
+             ("loop", "pump", "pump_offsets", "vco", "model", "loop_gain")),
     Crossing("ff_passives_high", "ff, passives 1.2", "ff", {"res_scale": 1.2, "cap_scale": 1.2, "temp": -40},
-             ("pump", "pump_offsets", "vco", "model", "loop_gain")),
+             ("loop", "pump", "pump_offsets", "vco", "model", "loop_gain")),
 )
 
 

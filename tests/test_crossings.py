@@ -33,6 +33,22 @@ def test_every_crossing_runs_configured_benches_and_reads_the_supply_jitter():
     for crossing in crossings.CROSSINGS:
         assert set(crossing.benches) <= configured, crossing.name
         assert "vco" in crossing.benches, crossing.name
+        assert "loop" in crossing.benches, crossing.name
+    high = next(crossing for crossing in crossings.CROSSINGS if crossing.name == "ff_passives_high")
+    assert high.settings["res_scale"] == high.settings["cap_scale"] == 1.2
+
+
+def test_records_carry_the_loops_lock_rows():
+    rows = margins.read_rows()
+    outcomes = {("ff_passives_high", "loop"): Outcome({("lock_corners", "ff"): 2.6, ("static_phase_error", "ff"): 2.6,
+                                                       ("ref_spur", "ff"): -88.8})}
+    found = {record["row"]: record for record in crossings.records(rows, outcomes)}
+    assert found["lock_corners"]["status"] == "met" and found["lock_corners"]["margin"] == "7.4"
+    assert found["ref_spur"]["where"] == "ff res_scale=1.2 cap_scale=1.2 temp=-40"
+    # a lock row without its figure is a failed record, never a pass
+    assert found["model_agreement"]["status"] == "failed"
+    # the typical corner's own rows stay out
+    assert "lock_typical" not in found and "power" not in found
 
 
 # where columns
