@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 BENCHES := loop pump pump_offsets vco model loop_gain logic
 CORNER ?= tt
 
-.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table datasheet flow logic-layout clean $(BENCHES)
+.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table hot-from-cold datasheet flow logic-layout clean $(BENCHES)
 
 all: netlists
 
@@ -100,6 +100,11 @@ CROSSING_JOBS ?= 2
 
 crossings: netlists
 	python3 benches/crossings.py --jobs $(CROSSING_JOBS)
+
+# the loop bench at ff, 125 C from the logic's band, pump code and preset picked on the ring at -40 C,
+# into doc/hot_from_cold.csv (one loop bench run, about 25 CPU-minutes); --gather reads it again
+hot-from-cold: netlists
+	python3 benches/hot_from_cold.py
 
 # the logic through the stock ASAP7 OpenROAD flow in build/flow, then a picture of its layout
 LOGIC_GDS := build/flow/results/asap7/gyrel_ctrl/base/6_final.gds
