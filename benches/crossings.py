@@ -128,20 +128,25 @@ def records(rows, outcomes):
             for row in rows:
                 if row.bench != bench or not margins.places(row, crossing.corner, fixed):
                     continue
-                figure = outcome.values.get((row.name, crossing.corner))
                 for kind, limit in row.limits:
-                    record = {"crossing": crossing.name, "where": where_of(crossing), "bench": bench, "row": row.name,
-                              "limit": kind + (" stretch" if row.stretch else ""), "limit_value": f"{limit:g}",
-                              "unit": row.unit, "figure": margins.number(figure, 6)}
-                    if figure is not None:
-                        left = margins.margin(kind, limit, figure)
-                        record |= {"margin": margins.number(left), "status": "met" if left >= 0 else "missed"}
-                    if outcome.reason:
-                        record |= {"status": "failed", "note": outcome.reason}
-                    elif figure is None:
-                        record |= {"status": "failed", "note": "no value in spec/values.csv"}
+                    record = {"crossing": crossing.name, "where": where_of(crossing), "bench": bench}
+                    record |= judged(row, kind, limit, outcome.values.get((row.name, crossing.corner)), outcome.reason)
                     found.append({column: record.get(column, "") for column in COLUMNS})
     return found
+
+
+def judged(row, kind, limit, figure, reason):
+    """A row's figure against one of its limits. A failed run or a missing figure is failed."""
+    record = {"row": row.name, "limit": kind + (" stretch" if row.stretch else ""), "limit_value": f"{limit:g}",
+              "unit": row.unit, "figure": margins.number(figure, 6)}
+    if figure is not None:
+        left = margins.margin(kind, limit, figure)
+        record |= {"margin": margins.number(left), "status": "met" if left >= 0 else "missed"}
+    if reason:
+        record |= {"status": "failed", "note": reason}
+    elif figure is None:
+        record |= {"status": "failed", "note": "no value in spec/values.csv"}
+    return record
 
 
 def summary(rows, found):

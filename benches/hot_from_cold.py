@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import margins
-from crossings import Crossing, check
+from crossings import Crossing, check, judged
 from margins import ROOT
 
 RUN = Crossing("hot_from_cold", "ff, 125 C, calibrated at -40 C", "ff", {"temp": 125}, ("loop",))
@@ -26,18 +26,9 @@ def records(rows, outcome):
         row = next((row for row in rows if row.name == name), None)
         if row is None:
             raise ValueError(f"no [[spec]] row {name} in {margins.CONFIG}")
-        figure = outcome.values.get((name, RUN.corner))
         for kind, limit in row.limits:
-            record = {"row": name, "where": f"{RUN.corner} temp={RUN.settings['temp']}",
-                      "calibration_temp_c": f"{CALIBRATION_TEMP:g}", "limit": kind + (" stretch" if row.stretch else ""),
-                      "limit_value": f"{limit:g}", "unit": row.unit, "figure": margins.number(figure, 6)}
-            if figure is not None:
-                left = margins.margin(kind, limit, figure)
-                record |= {"margin": margins.number(left), "status": "met" if left >= 0 else "missed"}
-            if outcome.reason:
-                record |= {"status": "failed", "note": outcome.reason}
-            elif figure is None:
-                record |= {"status": "failed", "note": "no value in spec/values.csv"}
+            record = {"where": f"{RUN.corner} temp={RUN.settings['temp']}", "calibration_temp_c": f"{CALIBRATION_TEMP:g}"}
+            record |= judged(row, kind, limit, outcome.values.get((name, RUN.corner)), outcome.reason)
             found.append({column: record.get(column, "") for column in COLUMNS})
     return found
 

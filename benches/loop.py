@@ -369,7 +369,7 @@ def main():
         print(f"calibration_temp_c = {arguments.calibration_temp:g}")
 
     try:
-        stage(setup, "characterisation: bands at the middle preset, gain counts in the chosen bands")
+        stage(setup, "characterisation: bands at the middle preset, gain counts and the preset in the chosen bands")
         if calibrated:
             calibration = calibration_setup(setup, arguments.calibration_temp)
             plan, figures = choose(calibration, TARGETS)

@@ -10,6 +10,7 @@ import loop  # noqa: E402
 from bench import SimulationFailed  # noqa: E402
 from gyrel import compare  # noqa: E402
 from gyrel.parameters import CornerParameters  # noqa: E402
+from test_loop_gain import fake_ring, ring  # noqa: E402
 
 BAND_HZ = 6.09e9
 RELEASE = 4.75e-9
@@ -141,32 +142,12 @@ def test_model_starts_from_the_preset():
     assert from_preset[0] == pytest.approx(230e-9) and from_middle[0] == pytest.approx(240e-9)
 
 
-def ring(band, vctrl):
-    return 3.2e9 * 1.13 ** band * (1 + 2.5 * (vctrl - 0.3175))
-
-
-def fake_oscillator(monkeypatch):
-    runs = []
-
-    def oscillator_run(setup, name, points):
-        runs.append((name, list(points)))
-        return name, points
-
-    def read_oscillator(setup, name, points):
-        return [{"band": band, "vctrl": vctrl, "frequency": ring(band, vctrl), "vreg": 1.25 * vctrl, "ring_amps": 1e-3}
-                for band, vctrl in points]
-
-    monkeypatch.setattr(loop.blocks, "oscillator_run", oscillator_run)
-    monkeypatch.setattr(loop.blocks, "read_oscillator", read_oscillator)
-    return runs
-
-
 PLAN = {16: {"band": 6, "code": 37, "preset": 16, "curve": [], "neighbours": []},
         8: {"band": 0, "code": 39, "preset": 20, "curve": [], "neighbours": []}}
 
 
 def test_preset_reads_at_each_code(monkeypatch):
-    runs = fake_oscillator(monkeypatch)
+    runs = fake_ring(monkeypatch)
     plan = loop.preset_reads({"vdd": 0.70}, PLAN)
     assert plan[16]["preset_frequency"] == pytest.approx(ring(6, 0.7 * (0.34 + 0.34 * 16 / 63)))
     assert plan[8]["preset_frequency"] == pytest.approx(ring(0, 0.7 * (0.34 + 0.34 * 20 / 63)))
@@ -178,7 +159,7 @@ def test_preset_reads_at_each_code(monkeypatch):
 
 
 def test_preset_reads_take_the_curves_again(monkeypatch):
-    runs = fake_oscillator(monkeypatch)
+    runs = fake_ring(monkeypatch)
     plan = loop.preset_reads({"vdd": 0.70}, PLAN, curves=True)
     assert [point["vctrl"] for point in plan[8]["curve"]] == pytest.approx([0.27, 0.3175, 0.43])
     assert [point["band"] for point in plan[16]["curve"]] == [6, 6, 6]
