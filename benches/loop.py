@@ -145,7 +145,8 @@ def preset_reads(setup, plan, curves=False):
     updated = {}
     for ratio, entry in plan.items():
         band = entry["band"]
-        updated[ratio] = entry | {"preset_frequency": found[(band, preset_volts(setup["vdd"], entry["preset"]))]["frequency"]}
+        read = found[(band, preset_volts(setup["vdd"], entry["preset"]))]
+        updated[ratio] = entry | {"preset_frequency": read["frequency"]}
         if curves:
             updated[ratio] |= {"curve": [found[(band, volts)] for volts in presets], "neighbours": []}
     return updated
@@ -393,7 +394,8 @@ def main():
         print_figures({"steps_per_cycle_min": setup["steps_per_cycle"]})
         lengths, first_edges = {}, {}
         for ratio in TARGETS:
-            band, code, preset, frequency = (plan[ratio][name] for name in ("band", "code", "preset", "preset_frequency"))
+            entry = plan[ratio]
+            band, code, preset, frequency = entry["band"], entry["code"], entry["preset"], entry["preset_frequency"]
             lengths[ratio], settle, phase = acquisition_length(parameters, ratio, band, code,
                                                                preset_volts(parameters.vdd, preset))
             prefix = "" if ratio == 16 else f"n{ratio}_"
