@@ -102,6 +102,13 @@ The logic bench follows the drift in lock around the model. At ff the search and
 
 The lower preset costs no area to speak of (the four preset switches grew by 44 fins in all) and no power in lock, since the preset's legs conduct only while hold is asserted. In lock the loop now sits 20 to 40 mV lower, where the ring's gain is higher. At tt the 6.4 GHz lock moved from band 5 at 0.362 V to band 7 at 0.309 V, where the gain is 35.3 instead of 26.2 GHz/V, which raises the random-jitter estimate from 3.49 to 4.42 ps (model bench at tt) and the locked loop's ripple TIE from 3.73 to 4.51 ps (loop bench at tt), and lowers the core's power from 1.41 to 1.12 mW (``signoff sim`` at ddf0dbd against the CI of c3634c0, design failure notes, Ring). At ss, 125 C the 3.2 GHz pick moved from band 2 at 0.330 V to band 3 at 0.306 V, and the supply-induced TIE there rose from 3.75 to 4.62 ps, which meets the 8 ps limit but misses the 4 ps stretch row. A preset of 0.335 to 0.345 V keeps that pick in band 2, but lies within 2.5 to 12.5 mV of 0.3475 V, where ff, -40 C picks band 3 again and the band drift misses, so 0.3175 V was kept.
 
+Acquisition from the predicted preset
+-------------------------------------
+
+After the band search and the gain counts the logic holds vctrl at a code of a 64-step ladder from 34 to 68 % of vdd, which it predicts from the two counts as the voltage where fdiv would count 20 N, and releases the loop from there. The table gives the z-domain model's worst settle to 10 ps over 64 start phases of fdiv from that code and from the middle preset, at every corner, ratio, temperature end and end of the passives, with the loop bench's acquisition length for each (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). From the predicted code the release lies -1.8 to +2.8 % off the target at every corner, where the middle preset leaves up to -17.4 % (ss, N = 16, 125 C). The worst settle falls from 231.2 to 186.3 ns there, and at ff, N = 8 with the passives at 1.2 from 213.8 to 143.8 ns at -40 C. The loop on transistors has not yet run from the ladder.
+
+.. include:: generated/settle.rst
+
 Margins at doubled wire loads
 -----------------------------
 
