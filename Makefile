@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 BENCHES := loop pump pump_offsets vco model loop_gain logic
 CORNER ?= tt
 
-.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step datasheet flow logic-layout clean $(BENCHES)
+.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table hot-from-cold datasheet flow logic-layout clean $(BENCHES)
 
 all: netlists
 
@@ -78,6 +78,14 @@ LOAD_STEP_RUNS ?= build/signoff/gyrel/spec
 load-step:
 	python3 benches/load_step.py --runs $(LOAD_STEP_RUNS)
 
+# the model's worst settle from the middle and the predicted preset at every corner, ratio, temperature
+# end and passive end, from a whole run's loop, loop_gain and vco folders (about 10 CPU-minutes)
+SETTLE_RUNS ?= build/signoff/gyrel/spec
+SETTLE_NAME ?= $(SETTLE_RUNS)
+
+settle-table:
+	python3 benches/settle_table.py --runs $(SETTLE_RUNS) --name "$(SETTLE_NAME)"
+
 # datasheet tables from the whole run that make test leaves (make datasheet COMMIT=abc1234 DATE=2026-12-24);
 # LOGIC_AREA names the flow's result when the run has no flow bench
 RUNS ?= build/signoff/gyrel
@@ -86,12 +94,17 @@ datasheet:
 	python3 benches/datasheet.py --runs $(RUNS) $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date $(DATE)) \
 		$(if $(LOGIC_AREA),--logic-area $(LOGIC_AREA))
 
-# each block's shortest bench at ss, -40 C and ff, 125 C at 0.665 V, and with the passives against the
-# transistors (20 runs, about 75 CPU-minutes)
+# each block's shortest bench and the loop bench at ss, -40 C and ff, 125 C at 0.665 V, and with the
+# passives against the transistors (24 runs, about 175 CPU-minutes, 100 of them the loop bench's)
 CROSSING_JOBS ?= 2
 
 crossings: netlists
 	python3 benches/crossings.py --jobs $(CROSSING_JOBS)
+
+# the loop bench at ff, 125 C from the logic's band, pump code and preset picked on the ring at -40 C,
+# into doc/hot_from_cold.csv (one loop bench run, about 25 CPU-minutes); --gather reads it again
+hot-from-cold: netlists
+	python3 benches/hot_from_cold.py
 
 # the logic through the stock ASAP7 OpenROAD flow in build/flow, then a picture of its layout
 LOGIC_GDS := build/flow/results/asap7/gyrel_ctrl/base/6_final.gds
