@@ -26,7 +26,8 @@ PROGRESS_SECONDS = 5.0
 
 
 # logic outputs and their widths, most significant bit first on the core
-CONTROLS = {"band": 3, "icp": 7, "divsel": 3, "presel": 2, "hold": 1, "en": 1, "cp_en": 1}
+# pre is the ladder code, read only with presel 3, and 0 when a deck leaves it out
+CONTROLS = {"band": 3, "icp": 7, "divsel": 3, "presel": 2, "pre": 6, "hold": 1, "en": 1, "cp_en": 1}
 
 BLOCKS = ["pfd", "cp", "lf", "reg", "ring", "div2", "divn", "bias", "buf"]
 
@@ -166,7 +167,7 @@ def controls(codes, vdd, resistance="1k"):
 
     A code is a number, or a list of (time, value) for one that changes during the run.
     """
-    return [line for bus in CONTROLS for line in control(bus, codes[bus], vdd, resistance)]
+    return [line for bus in CONTROLS for line in control(bus, codes.get(bus, 0) if bus == "pre" else codes[bus], vdd, resistance)]
 
 
 def control(bus, schedule, vdd, resistance="1k"):
@@ -198,7 +199,7 @@ def clock(net, rises, vdd, tstop, supply="vdrv"):
 
 
 CORE_PORTS = ("ref clkout fdiv band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0 "
-              "divsel2 divsel1 divsel0 hold presel1 presel0 en cp_en vdd 0")
+              "divsel2 divsel1 divsel0 hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 en cp_en vdd 0")
 
 
 def core_deck(setup, name, codes, start, tstop, step, core, ref_edges=None, saves=(), ripple=None):

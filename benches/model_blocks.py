@@ -36,7 +36,7 @@ def presets(setup):
 
 # oscillator: bias, regulator, ring, dividers and buffer
 
-BIAS = "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias"
+BIAS = "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias"
 REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
 # The divide-by-2 and the buffer load the ring's outputs. The counter after the divide-by-2 does not
 # reach the ring, so 1 fF stands in for its clock input, which saves a quarter of the run.
@@ -344,7 +344,7 @@ def regulator_ac(setup, operating, loads):
         bits = [f"b{index}_{bit}" for bit in (2, 1, 0)]
         lines += [f"vband{index}_{bit} b{index}_{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         lines += [f"vctrl{tag} vctrl{tag} 0 dc {point['vctrl']:.6f} ac 1",
-                  f"xbias{tag} en hold presel1 presel0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vpre{tag} vdd 0 gyrel_bias",
+                  f"xbias{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vctrl{tag} vpre{tag} vdd 0 gyrel_bias",
                   f"xreg{tag} vctrl{tag} vreg{tag} ibias_reg{tag} ibleed{tag} {' '.join(bits)} en vdd 0 gyrel_reg",
                   f"rload_cp{tag} ibias_cp{tag} 0 60k", f"rload_amp{tag} ibias_amp{tag} 0 60k",
                   f"rring{tag} vreg{tag} 0 {1 / conductance:.6g}", f"cring{tag} vreg{tag} 0 {capacitance:.6g}",

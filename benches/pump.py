@@ -120,7 +120,7 @@ def copy_lines(setup, tag, point, ref=None, fb=None, variant=None):
               f"xcp__{tag} up__{tag} upb__{tag} dn__{tag} dnb__{tag} ibias_cp__{tag} ibias_amp__{tag} {codes} vout__{tag} en vdd 0 {cp}",
               f"vsense__{tag} vout__{tag} vctrl__{tag} 0",
               f"vheld__{tag} vctrl__{tag} 0 {vctrl:.6g}",
-              f"xbias__{tag} en hold presel1 presel0 ibias_cp__{tag} ibias_reg__{tag} ibias_amp__{tag} ibleed__{tag} vpre__{tag} vdd 0 {bias}",
+              f"xbias__{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp__{tag} ibias_reg__{tag} ibias_amp__{tag} ibleed__{tag} vctrl__{tag} vpre__{tag} vdd 0 {bias}",
               f"rreg__{tag} ibias_reg__{tag} 0 80k", f"rbleed__{tag} ibleed__{tag} 0 80k"]
     lines += [f"cw_{net}__{tag} {net}__{tag} 0 {{1f*wire_scale}}" for net in WIRES]
     return lines
@@ -144,6 +144,7 @@ def deck(setup, name, copies, variants, tstop, step, en_at=None, cp_en_at=None, 
             source = "0"
         lines += [f"v{net} {net}_src 0 {source}", f"r{net} {net}_src {net} 1k"]
     lines += ["vhold hold 0 0", "vpresel1 presel1 0 0", f"vpresel0 presel0 0 {vdd}", "cw_en en 0 {1f*wire_scale}"]
+    lines += [f"vpre{bit} pre{bit} 0 0" for bit in range(6)]
     lines += BENCH_INVERTER
     for tag, point, ref, fb, variant in copies:
         lines += copy_lines(setup, tag, point, ref, fb, variant)

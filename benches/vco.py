@@ -91,7 +91,7 @@ NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg",
 # bias cell's 5 uA pump outputs at about the pump's diode voltage, and fdiv drives an inverter. That
 # inverter's output needs its wire, or it rings under trap and stops the run.
 CIRCUIT = [
-    "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
+    "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
     "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg",
     "vring vreg ring_supply 0",
     "xring ring_supply band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring",
@@ -150,13 +150,14 @@ def circuit(setup, title, band, vctrl, temperature=None, supply=None):
         vctrl = f"pwl({pwl(vctrl, VCTRL_EDGE)})"
     lines.append(f"vbench_ctrl vctrl 0 {vctrl}")
     lines += logic("band", band, vdd) + logic("divsel", RATIO // 2 - 4, vdd)
-    lines += logic("presel", 1, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
+    lines += logic("presel", 1, vdd) + logic("pre", 0, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
     return lines
 
 
 # Nodes driven by a bench source are left out of the start, because an .ic there made ngspice stop
 # on "timestep too small" a nanosecond in.
-DRIVEN = {"vdd", "vctrl", "en", "hold", "presel0", "presel1", "band0", "band1", "band2", "divsel0", "divsel1", "divsel2"}
+DRIVEN = {"vdd", "vctrl", "en", "hold", "presel0", "presel1", "band0", "band1", "band2", "divsel0", "divsel1", "divsel2",
+          "pre0", "pre1", "pre2", "pre3", "pre4", "pre5"}
 
 
 def start_point(setup, name, band, vctrl, temperature=None, resistance=None):
@@ -619,7 +620,7 @@ def regulator_deck(setup, name, cases):
     feedback device's gate, then vdd to vreg with the loop closed."""
     vdd = setup["vdd"]
     lines = header(setup, name) + [probe_regulator(setup["netlist"])]
-    lines += ["xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias",
+    lines += ["xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
               f"xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 feedback_gate {REGULATOR_PROBE}",
               "vinject xreg.feedback feedback_gate dc 0 ac {vac}", "iinject 0 feedback_gate dc 0 ac {iac}",
               "rload_cp ibias_cp 0 80k", "rload_amp ibias_amp 0 80k",
@@ -630,7 +631,7 @@ def regulator_deck(setup, name, cases):
                                                                  "presel1", "presel0", "en")]
     for bit in range(3):
         lines += [f"vband{bit} band{bit}_src 0 {{vdd*bit{bit}}}", f"rband{bit} band{bit}_src band{bit} 1k"]
-    lines += logic("presel", 1, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
+    lines += logic("presel", 1, vdd) + logic("pre", 0, vdd) + logic("hold", 0, vdd) + logic("en", 1, vdd)
     band, vctrl, vreg, current, conductance, capacitance = cases[0]
     lines += [f".param vdd={vdd:.6g} vac=0 iac=0 sac=0 vc={vctrl:.6g} gring={conductance:.6g} "
               f"vthevenin={vreg - current / conductance:.6g} cring={capacitance:.6g} "

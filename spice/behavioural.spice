@@ -72,7 +72,7 @@ aout [dout] [out] beh_dac
 .ends gyrel_buf_behavioural
 
 * bias: ideal 5 uA outputs and a resistive preset, used only before the bias cell exists
-.subckt gyrel_bias_behavioural en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd vss
+.subckt gyrel_bias_behavioural en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss
 icp vdd ibias_cp 5u
 iamp vdd ibias_amp 5u
 ireg vdd ibias_reg 5u

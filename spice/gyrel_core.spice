@@ -1,7 +1,7 @@
 * Gyrel core: the leaf cells and 1 fF times wire_scale on every net between them
 
 .subckt gyrel_core ref clkout fdiv band2 band1 band0 icp6 icp5 icp4 icp3 icp2 icp1 icp0
-+ divsel2 divsel1 divsel0 hold presel1 presel0 en cp_en vdd vss
++ divsel2 divsel1 divsel0 hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 en cp_en vdd vss
 
 * phase detector and pump
 * The pump's currents and servo run on en, so the servo settles at the held vctrl during hold.
@@ -10,8 +10,8 @@ xpfd ref fdiv cp_en up upb dn dnb vdd vss gyrel_pfd
 xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl en vdd vss gyrel_cp
 xlf vctrl vpre hold vdd vss gyrel_lf
 
-* bias and presets
-xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd vss gyrel_bias
+* bias, presets and the follower of vctrl
+xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss gyrel_bias
 
 * oscillator
 xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd vss gyrel_reg
@@ -56,6 +56,12 @@ cw_divsel0 divsel0 vss {1f*wire_scale}
 cw_hold hold vss {1f*wire_scale}
 cw_presel1 presel1 vss {1f*wire_scale}
 cw_presel0 presel0 vss {1f*wire_scale}
+cw_pre5 pre5 vss {1f*wire_scale}
+cw_pre4 pre4 vss {1f*wire_scale}
+cw_pre3 pre3 vss {1f*wire_scale}
+cw_pre2 pre2 vss {1f*wire_scale}
+cw_pre1 pre1 vss {1f*wire_scale}
+cw_pre0 pre0 vss {1f*wire_scale}
 cw_en en vss {1f*wire_scale}
 cw_cp_en cp_en vss {1f*wire_scale}
 .ends gyrel_core

@@ -51,7 +51,8 @@ T {1:1 with N13} 2260 -310 0 0 0.2 0.2 {}
 T {preset decode} 60 380 0 0 0.2 0.2 {}
 T {act_n = hold nand en} 120 550 0 0 0.2 0.2 {}
 T {minimum size logic} 280 550 0 0 0.2 0.2 {}
-T {drives N34 slowly, which is fine} 120 770 0 0 0.2 0.2 {}
+T {8 fins, it also sinks the
+ladder select's 35 uA} 150 740 0 0 0.2 0.2 {}
 T {minimum size logic} 120 870 0 0 0.2 0.2 {}
 T {wire load} 240 850 0 0 0.2 0.2 {}
 T {act, minimum size} 500 560 0 0 0.2 0.2 {}
@@ -96,13 +97,6 @@ T {wire load} 1480 1290 0 0 0.2 0.2 {}
 T {wire load} 1800 1290 0 0 0.2 0.2 {}
 T {wire load} 1200 770 0 0 0.2 0.2 {}
 T {wire load} 1120 1330 0 0 0.2 0.2 {}
-T {keeper} 1900 380 0 0 0.2 0.2 {}
-T {keeps vpre near vdd/2 while hold is low,
-so the open filter switches barely leak} 1960 720 0 0 0.2 0.2 {}
-T {0.9 uA, enough against
-the leg switch leakage} 1960 1200 0 0 0.2 0.2 {}
-T {keeper off while en is low} 1940 1340 0 0 0.2 0.2 {}
-T {wire load} 2100 1290 0 0 0.2 0.2 {}
 N -160 0 -20 0 {lab=en}
 N -20 -60 -20 0 {lab=en}
 N -20 0 -20 60 {lab=en}
@@ -204,7 +198,6 @@ N 120 860 140 860 {lab=vss}
 N 120 570 120 700 {lab=act_n}
 N 120 700 280 700 {lab=act_n}
 N 280 700 280 570 {lab=act_n}
-N 120 700 120 730 {lab=act_n}
 N 120 790 120 810 {lab=nand_m}
 N 120 810 120 830 {lab=nand_m}
 N 220 870 220 890 {lab=vss}
@@ -297,13 +290,6 @@ N 1100 1260 1100 1290 {lab=bb_gate}
 N 1100 1350 1100 1370 {lab=vss}
 N 1600 540 1580 540 {lab=act_n}
 N 1600 1320 1580 1320 {lab=act}
-N 1940 670 1940 440 {lab=vdd}
-N 1940 730 1940 960 {lab=vpre}
-N 1940 960 1940 1150 {lab=vpre}
-N 2080 1310 2080 1330 {lab=vss}
-N 1940 1350 1940 1420 {lab=vss}
-N 1940 1320 1960 1320 {lab=vss}
-N 1900 1320 1880 1320 {lab=en}
 N 620 1000 760 1000 {lab=vdd}
 N 60 -120 100 -120 {lab=enb}
 N 100 -120 120 -120 {lab=enb}
@@ -368,13 +354,8 @@ N 1640 1250 1700 1250 {lab=ba}
 N 1700 1250 1780 1250 {lab=ba}
 N 1180 700 1260 700 {lab=tb_gate}
 N 1000 1260 1100 1260 {lab=bb_gate}
-N 1940 1210 1940 1250 {lab=kfoot}
-N 1940 1250 1940 1290 {lab=kfoot}
-N 1940 1250 2010 1250 {lab=kfoot}
-N 2010 1250 2080 1250 {lab=kfoot}
 N 1940 960 2440 960 {lab=vpre}
 N 0 920 120 920 {lab=vss}
-N 1640 1420 1940 1420 {lab=vss}
 N 300 100 400 100 {lab=tbias}
 N 400 100 460 100 {lab=tbias}
 N 1180 -40 1100 -40 {lab=vref}
@@ -419,7 +400,6 @@ N 1320 1420 1640 1420 {lab=vss}
 N 280 440 500 440 {lab=vdd}
 N 500 440 760 440 {lab=vdd}
 N 1320 440 1640 440 {lab=vdd}
-N 1640 440 1940 440 {lab=vdd}
 C {ipin.sym} -160 0 0 0 {name=p1 lab=en}
 C {ipin.sym} -160 650 0 0 {name=p2 lab=hold}
 C {ipin.sym} -160 1100 0 0 {name=p3 lab=presel1}
@@ -510,8 +490,8 @@ C {lab_pin.sym} 2320 -250 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2320 -220 0 1 {name=l46 lab=vdd}
 C {asap7/pfet.sym} 100 540 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
 C {asap7/pfet.sym} 260 540 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 100 760 0 0 {name=N20 model=nmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 100 860 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 100 760 0 0 {name=N20 model=nmos_lvt l=20n nfin=8}
+C {asap7/nfet.sym} 100 860 0 0 {name=N21 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 140 540 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 300 540 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 140 760 0 1 {name=l49 lab=vss}
@@ -599,15 +579,402 @@ C {asap7/cap.sym} 1100 1320 0 0 {name=C18 value=\{0.15f*wire_scale\}}
 C {lab_pin.sym} 1100 1370 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1580 540 0 0 {name=l100 lab=act_n}
 C {lab_pin.sym} 1580 1320 0 0 {name=l101 lab=act}
-C {asap7/res.sym} 1940 700 0 0 {name=R9 value=\{400k*res_scale\}}
-C {asap7/res.sym} 1940 1180 0 0 {name=R10 value=\{400k*res_scale\}}
-C {asap7/nfet.sym} 1920 1320 0 0 {name=N38 model=nmos_lvt l=20n nfin=2}
-C {asap7/cap.sym} 2080 1280 0 0 {name=C23 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2080 1330 0 1 {name=l102 lab=vss}
-C {lab_wire.sym} 2010 1250 0 0 {name=l103 lab=kfoot}
-C {lab_pin.sym} 1960 1320 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 1880 1320 0 0 {name=l105 lab=en}
 C {lab_pin.sym} 0 440 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 0 920 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 620 1420 0 0 {name=l109 lab=vss}
+T {act_n held high while the ladder
+is selected, so the four legs are off; 8 fins like N20} 2760 480 0 0 0.2 0.2 {}
+T {minimum size logic} 2760 650 0 0 0.2 0.2 {}
+T {20k, 35 uA only while
+the ladder is selected} 2760 820 0 0 0.2 0.2 {}
+T {16 fins pull ladder_on_b
+to about 60 mV against R11} 2760 990 0 0 0.2 0.2 {}
+T {shares N20 and N21,
+so hold and en cost no devices} 2760 1160 0 0 0.2 0.2 {}
+T {drives the footer's gate} 3160 480 0 0 0.2 0.2 {}
+T {minimum size logic} 3160 650 0 0 0.2 0.2 {}
+T {header, rvt for low leakage
+into vpre after release, 9 Ohm} 3160 820 0 0 0.2 0.2 {}
+T {footer, rvt, 9 Ohm} 3160 990 0 0 0.2 0.2 {}
+T {34 % of the ladder's
+conductance, up} 3560 480 0 0 0.2 0.2 {}
+T {32 %, down} 3560 650 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 3960 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 3960 650 0 0 0.2 0.2 {}
+T {20000 to the rail, a shunt
+bit costs one fet, not two} 3960 820 0 0 0.2 0.2 {}
+T {shunt, under 2 % of
+the rail resistor} 3960 990 0 0 0.2 0.2 {}
+T {1 code of 0.34 vdd / 63
+with the driver} 3960 1160 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 4380 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 4380 650 0 0 0.2 0.2 {}
+T {10000 to the rail, a shunt
+bit costs one fet, not two} 4380 820 0 0 0.2 0.2 {}
+T {shunt, under 2 % of
+the rail resistor} 4380 990 0 0 0.2 0.2 {}
+T {2 codes of 0.34 vdd / 63
+with the driver} 4380 1160 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 4800 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 4800 650 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 4800 820 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 4800 990 0 0 0.2 0.2 {}
+T {4 codes of 0.34 vdd / 63
+with the driver} 4800 1160 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 5220 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 5220 650 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 5220 820 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 5220 990 0 0 0.2 0.2 {}
+T {8 codes of 0.34 vdd / 63
+with the driver} 5220 1160 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 5640 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 5640 650 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 5640 820 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 5640 990 0 0 0.2 0.2 {}
+T {16 codes of 0.34 vdd / 63
+with the driver} 5640 1160 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 6060 480 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 6060 650 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 6060 820 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 6060 990 0 0 0.2 0.2 {}
+T {32 codes of 0.34 vdd / 63
+with the driver} 6060 1160 0 0 0.2 0.2 {}
+T {tail on tbias, l=60n} 6560 480 0 0 0.2 0.2 {}
+T {slvt keeps the tail in
+saturation at vctrl 0.25 V} 6560 650 0 0 0.2 0.2 {}
+T {output fed back, unity gain} 6560 820 0 0 0.2 0.2 {}
+T {l=60n mirror for gain} 6560 990 0 0 0.2 0.2 {}
+T {matches N67} 6560 1160 0 0 0.2 0.2 {}
+T {wire load} 2760 1330 0 0 0.2 0.2 {}
+T {wire load} 2760 1500 0 0 0.2 0.2 {}
+T {wire load} 2760 1670 0 0 0.2 0.2 {}
+T {wire load} 3160 1160 0 0 0.2 0.2 {}
+T {wire load} 3160 1330 0 0 0.2 0.2 {}
+T {wire load} 3160 1500 0 0 0.2 0.2 {}
+T {wire load} 3960 1330 0 0 0.2 0.2 {}
+T {wire load} 4380 1330 0 0 0.2 0.2 {}
+T {wire load} 4800 1330 0 0 0.2 0.2 {}
+T {wire load} 5220 1330 0 0 0.2 0.2 {}
+T {wire load} 5640 1330 0 0 0.2 0.2 {}
+T {wire load} 6060 1330 0 0 0.2 0.2 {}
+T {wire load} 3960 1500 0 0 0.2 0.2 {}
+T {wire load} 4380 1500 0 0 0.2 0.2 {}
+T {wire load} 4800 1500 0 0 0.2 0.2 {}
+T {wire load} 5220 1500 0 0 0.2 0.2 {}
+T {wire load} 5640 1500 0 0 0.2 0.2 {}
+T {wire load} 6060 1500 0 0 0.2 0.2 {}
+T {wire load} 6560 1330 0 0 0.2 0.2 {}
+T {wire load} 6560 1500 0 0 0.2 0.2 {}
+T {ladder select: presel 3 during hold} 2700 380 0 0 0.25 0.25 {}
+T {ladder rails} 3100 380 0 0 0.25 0.25 {}
+T {fixed legs} 3500 380 0 0 0.25 0.25 {}
+T {code bits, LSB first} 3900 380 0 0 0.25 0.25 {}
+T {follower of vctrl onto vpre} 6500 380 0 0 0.25 0.25 {}
+C {asap7/nfet.sym} 2700 500 0 0 {name=N38 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2720 470 0 1 {name=l201 lab=act_n}
+C {lab_pin.sym} 2680 500 0 0 {name=l202 lab=ladder_on_b}
+C {lab_pin.sym} 2720 530 0 1 {name=l203 lab=hold_en}
+C {lab_pin.sym} 2740 500 0 1 {name=l204 lab=vss}
+N 2720 500 2740 500 {lab=vss}
+C {asap7/pfet.sym} 2700 670 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2720 640 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 2680 670 0 0 {name=l206 lab=ladder_on_b}
+C {lab_pin.sym} 2720 700 0 1 {name=l207 lab=act_n}
+C {lab_pin.sym} 2740 670 0 1 {name=l208 lab=vdd}
+N 2720 670 2740 670 {lab=vdd}
+C {asap7/res.sym} 2700 840 0 0 {name=R11 value=\{20000*res_scale\}}
+C {lab_pin.sym} 2700 810 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 2700 870 0 1 {name=l210 lab=ladder_on_b}
+C {asap7/nfet.sym} 2700 1010 0 0 {name=N40 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 2720 980 0 1 {name=l211 lab=ladder_on_b}
+C {lab_pin.sym} 2680 1010 0 0 {name=l212 lab=presel1}
+C {lab_pin.sym} 2720 1040 0 1 {name=l213 lab=select_1}
+C {lab_pin.sym} 2740 1010 0 1 {name=l214 lab=vss}
+N 2720 1010 2740 1010 {lab=vss}
+C {asap7/nfet.sym} 2700 1180 0 0 {name=N41 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 2720 1150 0 1 {name=l215 lab=select_1}
+C {lab_pin.sym} 2680 1180 0 0 {name=l216 lab=presel0}
+C {lab_pin.sym} 2720 1210 0 1 {name=l217 lab=hold_en}
+C {lab_pin.sym} 2740 1180 0 1 {name=l218 lab=vss}
+N 2720 1180 2740 1180 {lab=vss}
+C {asap7/pfet.sym} 3100 500 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 3120 470 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 3080 500 0 0 {name=l220 lab=ladder_on_b}
+C {lab_pin.sym} 3120 530 0 1 {name=l221 lab=ladder_on}
+C {lab_pin.sym} 3140 500 0 1 {name=l222 lab=vdd}
+N 3120 500 3140 500 {lab=vdd}
+C {asap7/nfet.sym} 3100 670 0 0 {name=N43 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3120 640 0 1 {name=l223 lab=ladder_on}
+C {lab_pin.sym} 3080 670 0 0 {name=l224 lab=ladder_on_b}
+C {lab_pin.sym} 3120 700 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 3140 670 0 1 {name=l226 lab=vss}
+N 3120 670 3140 670 {lab=vss}
+C {asap7/pfet.sym} 3100 840 0 0 {name=N44 model=pmos_rvt l=20n nfin=800}
+C {lab_pin.sym} 3120 810 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 3080 840 0 0 {name=l228 lab=ladder_on_b}
+C {lab_pin.sym} 3120 870 0 1 {name=l229 lab=ladder_top}
+C {lab_pin.sym} 3140 840 0 1 {name=l230 lab=vdd}
+N 3120 840 3140 840 {lab=vdd}
+C {asap7/nfet.sym} 3100 1010 0 0 {name=N45 model=nmos_rvt l=20n nfin=560}
+C {lab_pin.sym} 3120 980 0 1 {name=l231 lab=ladder_bottom}
+C {lab_pin.sym} 3080 1010 0 0 {name=l232 lab=ladder_on}
+C {lab_pin.sym} 3120 1040 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 3140 1010 0 1 {name=l234 lab=vss}
+N 3120 1010 3140 1010 {lab=vss}
+C {asap7/res.sym} 3500 500 0 0 {name=R12 value=\{1650*res_scale\}}
+C {lab_pin.sym} 3500 470 0 1 {name=l235 lab=ladder_top}
+C {lab_pin.sym} 3500 530 0 1 {name=l236 lab=vpre}
+C {asap7/res.sym} 3500 670 0 0 {name=R13 value=\{1766*res_scale\}}
+C {lab_pin.sym} 3500 640 0 1 {name=l237 lab=vpre}
+C {lab_pin.sym} 3500 700 0 1 {name=l238 lab=ladder_bottom}
+C {asap7/res.sym} 3900 500 0 0 {name=R14 value=\{50000*res_scale\}}
+C {lab_pin.sym} 3900 470 0 1 {name=l239 lab=ladder_top}
+C {lab_pin.sym} 3900 530 0 1 {name=l240 lab=code0_b}
+C {asap7/nfet.sym} 3900 670 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3920 640 0 1 {name=l241 lab=code0_b}
+C {lab_pin.sym} 3880 670 0 0 {name=l242 lab=pre0}
+C {lab_pin.sym} 3920 700 0 1 {name=l243 lab=ladder_bottom}
+C {lab_pin.sym} 3940 670 0 1 {name=l244 lab=vss}
+N 3920 670 3940 670 {lab=vss}
+C {asap7/res.sym} 3900 840 0 0 {name=R15 value=\{20000*res_scale\}}
+C {lab_pin.sym} 3900 810 0 1 {name=l245 lab=ladder_top}
+C {lab_pin.sym} 3900 870 0 1 {name=l246 lab=leg0}
+C {asap7/nfet.sym} 3900 1010 0 0 {name=N47 model=nmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 3920 980 0 1 {name=l247 lab=leg0}
+C {lab_pin.sym} 3880 1010 0 0 {name=l248 lab=code0_b}
+C {lab_pin.sym} 3920 1040 0 1 {name=l249 lab=ladder_bottom}
+C {lab_pin.sym} 3940 1010 0 1 {name=l250 lab=vss}
+N 3920 1010 3940 1010 {lab=vss}
+C {asap7/res.sym} 3900 1180 0 0 {name=R16 value=\{92593*res_scale\}}
+C {lab_pin.sym} 3900 1150 0 1 {name=l251 lab=leg0}
+C {lab_pin.sym} 3900 1210 0 1 {name=l252 lab=vpre}
+C {asap7/res.sym} 4320 500 0 0 {name=R17 value=\{50000*res_scale\}}
+C {lab_pin.sym} 4320 470 0 1 {name=l253 lab=ladder_top}
+C {lab_pin.sym} 4320 530 0 1 {name=l254 lab=code1_b}
+C {asap7/nfet.sym} 4320 670 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 4340 640 0 1 {name=l255 lab=code1_b}
+C {lab_pin.sym} 4300 670 0 0 {name=l256 lab=pre1}
+C {lab_pin.sym} 4340 700 0 1 {name=l257 lab=ladder_bottom}
+C {lab_pin.sym} 4360 670 0 1 {name=l258 lab=vss}
+N 4340 670 4360 670 {lab=vss}
+C {asap7/res.sym} 4320 840 0 0 {name=R18 value=\{10000*res_scale\}}
+C {lab_pin.sym} 4320 810 0 1 {name=l259 lab=ladder_top}
+C {lab_pin.sym} 4320 870 0 1 {name=l260 lab=leg1}
+C {asap7/nfet.sym} 4320 1010 0 0 {name=N49 model=nmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 4340 980 0 1 {name=l261 lab=leg1}
+C {lab_pin.sym} 4300 1010 0 0 {name=l262 lab=code1_b}
+C {lab_pin.sym} 4340 1040 0 1 {name=l263 lab=ladder_bottom}
+C {lab_pin.sym} 4360 1010 0 1 {name=l264 lab=vss}
+N 4340 1010 4360 1010 {lab=vss}
+C {asap7/res.sym} 4320 1180 0 0 {name=R19 value=\{46296*res_scale\}}
+C {lab_pin.sym} 4320 1150 0 1 {name=l265 lab=leg1}
+C {lab_pin.sym} 4320 1210 0 1 {name=l266 lab=vpre}
+C {asap7/res.sym} 4740 500 0 0 {name=R20 value=\{50000*res_scale\}}
+C {lab_pin.sym} 4740 470 0 1 {name=l267 lab=ladder_top}
+C {lab_pin.sym} 4740 530 0 1 {name=l268 lab=code2_b}
+C {asap7/nfet.sym} 4740 670 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 4760 640 0 1 {name=l269 lab=code2_b}
+C {lab_pin.sym} 4720 670 0 0 {name=l270 lab=pre2}
+C {lab_pin.sym} 4760 700 0 1 {name=l271 lab=ladder_bottom}
+C {lab_pin.sym} 4780 670 0 1 {name=l272 lab=vss}
+N 4760 670 4780 670 {lab=vss}
+C {asap7/pfet.sym} 4740 840 0 0 {name=N51 model=pmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 4760 810 0 1 {name=l273 lab=ladder_top}
+C {lab_pin.sym} 4720 840 0 0 {name=l274 lab=code2_b}
+C {lab_pin.sym} 4760 870 0 1 {name=l275 lab=leg2}
+C {lab_pin.sym} 4780 840 0 1 {name=l276 lab=vdd}
+N 4760 840 4780 840 {lab=vdd}
+C {asap7/nfet.sym} 4740 1010 0 0 {name=N52 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 4760 980 0 1 {name=l277 lab=leg2}
+C {lab_pin.sym} 4720 1010 0 0 {name=l278 lab=code2_b}
+C {lab_pin.sym} 4760 1040 0 1 {name=l279 lab=ladder_bottom}
+C {lab_pin.sym} 4780 1010 0 1 {name=l280 lab=vss}
+N 4760 1010 4780 1010 {lab=vss}
+C {asap7/res.sym} 4740 1180 0 0 {name=R21 value=\{25149*res_scale\}}
+C {lab_pin.sym} 4740 1150 0 1 {name=l281 lab=leg2}
+C {lab_pin.sym} 4740 1210 0 1 {name=l282 lab=vpre}
+C {asap7/res.sym} 5160 500 0 0 {name=R22 value=\{50000*res_scale\}}
+C {lab_pin.sym} 5160 470 0 1 {name=l283 lab=ladder_top}
+C {lab_pin.sym} 5160 530 0 1 {name=l284 lab=code3_b}
+C {asap7/nfet.sym} 5160 670 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5180 640 0 1 {name=l285 lab=code3_b}
+C {lab_pin.sym} 5140 670 0 0 {name=l286 lab=pre3}
+C {lab_pin.sym} 5180 700 0 1 {name=l287 lab=ladder_bottom}
+C {lab_pin.sym} 5200 670 0 1 {name=l288 lab=vss}
+N 5180 670 5200 670 {lab=vss}
+C {asap7/pfet.sym} 5160 840 0 0 {name=N54 model=pmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 5180 810 0 1 {name=l289 lab=ladder_top}
+C {lab_pin.sym} 5140 840 0 0 {name=l290 lab=code3_b}
+C {lab_pin.sym} 5180 870 0 1 {name=l291 lab=leg3}
+C {lab_pin.sym} 5200 840 0 1 {name=l292 lab=vdd}
+N 5180 840 5200 840 {lab=vdd}
+C {asap7/nfet.sym} 5160 1010 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 5180 980 0 1 {name=l293 lab=leg3}
+C {lab_pin.sym} 5140 1010 0 0 {name=l294 lab=code3_b}
+C {lab_pin.sym} 5180 1040 0 1 {name=l295 lab=ladder_bottom}
+C {lab_pin.sym} 5200 1010 0 1 {name=l296 lab=vss}
+N 5180 1010 5200 1010 {lab=vss}
+C {asap7/res.sym} 5160 1180 0 0 {name=R23 value=\{12575*res_scale\}}
+C {lab_pin.sym} 5160 1150 0 1 {name=l297 lab=leg3}
+C {lab_pin.sym} 5160 1210 0 1 {name=l298 lab=vpre}
+C {asap7/res.sym} 5580 500 0 0 {name=R24 value=\{50000*res_scale\}}
+C {lab_pin.sym} 5580 470 0 1 {name=l299 lab=ladder_top}
+C {lab_pin.sym} 5580 530 0 1 {name=l300 lab=code4_b}
+C {asap7/nfet.sym} 5580 670 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5600 640 0 1 {name=l301 lab=code4_b}
+C {lab_pin.sym} 5560 670 0 0 {name=l302 lab=pre4}
+C {lab_pin.sym} 5600 700 0 1 {name=l303 lab=ladder_bottom}
+C {lab_pin.sym} 5620 670 0 1 {name=l304 lab=vss}
+N 5600 670 5620 670 {lab=vss}
+C {asap7/pfet.sym} 5580 840 0 0 {name=N57 model=pmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 5600 810 0 1 {name=l305 lab=ladder_top}
+C {lab_pin.sym} 5560 840 0 0 {name=l306 lab=code4_b}
+C {lab_pin.sym} 5600 870 0 1 {name=l307 lab=leg4}
+C {lab_pin.sym} 5620 840 0 1 {name=l308 lab=vdd}
+N 5600 840 5620 840 {lab=vdd}
+C {asap7/nfet.sym} 5580 1010 0 0 {name=N58 model=nmos_lvt l=20n nfin=40}
+C {lab_pin.sym} 5600 980 0 1 {name=l309 lab=leg4}
+C {lab_pin.sym} 5560 1010 0 0 {name=l310 lab=code4_b}
+C {lab_pin.sym} 5600 1040 0 1 {name=l311 lab=ladder_bottom}
+C {lab_pin.sym} 5620 1010 0 1 {name=l312 lab=vss}
+N 5600 1010 5620 1010 {lab=vss}
+C {asap7/res.sym} 5580 1180 0 0 {name=R25 value=\{6287*res_scale\}}
+C {lab_pin.sym} 5580 1150 0 1 {name=l313 lab=leg4}
+C {lab_pin.sym} 5580 1210 0 1 {name=l314 lab=vpre}
+C {asap7/res.sym} 6000 500 0 0 {name=R26 value=\{50000*res_scale\}}
+C {lab_pin.sym} 6000 470 0 1 {name=l315 lab=ladder_top}
+C {lab_pin.sym} 6000 530 0 1 {name=l316 lab=code5_b}
+C {asap7/nfet.sym} 6000 670 0 0 {name=N59 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 6020 640 0 1 {name=l317 lab=code5_b}
+C {lab_pin.sym} 5980 670 0 0 {name=l318 lab=pre5}
+C {lab_pin.sym} 6020 700 0 1 {name=l319 lab=ladder_bottom}
+C {lab_pin.sym} 6040 670 0 1 {name=l320 lab=vss}
+N 6020 670 6040 670 {lab=vss}
+C {asap7/pfet.sym} 6000 840 0 0 {name=N60 model=pmos_lvt l=20n nfin=112}
+C {lab_pin.sym} 6020 810 0 1 {name=l321 lab=ladder_top}
+C {lab_pin.sym} 5980 840 0 0 {name=l322 lab=code5_b}
+C {lab_pin.sym} 6020 870 0 1 {name=l323 lab=leg5}
+C {lab_pin.sym} 6040 840 0 1 {name=l324 lab=vdd}
+N 6020 840 6040 840 {lab=vdd}
+C {asap7/nfet.sym} 6000 1010 0 0 {name=N61 model=nmos_lvt l=20n nfin=80}
+C {lab_pin.sym} 6020 980 0 1 {name=l325 lab=leg5}
+C {lab_pin.sym} 5980 1010 0 0 {name=l326 lab=code5_b}
+C {lab_pin.sym} 6020 1040 0 1 {name=l327 lab=ladder_bottom}
+C {lab_pin.sym} 6040 1010 0 1 {name=l328 lab=vss}
+N 6020 1010 6040 1010 {lab=vss}
+C {asap7/res.sym} 6000 1180 0 0 {name=R27 value=\{3144*res_scale\}}
+C {lab_pin.sym} 6000 1150 0 1 {name=l329 lab=leg5}
+C {lab_pin.sym} 6000 1210 0 1 {name=l330 lab=vpre}
+C {asap7/nfet.sym} 6500 500 0 0 {name=N62 model=nmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 6520 470 0 1 {name=l331 lab=follow_tail}
+C {lab_pin.sym} 6480 500 0 0 {name=l332 lab=tbias}
+C {lab_pin.sym} 6520 530 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 6540 500 0 1 {name=l334 lab=vss}
+N 6520 500 6540 500 {lab=vss}
+C {asap7/nfet.sym} 6500 670 0 0 {name=N63 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 6520 640 0 1 {name=l335 lab=follow_mirror}
+C {lab_pin.sym} 6480 670 0 0 {name=l336 lab=vctrl}
+C {lab_pin.sym} 6520 700 0 1 {name=l337 lab=follow_tail}
+C {lab_pin.sym} 6540 670 0 1 {name=l338 lab=vss}
+N 6520 670 6540 670 {lab=vss}
+C {asap7/nfet.sym} 6500 840 0 0 {name=N64 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 6520 810 0 1 {name=l339 lab=vpre}
+C {lab_pin.sym} 6480 840 0 0 {name=l340 lab=vpre}
+C {lab_pin.sym} 6520 870 0 1 {name=l341 lab=follow_tail}
+C {lab_pin.sym} 6540 840 0 1 {name=l342 lab=vss}
+N 6520 840 6540 840 {lab=vss}
+C {asap7/pfet.sym} 6500 1010 0 0 {name=N65 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 6520 980 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} 6480 1010 0 0 {name=l344 lab=follow_mirror}
+C {lab_pin.sym} 6520 1040 0 1 {name=l345 lab=follow_mirror}
+C {lab_pin.sym} 6540 1010 0 1 {name=l346 lab=vdd}
+N 6520 1010 6540 1010 {lab=vdd}
+C {asap7/pfet.sym} 6500 1180 0 0 {name=N66 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 6520 1150 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 6480 1180 0 0 {name=l348 lab=follow_mirror}
+C {lab_pin.sym} 6520 1210 0 1 {name=l349 lab=vpre}
+C {lab_pin.sym} 6540 1180 0 1 {name=l350 lab=vdd}
+N 6520 1180 6540 1180 {lab=vdd}
+C {asap7/cap.sym} 2700 1350 0 0 {name=C30 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2700 1320 0 1 {name=l351 lab=hold_en}
+C {lab_pin.sym} 2700 1380 0 1 {name=l352 lab=vss}
+C {asap7/cap.sym} 2700 1520 0 0 {name=C31 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2700 1490 0 1 {name=l353 lab=ladder_on_b}
+C {lab_pin.sym} 2700 1550 0 1 {name=l354 lab=vss}
+C {asap7/cap.sym} 2700 1690 0 0 {name=C32 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2700 1660 0 1 {name=l355 lab=select_1}
+C {lab_pin.sym} 2700 1720 0 1 {name=l356 lab=vss}
+C {asap7/cap.sym} 3100 1180 0 0 {name=C33 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3100 1150 0 1 {name=l357 lab=ladder_on}
+C {lab_pin.sym} 3100 1210 0 1 {name=l358 lab=vss}
+C {asap7/cap.sym} 3100 1350 0 0 {name=C34 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3100 1320 0 1 {name=l359 lab=ladder_top}
+C {lab_pin.sym} 3100 1380 0 1 {name=l360 lab=vss}
+C {asap7/cap.sym} 3100 1520 0 0 {name=C35 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3100 1490 0 1 {name=l361 lab=ladder_bottom}
+C {lab_pin.sym} 3100 1550 0 1 {name=l362 lab=vss}
+C {asap7/cap.sym} 3900 1350 0 0 {name=C36 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3900 1320 0 1 {name=l363 lab=code0_b}
+C {lab_pin.sym} 3900 1380 0 1 {name=l364 lab=vss}
+C {asap7/cap.sym} 4320 1350 0 0 {name=C37 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4320 1320 0 1 {name=l365 lab=code1_b}
+C {lab_pin.sym} 4320 1380 0 1 {name=l366 lab=vss}
+C {asap7/cap.sym} 4740 1350 0 0 {name=C38 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4740 1320 0 1 {name=l367 lab=code2_b}
+C {lab_pin.sym} 4740 1380 0 1 {name=l368 lab=vss}
+C {asap7/cap.sym} 5160 1350 0 0 {name=C39 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5160 1320 0 1 {name=l369 lab=code3_b}
+C {lab_pin.sym} 5160 1380 0 1 {name=l370 lab=vss}
+C {asap7/cap.sym} 5580 1350 0 0 {name=C40 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5580 1320 0 1 {name=l371 lab=code4_b}
+C {lab_pin.sym} 5580 1380 0 1 {name=l372 lab=vss}
+C {asap7/cap.sym} 6000 1350 0 0 {name=C41 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6000 1320 0 1 {name=l373 lab=code5_b}
+C {lab_pin.sym} 6000 1380 0 1 {name=l374 lab=vss}
+C {asap7/cap.sym} 3900 1520 0 0 {name=C42 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3900 1490 0 1 {name=l375 lab=leg0}
+C {lab_pin.sym} 3900 1550 0 1 {name=l376 lab=vss}
+C {asap7/cap.sym} 4320 1520 0 0 {name=C43 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4320 1490 0 1 {name=l377 lab=leg1}
+C {lab_pin.sym} 4320 1550 0 1 {name=l378 lab=vss}
+C {asap7/cap.sym} 4740 1520 0 0 {name=C44 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4740 1490 0 1 {name=l379 lab=leg2}
+C {lab_pin.sym} 4740 1550 0 1 {name=l380 lab=vss}
+C {asap7/cap.sym} 5160 1520 0 0 {name=C45 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5160 1490 0 1 {name=l381 lab=leg3}
+C {lab_pin.sym} 5160 1550 0 1 {name=l382 lab=vss}
+C {asap7/cap.sym} 5580 1520 0 0 {name=C46 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5580 1490 0 1 {name=l383 lab=leg4}
+C {lab_pin.sym} 5580 1550 0 1 {name=l384 lab=vss}
+C {asap7/cap.sym} 6000 1520 0 0 {name=C47 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6000 1490 0 1 {name=l385 lab=leg5}
+C {lab_pin.sym} 6000 1550 0 1 {name=l386 lab=vss}
+C {asap7/cap.sym} 6500 1350 0 0 {name=C48 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6500 1320 0 1 {name=l387 lab=follow_tail}
+C {lab_pin.sym} 6500 1380 0 1 {name=l388 lab=vss}
+C {asap7/cap.sym} 6500 1520 0 0 {name=C49 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6500 1490 0 1 {name=l389 lab=follow_mirror}
+C {lab_pin.sym} 6500 1550 0 1 {name=l390 lab=vss}
+C {ipin.sym} -160 1200 0 0 {name=p12 lab=pre5}
+C {ipin.sym} -160 1240 0 0 {name=p13 lab=pre4}
+C {ipin.sym} -160 1280 0 0 {name=p14 lab=pre3}
+C {ipin.sym} -160 1320 0 0 {name=p15 lab=pre2}
+C {ipin.sym} -160 1360 0 0 {name=p16 lab=pre1}
+C {ipin.sym} -160 1400 0 0 {name=p17 lab=pre0}
+C {ipin.sym} -160 1460 0 0 {name=p18 lab=vctrl}
+C {lab_pin.sym} 120 730 0 1 {name=l199 lab=hold_en}
