@@ -175,6 +175,9 @@ def main():
         tau, _ = blocks.preset_run(setup)
         reset, widths = blocks.pfd_run(setup)
         print_figures({"preset_tau_ns": tau * 1e9, "pfd_reset_ps": reset * 1e12})
+        ladder_levels, ladder_errors = blocks.ladder_run(setup)
+        print_figures({**{f"ladder_code{code}_mv": level * 1e3 for code, level in zip(blocks.LADDER_CODES, ladder_levels)},
+                       "ladder_error_codes": blocks.worst_error(ladder_errors)})
 
         design = dict(corner=setup["name"], vdd=setup["vdd"], fref=FREF, r_ohm=r, c1_f=c1, c2_f=c2,
                       pump_codes=[code for code, _ in currents], pump_currents_a=[amps for _, amps in currents],

@@ -7,7 +7,7 @@ import numpy as np
 import model_measure as measure
 from bench import (BENCH_INVERTER, STEPS_PER_CYCLE, SimulationFailed, band_top, clock, controls, end_estimate, filter_node,
                    finish, header, pwl, simulate, start, transient)
-from gyrel import edges
+from gyrel import edges, rules
 
 # The regulator's step check reads vreg's cycle means at the 6.4 GHz lock point, not a frequency.
 LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
@@ -297,6 +297,47 @@ def preset_run(setup):
     if abs(settled - high) > 0.02 * high:
         raise SimulationFailed(f"preset: vctrl ends at {settled * 1e3:.1f} mV, not the high preset {high * 1e3:.1f} mV")
     return measure.settling_tau(time, vctrl, step_at + 0.2e-9, settled), settled
+
+
+# acquisition preset: hold asserted, presel 3, the code stepped
+
+LADDER_CODES = (0, 21, 63)
+LADDER_STEP = 60e-9
+
+
+def ladder_errors(time, vctrl, vdd, codes=LADDER_CODES, step=LADDER_STEP):
+    """vctrl over 5 ns at the end of each code's step, and its error in codes of 0.34 vdd / 63."""
+    code_volts = rules.LADDER_SPAN * vdd / rules.LADDER_MAX
+    levels, errors = [], []
+    for index, code in enumerate(codes):
+        end = (index + 1) * step - 0.5e-9
+        level = measure.window_mean(time, vctrl, end - 5e-9, end)
+        levels.append(level)
+        errors.append((level - rules.ladder_fraction(code) * vdd) / code_volts)
+    return levels, errors
+
+
+def worst_error(errors):
+    """The error of largest size, with its sign."""
+    return max(errors, key=abs)
+
+
+def ladder_run(setup):
+    """The ladder's levels at a few codes through the filter, from the low preset."""
+    vdd = setup["vdd"]
+    low = presets(setup)[0]
+    tstop = LADDER_STEP * len(LADDER_CODES)
+    schedule = [(index * LADDER_STEP, code) for index, code in enumerate(LADDER_CODES)]
+    lines = header(setup, "ladder") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(hold=1, presel=3, pre=schedule), vdd)
+    lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
+              "xlf vctrl vpre hold vdd 0 gyrel_lf",
+              *wires(("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed"))]
+    zero = filter_node(setup["netlist"])
+    lines.append(f".ic v(vdd)={vdd} v(vdrv)={vdd} v(vctrl)={low:.6f} v(xlf.{zero})={low:.6f} v(vpre)={low:.6f}")
+    lines += [f".tran 20p {tstop} 0 50p uic", ".save v(vctrl)", ".end"]
+    plot = simulate(setup, "ladder", "\n".join(lines) + "\n", tstop)
+    return ladder_errors(plot.time, plot.vector("v(vctrl)"), vdd)
 
 
 # PFD reset width

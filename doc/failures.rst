@@ -80,6 +80,15 @@ Pump reference following supply ripple (open)
 
    A block deck of the pump, its bias cell and the PFD (Charge pump, Supply ripple through the off branch) later showed why C24 did so little in the loop. At tt the bias cell's share reaches vctrl at about 130 degrees from the pump's own share and partly cancels it, so C24 alone raises the current into vctrl at 100 MHz from 13.4 to 17.2 nA. At ss it lowers it from 28.9 to 21.3 nA, and at ff it raises it from 12.9 to 15.5 nA, which matches the loop's figures above. Since C24 makes tt and ff worse, it was not put back, and its power-up and the stops beside C64 were not looked into again (attempt 3 in that note).
 
+Preset legs switched off by a header at 125 C
+   The first cut of the ladder turned the four preset legs off at presel 3 with a 2000-fin lvt pfet header above ta and tb and a second nfet in series with ba. At ss, 125 C the header leaked 10 uA into vpre through R5 and R6, which lifted the ladder's code 0 by 2.5 codes (235.2 mV against 226.1 mV). The legs now keep their own switches, and act_n comes from a three-input NAND with ladder_on_b (N38, N39), so presel 3 drops act and every leg with it. The ladder's own header and footer are rvt for the same reason. The three old presets then read within 0.41 mV of the cell before the ladder at tt, ss and ff.
+
+Ladder span a code short at ss
+   With the code drivers at about 4 % of their legs and a 15 Ohm header and footer, the levels ran from +0.34 % of vdd at code 0 to -0.54 % at code 63 at ss (one code), and the span was 0.53 % of vdd short at tt. The drivers have no counterpart in the fixed legs, and the rails drop with the ladder's current, so the span shrinks as the devices slow. Doubling every driver, shunt and rail device halved that, and the bit legs were then made 1.05 % stronger against the fixed legs. Every code now reads within 0.70 code of 34 + 34 k / 63 % of vdd at ss and within 0.35 code at tt and ff.
+
+Follower offset at 125 C (open)
+   The follower's error is set by the leakage into vpre after release against its transconductance, and by the five-transistor amplifier's own offset, which changes sign across the vctrl range. With a 4-fin tail it read +15 mV at vctrl 0.25 V at ss, 125 C, because 0.5 to 0.8 uA leaks from the ladder's header and the preset switches into vpre there. The 8-fin tail, the 16-fin slvt pair and l=60n now give +9.4 to -4.3 mV from 0.25 to 0.45 V at ss, 125 C (+10.5 to +0.6 mV at ff, 125 C), +2.7 to -3.7 mV at tt, +2.2 to -2.0 mV at ff, -40 C and +1.4 to -4.5 mV at ss, -40 C. A follower twice that size read +6.9 to -5.8 mV at ss, 125 C, but during hold its pull against the ladder moved the codes by up to 0.9 code at ss and the old presets by 0.5 to 0.7 mV, so it was not kept. A stacked header took about 1 mV off the error, because the junctions of the island's pfets leak too, and was dropped. The 5 mV is still missed at 125 C.
+
 Closing the loop
 ----------------
 
