@@ -7,7 +7,7 @@ import numpy as np
 import model_measure as measure
 from bench import (BENCH_INVERTER, STEPS_PER_CYCLE, SimulationFailed, band_top, clock, controls, end_estimate, filter_node,
                    finish, header, pwl, simulate, start, transient)
-from gyrel import edges
+from gyrel import edges, rules
 
 # The regulator's step check reads vreg's cycle means at the 6.4 GHz lock point, not a frequency.
 LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
@@ -36,7 +36,7 @@ def presets(setup):
 
 # oscillator: bias, regulator, ring, dividers and buffer
 
-BIAS = "xbias en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd 0 gyrel_bias"
+BIAS = "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias"
 REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
 # The divide-by-2 and the buffer load the ring's outputs. The counter after the divide-by-2 does not
 # reach the ring, so 1 fF stands in for its clock input, which saves a quarter of the run.
@@ -299,6 +299,47 @@ def preset_run(setup):
     return measure.settling_tau(time, vctrl, step_at + 0.2e-9, settled), settled
 
 
+# acquisition preset: hold asserted, presel 3, the code stepped
+
+LADDER_CODES = (0, 21, 63)
+LADDER_STEP = 60e-9
+
+
+def ladder_errors(time, vctrl, vdd, codes=LADDER_CODES, step=LADDER_STEP):
+    """vctrl over 5 ns at the end of each code's step, and its error in codes of 0.34 vdd / 63."""
+    code_volts = rules.LADDER_SPAN * vdd / rules.LADDER_MAX
+    levels, errors = [], []
+    for index, code in enumerate(codes):
+        end = (index + 1) * step - 0.5e-9
+        level = measure.window_mean(time, vctrl, end - 5e-9, end)
+        levels.append(level)
+        errors.append((level - rules.ladder_fraction(code) * vdd) / code_volts)
+    return levels, errors
+
+
+def worst_error(errors):
+    """The error of largest size, with its sign."""
+    return max(errors, key=abs)
+
+
+def ladder_run(setup):
+    """The ladder's levels at a few codes through the filter, from the low preset."""
+    vdd = setup["vdd"]
+    low = presets(setup)[0]
+    tstop = LADDER_STEP * len(LADDER_CODES)
+    schedule = [(index * LADDER_STEP, code) for index, code in enumerate(LADDER_CODES)]
+    lines = header(setup, "ladder") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
+    lines += controls(codes(hold=1, presel=3, pre=schedule), vdd)
+    lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
+              "xlf vctrl vpre hold vdd 0 gyrel_lf",
+              *wires(("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed"))]
+    zero = filter_node(setup["netlist"])
+    lines.append(f".ic v(vdd)={vdd} v(vdrv)={vdd} v(vctrl)={low:.6f} v(xlf.{zero})={low:.6f} v(vpre)={low:.6f}")
+    lines += [f".tran 20p {tstop} 0 50p uic", ".save v(vctrl)", ".end"]
+    plot = simulate(setup, "ladder", "\n".join(lines) + "\n", tstop)
+    return ladder_errors(plot.time, plot.vector("v(vctrl)"), vdd)
+
+
 # PFD reset width
 
 def pfd_run(setup):
@@ -344,7 +385,7 @@ def regulator_ac(setup, operating, loads):
         bits = [f"b{index}_{bit}" for bit in (2, 1, 0)]
         lines += [f"vband{index}_{bit} b{index}_{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         lines += [f"vctrl{tag} vctrl{tag} 0 dc {point['vctrl']:.6f} ac 1",
-                  f"xbias{tag} en hold presel1 presel0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vpre{tag} vdd 0 gyrel_bias",
+                  f"xbias{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vctrl{tag} vpre{tag} vdd 0 gyrel_bias",
                   f"xreg{tag} vctrl{tag} vreg{tag} ibias_reg{tag} ibleed{tag} {' '.join(bits)} en vdd 0 gyrel_reg",
                   f"rload_cp{tag} ibias_cp{tag} 0 60k", f"rload_amp{tag} ibias_amp{tag} 0 60k",
                   f"rring{tag} vreg{tag} 0 {1 / conductance:.6g}", f"cring{tag} vreg{tag} 0 {capacitance:.6g}",
