@@ -583,398 +583,532 @@ C {lab_pin.sym} 0 440 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 0 920 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 620 1420 0 0 {name=l109 lab=vss}
-T {act_n held high while the ladder
-is selected, so the four legs are off; 8 fins like N20} 2760 480 0 0 0.2 0.2 {}
-T {minimum size logic} 2760 650 0 0 0.2 0.2 {}
-T {20k, 35 uA only while
-the ladder is selected} 2760 820 0 0 0.2 0.2 {}
-T {16 fins pull ladder_on_b
-to about 60 mV against R11} 2760 990 0 0 0.2 0.2 {}
-T {shares N20 and N21,
-so hold and en cost no devices} 2760 1160 0 0 0.2 0.2 {}
-T {drives the footer's gate} 3160 480 0 0 0.2 0.2 {}
-T {minimum size logic} 3160 650 0 0 0.2 0.2 {}
-T {header, rvt for low leakage
-into vpre after release, 9 Ohm} 3160 820 0 0 0.2 0.2 {}
-T {footer, rvt, 9 Ohm} 3160 990 0 0 0.2 0.2 {}
-T {34 % of the ladder's
-conductance, up} 3560 480 0 0 0.2 0.2 {}
-T {32 %, down} 3560 650 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 3960 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 3960 650 0 0 0.2 0.2 {}
-T {20000 to the rail, a shunt
-bit costs one fet, not two} 3960 820 0 0 0.2 0.2 {}
-T {shunt, under 2 % of
-the rail resistor} 3960 990 0 0 0.2 0.2 {}
-T {1 code of 0.34 vdd / 63
-with the driver} 3960 1160 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 4380 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 4380 650 0 0 0.2 0.2 {}
-T {10000 to the rail, a shunt
-bit costs one fet, not two} 4380 820 0 0 0.2 0.2 {}
-T {shunt, under 2 % of
-the rail resistor} 4380 990 0 0 0.2 0.2 {}
-T {2 codes of 0.34 vdd / 63
-with the driver} 4380 1160 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 4800 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 4800 650 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 4800 820 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 4800 990 0 0 0.2 0.2 {}
-T {4 codes of 0.34 vdd / 63
-with the driver} 4800 1160 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 5220 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 5220 650 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 5220 820 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 5220 990 0 0 0.2 0.2 {}
-T {8 codes of 0.34 vdd / 63
-with the driver} 5220 1160 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 5640 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 5640 650 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 5640 820 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 5640 990 0 0 0.2 0.2 {}
-T {16 codes of 0.34 vdd / 63
-with the driver} 5640 1160 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 6060 480 0 0 0.2 0.2 {}
-T {2 fins, code_b at 20 mV
-against 50k} 6060 650 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 6060 820 0 0 0.2 0.2 {}
-T {driver, 2 % of the leg,
-p and n equal at tt} 6060 990 0 0 0.2 0.2 {}
-T {32 codes of 0.34 vdd / 63
-with the driver} 6060 1160 0 0 0.2 0.2 {}
-T {tail on tbias, l=60n} 6560 480 0 0 0.2 0.2 {}
-T {slvt keeps the tail in
-saturation at vctrl 0.25 V} 6560 650 0 0 0.2 0.2 {}
-T {output fed back, unity gain} 6560 820 0 0 0.2 0.2 {}
-T {l=60n mirror for gain} 6560 990 0 0 0.2 0.2 {}
-T {matches N67} 6560 1160 0 0 0.2 0.2 {}
-T {wire load} 2760 1330 0 0 0.2 0.2 {}
-T {wire load} 2760 1500 0 0 0.2 0.2 {}
-T {wire load} 2760 1670 0 0 0.2 0.2 {}
-T {wire load} 3160 1160 0 0 0.2 0.2 {}
-T {wire load} 3160 1330 0 0 0.2 0.2 {}
-T {wire load} 3160 1500 0 0 0.2 0.2 {}
-T {wire load} 3960 1330 0 0 0.2 0.2 {}
-T {wire load} 4380 1330 0 0 0.2 0.2 {}
-T {wire load} 4800 1330 0 0 0.2 0.2 {}
-T {wire load} 5220 1330 0 0 0.2 0.2 {}
-T {wire load} 5640 1330 0 0 0.2 0.2 {}
-T {wire load} 6060 1330 0 0 0.2 0.2 {}
-T {wire load} 3960 1500 0 0 0.2 0.2 {}
-T {wire load} 4380 1500 0 0 0.2 0.2 {}
-T {wire load} 4800 1500 0 0 0.2 0.2 {}
-T {wire load} 5220 1500 0 0 0.2 0.2 {}
-T {wire load} 5640 1500 0 0 0.2 0.2 {}
-T {wire load} 6060 1500 0 0 0.2 0.2 {}
-T {wire load} 6560 1330 0 0 0.2 0.2 {}
-T {wire load} 6560 1500 0 0 0.2 0.2 {}
-T {ladder select: presel 3 during hold} 2700 380 0 0 0.25 0.25 {}
-T {ladder rails} 3100 380 0 0 0.25 0.25 {}
-T {fixed legs} 3500 380 0 0 0.25 0.25 {}
-T {code bits, LSB first} 3900 380 0 0 0.25 0.25 {}
-T {follower of vctrl onto vpre} 6500 380 0 0 0.25 0.25 {}
-C {asap7/nfet.sym} 2700 500 0 0 {name=N38 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2720 470 0 1 {name=l201 lab=act_n}
-C {lab_pin.sym} 2680 500 0 0 {name=l202 lab=ladder_on_b}
-C {lab_pin.sym} 2720 530 0 1 {name=l203 lab=hold_en}
-C {lab_pin.sym} 2740 500 0 1 {name=l204 lab=vss}
-N 2720 500 2740 500 {lab=vss}
-C {asap7/pfet.sym} 2700 670 0 0 {name=N39 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2720 640 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 2680 670 0 0 {name=l206 lab=ladder_on_b}
-C {lab_pin.sym} 2720 700 0 1 {name=l207 lab=act_n}
-C {lab_pin.sym} 2740 670 0 1 {name=l208 lab=vdd}
-N 2720 670 2740 670 {lab=vdd}
-C {asap7/res.sym} 2700 840 0 0 {name=R11 value=\{20000*res_scale\}}
-C {lab_pin.sym} 2700 810 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 2700 870 0 1 {name=l210 lab=ladder_on_b}
-C {asap7/nfet.sym} 2700 1010 0 0 {name=N40 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 2720 980 0 1 {name=l211 lab=ladder_on_b}
-C {lab_pin.sym} 2680 1010 0 0 {name=l212 lab=presel1}
-C {lab_pin.sym} 2720 1040 0 1 {name=l213 lab=select_1}
-C {lab_pin.sym} 2740 1010 0 1 {name=l214 lab=vss}
-N 2720 1010 2740 1010 {lab=vss}
-C {asap7/nfet.sym} 2700 1180 0 0 {name=N41 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 2720 1150 0 1 {name=l215 lab=select_1}
-C {lab_pin.sym} 2680 1180 0 0 {name=l216 lab=presel0}
-C {lab_pin.sym} 2720 1210 0 1 {name=l217 lab=hold_en}
-C {lab_pin.sym} 2740 1180 0 1 {name=l218 lab=vss}
-N 2720 1180 2740 1180 {lab=vss}
-C {asap7/pfet.sym} 3100 500 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 3120 470 0 1 {name=l219 lab=vdd}
-C {lab_pin.sym} 3080 500 0 0 {name=l220 lab=ladder_on_b}
-C {lab_pin.sym} 3120 530 0 1 {name=l221 lab=ladder_on}
-C {lab_pin.sym} 3140 500 0 1 {name=l222 lab=vdd}
-N 3120 500 3140 500 {lab=vdd}
-C {asap7/nfet.sym} 3100 670 0 0 {name=N43 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 3120 640 0 1 {name=l223 lab=ladder_on}
-C {lab_pin.sym} 3080 670 0 0 {name=l224 lab=ladder_on_b}
-C {lab_pin.sym} 3120 700 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 3140 670 0 1 {name=l226 lab=vss}
-N 3120 670 3140 670 {lab=vss}
-C {asap7/pfet.sym} 3100 840 0 0 {name=N44 model=pmos_rvt l=20n nfin=800}
-C {lab_pin.sym} 3120 810 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 3080 840 0 0 {name=l228 lab=ladder_on_b}
-C {lab_pin.sym} 3120 870 0 1 {name=l229 lab=ladder_top}
-C {lab_pin.sym} 3140 840 0 1 {name=l230 lab=vdd}
-N 3120 840 3140 840 {lab=vdd}
-C {asap7/nfet.sym} 3100 1010 0 0 {name=N45 model=nmos_rvt l=20n nfin=560}
-C {lab_pin.sym} 3120 980 0 1 {name=l231 lab=ladder_bottom}
-C {lab_pin.sym} 3080 1010 0 0 {name=l232 lab=ladder_on}
-C {lab_pin.sym} 3120 1040 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 3140 1010 0 1 {name=l234 lab=vss}
-N 3120 1010 3140 1010 {lab=vss}
-C {asap7/res.sym} 3500 500 0 0 {name=R12 value=\{1650*res_scale\}}
-C {lab_pin.sym} 3500 470 0 1 {name=l235 lab=ladder_top}
-C {lab_pin.sym} 3500 530 0 1 {name=l236 lab=vpre}
-C {asap7/res.sym} 3500 670 0 0 {name=R13 value=\{1766*res_scale\}}
-C {lab_pin.sym} 3500 640 0 1 {name=l237 lab=vpre}
-C {lab_pin.sym} 3500 700 0 1 {name=l238 lab=ladder_bottom}
-C {asap7/res.sym} 3900 500 0 0 {name=R14 value=\{50000*res_scale\}}
-C {lab_pin.sym} 3900 470 0 1 {name=l239 lab=ladder_top}
-C {lab_pin.sym} 3900 530 0 1 {name=l240 lab=code0_b}
-C {asap7/nfet.sym} 3900 670 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3920 640 0 1 {name=l241 lab=code0_b}
-C {lab_pin.sym} 3880 670 0 0 {name=l242 lab=pre0}
-C {lab_pin.sym} 3920 700 0 1 {name=l243 lab=ladder_bottom}
-C {lab_pin.sym} 3940 670 0 1 {name=l244 lab=vss}
-N 3920 670 3940 670 {lab=vss}
-C {asap7/res.sym} 3900 840 0 0 {name=R15 value=\{20000*res_scale\}}
-C {lab_pin.sym} 3900 810 0 1 {name=l245 lab=ladder_top}
-C {lab_pin.sym} 3900 870 0 1 {name=l246 lab=leg0}
-C {asap7/nfet.sym} 3900 1010 0 0 {name=N47 model=nmos_lvt l=20n nfin=28}
-C {lab_pin.sym} 3920 980 0 1 {name=l247 lab=leg0}
-C {lab_pin.sym} 3880 1010 0 0 {name=l248 lab=code0_b}
-C {lab_pin.sym} 3920 1040 0 1 {name=l249 lab=ladder_bottom}
-C {lab_pin.sym} 3940 1010 0 1 {name=l250 lab=vss}
-N 3920 1010 3940 1010 {lab=vss}
-C {asap7/res.sym} 3900 1180 0 0 {name=R16 value=\{92593*res_scale\}}
-C {lab_pin.sym} 3900 1150 0 1 {name=l251 lab=leg0}
-C {lab_pin.sym} 3900 1210 0 1 {name=l252 lab=vpre}
-C {asap7/res.sym} 4320 500 0 0 {name=R17 value=\{50000*res_scale\}}
-C {lab_pin.sym} 4320 470 0 1 {name=l253 lab=ladder_top}
-C {lab_pin.sym} 4320 530 0 1 {name=l254 lab=code1_b}
-C {asap7/nfet.sym} 4320 670 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 4340 640 0 1 {name=l255 lab=code1_b}
-C {lab_pin.sym} 4300 670 0 0 {name=l256 lab=pre1}
-C {lab_pin.sym} 4340 700 0 1 {name=l257 lab=ladder_bottom}
-C {lab_pin.sym} 4360 670 0 1 {name=l258 lab=vss}
-N 4340 670 4360 670 {lab=vss}
-C {asap7/res.sym} 4320 840 0 0 {name=R18 value=\{10000*res_scale\}}
-C {lab_pin.sym} 4320 810 0 1 {name=l259 lab=ladder_top}
-C {lab_pin.sym} 4320 870 0 1 {name=l260 lab=leg1}
-C {asap7/nfet.sym} 4320 1010 0 0 {name=N49 model=nmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 4340 980 0 1 {name=l261 lab=leg1}
-C {lab_pin.sym} 4300 1010 0 0 {name=l262 lab=code1_b}
-C {lab_pin.sym} 4340 1040 0 1 {name=l263 lab=ladder_bottom}
-C {lab_pin.sym} 4360 1010 0 1 {name=l264 lab=vss}
-N 4340 1010 4360 1010 {lab=vss}
-C {asap7/res.sym} 4320 1180 0 0 {name=R19 value=\{46296*res_scale\}}
-C {lab_pin.sym} 4320 1150 0 1 {name=l265 lab=leg1}
-C {lab_pin.sym} 4320 1210 0 1 {name=l266 lab=vpre}
-C {asap7/res.sym} 4740 500 0 0 {name=R20 value=\{50000*res_scale\}}
-C {lab_pin.sym} 4740 470 0 1 {name=l267 lab=ladder_top}
-C {lab_pin.sym} 4740 530 0 1 {name=l268 lab=code2_b}
-C {asap7/nfet.sym} 4740 670 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 4760 640 0 1 {name=l269 lab=code2_b}
-C {lab_pin.sym} 4720 670 0 0 {name=l270 lab=pre2}
-C {lab_pin.sym} 4760 700 0 1 {name=l271 lab=ladder_bottom}
-C {lab_pin.sym} 4780 670 0 1 {name=l272 lab=vss}
-N 4760 670 4780 670 {lab=vss}
-C {asap7/pfet.sym} 4740 840 0 0 {name=N51 model=pmos_lvt l=20n nfin=14}
-C {lab_pin.sym} 4760 810 0 1 {name=l273 lab=ladder_top}
-C {lab_pin.sym} 4720 840 0 0 {name=l274 lab=code2_b}
-C {lab_pin.sym} 4760 870 0 1 {name=l275 lab=leg2}
-C {lab_pin.sym} 4780 840 0 1 {name=l276 lab=vdd}
-N 4760 840 4780 840 {lab=vdd}
-C {asap7/nfet.sym} 4740 1010 0 0 {name=N52 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 4760 980 0 1 {name=l277 lab=leg2}
-C {lab_pin.sym} 4720 1010 0 0 {name=l278 lab=code2_b}
-C {lab_pin.sym} 4760 1040 0 1 {name=l279 lab=ladder_bottom}
-C {lab_pin.sym} 4780 1010 0 1 {name=l280 lab=vss}
-N 4760 1010 4780 1010 {lab=vss}
-C {asap7/res.sym} 4740 1180 0 0 {name=R21 value=\{25149*res_scale\}}
-C {lab_pin.sym} 4740 1150 0 1 {name=l281 lab=leg2}
-C {lab_pin.sym} 4740 1210 0 1 {name=l282 lab=vpre}
-C {asap7/res.sym} 5160 500 0 0 {name=R22 value=\{50000*res_scale\}}
-C {lab_pin.sym} 5160 470 0 1 {name=l283 lab=ladder_top}
-C {lab_pin.sym} 5160 530 0 1 {name=l284 lab=code3_b}
-C {asap7/nfet.sym} 5160 670 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5180 640 0 1 {name=l285 lab=code3_b}
-C {lab_pin.sym} 5140 670 0 0 {name=l286 lab=pre3}
-C {lab_pin.sym} 5180 700 0 1 {name=l287 lab=ladder_bottom}
-C {lab_pin.sym} 5200 670 0 1 {name=l288 lab=vss}
-N 5180 670 5200 670 {lab=vss}
-C {asap7/pfet.sym} 5160 840 0 0 {name=N54 model=pmos_lvt l=20n nfin=28}
-C {lab_pin.sym} 5180 810 0 1 {name=l289 lab=ladder_top}
-C {lab_pin.sym} 5140 840 0 0 {name=l290 lab=code3_b}
-C {lab_pin.sym} 5180 870 0 1 {name=l291 lab=leg3}
-C {lab_pin.sym} 5200 840 0 1 {name=l292 lab=vdd}
-N 5180 840 5200 840 {lab=vdd}
-C {asap7/nfet.sym} 5160 1010 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
-C {lab_pin.sym} 5180 980 0 1 {name=l293 lab=leg3}
-C {lab_pin.sym} 5140 1010 0 0 {name=l294 lab=code3_b}
-C {lab_pin.sym} 5180 1040 0 1 {name=l295 lab=ladder_bottom}
-C {lab_pin.sym} 5200 1010 0 1 {name=l296 lab=vss}
-N 5180 1010 5200 1010 {lab=vss}
-C {asap7/res.sym} 5160 1180 0 0 {name=R23 value=\{12575*res_scale\}}
-C {lab_pin.sym} 5160 1150 0 1 {name=l297 lab=leg3}
-C {lab_pin.sym} 5160 1210 0 1 {name=l298 lab=vpre}
-C {asap7/res.sym} 5580 500 0 0 {name=R24 value=\{50000*res_scale\}}
-C {lab_pin.sym} 5580 470 0 1 {name=l299 lab=ladder_top}
-C {lab_pin.sym} 5580 530 0 1 {name=l300 lab=code4_b}
-C {asap7/nfet.sym} 5580 670 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5600 640 0 1 {name=l301 lab=code4_b}
-C {lab_pin.sym} 5560 670 0 0 {name=l302 lab=pre4}
-C {lab_pin.sym} 5600 700 0 1 {name=l303 lab=ladder_bottom}
-C {lab_pin.sym} 5620 670 0 1 {name=l304 lab=vss}
-N 5600 670 5620 670 {lab=vss}
-C {asap7/pfet.sym} 5580 840 0 0 {name=N57 model=pmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 5600 810 0 1 {name=l305 lab=ladder_top}
-C {lab_pin.sym} 5560 840 0 0 {name=l306 lab=code4_b}
-C {lab_pin.sym} 5600 870 0 1 {name=l307 lab=leg4}
-C {lab_pin.sym} 5620 840 0 1 {name=l308 lab=vdd}
-N 5600 840 5620 840 {lab=vdd}
-C {asap7/nfet.sym} 5580 1010 0 0 {name=N58 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 5600 980 0 1 {name=l309 lab=leg4}
-C {lab_pin.sym} 5560 1010 0 0 {name=l310 lab=code4_b}
-C {lab_pin.sym} 5600 1040 0 1 {name=l311 lab=ladder_bottom}
-C {lab_pin.sym} 5620 1010 0 1 {name=l312 lab=vss}
-N 5600 1010 5620 1010 {lab=vss}
-C {asap7/res.sym} 5580 1180 0 0 {name=R25 value=\{6287*res_scale\}}
-C {lab_pin.sym} 5580 1150 0 1 {name=l313 lab=leg4}
-C {lab_pin.sym} 5580 1210 0 1 {name=l314 lab=vpre}
-C {asap7/res.sym} 6000 500 0 0 {name=R26 value=\{50000*res_scale\}}
-C {lab_pin.sym} 6000 470 0 1 {name=l315 lab=ladder_top}
-C {lab_pin.sym} 6000 530 0 1 {name=l316 lab=code5_b}
-C {asap7/nfet.sym} 6000 670 0 0 {name=N59 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 6020 640 0 1 {name=l317 lab=code5_b}
-C {lab_pin.sym} 5980 670 0 0 {name=l318 lab=pre5}
-C {lab_pin.sym} 6020 700 0 1 {name=l319 lab=ladder_bottom}
-C {lab_pin.sym} 6040 670 0 1 {name=l320 lab=vss}
-N 6020 670 6040 670 {lab=vss}
-C {asap7/pfet.sym} 6000 840 0 0 {name=N60 model=pmos_lvt l=20n nfin=112}
-C {lab_pin.sym} 6020 810 0 1 {name=l321 lab=ladder_top}
-C {lab_pin.sym} 5980 840 0 0 {name=l322 lab=code5_b}
-C {lab_pin.sym} 6020 870 0 1 {name=l323 lab=leg5}
-C {lab_pin.sym} 6040 840 0 1 {name=l324 lab=vdd}
-N 6020 840 6040 840 {lab=vdd}
-C {asap7/nfet.sym} 6000 1010 0 0 {name=N61 model=nmos_lvt l=20n nfin=80}
-C {lab_pin.sym} 6020 980 0 1 {name=l325 lab=leg5}
-C {lab_pin.sym} 5980 1010 0 0 {name=l326 lab=code5_b}
-C {lab_pin.sym} 6020 1040 0 1 {name=l327 lab=ladder_bottom}
-C {lab_pin.sym} 6040 1010 0 1 {name=l328 lab=vss}
-N 6020 1010 6040 1010 {lab=vss}
-C {asap7/res.sym} 6000 1180 0 0 {name=R27 value=\{3144*res_scale\}}
-C {lab_pin.sym} 6000 1150 0 1 {name=l329 lab=leg5}
-C {lab_pin.sym} 6000 1210 0 1 {name=l330 lab=vpre}
-C {asap7/nfet.sym} 6500 500 0 0 {name=N62 model=nmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 6520 470 0 1 {name=l331 lab=follow_tail}
-C {lab_pin.sym} 6480 500 0 0 {name=l332 lab=tbias}
-C {lab_pin.sym} 6520 530 0 1 {name=l333 lab=vss}
-C {lab_pin.sym} 6540 500 0 1 {name=l334 lab=vss}
-N 6520 500 6540 500 {lab=vss}
-C {asap7/nfet.sym} 6500 670 0 0 {name=N63 model=nmos_slvt l=60n nfin=16}
-C {lab_pin.sym} 6520 640 0 1 {name=l335 lab=follow_mirror}
-C {lab_pin.sym} 6480 670 0 0 {name=l336 lab=vctrl}
-C {lab_pin.sym} 6520 700 0 1 {name=l337 lab=follow_tail}
-C {lab_pin.sym} 6540 670 0 1 {name=l338 lab=vss}
-N 6520 670 6540 670 {lab=vss}
-C {asap7/nfet.sym} 6500 840 0 0 {name=N64 model=nmos_slvt l=60n nfin=16}
-C {lab_pin.sym} 6520 810 0 1 {name=l339 lab=vpre}
-C {lab_pin.sym} 6480 840 0 0 {name=l340 lab=vpre}
-C {lab_pin.sym} 6520 870 0 1 {name=l341 lab=follow_tail}
-C {lab_pin.sym} 6540 840 0 1 {name=l342 lab=vss}
-N 6520 840 6540 840 {lab=vss}
-C {asap7/pfet.sym} 6500 1010 0 0 {name=N65 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 6520 980 0 1 {name=l343 lab=vdd}
-C {lab_pin.sym} 6480 1010 0 0 {name=l344 lab=follow_mirror}
-C {lab_pin.sym} 6520 1040 0 1 {name=l345 lab=follow_mirror}
-C {lab_pin.sym} 6540 1010 0 1 {name=l346 lab=vdd}
-N 6520 1010 6540 1010 {lab=vdd}
-C {asap7/pfet.sym} 6500 1180 0 0 {name=N66 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 6520 1150 0 1 {name=l347 lab=vdd}
-C {lab_pin.sym} 6480 1180 0 0 {name=l348 lab=follow_mirror}
-C {lab_pin.sym} 6520 1210 0 1 {name=l349 lab=vpre}
-C {lab_pin.sym} 6540 1180 0 1 {name=l350 lab=vdd}
-N 6520 1180 6540 1180 {lab=vdd}
-C {asap7/cap.sym} 2700 1350 0 0 {name=C30 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2700 1320 0 1 {name=l351 lab=hold_en}
-C {lab_pin.sym} 2700 1380 0 1 {name=l352 lab=vss}
-C {asap7/cap.sym} 2700 1520 0 0 {name=C31 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2700 1490 0 1 {name=l353 lab=ladder_on_b}
-C {lab_pin.sym} 2700 1550 0 1 {name=l354 lab=vss}
-C {asap7/cap.sym} 2700 1690 0 0 {name=C32 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2700 1660 0 1 {name=l355 lab=select_1}
-C {lab_pin.sym} 2700 1720 0 1 {name=l356 lab=vss}
-C {asap7/cap.sym} 3100 1180 0 0 {name=C33 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3100 1150 0 1 {name=l357 lab=ladder_on}
-C {lab_pin.sym} 3100 1210 0 1 {name=l358 lab=vss}
-C {asap7/cap.sym} 3100 1350 0 0 {name=C34 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3100 1320 0 1 {name=l359 lab=ladder_top}
-C {lab_pin.sym} 3100 1380 0 1 {name=l360 lab=vss}
-C {asap7/cap.sym} 3100 1520 0 0 {name=C35 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3100 1490 0 1 {name=l361 lab=ladder_bottom}
-C {lab_pin.sym} 3100 1550 0 1 {name=l362 lab=vss}
-C {asap7/cap.sym} 3900 1350 0 0 {name=C36 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3900 1320 0 1 {name=l363 lab=code0_b}
-C {lab_pin.sym} 3900 1380 0 1 {name=l364 lab=vss}
-C {asap7/cap.sym} 4320 1350 0 0 {name=C37 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4320 1320 0 1 {name=l365 lab=code1_b}
-C {lab_pin.sym} 4320 1380 0 1 {name=l366 lab=vss}
-C {asap7/cap.sym} 4740 1350 0 0 {name=C38 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4740 1320 0 1 {name=l367 lab=code2_b}
-C {lab_pin.sym} 4740 1380 0 1 {name=l368 lab=vss}
-C {asap7/cap.sym} 5160 1350 0 0 {name=C39 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 5160 1320 0 1 {name=l369 lab=code3_b}
-C {lab_pin.sym} 5160 1380 0 1 {name=l370 lab=vss}
-C {asap7/cap.sym} 5580 1350 0 0 {name=C40 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 5580 1320 0 1 {name=l371 lab=code4_b}
-C {lab_pin.sym} 5580 1380 0 1 {name=l372 lab=vss}
-C {asap7/cap.sym} 6000 1350 0 0 {name=C41 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6000 1320 0 1 {name=l373 lab=code5_b}
-C {lab_pin.sym} 6000 1380 0 1 {name=l374 lab=vss}
-C {asap7/cap.sym} 3900 1520 0 0 {name=C42 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3900 1490 0 1 {name=l375 lab=leg0}
-C {lab_pin.sym} 3900 1550 0 1 {name=l376 lab=vss}
-C {asap7/cap.sym} 4320 1520 0 0 {name=C43 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4320 1490 0 1 {name=l377 lab=leg1}
-C {lab_pin.sym} 4320 1550 0 1 {name=l378 lab=vss}
-C {asap7/cap.sym} 4740 1520 0 0 {name=C44 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4740 1490 0 1 {name=l379 lab=leg2}
-C {lab_pin.sym} 4740 1550 0 1 {name=l380 lab=vss}
-C {asap7/cap.sym} 5160 1520 0 0 {name=C45 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 5160 1490 0 1 {name=l381 lab=leg3}
-C {lab_pin.sym} 5160 1550 0 1 {name=l382 lab=vss}
-C {asap7/cap.sym} 5580 1520 0 0 {name=C46 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 5580 1490 0 1 {name=l383 lab=leg4}
-C {lab_pin.sym} 5580 1550 0 1 {name=l384 lab=vss}
-C {asap7/cap.sym} 6000 1520 0 0 {name=C47 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6000 1490 0 1 {name=l385 lab=leg5}
-C {lab_pin.sym} 6000 1550 0 1 {name=l386 lab=vss}
-C {asap7/cap.sym} 6500 1350 0 0 {name=C48 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6500 1320 0 1 {name=l387 lab=follow_tail}
-C {lab_pin.sym} 6500 1380 0 1 {name=l388 lab=vss}
-C {asap7/cap.sym} 6500 1520 0 0 {name=C49 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6500 1490 0 1 {name=l389 lab=follow_mirror}
-C {lab_pin.sym} 6500 1550 0 1 {name=l390 lab=vss}
 C {ipin.sym} -160 1200 0 0 {name=p12 lab=pre5}
 C {ipin.sym} -160 1240 0 0 {name=p13 lab=pre4}
 C {ipin.sym} -160 1280 0 0 {name=p14 lab=pre3}
 C {ipin.sym} -160 1320 0 0 {name=p15 lab=pre2}
 C {ipin.sym} -160 1360 0 0 {name=p16 lab=pre1}
 C {ipin.sym} -160 1400 0 0 {name=p17 lab=pre0}
-C {ipin.sym} -160 1460 0 0 {name=p18 lab=vctrl}
-C {lab_pin.sym} 120 730 0 1 {name=l199 lab=hold_en}
+T {minimum size logic} 2760 535 0 0 0.2 0.2 {}
+T {act_n held high while the ladder
+is selected, so the four legs are off; 8 fins like N20} 2760 775 0 0 0.2 0.2 {}
+T {20k, 35 uA only while
+the ladder is selected} 3615 532 0 0 0.2 0.2 {}
+T {16 fins pull ladder_on_b
+to about 60 mV against R11} 3730 655 0 0 0.2 0.2 {}
+T {shares N20 and N21,
+so hold and en cost no devices} 3730 775 0 0 0.2 0.2 {}
+T {wire load} 3385 782 0 0 0.2 0.2 {}
+T {wire load} 2825 642 0 0 0.2 0.2 {}
+T {wire load} 2915 922 0 0 0.2 0.2 {}
+T {header, rvt for low leakage
+into vpre after release, 9 Ohm} 4170 495 0 0 0.2 0.2 {}
+T {drives the footer's gate} 4170 735 0 0 0.2 0.2 {}
+T {minimum size logic} 4170 855 0 0 0.2 0.2 {}
+T {wire load} 4125 1002 0 0 0.2 0.2 {}
+T {footer, rvt, 9 Ohm} 4430 1035 0 0 0.2 0.2 {}
+T {wire load} 4135 622 0 0 0.2 0.2 {}
+T {wire load} 4695 1042 0 0 0.2 0.2 {}
+T {34 % of the ladder's
+conductance, up} 5015 662 0 0 0.2 0.2 {}
+T {32 %, down} 5175 1092 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 5520 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 5530 850 0 0 0.2 0.2 {}
+T {wire load} 5635 762 0 0 0.2 0.2 {}
+T {20000 to the rail, a shunt
+bit costs one fet, not two} 5935 662 0 0 0.2 0.2 {}
+T {shunt, under 2 % of
+the rail resistor} 6060 775 0 0 0.2 0.2 {}
+T {wire load} 6115 942 0 0 0.2 0.2 {}
+T {1 code of 0.34 vdd / 63
+with the driver} 6055 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 6420 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 6430 850 0 0 0.2 0.2 {}
+T {wire load} 6535 762 0 0 0.2 0.2 {}
+T {10000 to the rail, a shunt
+bit costs one fet, not two} 6835 662 0 0 0.2 0.2 {}
+T {shunt, under 2 % of
+the rail resistor} 6960 775 0 0 0.2 0.2 {}
+T {wire load} 7015 942 0 0 0.2 0.2 {}
+T {2 codes of 0.34 vdd / 63
+with the driver} 6955 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 7320 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 7330 850 0 0 0.2 0.2 {}
+T {wire load} 7435 762 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 7850 635 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 7860 775 0 0 0.2 0.2 {}
+T {wire load} 7915 942 0 0 0.2 0.2 {}
+T {4 codes of 0.34 vdd / 63
+with the driver} 7855 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 8220 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 8230 850 0 0 0.2 0.2 {}
+T {wire load} 8335 762 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 8750 635 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 8760 775 0 0 0.2 0.2 {}
+T {wire load} 8815 942 0 0 0.2 0.2 {}
+T {8 codes of 0.34 vdd / 63
+with the driver} 8755 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 9120 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 9130 850 0 0 0.2 0.2 {}
+T {wire load} 9235 762 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 9650 635 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 9660 775 0 0 0.2 0.2 {}
+T {wire load} 9715 942 0 0 0.2 0.2 {}
+T {16 codes of 0.34 vdd / 63
+with the driver} 9655 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 10020 520 0 0 0.2 0.2 {}
+T {2 fins, code_b at 20 mV
+against 50k} 10030 850 0 0 0.2 0.2 {}
+T {wire load} 10135 762 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 10550 635 0 0 0.2 0.2 {}
+T {driver, 2 % of the leg,
+p and n equal at tt} 10560 775 0 0 0.2 0.2 {}
+T {wire load} 10615 942 0 0 0.2 0.2 {}
+T {32 codes of 0.34 vdd / 63
+with the driver} 10555 1112 0 0 0.2 0.2 {}
+T {follower of vctrl onto vpre} 11100 380 0 0 0.25 0.25 {}
+T {l=60n mirror for gain} 10940 620 0 0 0.2 0.2 {}
+T {matches N65} 11570 635 0 0 0.2 0.2 {}
+T {wire load} 11065 802 0 0 0.2 0.2 {}
+T {slvt keeps the tail in
+saturation at vctrl 0.25 V} 10870 890 0 0 0.2 0.2 {}
+T {output fed back, unity gain} 11570 835 0 0 0.2 0.2 {}
+T {wire load} 11515 962 0 0 0.2 0.2 {}
+T {tail on tbias, l=60n} 11400 1010 0 0 0.2 0.2 {}
+T {ladder select: presel 3 during hold} 2560 380 0 0 0.25 0.25 {}
+T {ladder rails} 3980 380 0 0 0.25 0.25 {}
+T {fixed legs} 5000 380 0 0 0.25 0.25 {}
+T {code bits, LSB first} 5460 380 0 0 0.25 0.25 {}
+N 2640 440 2680 440 {}
+N 2680 440 3600 440 {}
+N 3600 440 4040 440 {}
+N 2680 560 2660 560 {}
+N 2680 800 2660 800 {}
+N 2680 530 2680 440 {}
+N 2680 590 2680 680 {}
+N 2680 680 2680 770 {}
+N 2540 680 2680 680 {}
+N 2720 560 2740 560 {}
+N 2740 560 2740 600 {}
+N 2740 600 2740 800 {}
+N 2740 800 2720 800 {}
+N 3600 490 3600 440 {}
+N 3600 680 3620 680 {}
+N 3600 800 3620 800 {}
+N 3600 550 3600 600 {}
+N 3600 600 3600 650 {}
+N 3600 710 3600 740 {}
+N 3600 740 3600 770 {}
+N 3600 740 3550 740 {}
+N 3550 740 3460 740 {}
+N 2740 600 2900 600 {}
+N 2900 600 2960 600 {}
+N 2960 600 3600 600 {}
+N 120 730 270 730 {}
+N 270 730 270 1500 {}
+N 270 1500 2680 1500 {}
+N 2680 1500 2680 940 {}
+N 2680 940 2680 880 {}
+N 2680 830 2680 880 {}
+N 2680 880 2800 880 {}
+N 2800 880 2900 880 {}
+N 2900 880 3600 880 {}
+N 3600 880 3600 830 {}
+N 680 1320 680 1460 {}
+N 680 1460 2540 1460 {}
+N 2540 1460 2540 680 {}
+N 3600 600 3980 600 {}
+N 3980 520 3980 600 {}
+N 3980 600 3980 760 {}
+N 3980 760 3980 880 {}
+N 4040 520 4060 520 {}
+N 4000 520 3980 520 {}
+N 4040 490 4040 440 {}
+N 4040 760 4060 760 {}
+N 4040 730 4040 700 {}
+N 4040 880 4060 880 {}
+N 4000 760 3980 760 {}
+N 4000 880 3980 880 {}
+N 4040 790 4040 820 {}
+N 4040 820 4040 850 {}
+N 4040 820 4240 820 {}
+N 4240 820 4240 900 {}
+N 4240 900 4240 960 {}
+N 4240 960 4240 1060 {}
+N 4200 960 4240 960 {}
+N 4300 1060 4320 1060 {}
+N 4240 1060 4260 1060 {}
+N 4040 550 4040 580 {}
+N 4300 1030 4300 1000 {}
+N 2440 960 2480 960 {}
+N 2480 960 2480 1160 {}
+N 5000 580 5000 620 {}
+N 5000 680 5000 1160 {}
+N 5160 1000 5160 1050 {}
+N 5160 1110 5160 1160 {}
+N 5500 580 5500 620 {}
+N 5500 800 5520 800 {}
+N 5500 680 5500 720 {}
+N 5500 720 5500 770 {}
+N 5500 830 5500 1000 {}
+N 5500 720 5560 720 {}
+N 5560 720 5620 720 {}
+N 5620 720 5880 720 {}
+N 5920 580 5920 620 {}
+N 5920 680 5920 740 {}
+N 5880 720 5880 800 {}
+N 5920 800 5940 800 {}
+N 5920 740 5920 770 {}
+N 5920 830 5920 1000 {}
+N 5920 740 5980 740 {}
+N 5980 740 6040 740 {}
+N 6040 740 6040 900 {}
+N 6040 900 6040 1070 {}
+N 6040 900 6100 900 {}
+N 6040 1130 6040 1160 {}
+N 6400 580 6400 620 {}
+N 6400 800 6420 800 {}
+N 6400 680 6400 720 {}
+N 6400 720 6400 770 {}
+N 6400 830 6400 1000 {}
+N 6400 720 6460 720 {}
+N 6460 720 6520 720 {}
+N 6520 720 6780 720 {}
+N 6820 580 6820 620 {}
+N 6820 680 6820 740 {}
+N 6780 720 6780 800 {}
+N 6820 800 6840 800 {}
+N 6820 740 6820 770 {}
+N 6820 830 6820 1000 {}
+N 6820 740 6880 740 {}
+N 6880 740 6940 740 {}
+N 6940 740 6940 900 {}
+N 6940 900 6940 1070 {}
+N 6940 900 7000 900 {}
+N 6940 1130 6940 1160 {}
+N 7300 580 7300 620 {}
+N 7300 800 7320 800 {}
+N 7300 680 7300 720 {}
+N 7300 720 7300 770 {}
+N 7300 830 7300 1000 {}
+N 7300 720 7360 720 {}
+N 7360 720 7420 720 {}
+N 7420 720 7680 720 {}
+N 7720 660 7740 660 {}
+N 7720 580 7720 630 {}
+N 7720 690 7720 740 {}
+N 7680 660 7680 660 {}
+N 7680 660 7680 720 {}
+N 7680 720 7680 800 {}
+N 7720 800 7740 800 {}
+N 7720 740 7720 770 {}
+N 7720 830 7720 1000 {}
+N 7720 740 7780 740 {}
+N 7780 740 7840 740 {}
+N 7840 740 7840 900 {}
+N 7840 900 7840 1070 {}
+N 7840 900 7900 900 {}
+N 7840 1130 7840 1160 {}
+N 8200 580 8200 620 {}
+N 8200 800 8220 800 {}
+N 8200 680 8200 720 {}
+N 8200 720 8200 770 {}
+N 8200 830 8200 1000 {}
+N 8200 720 8260 720 {}
+N 8260 720 8320 720 {}
+N 8320 720 8580 720 {}
+N 8620 660 8640 660 {}
+N 8620 580 8620 630 {}
+N 8620 690 8620 740 {}
+N 8580 660 8580 660 {}
+N 8580 660 8580 720 {}
+N 8580 720 8580 800 {}
+N 8620 800 8640 800 {}
+N 8620 740 8620 770 {}
+N 8620 830 8620 1000 {}
+N 8620 740 8680 740 {}
+N 8680 740 8740 740 {}
+N 8740 740 8740 900 {}
+N 8740 900 8740 1070 {}
+N 8740 900 8800 900 {}
+N 8740 1130 8740 1160 {}
+N 9100 580 9100 620 {}
+N 9100 800 9120 800 {}
+N 9100 680 9100 720 {}
+N 9100 720 9100 770 {}
+N 9100 830 9100 1000 {}
+N 9100 720 9160 720 {}
+N 9160 720 9220 720 {}
+N 9220 720 9480 720 {}
+N 9520 660 9540 660 {}
+N 9520 580 9520 630 {}
+N 9520 690 9520 740 {}
+N 9480 660 9480 660 {}
+N 9480 660 9480 720 {}
+N 9480 720 9480 800 {}
+N 9520 800 9540 800 {}
+N 9520 740 9520 770 {}
+N 9520 830 9520 1000 {}
+N 9520 740 9580 740 {}
+N 9580 740 9640 740 {}
+N 9640 740 9640 900 {}
+N 9640 900 9640 1070 {}
+N 9640 900 9700 900 {}
+N 9640 1130 9640 1160 {}
+N 10000 580 10000 620 {}
+N 10000 800 10020 800 {}
+N 10000 680 10000 720 {}
+N 10000 720 10000 770 {}
+N 10000 830 10000 1000 {}
+N 10000 720 10060 720 {}
+N 10060 720 10120 720 {}
+N 10120 720 10380 720 {}
+N 10420 660 10440 660 {}
+N 10420 580 10420 630 {}
+N 10420 690 10420 740 {}
+N 10380 660 10380 660 {}
+N 10380 660 10380 720 {}
+N 10380 720 10380 800 {}
+N 10420 800 10440 800 {}
+N 10420 740 10420 770 {}
+N 10420 830 10420 1000 {}
+N 10420 740 10480 740 {}
+N 10480 740 10540 740 {}
+N 10540 740 10540 900 {}
+N 10540 900 10540 1070 {}
+N 10540 900 10600 900 {}
+N 10540 1130 10540 1160 {}
+N 11200 660 11180 660 {}
+N 11440 660 11460 660 {}
+N 11200 560 11440 560 {}
+N 11200 630 11200 560 {}
+N 11440 630 11440 560 {}
+N 11240 660 11280 660 {}
+N 11280 660 11400 660 {}
+N 11200 690 11200 720 {}
+N 11200 720 11200 760 {}
+N 11200 760 11200 830 {}
+N 11200 720 11280 720 {}
+N 11280 720 11280 660 {}
+N 11200 760 11170 760 {}
+N 11170 760 11140 760 {}
+N 11200 860 11220 860 {}
+N 11000 860 11160 860 {}
+N 11440 690 11440 760 {}
+N 11440 760 11440 830 {}
+N 11440 860 11460 860 {}
+N 11440 760 11380 760 {}
+N 11380 760 11380 860 {}
+N 11380 860 11400 860 {}
+N 11440 760 11560 760 {}
+N 11560 760 11560 1160 {}
+N 11200 890 11200 920 {}
+N 11200 920 11260 920 {}
+N 11260 920 11320 920 {}
+N 11320 920 11440 920 {}
+N 11440 890 11440 920 {}
+N 11440 920 11500 920 {}
+N 11320 920 11320 970 {}
+N 11320 1000 11340 1000 {}
+N 4040 580 4120 580 {}
+N 4120 580 4200 580 {}
+N 4200 580 5000 580 {}
+N 5000 580 5500 580 {}
+N 5500 580 5920 580 {}
+N 5920 580 6400 580 {}
+N 6400 580 6820 580 {}
+N 6820 580 7300 580 {}
+N 7300 580 7720 580 {}
+N 7720 580 8200 580 {}
+N 8200 580 8620 580 {}
+N 8620 580 9100 580 {}
+N 9100 580 9520 580 {}
+N 9520 580 10000 580 {}
+N 10000 580 10420 580 {}
+N 4300 1000 4600 1000 {}
+N 4600 1000 4680 1000 {}
+N 4680 1000 5160 1000 {}
+N 5160 1000 5500 1000 {}
+N 5500 1000 5920 1000 {}
+N 5920 1000 6400 1000 {}
+N 6400 1000 6820 1000 {}
+N 6820 1000 7300 1000 {}
+N 7300 1000 7720 1000 {}
+N 7720 1000 8200 1000 {}
+N 8200 1000 8620 1000 {}
+N 8620 1000 9100 1000 {}
+N 9100 1000 9520 1000 {}
+N 9520 1000 10000 1000 {}
+N 10000 1000 10420 1000 {}
+N 2480 1160 5000 1160 {}
+N 5000 1160 5160 1160 {}
+N 5160 1160 6040 1160 {}
+N 6040 1160 6940 1160 {}
+N 6940 1160 7840 1160 {}
+N 7840 1160 8740 1160 {}
+N 8740 1160 9640 1160 {}
+N 9640 1160 10540 1160 {}
+N 10540 1160 11560 1160 {}
+C {lab_pin.sym} 2640 440 0 0 {name=l401 lab=vdd}
+C {asap7/pfet.sym} 2700 560 0 1 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2660 560 0 0 {name=l402 lab=vdd}
+C {asap7/nfet.sym} 2700 800 0 1 {name=N38 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2660 800 0 0 {name=l403 lab=vss}
+C {asap7/res.sym} 3600 520 0 0 {name=R11 value=\{20000*res_scale\}}
+C {asap7/nfet.sym} 3580 680 0 0 {name=N40 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3620 680 0 1 {name=l404 lab=vss}
+C {lab_pin.sym} 3560 680 0 0 {name=l405 lab=presel1}
+C {asap7/nfet.sym} 3580 800 0 0 {name=N41 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3620 800 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 3560 800 0 0 {name=l407 lab=presel0}
+C {asap7/cap.sym} 3460 770 0 1 {name=C32 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3460 800 0 0 {name=l408 lab=vss}
+C {asap7/cap.sym} 2900 630 0 1 {name=C31 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2900 660 0 0 {name=l409 lab=vss}
+C {lab_wire.sym} 2960 600 0 0 {name=l410 lab=ladder_on_b}
+C {lab_wire.sym} 3550 740 0 0 {name=l411 lab=select_1}
+C {asap7/cap.sym} 2900 910 0 0 {name=C30 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2900 940 0 1 {name=l412 lab=vss}
+C {lab_wire.sym} 2800 880 0 0 {name=l413 lab=hold_en}
+C {asap7/pfet.sym} 4020 520 0 0 {name=N44 model=pmos_rvt l=20n nfin=800}
+C {lab_pin.sym} 4060 520 0 1 {name=l414 lab=vdd}
+C {asap7/pfet.sym} 4020 760 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 4060 760 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 4040 700 0 1 {name=l416 lab=vdd}
+C {asap7/nfet.sym} 4020 880 0 0 {name=N43 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 4060 880 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 4040 910 0 1 {name=l418 lab=vss}
+C {asap7/cap.sym} 4200 990 0 1 {name=C33 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4200 1020 0 0 {name=l419 lab=vss}
+C {lab_wire.sym} 4240 900 0 0 {name=l420 lab=ladder_on}
+C {asap7/nfet.sym} 4280 1060 0 0 {name=N45 model=nmos_rvt l=20n nfin=560}
+C {lab_pin.sym} 4320 1060 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 4300 1090 0 1 {name=l422 lab=vss}
+C {asap7/cap.sym} 4120 610 0 0 {name=C34 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4120 640 0 1 {name=l423 lab=vss}
+C {asap7/cap.sym} 4680 1030 0 0 {name=C35 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4680 1060 0 1 {name=l424 lab=vss}
+C {asap7/res.sym} 5000 650 0 0 {name=R12 value=\{1650*res_scale\}}
+C {asap7/res.sym} 5160 1080 2 0 {name=R13 value=\{1766*res_scale\}}
+C {lab_wire.sym} 4200 580 0 0 {name=l425 lab=ladder_top}
+C {lab_wire.sym} 4600 1000 0 0 {name=l426 lab=ladder_bottom}
+C {asap7/res.sym} 5500 650 0 0 {name=R14 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 5480 800 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 5520 800 0 1 {name=l427 lab=vss}
+C {lab_pin.sym} 5460 800 0 0 {name=l428 lab=pre0}
+C {lab_wire.sym} 5560 720 0 0 {name=l429 lab=code0_b}
+C {asap7/cap.sym} 5620 750 0 0 {name=C36 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5620 780 0 1 {name=l430 lab=vss}
+C {asap7/res.sym} 5920 650 0 0 {name=R15 value=\{20000*res_scale\}}
+C {asap7/nfet.sym} 5900 800 0 0 {name=N47 model=nmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 5940 800 0 1 {name=l431 lab=vss}
+C {lab_wire.sym} 5980 740 0 0 {name=l432 lab=leg0}
+C {asap7/cap.sym} 6100 930 0 0 {name=C42 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6100 960 0 1 {name=l433 lab=vss}
+C {asap7/res.sym} 6040 1100 0 0 {name=R16 value=\{92593*res_scale\}}
+C {asap7/res.sym} 6400 650 0 0 {name=R17 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 6380 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 6420 800 0 1 {name=l434 lab=vss}
+C {lab_pin.sym} 6360 800 0 0 {name=l435 lab=pre1}
+C {lab_wire.sym} 6460 720 0 0 {name=l436 lab=code1_b}
+C {asap7/cap.sym} 6520 750 0 0 {name=C37 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6520 780 0 1 {name=l437 lab=vss}
+C {asap7/res.sym} 6820 650 0 0 {name=R18 value=\{10000*res_scale\}}
+C {asap7/nfet.sym} 6800 800 0 0 {name=N49 model=nmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 6840 800 0 1 {name=l438 lab=vss}
+C {lab_wire.sym} 6880 740 0 0 {name=l439 lab=leg1}
+C {asap7/cap.sym} 7000 930 0 0 {name=C43 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 7000 960 0 1 {name=l440 lab=vss}
+C {asap7/res.sym} 6940 1100 0 0 {name=R19 value=\{46296*res_scale\}}
+C {asap7/res.sym} 7300 650 0 0 {name=R20 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 7280 800 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 7320 800 0 1 {name=l441 lab=vss}
+C {lab_pin.sym} 7260 800 0 0 {name=l442 lab=pre2}
+C {lab_wire.sym} 7360 720 0 0 {name=l443 lab=code2_b}
+C {asap7/cap.sym} 7420 750 0 0 {name=C38 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 7420 780 0 1 {name=l444 lab=vss}
+C {asap7/pfet.sym} 7700 660 0 0 {name=N51 model=pmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 7740 660 0 1 {name=l445 lab=vdd}
+C {asap7/nfet.sym} 7700 800 0 0 {name=N52 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 7740 800 0 1 {name=l446 lab=vss}
+C {lab_wire.sym} 7780 740 0 0 {name=l447 lab=leg2}
+C {asap7/cap.sym} 7900 930 0 0 {name=C44 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 7900 960 0 1 {name=l448 lab=vss}
+C {asap7/res.sym} 7840 1100 0 0 {name=R21 value=\{25149*res_scale\}}
+C {asap7/res.sym} 8200 650 0 0 {name=R22 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 8180 800 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 8220 800 0 1 {name=l449 lab=vss}
+C {lab_pin.sym} 8160 800 0 0 {name=l450 lab=pre3}
+C {lab_wire.sym} 8260 720 0 0 {name=l451 lab=code3_b}
+C {asap7/cap.sym} 8320 750 0 0 {name=C39 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 8320 780 0 1 {name=l452 lab=vss}
+C {asap7/pfet.sym} 8600 660 0 0 {name=N54 model=pmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 8640 660 0 1 {name=l453 lab=vdd}
+C {asap7/nfet.sym} 8600 800 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 8640 800 0 1 {name=l454 lab=vss}
+C {lab_wire.sym} 8680 740 0 0 {name=l455 lab=leg3}
+C {asap7/cap.sym} 8800 930 0 0 {name=C45 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 8800 960 0 1 {name=l456 lab=vss}
+C {asap7/res.sym} 8740 1100 0 0 {name=R23 value=\{12575*res_scale\}}
+C {asap7/res.sym} 9100 650 0 0 {name=R24 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 9080 800 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 9120 800 0 1 {name=l457 lab=vss}
+C {lab_pin.sym} 9060 800 0 0 {name=l458 lab=pre4}
+C {lab_wire.sym} 9160 720 0 0 {name=l459 lab=code4_b}
+C {asap7/cap.sym} 9220 750 0 0 {name=C40 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 9220 780 0 1 {name=l460 lab=vss}
+C {asap7/pfet.sym} 9500 660 0 0 {name=N57 model=pmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 9540 660 0 1 {name=l461 lab=vdd}
+C {asap7/nfet.sym} 9500 800 0 0 {name=N58 model=nmos_lvt l=20n nfin=40}
+C {lab_pin.sym} 9540 800 0 1 {name=l462 lab=vss}
+C {lab_wire.sym} 9580 740 0 0 {name=l463 lab=leg4}
+C {asap7/cap.sym} 9700 930 0 0 {name=C46 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 9700 960 0 1 {name=l464 lab=vss}
+C {asap7/res.sym} 9640 1100 0 0 {name=R25 value=\{6287*res_scale\}}
+C {asap7/res.sym} 10000 650 0 0 {name=R26 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 9980 800 0 0 {name=N59 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 10020 800 0 1 {name=l465 lab=vss}
+C {lab_pin.sym} 9960 800 0 0 {name=l466 lab=pre5}
+C {lab_wire.sym} 10060 720 0 0 {name=l467 lab=code5_b}
+C {asap7/cap.sym} 10120 750 0 0 {name=C41 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 10120 780 0 1 {name=l468 lab=vss}
+C {asap7/pfet.sym} 10400 660 0 0 {name=N60 model=pmos_lvt l=20n nfin=112}
+C {lab_pin.sym} 10440 660 0 1 {name=l469 lab=vdd}
+C {asap7/nfet.sym} 10400 800 0 0 {name=N61 model=nmos_lvt l=20n nfin=80}
+C {lab_pin.sym} 10440 800 0 1 {name=l470 lab=vss}
+C {lab_wire.sym} 10480 740 0 0 {name=l471 lab=leg5}
+C {asap7/cap.sym} 10600 930 0 0 {name=C47 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 10600 960 0 1 {name=l472 lab=vss}
+C {asap7/res.sym} 10540 1100 0 0 {name=R27 value=\{3144*res_scale\}}
+C {asap7/pfet.sym} 11220 660 0 1 {name=N65 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 11180 660 0 0 {name=l473 lab=vdd}
+C {asap7/pfet.sym} 11420 660 0 0 {name=N66 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 11460 660 0 1 {name=l474 lab=vdd}
+C {lab_pin.sym} 11200 560 0 0 {name=l475 lab=vdd}
+C {asap7/cap.sym} 11140 790 0 1 {name=C49 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 11140 820 0 0 {name=l476 lab=vss}
+C {lab_wire.sym} 11170 760 0 0 {name=l477 lab=follow_mirror}
+C {asap7/nfet.sym} 11180 860 0 0 {name=N63 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 11220 860 0 1 {name=l478 lab=vss}
+C {ipin.sym} 11000 860 0 0 {name=p18 lab=vctrl}
+C {asap7/nfet.sym} 11420 860 0 0 {name=N64 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 11460 860 0 1 {name=l479 lab=vss}
+C {asap7/cap.sym} 11500 950 0 0 {name=C48 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 11500 980 0 1 {name=l480 lab=vss}
+C {lab_wire.sym} 11260 920 0 0 {name=l481 lab=follow_tail}
+C {asap7/nfet.sym} 11300 1000 0 0 {name=N62 model=nmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 11340 1000 0 1 {name=l482 lab=vss}
+C {lab_pin.sym} 11280 1000 0 0 {name=l483 lab=tbias}
+C {lab_pin.sym} 11320 1030 0 1 {name=l484 lab=vss}
