@@ -124,7 +124,9 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 | `make tuning` | Runs the vco bench at tt and draws every band's tuning curve at both temperature ends into `doc/plots/tuning_tt.png` |
 | `make noise` | Runs the model bench at tt and draws the phase noise by source into `doc/plots/phase_noise_tt.png` |
 | `make margins` | Runs the pump, pump_offsets, vco, loop_gain, model and loop benches at tt, ss and ff with `wire_scale` 1 and 2 (36 `signoff sim` runs, `MARGIN_JOBS=3` at once) and writes `doc/margins.csv` and the datasheet's table `doc/generated/margins.rst`. It costs about 330 CPU-minutes by estimate and is never part of CI. `MARGIN_BENCHES=pump MARGIN_CORNERS=tt` narrows it while working |
-| `make crossings` | Runs the pump, pump_offsets, vco, loop_gain and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2) into `doc/crossings.csv` and the datasheet's table. About 75 CPU-minutes by estimate, never part of CI |
+| `make crossings` | Runs the loop, pump, pump_offsets, vco, loop_gain and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2) into `doc/crossings.csv` and the datasheet's table, each acquisition by the loop bench's length rule. About 175 CPU-minutes by estimate, about 100 of them the loop bench's, never part of CI |
+| `make settle-table` | Runs the model's worst settle over 64 start phases from the middle and from the predicted preset at every corner, ratio, temperature end and passive end, from a whole run's loop, loop_gain and vco folders (`SETTLE_RUNS`, `SETTLE_NAME`), into `doc/settle_table.csv` and the datasheet's table. About 4 CPU-minutes, model only |
+| `make hot-from-cold` | Runs the loop bench at ff, 125 C with the band, pump code and preset that the logic's rules pick from the ring at -40 C, and writes the static error and reference spur to `doc/hot_from_cold.csv`. About 25 CPU-minutes, never part of CI |
 | `make rejection` | Sweeps the regulator's rejection from vdd to vreg from 1 MHz to 1 GHz at every corner and both temperature ends, at the 3.2 and 6.4 GHz lock points, with transient checks at 10 and 100 MHz, into `doc/rejection.csv` and `doc/plots/rejection.png`. It runs the bench `rejection` of `sweeps/gyrel.sweeps.toml` and costs about 50 CPU-minutes (3004 CPU-s of ngspice in its last run) |
 | `make load-step` | Drives the z-domain model with the supply of a neighbouring tensor array stepping its load (`tests/cases/load_step.toml`), through the measured rejection, and writes the TIE at clk_buf and clkout to `doc/load_step.csv` and `doc/plots/load_step.png`. It reads the model and vco run folders that `make test` leaves in `build/signoff/gyrel/spec` (`LOAD_STEP_RUNS=` for others) and runs no transistor simulation |
 | `make flow` | Takes the control logic through the stock ASAP7 OpenROAD flow in `build/flow/` (the CI bench `flow`), then draws `doc/plots/logic_layout.png` (`make logic-layout` alone) |
@@ -139,7 +141,7 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 
 | Bench | Cells | What it does |
 |---|---|---|
-| loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band and pump code by the logic's own rules. Runs the whole core from the middle preset, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
+| loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band, pump code and acquisition preset by the logic's own rules. Reads the chosen band at that preset, then runs the whole core from it, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
 | pump | pfd, cp, lf, bias | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
 | pump_offsets | pfd, cp, lf, bias | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
 | vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the regulator's error with each picked band held settled at the ends of its lock span at both ends (the overshoot after each step beside it), the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
@@ -160,7 +162,7 @@ The leaf cells are xschem schematics in `xschem/`, drawn with the project's own 
 | gyrel_ring | vreg band2..band0 clk_div clk_buf vdd vss | Three slvt stages at 80 nm with seven thermometer legs, and two AC-coupled restoring stages on vdd |
 | gyrel_div2 | clk q vdd vss | TSPC divide-by-2 |
 | gyrel_divn | clk sel2..sel0 fdiv vdd vss | Self-starting single-phase counter by 4 to 8 (sel = M - 4) |
-| gyrel_bias | en hold presel1 presel0 ibias_cp ibias_reg ibias_amp ibleed vpre vdd vss | V/R pump reference (vdd/2 over 70 kOhm), four 5 uA outputs, and the three presets as fractions of vdd |
+| gyrel_bias | en hold presel1 presel0 pre5..pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss | V/R pump reference (vdd/2 over 70 kOhm), four 5 uA outputs, the three presets as fractions of vdd, a 64-code acquisition preset on presel 3 (binary legs on a gated header and footer, 34 to 68 % of vdd from about 565 Ohm at tt) and a five-transistor follower that holds vpre at vctrl after release |
 | gyrel_buf | in out vdd vss | Four tapered inverters into the 40 fF spine |
 
 The core ties the pump's en to the core's en, so the servo settles at the held vctrl during hold, and cp_en holds only the PFD in reset, which keeps the pump's switches off. The control logic `gyrel_ctrl` is in `rtl/gyrel_ctrl.sv` and is described, with its registers, in `doc/logic.rst`.
