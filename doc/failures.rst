@@ -1586,6 +1586,8 @@ Pulsed mismatch at ff with doubled wire loads
 
    The row is now met at ff with doubled wires and at every corner and crossing, but with less margin at wire_scale 1 than the resistors left. The check at 0.25 V, code 23 is now the worst point everywhere, at -1.7 to -1.95 %, and at ss it leaves only 0.05 %. The widened up pulse delivers less than the down pulse there, where the up switches have only 0.25 V of gate drive. The servo settling is unchanged (29.6, 27.3 and 26.2 ns).
 
+   The pump_offsets bench at ffe52ed reads 5.85, 5.23 and 4.30 % with worst-direction offsets and 0.96, 1.05 and 1.18 % over the 16 seeds at tt, ss and ff (``signoff sim``, schematic, 122, 101 and 145 CPU-s), against 5.83, 5.25 and 4.27 % and 0.95, 1.02 and 1.16 % with the resistors. It was not run at the crossings or with doubled wires. The pump servo fault (``tests/faults/pump_servo_input_flavour.patch`` on a copy) still applies and fails ``pump_mismatch`` at ss with this cell, at 8.34 % (78 CPU-s). The loop bench has not been run with this cell.
+
 vco bench
 ---------
 
