@@ -7,7 +7,7 @@ Bias cell
 ---------
 
 vpre left floating with hold low
-   The first cut switched the preset legs off with hold low and left vpre floating. The pfet leg switches leak about three times more than the nfet ones, so vpre drifted to 0.62 V (0.67 V at ff, 125 C) and 48 to 59 nA leaked through the open filter switches into vctrl. A 2 x 400 kOhm keeper now holds vpre near vdd/2, which keeps that leakage under 1.1 nA at every corner for 0.9 uA from vdd.
+   The first cut switched the preset legs off with hold low and left vpre floating. The pfet leg switches leak about three times more than the nfet ones, so vpre drifted to 0.62 V (0.67 V at ff, 125 C) and 48 to 59 nA leaked through the open filter switches into vctrl. A 2 x 400 kOhm keeper then held vpre near vdd/2, which kept that leakage under 1.1 nA at every corner for 0.9 uA from vdd. With the acquisition preset the keeper went: a five-transistor follower of vctrl now holds vpre after release, so the off preset switches have about vctrl on both sides however far vctrl moves (see the follower's offset below).
 
 Slow start of the pump reference
    With a 100 kOhm tail resistor and 0.3 pF on the mirror gate, the reference took 76 ns to start at ss, -40 C (117 ns from the zero-current state), because the amplifier slewed the mirror gate with about 2 uA. A 50 kOhm tail and 0.15 pF bring this to 28 ns and 44 ns, with no ringing.
@@ -2005,3 +2005,5 @@ CI on two cores over 75 minutes
    A fifth round looked for what the acquisitions and the vco bench could still give without losing a row. KLU in place of ngspice's own sparse solver changed nothing: the first 20 ns of the N = 16 deck at tt took 50.7 CPU-s with SPARSE 1.3 and 52.2 with KLU, because 91 % of the time is the BSIM-CMG devices' load (3.7 Newton iterations a time point, ``.option acct`` over 12 ns). The step of that deck is already the 3.125 ps limit throughout (87800 points in 270 ns). The loop's ripple over two periods instead of three is not open as the TIE is read now, since the fit that takes out the tone's decaying step needs more than two periods of edges (19.8 ns of clk_buf's edges in 20 ns). A release aligned to the reference would cut every worst-phase settle (the model from the lock point with the phases aligned settles at once), but the specification asks for an acquisition with a phase error, so it was not taken. The 6.4 GHz supply-jitter runs of the vco bench now take 50 steps a cycle instead of 100. Against 200 steps at tt clk_buf read 1.962 against 1.988 ps at -40 C and 2.927 against 2.937 ps at 125 C, and clkout 2.201 against 2.285 ps and 3.057 against 3.041 ps (the bench's decks of the CI run of c3634c0 rerun at both steps, transistors), and each 50-step run took 59 to 61 CPU-s against about 100 at 100 steps. That is about 3.3 CPU-minutes a CI run. The 3.2 GHz runs keep 100 steps, since 50 read 0.15 ps high at clk_buf there.
 
    The clean-clone run of a7f2204 on two cores, with the lock across temperature (the lower middle preset, the settled regulator reads and the logic bench's drift cases) and the fifth round, took 1:37:38 and 186.3 CPU-minutes (11078.4 s user and 99.3 s system) on a day when the short benches ran about as slowly as for c3634c0. It ended SIGNOFF FAIL, because the loop bench at ff stopped (Loop bench, "Slow tail with a small pull-in"), so that bench's two acquisitions ran 160 and 230 ns and nothing after them. We left the budget pending.
+
+   A sixth round tried the solver's tolerances and the flow. With vntol, reltol and abstol each loosened in turn on the N = 16 core deck at tt over its first 12 ns, ngspice's iterations fell from 14665 to 14256, 14083 and 13947, but each run still took about 46 CPU-s, since the time step stays at its 3.125 ps limit and every point still loads every BSIM-CMG device. The flow with its routing held to M5 took 360 CPU-s against 355 to 386 over M7 (``signoff sim`` flow), and with M4 its floorplan failed. Neither was kept. The acquisition from the predicted preset releases every run near its lock point, which shortens the ss acquisitions that set the bench's length (Loop bench, "Acquisition preset").
