@@ -251,7 +251,7 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
    * - Q3
      - The off switches' make-before-break delay comes from ideal resistors, so it spreads with the passives and the wire, and ``pump_mismatch`` reads 2.008 % at ff with doubled wire loads.
      - misses a row at doubled wire loads
-     - Not started. It belongs to the work on acquisition that follows.
+     - Not mended. Three device delays were tried in the pump bench's pulsed decks in place of R12 and R13: an always-on transmission gate, a minimum inverter, and inverters sized for the two ends. The third met ``pump_mismatch`` at every corner and crossing and at ff with doubled wire loads (1.25 %), but at wire_scale 1 left 0.05 % at ss, and in the loop it moved the static phase error by about +5 ps, to 7.29 and 6.71 ps at tt and ff, where the stretch row had been met (``signoff sim`` at 09978c2, schematic). The resistors are back (design failure notes, Charge pump, Pulsed mismatch at ff with doubled wire loads).
      - ``signoff/pending``, wire-pump-ff.
    * - Q4
      - The model bench's band runs and the loop bench's characterisation read every band at 3.125 ps, so bands 3 to 7 got 48 down to 29 steps a cycle at their top.
