@@ -48,7 +48,8 @@ lock: netlists
 	$(LOCK_SIM) | tee build/lock_tt.txt; status=$$?; \
 	kill $$watcher 2>/dev/null; exit $$status
 	@mkdir -p doc/plots
-	python3 benches/plot_lock.py $(LOOP_TT)/lock_n16.raw doc/plots/lock_tt.png "Acquisition at tt, N = 16, then 20 mV of 100 MHz on vdd"
+	# the kept run: lock_n16, or its last longer run where the tail had not settled
+	python3 benches/plot_lock.py $$(ls $(LOOP_TT)/lock_n16.raw $(LOOP_TT)/lock_n16_longer*.raw 2>/dev/null | tail -1) doc/plots/lock_tt.png "Acquisition at tt, N = 16, then 20 mV of 100 MHz on vdd"
 
 # tuning curves at tt, both temperature ends, from the vco bench
 VCO_TT := build/signoff/gyrel.sim.vco/spec/vco

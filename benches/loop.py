@@ -54,9 +54,18 @@ STARTED_TOLERANCE = 0.05
 # sim, ff, schematic, 403d877). The tail is there with a small pull-in too. From the lower middle preset
 # ff, N = 16 starts 3.2 % under its target, the rule gave 160 ns, and the error dipped to 1.72 ps and
 # was still rising by 0.01 ps a cycle at the end (clean-clone CI of a7f2204).
+#
+# The floor is not always enough. From the ladder's preset at tt, N = 16 the tail after the fast settle
+# holds a slow swing of about 0.1 ps, and the fit read its time constant at the bound when the run
+# ended 221 to 234 or 276 to 284 ns after release, and 2.00 to 2.18 ps at every other length from 154
+# to 329 ns (the bench's deck from signoff sim at tt at 40776b0, schematic, run again by hand to 330 ns
+# without the ripple and its tail fitted at each reference edge). A run whose settle
+# or tail check fails is therefore run again, as a new deck, one tail (24 cycles) longer, at most
+# EXTENSIONS times, and the bench prints how long the kept run was and how many times it was extended.
 SETTLE_MARGIN = 0.25
 START_PHASES = 64
 ACQUIRE_FLOOR_NS = 230.0
+EXTENSIONS = 2
 MODEL_CYCLES = 92
 MODEL_CYCLES_MOST = 736
 # At N = 8, 50 steps of a 3.2 GHz cycle (6.25 ps) put five to seven time points on a lock pulse of
@@ -103,6 +112,19 @@ def deck_codes(ratio, band, code, preset, hold, cp_en):
     """The logic's outputs for a run held at, or released from, the ladder's preset code."""
     return {"band": band, "icp": code, "divsel": ratio // 2 - 4, "presel": LADDER_PRESEL, "pre": preset,
             "hold": hold, "en": 1, "cp_en": cp_en}
+
+
+class TailNotSettled(SimulationFailed):
+    """The acquisition ended before its tail settled, so a longer run can judge it."""
+
+
+def extended_length(length, period, extensions):
+    """Acquisition (s) after the given number of extensions of one tail each, or None past EXTENSIONS."""
+    if extensions < 0 or length <= 0 or period <= 0:
+        raise ValueError("the length and period must be positive and the extensions at least 0")
+    if extensions > EXTENSIONS:
+        return None
+    return length + extensions * TAIL_CYCLES * period
 
 
 def acquisition_length(parameters, ratio, band, code, vctrl0):
@@ -275,11 +297,11 @@ def judge_lock(setup, plot, release, ratio, gain, parameters, pump, band_frequen
     # settled from the reference edge after the last one outside 10 ps
     settle, settled_edges = compare.settle_time(errors, LOCK_LIMIT, ref, release)
     if settled_edges < TAIL_CYCLES:
-        raise SimulationFailed(f"lock_n{ratio}: only {settled_edges} reference edges after settling, fewer than the "
+        raise TailNotSettled(f"lock_n{ratio}: only {settled_edges} reference edges after settling, fewer than the "
                                f"{TAIL_CYCLES} read, so the length rule cut the acquisition too short")
     # a time constant at the fit's upper bound is a tail still on its way
     if tail["tau_s"] >= 0.99 * settling.longest_tau(TAIL_CYCLES, 1 / FREF):
-        raise SimulationFailed(f"lock_n{ratio}: the static error's last {TAIL_CYCLES} cycles still drift, so the "
+        raise TailNotSettled(f"lock_n{ratio}: the static error's last {TAIL_CYCLES} cycles still drift, so the "
                                f"length rule cut the acquisition too short")
 
     inside = (time >= window[0]) & (time <= window[1])
@@ -409,29 +431,44 @@ def main():
 
         # N = 16 and N = 8 side by side; N = 16 goes on with ripple on vdd
         stage(setup, "acquisition at N = 16 and N = 8 on transistors, then ripple at N = 16")
-        runs = {}
-        for ratio in TARGETS:
+        def start_acquisition(ratio, extensions):
+            length = extended_length(lengths[ratio], 1 / FREF, extensions)
+            name = f"lock_n{ratio}" + (f"_longer{extensions}" if extensions else "")
             text, release, acquired, tstop, window = acquisition_deck(
                 setup, ratio, plan[ratio]["band"], plan[ratio]["code"], plan[ratio]["preset"],
-                plan[ratio]["preset_frequency"], lengths[ratio], first_edges[ratio])
-            runs[ratio] = (start(setup, f"lock_n{ratio}", text), release, acquired, tstop, window)
+                plan[ratio]["preset_frequency"], length, first_edges[ratio])
+            return start(setup, name, text), release, acquired, tstop, window, length
+
+        runs = {ratio: start_acquisition(ratio, 0) for ratio in TARGETS}
 
         agreement, rippled = {}, {}
-        for ratio, (started, release, acquired, tstop, window) in runs.items():
-            whole = finish(setup, started, tstop)
-            # lock figures only from the acquisition, before the ripple starts
-            plot = whole.until(acquired)
+        for ratio in TARGETS:
+            vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
+            extensions = 0
+            while True:
+                started, release, acquired, tstop, window, length = runs[ratio]
+                whole = finish(setup, started, tstop)
+                # lock figures only from the acquisition, before the ripple starts
+                plot = whole.until(acquired)
+                try:
+                    lock, errors = judge_lock(setup, plot, release, ratio, gain, parameters,
+                                              pump[plan[ratio]["code"]], plan[ratio]["preset_frequency"])
+                    break
+                except TailNotSettled as error:
+                    if extended_length(lengths[ratio], 1 / FREF, extensions + 1) is None:
+                        raise
+                    extensions += 1
+                    print(f"loop: {error}; run again {TAIL_CYCLES} cycles longer", file=sys.stderr)
+                    runs[ratio] = start_acquisition(ratio, extensions)
             if window:
                 rippled = ripple_figures(setup, whole, window)
-            vctrl, gain = slope_gain(plan[ratio]["curve"], TARGETS[ratio])
-            lock, errors = judge_lock(setup, plot, release, ratio, gain, parameters, pump[plan[ratio]["code"]],
-                                      plan[ratio]["preset_frequency"])
+            prefix = "" if ratio == 16 else f"n{ratio}_"
+            print_figures({f"{prefix}acquire_kept_ns": length * 1e9, f"{prefix}acquire_extensions": extensions})
             lock |= {"vctrl_lock_mv": vctrl * 1e3, "kvco_ghz_per_v": gain / 1e9,
                      "start_frequency_error_pct": (plan[ratio]["preset_frequency"] / TARGETS[ratio] - 1) * 100}
             start_vctrl = float(np.interp(release, plot.time, plot.vector("v(xcore.vctrl)")))
             agreement[ratio] = model_comparison(parameters, plan[ratio]["band"], ratio, plan[ratio]["code"],
                                                 errors, start_vctrl)
-            prefix = "" if ratio == 16 else f"n{ratio}_"
             print_figures({prefix + name: value for name, value in lock.items()})
             print_figures({f"n{ratio}_{name}": value for name, value in agreement[ratio].items()})
 

@@ -198,3 +198,27 @@ def test_calibration_setup_overrides_the_temperature(tmp_path):
     assert calibration["cpu_s"] is setup["cpu_s"]
     lines = calibration["header"].read_text().splitlines()
     assert lines == [f'.include "{header}"', ".temp -40"]
+
+
+# a run whose tail has not settled is run again one tail longer
+
+def test_extended_length_known_answer():
+    period = 2.5e-9
+    assert loop.extended_length(230e-9, period, 0) == pytest.approx(230e-9)
+    assert loop.extended_length(230e-9, period, 1) == pytest.approx(290e-9)
+    assert loop.extended_length(230e-9, period, 2) == pytest.approx(350e-9)
+
+
+def test_extended_length_stops_after_the_last_extension():
+    assert loop.extended_length(230e-9, 2.5e-9, loop.EXTENSIONS + 1) is None
+
+
+@pytest.mark.parametrize("length, period, extensions", [(0.0, 2.5e-9, 1), (230e-9, 0.0, 1), (230e-9, 2.5e-9, -1)])
+def test_extended_length_bad_input_fails(length, period, extensions):
+    with pytest.raises(ValueError):
+        loop.extended_length(length, period, extensions)
+
+
+def test_tail_not_settled_is_a_simulation_failure():
+    # the benches that call the loop bench catch SimulationFailed, so a tail that never settles still fails them
+    assert issubclass(loop.TailNotSettled, SimulationFailed)
