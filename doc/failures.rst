@@ -423,6 +423,9 @@ Lock rows from the model's worst start phase at ss
 Slow tail with a small pull-in
    The clean-clone CI run of a7f2204 stopped the loop bench at ff: "the static error's last 24 cycles still drift, so the length rule cut the acquisition too short". From the lower middle preset ff, N = 16 picks band 5, which starts 3.2 % under its target, and the model's worst settle of 78.8 ns gave a run of 160 ns. On transistors the error settled to 10 ps in 86 ns, dipped to 1.72 ps and then rose to 2.54 ps by the end, still by 0.01 ps a cycle, and the exponential fitted to the last 24 cycles had its time constant at the 120 ns bound (our own reading of the run's raw file). This is the slow tail near R C1 that the 230 ns floor for a pull-in over 10 % was made for, so it appears with a small pull-in too. Every acquisition now takes at least 230 ns, which changes only ff, N = 16 and the tt runs (225 and 220 ns). The loop bench at ff then read a lock error of 2.62 ps (static error 2.62 ps with a time constant of 15.2 ns), 4.29 ps at N = 8, a spur of -88.8 dBc and 3.34 ps of ripple TIE, every row met (``signoff sim`` at a263b3f, transistors).
 
+Slow swing in the tail from the predicted preset
+   From the ladder's preset the loop bench at tt stopped on "the static error's last 24 cycles still drift" at N = 16 (``signoff sim`` at 40776b0, schematic), and so did ff, 0.665 V, 125 C at N = 16 and ff with passives at 1.2, -40 C at N = 8 in ``make crossings``, and the hot run from a cold calibration. The acquisitions were at the 230 ns floor there. At tt the error settled to 10 ps about 105 ns after release and then moved by only 0.1 ps: it came down to 2.23 ps 170 ns after release and on to 2.12 ps at the end, and the exponential fitted to the last 24 cycles had its time constant at the 120 ns bound. We ran the bench's deck again by hand to 330 ns without the ripple, with vpre, vzero, the pump's up gate and both bias lines saved. The tail turned at 2.115 ps just after 230 ns and settled at 2.13 ps, and the fit, run at every reference edge, read the bound only for runs that ended 221 to 234 or 276 to 284 ns after release, and 2.00 to 2.18 ps everywhere else from 154 ns. Over the tail vctrl, vpre and vreg moved by under 8 uV and the up gate by 5 uV, so the swing is the loop's own response at the microvolt level, which the fit at the floor happened to meet on a turn. The floor was not raised for every run, which would add about 16 CPU-minutes to CI. Instead a run whose settle or tail check fails is run again one tail (24 cycles) longer, at most twice, and the bench prints the kept length (``acquire_kept_ns``) and the number of extensions. At tt that is one more N = 16 run of 290 ns, about 20 CPU-minutes.
+
 Acquisition preset
    From the middle preset the loop has to pull in by whatever the band search leaves, up to 17.4 % at ss, N = 16 in band 7, and the slowest of those starts sets the acquisition. With the bias cell's ladder the logic releases from a code that it predicts from the two gain counts, so we ran the model's worst settle over 64 start phases from both starts at every corner, ratio N = 8 to 16, both temperature ends and both ends of the passives (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). The release offsets from the target are below, with the worst settle and the acquisition length that the loop bench's rule gives.
 
