@@ -89,6 +89,7 @@ Each change of the benches' plan, measured beside the code before it or counted 
 | the supply-jitter runs in the vco bench at its own lock points, the psj bench's search and level runs gone (tt, both ends, the same day) | 504 + 457 CPU-s | 771 to 799 CPU-s |
 | every oscillator run at 50 steps of its own fastest point (model bench, tt) | 186 CPU-s, 29 steps a cycle at the top of band 7 | 233 CPU-s, at least 52 |
 | no ceiling on the acquisitions (ss) | 230 and 230 ns | 295 and 270 ns, about 4 CPU-minutes more |
+| an acquisition whose tail has not settled runs again one tail (24 cycles) longer, at most twice (tt, N = 16 from the ladder's preset) | one run of 230 ns, the bench stopped | a second run of 290 ns, about 20 CPU-minutes more by estimate from the first run's 1026 CPU-s |
 
 Budget in CPU-minutes, from the two-core run of a7f2204 (the loop bench at ff from `signoff sim` at a263b3f, since CI stopped it early), with what the next pieces of work add by estimate. The acquisition from the predicted lock point adds a ladder and a follower to the bias cell and a device delay to the pump, and releases every acquisition near its lock point; the supply paths follow it.
 
