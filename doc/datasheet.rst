@@ -348,7 +348,7 @@ The 80 pF on vreg is most of the analog area, and the filter's C1 most of the re
 Crossings
 ---------
 
-The three corners pair slow transistors with a hot die, a low supply and large passives, and fast transistors with a cold die, a high supply and small passives. The specification's ranges allow the other pairings too, so ``make crossings`` runs the shortest bench of each block once more, outside CI, at four of them. The pump bench covers the PFD, pump, filter and bias cell, the vco bench covers the bias cell, regulator, ring, dividers and buffer, and the model bench measures every block again and runs the model's bandwidth, phase margin and cold start.
+The three corners pair slow transistors with a hot die, a low supply and large passives, and fast transistors with a cold die, a high supply and small passives. The specification's ranges allow the other pairings too, so ``make crossings`` runs the shortest bench of each block and the loop bench once more, outside CI, at four of them. The pump and pump_offsets benches cover the PFD, pump, filter and bias cell, the vco bench covers the bias cell, regulator, ring, dividers and buffer, the loop_gain bench reads the bandwidth and phase margin, the model bench measures every block again and runs the cold start, and the loop bench locks the whole core.
 
 .. list-table::
    :header-rows: 1
@@ -364,43 +364,42 @@ The three corners pair slow transistors with a hot die, a low supply and large p
      - 0.665 V
      - -40 C
      - 1.2
-     - pump, vco, model
+     - loop, pump, pump_offsets, vco, loop_gain, model
    * - Fast and hot at low supply
      - ff
      - 0.665 V
      - 125 C
      - 0.8
-     - pump, vco, model
+     - loop, pump, pump_offsets, vco, loop_gain, model
    * - Small passives, slow transistors
      - ss
      - 0.665 V
      - 125 C
      - 0.8
-     - pump, vco, model
+     - loop, pump, pump_offsets, vco, loop_gain, model
    * - Large passives, fast transistors
      - ff
      - 0.735 V
      - -40 C
      - 1.2
-     - pump, vco, model
+     - loop, pump, pump_offsets, vco, loop_gain, model
 
-Every crossing fixes the temperature. The vco rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). At ss, 0.665 V and -40 C the vco bench has exactly the settings of the ss corner's own run at -40 C, and it read the same figures to every printed digit. The vco bench now reads the supply jitter at every crossing. In the run below the supply jitter still came from the separate psj bench, which ran only at ff, 0.665 V and 125 C, which no corner covers, and at ss with passives at 0.8, where the vco bench reads the weakest rejection at 100 MHz we have seen (-32.8 dB). At ss, 0.665 V and -40 C it was left out as a repeat of the ss corner's own run (2.84 ps in ``doc/margins.csv``), and at ff with passives at 1.2 because the rejection there keeps 10 dB of margin.
+Every crossing fixes the temperature. The vco rows normally run their bench once at each temperature end, and a temperature given to ``signoff sim`` with ``--at`` takes the place of that list, so the vco bench runs once and still reads its band drift at the other end (125 C for the slow and cold case, -40 C for the others). The vco bench reads the supply jitter at every crossing, and the loop bench, the pump_offsets bench and the loop_gain bench run there too. The loop bench locks from the preset that the logic's rules predict at each crossing, each acquisition as long as its length rule gives with no ceiling, and an acquisition whose last 24 cycles still drift is run again one tail longer.
 
-The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 61ea1dd, 14 runs that took 47 CPU-minutes with two at once, while other runs shared the machine. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
+The table gives each binding row's figure at every crossing, all on transistors (schematic netlists, ``signoff sim``). The figures come from ``make crossings`` at commit 2917f4e, 24 runs that took 250 CPU-minutes with four at once, while one run of ``make hot-from-cold`` shared the machine. ``doc/crossings.csv`` holds every row, stretch rows included, with its margin.
 
 .. include:: generated/crossings.rst
 
-Every bench runs through at every crossing, and most rows hold. The exceptions are these:
-
-- ``band_drift`` misses at ff with passives at 1.2 (-10.8 mV), about as at the ff corner (-12.0 mV).
-- ``reg_error`` misses at ff, 0.665 V, 125 C (5.75 mV) and at ss with passives at 0.8 (7.14 mV), as it does at four of the corners' temperature ends.
+Every bench runs through at every crossing, and every binding row holds, ``band_drift`` (49.3 to 95.5 mV) and ``reg_error`` (2.04 to 4.32 mV) included. The loop locks at all four: the lock error reads 1.40, 1.97, 4.93 and 4.88 ps at N = 16 and 1.81, 0.20, 1.13 and 5.35 ps at N = 8 (ss, 0.665 V, -40 C; ff, 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2). Two acquisitions were run again one tail longer: N = 16 at ff, 0.665 V, 125 C, kept at 290 ns, and N = 8 at ff with passives at 1.2, kept at 325 ns. The stretch row ``static_phase_error`` misses at ss with passives at 0.8 (4.94 ps) and at ff with passives at 1.2 (4.53 ps), against 3 ps, as it does at the ss corner.
 
 Earlier runs missed rows or stopped at some crossings, and these were mended:
 
 - At ss, 0.665 V, -40 C ``pump_mismatch`` read 2.44 %, from charge gained at the switching edges, and ``pump_mismatch_offsets`` 10.3 %, from a held current read during its ringing (``make crossings`` at 54d85dd). With gate resistors on the pump's off switches and the held current read after its ringing they read 1.66 % and 5.16 %.
 - The pump bench's seeded decks stopped at ss, -40 C, and the servo's settling missed at ff, -40 C with passives at 1.2 (46.2 ns now, 109 ns before C64 went to 0.125 pF).
 - The model bench stopped at ss, -40 C and at ff with passives at 1.2.
+- ``band_drift`` missed at ff with passives at 1.2 (-10.8 mV) and ``reg_error`` at ff, 0.665 V, 125 C and at ss with passives at 0.8 (5.75 and 7.14 mV) at 61ea1dd, before the lower middle preset and the settled regulator reads (section Temperature).
+- At 0176937 the loop bench stopped at ff, 0.665 V, 125 C and at ff with passives at 1.2, where the last 24 cycles of one acquisition still drifted at the length the rule gave. The longer rerun answers it.
 
-The design failure notes (Charge pump and Model bench) describe each. The random-jitter estimate that the model bench prints in this run reads 5.04 ps at ss, 0.665 V, -40 C, over the 5 ps that the specification sets at tt alone, and 3.11 to 3.28 ps at the other three crossings.
+The design failure notes (Charge pump, Model bench and Loop bench) describe each. The random-jitter estimate that the model bench prints in this run reads 5.07 ps at ss, 0.665 V, -40 C, over the 5 ps that the specification sets at tt alone, and 3.28 to 4.31 ps at the other three crossings.
 
-Of the rows that are met, the closest are ``pump_mismatch_offsets`` at ss with passives at 0.8 (8.43 % against 10 %) and ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB). Each case is described in ``doc/failures.rst`` under its block.
+Of the binding rows, the closest are ``bandwidth_high`` at ff, 0.665 V, 125 C (18.49 MHz against 20 MHz), ``reg_rejection`` at ss with passives at 0.8 (-32.8 dB against -30 dB) and ``phase_margin`` there (60.9 deg against 55 deg). Each case is described in ``doc/failures.rst`` under its block.
