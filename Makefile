@@ -96,7 +96,7 @@ datasheet:
 		$(if $(LOGIC_AREA),--logic-area $(LOGIC_AREA))
 
 # each block's shortest bench and the loop bench at ss, -40 C and ff, 125 C at 0.665 V, and with the
-# passives against the transistors (24 runs, about 175 CPU-minutes, 100 of them the loop bench's)
+# passives against the transistors (24 runs, 250 CPU-minutes at 2917f4e, 163 of them the loop bench's)
 CROSSING_JOBS ?= 2
 
 crossings: netlists
