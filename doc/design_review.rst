@@ -227,7 +227,7 @@ The whole specification as built was reviewed in turn (P1 to P5). The sweep agai
 Repaired specification
 ----------------------
 
-The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on two cores of another machine. Q1, Q2's bench part and Q4 are repaired below. Q2's design part (the acquisition from the predicted lock point, with the loop at the crossings), Q3 and Q5 belong to the work on acquisition that follows, and Q6 to the modes beyond the specification, and their rows say so.
+The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on two cores of another machine. Q1, Q2 and Q4 are repaired below, Q2's design part by the acquisition from the predicted lock point with the loop at the crossings. Q3 stays open after three device delays, Q5's hot run from a cold calibration locks but is not yet judged by the bench, and Q6 belongs to the modes beyond the specification, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +261,8 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
    * - Q5
      - A tile calibrated cold and run hot sits 69 to 95 mV of vctrl away from the preset it was released from, across the off preset switches at their leakiest.
      - costs static error and spur at 125 C, unseen by CI
-     - Not started. It belongs to the work on acquisition that follows.
-     - not built
+     - After release a five-transistor follower of vctrl drives the off preset switches' far side (vpre), so that the preset cannot leak into the filter however far vctrl drifts. Its offset reads +9.4 to -4.3 mV from 0.25 to 0.45 V at ss, 125 C, over its own 5 mV goal, and within 4.5 mV at every other corner and end (design failure notes, Bias cell, Follower offset at 125 C). ``make hot-from-cold`` runs the loop bench at ff, 125 C from the band, pump code and preset that the logic picks from the ring at -40 C.
+     - ``make hot-from-cold`` (started at bfabc98, transistors): the release lies 8.9 % under 6.4 GHz at N = 16. Read by hand from the kept deck, the error settles within 10 ps 170 ns after release and lies at 0.27 to 0.30 ps at the end, and N = 8 ends on 0.94 ps, but the bench's tail check stopped N = 16 after both longer runs, so the bench read neither the static error nor the spur (``signoff/pending``, hot-from-cold; design failure notes, Loop bench).
    * - Q6
      - A ratio change while locked restarts the search, whose first probe runs clkout up to 71 % above the new target.
      - blocks the planned mode

@@ -426,6 +426,8 @@ Slow tail with a small pull-in
 Slow swing in the tail from the predicted preset
    From the ladder's preset the loop bench at tt stopped on "the static error's last 24 cycles still drift" at N = 16 (``signoff sim`` at 40776b0, schematic), and so did ff, 0.665 V, 125 C at N = 16 and ff with passives at 1.2, -40 C at N = 8 in ``make crossings``, and the hot run from a cold calibration. The acquisitions were at the 230 ns floor there. At tt the error settled to 10 ps about 105 ns after release and then moved by only 0.1 ps: it came down to 2.23 ps 170 ns after release and on to 2.12 ps at the end, and the exponential fitted to the last 24 cycles had its time constant at the 120 ns bound. We ran the bench's deck again by hand to 330 ns without the ripple, with vpre, vzero, the pump's up gate and both bias lines saved. The tail turned at 2.115 ps just after 230 ns and settled at 2.13 ps, and the fit, run at every reference edge, read the bound only for runs that ended 221 to 234 or 276 to 284 ns after release, and 2.00 to 2.18 ps everywhere else from 154 ns. Over the tail vctrl, vpre and vreg moved by under 8 uV and the up gate by 5 uV, so the swing is the loop's own response at the microvolt level, which the fit at the floor happened to meet on a turn. The floor was not raised for every run, which would add about 16 CPU-minutes to CI. Instead a run whose settle or tail check fails is run again one tail (24 cycles) longer, at most twice, and the bench prints the kept length (``acquire_kept_ns``) and the number of extensions. At tt that is one more N = 16 run of 290 ns, about 20 CPU-minutes.
 
+   In ``make crossings`` at 2917f4e the longer run answered both crossings: N = 16 at ff, 0.665 V, 125 C was kept at 290 ns and N = 8 at ff with passives at 1.2 at 325 ns, each after one extension, and every binding row was met (transistors). The hot run from a cold calibration (``make hot-from-cold``, started at bfabc98, the benches unchanged up to 8f3d1df, which its file names) still stopped at N = 16 after both extensions, 416 ns after release. There the preset picked cold leaves 5.83 GHz at 125 C, 8.9 % under 6.4 GHz, and the model's worst settle is 189 ns. Read by hand from the kept deck's reference and fdiv edges, the error settled inside 10 ps 170 ns after release, swung through -0.75 ps at 240 ns and +0.41 ps at 310 ns, and then lay between 0.27 and 0.30 ps to the end. The fit's time constant sat at its 120 ns bound with 0.05 ps left to go. N = 8 from the same calibration ended at 315 ns on 0.94 ps, its fit reading 1.2 ps with 0.18 ps left. So the loop holds lock hot from a cold calibration, with a static error far under the stretch row's 3 ps, but the bench judged neither ratio, and the reference spur there is not read. Judging a tail by what it has left to move, not by the fit's bound, would answer it. That changes a gate of the loop bench, so it was not done in this round, and the run stays in ``signoff/pending`` (hot-from-cold).
+
 Acquisition preset
    From the middle preset the loop has to pull in by whatever the band search leaves, up to 17.4 % at ss, N = 16 in band 7, and the slowest of those starts sets the acquisition. With the bias cell's ladder the logic releases from a code that it predicts from the two gain counts, so we ran the model's worst settle over 64 start phases from both starts at every corner, ratio N = 8 to 16, both temperature ends and both ends of the passives (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). The release offsets from the target are below, with the worst settle and the acquisition length that the loop bench's rule gives.
 
