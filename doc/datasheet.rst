@@ -105,9 +105,80 @@ The lower preset costs no area to speak of (the four preset switches grew by 44 
 Acquisition from the predicted preset
 -------------------------------------
 
-After the band search and the gain counts the logic holds vctrl at a code of a 64-step ladder from 34 to 68 % of vdd, which it predicts from the two counts as the voltage where fdiv would count 20 N, and releases the loop from there. The table gives the z-domain model's worst settle to 10 ps over 64 start phases of fdiv from that code and from the middle preset, at every corner, ratio, temperature end and end of the passives, with the loop bench's acquisition length for each (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). From the predicted code the release lies -1.8 to +2.8 % off the target at every corner, where the middle preset leaves up to -17.4 % (ss, N = 16, 125 C). The worst settle falls from 231.2 to 186.3 ns there, and at ff, N = 8 with the passives at 1.2 from 213.8 to 143.8 ns at -40 C. The loop on transistors has not yet run from the ladder.
+After the band search and the gain counts the logic holds vctrl at a code of a 64-step ladder from 34 to 68 % of vdd, which it predicts from the two counts as the voltage where fdiv would count 20 N, and releases the loop from there. The table gives the z-domain model's worst settle to 10 ps over 64 start phases of fdiv from that code and from the middle preset, at every corner, ratio, temperature end and end of the passives, with the loop bench's acquisition length for each (``make settle-table``, model only, from the clean-clone CI run of 1267ffd at 86b487b). From the predicted code the release lies -1.8 to +2.8 % off the target at every corner, where the middle preset leaves up to -17.4 % (ss, N = 16, 125 C). The worst settle falls from 231.2 to 186.3 ns there, and at ff, N = 8 with the passives at 1.2 from 213.8 to 143.8 ns at -40 C.
 
 .. include:: generated/settle.rst
+
+The ladder steps by 0.34 vdd / 63, 3.78 mV at 0.7 V, which at tt's gain at the 6.4 GHz lock point (35.3 GHz/V, section Temperature) is 2.1 % of 6.4 GHz, so the rounding alone can leave up to about 1 % at release. On transistors the loop bench locks from the predicted code at every corner and crossing. The table gives the code, the ring's frequency at release against the target (the pull-in that is left), the settle to 10 ps after release (the lock time) and the acquisition's kept length. The corners come from the clean-clone CI run of 8f3d1df (``signoff run``, schematic netlists), the crossings from ``make crossings`` at 2917f4e and the hot run from ``make hot-from-cold`` started at bfabc98.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - N
+     - Code
+     - Release off target
+     - Settle to 10 ps
+     - Kept length
+     - Lock error
+   * - tt
+     - 16 / 8
+     - 19 / 23
+     - +0.34 / 0.00 %
+     - 103.8 / 96.3 ns
+     - 290 (one longer run) / 230 ns
+     - 2.13 / 1.07 ps
+   * - ss
+     - 16 / 8
+     - 31 / 20
+     - -0.55 / -1.56 %
+     - 131.3 / 111.3 ns
+     - 265 / 290 ns
+     - 5.14 / 0.88 ps
+   * - ff
+     - 16 / 8
+     - 20 / 17
+     - +1.09 / -0.19 %
+     - 78.8 / 81.3 ns
+     - 230 / 230 ns
+     - 2.62 / 4.42 ps
+   * - ss, 0.665 V, -40 C
+     - 16 / 8
+     - 27 / 20
+     - -0.66 / -2.41 %
+     - 128.8 / 161.3 ns
+     - 275 / 290 ns
+     - 1.40 / 1.81 ps
+   * - ff, 0.665 V, 125 C
+     - 16 / 8
+     - 17 / 25
+     - +0.27 / -0.50 %
+     - 86.3 / 76.3 ns
+     - 290 (one longer run) / 230 ns
+     - 1.97 / 0.20 ps
+   * - ss, passives 0.8
+     - 16 / 8
+     - 31 / 20
+     - -0.14 / -1.13 %
+     - 103.8 / 81.3 ns
+     - 230 / 230 ns
+     - 4.93 / 1.13 ps
+   * - ff, passives 1.2
+     - 16 / 8
+     - 20 / 17
+     - +0.56 / -0.59 %
+     - 136.3 / 198.8 ns
+     - 265 / 325 (one longer run) ns
+     - 4.88 / 5.35 ps
+   * - ff, 125 C, calibrated at -40 C
+     - 16 / 8
+     - 20 / 17
+     - -8.88 / -12.1 %
+     - not judged
+     - 416 (two longer runs, stopped) / 315 ns
+     - not judged
+
+At every corner and crossing the release lies within -2.4 to +1.1 % of the target, against the 1 % aimed at, and the loop settles within 200 ns. The slow, cold crossing at N = 8 is the furthest off, since the line through the two gain counts bends least well there. A tile calibrated at -40 C and run at 125 C at ff is released 8.9 % and 12.1 % low. The loop bench stopped that run on its tail check at N = 16 after both longer runs. Read by hand from the kept deck, the error settles within 10 ps about 170 ns after release and lies at 0.27 to 0.30 ps at the end, and N = 8 ends on 0.94 ps, but the bench judged neither ratio and the reference spur there is not read (design failure notes, Loop bench).
 
 Margins at doubled wire loads
 -----------------------------
