@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a7f2204 confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-24), except the loop bench at ff. That run ended SIGNOFF FAIL, because the loop bench at ff stopped: its N = 16 acquisition from the lower middle preset was 160 ns long, and the last 24 cycles still drifted. Every acquisition now takes at least 230 ns, and the loop bench's figures at ff come from `signoff sim signoff/gyrel.toml loop --corner ff` at a263b3f, which changes nothing else. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -21,31 +21,31 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a7
 | Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.17 % | 1.28 % | 1.20 % |
 | Pump mismatch, worst-direction offsets | pump_offsets, transistors | 10 % | 5.83 % | 5.25 % | 4.27 % |
 | Pump mismatch, worst of 16 seeds | pump_offsets, transistors | 10 % | 0.95 % | 1.02 % | 1.16 % |
-| Lock at N = 16 from the middle preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.18 ps | 5.32 ps | 2.62 ps |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.07 ps | 1.03 ps | 4.29 ps |
-| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -89.6 dBc | -71.9 dBc | -88.8 dBc |
-| Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.12 mW |  |  |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 4.5 % | 7.5 % | 5.5 % |
-| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 7.7 % | 15.5 % | 8.8 % |
-| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.07 ps | 5.64 ps | 2.62 ps |
+| Lock at N = 16 from the predicted preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.13 ps | 5.14 ps | 2.62 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.07 ps | 0.88 ps | 4.42 ps |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -90.3 dBc | -68.1 dBc | -88.5 dBc |
+| Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.13 mW |  |  |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 9.1 % | 9.7 % | 7.5 % |
+| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 9.7 % | 13.5 % | 8.9 % |
+| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.14 ps | 5.82 ps | 2.62 ps |
 | Supply-induced TIE at clk_buf (`supply_jitter`; stretch 4 ps, missed at ss) | vco, transistors | 8 ps | 2.96 ps | 4.62 ps | 2.39 ps |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 4.51 ps | 4.47 ps | 3.34 ps |
-| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -100.0, -121.9 dBc | -98.0, -123.2 dBc | -114.2, -96.7 dBc |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 4.57 ps | 4.51 ps | 3.39 ps |
+| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -129.0, -123.6 dBc | -96.1, -113.9 dBc | -116.6, -94.5 dBc |
 | Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.6 to 17.3 MHz | 15.7 to 17.3 MHz | 17.7 to 19.4 MHz |
 | Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 66.0 deg | 65.5 deg | 60.7 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 4.42 ps |  |  |
-| Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.06 us | 2.06 us | 2.06 us |
-| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.6 ns | 27.2 ns | 26.1 ns |
+| Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.08 us | 2.08 us | 2.08 us |
+| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.4 ns | 27.2 ns | 26.1 ns |
 | Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | at least 94.9 % | at least 77.2 % | at least 94.9 % |
 | Band drift between temperature ends (`band_drift`, own row) | vco, transistors | at least 0 mV | 48.6 mV | 49.1 mV | 66.8 mV |
 | Regulator loop phase margin (own row) | vco, transistors and .ac | 45 deg | 62.2 deg | 64.3 deg | 54.8 deg |
 | vreg against 1.25 vctrl, settled (`reg_error`, own row) | vco, transistors | 5 mV | 2.52 mV | 2.24 mV | 1.85 mV |
 | Regulator rejection at 100 MHz at lock (own row) | vco, transistors and .ac | -30 dB | -35.6 dB | -35.0 dB | -36.5 dB |
 | Logic bench failures, unknown outputs after reset | logic, RTL | 0 | 0, 0 |  |  |
-| Worst setup and hold slack, slow and fast, 5 % derate (`flow_setup`, `flow_hold`) | flow, layout | at least 0 ns | 87.1 ps, 17.9 ps |  |  |
+| Worst setup and hold slack, slow and fast, 5 % derate (`flow_setup`, `flow_hold`) | flow, layout | at least 0 ns | 90.9 ps, 17.6 ps |  |  |
 | Routing violations (`flow_route`) | flow, layout | 0 | 0 |  |  |
 
-The four faults were caught in the same run: the logic's lock without the running difference (logic bench), the pump servo's input flavour (pump_mismatch, on the short pump bench), the filter resistor (phase_margin, on loop_gain) and fdiv's period typed in ns in the logic's constraints (flow_setup). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt, with the ripple that follows it, is in `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the `lock_n16.raw` of the clean-clone CI run of 719bc6c (transistors). The acquisition at tt has not changed since: its band, code, length and every figure read the same. The tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from `signoff sim` runs at tt on 2026-12-22. Their circuits have not changed since, but the vco bench's steps have, which moved its frequencies by at most 0.1 % at tt.
+The four faults were caught in the same run: the logic's lock without the running difference (logic bench), the pump servo's input flavour (pump_mismatch, on the short pump bench), the filter resistor (phase_margin, on loop_gain) and fdiv's period typed in ns in the logic's constraints (flow_setup). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt from the predicted preset, with the ripple that follows it, is in `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the kept run (`lock_n16_longer1.raw`) of the same clean-clone CI run of 8f3d1df (transistors). The tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from `signoff sim` runs at tt on 2026-12-22. Their circuits have not changed since, but the vco bench's steps have, which moved its frequencies by at most 0.1 % at tt.
 
 ## Simulation cost
 
@@ -53,11 +53,14 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 8f3d1df (the acquisition from the predicted lock point, the longer rerun) | 2 (`taskset -c 0,1`) | 1:56:34 | 221.0 (13146.5 s and 113.1 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; nothing else ran on the machine but a few seconds of Python on other cores (tables and a plot) |
 | 1267ffd (every acquisition at least 230 ns) | 8 | 37:23 | 198.7 (11814.8 s and 106.7 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; not measured on two cores |
 | a7f2204 (the lock across temperature) | 2 (`taskset -c 0,1`) | 1:37:38 | 186.3 (11078.4 s and 99.3 s) | SIGNOFF FAIL: the loop bench at ff stopped on an acquisition 160 ns long whose tail still drifted, so its CPU holds that bench's short runs only; the fault reruns all passed |
 | c3634c0 | 2 (`taskset -c 0,1`) | 1:36:16 | 183.0 (10874.0 s and 103.4 s) | SIGNOFF OPEN with every failure on the pending list |
 | 99fb62b (the same benches, loop_gain's time-out at 10 minutes) | 2 (`taskset -c 0,1`) | 1:21:55 | 154.1 (9148.7 s and 98.2 s) | SIGNOFF FAIL: loop_gain at tt waited behind the loop bench's acquisitions for slots and ran out of its 10 minutes, so the filter fault had nothing to catch |
 | 1c0fa2b (before the benches' change) | 8 | 24:47 | 153.9 (9143.6 s and 90.2 s) | SIGNOFF OPEN |
+
+The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspice: vco 3420 (483 to 631 a run), loop 6125 (tt 2845, ss 1664, ff 1616), model 848, loop_gain 447, pump_offsets 378, pump 219, flow 397 and logic 47, and the faults' reruns 1213, 13094 CPU-s in all; pytest, the netlists and the benches' Python took the rest. The loop at tt ran its N = 16 acquisition twice, 230 and then 290 ns, and took 2845 CPU-s against 1509 at a7f2204, about 22 CPU-minutes more, close to the estimate of 20. Against the budget's 194 CPU-minutes by estimate it took 221: the vco bench took 57 CPU-minutes against 50 and the loop bench 102 against 80, of which the tt rerun is most. The crossings' and the hot run's loop benches (outside CI) show that a rerun comes at about one run in four, so it is part of the price.
 
 The run of c3634c0 ran the same decks as that of 99fb62b a few hours later, and every bench took 1.2 to 1.4 times the CPU (loop at tt 1536 against 1186 CPU-s, vco at tt, -40 C 477 against 358), so the machine's speed moved between the two, as it has from day to day before. The bench tables below give the faster run, 99fb62b, where each bench ran to its end except loop_gain at tt. On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
 
