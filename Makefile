@@ -80,7 +80,7 @@ load-step:
 	python3 benches/load_step.py --runs $(LOAD_STEP_RUNS)
 
 # the model's worst settle from the middle and the predicted preset at every corner, ratio, temperature
-# end and passive end, from a whole run's loop, loop_gain and vco folders (about 10 CPU-minutes)
+# end and passive end, from a whole run's loop, loop_gain and vco folders (3.6 CPU-minutes from the CI run of 8f3d1df)
 SETTLE_RUNS ?= build/signoff/gyrel/spec
 SETTLE_NAME ?= $(SETTLE_RUNS)
 
@@ -103,7 +103,7 @@ crossings: netlists
 	python3 benches/crossings.py --jobs $(CROSSING_JOBS)
 
 # the loop bench at ff, 125 C from the logic's band, pump code and preset picked on the ring at -40 C,
-# into doc/hot_from_cold.csv (one loop bench run, about 25 CPU-minutes); --gather reads it again
+# into doc/hot_from_cold.csv (one loop bench run, 87 CPU-minutes at bfabc98 with both longer runs); --gather reads it again
 hot-from-cold: netlists
 	python3 benches/hot_from_cold.py
 

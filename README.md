@@ -108,7 +108,7 @@ Budget in CPU-minutes, from the two-core run of a7f2204 (the loop bench at ff fr
 | pytest, netlists, the benches' Python (about) | 2.7 | | | 2.7 |
 | total | 189.4 | 0.1 | 4.5 | 194.0 |
 
-Outside CI the acquisition from the predicted lock point adds the loop bench at the four crossings in `make crossings` (about 110 CPU-minutes, 27 a crossing, by estimate; measured at 2917f4e, 163 CPU-minutes, 28 to 50 a crossing), the locked loop at ff, 125 C from a calibration at -40 C (about 25) and the model's table of worst settles (about 2).
+Outside CI the acquisition from the predicted lock point adds the loop bench at the four crossings in `make crossings` (about 110 CPU-minutes, 27 a crossing, by estimate; measured at 2917f4e, 163 CPU-minutes, 28 to 50 a crossing), the locked loop at ff, 125 C from a calibration at -40 C (about 25 by estimate; 87 measured at bfabc98 with both longer runs) and the model's table of worst settles (about 2 by estimate; 3.6 measured from the CI run of 8f3d1df).
 
 At 95 % of two cores, 194 CPU-minutes take about 102 minutes, so CI on two cores stays about 50 CPU-minutes over its budget of 75 minutes with every row kept. The six acquisitions take 74 of the total, the vco bench 50 and the faults 18. The cuts left that keep every row are small and each costs a figure: the vco bench's supply-jitter runs over one ripple period instead of two (about 4.7 CPU-minutes, losing the check that the second period repeats the first), the model bench's noise estimate at tt only, where its row is (about 1.6), and the loop's ripple over one period (about 2.5). The loop bench is the longest in wall time, up to 22 minutes a corner on two cores, so its `minutes` stays at 100, and every other bench gets 60 because its runs wait behind the acquisitions in the shared pool.
 
@@ -129,8 +129,8 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 | `make noise` | Runs the model bench at tt and draws the phase noise by source into `doc/plots/phase_noise_tt.png` |
 | `make margins` | Runs the pump, pump_offsets, vco, loop_gain, model and loop benches at tt, ss and ff with `wire_scale` 1 and 2 (36 `signoff sim` runs, `MARGIN_JOBS=3` at once) and writes `doc/margins.csv` and the datasheet's table `doc/generated/margins.rst`. It costs about 330 CPU-minutes by estimate and is never part of CI. `MARGIN_BENCHES=pump MARGIN_CORNERS=tt` narrows it while working |
 | `make crossings` | Runs the loop, pump, pump_offsets, vco, loop_gain and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2) into `doc/crossings.csv` and the datasheet's table, each acquisition by the loop bench's length rule. Its run at 2917f4e took 250 CPU-minutes with four at once, 163 of them the loop bench's (28 to 50 a crossing, two acquisitions run again one tail longer); never part of CI |
-| `make settle-table` | Runs the model's worst settle over 64 start phases from the middle and from the predicted preset at every corner, ratio, temperature end and passive end, from a whole run's loop, loop_gain and vco folders (`SETTLE_RUNS`, `SETTLE_NAME`), into `doc/settle_table.csv` and the datasheet's table. About 4 CPU-minutes, model only |
-| `make hot-from-cold` | Runs the loop bench at ff, 125 C with the band, pump code and preset that the logic's rules pick from the ring at -40 C, and writes the static error and reference spur to `doc/hot_from_cold.csv`. About 25 CPU-minutes, never part of CI |
+| `make settle-table` | Runs the model's worst settle over 64 start phases from the middle and from the predicted preset at every corner, ratio, temperature end and passive end, from a whole run's loop, loop_gain and vco folders (`SETTLE_RUNS`, `SETTLE_NAME`), into `doc/settle_table.csv` and the datasheet's table. 3.6 CPU-minutes from the CI run of 8f3d1df, model only |
+| `make hot-from-cold` | Runs the loop bench at ff, 125 C with the band, pump code and preset that the logic's rules pick from the ring at -40 C, and writes the static error and reference spur to `doc/hot_from_cold.csv`. Its run started at bfabc98 took 87 CPU-minutes with both longer runs, never part of CI |
 | `make rejection` | Sweeps the regulator's rejection from vdd to vreg from 1 MHz to 1 GHz at every corner and both temperature ends, at the 3.2 and 6.4 GHz lock points, with transient checks at 10 and 100 MHz, into `doc/rejection.csv` and `doc/plots/rejection.png`. It runs the bench `rejection` of `sweeps/gyrel.sweeps.toml` and costs about 50 CPU-minutes (3004 CPU-s of ngspice in its last run) |
 | `make load-step` | Drives the z-domain model with the supply of a neighbouring tensor array stepping its load (`tests/cases/load_step.toml`), through the measured rejection, and writes the TIE at clk_buf and clkout to `doc/load_step.csv` and `doc/plots/load_step.png`. It reads the model and vco run folders that `make test` leaves in `build/signoff/gyrel/spec` (`LOAD_STEP_RUNS=` for others) and runs no transistor simulation |
 | `make flow` | Takes the control logic through the stock ASAP7 OpenROAD flow in `build/flow/` (the CI bench `flow`), then draws `doc/plots/logic_layout.png` (`make logic-layout` alone) |
