@@ -62,6 +62,8 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspice: vco 3420 (483 to 631 a run), loop 6125 (tt 2845, ss 1664, ff 1616), model 848, loop_gain 447, pump_offsets 378, pump 219, flow 397 and logic 47, and the faults' reruns 1213, 13094 CPU-s in all; pytest, the netlists and the benches' Python took the rest. The loop at tt ran its N = 16 acquisition twice, 230 and then 290 ns, and took 2845 CPU-s against 1509 at a7f2204, about 22 CPU-minutes more, close to the estimate of 20. Against the budget's 194 CPU-minutes by estimate it took 221: the vco bench took 57 CPU-minutes against 50 and the loop bench 102 against 80, of which the tt rerun is most. The crossings' and the hot run's loop benches (outside CI) show that a rerun comes at about one run in four, so it is part of the price.
 
+A run measured for this table needs the machine to itself. `signoff sim` starts the benches with a clean environment, so every run of the project's benches on the machine takes its ngspice slots from the same pool under /tmp whatever TMPDIR says, and a side run of `make crossings` holds slots that a two-core CI run then waits for.
+
 The run of c3634c0 ran the same decks as that of 99fb62b a few hours later, and every bench took 1.2 to 1.4 times the CPU (loop at tt 1536 against 1186 CPU-s, vco at tt, -40 C 477 against 358), so the machine's speed moved between the two, as it has from day to day before. The bench tables below give the faster run, 99fb62b, where each bench ran to its end except loop_gain at tt. On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
 
 The run of a7f2204 ran on a day when the short benches took about the CPU of the slow run of c3634c0 (pump at tt 51 against 60 and 49 CPU-s). Against that run the lock across temperature shows as follows. The vco bench's settled regulator reads took 487 CPU-s over its six runs (81 a run), and its 6.4 GHz supply-jitter runs at 50 steps 49 to 84 CPU-s against 72 to 88 at 100, so the vco bench went from 2879 to 3024 CPU-s. From the lower middle preset the loop bench at ss took 1820 CPU-s against 1728 (N = 16 acquires for 345 ns against 295), and at tt 1509 against 1536. The logic bench with its drift cases took 57 CPU-s against 40. After that run every acquisition takes at least 230 ns, which lengthens ff, N = 16 from 160 to 230 ns and the tt runs from 225 and 220 to 230 ns, about 4 CPU-minutes more.
