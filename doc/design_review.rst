@@ -247,7 +247,7 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
      - At ss the 230 ns ceiling cut every acquisition before the model's worst-phase settle, and there the bench skipped its own settle and drift checks. At ff with passives at 1.2 the loop does not lock within 230 ns.
      - lock not shown at a crossing, lock rows read an unsettled tail at ss
      - Bench part: no ceiling. Each acquisition is as long as the model's worst-phase settle at its own corner, band and code, stretched by 25 % and followed by 24 cycles, and a band more than 10 % off its target gets at least 230 ns. The settle and drift checks apply at every length. At ss the acquisitions now run 295 and 270 ns after release. At ss the lock rows and the fitted static error from the start phase that power-up leaves and from the model's worst phase agree within 0.15 ps, except the lock error at N = 8 (5.18 against 3.91 ps), where the worst phase's last 20 cycles still lie on the rising tail (design failure notes, Loop bench). Design part: the logic predicts from the two gain counts at N = 8 the control voltage where fdiv would count 20 N and holds vctrl at the nearest code of a 64-step ladder from 34 to 68 % of vdd in the bias cell (port ``pre[5:0]``, saturated at the ladder's ends, readable in the status registers), and the loop is released from there. From the predicted code the release lies -1.8 to +2.8 % off the target at every corner in the model, where the middle preset left up to -17.4 %. After release a follower of vctrl drives the off preset switches' far side. An acquisition whose last 24 cycles still drift at the rule's length is run again one tail longer, at most twice (design failure notes, Acquisition preset and Loop bench).
-     - Loop bench at every corner, clean-clone CI of c3634c0: lock errors 2.81, 5.29 and 1.32 ps at N = 16 and 1.76, 5.18 and 4.38 ps at N = 8 at tt, ss and ff, each run checked for settle and drift. The model's table of worst settles from both presets (``make settle-table``, model). The loop bench at the four crossings from the predicted preset (``make crossings`` at 2917f4e, transistors): every binding row met, lock errors 1.40 to 4.93 ps at N = 16 and 0.20 to 5.35 ps at N = 8, two acquisitions run again one tail longer (290 and 325 ns).
+     - Loop bench at every corner, clean-clone CI of 8f3d1df, from the predicted preset: lock errors 2.13, 5.14 and 2.62 ps at N = 16 and 1.07, 0.88 and 4.42 ps at N = 8 at tt, ss and ff, each run checked for settle and drift, the tt run at N = 16 kept at 290 ns after one longer run (from the middle preset, CI of c3634c0: 2.81, 5.29 and 1.32 ps and 1.76, 5.18 and 4.38 ps). The model's table of worst settles from both presets (``make settle-table``, model). The loop bench at the four crossings from the predicted preset (``make crossings`` at 2917f4e, transistors): every binding row met, lock errors 1.40 to 4.93 ps at N = 16 and 0.20 to 5.35 ps at N = 8, two acquisitions run again one tail longer (290 and 325 ns).
    * - Q3
      - The off switches' make-before-break delay comes from ideal resistors, so it spreads with the passives and the wire, and ``pump_mismatch`` reads 2.008 % at ff with doubled wire loads.
      - misses a row at doubled wire loads
