@@ -52,7 +52,7 @@ Overview
 Corners
 -------
 
-The table gives every row of the specification and of the project at tt, ss and ff, as ``make test`` judged it. Where a row is read at both temperature ends, each corner shows the worse end, named in brackets, and the least margin is taken over corners and ends. The source follows the bench. The bandwidth and phase margin (loop_gain bench) and the random jitter and cold start (model bench) come from the z-domain model with parameters that the same bench measures on transistors at that corner. loop_gain measures only the bands that the search picks at each ratio and their neighbours, with the loop bench's own characterisation. ``model_agreement`` and ``model_agreement_step`` compare the model with the locked run on transistors. The logic rows are the RTL in Icarus and Verilator, and the flow rows the logic's layout from the OpenROAD flow. A stretch row gates nothing, and a row listed in ``signoff/pending`` is marked pending with the reason given there.
+The table gives every row of the specification and of the project at tt, ss and ff, as ``make test`` judged it. Where a row is read at both temperature ends, each corner shows the worse end, named in brackets, and the least margin is taken over corners and ends. The source follows the bench. The bandwidth and phase margin (loop_gain bench) and the random jitter and cold start (model bench) come from the z-domain model with parameters that the same bench measures on transistors at that corner. The bandwidth is the crossover of the sampled open loop, where its gain falls through 1, and the phase margin is read there. loop_gain measures only the bands that the search picks at each ratio and their neighbours, with the loop bench's own characterisation. ``model_agreement`` and ``model_agreement_step`` compare the model with the locked run on transistors. The logic rows are the RTL in Icarus and Verilator, and the flow rows the logic's layout from the OpenROAD flow. A stretch row gates nothing, and a row listed in ``signoff/pending`` is marked pending with the reason given there.
 
 .. include:: generated/corners.rst
 

@@ -268,3 +268,21 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
      - blocks the planned mode
      - Belongs to the modes beyond the specification, after the work on supply paths.
      - not built
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - The bandwidth rows did not say which bandwidth they give. The closed loop's -3 dB point lies 1.45 times above the crossover (tt, model).
+     - misread figure
+     - The datasheet and README name the open-loop crossover.
+     - Datasheet, Corners.

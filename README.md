@@ -31,7 +31,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f
 | Supply-induced TIE at clk_buf (`supply_jitter`; stretch 4 ps, missed at ss) | vco, transistors | 8 ps | 2.96 ps | 4.62 ps | 2.39 ps |
 | Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 4.57 ps | 4.51 ps | 3.39 ps |
 | Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -129.0, -123.6 dBc | -96.1, -113.9 dBc | -116.6, -94.5 dBc |
-| Bandwidth after trim, least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.6 to 17.3 MHz | 15.7 to 17.3 MHz | 17.7 to 19.4 MHz |
+| Bandwidth after trim (open-loop crossover), least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.6 to 17.3 MHz | 15.7 to 17.3 MHz | 17.7 to 19.4 MHz |
 | Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 66.0 deg | 65.5 deg | 60.7 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 4.42 ps |  |  |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.08 us | 2.08 us | 2.08 us |
