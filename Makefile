@@ -8,7 +8,7 @@ CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-BENCHES := loop pump pump_offsets vco model loop_gain logic
+BENCHES := loop pump pump_offsets vco model loop_gain loop_gain_ends logic
 CORNER ?= tt
 
 .PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table hot-from-cold datasheet flow logic-layout clean $(BENCHES)

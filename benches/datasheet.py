@@ -163,7 +163,7 @@ def write(path, note, blocks):
 
 # corners
 
-SOURCES = {"model": "model", "loop_gain": "model", "logic": "RTL", "flow": "layout"}
+SOURCES = {"model": "model", "loop_gain": "model", "loop_gain_ends": "model", "logic": "RTL", "flow": "layout"}
 BOTH = ("model_agreement", "model_agreement_step")
 MARGIN_UNITS = {"dBc": "dB"}
 

@@ -33,8 +33,8 @@ def choose(setup, ratios, neighbours=False):
     logic's rules give them.
 
     With neighbours, each ratio's entry also lists the bands next to it that a small drift would hand
-    the search to (gyrel.loop.covered_bands), each with its own code, and keeps the counts of every
-    band. The ring is read on the model bench's oscillator deck (bias, regulator, ring and its loads),
+    the search to (gyrel.loop.covered_bands), each with its own code. Each ratio's entry keeps the
+    counts of every band and the reads at the middle preset that gave them. The ring is read on the model bench's oscillator deck (bias, regulator, ring and its loads),
     with vctrl held and rising only, as the logic measures it.
     """
     low, middle, high = blocks.presets(setup)
@@ -63,7 +63,7 @@ def choose(setup, ratios, neighbours=False):
                             "dcount": count_high - count_low, "curve": curve,
                             "preset": rules.predicted_preset(count_low, count_high, ratio)})
         picked = entries[0]
-        plan[ratio] = picked | {"neighbours": entries[1:], "counts": counts[ratio]}
+        plan[ratio] = picked | {"neighbours": entries[1:], "counts": counts[ratio], "middle_reads": found}
         tag = f"n{ratio}_"
         figures |= {f"{tag}band": picked["band"], f"{tag}dcount": picked["dcount"], f"{tag}icp_code": picked["code"],
                     f"{tag}preset_code": picked["preset"],

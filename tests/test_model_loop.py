@@ -97,3 +97,48 @@ def test_bandwidth_rows_cover_every_ratio():
     assert rows["pm_min_deg"] > 55
     assert len(lines) == sum(len(r) for r in rows["per_ratio"].values())
     assert all(" = " not in line for line in lines)
+
+
+def test_held_rows_at_the_trimmed_code_match_the_trim():
+    p = CornerParameters.load(CASES / "parameters_tt.json")
+    trimmed = loop.bandwidth_rows(p, log=None)
+    picks = {ratio: [(row["band"], row["code"]) for row in rows] for ratio, rows in trimmed["per_ratio"].items()}
+    held = loop.held_rows(p, picks, log=None)
+    assert held["bw_min_mhz"] == pytest.approx(trimmed["bw_min_mhz"], rel=1e-9)
+    assert held["bw_max_mhz"] == pytest.approx(trimmed["bw_max_mhz"], rel=1e-9)
+    assert held["pm_min_deg"] == pytest.approx(trimmed["pm_min_deg"], rel=1e-9)
+
+
+def test_held_rows_follow_the_held_code_of_a_textbook_loop():
+    p = textbook()
+    lines = []
+    held = loop.held_rows(p, {16: [(5, 32)], 8: [(1, 64)]}, log=lines.append, label="hot, calibrated cold")
+    for ratio, band, code in ((16, 5, 32), (8, 1, 64)):
+        fc_hand, pm_hand = hand_crossover(p, p.pump_current(code), 10e9, ratio)
+        row = held["per_ratio"][ratio][0]
+        assert row["fc_hz"] == pytest.approx(fc_hand, rel=0.05) and row["code"] == code
+    # N = 8 with code 64 has four times the gain of N = 16 with code 32
+    high = held["per_ratio"][8][0]["fc_hz"]
+    low = held["per_ratio"][16][0]["fc_hz"]
+    assert high / low == pytest.approx(hand_crossover(p, p.pump_current(64), 10e9, 8)[0]
+                                       / hand_crossover(p, p.pump_current(32), 10e9, 16)[0], rel=0.05)
+    assert high / low > 2.5
+    assert held["bw_max_mhz"] == pytest.approx(high / 1e6) and held["bw_min_mhz"] == pytest.approx(low / 1e6)
+    assert all("hot, calibrated cold" in line and "code" in line for line in lines)
+
+    # with the codes the other way round the most comes from N = 16
+    swapped = loop.held_rows(p, {16: [(5, 127)], 8: [(1, 16)]}, log=None)
+    assert swapped["bw_max_mhz"] == pytest.approx(swapped["per_ratio"][16][0]["fc_hz"] / 1e6)
+    assert swapped["bw_min_mhz"] == pytest.approx(swapped["per_ratio"][8][0]["fc_hz"] / 1e6)
+    assert swapped["bw_max_mhz"] > 2 * swapped["bw_min_mhz"]
+
+
+def test_held_rows_leave_out_a_neighbour_that_cannot_lock_but_not_the_pick():
+    p = textbook()
+    # band 0 spans 1 to 6 GHz, so it never reaches 6.4 GHz at N = 16
+    held = loop.held_rows(p, {16: [(5, 64), (0, 64)]}, log=None)
+    assert [row["band"] for row in held["per_ratio"][16]] == [5]
+    with pytest.raises(ValueError):
+        loop.held_rows(p, {16: [(0, 64), (5, 64)]}, log=None)
+    with pytest.raises(ValueError):
+        loop.held_rows(p, {}, log=None)

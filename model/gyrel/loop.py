@@ -114,12 +114,16 @@ def trim_in_band(parameters, band, ratio):
     return high - low, rules.trim_code(high - low, ratio, p.trim_constant)
 
 
+def loop_at_code(parameters, band, ratio, code, method="impulse"):
+    """The loop in a band with a given pump code: lock point, gain there, crossover and margin."""
+    vctrl, kvco = lock_point(parameters, band, ratio)
+    fc, pm = crossover(_open_loop(parameters, band, ratio, parameters.pump_current(code), kvco, method))
+    return dict(band=band, code=code, vctrl=vctrl, kvco=kvco, fc_hz=fc, pm_deg=pm)
+
+
 def loop_in_band(parameters, band, ratio, method="impulse"):
     dcount, code = trim_in_band(parameters, band, ratio)
-    vctrl, kvco = lock_point(parameters, band, ratio)
-    loop = _open_loop(parameters, band, ratio, parameters.pump_current(code), kvco, method)
-    fc, pm = crossover(loop)
-    return dict(band=band, dcount=dcount, code=code, vctrl=vctrl, kvco=kvco, fc_hz=fc, pm_deg=pm)
+    return loop_at_code(parameters, band, ratio, code, method) | {"dcount": dcount}
 
 
 def trimmed(parameters, ratio, method="impulse"):
@@ -150,28 +154,61 @@ def bandwidth_rows(parameters, method="impulse", log=print, counts=None):
     it picks. Without it they come from every band's curve."""
     if counts is None:
         counts = {ratio: band_counts(parameters, ratio) for ratio in RATIOS}
+    candidates = {ratio: [(band, by_band[band]) for band in covered_bands(by_band)]
+                  for ratio, by_band in counts.items()}
+
+    def evaluate(band, ratio, count):
+        return loop_in_band(parameters, band, ratio, method) | {"count": count}
+
+    def describe(row):
+        return f"count {row['count']}, dcount {row['dcount']}, code {row['code']}"
+
+    return _rows(parameters, candidates, evaluate, describe, log, "")
+
+
+def held_rows(parameters, picks, method="impulse", log=print, label=""):
+    """Crossover and margin at every ratio with the band and pump code held where another calibration
+    put them, such as one made at the other temperature end.
+
+    picks {ratio: [(band, code), ...]} lists the band that calibration picked first, then the bands
+    that a small drift would have handed its search, each with its own code."""
+    def evaluate(band, ratio, code):
+        return loop_at_code(parameters, band, ratio, code, method)
+
+    def describe(row):
+        return f"code {row['code']} held"
+
+    return _rows(parameters, picks, evaluate, describe, log, label)
+
+
+def _rows(parameters, candidates, evaluate, describe, log, label):
+    """Each ratio's candidates evaluated, the least and most crossover and the least margin.
+
+    A candidate after the first that cannot reach N fref is no candidate and is left out. The first
+    must reach it."""
+    where = f"corner {parameters.corner}" + (f", {label}" if label else "")
     per_ratio = {}
-    for ratio, by_band in sorted(counts.items()):
+    for ratio, found in sorted(candidates.items()):
         rows = []
-        for band in covered_bands(by_band):
+        for band, value in found:
             try:
-                row = loop_in_band(parameters, band, ratio, method)
+                row = evaluate(band, ratio, value)
             except ValueError as error:
-                # A neighbour that cannot reach N fref is no candidate. The picked band must.
                 if rows:
-                    log(f"bandwidth, corner {parameters.corner}, N {ratio}: band {band} left out ({error})")
+                    if log:
+                        log(f"bandwidth, {where}, N {ratio}: band {band} left out ({error})")
                     continue
                 raise
-            row["count"] = by_band[band]
             rows.append(row)
         per_ratio[ratio] = rows
         if log:
             for row in rows:
-                log(f"bandwidth, corner {parameters.corner}, N {ratio}: band {row['band']} "
-                    f"(count {row['count']}, dcount {row['dcount']}, code {row['code']}, "
+                log(f"bandwidth, {where}, N {ratio}: band {row['band']} ({describe(row)}, "
                     f"vctrl {row['vctrl'] * 1e3:.1f} mV, Kvco {row['kvco'] / 1e9:.1f} GHz/V) "
                     f"fc {row['fc_hz'] / 1e6:.2f} MHz, margin {row['pm_deg']:.1f} deg")
     every = [row for rows in per_ratio.values() for row in rows]
+    if not every:
+        raise ValueError(f"bandwidth, {where}: no ratio to judge")
     return dict(bw_min_mhz=min(row["fc_hz"] for row in every) / 1e6,
                 bw_max_mhz=max(row["fc_hz"] for row in every) / 1e6,
                 pm_min_deg=min(row["pm_deg"] for row in every),
