@@ -281,6 +281,11 @@ Later findings
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The pump trim is held while locked. Calibrated at -40 C, run at 125 C, the loop crosses at 8.9 MHz, the other way 33.1 MHz.
+     - misses 12 to 20 MHz
+     - Not built: PTAT pump and trim span.
+     - loop_gain_ends, pending.
    * - T2
      - The bandwidth rows did not say which bandwidth they give. The closed loop's -3 dB point lies 1.45 times above the crossover (tt, model).
      - misread figure

@@ -467,6 +467,22 @@ Loop gain bench
 Trim codes one step above the model bench's at tt (open)
    The loop gain bench reads a bandwidth of 16.21 to 17.44 MHz and a least margin of 65.65 deg at tt, where the model bench reads 16.01 to 16.89 MHz and 65.7 deg (loop gain bench at ab59e49 and model bench at 7b6ff95, ``signoff sim``, tt, schematic). Both run the same sampled loop over the same bands, but the loop gain bench takes its gain counts from the loop bench's characterisation. It reads every band at the middle preset, then the picked bands and their neighbours at the low preset and, after one ramp, at the high preset, while the model bench reads every band at five levels in 80 mV steps. Its low-preset reads come out 0.1 to 0.8 % above the model bench's and its high-preset reads 0.2 to 0.7 % below, so the gain counts are one to three lower (120 against 121 at N = 8, 150 against 152 in band 2, 240 against 243 in band 6). The code is then one step higher (21 against 20) at N = 8, in band 2 at N = 10 and in band 6 at N = 16. A step is 5 % of the pump current and moves the crossover by about as much, which is why the highest bandwidth reads 17.44 against 16.48 MHz in band 6. The trim run's first point, band 0 at the low preset, is read 3 ns after the start while vreg still falls from its start-up overshoot (339.9 to 338.8 mV over the read, against 337.9 mV in the model bench's read), and the high-preset reads fall by 3.5 mV from band 0 to band 6 as the band is stepped up. The logic counts after a 32-cycle wait, so neither bench reads as settled as the logic does. The loop bench runs its acquisitions with these codes, so the two benches keep one characterisation, and a longer first read would move both.
 
+Loop gain across temperature
+----------------------------
+
+Bandwidth after a trim at the other temperature end (open)
+   The logic counts the ring's gain once, at the temperature where the tile calibrates, sets the pump code from it and then holds band and code while locked. It trims again only after a second loss, a reset or a ratio write. At the lock point the ring's gain is 1.8 to 1.9 times as high at -40 C as at 125 C (N = 16: 40.1 against 22.3 GHz/V in band 6 at tt, 42.0 against 23.5 in band 7 at ss, 37.0 against 19.7 in band 5 at ff), and the pump reference V/R has no temperature term, so the crossover moves by that ratio once the die leaves the calibration temperature. loop_gain judged the bandwidth only with the band and code that the search picks at the temperature it runs at, and the logic bench's drift cases check lock, not bandwidth, so CI did not see it.
+
+   The bench loop_gain_ends now runs loop_gain's characterisation at both ends of each corner and reads each end's picks at the other end. Calibrated at -40 C and run at 125 C the loop crosses over at 9.8 to 10.8 MHz at tt, 8.9 to 10.3 at ss and 10.2 to 11.6 at ff. Calibrated at 125 C and run at -40 C it crosses at 28.7 to 30.7, 26.2 to 28.3 and 31.3 to 33.1 MHz. At ff, 125 C after a cold calibration the crossover comes down towards the filter's zero and the least margin is 51.7 deg. Calibrated and run at the same end it stays within 15.7 to 19.4 MHz with at least 60.8 deg at every corner (loop_gain_ends at 0817619, ``signoff sim``, model from transistor block runs).
+
+   We tried three cures in the sampled model on the parameter sets that this run wrote at both ends of each corner, with the picks it printed, before building any of them:
+
+   #. The trim constant alone. Over both directions the crossover spreads 3.1 to 3.2 times at each corner, against the 1.67 that 12 to 20 MHz allow, so no constant serves.
+   #. A PTAT pump reference, with the pump current scaled by T / 398 K and the trim unchanged. The calibration divides out the ring's gain at the calibration temperature but not the reference's own change, so the bandwidth after trim now follows the calibration temperature. With the trim constant re-centred (372) the loop reads 10.7 to 23.6 MHz, and a calibration at -40 C at ss gives 10.9 MHz with no drift at all. Any temperature term that the gain measurement cannot see shows up at the calibration temperature in the same way.
+   #. The same PTAT current also setting the span of the gain measurement, as a second preset at the low preset plus the PTAT current through a resistor. The count difference then measures the ring's gain times a span that follows the reference, so the code divides the reference's change out at the calibration temperature, and the change after calibration cancels the ring's. The resistor and the reference's spread cancel as they do now. With the span equal to the present 0.16 V at 125 C and K = 291 the model holds 13.8 to 19.2 MHz with at least 57.8 deg at every corner, ratio and direction, and with a reference following T to the power 1.2 (K = 300) 13.5 to 18.6 MHz.
+
+   The third is the design to build. It needs a PTAT core in the bias cell for the pump reference and the span preset, and a third gain count in the logic. The acquisition preset is predicted from counts at two presets whose voltages the logic knows, and the span preset would no longer be one, so the prediction would take the low preset and a ladder code near 0.43 V, which adds 192 cycles (480 ns) to a cold start of 2.08 us. The benches' reads at the presets, the model's parameters, the logic bench's plant and every corner and crossing would follow. That did not fit in this round, so the three rows stay in ``signoff/pending`` with the bench's figures.
+
 Model bench
 -----------
 

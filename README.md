@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The two rows of the bandwidth at the other temperature end come from `signoff sim` of the loop_gain_ends bench at 0817619, which the CI run did not have. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -33,6 +33,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f
 | Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -129.0, -123.6 dBc | -96.1, -113.9 dBc | -116.6, -94.5 dBc |
 | Bandwidth after trim (open-loop crossover), least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.6 to 17.3 MHz | 15.7 to 17.3 MHz | 17.7 to 19.4 MHz |
 | Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 66.0 deg | 65.5 deg | 60.7 deg |
+| Bandwidth at either temperature end after the trim at the other, least and most (`bandwidth_ends_low`, `bandwidth_ends_high`, own rows, pending) | loop_gain_ends, model from transistor block runs | 12 to 20 MHz | 9.8 to 30.7 MHz | 8.9 to 28.3 MHz | 10.2 to 33.1 MHz |
+| Least phase margin there (`phase_margin_ends`, own row, pending) | loop_gain_ends, model from transistor block runs | 55 deg | 60.1 deg | 63.4 deg | 51.7 deg |
 | Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 4.42 ps |  |  |
 | Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.08 us | 2.08 us | 2.08 us |
 | Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.4 ns | 27.2 ns | 26.1 ns |
@@ -61,6 +63,8 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 | 1c0fa2b (before the benches' change) | 8 | 24:47 | 153.9 (9143.6 s and 90.2 s) | SIGNOFF OPEN |
 
 The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspice: vco 3420 (483 to 631 a run), loop 6125 (tt 2845, ss 1664, ff 1616), model 848, loop_gain 447, pump_offsets 378, pump 219, flow 397 and logic 47, and the faults' reruns 1213, 13094 CPU-s in all; pytest, the netlists and the benches' Python took the rest. The loop at tt ran its N = 16 acquisition twice, 230 and then 290 ns, and took 2845 CPU-s against 1509 at a7f2204, about 22 CPU-minutes more, close to the estimate of 20. Against the budget's 194 CPU-minutes by estimate it took 221: the vco bench took 57 CPU-minutes against 50 and the loop bench 102 against 80, of which the tt rerun is most. The crossings' and the hot run's loop benches (outside CI) show that a rerun comes at about one run in four, so it is part of the price.
+
+The bench loop_gain_ends came after that run. It reads loop_gain's characterisation at both temperature ends of each corner, one run at a time, and took 892, 606 and 980 CPU-s at tt, ss and ff in `signoff sim` at 0817619 (three corners at once on eight cores; 684, 474 and 811 in an earlier run of the same decks). That is about 41 CPU-minutes more for CI, which at 95 % of two cores is about 22 minutes more wall time by estimate. It carries no fault, so nothing reruns it.
 
 A run measured for this table needs the machine to itself. `signoff sim` starts the benches with a clean environment, so every run of the project's benches on the machine takes its ngspice slots from the same pool under /tmp whatever TMPDIR says, and a side run of `make crossings` holds slots that a two-core CI run then waits for.
 
@@ -150,6 +154,7 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 | loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band, pump code and acquisition preset by the logic's own rules. Reads the chosen band at that preset, then runs the whole core from it, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
 | pump | pfd, cp, lf, bias | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
 | pump_offsets | pfd, cp, lf, bias | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
+| loop_gain_ends | every cell | loop_gain's characterisation at -40 and 125 C at the corner's process, supply and passives. Each end's picks and trim codes, then the other end's picks read at this end, with the pump at their codes and the regulator at their lock points, and the model's bandwidth and phase margin at every N with the band and code held from the other end. It also prints the bandwidth after a trim at the same end |
 | vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the regulator's error with each picked band held settled at the ends of its lock span at both ends (the overshoot after each step beside it), the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
 | loop_gain | every cell | Every band at the middle preset as the logic counts it, the gain counts and trim code in the bands that the search picks at N = 8 to 16 and their neighbours, the pump at those codes and the regulator near the lock points, then the model's bandwidth and phase margin after trim at every N. It runs the loop bench's own characterisation code. Short, because the filter's fault reruns it |
 | model | every cell | Block runs at the corner (filter, pump per code, every band's curve, regulator, preset path, PFD), the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model. It prints the model's bandwidth and margin too, which no row reads |
