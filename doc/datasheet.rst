@@ -102,7 +102,7 @@ The logic bench follows the drift in lock around the model. At ff the search and
 
 The lower preset costs no area to speak of (the four preset switches grew by 44 fins in all) and no power in lock, since the preset's legs conduct only while hold is asserted. In lock the loop now sits 20 to 40 mV lower, where the ring's gain is higher. At tt the 6.4 GHz lock moved from band 5 at 0.362 V to band 7 at 0.309 V, where the gain is 35.3 instead of 26.2 GHz/V, which raises the random-jitter estimate from 3.49 to 4.42 ps (model bench at tt) and the locked loop's ripple TIE from 3.73 to 4.51 ps (loop bench at tt), and lowers the core's power from 1.41 to 1.12 mW (``signoff sim`` at ddf0dbd against the CI of c3634c0, design failure notes, Ring). At ss, 125 C the 3.2 GHz pick moved from band 2 at 0.330 V to band 3 at 0.306 V, and the supply-induced TIE there rose from 3.75 to 4.62 ps, which meets the 8 ps limit but misses the 4 ps stretch row. A preset of 0.335 to 0.345 V keeps that pick in band 2, but lies within 2.5 to 12.5 mV of 0.3475 V, where ff, -40 C picks band 3 again and the band drift misses, so 0.3175 V was kept.
 
-The pump code is trimmed at the calibration temperature and then held while the loop is locked, and neither the pump reference nor the trim follows the ring's gain. The bandwidth after trim therefore holds at the calibration temperature and leaves 12 to 20 MHz when the die moves to the other end. The ring's gain at the lock point is 1.8 to 1.9 times as high at -40 C as at 125 C. The loop_gain_ends bench runs loop_gain's characterisation at both ends of each corner and reads the crossover and phase margin at each end with the band and code that the logic picks there and at the other end. The rows ``bandwidth_ends_low``, ``bandwidth_ends_high`` and ``phase_margin_ends`` judge the second case and are pending. The cure that the model finds, a PTAT pump reference that also sets the span of the gain measurement, is described in the design failure notes (Loop gain across temperature).
+The pump code is trimmed at the calibration temperature and then held while the loop is locked, and neither the pump reference nor the trim follows the ring's gain. The bandwidth after trim therefore holds at the calibration temperature and leaves 12 to 20 MHz when the die moves to the other end. The ring's gain at the lock point is 1.6 to 2.0 times as high at -40 C as at 125 C in the bands that the search picks and their neighbours. The loop_gain_ends bench runs loop_gain's characterisation at both ends of each corner and reads the crossover and phase margin at each end with the band and code that the logic picks there and at the other end. The rows ``bandwidth_ends_low``, ``bandwidth_ends_high`` and ``phase_margin_ends`` judge the second case and are pending. The cure that the model finds, a PTAT pump reference that also sets the span of the gain measurement, is described in the design failure notes (Loop gain across temperature).
 
 .. list-table:: Crossover (MHz) and least phase margin (deg) over N = 8 to 16 at each end, by the end where the logic calibrated (loop_gain_ends at 0817619, ``signoff sim``, model from transistor block runs)
    :header-rows: 1

@@ -471,7 +471,7 @@ Loop gain across temperature
 ----------------------------
 
 Bandwidth after a trim at the other temperature end (open)
-   The logic counts the ring's gain once, at the temperature where the tile calibrates, sets the pump code from it and then holds band and code while locked. It trims again only after a second loss, a reset or a ratio write. At the lock point the ring's gain is 1.8 to 1.9 times as high at -40 C as at 125 C (N = 16: 40.1 against 22.3 GHz/V in band 6 at tt, 42.0 against 23.5 in band 7 at ss, 37.0 against 19.7 in band 5 at ff), and the pump reference V/R has no temperature term, so the crossover moves by that ratio once the die leaves the calibration temperature. loop_gain judged the bandwidth only with the band and code that the search picks at the temperature it runs at, and the logic bench's drift cases check lock, not bandwidth, so CI did not see it.
+   The logic counts the ring's gain once, at the temperature where the tile calibrates, sets the pump code from it and then holds band and code while locked. It trims again only after a second loss, a reset or a ratio write. At the lock point the ring's gain is 1.6 to 2.0 times as high at -40 C as at 125 C in the picked bands and their neighbours (N = 16: 40.1 against 22.3 GHz/V in band 6 at tt, 42.0 against 23.5 in band 7 at ss, 37.0 against 19.7 in band 5 at ff), and the pump reference V/R has no temperature term, so the crossover moves by that ratio once the die leaves the calibration temperature. loop_gain judged the bandwidth only with the band and code that the search picks at the temperature it runs at, and the logic bench's drift cases check lock, not bandwidth, so CI did not see it.
 
    The bench loop_gain_ends now runs loop_gain's characterisation at both ends of each corner and reads each end's picks at the other end. Calibrated at -40 C and run at 125 C the loop crosses over at 9.8 to 10.8 MHz at tt, 8.9 to 10.3 at ss and 10.2 to 11.6 at ff. Calibrated at 125 C and run at -40 C it crosses at 28.7 to 30.7, 26.2 to 28.3 and 31.3 to 33.1 MHz. At ff, 125 C after a cold calibration the crossover comes down towards the filter's zero and the least margin is 51.7 deg. Calibrated and run at the same end it stays within 15.7 to 19.4 MHz with at least 60.8 deg at every corner (loop_gain_ends at 0817619, ``signoff sim``, model from transistor block runs).
 
