@@ -34,8 +34,9 @@ def choose(setup, ratios, neighbours=False):
 
     With neighbours, each ratio's entry also lists the bands next to it that a small drift would hand
     the search to (gyrel.loop.covered_bands), each with its own code. Each ratio's entry keeps the
-    counts of every band and the reads at the middle preset that gave them. The ring is read on the model bench's oscillator deck (bias, regulator, ring and its loads),
-    with vctrl held and rising only, as the logic measures it.
+    counts of every band and the reads at the middle preset that gave them. The ring is read on the
+    model bench's oscillator deck (bias, regulator, ring and its loads), with vctrl held and rising
+    only, as the logic measures it.
     """
     low, middle, high = blocks.presets(setup)
     found = blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "bands", [(band, middle) for band in range(8)]))

@@ -79,7 +79,7 @@ def main():
             for name in ("bands", "trim"):
                 check_temperature(end, name, None)
 
-        # each end's picks, for the model's studies of the drift
+        # each end's picks beside its parameter set
         (setup["folder"] / "picks.json").write_text(json.dumps(
             {END_NAMES[temperature]: {ratio: found for ratio, found in picks(plan).items()}
              for temperature, plan in plans.items()}, indent=1) + "\n")
