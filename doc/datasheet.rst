@@ -3,7 +3,7 @@ Gyrel datasheet
 
 Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GHz in 800 MHz steps from a 400 MHz reference, on ASAP7 at 0.70 V (0.665 to 0.735 V) from -40 to 125 C. The ring runs from its own regulator, whose output follows the loop filter with a gain of 1.25, so ripple on the shared rail reaches the ring through the regulator's rejection. Every figure below names the run that made it and whether it comes from transistors (the schematic netlists in ngspice), the z-domain model, the RTL or the logic's layout. Nothing analog is drawn yet, so no figure comes from extraction.
 
-The tables in ``doc/generated`` except the margins are written by ``make datasheet`` from one whole sign-off run (``make test``, which leaves ``build/signoff/gyrel``), and the first line of each names that run's commit and date. ``make datasheet RUNS=folder COMMIT=abc1234 DATE=2026-12-24`` reads another run folder. A figure that the run did not print reads "missing" in its table, and the script then lists it and exits with an error. The clean-clone run of a7f2204 lost the loop bench at ff, and with it every loop row from sign-off's own table, so the corners table still comes from the run of c3634c0, and the other tables from a7f2204 with the loop bench at ff from ``signoff sim`` at a263b3f, as their first lines say.
+The tables in ``doc/generated`` except the margins are written by ``make datasheet`` from one whole sign-off run (``make test``, which leaves ``build/signoff/gyrel``), and the first line of each names that run's commit and date. ``make datasheet RUNS=folder COMMIT=abc1234 DATE=2026-12-24`` reads another run folder. A figure that the run did not print reads "missing" in its table, and the script then lists it and exits with an error.
 
 Overview
 --------

@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The two rows of the bandwidth at the other temperature end come from `signoff sim` of the loop_gain_ends bench at 0817619, which the CI run did not have. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The clean-clone CI of 6db6ef2 on eight cores (2026-12-25, SIGNOFF OPEN) gave every one of these figures again and added the two rows of the bandwidth at the other temperature end, which are pending. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -55,6 +55,8 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 6db6ef2 (the loop gain at the temperature ends) | 8 | 1:52:42 | 493.5 (29408.9 s and 198.8 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults; the three open rows are the bandwidth at the other temperature end, on the pending list; every figure of the run of 8f3d1df came out again, at about 2.2 times its CPU (see below) |
+| 0b6f4e7 (the same benches) | 2 (`taskset -c 0,1`) | stopped by hand at 54:20 | not read | The vco bench alone had taken 2308 CPU-s at tt and 2508 at ss, against 3420 for all six of its runs at 8f3d1df, so the whole run would have needed about four hours on that day's machine |
 | 8f3d1df (the acquisition from the predicted lock point, the longer rerun) | 2 (`taskset -c 0,1`) | 1:56:34 | 221.0 (13146.5 s and 113.1 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; nothing else ran on the machine but a few seconds of Python on other cores (tables and a plot) |
 | 1267ffd (every acquisition at least 230 ns) | 8 | 37:23 | 198.7 (11814.8 s and 106.7 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; not measured on two cores |
 | a7f2204 (the lock across temperature) | 2 (`taskset -c 0,1`) | 1:37:38 | 186.3 (11078.4 s and 99.3 s) | SIGNOFF FAIL: the loop bench at ff stopped on an acquisition 160 ns long whose tail still drifted, so its CPU holds that bench's short runs only; the fault reruns all passed |
@@ -64,7 +66,7 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspice: vco 3420 (483 to 631 a run), loop 6125 (tt 2845, ss 1664, ff 1616), model 848, loop_gain 447, pump_offsets 378, pump 219, flow 397 and logic 47, and the faults' reruns 1213, 13094 CPU-s in all; pytest, the netlists and the benches' Python took the rest. The loop at tt ran its N = 16 acquisition twice, 230 and then 290 ns, and took 2845 CPU-s against 1509 at a7f2204, about 22 CPU-minutes more, close to the estimate of 20. Against the budget's 194 CPU-minutes by estimate it took 221: the vco bench took 57 CPU-minutes against 50 and the loop bench 102 against 80, of which the tt rerun is most. The crossings' and the hot run's loop benches (outside CI) show that a rerun comes at about one run in four, so it is part of the price.
 
-The bench loop_gain_ends came after that run. It reads loop_gain's characterisation at both temperature ends of each corner, one run at a time, and took 892, 606 and 980 CPU-s at tt, ss and ff in `signoff sim` at 0817619 (three corners at once on eight cores; 684, 474 and 811 in an earlier run of the same decks). That is about 41 CPU-minutes more for CI, which at 95 % of two cores is about 22 minutes more wall time by estimate. It carries no fault, so nothing reruns it.
+The bench loop_gain_ends came after that run. It reads loop_gain's characterisation at both temperature ends of each corner, one run at a time, and took 892, 606 and 980 CPU-s at tt, ss and ff in `signoff sim` at 0817619 (three corners at once on eight cores; 684, 474 and 811 in an earlier run of the same decks), about 41 CPU-minutes, which at 95 % of two cores is about 22 minutes more wall time by estimate. It carries no fault, so nothing reruns it. In the clean-clone CI of 6db6ef2 it took 882, 619 and 926 CPU-s, 8 % of that run's CPU. That run's machine ran every bench at 1.6 to 2.4 times the CPU of the run of 8f3d1df, with the same figures: vco 6208 CPU-s against 3420, loop 13141 against 6125 (tt 5713 with its longer rerun, ss 3645, ff 3783), model 1746, loop_gain 950, pump_offsets 599, pump 362, flow 956 and logic 107, and the faults' reruns 1019 s of wall time. On eight cores the loop bench at tt set the wall time: it started 14 minutes in, behind the vco bench, and its two N = 16 runs took 36 and 39 minutes.
 
 A run measured for this table needs the machine to itself. `signoff sim` starts the benches with a clean environment, so every run of the project's benches on the machine takes its ngspice slots from the same pool under /tmp whatever TMPDIR says, and a side run of `make crossings` holds slots that a two-core CI run then waits for.
 
