@@ -272,6 +272,8 @@ The specification as repaired was reviewed in turn (Q1 to Q6), with CI run on tw
 Later findings
 --------------
 
+Two faults were found in the built design after the review of the repaired specification (T1, T2).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 12 30 20

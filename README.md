@@ -11,7 +11,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The clean-clone CI of 6db6ef2 on eight cores (2026-12-25, SIGNOFF OPEN) gave every one of these figures again and added the two rows of the bandwidth at the other temperature end, which are pending. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The clean-clone CI of 6db6ef2 on eight cores (2026-12-25, SIGNOFF OPEN) gave every one of these figures again and added the three rows at the other temperature end (`bandwidth_ends_low`, `bandwidth_ends_high`, `phase_margin_ends`), which are pending. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
