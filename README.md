@@ -131,7 +131,7 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 | Command | What it does |
 |---|---|
 | `make netlists` | Writes the SPICE netlist of each leaf cell from its xschem schematic into `build/netlist/` |
-| `make loop`, `make pump`, `make pump_offsets`, `make vco`, `make loop_gain`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
+| `make loop`, `make pump`, `make pump_offsets`, `make vco`, `make loop_gain`, `make loop_gain_ends`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
 | `make lock` | Runs the loop bench at tt, showing each run and its simulated time so far on stderr, and writes the acquisition from the preset to `doc/plots/lock_tt.png` |
 | `make tuning` | Runs the vco bench at tt and draws every band's tuning curve at both temperature ends into `doc/plots/tuning_tt.png` |
 | `make noise` | Runs the model bench at tt and draws the phase noise by source into `doc/plots/phase_noise_tt.png` |
