@@ -10,19 +10,17 @@ import model_blocks as blocks
 import model_measure as measure
 from bench import TEMPERATURE_ENDS, SimulationFailed, corner, print_figures
 from gyrel import loop, rawfile
+from loop import calibration_setup
 from vco import check_temperature
 
 END_NAMES = {TEMPERATURE_ENDS[0]: "cold", TEMPERATURE_ENDS[1]: "hot"}
 
 
 def end_setup(setup, temperature):
-    """This corner's setup with every deck at one temperature end, in a folder of its own. A deck's last
-    .temp is the one ngspice keeps, so the corner's header is included and then overridden."""
+    """This corner's setup with every deck at one temperature end, in a folder and CPU record of its own."""
     folder = setup["folder"] / END_NAMES[temperature]
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header_end.spice"
-    header.write_text(f'.include "{setup["header"]}"\n.temp {temperature:g}\n')
-    return setup | {"header": header, "temp": temperature, "folder": folder, "cpu_s": {}}
+    return calibration_setup(setup | {"folder": folder, "cpu_s": {}}, temperature)
 
 
 def entries(plan):
