@@ -481,7 +481,16 @@ Bandwidth after a trim at the other temperature end (open)
    #. A PTAT pump reference, with the pump current scaled by T / 398 K and the trim unchanged. The calibration divides out the ring's gain at the calibration temperature but not the reference's own change, so the bandwidth after trim now follows the calibration temperature. With the trim constant re-centred (372) the loop reads 10.7 to 23.6 MHz, and a calibration at -40 C at ss gives 10.9 MHz with no drift at all. Any temperature term that the gain measurement cannot see shows up at the calibration temperature in the same way.
    #. The same PTAT current also setting the span of the gain measurement, as a second preset at the low preset plus the PTAT current through a resistor. The count difference then measures the ring's gain times a span that follows the reference, so the code divides the reference's change out at the calibration temperature, and the change after calibration cancels the ring's. The resistor and the reference's spread cancel as they do now. With the span equal to the present 0.16 V at 125 C and K = 291 the model holds 13.8 to 19.2 MHz with at least 57.8 deg at every corner, ratio and direction, and with a reference following T to the power 1.2 (K = 300) 13.5 to 18.6 MHz.
 
-   The third is the design to build. It needs a PTAT core in the bias cell for the pump reference and the span preset, and a third gain count in the logic. The acquisition preset is predicted from counts at two presets whose voltages the logic knows, and the span preset would no longer be one, so the prediction would take the low preset and a ladder code near 0.43 V, which adds 192 cycles (480 ns) to a cold start of 2.08 us. The benches' reads at the presets, the model's parameters, the logic bench's plant and every corner and crossing would follow. That did not fit in this round, so the three rows stay in ``signoff/pending`` with the bench's figures.
+   The third is the design to build. It needs a PTAT core in the bias cell for the pump reference and the span preset, and a third gain count in the logic. The acquisition preset is predicted from counts at two presets whose voltages the logic knows, and the span preset would no longer be one, so the prediction would take the low preset and a ladder code near 0.43 V (code 51 lies at 61.5 % of vdd, against the high preset's 61.4 %), which adds 192 cycles (480 ns) to a cold start of 2.08 us. The benches' reads at the presets, the model's parameters, the logic bench's plant and every corner and crossing would follow.
+
+   As a fourth attempt we built the bias cell's part on transistors, in block decks of the bias cell with the loop filter and a copy of the pump's input device, at tt, ss and ff and at -40, 25 and 125 C. The decks were made from the cell's netlist at 348559a and run by hand in ngspice, and they are not in the repository. The core is a delta-VGS cell (nfets of 1 and 8 fins at l = 60 nm, 34.9 kOhm at the larger one's source, a pfet mirror of 5 fins) with a copy of the cell's amplifier holding the two nfets' drains equal, which removes the supply term, 0.4 pF on the mirror's gate and a start-up kick. It feeds ibias_cp alone. A mirror of 155 fins injects its current into vpre through a copy of the low divider with four times the resistance (about 1.44 kOhm), selected by presel 2, so the high preset becomes the low preset plus a PTAT span. The low divider itself has a Thevenin resistance of about 350 Ohm, which would have needed 460 uA. Nominally the cell does what the model asked:
+
+   * ibias_cp follows 5 uA T / 398 K within 1 % at tt, and its ratio between -40 and 125 C is 0.588, 0.589 and 0.585 at tt, ss and ff against 0.586 for T. Its level follows 1 / res_scale as the V/R reference's does.
+   * The span is 0.095 V at -40 C and 0.160 V at 125 C at tt, within 1 % of 0.16 V T / 398 K, and 2.7 to 4.4 % higher at ss. The ratio of pump reference to span moves by at most 0.9 % between the ends.
+   * Over 0.665 to 0.735 V at tt, 25 C ibias_cp moves by -1.2 %/V, against +152 %/V for the V/R reference. It starts within 15 ns of en at every corner and end.
+   * With these figures in place of the ideal law, the sampled model on the parameter sets and picks of loop_gain_ends at 0817619 holds 13.9 to 17.3 MHz at tt, 13.5 to 17.5 at ss and 14.0 to 19.1 at ff at K = 290, with at least 57.9 deg, at every ratio and in both directions.
+
+   The attempt fails on mismatch. With a random threshold offset on the core's six devices (an assumed sigma of 18 mV / sqrt(nfin) at l = 60 nm and 24 mV / sqrt(nfin) at 40 and 20 nm, since the kit has no mismatch models, 20 fixed seeds at tt), the current's ratio between -40 and 125 C spreads to 0.50 to 1.15 with a sigma of 0.16. Five of the 20 seeds leave the core's amplifier out of regulation or the start-up partly on, and the other 15 still give a sigma of 0.075. The pump_offsets bench assumes 5 mV on every device. Single offsets of 5 mV move the ratio by 0.07 (the mirror's output device), 0.035 (its input), 0.023 (each nfet) and 0.036 (the pump reference's own mirror), about 0.09 in root sum square by estimate. The span follows the same current, so the ratio of reference to span stays within 0.95 to 1.02 and the trim at the calibration temperature holds. After calibration, though, the reference's own change between the ends is what cancels the ring's, and that change spreads as far as the ratio does. The delta-VGS is only about 55 mV at 25 C, and the temperature law is set by the current density chosen for the small nfet, so a few millivolts of offset in the nfet pair or the pfet mirror are a large share of it, and they do not scale with temperature. A longer injecting mirror (l = 120 nm) and two cascodes were tried for the span's 3 % at ss and did not improve the ratio. Next would be a core with a larger ratio and far larger devices, a start-up that releases fully, and a mismatch run at every corner before the cell goes into the product. The cell is not in the product, and the three rows stay in ``signoff/pending`` with the bench's figures.
 
 Model bench
 -----------
