@@ -490,7 +490,15 @@ Bandwidth after a trim at the other temperature end (open)
    * Over 0.665 to 0.735 V at tt, 25 C ibias_cp moves by -1.2 %/V, against +152 %/V for the V/R reference. It starts within 15 ns of en at every corner and end.
    * With these figures in place of the ideal law, the sampled model on the parameter sets and picks of loop_gain_ends at 0817619 holds 13.9 to 17.3 MHz at tt, 13.5 to 17.5 at ss and 14.0 to 19.1 at ff at K = 290, with at least 57.9 deg, at every ratio and in both directions.
 
-   The attempt fails on mismatch. With a random threshold offset on the core's six devices (an assumed sigma of 18 mV / sqrt(nfin) at l = 60 nm and 24 mV / sqrt(nfin) at 40 and 20 nm, since the kit has no mismatch models, 20 fixed seeds at tt), the current's ratio between -40 and 125 C spreads to 0.50 to 1.15 with a sigma of 0.16. Five of the 20 seeds leave the core's amplifier out of regulation or the start-up partly on, and the other 15 still give a sigma of 0.075. The pump_offsets bench assumes 5 mV on every device. Single offsets of 5 mV move the ratio by 0.07 (the mirror's output device), 0.035 (its input), 0.023 (each nfet) and 0.036 (the pump reference's own mirror), about 0.09 in root sum square by estimate. The span follows the same current, so the ratio of reference to span stays within 0.95 to 1.02 and the trim at the calibration temperature holds. After calibration, though, the reference's own change between the ends is what cancels the ring's, and that change spreads as far as the ratio does. The delta-VGS is only about 55 mV at 25 C, and the temperature law is set by the current density chosen for the small nfet, so a few millivolts of offset in the nfet pair or the pfet mirror are a large share of it, and they do not scale with temperature. A longer injecting mirror (l = 120 nm) and two cascodes were tried for the span's 3 % at ss and did not improve the ratio. Next would be a core with a larger ratio and far larger devices, a start-up that releases fully, and a mismatch run at every corner before the cell goes into the product. The cell is not in the product, and the three rows stay in ``signoff/pending`` with the bench's figures.
+   The attempt fails on mismatch. With a random threshold offset on the core's six devices (an assumed sigma of 18 mV / sqrt(nfin) at l = 60 nm and 24 mV / sqrt(nfin) at 40 and 20 nm, since the kit has no mismatch models, 20 fixed seeds at tt), the current's ratio between -40 and 125 C spreads to 0.50 to 1.15 with a sigma of 0.16. Five of the 20 seeds leave the core's amplifier out of regulation or the start-up partly on, and the other 15 still give a sigma of 0.075. The pump_offsets bench assumes 5 mV on every device. Single offsets of 5 mV move the ratio by 0.07 (the mirror's output device), 0.035 (its input), 0.023 (each nfet) and 0.036 (the pump reference's own mirror), about 0.09 in root sum square by estimate. The span follows the same current, so the ratio of reference to span stays within 0.95 to 1.02 and the trim at the calibration temperature holds. After calibration, though, the reference's own change between the ends is what cancels the ring's, and that change spreads as far as the ratio does. The delta-VGS is only about 55 mV at 25 C, and the temperature law is set by the current density chosen for the small nfet, so a few millivolts of offset in the nfet pair or the pfet mirror are a large share of it, and they do not scale with temperature. A longer injecting mirror (l = 120 nm) and two cascodes were tried for the span's 3 % at ss and did not improve the ratio. The cell was not put into the product.
+
+   The fifth attempt is a second core for the same cell, in the same kind of block decks (run by hand, not in the repository). It drops the amplifier and runs both nfets in weak inversion, so that the law comes from the thermal voltage and not from a balance against the resistor. The nfets are rvt at l = 240 nm with 48 and 768 fins and twice the current in the small one (a ratio of 32), with 52.2 kOhm at the larger one's source, so the delta-VGS is 76 mV at -40 C and 130 mV at 125 C. The pfets are lvt at l = 120 nm (64 fins for the diode, 128 for its copy and for the pump reference's output) with source resistors that drop 0.1 V at 125 C, which shrinks the share of a threshold offset, and a 20 kOhm drain resistor matches the output's drain voltage to the diode's. The start-up compares a copy of the small nfet against 1 MOhm and drives its kick through two inverters, so it switches fully off once the core runs. The span comes from a separate chain that runs only at presel 2. Its results:
+
+   * Between -40 and 125 C the pump reference changes by 0.582 to 0.583 at tt, ss and ff (0.586 for T), and the span by 0.568 to 0.570. It reaches 2 % of its level within 17 to 23 ns of en, and its supply term is +19 %/V at tt, 25 C.
+   * Under the same mismatch (offsets on all 21 devices of the core, the start-up and both mirrors, seeds 1 to 20) every seed holds regulation at tt, ss and ff. The reference's ratio between the ends has a sigma of 0.012 to 0.013 (0.560 to 0.611), the span's 0.021 to 0.023.
+   * With its nominal figures the sampled model on the same parameter sets and picks holds 13.6 to 18.3 MHz at K = 280 and at least 57.4 deg, at every corner, ratio and direction. With both ratios moved by three sigma together (the reference's by 6.3 % and the span's by 11 %, in all four combinations of sign) it holds 12.1 to 19.3 MHz and 55.8 deg.
+
+   So the bias cell's part of the design works in block decks with mismatch. A core of about 2.5 times the fins brings the sigma to 0.008 but starts in 36 to 42 ns. The span's 3 % shortfall against the reference comes mostly from the offset slope of the copy divider, and the core's lengths of 240 and 480 nm lie far from the 20 nm that the models were fitted near. The cell is not in the product, because the logic's third gain count, the presets' reads in the benches, the model's parameters, the logic bench's plant, a trim constant of about 280 and the reruns at every corner and crossing are not built, and the three rows stay in ``signoff/pending`` with the bench's figures.
 
 Model bench
 -----------
