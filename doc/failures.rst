@@ -2047,3 +2047,6 @@ CI on two cores over 75 minutes
    A sixth round tried the solver's tolerances and the flow. With vntol, reltol and abstol each loosened in turn on the N = 16 core deck at tt over its first 12 ns, ngspice's iterations fell from 14665 to 14256, 14083 and 13947, but each run still took about 46 CPU-s, since the time step stays at its 3.125 ps limit and every point still loads every BSIM-CMG device. The flow with its routing held to M5 took 360 CPU-s against 355 to 386 over M7 (``signoff sim`` flow), and with M4 its floorplan failed. Neither was kept. The acquisition from the predicted preset releases every run near its lock point, which shortens the ss acquisitions that set the bench's length (Loop bench, "Acquisition preset").
 
    The clean-clone run of 8f3d1df on two cores, with the acquisition from the predicted preset and the longer rerun of an unsettled tail, took 1:56:34 and 221.0 CPU-minutes (13146.5 s user and 113.1 s system) and ended SIGNOFF PASS. The ss acquisitions did shorten (265 and 290 ns kept, the loop bench at ss 1664 CPU-s against 1820 at a7f2204), but at tt the N = 16 acquisition ran twice, 230 and 290 ns, and the loop bench there took 2845 CPU-s against 1509, and the vco bench took 3420 CPU-s against 3024. The budget stays pending.
+
+Flow stopped at its time-out
+   In the clean-clone run of 98e2203 on eight cores the flow bench started 32 minutes in, beside the loop bench's acquisitions, the model and loop_gain_ends benches at every corner and two block runs of ngspice outside CI, so ten runs shared eight cores. It was stopped at its 20 minutes while writing its final reports, and ``flow_setup``, ``flow_hold`` and ``flow_route`` gave no value. The flow runs on one core, and the same flow took 1008 s of wall time and 881 CPU-s in the next run (f1786cc), with nothing outside CI running beside it. Its time-out only guards against a hung flow, so it is now 45 minutes. No figure or limit moved.
