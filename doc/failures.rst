@@ -498,7 +498,7 @@ Bandwidth after a trim at the other temperature end (open)
    * Under the same mismatch (offsets on all 21 devices of the core, the start-up and both mirrors, seeds 1 to 20) every seed holds regulation at tt, ss and ff. The reference's ratio between the ends has a sigma of 0.012 to 0.013 (0.560 to 0.611), the span's 0.021 to 0.023.
    * With its nominal figures the sampled model on the same parameter sets and picks holds 13.6 to 18.3 MHz at K = 280 and at least 57.4 deg, at every corner, ratio and direction. With both ratios moved by three sigma together (the reference's by 6.3 % and the span's by 11 %, in all four combinations of sign) it holds 12.1 to 19.3 MHz and 55.8 deg.
 
-   So the bias cell's part of the design works in block decks with mismatch. A core of about 2.5 times the fins brings the sigma to 0.008 but starts in 36 to 42 ns. The span's 3 % shortfall against the reference comes mostly from the offset slope of the copy divider, and the core's lengths of 240 and 480 nm lie far from the 20 nm that the models were fitted near. The cell is not in the product, because the logic's third gain count, the presets' reads in the benches, the model's parameters, the logic bench's plant, a trim constant of about 280 and the reruns at every corner and crossing are not built, and the three rows stay in ``signoff/pending`` with the bench's figures.
+   So the bias cell's part of the design works in block decks with mismatch. A core of about 2.5 times the fins brings the sigma to 0.008 but starts in 36 to 42 ns. The span's 3 % shortfall against the reference comes mostly from the offset slope of the copy divider, and the core's lengths of 240 and 480 nm lie far from the 20 nm of the cell's logic devices, so they want a check against the kit's own length range before layout. The cell is not in the product, because the logic's third gain count, the presets' reads in the benches, the model's parameters, the logic bench's plant, a trim constant of about 280 and the reruns at every corner and crossing are not built, and the three rows stay in ``signoff/pending`` with the bench's figures.
 
 Model bench
 -----------
@@ -2049,4 +2049,4 @@ CI on two cores over 75 minutes
    The clean-clone run of 8f3d1df on two cores, with the acquisition from the predicted preset and the longer rerun of an unsettled tail, took 1:56:34 and 221.0 CPU-minutes (13146.5 s user and 113.1 s system) and ended SIGNOFF PASS. The ss acquisitions did shorten (265 and 290 ns kept, the loop bench at ss 1664 CPU-s against 1820 at a7f2204), but at tt the N = 16 acquisition ran twice, 230 and 290 ns, and the loop bench there took 2845 CPU-s against 1509, and the vco bench took 3420 CPU-s against 3024. The budget stays pending.
 
 Flow stopped at its time-out
-   In the clean-clone run of 98e2203 on eight cores the flow bench started 32 minutes in, beside the loop bench's acquisitions, the model and loop_gain_ends benches at every corner and two block runs of ngspice outside CI, so ten runs shared eight cores. It was stopped at its 20 minutes while writing its final reports, and ``flow_setup``, ``flow_hold`` and ``flow_route`` gave no value. The flow runs on one core, and the same flow took 1008 s of wall time and 881 CPU-s in the next run (f1786cc), with nothing outside CI running beside it. Its time-out only guards against a hung flow, so it is now 45 minutes. No figure or limit moved.
+   In the clean-clone run of 98e2203 on eight cores the flow bench started 32 minutes in, beside the loop bench's acquisitions, the model and loop_gain_ends benches at every corner and two block runs of ngspice outside CI, so about ten runs shared eight cores. It was stopped at its 20 minutes while writing its final reports, and ``flow_setup``, ``flow_hold`` and ``flow_route`` gave no value. The flow runs on one core, and the same flow took 1008 s of wall time and 881 CPU-s in the next run (f1786cc), with nothing outside CI running beside it. Its time-out only guards against a hung flow, so it is now 45 minutes. No figure or limit moved.
