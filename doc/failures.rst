@@ -2048,5 +2048,7 @@ CI on two cores over 75 minutes
 
    The clean-clone run of 8f3d1df on two cores, with the acquisition from the predicted preset and the longer rerun of an unsettled tail, took 1:56:34 and 221.0 CPU-minutes (13146.5 s user and 113.1 s system) and ended SIGNOFF PASS. The ss acquisitions did shorten (265 and 290 ns kept, the loop bench at ss 1664 CPU-s against 1820 at a7f2204), but at tt the N = 16 acquisition ran twice, 230 and 290 ns, and the loop bench there took 2845 CPU-s against 1509, and the vco bench took 3420 CPU-s against 3024. The budget stays pending.
 
+   The clean-clone run of 29bac32 on two cores, with loop_gain_ends and nothing else on the machine, took 1:33:59 and 179.7 CPU-minutes (10712.2 s user and 68.9 s system, 191 %) and ended SIGNOFF OPEN with every failure on the pending list. It ran on a fast day: the vco bench took 2422 CPU-s and the loop bench 4510 against 3420 and 6125 at 8f3d1df, and loop_gain_ends 867. The tt acquisition at N = 16 ran again one tail longer (685 and 819 CPU-s). At 191 % of two cores, 75 minutes needs about 143 CPU-minutes, so the budget stays pending.
+
 Flow stopped at its time-out
    In the clean-clone run of 98e2203 on eight cores the flow bench started 32 minutes in, beside the loop bench's acquisitions, the model and loop_gain_ends benches at every corner and two block runs of ngspice outside CI, so about ten runs shared eight cores. It was stopped at its 20 minutes while writing its final reports, and ``flow_setup``, ``flow_hold`` and ``flow_route`` gave no value. The flow runs on one core, and the same flow took 1008 s of wall time and 881 CPU-s in the next run (f1786cc), with nothing outside CI running beside it. Its time-out only guards against a hung flow, so it is now 45 minutes. No figure or limit moved.

@@ -55,6 +55,8 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 29bac32 (the same benches) | 2 (`taskset -c 0,1`) | 1:33:59 | 179.7 (10712.2 s and 68.9 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; 191 % of two cores, nothing else running; every figure of the run of f1786cc came out again; a `signoff sim` of loop_gain at tt just before it took 162 CPU-s, against 322 on the day of f1786cc |
+| f1786cc (the flow's time-out at 45 minutes) | 8 | 1:44:34 | 470.7 (28059.4 s and 179.7 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; ngspice block runs and a flow run outside CI shared the machine for its first 33 minutes |
 | 6db6ef2 (the loop gain at the temperature ends) | 8 | 1:52:42 | 493.5 (29408.9 s and 198.8 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults; the three open rows are the bandwidth at the other temperature end, on the pending list; every figure of the run of 8f3d1df came out again, at about 2.2 times its CPU (see below) |
 | 0b6f4e7 (the same benches) | 2 (`taskset -c 0,1`) | stopped by hand at 54:20 | not read | The vco bench alone had taken 2308 CPU-s at tt and 2508 at ss, against 3420 for all six of its runs at 8f3d1df, so the whole run would have needed about four hours on that day's machine |
 | 8f3d1df (the acquisition from the predicted lock point, the longer rerun) | 2 (`taskset -c 0,1`) | 1:56:34 | 221.0 (13146.5 s and 113.1 s) | SIGNOFF PASS, 32 of 32 rows and 4 of 4 faults; nothing else ran on the machine but a few seconds of Python on other cores (tables and a plot) |
@@ -69,6 +71,8 @@ The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspic
 The bench loop_gain_ends came after that run. It reads loop_gain's characterisation at both temperature ends of each corner, one run at a time, and took 892, 606 and 980 CPU-s at tt, ss and ff in `signoff sim` at 0817619 (three corners at once on eight cores; 684, 474 and 811 in an earlier run of the same decks), about 41 CPU-minutes, which at 95 % of two cores is about 22 minutes more wall time by estimate. It carries no fault, so nothing reruns it. In the clean-clone CI of 6db6ef2 it took 882, 619 and 926 CPU-s, 8 % of that run's CPU. That run's machine ran every bench at 1.6 to 2.4 times the CPU of the run of 8f3d1df, with the same figures: vco 6208 CPU-s against 3420, loop 13141 against 6125 (tt 5713 with its longer rerun, ss 3645, ff 3783), model 1746, loop_gain 950, pump_offsets 599, pump 362, flow 956 and logic 107, and the faults' reruns 1019 s of wall time. On eight cores the loop bench at tt set the wall time: it started 14 minutes in, behind the vco bench, and its two N = 16 runs took 36 and 39 minutes.
 
 A run measured for this table needs the machine to itself. `signoff sim` starts the benches with a clean environment, so every run of the project's benches on the machine takes its ngspice slots from the same pool under /tmp whatever TMPDIR says, and a side run of `make crossings` holds slots that a two-core CI run then waits for.
+
+The two-core run of 29bac32 ran the benches of f1786cc on a fast day of the machine. In CPU-s of ngspice its benches took: vco 2422 (337 to 465 a run), loop 4510 (tt 1985 with its N = 16 acquisition run again from 230 to 290 ns, 685 and 819 CPU-s; ss 1269, ff 1256), loop_gain_ends 867 (tt 321, ss 219, ff 328), model 673, loop_gain 380, pump_offsets 226 and pump 162; the flow took 349 CPU-s and the logic bench 33, and the faults' reruns 572 of ngspice, 361 of flow and 35 of logic. Against the run of 8f3d1df, which had no loop_gain_ends, the vco bench took 0.71 times its CPU and the loop bench 0.74, so the day's speed, not a cut, made this run the cheaper of the two. At 191 % of two cores, 75 minutes needs about 143 CPU-minutes, 37 fewer than this run.
 
 The run of c3634c0 ran the same decks as that of 99fb62b a few hours later, and every bench took 1.2 to 1.4 times the CPU (loop at tt 1536 against 1186 CPU-s, vco at tt, -40 C 477 against 358), so the machine's speed moved between the two, as it has from day to day before. The bench tables below give the faster run, 99fb62b, where each bench ran to its end except loop_gain at tt. On two cores the CPU is used almost throughout: 154.1 CPU-minutes in 81.9 minutes is 94 % of two cores. The wall time is therefore set by the CPU total, and meeting 75 minutes needs about 141 CPU-minutes, 13 fewer than now. A run costs less CPU on two cores than the same run on eight busy ones (six ns of the N = 16 core deck took 22.7 CPU-s alone and 28.4 each with eight at once), which is why 1c0fa2b's 153.9 CPU-minutes on 8 cores held more work than the 154.1 here.
 
