@@ -55,6 +55,7 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 1b19ba0 (the same benches) | 8 | 40:19 | 179.0 (10670.6 s and 71.4 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; nothing else running; all 128 figures equal to those of the two-core run of 29bac32 just before it; the loop at tt ran N = 16 one tail longer and set the wall time |
 | 29bac32 (the same benches) | 2 (`taskset -c 0,1`) | 1:33:59 | 179.7 (10712.2 s and 68.9 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; 191 % of two cores, nothing else running; every figure of the run of f1786cc came out again; a `signoff sim` of loop_gain at tt just before it took 162 CPU-s, against 322 on the day of f1786cc |
 | f1786cc (the flow's time-out at 45 minutes) | 8 | 1:44:34 | 470.7 (28059.4 s and 179.7 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; ngspice block runs and a flow run outside CI shared the machine for its first 33 minutes |
 | 6db6ef2 (the loop gain at the temperature ends) | 8 | 1:52:42 | 493.5 (29408.9 s and 198.8 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults; the three open rows are the bandwidth at the other temperature end, on the pending list; every figure of the run of 8f3d1df came out again, at about 2.2 times its CPU (see below) |
