@@ -5,13 +5,13 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CELLS := gyrel_pfd gyrel_cp gyrel_lf gyrel_reg gyrel_ring gyrel_div2 gyrel_divn gyrel_bias gyrel_buf
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/gyrel_ptat.spice
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 BENCHES := loop pump pump_offsets vco model loop_gain loop_gain_ends logic
 CORNER ?= tt
 
-.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table hot-from-cold datasheet flow logic-layout clean $(BENCHES)
+.PHONY: all netlists check test lock tuning noise margins crossings rejection load-step settle-table hot-from-cold ptat datasheet flow logic-layout clean $(BENCHES)
 
 all: netlists
 
@@ -22,6 +22,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc $(wildcard xsch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# gyrel_ptat is written in SPICE by hand, with no schematic
+build/netlist/gyrel_ptat.spice: spice/gyrel_ptat.spice
+	@mkdir -p $(@D)
+	cp $< $@
+	@grep -qi '^\.subckt gyrel_ptat ' $@ || { echo "netlist of gyrel_ptat has no .subckt line"; rm -f $@; exit 1; }
 
 # measurement code and netlists
 check: netlists
@@ -122,6 +128,12 @@ logic-layout:
 rejection: netlists
 	signoff sim sweeps/gyrel.sweeps.toml rejection --corner tt,ss,ff --at temp=-40,125 -j 3 --out build/rejection
 	python3 benches/rejection.py --gather build/rejection doc/rejection.csv doc/plots/rejection.png
+
+# gyrel_ptat's pump reference and span at every corner, -40, 25 and 125 C, with 20 seeds of mismatch a run
+# (outside CI); the gather reads the temperature ends into doc/ptat.csv
+ptat: netlists
+	signoff sim sweeps/gyrel.sweeps.toml ptat --corner tt,ss,ff --at temp=-40,25,125 -j 3 --out build/ptat
+	python3 benches/ptat.py --gather build/ptat doc/ptat.csv
 
 clean:
 	rm -rf build
