@@ -28,9 +28,9 @@ def rtl_trim_constant(path=RTL):
 # the logic's choices from counts
 
 def choose(setup, ratios, neighbours=False):
-    """Band by the closest count at the middle preset, and the pump code and the acquisition preset's
-    ladder code from the gain counts at the low and high presets in that band, for each ratio, as the
-    logic's rules give them.
+    """Band by the closest count at the middle preset, the pump code from the gain counts at the low and
+    high presets in that band, and the acquisition preset's ladder code from the counts at the low preset
+    and the ladder's gain code, for each ratio, as the logic's rules give them.
 
     With neighbours, each ratio's entry also lists the bands next to it that a small drift would hand
     the search to (gyrel.loop.covered_bands), each with its own code. Each ratio's entry keeps the
@@ -39,6 +39,7 @@ def choose(setup, ratios, neighbours=False):
     only, as the logic measures it.
     """
     low, middle, high = blocks.presets(setup)
+    ladder = blocks.gain_ladder_v(setup)
     found = blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "bands", [(band, middle) for band in range(8)]))
     per_band = {point["band"]: point for point in found}
     figures = {f"band{band}_ghz": per_band[band]["frequency"] / 1e9 for band in range(8)}
@@ -49,7 +50,7 @@ def choose(setup, ratios, neighbours=False):
         bands[ratio] = loop.covered_bands(counts[ratio]) if neighbours else [rules.search_band(counts[ratio])]
 
     chosen = sorted({band for found in bands.values() for band in found})
-    points = [(band, volts) for volts in (low, high) for band in chosen]
+    points = [(band, volts) for volts in sorted({low, high, ladder}) for band in chosen]
     trims = {(point["band"], point["vctrl"]): point
              for point in blocks.read_oscillator(setup, *blocks.oscillator_run(setup, "trim", points))}
 
@@ -59,10 +60,11 @@ def choose(setup, ratios, neighbours=False):
         entries = []
         for band in bands[ratio]:
             curve = [trims[(band, low)], per_band[band], trims[(band, high)]]
-            count_low, count_high = rules.gain_counts(curve[0]["frequency"], curve[2]["frequency"], FREF)
+            count_low, count_high, count_ladder = rules.gain_counts(
+                curve[0]["frequency"], curve[2]["frequency"], trims[(band, ladder)]["frequency"], FREF)
             entries.append({"band": band, "code": rules.trim_code(count_high - count_low, ratio, constant),
-                            "dcount": count_high - count_low, "curve": curve,
-                            "preset": rules.predicted_preset(count_low, count_high, ratio)})
+                            "dcount": count_high - count_low, "curve": curve, "ladder_read": trims[(band, ladder)],
+                            "preset": rules.predicted_preset(count_low, count_ladder, ratio)})
         picked = entries[0]
         plan[ratio] = picked | {"neighbours": entries[1:], "counts": counts[ratio], "middle_reads": found}
         tag = f"n{ratio}_"
@@ -146,7 +148,7 @@ def model_parameters(setup, plan):
     frequency, responses = blocks.regulator_ac(setup, operating, [(load["conductance"], value)
                                                                   for load, value in zip(loads, capacitance)])
     fits = {point["band"]: blocks.fit_regulator(frequency, response)[:2] for point, response in zip(operating, responses)}
-    tau, _ = blocks.preset_run(setup)
+    tau, _ = blocks.preset_step(setup)
     reset, _ = blocks.pfd_run(setup)
 
     parameters = CornerParameters(

@@ -172,7 +172,7 @@ def main():
         r, c1, c2 = filter_part(setup)
         by_band = oscillator_part(setup)
         currents = pump_part(setup, blocks.presets(setup)[1])
-        tau, _ = blocks.preset_run(setup)
+        tau, _ = blocks.preset_step(setup)
         reset, widths = blocks.pfd_run(setup)
         print_figures({"preset_tau_ns": tau * 1e9, "pfd_reset_ps": reset * 1e12})
         ladder_levels, ladder_errors = blocks.ladder_run(setup)

@@ -16,7 +16,12 @@ LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
 STEPS_LEAST = 45
 PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
 CONTROL_RANGE = (0.25, 0.45)
-PRESETS = (0.27, 0.3175, 0.43)
+# The low and middle presets at 0.7 V, which follow vdd. The high preset is the low one plus the bias
+# cell's PTAT span, so it is read on the cells at each temperature (high_preset).
+PRESETS = (0.27, 0.3175)
+# The span's design law at tt, 0.16 V at 398.15 K. A read more than a quarter off it fails.
+SPAN_AT_125C = 0.16
+SPAN_TOLERANCE = 0.25
 
 def wires(nets):
     """Nets between blocks carry 1 fF times wire_scale, as in the core."""
@@ -30,13 +35,47 @@ def codes(**changed):
 
 
 def presets(setup):
+    """The low, middle and high presets (V) at this setup's supply and temperature."""
     scale = setup["vdd"] / 0.70
-    return [level * scale for level in PRESETS]
+    low, middle = (level * scale for level in PRESETS)
+    return [low, middle, high_preset(setup)]
+
+
+def gain_ladder_v(setup):
+    """The ladder's level at the code of the third gain count, which the preset prediction uses."""
+    return rules.ladder_fraction(rules.GAIN_LADDER_CODE) * setup["vdd"]
+
+
+def span_law(temperature):
+    return SPAN_AT_125C * (temperature + 273.15) / 398.15
+
+
+def check_span(low, high, temperature):
+    """Fail unless the high preset lies the span's law above the low one, within SPAN_TOLERANCE."""
+    law = span_law(temperature)
+    if not abs(high - low - law) <= SPAN_TOLERANCE * law:
+        raise SimulationFailed(f"preset: vctrl ends {(high - low) * 1e3:.1f} mV above the low preset, not near "
+                               f"the span's {law * 1e3:.1f} mV at {temperature:g} C")
+
+
+def preset_step(setup):
+    """The preset path's time constant and the high preset (V), from preset_run once a temperature.
+    Setups made from this one for another temperature share the record, which is keyed by temperature."""
+    record = setup.setdefault("preset_steps", {})
+    temperature = float(setup["temp"])
+    if temperature not in record:
+        record[temperature] = preset_run(setup)
+    return record[temperature]
+
+
+def high_preset(setup):
+    return preset_step(setup)[1]
 
 
 # oscillator: bias, regulator, ring, dividers and buffer
 
-BIAS = "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias"
+BIAS = ("xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias\n"
+        "xptat en span_on ibias_cp vpre vdd 0 gyrel_ptat")
 REGULATOR = "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg"
 # The divide-by-2 and the buffer load the ring's outputs. The counter after the divide-by-2 does not
 # reach the ring, so 1 fF stands in for its clock input, which saves a quarter of the run.
@@ -60,7 +99,7 @@ def regulator_start(setup, name, vctrl, band, ring_amps):
     plot = simulate(setup, name, "\n".join(lines) + "\n")
     return {variable.removeprefix("v(").removesuffix(")"): float(plot.vector(variable)[0].real)
             for variable in plot.variables
-            if variable.lower().startswith(("v(xbias.", "v(xreg.", "xbias.", "xreg."))}
+            if variable.lower().startswith(("v(xbias.", "v(xreg.", "v(xptat.", "xbias.", "xreg.", "xptat."))}
 
 
 def oscillator_lines(setup, title, schedule, held, step, tstop, initial, saves):
@@ -87,7 +126,7 @@ def band_points(setup):
     vctrl only rises within a run, because the regulator pulls vreg down only as fast as the ring
     discharges its 80 pF, while band changes at one vctrl settle within a nanosecond.
     """
-    levels = [CONTROL_RANGE[0], *presets(setup), CONTROL_RANGE[1]]
+    levels = sorted([CONTROL_RANGE[0], *presets(setup), CONTROL_RANGE[1]])
     order = []
     for index, vctrl in enumerate(levels):
         bands = range(8) if index % 2 == 0 else range(7, -1, -1)
@@ -202,10 +241,13 @@ def bias_state(setup):
         vdd = setup["vdd"]
         lines = header(setup, "bias_start") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
         lines += controls(codes(), vdd)
-        lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k", ".op", ".end"]
+        # The PTAT core has a state with no current, and from every node at 0 V ngspice found no operating
+        # point at tt without a shunt. 10 GOhm from every node to ground settles it.
+        lines += [BIAS, *PUMP_BIAS_LOADS, "rload_reg ibias_reg 0 60k", "rload_bleed ibleed 0 60k",
+                  ".options rshunt=1e10", ".op", ".end"]
         plot = simulate(setup, "bias_start", "\n".join(lines) + "\n")
         state = {variable.removeprefix("v(").removesuffix(")"): float(plot.vector(variable)[0].real)
-                 for variable in plot.variables if variable.lower().startswith(("v(xbias.", "xbias."))}
+                 for variable in plot.variables if variable.lower().startswith(("v(xbias.", "xbias.", "v(xptat.", "xptat."))}
         state = {node: volts for node, volts in state.items() if "#" not in node}
         if not state:
             raise SimulationFailed("bias_start: the operating point holds no node of the bias cell")
@@ -280,8 +322,10 @@ def read_pump(plot, up, down):
 # preset path: hold asserted, presel stepped
 
 def preset_run(setup):
+    """vctrl through the filter from the low preset to the high one: its time constant and the high
+    preset's level (V). Use preset_step(), which runs this once a temperature."""
     vdd = setup["vdd"]
-    low, _, high = presets(setup)
+    low = PRESETS[0] * vdd / 0.70
     step_at, tstop = 30e-9, 130e-9
     lines = header(setup, "preset") + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
     lines += controls(codes(hold=1, presel=[(0.0, 0), (step_at, 2)]), vdd)
@@ -294,8 +338,7 @@ def preset_run(setup):
     plot = simulate(setup, "preset", "\n".join(lines) + "\n", tstop)
     time, vctrl = plot.time, plot.vector("v(vctrl)")
     settled = measure.window_mean(time, vctrl, tstop - 5e-9, tstop)
-    if abs(settled - high) > 0.02 * high:
-        raise SimulationFailed(f"preset: vctrl ends at {settled * 1e3:.1f} mV, not the high preset {high * 1e3:.1f} mV")
+    check_span(low, settled, float(setup["temp"]))
     return measure.settling_tau(time, vctrl, step_at + 0.2e-9, settled), settled
 
 
@@ -352,7 +395,7 @@ def pfd_run(setup):
     # pair of edges only clears whatever state the flip-flops start in.
     idle = simulate(setup, "pfd_start", "\n".join(pump_lines(setup, "pfd_start", 24, vctrl, analysis=[".op", ".end"])) + "\n")
     initial = {name.removeprefix("v(").removesuffix(")"): float(idle.vector(name)[0].real) for name in idle.variables
-               if name.lower().startswith(("v(xbias.", "v(xcp.", "xbias.", "xcp.")) and "#" not in name}
+               if name.lower().startswith(("v(xbias.", "v(xcp.", "v(xptat.", "xbias.", "xcp.", "xptat.")) and "#" not in name}
     ref_rises = np.array([0.3e-9, 1.3e-9, 2.3e-9])
     fb_rises = ref_rises + np.array([0.0, 0.0, 50e-12])
     tstop = 3.0e-9
@@ -385,7 +428,8 @@ def regulator_ac(setup, operating, loads):
         bits = [f"b{index}_{bit}" for bit in (2, 1, 0)]
         lines += [f"vband{index}_{bit} b{index}_{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3)]
         lines += [f"vctrl{tag} vctrl{tag} 0 dc {point['vctrl']:.6f} ac 1",
-                  f"xbias{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vctrl{tag} vpre{tag} vdd 0 gyrel_bias",
+                  f"xbias{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on{tag} ibias_reg{tag} ibias_amp{tag} ibleed{tag} vctrl{tag} vpre{tag} vdd 0 gyrel_bias",
+                  f"xptat{tag} en span_on{tag} ibias_cp{tag} vpre{tag} vdd 0 gyrel_ptat",
                   f"xreg{tag} vctrl{tag} vreg{tag} ibias_reg{tag} ibleed{tag} {' '.join(bits)} en vdd 0 gyrel_reg",
                   f"rload_cp{tag} ibias_cp{tag} 0 60k", f"rload_amp{tag} ibias_amp{tag} 0 60k",
                   f"rring{tag} vreg{tag} 0 {1 / conductance:.6g}", f"cring{tag} vreg{tag} 0 {capacitance:.6g}",

@@ -84,7 +84,7 @@ PULSED_STEP = 5e-12
 # 3.8 s for four).
 COPIES_PER_DECK = 1
 
-WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "vout", "ibias_cp", "ibias_amp", "vpre")
+WIRES = ("ref", "fb", "up", "upb", "dn", "dnb", "vout", "span_on", "ibias_cp", "ibias_amp", "vpre")
 
 
 # decks
@@ -100,7 +100,8 @@ def copy_lines(setup, tag, point, ref=None, fb=None, variant=None):
     """
     vdd = setup["vdd"]
     vctrl, code = point
-    cp, bias = ("gyrel_cp", "gyrel_bias") if variant is None else (f"gyrel_cp_{variant}", f"gyrel_bias_{variant}")
+    cp, bias, ptat = (("gyrel_cp", "gyrel_bias", "gyrel_ptat") if variant is None
+                      else (f"gyrel_cp_{variant}", f"gyrel_bias_{variant}", f"gyrel_ptat_{variant}"))
     lines = []
     for bit in range(7):
         lines += [f"vicp{bit}__{tag} icp{bit}__{tag}_src 0 {vdd * ((code >> bit) & 1):.6g}",
@@ -120,7 +121,8 @@ def copy_lines(setup, tag, point, ref=None, fb=None, variant=None):
               f"xcp__{tag} up__{tag} upb__{tag} dn__{tag} dnb__{tag} ibias_cp__{tag} ibias_amp__{tag} {codes} vout__{tag} en vdd 0 {cp}",
               f"vsense__{tag} vout__{tag} vctrl__{tag} 0",
               f"vheld__{tag} vctrl__{tag} 0 {vctrl:.6g}",
-              f"xbias__{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp__{tag} ibias_reg__{tag} ibias_amp__{tag} ibleed__{tag} vctrl__{tag} vpre__{tag} vdd 0 {bias}",
+              f"xbias__{tag} en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on__{tag} ibias_reg__{tag} ibias_amp__{tag} ibleed__{tag} vctrl__{tag} vpre__{tag} vdd 0 {bias}",
+              f"xptat__{tag} en span_on__{tag} ibias_cp__{tag} vpre__{tag} vdd 0 {ptat}",
               f"rreg__{tag} ibias_reg__{tag} 0 80k", f"rbleed__{tag} ibleed__{tag} 0 80k"]
     lines += [f"cw_{net}__{tag} {net}__{tag} 0 {{1f*wire_scale}}" for net in WIRES]
     return lines

@@ -22,16 +22,18 @@ GENERATOR = "benches/settle_table.py (make settle-table)"
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 125)
 PASSIVES = (0.8, 1.2)
-COLUMNS = ("corner", "ratio", "temp_c", "passives", "band", "icp_code", "count_low", "count_high", "preset_code",
+COLUMNS = ("corner", "ratio", "temp_c", "passives", "band", "icp_code", "count_low", "count_high", "count_ladder",
+           "preset_code",
            "middle_v", "preset_v", "lock_v", "middle_offset_pct", "preset_offset_pct", "middle_settle_ns",
            "preset_settle_ns", "middle_acquire_ns", "preset_acquire_ns", "worst_phase_middle_ps",
            "worst_phase_preset_ps")
 SOURCES = ("The band curves and vreg are the vco bench's tuning CSVs at each temperature end, held at their end "
-           "values beyond the 0.25 to 0.45 V that they read (the high preset at ff is 0.4515 V). The filter's R, C1 "
-           "and C2 are the loop_gain run's netlist at the passives' scale. The pump currents, the regulator's "
-           "response, the preset's time constant and the PFD's reset are measured by the loop and loop_gain benches "
-           "at the corner's own temperature and passives. The pump follows the line through its measured codes "
-           "beyond them, and a band that neither bench read takes the regulator of the nearest band that one did.")
+           "values beyond the 0.25 to 0.45 V that they read. The filter's R, C1 and C2 are the loop_gain_ends run's "
+           "netlist at the passives' scale. The pump currents, the presets, the regulator's response, the preset's "
+           "time constant and the PFD's reset are measured by the loop_gain_ends bench at the same temperature end "
+           "with the corner's own passives. The pump follows the line through its measured codes beyond them, and a "
+           "band that the bench did not read takes the regulator of the nearest band that it did.")
+END_FOLDERS = {-40: "cold", 125: "hot"}
 
 
 # inputs from the run folders
@@ -53,24 +55,19 @@ def tuning_curves(path, temp_c):
     return {band: tuple(map(list, zip(*sorted(found)))) for band, found in points.items()}
 
 
-def measured_sets(runs, corner):
-    """The loop and loop_gain benches' parameter sets at one corner."""
-    found = [CornerParameters.load(runs / bench / corner / "parameters.json") for bench in ("loop_gain", "loop")]
-    if any(p.vdd != found[0].vdd or p.trim_constant != found[0].trim_constant for p in found):
-        raise ValueError(f"{corner}: the loop and loop_gain runs disagree on vdd or the trim constant")
-    return found
+def end_set(runs, corner, temp_c):
+    """The loop_gain_ends bench's parameter set at one corner and temperature end. The pump reference and
+    the high preset follow temperature, so they are taken at the end itself."""
+    if temp_c not in END_FOLDERS:
+        raise ValueError(f"no loop_gain_ends parameters at {temp_c} C")
+    return CornerParameters.load(runs / "loop_gain_ends" / corner / END_FOLDERS[temp_c] / "parameters.json")
 
 
 def end_parameters(runs, corner, temp_c, passives):
     """The model's parameters at one corner, temperature end and passive scale."""
-    measured = measured_sets(runs, corner)
-    base = measured[0]
-    pump = {}
-    regulators = {}
-    for p in measured:
-        pump |= dict(zip(p.pump_codes, p.pump_currents_a))
-        for band in p.regulator_num:
-            regulators.setdefault(band, (p.regulator_num[band], p.regulator_den[band]))
+    base = end_set(runs, corner, temp_c)
+    pump = dict(zip(base.pump_codes, base.pump_currents_a))
+    regulators = {band: (base.regulator_num[band], base.regulator_den[band]) for band in base.regulator_num}
 
     # The pump is linear in its code to 0.3 % over the codes read, so the line through them carries the
     # model to the codes that the other temperature end picks, where interpolation would hold the end value.
@@ -79,7 +76,7 @@ def end_parameters(runs, corner, temp_c, passives):
         pump.setdefault(code, max(slope * code + offset, 0.0))
     nearest = {band: regulators[min(regulators, key=lambda read: (abs(read - band), read))] for band in BANDS}
 
-    netlist = (runs / "loop_gain" / corner / "cells.spice").read_text()
+    netlist = (runs / "loop_gain_ends" / corner / "cells.spice").read_text()
     r, c1, c2 = measure.filter_values(netlist, {"res_scale": passives, "cap_scale": passives, "wire_scale": 1.0})
     curves = tuning_curves(runs / "vco" / f"{corner}_temp_{temp_c}" / f"tuning_{corner}_{temp_c}.csv", temp_c)
     vdd = base.vdd
@@ -91,8 +88,7 @@ def end_parameters(runs, corner, temp_c, passives):
         band_vreg_v={band: curve[2] for band, curve in curves.items()},
         regulator_num={band: nearest[band][0] for band in BANDS},
         regulator_den={band: nearest[band][1] for band in BANDS},
-        preset_v=[round(fraction * vdd, 6) for fraction in (rules.LOW_FRACTION, rules.MIDDLE_FRACTION,
-                                                            rules.HIGH_FRACTION)],
+        preset_v=base.preset_v,
         preset_tau_s=base.preset_tau_s, pfd_reset_s=base.pfd_reset_s, trim_constant=base.trim_constant,
         note=f"{corner} at {temp_c} C with the passives at {passives:g}. {SOURCES}")
 
@@ -104,13 +100,15 @@ def settle_row(parameters, ratio):
     acquisition length from the middle preset and from the predicted preset."""
     p = parameters
     band = rules.search_band(loop.band_counts(p, ratio))
-    count_low, count_high = rules.gain_counts(p.frequency(band, p.preset_v[0]), p.frequency(band, p.preset_v[2]),
-                                              p.fref)
+    ladder_v = p.vdd * rules.ladder_fraction(rules.GAIN_LADDER_CODE)
+    count_low, count_high, count_ladder = rules.gain_counts(
+        p.frequency(band, p.preset_v[0]), p.frequency(band, p.preset_v[2]), p.frequency(band, ladder_v), p.fref)
     code = rules.trim_code(count_high - count_low, ratio, p.trim_constant)
-    preset = rules.predicted_preset(count_low, count_high, ratio)
+    preset = rules.predicted_preset(count_low, count_ladder, ratio)
     starts = {"middle": p.middle_preset_v, "preset": p.vdd * rules.ladder_fraction(preset)}
     target = ratio * p.fref
-    row = {"band": band, "icp_code": code, "count_low": count_low, "count_high": count_high, "preset_code": preset,
+    row = {"band": band, "icp_code": code, "count_low": count_low, "count_high": count_high,
+           "count_ladder": count_ladder, "preset_code": preset,
            "middle_v": starts["middle"], "preset_v": starts["preset"], "lock_v": loop.lock_point(p, band, ratio)[0]}
     for name, vctrl in starts.items():
         length, settle, phase = loop_bench.acquisition_length(p, ratio, band, code, vctrl)
@@ -180,7 +178,7 @@ def write_rst(path, rows, note):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, required=True,
-                        help="a whole run's spec folder, with loop, loop_gain and vco run folders at every corner")
+                        help="a whole run's spec folder, with loop_gain_ends and vco run folders at every corner")
     parser.add_argument("--name", help="the run's name in the tables' first lines, by default its folder")
     parser.add_argument("--jobs", type=int, default=4, help="model processes at once")
     options = parser.parse_args(argv)
@@ -188,7 +186,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
 
     runs = options.runs.resolve()
-    folders = [f"{bench}/{corner}" for bench in ("loop", "loop_gain") for corner in CORNERS]
+    folders = [f"loop_gain_ends/{corner}/{end}" for corner in CORNERS for end in END_FOLDERS.values()]
     folders += [f"vco/{corner}_temp_{temp_c}" for corner in CORNERS for temp_c in TEMPERATURES]
     missing = [folder for folder in folders if not (runs / folder).is_dir()]
     if missing:

@@ -83,7 +83,7 @@ TRAP_DAMPING = ".option xmu=0.45"
 VCTRL_EDGE = 0.5e-9
 
 # nets between blocks, each with its 1 fF wire
-NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg", "ring_supply", "clk_div", "clk_buf",
+NETS = ("vctrl", "vpre", "span_on", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg", "ring_supply", "clk_div", "clk_buf",
         "clkout", "div2_out", "fdiv", "band2", "band1", "band0", "divsel2", "divsel1", "divsel0", "hold", "presel1",
         "presel0", "en")
 
@@ -91,7 +91,8 @@ NETS = ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg", "ibleed", "vreg",
 # bias cell's 5 uA pump outputs at about the pump's diode voltage, and fdiv drives an inverter. That
 # inverter's output needs its wire, or it rings under trap and stops the run.
 CIRCUIT = [
-    "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
+    "xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
+    "xptat en span_on ibias_cp vpre vdd 0 gyrel_ptat",
     "xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 gyrel_reg",
     "vring vreg ring_supply 0",
     "xring ring_supply band2 band1 band0 clk_div clk_buf vdd 0 gyrel_ring",
@@ -620,13 +621,14 @@ def regulator_deck(setup, name, cases):
     feedback device's gate, then vdd to vreg with the loop closed."""
     vdd = setup["vdd"]
     lines = header(setup, name) + [probe_regulator(setup["netlist"])]
-    lines += ["xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
+    lines += ["xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd 0 gyrel_bias",
+              "xptat en span_on ibias_cp vpre vdd 0 gyrel_ptat",
               f"xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd 0 feedback_gate {REGULATOR_PROBE}",
               "vinject xreg.feedback feedback_gate dc 0 ac {vac}", "iinject 0 feedback_gate dc 0 ac {iac}",
               "rload_cp ibias_cp 0 80k", "rload_amp ibias_amp 0 80k",
               "rring vreg ring_thevenin {1/gring}", "vring ring_thevenin 0 {vthevenin}", "cring vreg 0 {cring}",
               "vsupply vdd 0 dc {vdd} ac {sac}", "vbench_ctrl vctrl 0 {vc}"]
-    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("vctrl", "vpre", "ibias_cp", "ibias_amp", "ibias_reg",
+    lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("vctrl", "vpre", "span_on", "ibias_cp", "ibias_amp", "ibias_reg",
                                                                  "ibleed", "vreg", "band2", "band1", "band0", "hold",
                                                                  "presel1", "presel0", "en")]
     for bit in range(3):

@@ -1,7 +1,7 @@
 Control logic
 =============
 
-``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain and sets the pump code. From the same gain counts it predicts where the loop will lock, holds vctrl there on the bias cell's ladder, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
+``gyrel_ctrl`` (``rtl/gyrel_ctrl.sv``) starts the PLL and keeps it locked. It is synthesisable SystemVerilog clocked by the 400 MHz reference (``clk``). After reset it holds the loop at the middle preset, picks the ring band, measures the ring's gain between the low and high presets and sets the pump code. From the low count and a third count on the bias cell's ladder it predicts where the loop will lock, holds vctrl there on the ladder, then releases the loop and watches fdiv for lock and loss of lock. Everything except one small counter runs on ``clk``. fdiv is counted by a 4-bit Gray counter that fdiv itself clocks, and the reference domain samples that counter through two flops and differences successive samples to get the fdiv edges of each reference cycle.
 
 Ports
 -----
@@ -45,7 +45,7 @@ Ports
      - Preset: 0 low (0.27 V), 1 middle (0.3175 V), 2 high (0.43 V), as fractions of vdd, 3 the ladder code on pre
    * - pre[5:0]
      - out
-     - Acquisition preset code, vdd (0.34 + 0.34 pre / 63), 0.238 to 0.476 V at 0.7 V
+     - Ladder code, vdd (0.34 + 0.34 pre / 63), 0.238 to 0.476 V at 0.7 V. Code 51 for the third gain count, then the acquisition preset
    * - en
      - out
      - Bias, regulator, ring and pump currents
@@ -78,8 +78,8 @@ Start-up sequence
      - 3 or 4 x (32 + 32)
      - At the middle preset and the target ratio, each band is given 32 cycles to settle, then fdiv is counted for 32 cycles
    * - Gain measurement
-     - 2 x (32 + 160)
-     - N = 8 (divsel 0) in the chosen band, fdiv counted for 160 cycles at the low preset and then at the high preset
+     - 3 x (32 + 160)
+     - N = 8 (divsel 0) in the chosen band, fdiv counted for 160 cycles at the low preset, at the high preset and at ladder code 51 (presel 3), in that order
    * - Trim
      - 28
      - Sequential divider, first for the preset code (8 cycles), then for the pump code (20 cycles)
@@ -92,7 +92,7 @@ Start-up sequence
 
 cp_en is low whenever hold is asserted. Opening the loop drops cp_en one cycle before hold rises, and closing it releases hold one cycle before cp_en rises, so the pump never runs against a preset. A preset wait that follows an open loop is two cycles longer, so it still holds the preset for 32 cycles.
 
-In the logic bench every corner locks 830 cycles (2.075 us) after rst_n rises, from the model plant with the stand-in parameter sets (section Verification). The search there needs three counts, and the loop passes its first four windows.
+In the logic bench every corner locks 1022 cycles (2.555 us) after rst_n rises, from the model plant with the stand-in parameter sets (section Verification). The search there needs three counts, and the loop passes its first four windows.
 
 Band search
 ~~~~~~~~~~~
@@ -101,27 +101,36 @@ The count of a band is the number of fdiv edges in 32 reference cycles, so a ban
 
 For example, at tt and N = 16 the bench's search counts band 4 (27), band 6 (35) and band 5 (30). Bands 4 and 5 are already known, so no fourth count is needed, and band 5 is kept, 2 counts off. A band 2 counts off is not a failure. The loop pulls it in from the middle preset, and cal_fail only follows a failed acquisition.
 
+Gain measurement
+~~~~~~~~~~~~~~~~
+
+The gain measurement counts fdiv at N = 8 for 160 cycles at three points of the chosen band, each after 32 cycles for vctrl to settle. The first two are the low and high presets (presel 0 and 2), whose difference sets the pump code. The third is ladder code 51 (presel 3 with pre at 51, 61.52 % of vdd), which together with the low count gives the acquisition preset. We predict the preset from two voltages that the logic knows as fractions of vdd, and not from the high preset, so that the bias cell may make the high preset the low preset plus a span that follows the pump reference (design failure notes, Loop gain across temperature). Code 51 sits 0.09 % of vdd above the high preset of 0.43 V at 0.7 V, so the counts run low, high, then ladder, and the last step of vctrl is a short one. The third count adds 192 cycles (480 ns) to every calibration.
+
+pre changes to 51 when the high count ends, one cycle before presel moves to the ladder, and keeps it until the trim loads the preset code, so the ladder never shows another code during the count.
+
 Gain trim
 ~~~~~~~~~
 
-With dcount the high count minus the low count, the pump code is round(K N / dcount) with N the target ratio, rounded half up and held at 0 to 127, and 127 when dcount is 0 or negative. K is the trim constant register (reset value 309, the ``TRIM_CONSTANT`` localparam). The divider computes floor((2 K N + dcount) / (2 dcount)) by 18 restoring steps on an 18-bit numerator, so nothing is truncated or wrapped before the limit is applied. At tt the bench measures 200 and 417 at N = 16, so dcount is 217, 4944 / 217 = 22.78 and the code is 23.
+With dcount the high count minus the low count, the pump code is round(K N / dcount) with N the target ratio, rounded half up and held at 0 to 127, and 127 when dcount is 0 or negative. K is the trim constant register (reset value 280, the ``TRIM_CONSTANT`` localparam). The divider computes floor((2 K N + dcount) / (2 dcount)) by 18 restoring steps on an 18-bit numerator, so nothing is truncated or wrapped before the limit is applied. At tt the bench measures 201 and 416 at N = 16, so dcount is 215, 4480 / 215 = 20.84 and the code is 21.
 
 Acquisition preset
 ~~~~~~~~~~~~~~~~~~
 
-The loop is released from the ladder code nearest the vctrl at which fdiv would count 20 N in the gain measurement's 160 cycles at N = 8, which is where the loop will lock at the target ratio. We draw a line through the two gain counts (count_low at the low preset, count_high at the high one) and read it at 20 N, in 64ths of a code:
+The loop is released from the ladder code nearest the vctrl at which fdiv would count 20 N in the gain measurement's 160 cycles at N = 8, which is where the loop will lock at the target ratio. We draw a line through count_low at the low preset and count_ladder at ladder code 51 and read it at 20 N, in 64ths of a code:
 
-  code64 = 478 + floor((20 N - count_low) 2711 / (count_high - count_low))
+  code64 = 478 + floor((20 N - count_low) 2722 / (count_ladder - count_low))
 
-The code is floor((code64 + 32) / 64), held at 0 to 63. 2711 is the span from the low to the high preset in 64ths of a code (42.36 codes). 478 is the low preset's code (8.47) less one code, because the band curves bow above the line through the two counts. With no gain (count_high at or below count_low) the code is 21, the code nearest the middle preset. The rule is the project's ``predicted_preset``.
+The code is floor((code64 + 32) / 64), held at 0 to 63. The low preset (0.27 V at 0.7 V) lies at code (0.27 / 0.7 - 0.34) / 0.34 x 63 = 8.47, or 542.1 in 64ths. 478 is that less one code, because the band curves bow above the line through the two counts. 2722 is the span from the low preset to code 51 (3264 - 542.1 = 2721.9, rounded). With no gain on the ladder (count_ladder at or below count_low) the code is 21, the code nearest the middle preset, whatever the high count gives the trim. The rule is the project's ``predicted_preset``, with the ladder code in ``GAIN_LADDER_CODE``.
 
-For example, at tt the bench measures 200 and 417 at N = 16, so the line is read 120 counts above the low count, code64 = 478 + 1499 = 1977 and the code is 31 (0.3551 V at 0.7 V). The same counts at N = 8 give code64 = -22, which rounds to code 0.
+For example, at tt the bench measures 201 at the low preset and 418 at code 51 at N = 16, so the line is read 119 counts above the low count, code64 = 478 + 1492 = 1970 and the code is 31 (0.3551 V at 0.7 V). The same counts at N = 8 give code64 = -37, which rounds to code 0.
 
-The logic folds the rounding into the numerator, which leaves one division by dcount:
+The logic folds the rounding into the numerator, which leaves one division by the ladder span (count_ladder - count_low):
 
-  code = floor(((510 dcount + 2711 (20 N - count_low)) / 64) / dcount)
+  code = floor(((510 span + 2722 (20 N - count_low)) / 64) / span)
 
-The numerator is formed in the first trim cycle, with the constants as shifts and adds, and clamped to 0 .. 64 dcount - 1 in the second, so six restoring steps on the trim's divider give the saturated code directly. The pump code's division follows on the same registers. We ran the RTL at 3c48aa9 through the trim for every pair of counts from 0 to 2047 at every ratio on Verilator (21 million pairs, a C++ testbench of our own that loads the counts into the sequencer's registers through ``--public-flat-rw``, not part of the logic bench), and every code and every read of register 5 agreed with ``predicted_preset``.
+The numerator is formed in the first trim cycle, with the constants as shifts and adds (2722 = 2048 + 512 + 128 + 32 + 2), and clamped to 0 .. 64 span - 1 in the second, so six restoring steps on the trim's divider give the saturated code directly. The pump code's division follows on the same registers. With no gain on the ladder the six steps are skipped and code 21 is loaded, and with dcount at 0 or below the pump code's division is skipped and the code is 127, so the trim takes 28 cycles with both divisions, 21 or 9 with one and 2 with neither.
+
+We ran the RTL at 3c48aa9, which took the preset from the low and high counts with a span of 2711, through the trim for every pair of counts from 0 to 2047 at every ratio on Verilator (21 million pairs, a C++ testbench of our own that loads the counts into the sequencer's registers through ``--public-flat-rw``, not part of the logic bench), and every code and every read of register 5 agreed with ``predicted_preset`` as it was then. That sweep has not been repeated for the ladder count. The present form is checked by the logic bench's trim_rounding and acquisition_preset cases.
 
 pre keeps its code through the preset wait, the acquisition and lock, and presel stays 3 while the loop runs, so presel never changes on a hold edge. A loss presets the loop from the same code. Every new calibration (reset, a restart, a ratio write, the search after a second loss) starts from code 21, so with the trim overridden, when no gain is measured, the ladder sits at code 21.
 
@@ -171,7 +180,7 @@ Registers
    * - 3
      - k_low
      - 7:0
-     - 0x35
+     - 0x18
      - Trim constant K, bits 7:0
    * - 4
      - k_high
@@ -182,7 +191,7 @@ Registers
      - control
      - 0 (write), 5:0 (read)
      - 0x15
-     - Write 1 to bit 0 to restart calibration. Reads the acquisition preset code pre
+     - Write 1 to bit 0 to restart calibration. Reads the ladder code pre (51 from the end of the high count until the trim loads the preset code)
    * - 6
      - status
      - 6:0
@@ -228,7 +237,7 @@ Overrides act on the outputs at once. The band override makes calibration skip t
 Verification
 ------------
 
-The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted, and it repeats each search, trim and acquisition preset with ``gyrel.rules`` on the counts the logic measured. Through every preset wait presel must read 3 and pre the rule's code (the prediction after a trim, the same code after a first loss and 21 otherwise). With presel at 3 the plant's vpre is vdd times ``ladder_fraction(pre)``. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant.
+The cocotb testbench in ``tb/`` closes the logic's loops around the project's z-domain plant (``gyrel.plant``). On each rising reference edge it reads the outputs, steps the plant by one reference period and drives fdiv's rising edges where the plant puts them, with a falling edge between. It checks in every cycle that cp_en is never high with hold asserted and that each gain count runs at divsel 0 on its own preset (presel 0, 2, then 3 with pre at 51), and it repeats each search, trim and acquisition preset with ``gyrel.rules`` on the counts the logic measured. Through every preset wait presel must read 3 and pre the rule's code (the prediction after a trim, the same code after a first loss and 21 otherwise). With presel at 3 the plant's vpre is vdd times ``ladder_fraction(pre)``, so the third gain count reads the band curves at 61.52 % of vdd. The plant is the model, not transistors. Its parameter sets in ``tests/cases/`` are stand-ins typed in from the first closed loop, except the two ends of the drift cases, so the lock times below will move when measured sets replace them. Where exact counts matter, the cases use a table of fixed frequencies instead of the plant. The table gives each band a frequency at the low, middle and high presets and at ladder code 51, and runs at the middle one on every other ladder code.
 
 The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyrel.toml logic --corner tt``) runs every case on Icarus 13 and on Verilator 5.046 with ``--timing``, then the reset test on Icarus, and lints the RTL with ``verilator --lint-only -Wall``. It prints ``failures`` (cases failed over both simulators, a case that did not run, a lint warning and a reset test that did not finish count as failures) and ``unknown_outputs``.
 
@@ -259,10 +268,10 @@ The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyre
      - First loss exactly 32 windows after release, two acquisitions, a new search, two more, then cal_fail and status 0x69
    * - trim_rounding
      - table
-     - Codes 0, 1 (8 / 16), 0 (8 / 17), 21 (20.5), 52 (51.5), 43, and 127 for 247.2, for K = 4095 over dcount 1, and for dcount 0 and negative
+     - Codes 0, 1 (8 / 16), 0 (8 / 17), 21 (20.5), 52 (51.5), 43, and 127 for 247.2, for K = 4095 over dcount 1, and for dcount 0 and negative. The ladder count is 100 above the low count in every case, so a trim taken from it would show
    * - acquisition_preset
      - table
-     - Codes for counts 0 and 2047, a high count saturated at 2047, equal counts and a gain of the wrong sign (21), a prediction far above and far below the ladder (63 and 0), the rounding edges at both ends, a negative offset that floors, the tt counts, and 150 and 350 at every N from 8 to 16 (10, 18, 27, 35, 43). pre, presel and register 5 are read in each preset wait, and a restart with the trim overridden gives 21
+     - Codes for low and ladder counts 0 and 2047, a ladder count saturated at 2047, equal counts and a gain of the wrong sign on the ladder, with and without gain between the presets (21), a prediction far above and far below the ladder (63 and 0, the first with no gain between the presets), the rounding edges at both ends (1 and 0, 62 and 63), a negative offset that floors, and 150 and 350 at every N from 8 to 16 (10, 18, 27, 35, 44). pre, presel and register 5 are read in each preset wait, and a restart with the trim overridden gives 21
    * - registers
      - table
      - Reset values, read and write of every register, the ratio limit, both overrides, K, restart, lost lock cleared by writing 1, register 5 after a trim and after a restart
@@ -281,13 +290,13 @@ The logic bench (``python3 benches/logic.py``, run as ``signoff sim signoff/gyre
 
 A tile calibrates at the temperature it wakes at and may then heat or cool by up to 165 C while it runs. The drift cases run the plant of ``gyrel.drift``, whose band curves move between two parameter sets of ff at -40 and 125 C. At every vctrl point of a band the frequency is the linear interpolation in temperature between the two ends, and the filter, pump, regulator and presets are those of the cold end. Both ends are generated by ``tests/cases/parameters_ff_ends.py`` from the vco bench's tuning reads of the clean-clone CI run of c3634c0 (transistors), with vreg, and carry the lowered middle preset of 0.333375 V (0.3175 V at 0.7 V, scaled with vdd). The typed-in ff set is not used here, because against that run's reads at -40 C its bands run 0.1 to 26.5 % fast, most at 0.25 V.
 
-After lock the temperature is held for 200 cycles, then moves linearly to the other end over 4000 cycles (10 us) and is held there for 400. That is about a hundred times faster than a tile heats, and still slow against a loop of 8 to 26 MHz. The phase error that the drift leaves is the loop's tracking error of the frequency ramp, so it halves when the drift takes twice as long. Run alone with the case's band and code, the plant reads 12.4 ps over 4000 cycles and 6.2 ps over 8000 from cold to hot, and 7.4 and 3.7 ps from hot to cold.
+After lock the temperature is held for 200 cycles, then moves linearly to the other end over 4000 cycles (10 us) and is held there for 400. That is about a hundred times faster than a tile heats, and still slow against a loop of 8 to 26 MHz. The phase error that the drift leaves is the loop's tracking error of the frequency ramp, so it halves when the drift takes twice as long. Run alone with the case's band and the code that K = 309 gave, the plant reads 12.4 ps over 4000 cycles and 6.2 ps over 8000 from cold to hot, and 7.4 and 3.7 ps from hot to cold.
 
-The cases hold the band and pump code that the logic picked at the first end, as the logic does, so the loop's bandwidth moves with the ring's gain. On these two sets the model crosses over at 14.1 to 14.6 MHz calibrated and run at -40 C and at 7.7 to 8.6 MHz at 125 C after that calibration, and at 13.4 to 14.9 MHz calibrated and run at 125 C and at 24.5 to 25.8 MHz at -40 C after it, over N = 8 to 16 (``gyrel.loop.held_rows`` on the two sets, model). The cases judge lock, band and vctrl, not the bandwidth, and hold lock both ways. The bandwidth at the other end is judged on transistor block runs by the loop_gain_ends bench (datasheet, Lock across temperature).
+The cases hold the band and pump code that the logic picked at the first end, as the logic does, so the loop's bandwidth moves with the ring's gain. On these two sets the model crosses over at 14.1 to 14.6 MHz calibrated and run at -40 C and at 7.7 to 8.6 MHz at 125 C after that calibration, and at 13.4 to 14.9 MHz calibrated and run at 125 C and at 24.5 to 25.8 MHz at -40 C after it, over N = 8 to 16 (``gyrel.loop.held_rows`` on the two sets, model, with the sets' K of 309 where the logic now resets to 280). The cases judge lock, band and vctrl, not the bandwidth, and hold lock both ways. The bandwidth at the other end is judged on transistor block runs by the loop_gain_ends bench (datasheet, Lock across temperature).
 
 Calibrated hot at N = 16, the search counts band 5 at 30 and band 6 at 34 and keeps the lower band on the tie, so both cases lock in band 5. Band 5 needs 0.327 V at -40 C and 0.354 V at 125 C. From the same two sets, the lock point of every ratio stays within 0.25 to 0.45 V at both ends, whichever end picks the band. The tightest are N = 12 picked cold, at 0.394 V hot, and N = 14 picked hot, at 0.306 V cold (``search_band`` on the counts at the middle preset, not run on the logic).
 
-Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt --out build/logic-run2`` at d0249ab (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
+Results of the run ``signoff sim signoff/gyrel.toml logic --out build/logic_try`` at a9e1d40 with the third gain count and K = 280 in place (model plant; stand-in parameter sets, and the vco run's sets for the drift cases):
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +309,7 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt --out buil
    * - unknown_outputs
      - 0
    * - Lock after reset, tt, ss and ff
-     - 2.075 us each
+     - 2.555 us each
    * - Lint warnings
      - 0
    * - Drift cases, band
@@ -308,9 +317,9 @@ Results of the run ``signoff sim signoff/gyrel.toml logic --corner tt --out buil
    * - Drift cases, vctrl at -40 and 125 C
      - 0.3270 and 0.3536 V
    * - Largest phase error in the drift, cold to hot and hot to cold
-     - 12.4 and 7.4 ps
+     - 13.9 and 8.2 ps
    * - CPU time of the bench
-     - 54.1 s, against 47.8 s at 810a91f without the acquisition preset
+     - 49.1 s
 
 The fault ``tests/faults/logic_lock_without_running_difference.patch`` stops the lock detector from watching the running difference once locked. With it applied to a copy of 3c48aa9, slip_after_lock failed on both simulators and the bench printed ``failures = 2`` (``signoff sim``, 56.6 CPU-s).
 
@@ -352,7 +361,7 @@ The SDC is in the platform's units, ps and fF. fdiv is timed at 1.25 GHz because
 Results
 ~~~~~~~
 
-The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim``, one thread) at 3c48aa9 (OpenROAD 26Q2, Yosys 0.69), with the acquisition preset in the logic.
+The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``signoff sim signoff/gyrel.toml flow`` followed by the picture) runs the flow and reads its final reports. Slack comes from ``6_corner_slack.rpt``, the routing violations from the detailed router's report ``5_route_drc.rpt``, which must agree with the last count in its log, and the area and cell count from the final metrics (``6_report.json``). A missing or unreadable report stops the bench with an error. The figures below are from the flow bench (``signoff sim signoff/gyrel.toml flow``, one thread) at a9e1d40 with the third gain count in the logic (OpenROAD 26Q2, Yosys 0.69).
 
 .. list-table::
    :header-rows: 1
@@ -363,13 +372,13 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
      - fast
      - Worst path
    * - Setup slack (ns)
-     - 0.0909
-     - 0.3057
-     - addr[1] to rdata[0], set by the port budgets. In the fdiv domain the worst is 0.519 ns
+     - 0.0528
+     - 0.2853
+     - addr[0] to rdata[0], set by the port budgets. In the fdiv domain the worst is 0.519 ns
    * - Hold slack (ns)
-     - 0.0502
-     - 0.0176
-     - reset_sync[1] into en (removal) at fast
+     - 0.0458
+     - 0.0167
+     - gray_sync[3] into fdiv_previous[3] at fast
 
 .. list-table::
    :header-rows: 1
@@ -380,17 +389,17 @@ The flow bench (``python3 benches/flow.py``, run as ``make flow``, which is ``si
    * - Routing violations
      - 0
    * - Die area
-     - 1171.1 um2 (34.2 um square)
+     - 1227.5 um2 (35.0 um square)
    * - Cell area, fill excluded
-     - 304.6 um2
+     - 321.0 um2
    * - Cells, fill excluded (taps and ties included)
-     - 2824
+     - 2936
    * - CPU time of the flow (user and system)
-     - 464 s
+     - 470 s
    * - Wall time on one thread
-     - 476 s
+     - 474 s
 
-The cells are 227 flip-flops, 1383 logic gates, 479 inverters, 196 buffers from timing repair, 31 clock buffers and inverters, 278 taps and 230 ties. Before the acquisition preset (8bf9969) the block had 220 flip-flops in 2264 cells and 249.7 um2 on 963.1 um2 of die, and the flow took 336 CPU-s. The preset's arithmetic costs the rest (design failure notes, Logic flow). In the run at 8bf9969 detailed routing took about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. The tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own (220 of the 223 at 8bf9969). At 8bf9969 the worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
+The cells are 240 flip-flops, 1455 logic gates, 470 inverters, 208 buffers from timing repair, 34 clock buffers and inverters, 286 taps and 243 ties. At 3c48aa9, with the preset taken from the low and high counts, the block had 227 flip-flops in 2824 cells and 304.6 um2 on 1171.1 um2 of die, with a setup slack of 0.0909 ns and a hold slack of 0.0176 ns, in 464 CPU-s. The third count adds 13 flip-flops, the ladder span's 12 and a second bit for the preset of the count under way. Before the acquisition preset (8bf9969) the block had 220 flip-flops in 2264 cells and 249.7 um2 on 963.1 um2 of die, and the flow took 336 CPU-s. The preset's arithmetic costs the rest (design failure notes, Logic flow). In the run at 8bf9969 detailed routing took about 60 % of the CPU time, most of it in two passes of about 90 CPU-s each, the second of which reroutes every net. The tie cells are there because the kit's only flip-flop with an asynchronous clear, DFFASRHQNx1, also has an asynchronous set, and the unused one of each is tied high by a cell of its own (220 of the 223 at 8bf9969). At 8bf9969 the worst paths and the slack of each corner were also read again by hand in OpenROAD's timer on ``6_final.odb`` with its SPEF, which gave the same numbers.
 
 ``doc/plots/logic_layout.png`` is the routed block from ``6_final.gds``, drawn by ``benches/plot_layout.py`` with KLayout's Python module (``make logic-layout``, run by ``make flow``). It shows the die outline and metals M1 to M6. M1 and M2 carry the rails and the cells' local wiring, M5 and M6 the power grid's stripes, and the pins sit on M4 and M5 along the left, right and bottom edges. The GDS and DEF stay in ``build/flow`` and are not committed.
 

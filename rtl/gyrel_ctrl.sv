@@ -1,9 +1,10 @@
 // Start-up, calibration and lock control of the Gyrel PLL, clocked by the reference.
 // After reset it holds the loop at the middle preset, picks the ring band whose fdiv count is closest
-// to 32, measures the ring's gain between the low and high presets and sets the pump code from it.
-// From the same two counts it predicts the ladder code of the lock point, holds the loop there and
-// then releases hold and watches fdiv in 32-cycle windows for lock and loss of lock. fdiv is
-// counted by a Gray counter in its own domain, the only logic that fdiv clocks.
+// to 32, counts fdiv at the low preset, the high preset and ladder code 51, and sets the pump code
+// from the difference between the high and low counts. From the low count and the count at code 51
+// it predicts the ladder code of the lock point, holds the loop there and then releases hold and
+// watches fdiv in 32-cycle windows for lock and loss of lock. fdiv is counted by a Gray counter in
+// its own domain, the only logic that fdiv clocks.
 
 module gyrel_ctrl (
     input  logic       clk,
@@ -26,7 +27,7 @@ module gyrel_ctrl (
 );
 
   // K of the trim rule: code = round(K N / dcount)
-  localparam logic [11:0] TRIM_CONSTANT = 12'd309;
+  localparam logic [11:0] TRIM_CONSTANT = 12'd280;
 
   localparam logic [2:0] RATIO_RESET = 3'd4;  // N = 16
   localparam logic [2:0] RATIO_MAX = 3'd4;
@@ -37,10 +38,12 @@ module gyrel_ctrl (
   localparam logic [1:0] PRESET_HIGH = 2'd2;
   localparam logic [1:0] PRESET_LADDER = 2'd3;
 
-  // The acquisition preset in 64ths of a code is 478 at the low count and 2711 more at the high
-  // one, plus 32 to round. With the rounding folded into the numerator it takes one division:
-  // code = floor((510 dcount + 2711 (20 N - count_low)) / (64 dcount)), saturated at 0 and 63.
+  // The acquisition preset in 64ths of a code is 478 at the low count and 2722 more at the count
+  // on ladder code 51, plus 32 to round. With the rounding folded into the numerator it takes one
+  // division: code = floor((510 span + 2722 (20 N - count_low)) / (64 span)), saturated at 0 and 63,
+  // where span is the ladder count less the low count.
   localparam logic [5:0] PRESET_NO_GAIN = 6'd21;
+  localparam logic [5:0] GAIN_LADDER_CODE = 6'd51;
 
   localparam logic [7:0] POWER_UP_CYCLES = 8'd64;
   localparam logic [7:0] SETTLE_CYCLES = 8'd32;
@@ -185,6 +188,7 @@ module gyrel_ctrl (
   logic [10:0] count;
   logic [10:0] count_low;
   logic signed [11:0] dcount;
+  logic signed [11:0] ladder_span;
 
   logic [2:0]  trial;
   logic [2:0]  sar;
@@ -193,7 +197,7 @@ module gyrel_ctrl (
   logic [7:0]  measured;
   logic [2:0]  best_band;
   logic [10:0] best_error;
-  logic        gain_high;
+  logic [1:0]  gain_preset;
 
   logic [17:0] quotient;
   logic [11:0] remainder;
@@ -253,7 +257,7 @@ module gyrel_ctrl (
   assign numerator = {product, 1'b0} + {7'd0, dcount[10:0]};
   assign partial = {remainder, quotient[17]};
 
-  // Preset numerator, and its limit 64 dcount once dcount is in the divisor
+  // Preset numerator, and its limit 64 span once the ladder span is in the divisor
   logic [8:0]  preset_target;
   logic signed [12:0] preset_offset;
   logic signed [23:0] offset_wide;
@@ -265,11 +269,11 @@ module gyrel_ctrl (
   assign preset_target = 9'(ratio_n) * 9'd20;
   assign preset_offset = signed'({4'd0, preset_target}) - signed'({2'd0, count_low});
   assign offset_wide = 24'(preset_offset);
-  assign span_wide = signed'({13'd0, dcount[10:0]});
+  assign span_wide = signed'({13'd0, ladder_span[10:0]});
 
-  // 2711 = 2048 + 512 + 128 + 32 - 8 - 1 and 510 = 512 - 2, which synthesise smaller than the products
+  // 2722 = 2048 + 512 + 128 + 32 + 2 and 510 = 512 - 2, which synthesise smaller than the products
   assign preset_sum = (offset_wide <<< 11) + (offset_wide <<< 9) + (offset_wide <<< 7) + (offset_wide <<< 5)
-                    - (offset_wide <<< 3) - offset_wide + (span_wide <<< 9) - (span_wide <<< 1);
+                    + (offset_wide <<< 1) + (span_wide <<< 9) - (span_wide <<< 1);
   assign preset_scaled = 18'(preset_sum >>> 6);
   assign preset_limit = {divisor, 6'd0};
 
@@ -306,6 +310,7 @@ module gyrel_ctrl (
       count        <= 11'd0;
       count_low    <= 11'd0;
       dcount       <= 12'sd0;
+      ladder_span  <= 12'sd0;
       gain_count   <= 10'd0;
       trial        <= 3'd4;
       sar          <= 3'd0;
@@ -314,7 +319,7 @@ module gyrel_ctrl (
       measured     <= 8'd0;
       best_band    <= 3'd0;
       best_error   <= 11'd0;
-      gain_high    <= 1'b0;
+      gain_preset  <= PRESET_LOW;
       quotient     <= 18'd0;
       remainder    <= 12'd0;
       divisor      <= 12'd0;
@@ -337,7 +342,7 @@ module gyrel_ctrl (
       sar_bit      <= 3'b100;
       neighbour    <= 1'b0;
       measured     <= 8'd0;
-      gain_high    <= 1'b0;
+      gain_preset  <= PRESET_LOW;
       second_loss  <= 1'b0;
       research     <= 1'b0;
       locked       <= 1'b0;
@@ -395,36 +400,44 @@ module gyrel_ctrl (
             end
           end
 
+        // Low preset, high preset, then ladder code 51, which lies next to the high preset
         GAIN_COUNT:
           if (timer != 8'd0) count <= count_next;
           else begin
             timer <= SETTLE_CYCLES - 8'd1;
-            if (!gain_high) begin
-              count_low <= count_next;
-              gain_high <= 1'b1;
-              state     <= GAIN_SETTLE;
-            end else begin
-              dcount    <= signed'({1'b0, count_next}) - signed'({1'b0, count_low});
-              gain_high <= 1'b0;
-              state     <= TRIM;
-              timer     <= TRIM_START;
-            end
+            state <= GAIN_SETTLE;
+            case (gain_preset)
+              PRESET_LOW: begin
+                count_low   <= count_next;
+                gain_preset <= PRESET_HIGH;
+              end
+              PRESET_HIGH: begin
+                dcount      <= signed'({1'b0, count_next}) - signed'({1'b0, count_low});
+                gain_preset <= PRESET_LADDER;
+                pre         <= GAIN_LADDER_CODE;
+              end
+              default: begin
+                ladder_span <= signed'({1'b0, count_next}) - signed'({1'b0, count_low});
+                gain_preset <= PRESET_LOW;
+                state       <= TRIM;
+                timer       <= TRIM_START;
+              end
+            endcase
           end
 
+        // With no gain on the ladder the preset's steps are skipped and code 21 is loaded in their place
         TRIM:
           if (timer == TRIM_START) begin
             gain_count <= (dcount <= 12'sd0) ? 10'd0 : (dcount > 12'sd1023) ? 10'd1023 : dcount[9:0];
-            if (dcount <= 12'sd0) begin
-              code  <= CODE_MAX;
-              pre   <= PRESET_NO_GAIN;
-              state <= PRESET;
-              timer <= SETTLE_CYCLES - 8'd1;
+            if (ladder_span <= 12'sd0) begin
+              quotient <= 18'(PRESET_NO_GAIN);
+              timer    <= DIVIDER_STEPS + 8'd1;
             end else begin
               quotient <= preset_scaled;
-              divisor  <= {1'b0, dcount[10:0]};
+              divisor  <= {1'b0, ladder_span[10:0]};
             end
 
-          // Clamp the numerator to 0 .. 64 dcount - 1, so that six steps give the saturated code
+          // Clamp the numerator to 0 .. 64 span - 1, so that six steps give the saturated code
           end else if (timer == TRIM_START - 8'd1) begin
             if (quotient[17]) begin
               remainder <= 12'd0;
@@ -438,10 +451,16 @@ module gyrel_ctrl (
             end
 
           end else if (timer == DIVIDER_STEPS + 8'd1) begin
-            pre       <= quotient[5:0];
-            quotient  <= numerator;
-            remainder <= 12'd0;
-            divisor   <= {dcount[10:0], 1'b0};
+            pre <= quotient[5:0];
+            if (dcount <= 12'sd0) begin
+              code  <= CODE_MAX;
+              state <= PRESET;
+              timer <= SETTLE_CYCLES - 8'd1;
+            end else begin
+              quotient  <= numerator;
+              remainder <= 12'd0;
+              divisor   <= {dcount[10:0], 1'b0};
+            end
 
           end else if (timer != 8'd0) begin
             if (partial >= {1'b0, divisor}) begin
@@ -542,7 +561,7 @@ module gyrel_ctrl (
       hold   <= !release_loop && !cp_en;
       cp_en  <= release_loop && !hold;
       // The ladder stays selected while the loop runs, so presel never moves on a hold edge
-      if (state == GAIN_SETTLE || state == GAIN_COUNT) presel <= gain_high ? PRESET_HIGH : PRESET_LOW;
+      if (state == GAIN_SETTLE || state == GAIN_COUNT) presel <= gain_preset;
       else if (state == PRESET || release_loop) presel <= PRESET_LADDER;
       else presel <= PRESET_MIDDLE;
       divsel <= (state == GAIN_SETTLE || state == GAIN_COUNT) ? 3'd0 : ratio;

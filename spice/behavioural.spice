@@ -72,12 +72,12 @@ aout [dout] [out] beh_dac
 .ends gyrel_buf_behavioural
 
 * bias: ideal 5 uA outputs and a resistive preset, used only before the bias cell exists
-.subckt gyrel_bias_behavioural en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss
-icp vdd ibias_cp 5u
+.subckt gyrel_bias_behavioural en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd vss
 iamp vdd ibias_amp 5u
 ireg vdd ibias_reg 5u
 ibleed vdd ibleed 5u
 bpre vpre vss v = v(vdd)*(0.3857 + 0.1143*(v(presel0)>v(vdd)/2) + 0.2286*(v(presel1)>v(vdd)/2))
+bspan span_on vss v = v(vdd)*(v(hold)>v(vdd)/2)*(v(en)>v(vdd)/2)*(v(presel1)>v(vdd)/2)*(v(presel0)<v(vdd)/2)
 .ends gyrel_bias_behavioural
 
 * filter: the passive network alone, with the preset switches left out

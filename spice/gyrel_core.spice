@@ -10,8 +10,9 @@ xpfd ref fdiv cp_en up upb dn dnb vdd vss gyrel_pfd
 xcp up upb dn dnb ibias_cp ibias_amp icp6 icp5 icp4 icp3 icp2 icp1 icp0 vctrl en vdd vss gyrel_cp
 xlf vctrl vpre hold vdd vss gyrel_lf
 
-* bias, presets and the follower of vctrl
-xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss gyrel_bias
+* bias, pump reference, presets and the follower of vctrl
+xbias en hold presel1 presel0 pre5 pre4 pre3 pre2 pre1 pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd vss gyrel_bias
+xptat en span_on ibias_cp vpre vdd vss gyrel_ptat
 
 * oscillator
 xreg vctrl vreg ibias_reg ibleed band2 band1 band0 en vdd vss gyrel_reg
@@ -31,6 +32,7 @@ cw_dn dn vss {1f*wire_scale}
 cw_dnb dnb vss {1f*wire_scale}
 cw_vctrl vctrl vss {1f*wire_scale}
 cw_vpre vpre vss {1f*wire_scale}
+cw_span_on span_on vss {1f*wire_scale}
 cw_ibias_cp ibias_cp vss {1f*wire_scale}
 cw_ibias_amp ibias_amp vss {1f*wire_scale}
 cw_ibias_reg ibias_reg vss {1f*wire_scale}

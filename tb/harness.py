@@ -30,6 +30,8 @@ REGISTER = {"ratio": 0, "band": 1, "trim": 2, "k_low": 3, "k_high": 4,
 
 OUTPUTS = ["rdata", "band", "icp", "divsel", "hold", "presel", "pre", "en", "cp_en", "locked", "cal_fail"]
 PRESET_LADDER = 3
+# the gain counts by the presel each is taken at
+GAIN_COUNTS = {0: "low", 2: "high", PRESET_LADDER: "ladder"}
 
 
 def microseconds(cycles):
@@ -62,9 +64,9 @@ def idle_inputs(dut):
 class Loop:
     """Drives the reference and fdiv from a plant, one reference period at a time.
 
-    Every cycle it checks that cp_en is never high while hold is, and it repeats each band search,
-    trim and acquisition preset the logic makes with the project's rules on the counts the logic
-    measured.
+    Every cycle it checks that cp_en is never high while hold is and that each gain count runs on its
+    own preset, and it repeats each band search, trim and acquisition preset the logic makes with the
+    project's rules on the counts the logic measured.
     """
 
     def __init__(self, dut, plant):
@@ -87,6 +89,7 @@ class Loop:
         self.mismatches = []
         self._band_counts = {}
         self._gain_counts = {}
+        self._gain_drive_wrong = set()
         self._preset = None
         self._preset_wrong = False
         self._carried_fall = None
@@ -239,6 +242,15 @@ class Loop:
                 self._preset_wrong = True
                 self.mismatches.append(f"preset wait at cycle {self.cycle} drove presel {self.controls.presel} "
                                        f"and pre {self.controls.pre}, not {PRESET_LADDER} and {self._preset}")
+        # Each gain count runs at N = 8 on its own preset, and the ladder's at code 51
+        if state == self.state == STATE["GAIN_COUNT"]:
+            preset = int(dut.gain_preset.value)
+            pre = rules.GAIN_LADDER_CODE if preset == PRESET_LADDER else self.controls.pre
+            driven = (self.controls.presel, self.controls.pre, self.controls.divsel)
+            if driven != (preset, pre, 0) and preset not in self._gain_drive_wrong:
+                self._gain_drive_wrong.add(preset)
+                self.mismatches.append(f"{GAIN_COUNTS.get(preset, preset)} gain count at cycle {self.cycle} drove "
+                                       f"presel, pre and divsel {driven}, not {(preset, pre, 0)}")
         if state != self.state:
             self._transition(self.state, state)
             self.transitions.append((self.cycle, state))
@@ -248,7 +260,7 @@ class Loop:
             if state == STATE["BAND_COUNT"]:
                 self._band_counts[int(dut.trial.value)] = count
             else:
-                self._gain_counts["high" if int(dut.gain_high.value) else "low"] = count
+                self._gain_counts[GAIN_COUNTS[int(dut.gain_preset.value)]] = count
 
         if self._watch is not None:
             predicate, deadline, event = self._watch
@@ -263,6 +275,7 @@ class Loop:
             self._band_counts = {}
         if new == STATE["GAIN_SETTLE"] and old != STATE["GAIN_COUNT"]:
             self._gain_counts = {}
+            self._gain_drive_wrong = set()
 
         if old == STATE["BAND_COUNT"] and new in (STATE["GAIN_SETTLE"], STATE["PRESET"]):
             chosen = int(dut.best_band.value)
@@ -276,19 +289,24 @@ class Loop:
             self._check_preset(old)
 
         if old == STATE["TRIM"] and new == STATE["PRESET"]:
-            low, high = self._gain_counts.get("low"), self._gain_counts.get("high")
-            if low is None or high is None:
-                self.mismatches.append(f"trim without both gain counts: {self._gain_counts}")
-                return
-            ratio = rules.ratio_from_divsel(int(dut.ratio.value))
-            constant = int(dut.trim_constant.value)
-            code = int(dut.code.value)
-            expected = rules.trim_code(high - low, ratio, constant)
-            self.trims.append({"cycle": self.cycle, "low": low, "high": high, "ratio": ratio,
-                               "constant": constant, "code": code, "rule": expected})
-            if code != expected:
-                self.mismatches.append(f"trim of dcount {high - low} at N = {ratio}, K = {constant} "
-                                       f"gave {code}, rule {expected}")
+            self._check_trim()
+
+    def _check_trim(self):
+        """The pump code from the high and low counts."""
+        dut = self.dut
+        if set(self._gain_counts) != set(GAIN_COUNTS.values()):
+            self.mismatches.append(f"trim without all three gain counts: {self._gain_counts}")
+            return
+        low, high = self._gain_counts["low"], self._gain_counts["high"]
+        ratio = rules.ratio_from_divsel(int(dut.ratio.value))
+        constant = int(dut.trim_constant.value)
+        code = int(dut.code.value)
+        expected = rules.trim_code(high - low, ratio, constant)
+        self.trims.append({"cycle": self.cycle, "ratio": ratio, "constant": constant, "code": code, "rule": expected}
+                          | self._gain_counts)
+        if code != expected:
+            self.mismatches.append(f"trim of dcount {high - low} at N = {ratio}, K = {constant} "
+                                   f"gave {code}, rule {expected}")
 
     def _check_preset(self, old):
         """The code a preset wait starts with: predicted after a trim, kept after a first loss, else 21.
@@ -297,15 +315,15 @@ class Loop:
         code = int(dut.pre.value)
         self._preset_wrong = False
         if old == STATE["TRIM"]:
-            low, high = self._gain_counts.get("low"), self._gain_counts.get("high")
-            if low is None or high is None:
+            if set(self._gain_counts) != set(GAIN_COUNTS.values()):
                 self._preset = code
                 return
+            low, ladder = self._gain_counts["low"], self._gain_counts["ladder"]
             ratio = rules.ratio_from_divsel(int(dut.ratio.value))
-            expected = rules.predicted_preset(low, high, ratio)
-            self.presets.append({"cycle": self.cycle, "low": low, "high": high, "ratio": ratio,
-                                 "code": code, "rule": expected})
-            source = f"counts {low} and {high} at N = {ratio}"
+            expected = rules.predicted_preset(low, ladder, ratio)
+            self.presets.append({"cycle": self.cycle, "ratio": ratio, "code": code, "rule": expected}
+                                | self._gain_counts)
+            source = f"counts {low} at the low preset and {ladder} at code {rules.GAIN_LADDER_CODE}, N = {ratio}"
         elif old in (STATE["ACQUIRE"], STATE["LOCKED"]) and int(dut.second_loss.value):
             expected, source = self._preset, "a loss"
         else:

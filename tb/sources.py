@@ -10,8 +10,9 @@ from gyrel import rules
 class BandTable:
     """A ring with one fixed frequency for each band and preset, and no loop.
 
-    Frequencies are whole hertz and edges come from exact fractions, so a window holding a whole
-    number of fdiv periods always counts that number. A frequency of 0 gives no edges.
+    Each band has four frequencies: at the low, middle and high presets and at the ladder's gain
+    code. Frequencies are whole hertz and edges come from exact fractions, so a window holding a
+    whole number of fdiv periods always counts that number. A frequency of 0 gives no edges.
     """
 
     def __init__(self, frequencies, fref=400_000_000, phase=Fraction(1, 3)):
@@ -22,8 +23,10 @@ class BandTable:
     def step(self, controls):
         if not controls.en:
             return []
-        # With no loop to pull it, the ring runs at its middle-preset frequency on the ladder
-        column = 1 if controls.presel == 3 else controls.presel
+        # With no loop to pull it, the ring runs at its middle-preset frequency on the other ladder codes
+        column = controls.presel
+        if controls.presel == 3:
+            column = 3 if controls.pre == rules.GAIN_LADDER_CODE else 1
         frequency = Fraction(self.frequencies[controls.band][column])
         if frequency <= 0:
             return []

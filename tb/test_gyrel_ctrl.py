@@ -47,8 +47,8 @@ def check_shared(loop):
     for search in loop.searches:
         loop.dut._log.info("search at cycle %d: counts %s, band %d", search["cycle"], search["counts"], search["band"])
     for trim in loop.trims:
-        loop.dut._log.info("trim at cycle %d: counts %d and %d, N = %d, K = %d, code %d", trim["cycle"],
-                           trim["low"], trim["high"], trim["ratio"], trim["constant"], trim["code"])
+        loop.dut._log.info("trim at cycle %d: counts %d, %d and %d, N = %d, K = %d, code %d", trim["cycle"],
+                           trim["low"], trim["high"], trim["ladder"], trim["ratio"], trim["constant"], trim["code"])
     loop.dut._log.info("locked at %s, dropped at %s, cal_fail at %s", loop.lock_cycles, loop.unlock_cycles,
                        loop.cal_fail_cycle)
     assert loop.overlaps == 0, f"cp_en was high with hold asserted in {loop.overlaps} cycles"
@@ -61,10 +61,12 @@ def middle_counts(corner_parameters, ratio):
             for band in range(8)}
 
 
-def table(ratio, low, high, chosen=3):
-    """Band chosen counts exactly 32 at the middle preset, and low and high over 160 cycles at N = 8."""
+def table(ratio, low, high, ladder=None, chosen=3):
+    """Band chosen counts exactly 32 at the middle preset, and low, high and ladder (high unless given)
+    over 160 cycles at N = 8."""
     middle = ratio * int(FREF)
-    return {band: (low * TWENTY_MHZ, round(middle * 1.13 ** (band - chosen)), high * TWENTY_MHZ)
+    ladder = high if ladder is None else ladder
+    return {band: (low * TWENTY_MHZ, round(middle * 1.13 ** (band - chosen)), high * TWENTY_MHZ, ladder * TWENTY_MHZ)
             for band in range(8)}
 
 
@@ -132,8 +134,8 @@ async def slip_after_lock(dut):
     assert loop.locked
 
     # Every window still counts 31 or 32, so only the running difference can see this
-    source.frequencies = {band: (low, round(middle * 0.975), high)
-                          for band, (low, middle, high) in source.frequencies.items()}
+    source.frequencies = {band: (low, round(middle * 0.975), high, ladder)
+                          for band, (low, middle, high, ladder) in source.frequencies.items()}
     slowed = loop.cycle
     assert await loop.run_until(lambda: not loop.locked, 8 * WINDOW), "lock held with fdiv 2.5 % slow"
     assert loop.unlock_cycles[-1] - slowed <= 4 * WINDOW, \
@@ -253,6 +255,8 @@ TRIM_CASES = [
     (309, 4, 300, 300, 127),    # no gain
     (309, 4, 400, 300, 127),    # gain of the wrong sign
 ]
+# The ladder count lies 100 above the low one in every trim case, so that a trim taken from it shows.
+TRIM_LADDER_OFFSET = 100
 
 
 @cocotb.test()
@@ -260,7 +264,7 @@ async def trim_rounding(dut):
     source, loop = await start_in_band_3(dut)
     failures = []
     for constant, divsel, low, high, code in TRIM_CASES:
-        source.frequencies = table(rules.ratio_from_divsel(divsel), low, high)
+        source.frequencies = table(rules.ratio_from_divsel(divsel), low, high, low + TRIM_LADDER_OFFSET)
         await loop.write("k_low", constant & 0xFF)
         await loop.write("k_high", constant >> 8)
         await loop.write("ratio", divsel)
@@ -286,26 +290,27 @@ async def trim_rounding(dut):
 # 6b. acquisition preset from the gain counts
 
 PRESET_CASES = [
-    # divsel, count low, count high (a count above 2047 reads 2047), code
-    (4, 0, 2047, 14),       # both ends of the count range
-    (0, 0, 2047, 11),
-    (4, 100, 2300, 12),     # the high count saturates at 2047
-    (4, 300, 300, 21),      # no gain
-    (4, 0, 0, 21),
-    (4, 2300, 2300, 21),
-    (4, 400, 300, 21),      # gain of the wrong sign
-    (4, 300, 301, 63),      # far above the ladder
-    (0, 700, 800, 0),       # far below it
-    (0, 172, 245, 1),       # exactly 64ths 64 after the half code is added
-    (0, 173, 252, 0),       # 63 of them
-    (4, 207, 294, 62),      # 4031 of them, one under code 63
-    (0, 164, 221, 4),       # a negative offset floors, where truncation would give 5
-    (4, 200, 417, 31),      # the counts of the tt bench
-    (0, 150, 350, 10),      # the same counts at every ratio
-    (1, 150, 350, 18),
-    (2, 150, 350, 27),
-    (3, 150, 350, 35),
-    (4, 150, 350, 43),
+    # divsel, count low, count high, count at code 51 (a count above 2047 reads 2047), code
+    (4, 0, 1900, 2047, 14),     # both ends of the count range
+    (0, 0, 1900, 2047, 11),
+    (4, 100, 2300, 2300, 12),   # the ladder count saturates at 2047
+    (4, 300, 400, 300, 21),     # no gain on the ladder, with gain between the presets
+    (4, 0, 0, 0, 21),
+    (4, 2300, 2300, 2300, 21),
+    (4, 400, 300, 300, 21),     # gain of the wrong sign
+    (4, 400, 500, 300, 21),     # the wrong sign on the ladder alone
+    (4, 300, 290, 301, 63),     # far above the ladder, with no gain between the presets
+    (0, 700, 790, 800, 0),      # far below it
+    (0, 169, 220, 224, 1),      # exactly 64ths 64 after the half code is added
+    (0, 170, 226, 231, 0),      # 63 of them
+    (4, 157, 280, 283, 62),     # 4031 of them, one under code 63
+    (4, 166, 282, 285, 63),     # 4032 of them
+    (0, 162, 200, 205, 5),      # a negative offset floors, where truncation would give 6
+    (0, 150, 345, 350, 10),     # the same counts at every ratio
+    (1, 150, 345, 350, 18),
+    (2, 150, 345, 350, 27),
+    (3, 150, 345, 350, 35),
+    (4, 150, 345, 350, 44),
 ]
 
 
@@ -313,22 +318,22 @@ PRESET_CASES = [
 async def acquisition_preset(dut):
     source, loop = await start_in_band_3(dut)
     failures = []
-    for divsel, low, high, code in PRESET_CASES:
+    for divsel, low, high, ladder, code in PRESET_CASES:
         ratio = rules.ratio_from_divsel(divsel)
-        source.frequencies = table(ratio, low, high)
+        source.frequencies = table(ratio, low, high, ladder)
         await loop.write("ratio", divsel)
         done = len(loop.presets)
         assert await loop.run_until(lambda: len(loop.presets) > done, 800), "no preset after the trim"
         await loop.run_for(2)
         preset = loop.presets[-1]
 
-        rule = rules.predicted_preset(min(low, 2047), min(high, 2047), ratio)
+        rule = rules.predicted_preset(min(low, 2047), min(ladder, 2047), ratio)
         register = await loop.read("control")
-        got = (preset["low"], preset["high"], preset["code"], loop.controls.pre, loop.controls.presel, register)
-        want = (min(low, 2047), min(high, 2047), code, code, 3, code)
+        got = (preset["low"], preset["ladder"], preset["code"], loop.controls.pre, loop.controls.presel, register)
+        want = (min(low, 2047), min(ladder, 2047), code, code, 3, code)
         if got != want or rule != code:
-            failures.append(f"N {ratio}, counts {low} and {high}: counts read, code, pre, presel, register 5 "
-                            f"{got}, expected {want}, rule {rule}")
+            failures.append(f"N {ratio}, counts {low}, {high} and {ladder}: low and ladder counts read, code, pre, "
+                            f"presel, register 5 {got}, expected {want}, rule {rule}")
         assert loop.state == STATE["PRESET"], "the preset wait ended early"
 
     # with the trim overridden no gain is measured, and the ladder starts at code 21
@@ -350,7 +355,7 @@ async def registers(dut):
     source = BandTable(table(10, 300, 500))
     loop = await start(dut, source)
 
-    reset_values = {"ratio": 0x04, "band": 0x04, "trim": 0x00, "k_low": 0x35, "k_high": 0x01,
+    reset_values = {"ratio": 0x04, "band": 0x04, "trim": 0x00, "k_low": 0x18, "k_high": 0x01,
                     "control": rules.PRESET_NO_GAIN, "status": 0x00, "gain": 0x00}
     for name, value in reset_values.items():
         got = await loop.read(name)
@@ -442,7 +447,7 @@ async def search_table(dut):
     loop = await start(dut, source)
     failures = []
     for counts, band in SEARCH_CASES:
-        source.frequencies = {b: (300 * TWENTY_MHZ, count * int(FREF) // 2, 400 * TWENTY_MHZ)
+        source.frequencies = {b: (300 * TWENTY_MHZ, count * int(FREF) // 2, 400 * TWENTY_MHZ, 400 * TWENTY_MHZ)
                               for b, count in enumerate(counts)}
         await loop.write("control", 1)
         done = len(loop.searches)

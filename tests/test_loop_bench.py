@@ -148,7 +148,7 @@ PLAN = {16: {"band": 6, "code": 37, "preset": 16, "curve": [], "neighbours": []}
 
 def test_preset_reads_at_each_code(monkeypatch):
     runs = fake_ring(monkeypatch)
-    plan = loop.preset_reads({"vdd": 0.70}, PLAN)
+    plan = loop.preset_reads({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, PLAN)
     assert plan[16]["preset_frequency"] == pytest.approx(ring(6, 0.7 * (0.34 + 0.34 * 16 / 63)))
     assert plan[8]["preset_frequency"] == pytest.approx(ring(0, 0.7 * (0.34 + 0.34 * 20 / 63)))
     assert plan[16]["curve"] == [] and plan[16]["code"] == 37
@@ -160,7 +160,7 @@ def test_preset_reads_at_each_code(monkeypatch):
 
 def test_preset_reads_take_the_curves_again(monkeypatch):
     runs = fake_ring(monkeypatch)
-    plan = loop.preset_reads({"vdd": 0.70}, PLAN, curves=True)
+    plan = loop.preset_reads({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, PLAN, curves=True)
     assert [point["vctrl"] for point in plan[8]["curve"]] == pytest.approx([0.27, 0.3175, 0.43])
     assert [point["band"] for point in plan[16]["curve"]] == [6, 6, 6]
     assert plan[16]["curve"][1]["frequency"] == pytest.approx(ring(6, 0.3175))

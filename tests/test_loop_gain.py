@@ -70,7 +70,7 @@ def fake_ring(monkeypatch, missing=()):
 
 def test_choose_picks_as_the_logic_counts(monkeypatch):
     runs = fake_ring(monkeypatch)
-    plan, figures = loop_gain.choose({"vdd": 0.70}, (16, 8))
+    plan, figures = loop_gain.choose({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, (16, 8))
     # N = 8: band 0 counts exactly 32; gain counts 141 and 205, code 309 * 8 / 64 = 38.6
     assert plan[8]["band"] == 0 and plan[8]["dcount"] == 64 and plan[8]["code"] == 39
     # N = 16: band 6 counts 33 and band 5 29, so 6; gain counts 293 and 426, code 309 * 16 / 133 = 37.2
@@ -78,25 +78,28 @@ def test_choose_picks_as_the_logic_counts(monkeypatch):
     assert plan[16]["neighbours"] == [] and plan[16]["counts"][5] == 29
     assert [point["vctrl"] for point in plan[16]["curve"]] == pytest.approx([0.27, MIDDLE, 0.43])
     assert figures["n16_icp_code"] == 37 and figures["band6_ghz"] == pytest.approx(ring(6, MIDDLE) / 1e9)
-    # every band at the middle preset, then the picked bands alone at the low and high presets
+    # every band at the middle preset, then the picked bands alone at the low and high presets and at
+    # the ladder's gain code, 0.7 (0.34 + 0.34 51 / 63) = 0.430667 V
     assert [name for name, _ in runs] == ["bands", "trim"]
-    assert sorted((band, round(v, 6)) for band, v in runs[1][1]) == [(0, 0.27), (0, 0.43), (6, 0.27), (6, 0.43)]
+    assert sorted((band, round(v, 6)) for band, v in runs[1][1]) == [
+        (0, 0.27), (0, 0.43), (0, 0.430667), (6, 0.27), (6, 0.43), (6, 0.430667)]
 
 
 def test_choose_predicts_the_preset_code(monkeypatch):
     fake_ring(monkeypatch)
-    plan, figures = loop_gain.choose({"vdd": 0.70}, (16, 8), neighbours=True)
+    plan, figures = loop_gain.choose({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, (16, 8), neighbours=True)
     # N = 8: 478 + (160 - 141) 2711 / 64 = 1282 sixty-fourths, code 20 at 313.6 mV, one code under the lock
     assert plan[8]["preset"] == 20 and figures["n8_preset_code"] == 20
     # N = 16: 478 + (320 - 293) 2711 / 133 = 1028 sixty-fourths, code 16
     assert plan[16]["preset"] == 16
-    assert plan[16]["neighbours"][0]["preset"] == rules.predicted_preset(
-        *rules.gain_counts(ring(5, 0.27), ring(5, 0.43), 400e6), 16)
+    low, _, ladder = rules.gain_counts(ring(5, 0.27), ring(5, 0.43),
+                                       ring(5, 0.70 * rules.ladder_fraction(rules.GAIN_LADDER_CODE)), 400e6)
+    assert plan[16]["neighbours"][0]["preset"] == rules.predicted_preset(low, ladder, 16)
 
 
 def test_choose_with_neighbours_adds_the_band_across_the_target(monkeypatch):
     runs = fake_ring(monkeypatch)
-    plan, _ = loop_gain.choose({"vdd": 0.70}, (16, 8), neighbours=True)
+    plan, _ = loop_gain.choose({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, (16, 8), neighbours=True)
     # band 5's 29 and band 6's 33 have their midpoint within one count of 32
     assert [entry["band"] for entry in plan[16]["neighbours"]] == [5]
     assert plan[16]["neighbours"][0]["code"] == 42
@@ -107,7 +110,7 @@ def test_choose_with_neighbours_adds_the_band_across_the_target(monkeypatch):
 def test_choose_fails_without_a_band_read(monkeypatch):
     fake_ring(monkeypatch, missing=(6,))
     with pytest.raises(KeyError):
-        loop_gain.choose({"vdd": 0.70}, (16,))
+        loop_gain.choose({"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}}, (16,))
 
 
 # the rows from the picked bands alone
@@ -185,7 +188,7 @@ def test_parameters_hold_the_picked_bands_and_their_neighbours(monkeypatch, tmp_
     regulated = fake_blocks(monkeypatch)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* filter values come from the fake\n")
-    setup = {"vdd": 0.70, "name": "tt", "netlist": netlist, "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
+    setup = {"vdd": 0.70, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}, "name": "tt", "netlist": netlist, "res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
     plan, _ = loop_gain.choose(setup, (16, 8), neighbours=True)
     parameters, pump = loop_gain.model_parameters(setup, plan)
 

@@ -52,8 +52,8 @@ def test_end_setup_runs_every_deck_at_its_end(tmp_path):
 
 def test_held_plan_reads_the_other_ends_picks_at_this_end(monkeypatch, tmp_path):
     runs = fake_ring(monkeypatch)
-    cold = {"vdd": 0.70, "temp": -40.0}
-    hot = {"vdd": 0.70, "temp": 125.0}
+    cold = {"vdd": 0.70, "temp": -40.0, "preset_steps": {-40.0: (5e-9, 0.43)}}
+    hot = {"vdd": 0.70, "temp": 125.0, "preset_steps": {125.0: (5e-9, 0.43)}}
     plans = {-40.0: loop_gain.choose(cold, (16,))[0], 125.0: loop_gain.choose(hot, (16,))[0]}
     # cold runs 8 % fast, so its search takes band 5 (31 counts) where hot takes band 6 (33)
     assert plans[-40.0][16]["band"] == 5 and plans[125.0][16]["band"] == 6
@@ -75,7 +75,7 @@ def test_held_plan_reads_the_other_ends_picks_at_this_end(monkeypatch, tmp_path)
 
 def test_held_plan_reads_nothing_when_both_ends_pick_alike(monkeypatch):
     runs = fake_ring(monkeypatch)
-    hot = {"vdd": 0.70, "temp": 125.0}
+    hot = {"vdd": 0.70, "temp": 125.0, "preset_steps": {125.0: (5e-9, 0.43)}}
     plan = loop_gain.choose(hot, (16, 8))[0]
     del runs[:]
     held = ends.held_plan(hot, plan, plan)

@@ -59,18 +59,33 @@ def test_trim_code_without_a_gain_count():
     assert rules.trim_code(-3, 8, 309) == 127
 
 
-def test_gain_counts_at_ratio_8():
-    low, high = rules.gain_counts(5.0e9, 6.35e9, 400e6)
-    assert (low, high) == (250, 317)
+def test_gain_counts_at_ratio_8_in_the_order_low_high_ladder():
+    assert rules.gain_counts(5.0e9, 6.35e9, 6.4e9, 400e6) == (250, 317, 320)
+    assert rules.gain_counts(6.4e9, 5.0e9, 6.35e9, 400e6) == (320, 250, 317)
 
 
-def test_predicted_preset_on_the_line_through_the_counts():
-    # 320 counts lie 25/55 of the way from 295 to 350: 0.3427 V at 0.7 V, code 27.7, one lower for the bow
+def test_preset_constants_follow_the_low_preset_and_the_ladder_code():
+    low_code = (rules.LOW_FRACTION - rules.LADDER_BOTTOM) / rules.LADDER_SPAN * rules.LADDER_MAX
+    assert rules.ladder_fraction(rules.GAIN_LADDER_CODE) == pytest.approx(0.6152, abs=1e-4)
+    assert rules.PRESET_LOW_64THS == round(64 * (low_code - 1)) == 478
+    assert rules.PRESET_SPAN_64THS == round(64 * (rules.GAIN_LADDER_CODE - low_code)) == 2722
+
+
+def test_predicted_preset_on_the_line_through_the_low_and_ladder_counts():
+    # 320 counts lie 25/55 of the way from 295 to 350: 0.3430 V at 0.7 V, code 26.8 once one is taken for the bow
     assert rules.predicted_preset(295, 350, 16) == 27
-    # the target at the low preset's count gives the low preset's code less one
+    # the target at the low preset's count gives the low preset's code less one (8.47 - 1)
     assert rules.predicted_preset(160, 220, 8) == 7
-    # and at the high preset's count the high preset's code less one (50.8 - 1)
+    assert rules.predicted_preset(320, 380, 16) == 7
+    # and at the ladder count, code 51 less one
     assert rules.predicted_preset(100, 160, 8) == 50
+    assert rules.predicted_preset(250, 320, 16) == 50
+
+
+def test_predicted_preset_known_answer_of_the_span():
+    # 478 + floor(7 x 2722 / 9) = 2595 sixty-fourths, code 41; a span of 2711 would give 2586 and code 40
+    assert rules.predicted_preset(153, 162, 8) == 41
+    assert rules.predicted_preset(313, 322, 16) == 41
 
 
 def test_predicted_preset_follows_the_ratio_and_the_sign_of_the_gain():

@@ -12,13 +12,14 @@ from bench import SimulationFailed  # noqa: E402
 
 
 def test_band_points_cover_every_band_and_only_rise():
-    setup = {"vdd": 0.665}
+    # the high preset is the one read at this temperature, not a fraction of vdd
+    setup = {"vdd": 0.665, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.40)}}
     first, second = blocks.band_points(setup)
     every = first + second
     assert len(every) == 40 and len(set(every)) == 40
     for band in range(8):
         levels = sorted(vctrl for b, vctrl in every if b == band)
-        assert levels == pytest.approx([0.25, 0.27 * 0.95, 0.3175 * 0.95, 0.43 * 0.95, 0.45])
+        assert levels == pytest.approx([0.25, 0.27 * 0.95, 0.3175 * 0.95, 0.40, 0.45])
     for run in (first, second):
         volts = [vctrl for _, vctrl in run]
         assert volts == sorted(volts)
@@ -69,7 +70,7 @@ def test_pump_decks_start_from_the_bias_cells_point(monkeypatch, tmp_path):
         return OperatingPoint({"v(vdd)": 0.7, "v(xbias.vref)": 0.35, "xbias.tail": 0.12, "v(xbias.n3#dint)": 0.2,
                                "i(vsupply)": -1e-5, "v(ibias_cp)": 0.27})
     monkeypatch.setattr(blocks, "simulate", simulate)
-    setup = {"vdd": 0.7, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "behavioural": []}
+    setup = {"vdd": 0.7, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "behavioural": []}
     texts = ["\n".join(blocks.pump_lines(setup, f"pump_{code}", code, 0.35)) for code in (24, 32)]
     assert runs == ["bias_start"]
     for text in texts:
@@ -79,7 +80,7 @@ def test_pump_decks_start_from_the_bias_cells_point(monkeypatch, tmp_path):
 
 def test_bias_cell_point_without_its_nodes_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "simulate", lambda *arguments: OperatingPoint({"v(vdd)": 0.7, "v(xbias.n1#t)": 0.0}))
-    setup = {"vdd": 0.7, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "behavioural": []}
+    setup = {"vdd": 0.7, "temp": 25.0, "preset_steps": {25.0: (5e-9, 0.43)}, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "behavioural": []}
     with pytest.raises(SimulationFailed):
         blocks.pump_lines(setup, "pump_8", 8, 0.35)
 
@@ -125,3 +126,33 @@ def test_pump_reading_signs():
             return -super().vector(name)
     with pytest.raises(SimulationFailed):
         blocks.read_pump(Backwards(), (0.5e-9, 1.5e-9), (2.0e-9, 3.0e-9))
+
+
+def test_span_check_against_its_law():
+    # 0.16 V T / 398.15 K: 93.7 mV at -40 C and 160 mV at 125 C above the low preset
+    blocks.check_span(0.27, 0.27 + 0.0937, -40.0)
+    blocks.check_span(0.27, 0.43, 125.0)
+    blocks.check_span(0.27, 0.27 + 0.165, 125.0)
+    for high, temperature in ((0.27 + 0.32, 125.0), (0.27 + 0.08, 125.0), (0.27 - 0.16, 125.0),
+                              (0.27 + 0.16, -40.0), (0.27, 25.0)):
+        with pytest.raises(SimulationFailed, match="span"):
+            blocks.check_span(0.27, high, temperature)
+
+
+def test_preset_step_runs_once_a_temperature(monkeypatch):
+    calls = []
+
+    def preset_run(setup):
+        calls.append(setup["temp"])
+        return 5e-9, 0.27 + blocks.span_law(setup["temp"])
+
+    monkeypatch.setattr(blocks, "preset_run", preset_run)
+    cold = {"vdd": 0.70, "temp": -40.0}
+    hot = cold | {"temp": 125.0}
+    assert blocks.presets(cold)[2] == pytest.approx(0.3637, abs=1e-4)
+    assert blocks.presets(hot)[2] == pytest.approx(0.43)
+    assert blocks.presets(cold | {"vdd": 0.70})[2] == pytest.approx(0.3637, abs=1e-4)
+    assert blocks.preset_step(hot) == (5e-9, pytest.approx(0.43))
+    assert calls == [-40.0, 125.0]
+    with pytest.raises(KeyError):
+        blocks.presets({"vdd": 0.70})

@@ -59,12 +59,13 @@ C2 vctrl vss {0.33p*cap_scale}
 
 
 def run_folders(tmp_path):
+    """A loop_gain_ends run at tt with its hot end only, its high preset moved off the old fraction."""
     base = CornerParameters.load(CASES / "loop_parameters_tt.json")
-    for bench in ("loop", "loop_gain"):
-        folder = tmp_path / bench / "tt"
-        folder.mkdir(parents=True)
-        base.save(folder / "parameters.json")
-    (tmp_path / "loop_gain" / "tt" / "cells.spice").write_text(NETLIST)
+    base.preset_v = [0.27, 0.3175, 0.425]
+    folder = tmp_path / "loop_gain_ends" / "tt" / "hot"
+    folder.mkdir(parents=True)
+    base.save(folder / "parameters.json")
+    (tmp_path / "loop_gain_ends" / "tt" / "cells.spice").write_text(NETLIST)
     vco = tmp_path / "vco" / "tt_temp_125"
     vco.mkdir(parents=True)
     tuning_csv(vco / "tuning_tt_125.csv", 125)
@@ -76,7 +77,7 @@ def test_end_parameters_scale_the_filter_and_extend_the_pump(tmp_path):
     parameters = settle_table.end_parameters(tmp_path, "tt", 125, 1.2)
     assert (parameters.r_ohm, parameters.c1_f, parameters.c2_f) == pytest.approx((4560.0, 11.28e-12, 0.396e-12))
     assert parameters.frequency(4, 0.25) == pytest.approx(5e9)
-    assert parameters.preset_v == pytest.approx([0.27, 0.3175, 0.43])
+    assert parameters.preset_v == pytest.approx([0.27, 0.3175, 0.425])
 
     # measured codes kept, and code 46 on the line through them, twice code 23's current
     assert parameters.pump_current(base.pump_codes[0]) == pytest.approx(base.pump_currents_a[0])
@@ -99,15 +100,16 @@ def test_end_parameters_without_a_run_folder_fail(tmp_path):
 # one row
 
 @pytest.mark.parametrize("ratio, band, counts, code, preset, offsets, settles", [
-    # ff at -40 C: band 0 starts 11.2 % fast from the middle preset, 0.25 % from code 17
-    (8, 0, (123, 285), 15, 17, (11.197, 0.252), (143.75, 128.75)),
-    (16, 5, (236, 518), 18, 20, (3.710, 1.312), (136.25, 131.25)),
+    # ff at -40 C: band 0 starts 11.2 % fast from the middle preset, 0.25 % from code 17; the high preset
+    # and the ladder's gain code both lie above the set's curves, which hold their end values there
+    (8, 0, (123, 285, 285), 15, 17, (11.197, 0.252), (143.75, 128.75)),
+    (16, 5, (236, 518, 518), 18, 20, (3.710, 1.312), (136.25, 131.25)),
 ])
 def test_settle_row_known_answer(ratio, band, counts, code, preset, offsets, settles):
     parameters = CornerParameters.load(CASES / "parameters_ff_cold.json")
     row = settle_table.settle_row(parameters, ratio)
-    assert (row["band"], (row["count_low"], row["count_high"]), row["icp_code"]) == (band, counts, code)
-    assert row["preset_code"] == preset == rules.predicted_preset(*counts, ratio)
+    assert (row["band"], (row["count_low"], row["count_high"], row["count_ladder"]), row["icp_code"]) == (band, counts, code)
+    assert row["preset_code"] == preset == rules.predicted_preset(counts[0], counts[2], ratio)
     assert row["middle_v"] == pytest.approx(0.3175 / 0.7 * 0.735)
     assert row["preset_v"] == pytest.approx(0.735 * (0.34 + 0.34 * preset / 63))
     assert (row["middle_offset_pct"], row["preset_offset_pct"]) == pytest.approx(offsets, abs=2e-3)

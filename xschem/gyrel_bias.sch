@@ -33,7 +33,7 @@ T {wire load} 420 170 0 0 0.2 0.2 {}
 T {wire load} 1000 150 0 0 0.2 0.2 {}
 T {wire load} 760 -130 0 1 0.2 0.2 {}
 T {vdd fraction for V/R} 1240 -200 0 0 0.2 0.2 {}
-T {vdd/2, so the pump reference follows vdd} 1300 -100 0 0 0.2 0.2 {}
+T {vdd/2, so the bias currents follow vdd} 1300 -100 0 0 0.2 0.2 {}
 T {400k keeps the divider under 1 uA} 1300 0 0 0 0.2 0.2 {}
 T {footer, its drop is
 under 0.1 % of vdd} 1300 110 0 0 0.2 0.2 {}
@@ -44,7 +44,6 @@ mirror gate to vdd at high frequency} 1500 -460 0 0 0.2 0.2 {}
 T {pulls the mirror gate
 to vdd while en is low} 1720 -460 0 0 0.2 0.2 {}
 T {wire load} 1600 -210 0 0 0.2 0.2 {}
-T {1:1 with N13} 1840 -310 0 0 0.2 0.2 {}
 T {1:1 with N13} 1980 -310 0 0 0.2 0.2 {}
 T {1:1 with N13} 2120 -310 0 0 0.2 0.2 {}
 T {1:1 with N13} 2260 -310 0 0 0.2 0.2 {}
@@ -76,7 +75,7 @@ T {minimum size logic} 1000 1330 0 0 0.2 0.2 {}
 T {wire load} 960 1190 0 0 0.2 0.2 {}
 T {preset legs} 1260 380 0 0 0.2 0.2 {}
 T {switch about 110 Ohm at tt} 1320 490 0 0 0.2 0.2 {}
-T {2879, on for presel 1 and 2,
+T {2879, on for presel 1,
 sets the middle preset at 45.36 % of vdd} 1340 720 0 0 0.2 0.2 {}
 T {1155, on for presel 0 and 1,
 sets the low preset at 38.57 % of vdd} 1340 1200 0 0 0.2 0.2 {}
@@ -86,7 +85,7 @@ T {rail switches get full gate drive,
 not follow res_scale, so their fins are
 15 % over the first cut to keep each
 preset within 1 mV at ss and ff} 1640 490 0 0 0.2 0.2 {}
-T {902 sets the high preset at 61.43 % of vdd.
+T {902, on for presel 0 and 1.
 Every leg value allows for its switch} 1660 720 0 0 0.2 0.2 {}
 T {1095, the leg that the others scale from} 1660 1200 0 0 0.2 0.2 {}
 T {rvt keeps the off leakage
@@ -169,11 +168,6 @@ N 1700 -360 1680 -360 {lab=en}
 N 1740 -360 1760 -360 {lab=vdd}
 N 1580 -280 1580 -250 {lab=pgate}
 N 1580 -190 1580 -170 {lab=vss}
-N 1840 -220 1840 -280 {lab=pgate}
-N 1880 -250 1900 -250 {lab=vdd}
-N 1880 -220 1900 -220 {lab=vdd}
-N 1880 -190 1880 -70 {lab=ibias_cp}
-N 1880 -70 2440 -70 {lab=ibias_cp}
 N 1980 -220 1980 -280 {lab=pgate}
 N 2020 -250 2040 -250 {lab=vdd}
 N 2020 -220 2040 -220 {lab=vdd}
@@ -379,8 +373,7 @@ N 120 440 280 440 {lab=vdd}
 N 120 920 500 920 {lab=vss}
 N 1560 -280 1580 -280 {lab=pgate}
 N 1580 -280 1740 -280 {lab=pgate}
-N 1740 -280 1840 -280 {lab=pgate}
-N 1840 -280 1980 -280 {lab=pgate}
+N 1740 -280 1980 -280 {lab=pgate}
 N 1980 -280 2120 -280 {lab=pgate}
 N 2120 -280 2260 -280 {lab=pgate}
 N 20 -320 300 -320 {lab=vdd}
@@ -404,7 +397,6 @@ C {ipin.sym} -160 0 0 0 {name=p1 lab=en}
 C {ipin.sym} -160 650 0 0 {name=p2 lab=hold}
 C {ipin.sym} -160 1100 0 0 {name=p3 lab=presel1}
 C {ipin.sym} -160 1140 0 0 {name=p4 lab=presel0}
-C {opin.sym} 2440 -70 0 0 {name=p5 lab=ibias_cp}
 C {opin.sym} 2440 -130 0 0 {name=p6 lab=ibias_reg}
 C {opin.sym} 2440 -100 0 0 {name=p7 lab=ibias_amp}
 C {opin.sym} 2440 -160 0 0 {name=p8 lab=ibleed}
@@ -476,9 +468,6 @@ C {lab_pin.sym} 1680 -360 0 0 {name=l36 lab=en}
 C {lab_pin.sym} 1760 -360 0 1 {name=l37 lab=vdd}
 C {asap7/cap.sym} 1580 -220 0 0 {name=C9 value=\{0.15f*wire_scale\}}
 C {lab_pin.sym} 1580 -170 0 1 {name=l38 lab=vss}
-C {asap7/pfet.sym} 1860 -220 0 0 {name=N14 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1900 -250 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1900 -220 0 1 {name=l40 lab=vdd}
 C {asap7/pfet.sym} 2000 -220 0 0 {name=N15 model=pmos_lvt l=60n nfin=4}
 C {lab_pin.sym} 2040 -250 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 2040 -220 0 1 {name=l42 lab=vdd}
@@ -589,526 +578,654 @@ C {ipin.sym} -160 1280 0 0 {name=p14 lab=pre3}
 C {ipin.sym} -160 1320 0 0 {name=p15 lab=pre2}
 C {ipin.sym} -160 1360 0 0 {name=p16 lab=pre1}
 C {ipin.sym} -160 1400 0 0 {name=p17 lab=pre0}
-T {minimum size logic} 2760 535 0 0 0.2 0.2 {}
+T {minimum size logic} 3380 475 0 0 0.2 0.2 {}
 T {act_n held high while the ladder
-is selected, so the four legs are off; 8 fins like N20} 2760 775 0 0 0.2 0.2 {}
+is selected, so the four legs are off; 8 fins like N20} 3380 775 0 0 0.2 0.2 {}
 T {20k, 35 uA only while
-the ladder is selected} 3615 532 0 0 0.2 0.2 {}
+the ladder is selected} 4215 532 0 0 0.2 0.2 {}
 T {16 fins pull ladder_on_b
-to about 60 mV against R11} 3730 655 0 0 0.2 0.2 {}
+to about 60 mV against R11} 4330 655 0 0 0.2 0.2 {}
 T {shares N20 and N21,
-so hold and en cost no devices} 3730 775 0 0 0.2 0.2 {}
-T {wire load} 3385 782 0 0 0.2 0.2 {}
-T {wire load} 2825 642 0 0 0.2 0.2 {}
-T {wire load} 2915 922 0 0 0.2 0.2 {}
+so hold and en cost no devices} 4330 775 0 0 0.2 0.2 {}
+T {wire load} 3985 782 0 0 0.2 0.2 {}
+T {wire load} 3425 642 0 0 0.2 0.2 {}
+T {wire load} 3515 922 0 0 0.2 0.2 {}
 T {header, rvt for low leakage
-into vpre after release, 9 Ohm} 4170 495 0 0 0.2 0.2 {}
-T {drives the footer's gate} 4170 735 0 0 0.2 0.2 {}
-T {minimum size logic} 4170 855 0 0 0.2 0.2 {}
-T {wire load} 4125 1002 0 0 0.2 0.2 {}
-T {footer, rvt, 9 Ohm} 4430 1035 0 0 0.2 0.2 {}
-T {wire load} 4135 622 0 0 0.2 0.2 {}
-T {wire load} 4695 1042 0 0 0.2 0.2 {}
+into vpre after release, 9 Ohm} 4770 495 0 0 0.2 0.2 {}
+T {drives the footer's gate} 4770 735 0 0 0.2 0.2 {}
+T {minimum size logic} 4770 855 0 0 0.2 0.2 {}
+T {wire load} 4725 1002 0 0 0.2 0.2 {}
+T {footer, rvt, 9 Ohm} 5030 1035 0 0 0.2 0.2 {}
+T {wire load} 4735 622 0 0 0.2 0.2 {}
+T {wire load} 5295 1042 0 0 0.2 0.2 {}
 T {34 % of the ladder's
-conductance, up} 5015 662 0 0 0.2 0.2 {}
-T {32 %, down} 5175 1092 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 5520 520 0 0 0.2 0.2 {}
+conductance, up} 5615 662 0 0 0.2 0.2 {}
+T {32 %, down} 5775 1092 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 6120 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 5530 850 0 0 0.2 0.2 {}
-T {wire load} 5635 762 0 0 0.2 0.2 {}
+against 50k} 6130 850 0 0 0.2 0.2 {}
+T {wire load} 6235 762 0 0 0.2 0.2 {}
 T {20000 to the rail, a shunt
-bit costs one fet, not two} 5935 662 0 0 0.2 0.2 {}
+bit costs one fet, not two} 6535 662 0 0 0.2 0.2 {}
 T {shunt, under 2 % of
-the rail resistor} 6060 775 0 0 0.2 0.2 {}
-T {wire load} 6115 942 0 0 0.2 0.2 {}
+the rail resistor} 6660 775 0 0 0.2 0.2 {}
+T {wire load} 6715 942 0 0 0.2 0.2 {}
 T {1 code of 0.34 vdd / 63
-with the driver} 6055 1112 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 6420 520 0 0 0.2 0.2 {}
+with the driver} 6655 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 7020 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 6430 850 0 0 0.2 0.2 {}
-T {wire load} 6535 762 0 0 0.2 0.2 {}
+against 50k} 7030 850 0 0 0.2 0.2 {}
+T {wire load} 7135 762 0 0 0.2 0.2 {}
 T {10000 to the rail, a shunt
-bit costs one fet, not two} 6835 662 0 0 0.2 0.2 {}
+bit costs one fet, not two} 7435 662 0 0 0.2 0.2 {}
 T {shunt, under 2 % of
-the rail resistor} 6960 775 0 0 0.2 0.2 {}
-T {wire load} 7015 942 0 0 0.2 0.2 {}
+the rail resistor} 7560 775 0 0 0.2 0.2 {}
+T {wire load} 7615 942 0 0 0.2 0.2 {}
 T {2 codes of 0.34 vdd / 63
-with the driver} 6955 1112 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 7320 520 0 0 0.2 0.2 {}
+with the driver} 7555 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 7920 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 7330 850 0 0 0.2 0.2 {}
-T {wire load} 7435 762 0 0 0.2 0.2 {}
+against 50k} 7930 850 0 0 0.2 0.2 {}
+T {wire load} 8035 762 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 7850 635 0 0 0.2 0.2 {}
+p and n equal at tt} 8450 635 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 7860 775 0 0 0.2 0.2 {}
-T {wire load} 7915 942 0 0 0.2 0.2 {}
+p and n equal at tt} 8460 775 0 0 0.2 0.2 {}
+T {wire load} 8515 942 0 0 0.2 0.2 {}
 T {4 codes of 0.34 vdd / 63
-with the driver} 7855 1112 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 8220 520 0 0 0.2 0.2 {}
+with the driver} 8455 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 8820 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 8230 850 0 0 0.2 0.2 {}
-T {wire load} 8335 762 0 0 0.2 0.2 {}
+against 50k} 8830 850 0 0 0.2 0.2 {}
+T {wire load} 8935 762 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 8750 635 0 0 0.2 0.2 {}
+p and n equal at tt} 9350 635 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 8760 775 0 0 0.2 0.2 {}
-T {wire load} 8815 942 0 0 0.2 0.2 {}
+p and n equal at tt} 9360 775 0 0 0.2 0.2 {}
+T {wire load} 9415 942 0 0 0.2 0.2 {}
 T {8 codes of 0.34 vdd / 63
-with the driver} 8755 1112 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 9120 520 0 0 0.2 0.2 {}
+with the driver} 9355 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 9720 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 9130 850 0 0 0.2 0.2 {}
-T {wire load} 9235 762 0 0 0.2 0.2 {}
+against 50k} 9730 850 0 0 0.2 0.2 {}
+T {wire load} 9835 762 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 9650 635 0 0 0.2 0.2 {}
+p and n equal at tt} 10250 635 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 9660 775 0 0 0.2 0.2 {}
-T {wire load} 9715 942 0 0 0.2 0.2 {}
+p and n equal at tt} 10260 775 0 0 0.2 0.2 {}
+T {wire load} 10315 942 0 0 0.2 0.2 {}
 T {16 codes of 0.34 vdd / 63
-with the driver} 9655 1112 0 0 0.2 0.2 {}
-T {50k pull-up, code_b is pre inverted} 10020 520 0 0 0.2 0.2 {}
+with the driver} 10255 1112 0 0 0.2 0.2 {}
+T {50k pull-up, code_b is pre inverted} 10620 520 0 0 0.2 0.2 {}
 T {2 fins, code_b at 20 mV
-against 50k} 10030 850 0 0 0.2 0.2 {}
-T {wire load} 10135 762 0 0 0.2 0.2 {}
+against 50k} 10630 850 0 0 0.2 0.2 {}
+T {wire load} 10735 762 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 10550 635 0 0 0.2 0.2 {}
+p and n equal at tt} 11150 635 0 0 0.2 0.2 {}
 T {driver, 2 % of the leg,
-p and n equal at tt} 10560 775 0 0 0.2 0.2 {}
-T {wire load} 10615 942 0 0 0.2 0.2 {}
+p and n equal at tt} 11160 775 0 0 0.2 0.2 {}
+T {wire load} 11215 942 0 0 0.2 0.2 {}
 T {32 codes of 0.34 vdd / 63
-with the driver} 10555 1112 0 0 0.2 0.2 {}
-T {follower of vctrl onto vpre} 11100 380 0 0 0.25 0.25 {}
-T {l=60n mirror for gain} 10940 620 0 0 0.2 0.2 {}
-T {matches N65} 11570 635 0 0 0.2 0.2 {}
-T {wire load} 11065 802 0 0 0.2 0.2 {}
+with the driver} 11155 1112 0 0 0.2 0.2 {}
+T {follower of vctrl onto vpre} 11700 380 0 0 0.25 0.25 {}
+T {l=60n mirror for gain} 11540 620 0 0 0.2 0.2 {}
+T {matches N65} 12170 635 0 0 0.2 0.2 {}
+T {wire load} 11665 802 0 0 0.2 0.2 {}
 T {slvt keeps the tail in
-saturation at vctrl 0.25 V} 10870 890 0 0 0.2 0.2 {}
-T {output fed back, unity gain} 11570 835 0 0 0.2 0.2 {}
-T {wire load} 11515 962 0 0 0.2 0.2 {}
-T {tail on tbias, l=60n} 11400 1010 0 0 0.2 0.2 {}
-T {ladder select: presel 3 during hold} 2560 380 0 0 0.25 0.25 {}
-T {ladder rails} 3980 380 0 0 0.25 0.25 {}
-T {fixed legs} 5000 380 0 0 0.25 0.25 {}
-T {code bits, LSB first} 5460 380 0 0 0.25 0.25 {}
-N 2640 440 2680 440 {}
-N 2680 440 3600 440 {}
-N 3600 440 4040 440 {}
-N 2680 560 2660 560 {}
-N 2680 800 2660 800 {}
-N 2680 530 2680 440 {}
-N 2680 590 2680 680 {}
-N 2680 680 2680 770 {}
-N 2540 680 2680 680 {}
-N 2720 560 2740 560 {}
-N 2740 560 2740 600 {}
-N 2740 600 2740 800 {}
-N 2740 800 2720 800 {}
-N 3600 490 3600 440 {}
-N 3600 680 3620 680 {}
-N 3600 800 3620 800 {}
-N 3600 550 3600 600 {}
-N 3600 600 3600 650 {}
-N 3600 710 3600 740 {}
-N 3600 740 3600 770 {}
-N 3600 740 3550 740 {}
-N 3550 740 3460 740 {}
-N 2740 600 2900 600 {}
-N 2900 600 2960 600 {}
-N 2960 600 3600 600 {}
+saturation at vctrl 0.25 V} 11470 890 0 0 0.2 0.2 {}
+T {output fed back, unity gain} 12170 835 0 0 0.2 0.2 {}
+T {wire load} 12115 962 0 0 0.2 0.2 {}
+T {tail on tbias, l=60n} 12000 1010 0 0 0.2 0.2 {}
+T {ladder select: presel 3 during hold} 3160 380 0 0 0.25 0.25 {}
+T {ladder rails} 4580 380 0 0 0.25 0.25 {}
+T {fixed legs} 5600 380 0 0 0.25 0.25 {}
+T {code bits, LSB first} 6060 380 0 0 0.25 0.25 {}
+N 3080 440 3240 440 {}
+N 3240 440 3280 440 {}
+N 3280 440 4200 440 {}
+N 4200 440 4640 440 {}
+N 3280 500 3260 500 {}
+N 3280 800 3240 800 {}
+N 3240 800 3220 800 {}
+N 3280 470 3280 440 {}
+N 3280 530 3280 620 {}
+N 3280 620 3280 650 {}
+N 3280 710 3280 740 {}
+N 3280 740 3280 770 {}
+N 3080 620 3140 620 {}
+N 3140 620 3280 620 {}
+N 3320 500 3360 500 {}
+N 3360 500 3360 600 {}
+N 3360 600 3360 800 {}
+N 3360 800 3320 800 {}
+N 4200 490 4200 440 {}
+N 4200 680 4220 680 {}
+N 4200 800 4220 800 {}
+N 4200 550 4200 600 {}
+N 4200 600 4200 650 {}
+N 4200 710 4200 740 {}
+N 4200 740 4200 770 {}
+N 4200 740 4150 740 {}
+N 4150 740 4060 740 {}
+N 3360 600 3500 600 {}
+N 3500 600 3560 600 {}
+N 3560 600 4200 600 {}
 N 120 730 270 730 {}
 N 270 730 270 1500 {}
-N 270 1500 2680 1500 {}
-N 2680 1500 2680 940 {}
-N 2680 940 2680 880 {}
-N 2680 830 2680 880 {}
-N 2680 880 2800 880 {}
-N 2800 880 2900 880 {}
-N 2900 880 3600 880 {}
-N 3600 880 3600 830 {}
+N 270 1500 3280 1500 {}
+N 3280 1500 3280 940 {}
+N 3280 940 3280 880 {}
+N 3280 830 3280 880 {}
+N 3280 880 3400 880 {}
+N 3400 880 3500 880 {}
+N 3500 880 4200 880 {}
+N 4200 880 4200 830 {}
 N 680 1320 680 1460 {}
-N 680 1460 2540 1460 {}
-N 2540 1460 2540 680 {}
-N 3600 600 3980 600 {}
-N 3980 520 3980 600 {}
-N 3980 600 3980 760 {}
-N 3980 760 3980 880 {}
-N 4040 520 4060 520 {}
-N 4000 520 3980 520 {}
-N 4040 490 4040 440 {}
-N 4040 760 4060 760 {}
-N 4040 730 4040 700 {}
-N 4040 880 4060 880 {}
-N 4000 760 3980 760 {}
-N 4000 880 3980 880 {}
-N 4040 790 4040 820 {}
-N 4040 820 4040 850 {}
-N 4040 820 4240 820 {}
-N 4240 820 4240 900 {}
-N 4240 900 4240 960 {}
-N 4240 960 4240 1060 {}
-N 4200 960 4240 960 {}
-N 4300 1060 4320 1060 {}
-N 4240 1060 4260 1060 {}
-N 4040 550 4040 580 {}
-N 4300 1030 4300 1000 {}
+N 680 1460 3140 1460 {}
+N 3140 1460 3140 620 {}
+N 4200 600 4580 600 {}
+N 4580 520 4580 600 {}
+N 4580 600 4580 760 {}
+N 4580 760 4580 880 {}
+N 4640 520 4660 520 {}
+N 4600 520 4580 520 {}
+N 4640 490 4640 440 {}
+N 4640 760 4660 760 {}
+N 4640 730 4640 700 {}
+N 4640 880 4660 880 {}
+N 4600 760 4580 760 {}
+N 4600 880 4580 880 {}
+N 4640 790 4640 820 {}
+N 4640 820 4640 850 {}
+N 4640 820 4840 820 {}
+N 4840 820 4840 900 {}
+N 4840 900 4840 960 {}
+N 4840 960 4840 1060 {}
+N 4800 960 4840 960 {}
+N 4900 1060 4920 1060 {}
+N 4840 1060 4860 1060 {}
+N 4640 550 4640 580 {}
+N 4900 1030 4900 1000 {}
 N 2440 960 2480 960 {}
 N 2480 960 2480 1160 {}
-N 5000 580 5000 620 {}
-N 5000 680 5000 1160 {}
-N 5160 1000 5160 1050 {}
-N 5160 1110 5160 1160 {}
-N 5500 580 5500 620 {}
-N 5500 800 5520 800 {}
-N 5500 680 5500 720 {}
-N 5500 720 5500 770 {}
-N 5500 830 5500 1000 {}
-N 5500 720 5560 720 {}
-N 5560 720 5620 720 {}
-N 5620 720 5880 720 {}
-N 5920 580 5920 620 {}
-N 5920 680 5920 740 {}
-N 5880 720 5880 800 {}
-N 5920 800 5940 800 {}
-N 5920 740 5920 770 {}
-N 5920 830 5920 1000 {}
-N 5920 740 5980 740 {}
-N 5980 740 6040 740 {}
-N 6040 740 6040 900 {}
-N 6040 900 6040 1070 {}
-N 6040 900 6100 900 {}
-N 6040 1130 6040 1160 {}
-N 6400 580 6400 620 {}
-N 6400 800 6420 800 {}
-N 6400 680 6400 720 {}
-N 6400 720 6400 770 {}
-N 6400 830 6400 1000 {}
-N 6400 720 6460 720 {}
-N 6460 720 6520 720 {}
-N 6520 720 6780 720 {}
-N 6820 580 6820 620 {}
-N 6820 680 6820 740 {}
-N 6780 720 6780 800 {}
-N 6820 800 6840 800 {}
-N 6820 740 6820 770 {}
-N 6820 830 6820 1000 {}
-N 6820 740 6880 740 {}
-N 6880 740 6940 740 {}
-N 6940 740 6940 900 {}
-N 6940 900 6940 1070 {}
-N 6940 900 7000 900 {}
-N 6940 1130 6940 1160 {}
-N 7300 580 7300 620 {}
-N 7300 800 7320 800 {}
-N 7300 680 7300 720 {}
-N 7300 720 7300 770 {}
-N 7300 830 7300 1000 {}
-N 7300 720 7360 720 {}
-N 7360 720 7420 720 {}
-N 7420 720 7680 720 {}
-N 7720 660 7740 660 {}
-N 7720 580 7720 630 {}
-N 7720 690 7720 740 {}
-N 7680 660 7680 660 {}
-N 7680 660 7680 720 {}
-N 7680 720 7680 800 {}
-N 7720 800 7740 800 {}
-N 7720 740 7720 770 {}
-N 7720 830 7720 1000 {}
-N 7720 740 7780 740 {}
-N 7780 740 7840 740 {}
-N 7840 740 7840 900 {}
-N 7840 900 7840 1070 {}
-N 7840 900 7900 900 {}
-N 7840 1130 7840 1160 {}
-N 8200 580 8200 620 {}
-N 8200 800 8220 800 {}
-N 8200 680 8200 720 {}
-N 8200 720 8200 770 {}
-N 8200 830 8200 1000 {}
-N 8200 720 8260 720 {}
-N 8260 720 8320 720 {}
-N 8320 720 8580 720 {}
-N 8620 660 8640 660 {}
-N 8620 580 8620 630 {}
-N 8620 690 8620 740 {}
-N 8580 660 8580 660 {}
-N 8580 660 8580 720 {}
-N 8580 720 8580 800 {}
-N 8620 800 8640 800 {}
-N 8620 740 8620 770 {}
-N 8620 830 8620 1000 {}
-N 8620 740 8680 740 {}
-N 8680 740 8740 740 {}
-N 8740 740 8740 900 {}
-N 8740 900 8740 1070 {}
-N 8740 900 8800 900 {}
-N 8740 1130 8740 1160 {}
-N 9100 580 9100 620 {}
-N 9100 800 9120 800 {}
-N 9100 680 9100 720 {}
-N 9100 720 9100 770 {}
-N 9100 830 9100 1000 {}
-N 9100 720 9160 720 {}
-N 9160 720 9220 720 {}
-N 9220 720 9480 720 {}
-N 9520 660 9540 660 {}
-N 9520 580 9520 630 {}
-N 9520 690 9520 740 {}
-N 9480 660 9480 660 {}
-N 9480 660 9480 720 {}
-N 9480 720 9480 800 {}
-N 9520 800 9540 800 {}
-N 9520 740 9520 770 {}
-N 9520 830 9520 1000 {}
-N 9520 740 9580 740 {}
-N 9580 740 9640 740 {}
-N 9640 740 9640 900 {}
-N 9640 900 9640 1070 {}
-N 9640 900 9700 900 {}
-N 9640 1130 9640 1160 {}
-N 10000 580 10000 620 {}
-N 10000 800 10020 800 {}
-N 10000 680 10000 720 {}
-N 10000 720 10000 770 {}
-N 10000 830 10000 1000 {}
-N 10000 720 10060 720 {}
-N 10060 720 10120 720 {}
-N 10120 720 10380 720 {}
-N 10420 660 10440 660 {}
-N 10420 580 10420 630 {}
-N 10420 690 10420 740 {}
-N 10380 660 10380 660 {}
-N 10380 660 10380 720 {}
-N 10380 720 10380 800 {}
-N 10420 800 10440 800 {}
-N 10420 740 10420 770 {}
-N 10420 830 10420 1000 {}
-N 10420 740 10480 740 {}
-N 10480 740 10540 740 {}
-N 10540 740 10540 900 {}
-N 10540 900 10540 1070 {}
-N 10540 900 10600 900 {}
-N 10540 1130 10540 1160 {}
-N 11200 660 11180 660 {}
-N 11440 660 11460 660 {}
-N 11200 560 11440 560 {}
-N 11200 630 11200 560 {}
-N 11440 630 11440 560 {}
-N 11240 660 11280 660 {}
-N 11280 660 11400 660 {}
-N 11200 690 11200 720 {}
-N 11200 720 11200 760 {}
-N 11200 760 11200 830 {}
-N 11200 720 11280 720 {}
-N 11280 720 11280 660 {}
-N 11200 760 11170 760 {}
-N 11170 760 11140 760 {}
-N 11200 860 11220 860 {}
-N 11000 860 11160 860 {}
-N 11440 690 11440 760 {}
-N 11440 760 11440 830 {}
-N 11440 860 11460 860 {}
-N 11440 760 11380 760 {}
-N 11380 760 11380 860 {}
-N 11380 860 11400 860 {}
-N 11440 760 11560 760 {}
-N 11560 760 11560 1160 {}
-N 11200 890 11200 920 {}
-N 11200 920 11260 920 {}
-N 11260 920 11320 920 {}
-N 11320 920 11440 920 {}
-N 11440 890 11440 920 {}
-N 11440 920 11500 920 {}
-N 11320 920 11320 970 {}
-N 11320 1000 11340 1000 {}
-N 4040 580 4120 580 {}
-N 4120 580 4200 580 {}
-N 4200 580 5000 580 {}
-N 5000 580 5500 580 {}
-N 5500 580 5920 580 {}
-N 5920 580 6400 580 {}
-N 6400 580 6820 580 {}
-N 6820 580 7300 580 {}
-N 7300 580 7720 580 {}
-N 7720 580 8200 580 {}
-N 8200 580 8620 580 {}
-N 8620 580 9100 580 {}
-N 9100 580 9520 580 {}
-N 9520 580 10000 580 {}
-N 10000 580 10420 580 {}
-N 4300 1000 4600 1000 {}
-N 4600 1000 4680 1000 {}
-N 4680 1000 5160 1000 {}
-N 5160 1000 5500 1000 {}
-N 5500 1000 5920 1000 {}
-N 5920 1000 6400 1000 {}
-N 6400 1000 6820 1000 {}
-N 6820 1000 7300 1000 {}
-N 7300 1000 7720 1000 {}
-N 7720 1000 8200 1000 {}
-N 8200 1000 8620 1000 {}
-N 8620 1000 9100 1000 {}
-N 9100 1000 9520 1000 {}
-N 9520 1000 10000 1000 {}
-N 10000 1000 10420 1000 {}
-N 2480 1160 5000 1160 {}
-N 5000 1160 5160 1160 {}
-N 5160 1160 6040 1160 {}
-N 6040 1160 6940 1160 {}
-N 6940 1160 7840 1160 {}
-N 7840 1160 8740 1160 {}
-N 8740 1160 9640 1160 {}
-N 9640 1160 10540 1160 {}
-N 10540 1160 11560 1160 {}
-C {lab_pin.sym} 2640 440 0 0 {name=l401 lab=vdd}
-C {asap7/pfet.sym} 2700 560 0 1 {name=N39 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2660 560 0 0 {name=l402 lab=vdd}
-C {asap7/nfet.sym} 2700 800 0 1 {name=N38 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2660 800 0 0 {name=l403 lab=vss}
-C {asap7/res.sym} 3600 520 0 0 {name=R11 value=\{20000*res_scale\}}
-C {asap7/nfet.sym} 3580 680 0 0 {name=N40 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 3620 680 0 1 {name=l404 lab=vss}
-C {lab_pin.sym} 3560 680 0 0 {name=l405 lab=presel1}
-C {asap7/nfet.sym} 3580 800 0 0 {name=N41 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 3620 800 0 1 {name=l406 lab=vss}
-C {lab_pin.sym} 3560 800 0 0 {name=l407 lab=presel0}
-C {asap7/cap.sym} 3460 770 0 1 {name=C32 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 3460 800 0 0 {name=l408 lab=vss}
-C {asap7/cap.sym} 2900 630 0 1 {name=C31 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2900 660 0 0 {name=l409 lab=vss}
-C {lab_wire.sym} 2960 600 0 0 {name=l410 lab=ladder_on_b}
-C {lab_wire.sym} 3550 740 0 0 {name=l411 lab=select_1}
-C {asap7/cap.sym} 2900 910 0 0 {name=C30 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 2900 940 0 1 {name=l412 lab=vss}
-C {lab_wire.sym} 2800 880 0 0 {name=l413 lab=hold_en}
-C {asap7/pfet.sym} 4020 520 0 0 {name=N44 model=pmos_rvt l=20n nfin=800}
-C {lab_pin.sym} 4060 520 0 1 {name=l414 lab=vdd}
-C {asap7/pfet.sym} 4020 760 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 4060 760 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 4040 700 0 1 {name=l416 lab=vdd}
-C {asap7/nfet.sym} 4020 880 0 0 {name=N43 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 4060 880 0 1 {name=l417 lab=vss}
-C {lab_pin.sym} 4040 910 0 1 {name=l418 lab=vss}
-C {asap7/cap.sym} 4200 990 0 1 {name=C33 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4200 1020 0 0 {name=l419 lab=vss}
-C {lab_wire.sym} 4240 900 0 0 {name=l420 lab=ladder_on}
-C {asap7/nfet.sym} 4280 1060 0 0 {name=N45 model=nmos_rvt l=20n nfin=560}
-C {lab_pin.sym} 4320 1060 0 1 {name=l421 lab=vss}
-C {lab_pin.sym} 4300 1090 0 1 {name=l422 lab=vss}
-C {asap7/cap.sym} 4120 610 0 0 {name=C34 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4120 640 0 1 {name=l423 lab=vss}
-C {asap7/cap.sym} 4680 1030 0 0 {name=C35 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 4680 1060 0 1 {name=l424 lab=vss}
-C {asap7/res.sym} 5000 650 0 0 {name=R12 value=\{1650*res_scale\}}
-C {asap7/res.sym} 5160 1080 2 0 {name=R13 value=\{1766*res_scale\}}
-C {lab_wire.sym} 4200 580 0 0 {name=l425 lab=ladder_top}
-C {lab_wire.sym} 4600 1000 0 0 {name=l426 lab=ladder_bottom}
-C {asap7/res.sym} 5500 650 0 0 {name=R14 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 5480 800 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 5520 800 0 1 {name=l427 lab=vss}
-C {lab_pin.sym} 5460 800 0 0 {name=l428 lab=pre0}
-C {lab_wire.sym} 5560 720 0 0 {name=l429 lab=code0_b}
-C {asap7/cap.sym} 5620 750 0 0 {name=C36 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 5620 780 0 1 {name=l430 lab=vss}
-C {asap7/res.sym} 5920 650 0 0 {name=R15 value=\{20000*res_scale\}}
-C {asap7/nfet.sym} 5900 800 0 0 {name=N47 model=nmos_lvt l=20n nfin=28}
-C {lab_pin.sym} 5940 800 0 1 {name=l431 lab=vss}
-C {lab_wire.sym} 5980 740 0 0 {name=l432 lab=leg0}
-C {asap7/cap.sym} 6100 930 0 0 {name=C42 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6100 960 0 1 {name=l433 lab=vss}
-C {asap7/res.sym} 6040 1100 0 0 {name=R16 value=\{92593*res_scale\}}
-C {asap7/res.sym} 6400 650 0 0 {name=R17 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 6380 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 6420 800 0 1 {name=l434 lab=vss}
-C {lab_pin.sym} 6360 800 0 0 {name=l435 lab=pre1}
-C {lab_wire.sym} 6460 720 0 0 {name=l436 lab=code1_b}
-C {asap7/cap.sym} 6520 750 0 0 {name=C37 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 6520 780 0 1 {name=l437 lab=vss}
-C {asap7/res.sym} 6820 650 0 0 {name=R18 value=\{10000*res_scale\}}
-C {asap7/nfet.sym} 6800 800 0 0 {name=N49 model=nmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 6840 800 0 1 {name=l438 lab=vss}
-C {lab_wire.sym} 6880 740 0 0 {name=l439 lab=leg1}
-C {asap7/cap.sym} 7000 930 0 0 {name=C43 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 7000 960 0 1 {name=l440 lab=vss}
-C {asap7/res.sym} 6940 1100 0 0 {name=R19 value=\{46296*res_scale\}}
-C {asap7/res.sym} 7300 650 0 0 {name=R20 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 7280 800 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 7320 800 0 1 {name=l441 lab=vss}
-C {lab_pin.sym} 7260 800 0 0 {name=l442 lab=pre2}
-C {lab_wire.sym} 7360 720 0 0 {name=l443 lab=code2_b}
-C {asap7/cap.sym} 7420 750 0 0 {name=C38 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 7420 780 0 1 {name=l444 lab=vss}
-C {asap7/pfet.sym} 7700 660 0 0 {name=N51 model=pmos_lvt l=20n nfin=14}
-C {lab_pin.sym} 7740 660 0 1 {name=l445 lab=vdd}
-C {asap7/nfet.sym} 7700 800 0 0 {name=N52 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 7740 800 0 1 {name=l446 lab=vss}
-C {lab_wire.sym} 7780 740 0 0 {name=l447 lab=leg2}
-C {asap7/cap.sym} 7900 930 0 0 {name=C44 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 7900 960 0 1 {name=l448 lab=vss}
-C {asap7/res.sym} 7840 1100 0 0 {name=R21 value=\{25149*res_scale\}}
-C {asap7/res.sym} 8200 650 0 0 {name=R22 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 8180 800 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 8220 800 0 1 {name=l449 lab=vss}
-C {lab_pin.sym} 8160 800 0 0 {name=l450 lab=pre3}
-C {lab_wire.sym} 8260 720 0 0 {name=l451 lab=code3_b}
-C {asap7/cap.sym} 8320 750 0 0 {name=C39 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 8320 780 0 1 {name=l452 lab=vss}
-C {asap7/pfet.sym} 8600 660 0 0 {name=N54 model=pmos_lvt l=20n nfin=28}
-C {lab_pin.sym} 8640 660 0 1 {name=l453 lab=vdd}
-C {asap7/nfet.sym} 8600 800 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
-C {lab_pin.sym} 8640 800 0 1 {name=l454 lab=vss}
-C {lab_wire.sym} 8680 740 0 0 {name=l455 lab=leg3}
-C {asap7/cap.sym} 8800 930 0 0 {name=C45 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 8800 960 0 1 {name=l456 lab=vss}
-C {asap7/res.sym} 8740 1100 0 0 {name=R23 value=\{12575*res_scale\}}
-C {asap7/res.sym} 9100 650 0 0 {name=R24 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 9080 800 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 9120 800 0 1 {name=l457 lab=vss}
-C {lab_pin.sym} 9060 800 0 0 {name=l458 lab=pre4}
-C {lab_wire.sym} 9160 720 0 0 {name=l459 lab=code4_b}
-C {asap7/cap.sym} 9220 750 0 0 {name=C40 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 9220 780 0 1 {name=l460 lab=vss}
-C {asap7/pfet.sym} 9500 660 0 0 {name=N57 model=pmos_lvt l=20n nfin=56}
-C {lab_pin.sym} 9540 660 0 1 {name=l461 lab=vdd}
-C {asap7/nfet.sym} 9500 800 0 0 {name=N58 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 9540 800 0 1 {name=l462 lab=vss}
-C {lab_wire.sym} 9580 740 0 0 {name=l463 lab=leg4}
-C {asap7/cap.sym} 9700 930 0 0 {name=C46 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 9700 960 0 1 {name=l464 lab=vss}
-C {asap7/res.sym} 9640 1100 0 0 {name=R25 value=\{6287*res_scale\}}
-C {asap7/res.sym} 10000 650 0 0 {name=R26 value=\{50000*res_scale\}}
-C {asap7/nfet.sym} 9980 800 0 0 {name=N59 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 10020 800 0 1 {name=l465 lab=vss}
-C {lab_pin.sym} 9960 800 0 0 {name=l466 lab=pre5}
-C {lab_wire.sym} 10060 720 0 0 {name=l467 lab=code5_b}
-C {asap7/cap.sym} 10120 750 0 0 {name=C41 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 10120 780 0 1 {name=l468 lab=vss}
-C {asap7/pfet.sym} 10400 660 0 0 {name=N60 model=pmos_lvt l=20n nfin=112}
-C {lab_pin.sym} 10440 660 0 1 {name=l469 lab=vdd}
-C {asap7/nfet.sym} 10400 800 0 0 {name=N61 model=nmos_lvt l=20n nfin=80}
-C {lab_pin.sym} 10440 800 0 1 {name=l470 lab=vss}
-C {lab_wire.sym} 10480 740 0 0 {name=l471 lab=leg5}
-C {asap7/cap.sym} 10600 930 0 0 {name=C47 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 10600 960 0 1 {name=l472 lab=vss}
-C {asap7/res.sym} 10540 1100 0 0 {name=R27 value=\{3144*res_scale\}}
-C {asap7/pfet.sym} 11220 660 0 1 {name=N65 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 11180 660 0 0 {name=l473 lab=vdd}
-C {asap7/pfet.sym} 11420 660 0 0 {name=N66 model=pmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 11460 660 0 1 {name=l474 lab=vdd}
-C {lab_pin.sym} 11200 560 0 0 {name=l475 lab=vdd}
-C {asap7/cap.sym} 11140 790 0 1 {name=C49 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 11140 820 0 0 {name=l476 lab=vss}
-C {lab_wire.sym} 11170 760 0 0 {name=l477 lab=follow_mirror}
-C {asap7/nfet.sym} 11180 860 0 0 {name=N63 model=nmos_slvt l=60n nfin=16}
-C {lab_pin.sym} 11220 860 0 1 {name=l478 lab=vss}
-C {ipin.sym} 11000 860 0 0 {name=p18 lab=vctrl}
-C {asap7/nfet.sym} 11420 860 0 0 {name=N64 model=nmos_slvt l=60n nfin=16}
-C {lab_pin.sym} 11460 860 0 1 {name=l479 lab=vss}
-C {asap7/cap.sym} 11500 950 0 0 {name=C48 value=\{0.15f*wire_scale\}}
-C {lab_pin.sym} 11500 980 0 1 {name=l480 lab=vss}
-C {lab_wire.sym} 11260 920 0 0 {name=l481 lab=follow_tail}
-C {asap7/nfet.sym} 11300 1000 0 0 {name=N62 model=nmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 11340 1000 0 1 {name=l482 lab=vss}
-C {lab_pin.sym} 11280 1000 0 0 {name=l483 lab=tbias}
-C {lab_pin.sym} 11320 1030 0 1 {name=l484 lab=vss}
+N 5600 580 5600 620 {}
+N 5600 680 5600 1160 {}
+N 5760 1000 5760 1050 {}
+N 5760 1110 5760 1160 {}
+N 6100 580 6100 620 {}
+N 6100 800 6120 800 {}
+N 6100 680 6100 720 {}
+N 6100 720 6100 770 {}
+N 6100 830 6100 1000 {}
+N 6100 720 6160 720 {}
+N 6160 720 6220 720 {}
+N 6220 720 6480 720 {}
+N 6520 580 6520 620 {}
+N 6520 680 6520 740 {}
+N 6480 720 6480 800 {}
+N 6520 800 6540 800 {}
+N 6520 740 6520 770 {}
+N 6520 830 6520 1000 {}
+N 6520 740 6580 740 {}
+N 6580 740 6640 740 {}
+N 6640 740 6640 900 {}
+N 6640 900 6640 1070 {}
+N 6640 900 6700 900 {}
+N 6640 1130 6640 1160 {}
+N 7000 580 7000 620 {}
+N 7000 800 7020 800 {}
+N 7000 680 7000 720 {}
+N 7000 720 7000 770 {}
+N 7000 830 7000 1000 {}
+N 7000 720 7060 720 {}
+N 7060 720 7120 720 {}
+N 7120 720 7380 720 {}
+N 7420 580 7420 620 {}
+N 7420 680 7420 740 {}
+N 7380 720 7380 800 {}
+N 7420 800 7440 800 {}
+N 7420 740 7420 770 {}
+N 7420 830 7420 1000 {}
+N 7420 740 7480 740 {}
+N 7480 740 7540 740 {}
+N 7540 740 7540 900 {}
+N 7540 900 7540 1070 {}
+N 7540 900 7600 900 {}
+N 7540 1130 7540 1160 {}
+N 7900 580 7900 620 {}
+N 7900 800 7920 800 {}
+N 7900 680 7900 720 {}
+N 7900 720 7900 770 {}
+N 7900 830 7900 1000 {}
+N 7900 720 7960 720 {}
+N 7960 720 8020 720 {}
+N 8020 720 8280 720 {}
+N 8320 660 8340 660 {}
+N 8320 580 8320 630 {}
+N 8320 690 8320 740 {}
+N 8280 660 8280 660 {}
+N 8280 660 8280 720 {}
+N 8280 720 8280 800 {}
+N 8320 800 8340 800 {}
+N 8320 740 8320 770 {}
+N 8320 830 8320 1000 {}
+N 8320 740 8380 740 {}
+N 8380 740 8440 740 {}
+N 8440 740 8440 900 {}
+N 8440 900 8440 1070 {}
+N 8440 900 8500 900 {}
+N 8440 1130 8440 1160 {}
+N 8800 580 8800 620 {}
+N 8800 800 8820 800 {}
+N 8800 680 8800 720 {}
+N 8800 720 8800 770 {}
+N 8800 830 8800 1000 {}
+N 8800 720 8860 720 {}
+N 8860 720 8920 720 {}
+N 8920 720 9180 720 {}
+N 9220 660 9240 660 {}
+N 9220 580 9220 630 {}
+N 9220 690 9220 740 {}
+N 9180 660 9180 660 {}
+N 9180 660 9180 720 {}
+N 9180 720 9180 800 {}
+N 9220 800 9240 800 {}
+N 9220 740 9220 770 {}
+N 9220 830 9220 1000 {}
+N 9220 740 9280 740 {}
+N 9280 740 9340 740 {}
+N 9340 740 9340 900 {}
+N 9340 900 9340 1070 {}
+N 9340 900 9400 900 {}
+N 9340 1130 9340 1160 {}
+N 9700 580 9700 620 {}
+N 9700 800 9720 800 {}
+N 9700 680 9700 720 {}
+N 9700 720 9700 770 {}
+N 9700 830 9700 1000 {}
+N 9700 720 9760 720 {}
+N 9760 720 9820 720 {}
+N 9820 720 10080 720 {}
+N 10120 660 10140 660 {}
+N 10120 580 10120 630 {}
+N 10120 690 10120 740 {}
+N 10080 660 10080 660 {}
+N 10080 660 10080 720 {}
+N 10080 720 10080 800 {}
+N 10120 800 10140 800 {}
+N 10120 740 10120 770 {}
+N 10120 830 10120 1000 {}
+N 10120 740 10180 740 {}
+N 10180 740 10240 740 {}
+N 10240 740 10240 900 {}
+N 10240 900 10240 1070 {}
+N 10240 900 10300 900 {}
+N 10240 1130 10240 1160 {}
+N 10600 580 10600 620 {}
+N 10600 800 10620 800 {}
+N 10600 680 10600 720 {}
+N 10600 720 10600 770 {}
+N 10600 830 10600 1000 {}
+N 10600 720 10660 720 {}
+N 10660 720 10720 720 {}
+N 10720 720 10980 720 {}
+N 11020 660 11040 660 {}
+N 11020 580 11020 630 {}
+N 11020 690 11020 740 {}
+N 10980 660 10980 660 {}
+N 10980 660 10980 720 {}
+N 10980 720 10980 800 {}
+N 11020 800 11040 800 {}
+N 11020 740 11020 770 {}
+N 11020 830 11020 1000 {}
+N 11020 740 11080 740 {}
+N 11080 740 11140 740 {}
+N 11140 740 11140 900 {}
+N 11140 900 11140 1070 {}
+N 11140 900 11200 900 {}
+N 11140 1130 11140 1160 {}
+N 11800 660 11780 660 {}
+N 12040 660 12060 660 {}
+N 11800 560 12040 560 {}
+N 11800 630 11800 560 {}
+N 12040 630 12040 560 {}
+N 11840 660 11880 660 {}
+N 11880 660 12000 660 {}
+N 11800 690 11800 720 {}
+N 11800 720 11800 760 {}
+N 11800 760 11800 830 {}
+N 11800 720 11880 720 {}
+N 11880 720 11880 660 {}
+N 11800 760 11770 760 {}
+N 11770 760 11740 760 {}
+N 11800 860 11820 860 {}
+N 11600 860 11760 860 {}
+N 12040 690 12040 760 {}
+N 12040 760 12040 830 {}
+N 12040 860 12060 860 {}
+N 12040 760 11980 760 {}
+N 11980 760 11980 860 {}
+N 11980 860 12000 860 {}
+N 12040 760 12160 760 {}
+N 12160 760 12160 1160 {}
+N 11800 890 11800 920 {}
+N 11800 920 11860 920 {}
+N 11860 920 11920 920 {}
+N 11920 920 12040 920 {}
+N 12040 890 12040 920 {}
+N 12040 920 12100 920 {}
+N 11920 920 11920 970 {}
+N 11920 1000 11940 1000 {}
+N 4640 580 4720 580 {}
+N 4720 580 4800 580 {}
+N 4800 580 5600 580 {}
+N 5600 580 6100 580 {}
+N 6100 580 6520 580 {}
+N 6520 580 7000 580 {}
+N 7000 580 7420 580 {}
+N 7420 580 7900 580 {}
+N 7900 580 8320 580 {}
+N 8320 580 8800 580 {}
+N 8800 580 9220 580 {}
+N 9220 580 9700 580 {}
+N 9700 580 10120 580 {}
+N 10120 580 10600 580 {}
+N 10600 580 11020 580 {}
+N 4900 1000 5200 1000 {}
+N 5200 1000 5280 1000 {}
+N 5280 1000 5760 1000 {}
+N 5760 1000 6100 1000 {}
+N 6100 1000 6520 1000 {}
+N 6520 1000 7000 1000 {}
+N 7000 1000 7420 1000 {}
+N 7420 1000 7900 1000 {}
+N 7900 1000 8320 1000 {}
+N 8320 1000 8800 1000 {}
+N 8800 1000 9220 1000 {}
+N 9220 1000 9700 1000 {}
+N 9700 1000 10120 1000 {}
+N 10120 1000 10600 1000 {}
+N 10600 1000 11020 1000 {}
+N 2480 1160 5600 1160 {}
+N 5600 1160 5760 1160 {}
+N 5760 1160 6640 1160 {}
+N 6640 1160 7540 1160 {}
+N 7540 1160 8440 1160 {}
+N 8440 1160 9340 1160 {}
+N 9340 1160 10240 1160 {}
+N 10240 1160 11140 1160 {}
+N 11140 1160 12160 1160 {}
+C {lab_pin.sym} 3240 440 0 0 {name=l401 lab=vdd}
+C {asap7/pfet.sym} 3300 500 0 1 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3260 500 0 0 {name=l402 lab=vdd}
+C {asap7/nfet.sym} 3300 800 0 1 {name=N38 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 3220 800 0 0 {name=l403 lab=vss}
+C {asap7/res.sym} 4200 520 0 0 {name=R11 value=\{20000*res_scale\}}
+C {asap7/nfet.sym} 4180 680 0 0 {name=N40 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 4220 680 0 1 {name=l404 lab=vss}
+C {lab_pin.sym} 4160 680 0 0 {name=l405 lab=presel1}
+C {asap7/nfet.sym} 4180 800 0 0 {name=N41 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 4220 800 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 4160 800 0 0 {name=l407 lab=presel0}
+C {asap7/cap.sym} 4060 770 0 1 {name=C32 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4060 800 0 0 {name=l408 lab=vss}
+C {asap7/cap.sym} 3500 630 0 1 {name=C31 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3500 660 0 0 {name=l409 lab=vss}
+C {lab_wire.sym} 3560 600 0 0 {name=l410 lab=ladder_on_b}
+C {lab_wire.sym} 4150 740 0 0 {name=l411 lab=select_1}
+C {asap7/cap.sym} 3500 910 0 0 {name=C30 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 3500 940 0 1 {name=l412 lab=vss}
+C {lab_wire.sym} 3400 880 0 0 {name=l413 lab=hold_en}
+C {asap7/pfet.sym} 4620 520 0 0 {name=N44 model=pmos_rvt l=20n nfin=800}
+C {lab_pin.sym} 4660 520 0 1 {name=l414 lab=vdd}
+C {asap7/pfet.sym} 4620 760 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 4660 760 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 4640 700 0 1 {name=l416 lab=vdd}
+C {asap7/nfet.sym} 4620 880 0 0 {name=N43 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 4660 880 0 1 {name=l417 lab=vss}
+C {lab_pin.sym} 4640 910 0 1 {name=l418 lab=vss}
+C {asap7/cap.sym} 4800 990 0 1 {name=C33 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4800 1020 0 0 {name=l419 lab=vss}
+C {lab_wire.sym} 4840 900 0 0 {name=l420 lab=ladder_on}
+C {asap7/nfet.sym} 4880 1060 0 0 {name=N45 model=nmos_rvt l=20n nfin=560}
+C {lab_pin.sym} 4920 1060 0 1 {name=l421 lab=vss}
+C {lab_pin.sym} 4900 1090 0 1 {name=l422 lab=vss}
+C {asap7/cap.sym} 4720 610 0 0 {name=C34 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 4720 640 0 1 {name=l423 lab=vss}
+C {asap7/cap.sym} 5280 1030 0 0 {name=C35 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 5280 1060 0 1 {name=l424 lab=vss}
+C {asap7/res.sym} 5600 650 0 0 {name=R12 value=\{1650*res_scale\}}
+C {asap7/res.sym} 5760 1080 2 0 {name=R13 value=\{1766*res_scale\}}
+C {lab_wire.sym} 4800 580 0 0 {name=l425 lab=ladder_top}
+C {lab_wire.sym} 5200 1000 0 0 {name=l426 lab=ladder_bottom}
+C {asap7/res.sym} 6100 650 0 0 {name=R14 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 6080 800 0 0 {name=N46 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 6120 800 0 1 {name=l427 lab=vss}
+C {lab_pin.sym} 6060 800 0 0 {name=l428 lab=pre0}
+C {lab_wire.sym} 6160 720 0 0 {name=l429 lab=code0_b}
+C {asap7/cap.sym} 6220 750 0 0 {name=C36 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6220 780 0 1 {name=l430 lab=vss}
+C {asap7/res.sym} 6520 650 0 0 {name=R15 value=\{20000*res_scale\}}
+C {asap7/nfet.sym} 6500 800 0 0 {name=N47 model=nmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 6540 800 0 1 {name=l431 lab=vss}
+C {lab_wire.sym} 6580 740 0 0 {name=l432 lab=leg0}
+C {asap7/cap.sym} 6700 930 0 0 {name=C42 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 6700 960 0 1 {name=l433 lab=vss}
+C {asap7/res.sym} 6640 1100 0 0 {name=R16 value=\{92593*res_scale\}}
+C {asap7/res.sym} 7000 650 0 0 {name=R17 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 6980 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 7020 800 0 1 {name=l434 lab=vss}
+C {lab_pin.sym} 6960 800 0 0 {name=l435 lab=pre1}
+C {lab_wire.sym} 7060 720 0 0 {name=l436 lab=code1_b}
+C {asap7/cap.sym} 7120 750 0 0 {name=C37 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 7120 780 0 1 {name=l437 lab=vss}
+C {asap7/res.sym} 7420 650 0 0 {name=R18 value=\{10000*res_scale\}}
+C {asap7/nfet.sym} 7400 800 0 0 {name=N49 model=nmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 7440 800 0 1 {name=l438 lab=vss}
+C {lab_wire.sym} 7480 740 0 0 {name=l439 lab=leg1}
+C {asap7/cap.sym} 7600 930 0 0 {name=C43 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 7600 960 0 1 {name=l440 lab=vss}
+C {asap7/res.sym} 7540 1100 0 0 {name=R19 value=\{46296*res_scale\}}
+C {asap7/res.sym} 7900 650 0 0 {name=R20 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 7880 800 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 7920 800 0 1 {name=l441 lab=vss}
+C {lab_pin.sym} 7860 800 0 0 {name=l442 lab=pre2}
+C {lab_wire.sym} 7960 720 0 0 {name=l443 lab=code2_b}
+C {asap7/cap.sym} 8020 750 0 0 {name=C38 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 8020 780 0 1 {name=l444 lab=vss}
+C {asap7/pfet.sym} 8300 660 0 0 {name=N51 model=pmos_lvt l=20n nfin=14}
+C {lab_pin.sym} 8340 660 0 1 {name=l445 lab=vdd}
+C {asap7/nfet.sym} 8300 800 0 0 {name=N52 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 8340 800 0 1 {name=l446 lab=vss}
+C {lab_wire.sym} 8380 740 0 0 {name=l447 lab=leg2}
+C {asap7/cap.sym} 8500 930 0 0 {name=C44 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 8500 960 0 1 {name=l448 lab=vss}
+C {asap7/res.sym} 8440 1100 0 0 {name=R21 value=\{25149*res_scale\}}
+C {asap7/res.sym} 8800 650 0 0 {name=R22 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 8780 800 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 8820 800 0 1 {name=l449 lab=vss}
+C {lab_pin.sym} 8760 800 0 0 {name=l450 lab=pre3}
+C {lab_wire.sym} 8860 720 0 0 {name=l451 lab=code3_b}
+C {asap7/cap.sym} 8920 750 0 0 {name=C39 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 8920 780 0 1 {name=l452 lab=vss}
+C {asap7/pfet.sym} 9200 660 0 0 {name=N54 model=pmos_lvt l=20n nfin=28}
+C {lab_pin.sym} 9240 660 0 1 {name=l453 lab=vdd}
+C {asap7/nfet.sym} 9200 800 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 9240 800 0 1 {name=l454 lab=vss}
+C {lab_wire.sym} 9280 740 0 0 {name=l455 lab=leg3}
+C {asap7/cap.sym} 9400 930 0 0 {name=C45 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 9400 960 0 1 {name=l456 lab=vss}
+C {asap7/res.sym} 9340 1100 0 0 {name=R23 value=\{12575*res_scale\}}
+C {asap7/res.sym} 9700 650 0 0 {name=R24 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 9680 800 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 9720 800 0 1 {name=l457 lab=vss}
+C {lab_pin.sym} 9660 800 0 0 {name=l458 lab=pre4}
+C {lab_wire.sym} 9760 720 0 0 {name=l459 lab=code4_b}
+C {asap7/cap.sym} 9820 750 0 0 {name=C40 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 9820 780 0 1 {name=l460 lab=vss}
+C {asap7/pfet.sym} 10100 660 0 0 {name=N57 model=pmos_lvt l=20n nfin=56}
+C {lab_pin.sym} 10140 660 0 1 {name=l461 lab=vdd}
+C {asap7/nfet.sym} 10100 800 0 0 {name=N58 model=nmos_lvt l=20n nfin=40}
+C {lab_pin.sym} 10140 800 0 1 {name=l462 lab=vss}
+C {lab_wire.sym} 10180 740 0 0 {name=l463 lab=leg4}
+C {asap7/cap.sym} 10300 930 0 0 {name=C46 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 10300 960 0 1 {name=l464 lab=vss}
+C {asap7/res.sym} 10240 1100 0 0 {name=R25 value=\{6287*res_scale\}}
+C {asap7/res.sym} 10600 650 0 0 {name=R26 value=\{50000*res_scale\}}
+C {asap7/nfet.sym} 10580 800 0 0 {name=N59 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 10620 800 0 1 {name=l465 lab=vss}
+C {lab_pin.sym} 10560 800 0 0 {name=l466 lab=pre5}
+C {lab_wire.sym} 10660 720 0 0 {name=l467 lab=code5_b}
+C {asap7/cap.sym} 10720 750 0 0 {name=C41 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 10720 780 0 1 {name=l468 lab=vss}
+C {asap7/pfet.sym} 11000 660 0 0 {name=N60 model=pmos_lvt l=20n nfin=112}
+C {lab_pin.sym} 11040 660 0 1 {name=l469 lab=vdd}
+C {asap7/nfet.sym} 11000 800 0 0 {name=N61 model=nmos_lvt l=20n nfin=80}
+C {lab_pin.sym} 11040 800 0 1 {name=l470 lab=vss}
+C {lab_wire.sym} 11080 740 0 0 {name=l471 lab=leg5}
+C {asap7/cap.sym} 11200 930 0 0 {name=C47 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 11200 960 0 1 {name=l472 lab=vss}
+C {asap7/res.sym} 11140 1100 0 0 {name=R27 value=\{3144*res_scale\}}
+C {asap7/pfet.sym} 11820 660 0 1 {name=N65 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 11780 660 0 0 {name=l473 lab=vdd}
+C {asap7/pfet.sym} 12020 660 0 0 {name=N66 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 12060 660 0 1 {name=l474 lab=vdd}
+C {lab_pin.sym} 11800 560 0 0 {name=l475 lab=vdd}
+C {asap7/cap.sym} 11740 790 0 1 {name=C49 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 11740 820 0 0 {name=l476 lab=vss}
+C {lab_wire.sym} 11770 760 0 0 {name=l477 lab=follow_mirror}
+C {asap7/nfet.sym} 11780 860 0 0 {name=N63 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 11820 860 0 1 {name=l478 lab=vss}
+C {ipin.sym} 11600 860 0 0 {name=p18 lab=vctrl}
+C {asap7/nfet.sym} 12020 860 0 0 {name=N64 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 12060 860 0 1 {name=l479 lab=vss}
+C {asap7/cap.sym} 12100 950 0 0 {name=C48 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 12100 980 0 1 {name=l480 lab=vss}
+C {lab_wire.sym} 11860 920 0 0 {name=l481 lab=follow_tail}
+C {asap7/nfet.sym} 11900 1000 0 0 {name=N62 model=nmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 11940 1000 0 1 {name=l482 lab=vss}
+C {lab_pin.sym} 11880 1000 0 0 {name=l483 lab=tbias}
+C {lab_pin.sym} 11920 1030 0 1 {name=l484 lab=vss}
+T {span select: presel 2 during hold} 1960 380 0 0 0.25 0.25 {}
+T {minimum size logic} 1950 845 0 0 0.2 0.2 {}
+T {wire load} 2010 712 0 0 0.2 0.2 {}
+T {minimum size logic} 2360 595 0 0 0.2 0.2 {}
+T {shares N20 and N21
+like the ladder select} 2240 700 0 0 0.2 0.2 {}
+T {minimum size logic} 2180 845 0 0 0.2 0.2 {}
+T {wire load} 2235 782 0 0 0.2 0.2 {}
+T {wire load} 2755 650 0 0 0.2 0.2 {}
+T {minimum size logic} 2880 775 0 0 0.2 0.2 {}
+T {minimum size logic} 3100 520 0 0 0.2 0.2 {}
+T {8 fins like N38} 3380 655 0 0 0.2 0.2 {}
+T {wire load} 3160 757 0 0 0.2 0.2 {}
+N 1640 440 2000 440 {}
+N 2000 440 2140 440 {}
+N 2140 440 2340 440 {}
+N 2340 440 2520 440 {}
+N 2520 440 2680 440 {}
+N 2680 440 3080 440 {}
+N 2000 490 2000 440 {}
+N 2000 520 2020 520 {}
+N 2000 760 2020 760 {}
+N 2000 790 2000 820 {}
+N 1960 520 1960 640 {}
+N 1960 640 1960 760 {}
+N 1940 640 1960 640 {}
+N 2000 550 2000 640 {}
+N 2000 640 2000 730 {}
+N 2000 640 2060 640 {}
+N 2060 640 2100 640 {}
+N 2140 490 2140 440 {}
+N 2140 520 2160 520 {}
+N 2100 520 2100 640 {}
+N 2100 640 2100 700 {}
+N 2140 550 2140 580 {}
+N 2140 580 2140 670 {}
+N 2140 700 2160 700 {}
+N 2140 730 2140 760 {}
+N 2140 760 2140 790 {}
+N 2140 760 2220 760 {}
+N 2080 820 2100 820 {}
+N 2140 820 2160 820 {}
+N 2140 850 2140 880 {}
+N 2140 880 3280 880 {}
+N 2340 490 2340 440 {}
+N 2340 520 2360 520 {}
+N 2280 520 2300 520 {}
+N 2340 550 2340 580 {}
+N 2520 490 2520 440 {}
+N 2520 520 2540 520 {}
+N 2460 520 2480 520 {}
+N 2520 550 2520 580 {}
+N 2680 490 2680 440 {}
+N 2680 520 2700 520 {}
+N 2620 520 2640 520 {}
+N 2680 550 2680 580 {}
+N 2140 580 2340 580 {}
+N 2340 580 2520 580 {}
+N 2520 580 2680 580 {}
+N 2680 580 2740 580 {}
+N 2740 580 2800 580 {}
+N 2800 580 3040 580 {}
+N 2800 580 2800 680 {}
+N 2800 680 2800 800 {}
+N 2840 650 2840 630 {}
+N 2840 680 2860 680 {}
+N 2840 800 2860 800 {}
+N 2840 830 2840 850 {}
+N 2840 710 2840 740 {}
+N 2840 740 2840 770 {}
+N 2840 740 2960 740 {}
+N 3040 500 3040 580 {}
+N 3040 580 3040 680 {}
+N 3040 680 3240 680 {}
+N 3080 470 3080 440 {}
+N 3080 500 3100 500 {}
+N 3080 530 3080 620 {}
+N 3280 680 3300 680 {}
+N 3280 740 3240 740 {}
+C {asap7/pfet.sym} 1980 520 0 0 {name=N67 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 1980 760 0 0 {name=N68 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2020 520 0 1 {name=l485 lab=vdd}
+C {lab_pin.sym} 2020 760 0 1 {name=l486 lab=vss}
+C {lab_pin.sym} 2000 820 0 1 {name=l487 lab=vss}
+C {lab_pin.sym} 1940 640 0 0 {name=l488 lab=presel0}
+C {asap7/cap.sym} 2060 670 0 0 {name=C50 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2060 700 0 1 {name=l489 lab=vss}
+C {lab_wire.sym} 2040 640 0 0 {name=l490 lab=presel0_b}
+C {asap7/pfet.sym} 2120 520 0 0 {name=N69 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 2320 520 0 0 {name=N70 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 2500 520 0 0 {name=N71 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 2660 520 0 0 {name=N72 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2160 520 0 1 {name=l491 lab=vdd}
+C {lab_pin.sym} 2360 520 0 1 {name=l492 lab=vdd}
+C {lab_pin.sym} 2540 520 0 1 {name=l493 lab=vdd}
+C {lab_pin.sym} 2700 520 0 1 {name=l494 lab=vdd}
+C {lab_pin.sym} 2280 520 0 0 {name=l495 lab=presel1}
+C {lab_pin.sym} 2460 520 0 0 {name=l496 lab=hold}
+C {lab_pin.sym} 2620 520 0 0 {name=l497 lab=en}
+C {asap7/nfet.sym} 2120 700 0 0 {name=N73 model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 2120 820 0 0 {name=N74 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2160 700 0 1 {name=l498 lab=vss}
+C {lab_pin.sym} 2160 820 0 1 {name=l499 lab=vss}
+C {lab_pin.sym} 2080 820 0 0 {name=l500 lab=presel1}
+C {asap7/cap.sym} 2220 790 0 0 {name=C51 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2220 820 0 1 {name=l501 lab=vss}
+C {lab_wire.sym} 2190 760 0 0 {name=l502 lab=select_2}
+C {asap7/cap.sym} 2740 610 0 0 {name=C52 value=\{0.15f*wire_scale\}}
+C {lab_pin.sym} 2740 640 0 1 {name=l503 lab=vss}
+C {lab_wire.sym} 2960 580 0 0 {name=l504 lab=span_on_b}
+C {asap7/pfet.sym} 2820 680 0 0 {name=N75 model=pmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 2820 800 0 0 {name=N76 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2840 630 0 1 {name=l505 lab=vdd}
+C {lab_pin.sym} 2860 680 0 1 {name=l506 lab=vdd}
+C {lab_pin.sym} 2860 800 0 1 {name=l507 lab=vss}
+C {lab_pin.sym} 2840 850 0 1 {name=l508 lab=vss}
+C {opin.sym} 2960 740 0 0 {name=p19 lab=span_on}
+C {asap7/pfet.sym} 3060 500 0 0 {name=N77 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3100 500 0 1 {name=l509 lab=vdd}
+C {asap7/nfet.sym} 3260 680 0 0 {name=N78 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 3300 680 0 1 {name=l510 lab=vss}
+C {asap7/cap.sym} 3240 770 0 0 {name=C53 value=\{0.15f*wire_scale\}}
+C {lab_wire.sym} 3260 740 0 0 {name=l511 lab=act_stack}

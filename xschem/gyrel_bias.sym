@@ -37,9 +37,9 @@ T {pre1} -55 55 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=pre0 dir=in}
 L 4 -80 80 -60 80 {}
 T {pre0} -55 75 0 0 0.15 0.15 {}
-B 5 77.5 -102.5 82.5 -97.5 {name=ibias_cp dir=out}
+B 5 77.5 -102.5 82.5 -97.5 {name=span_on dir=out}
 L 4 60 -100 80 -100 {}
-T {ibias_cp} 55 -105 0 1 0.15 0.15 {}
+T {span_on} 55 -105 0 1 0.15 0.15 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=ibias_reg dir=out}
 L 4 60 -80 80 -80 {}
 T {ibias_reg} 55 -85 0 1 0.15 0.15 {}

@@ -108,9 +108,11 @@ def band_counts(parameters, ratio, presel=1, cycles=32):
 
 
 def trim_in_band(parameters, band, ratio):
-    """Gain counts at the low and high presets at N = 8, and the trim code they give."""
+    """dcount between the low and high presets at N = 8, and the trim code it gives."""
     p = parameters
-    low, high = rules.gain_counts(p.frequency(band, p.preset_v[0]), p.frequency(band, p.preset_v[2]), p.fref)
+    ladder_v = p.vdd * rules.ladder_fraction(rules.GAIN_LADDER_CODE)
+    low, high, _ = rules.gain_counts(p.frequency(band, p.preset_v[0]), p.frequency(band, p.preset_v[2]),
+                                     p.frequency(band, ladder_v), p.fref)
     return high - low, rules.trim_code(high - low, ratio, p.trim_constant)
 
 

@@ -37,9 +37,10 @@ def trim_code(dcount, ratio, trim_constant):
     return min(max(code, 0), CODE_MAX)
 
 
-def gain_counts(f_low_hz, f_high_hz, fref, cycles=160):
-    return (band_count(f_low_hz, GAIN_RATIO, fref, cycles),
-            band_count(f_high_hz, GAIN_RATIO, fref, cycles))
+def gain_counts(f_low_hz, f_high_hz, f_ladder_hz, fref, cycles=160):
+    """Counts at the low preset, the high preset and ladder code GAIN_LADDER_CODE, in that order."""
+    return tuple(band_count(frequency, GAIN_RATIO, fref, cycles)
+                 for frequency in (f_low_hz, f_high_hz, f_ladder_hz))
 
 
 # The acquisition preset: a ladder of 64 codes from 34 to 68 % of vdd, code k at vdd (34 + 34 k / 63) %.
@@ -50,12 +51,14 @@ LADDER_MAX = 63
 LOW_FRACTION = 0.27 / 0.7
 HIGH_FRACTION = 0.43 / 0.7
 MIDDLE_FRACTION = 0.3175 / 0.7
-# The prediction in 64ths of a code: the low preset's code less one code for the bow of the band
-# curves, which lie above the line through the two counts at every corner (design failure notes,
-# Acquisition preset), and the codes between the low and high presets.
+# The gain measurement's third count is taken on the ladder at this code (61.52 % of vdd).
+GAIN_LADDER_CODE = 51
+# The prediction in 64ths of a code: the low preset's code (542.1) less one code for the bow of the
+# band curves, which lie above the line through the two counts at every corner (design failure notes,
+# Acquisition preset), and the span from the low preset to GAIN_LADDER_CODE (3264 - 542.1).
 PRESET_SCALE = 64
 PRESET_LOW_64THS = 478
-PRESET_SPAN_64THS = 2711
+PRESET_SPAN_64THS = 2722
 # with no gain measured (equal counts, or none), the code nearest the middle preset
 PRESET_NO_GAIN = 21
 
@@ -67,13 +70,13 @@ def ladder_fraction(code):
     return LADDER_BOTTOM + LADDER_SPAN * code / LADDER_MAX
 
 
-def predicted_preset(count_low, count_high, ratio):
+def predicted_preset(count_low, count_ladder, ratio):
     """Ladder code for the control voltage at which fdiv would count 20 N in the gain measurement's
-    160 cycles at N = 8, on the line through the counts at the low and high presets, rounded half up
-    and saturated at the ladder's ends."""
-    if ratio <= 0 or count_low < 0 or count_high < 0:
-        raise ValueError(f"counts {count_low}, {count_high} and ratio {ratio} must not be negative")
-    span = count_high - count_low
+    160 cycles at N = 8, on the line through the counts at the low preset and at GAIN_LADDER_CODE,
+    rounded half up and saturated at the ladder's ends."""
+    if ratio <= 0 or count_low < 0 or count_ladder < 0:
+        raise ValueError(f"counts {count_low}, {count_ladder} and ratio {ratio} must not be negative")
+    span = count_ladder - count_low
     if span <= 0:
         return PRESET_NO_GAIN
     target = 20 * ratio
