@@ -434,7 +434,9 @@ def regulator_ac(setup, operating, loads):
                   f"rload_cp{tag} ibias_cp{tag} 0 60k", f"rload_amp{tag} ibias_amp{tag} 0 60k",
                   f"rring{tag} vreg{tag} 0 {1 / conductance:.6g}", f"cring{tag} vreg{tag} 0 {capacitance:.6g}",
                   *[f"cw_{net}{tag} {net}{tag} 0 {{1f*wire_scale}}" for net in ("vctrl", "vreg", "ibias_reg", "ibleed")]]
-    lines += [".ac dec 20 1e6 2e10", ".end"]
+    # As in bias_start, ngspice finds no operating point with the PTAT cells in place unless every node
+    # has a shunt. 10 GOhm settles it at every corner and at -40 and 125 C.
+    lines += [".options rshunt=1e10", ".ac dec 20 1e6 2e10", ".end"]
     plot = simulate(setup, "regulator_ac", "\n".join(lines) + "\n")
     responses = [plot.vector(f"v(vreg_{index})") / plot.vector(f"v(vctrl_{index})") for index in range(len(operating))]
     return plot.scale.copy(), responses

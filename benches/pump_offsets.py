@@ -29,11 +29,12 @@ SIGN_RESOLUTION = 0.015
 
 # devices with offsets
 
-# Every device in both current paths, the servo, the buffer and the bias cell's pump reference.
-# Logic gates carry none.
+# Every device in both current paths, the servo, the buffer, the PTAT cell's pump reference (its core,
+# output and header) and the bias cell's reference for the amplifier's tail. Logic gates carry none.
 OFFSET_DEVICES = {
     "cp": ["N1"] + [f"N{n}" for n in range(3, 57)] + ["N109", "N110"],
-    "bias": ["N5", "N6", "N8", "N9", "N10", "N11", "N13", "N14", "N15"],
+    "bias": ["N5", "N6", "N8", "N9", "N10", "N11", "N13", "N15"],
+    "ptat": ["N9", "N10", "N11", "N12", "N13", "N14"],
 }
 LOGIC = {"cp": {"N57", "N58"} | {f"N{n}" for n in range(59, 67)}}
 
@@ -61,7 +62,7 @@ def seeded_offsets(seed):
 
 
 def variant_cells(setup, variant, offsets):
-    """gyrel_cp and gyrel_bias renamed for one variant, with delvtrand on the given devices.
+    """gyrel_cp, gyrel_bias and gyrel_ptat renamed for one variant, with delvtrand on the given devices.
 
     delvtrand lowers the threshold's magnitude for both device types in BSIM-CMG, so a positive
     offset makes an nfet or a pfet stronger.

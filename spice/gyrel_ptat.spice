@@ -59,7 +59,8 @@ C12 pout_source vss {0.15f*wire_scale}
 * off while en is low
 * header, cuts the pfets' leakage
 N14 core_supply en_b vdd vdd pmos_rvt l=20n nfin=32 asej='32 *1.458e-15 ' adej='32 *1.458e-15 ' psej='32 *54e-9+108e-9 ' pdej='32 *54e-9+108e-9 '
-C13 core_supply vss {0.15f*wire_scale}
+* damps the header's edge, where core_supply rang from step to step under trap
+C13 core_supply vss {20f*cap_scale}
 * pull-up, no current
 N15 pbias en vdd vdd pmos_lvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458e-15 ' psej='2 *54e-9+108e-9 ' pdej='2 *54e-9+108e-9 '
 * pull-down, no current
@@ -68,33 +69,19 @@ N16 nbias en_b vss vss nmos_lvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458
 N17 pout en_b vss vss nmos_rvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458e-15 ' psej='2 *54e-9+108e-9 ' pdej='2 *54e-9+108e-9 '
 
 * start-up
-* The detector latches low through its pull-up switch once the core runs, so the start-up draws no
-* current afterwards. en low resets it.
+* detect drives the kick directly. A latch or inverters between them stopped ngspice on a timestep
+* too small as they switched at every corner at -40 C. Once the core runs, N18 holds detect within a few
+* tens of mV of vss and the 1 MOhm draws under 0.75 uA.
 * half of the small nfet against 1 MOhm
 N18 detect nbias vss vss nmos_rvt l=240n nfin=48 asej='48 *1.458e-15 ' adej='48 *1.458e-15 ' psej='48 *54e-9+108e-9 ' pdej='48 *54e-9+108e-9 '
-* latch feedback, rvt for low leakage
-N19 pull_up kick_b vdd vdd pmos_rvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
-R7 pull_up detect {1meg*res_scale}
-* reset while en is low, rvt for low leakage
-N20 detect en vdd vdd pmos_rvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
-* inverter
-N21 kick_b detect vdd vdd pmos_lvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
-* inverter
-N22 kick_b detect vss vss nmos_lvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
-* inverter
-N23 kick kick_b vdd vdd pmos_lvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
-* inverter
-N24 kick kick_b vss vss nmos_lvt l=20n nfin=1 asej='1 *1.458e-15 ' adej='1 *1.458e-15 ' psej='1 *54e-9+108e-9 ' pdej='1 *54e-9+108e-9 '
+R7 vdd detect {1meg*res_scale}
 * A hard kick overshoots and the core then settles slowly at -40 C, so the kick is limited.
 R8 pbias kick_drain {50k*res_scale}
 * kick into the pfet gates
-N25 kick_drain kick kick_foot vss nmos_lvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458e-15 ' psej='2 *54e-9+108e-9 ' pdej='2 *54e-9+108e-9 '
+N25 kick_drain detect kick_foot vss nmos_rvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458e-15 ' psej='2 *54e-9+108e-9 ' pdej='2 *54e-9+108e-9 '
 * no kick while en is low
 N26 kick_foot en vss vss nmos_lvt l=20n nfin=2 asej='2 *1.458e-15 ' adej='2 *1.458e-15 ' psej='2 *54e-9+108e-9 ' pdej='2 *54e-9+108e-9 '
 C14 detect vss {0.15f*wire_scale}
-C15 pull_up vss {0.15f*wire_scale}
-C16 kick_b vss {0.15f*wire_scale}
-C17 kick vss {0.15f*wire_scale}
 C18 kick_foot vss {0.15f*wire_scale}
 
 * span chain, on only at span_on

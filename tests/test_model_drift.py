@@ -100,6 +100,26 @@ def test_plant_at_an_end_runs_as_that_end(drift, cold, hot, end):
     assert drifting.frequency_hz == pytest.approx(plain.frequency_hz, rel=1e-12)
 
 
+def test_pump_and_presets_move_with_temperature(cold, hot):
+    # a hot end with a pump 1.7 times as strong and a high preset 50 mV higher, as a PTAT reference gives
+    hotter = dataclasses.replace(hot, pump_currents_a=[1.7 * amps for amps in hot.pump_currents_a],
+                                 preset_v=[*hot.preset_v[:2], hot.preset_v[2] + 0.05])
+    drift = BandDrift(cold, hotter)
+    for temp_c, weight in ((COLD_C, 0.0), (QUARTER_C, 0.25), (HOT_C, 1.0)):
+        plant = DriftPlant(drift, temp_c)
+        assert plant.pump_current(18) == pytest.approx((1 + 0.7 * weight) * cold.pump_current(18), rel=1e-12)
+        assert plant.preset_v(2) == pytest.approx(cold.preset_v[2] + 0.05 * weight, abs=1e-12)
+        assert plant.preset_v(0) == pytest.approx(cold.preset_v[0], abs=1e-12)
+
+    # at the hot end it pumps and presets as the hot set alone
+    plain = Plant(hotter, vctrl=0.34)
+    drifting = DriftPlant(drift, HOT_C, vctrl=0.34)
+    held = dataclasses.replace(CONTROLS, hold=True, cp_en=False, presel=2)
+    for controls in [CONTROLS] * 30 + [held] * 30:
+        assert drifting.step(controls) == pytest.approx(plain.step(controls), abs=1e-16)
+    assert drifting.vctrl == pytest.approx(plain.vctrl, abs=1e-12)
+
+
 def test_plant_follows_its_ramp(drift, cold, hot):
     plant = DriftPlant(drift, LinearRamp(COLD_C, HOT_C, 0, 10), vctrl=0.35)
     hold = dataclasses.replace(CONTROLS, hold=True, cp_en=False)

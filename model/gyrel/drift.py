@@ -80,10 +80,11 @@ class _DriftCurve:
 
 
 class DriftPlant(Plant):
-    """The plant with its band curves at a temperature set once a reference period.
+    """The plant with its band curves, pump currents and presets at a temperature set once a reference
+    period, each interpolated linearly between the ends as the band curves are.
 
     temperature is a constant in C or a function of the period count, such as a LinearRamp, and can be
-    replaced while the plant runs. Filter, pump, regulator and presets are those of the cold end.
+    replaced while the plant runs. Filter and regulator are those of the cold end.
     """
 
     def __init__(self, drift: BandDrift, temperature, **start):
@@ -101,8 +102,17 @@ class DriftPlant(Plant):
 
     def _set_weight(self):
         weight = self.drift.weight(self.temp_c)
+        self._weight = weight
         for curve in self._curves.values():
             curve.weight = weight
+
+    def preset_v(self, presel):
+        w = self._weight
+        return (1 - w) * self.drift.cold.preset_v[presel] + w * self.drift.hot.preset_v[presel]
+
+    def pump_current(self, code):
+        w = self._weight
+        return (1 - w) * self.drift.cold.pump_current(code) + w * self.drift.hot.pump_current(code)
 
     @property
     def frequency_hz(self):

@@ -180,6 +180,12 @@ class Plant:
             return self.vctrl
         return float(self._system.output @ self._state)
 
+    def preset_v(self, presel):
+        return self.parameters.preset_v[presel]
+
+    def pump_current(self, code):
+        return self.parameters.pump_current(code)
+
     @property
     def frequency_hz(self):
         if not self._ring_on:
@@ -237,8 +243,8 @@ class Plant:
         if controls.presel == PRESET_LADDER:
             vpre = p.vdd * ladder_fraction(controls.pre)
         else:
-            vpre = p.preset_v[controls.presel]
-        icp = p.pump_current(controls.icp)
+            vpre = self.preset_v(controls.presel)
+        icp = self.pump_current(controls.icp)
         if not pumping:
             self._up = self._dn = False
             self._reset_end = None
