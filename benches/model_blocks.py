@@ -89,13 +89,14 @@ def regulator_start(setup, name, vctrl, band, ring_amps):
     """Node voltages of the bias cell and the regulator at a held vctrl, the ring a resistor.
 
     ngspice finds no operating point with the ring or the dividers in place, so the oscillator's runs
-    start from these, which saves the bias cell's power-up of about 10 ns.
+    start from these, which saves the bias cell's power-up of about 10 ns. As in bias_state, the PTAT
+    cell needs the shunt (trim_start at tt, -40 C failed without it).
     """
     vdd = setup["vdd"]
     lines = header(setup, name) + [f"vsupply vdd 0 {vdd}", f"vdriver vdrv 0 {vdd}"]
     lines += controls(codes(band=band), vdd)
     lines += [f"vctrl vctrl 0 {vctrl:.6f}", BIAS, REGULATOR, *PUMP_BIAS_LOADS,
-              f"rring vreg 0 {1.25 * vctrl / ring_amps:.6g}", ".op", ".end"]
+              f"rring vreg 0 {1.25 * vctrl / ring_amps:.6g}", ".options rshunt=1e10", ".op", ".end"]
     plot = simulate(setup, name, "\n".join(lines) + "\n")
     return {variable.removeprefix("v(").removesuffix(")"): float(plot.vector(variable)[0].real)
             for variable in plot.variables

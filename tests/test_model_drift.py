@@ -145,6 +145,33 @@ def test_generated_ends_move_only_the_middle_preset(cold, hot):
         assert end.band_vreg_v is not None
 
 
+def test_pump_line_carries_the_measured_codes_to_both_ends(cold):
+    # 0.5 uA a code measured at codes 20 and 40 with 1 uA of offset: 1 uA at 0 and 64.5 uA at 127
+    measured = dataclasses.replace(cold, pump_codes=[20, 40], pump_currents_a=[11e-6, 21e-6])
+    codes, amps = ends.pump_line(measured)
+    assert codes == [0, 20, 40, 127]
+    assert amps == pytest.approx([1e-6, 11e-6, 21e-6, 64.5e-6])
+    # falling the other way, the line stops at zero
+    falling = dataclasses.replace(cold, pump_codes=[20, 40], pump_currents_a=[21e-6, 11e-6])
+    assert ends.pump_line(falling)[1][-1] == 0.0
+    with pytest.raises(ValueError, match="at least two"):
+        ends.pump_line(dataclasses.replace(cold, pump_codes=[20], pump_currents_a=[11e-6]))
+
+
+def test_end_parameters_take_pump_presets_and_constant_from_the_measured_set(cold):
+    base = CornerParameters.load(CASES / "parameters_ff.json")
+    curves = {band: [(0.25, 2e9 + band * 1e8, 0.31), (0.45, 4e9 + band * 1e8, 0.56)] for band in range(8)}
+    measured = dataclasses.replace(cold, pump_codes=[20, 40], pump_currents_a=[11e-6, 21e-6],
+                                   preset_v=[0.2835, 0.333375, 0.3775], trim_constant=280)
+    end = ends.end_parameters(base, curves, measured, -40, "a test")
+    assert end.preset_v == [0.2835, 0.333375, 0.3775] and end.trim_constant == 280
+    assert end.pump_current(30) == pytest.approx(16e-6)
+    assert (end.r_ohm, end.regulator_den) == (base.r_ohm, base.regulator_den)
+    assert end.frequency(3, 0.45) == pytest.approx(4.3e9)
+    with pytest.raises(ValueError, match="not ff"):
+        ends.end_parameters(base, curves, dataclasses.replace(measured, corner="tt"), -40, "a test")
+
+
 ROWS = """corner,temp_c,run_temp_c,band,vctrl_v,frequency_ghz,vreg_v,ring_ma,divider_ok
 {rows}"""
 
