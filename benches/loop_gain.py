@@ -78,7 +78,8 @@ def choose(setup, ratios, neighbours=False):
 def halfway_points(presets, bands):
     """(band, vctrl) halfway between adjacent presets in each band, vctrl rising.
 
-    The ring's gain bends between presets (47.5 and 112.5 mV apart at 0.7 V), so the model's curves get
+    The ring's gain bends between presets (47.5 mV apart, and 46 to 113 mV up to the high preset at tt
+    from -40 to 125 C), so the model's curves get
     these points too. At tt, N = 16 the presets of 0.27, 0.35 and 0.43 V alone put Kvco at the lock 5 % low.
     """
     levels = [(low + high) / 2 for low, high in zip(presets, presets[1:])]

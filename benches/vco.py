@@ -628,7 +628,7 @@ def regulator_deck(setup, name, cases):
               "vinject xreg.feedback feedback_gate dc 0 ac {vac}", "iinject 0 feedback_gate dc 0 ac {iac}",
               "rload_cp ibias_cp 0 80k", "rload_amp ibias_amp 0 80k",
               "rring vreg ring_thevenin {1/gring}", "vring ring_thevenin 0 {vthevenin}", "cring vreg 0 {cring}",
-              "vsupply vdd 0 dc {vdd} ac {sac}", "vbench_ctrl vctrl 0 {vc}"]
+              "vsupply vdd 0 dc {vdd} ac {sac}", "vbench_ctrl vctrl 0 {vc}", ".options rshunt=1e10"]
     lines += [f"cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("vctrl", "vpre", "span_on", "ibias_cp", "ibias_amp", "ibias_reg",
                                                                  "ibleed", "vreg", "band2", "band1", "band0", "hold",
                                                                  "presel1", "presel0", "en")]

@@ -90,7 +90,7 @@ A simulated spur above the on-time reading is not explained by the pump's curren
 Lock across temperature
 -----------------------
 
-A tile calibrates Gyrel at whatever temperature it wakes at, and then heats or cools by up to 165 C while it runs, so the band that the search picks must keep its lock inside the control range of 0.25 to 0.45 V at the other temperature end. The ring runs 1.21 to 1.30 times as fast cold as hot above the middle of the range at ff, so the drift is large and one-sided. Picked cold, a lock moves up by up to 90 mV of vctrl as the die heats, and picked hot it moves down by at most 30 mV. The band search therefore counts at a middle preset below the middle of the range, 0.3175 V at 0.7 V (45.36 % of vdd, 0.3016 V at 0.665 V and 0.3334 V at 0.735 V), which leaves the room where the drift needs it. The acquisition starts from the same preset, and the low and high presets of the gain counts stay at 0.27 and 0.43 V. The choice among the ring's temperature coefficient, a PTAT term in the regulator, a continuous fine trim and the lower preset was made on the tuning curves before anything was built, and is described in the design failure notes (Ring).
+A tile calibrates Gyrel at whatever temperature it wakes at, and then heats or cools by up to 165 C while it runs, so the band that the search picks must keep its lock inside the control range of 0.25 to 0.45 V at the other temperature end. The ring runs 1.21 to 1.30 times as fast cold as hot above the middle of the range at ff, so the drift is large and one-sided. Picked cold, a lock moves up by up to 90 mV of vctrl as the die heats, and picked hot it moves down by at most 30 mV. The band search therefore counts at a middle preset below the middle of the range, 0.3175 V at 0.7 V (45.36 % of vdd, 0.3016 V at 0.665 V and 0.3334 V at 0.735 V), which leaves the room where the drift needs it. The acquisition starts from the same preset. The low preset of the gain counts stays at 0.27 V, and the high one lies a PTAT span above it (below). The choice among the ring's temperature coefficient, a PTAT term in the regulator, a continuous fine trim and the lower preset was made on the tuning curves before anything was built, and is described in the design failure notes (Ring).
 
 The vco bench picks each target's band at the middle preset from its own tuning curves at each temperature end, and reads the same band at the other end. The table gives each pick's lock vctrl at both ends and the least distance from 0.25 and 0.45 V (``band_drift``). The regulator's error is read with the regulator settled at the ends of each picked band's lock span, at both ends, with the running ring as its load (``reg_error``), and the largest overshoot after a 50 mV step between those levels is shown beside it. The error inside each span read between its ends' errors, so only the ends are held.
 
@@ -102,7 +102,7 @@ The logic bench follows the drift in lock around the model. At ff the search and
 
 The lower preset costs no area to speak of (the four preset switches grew by 44 fins in all) and no power in lock, since the preset's legs conduct only while hold is asserted. In lock the loop now sits 20 to 40 mV lower, where the ring's gain is higher. At tt the 6.4 GHz lock moved from band 5 at 0.362 V to band 7 at 0.309 V, where the gain is 35.3 instead of 26.2 GHz/V, which raises the random-jitter estimate from 3.49 to 4.42 ps (model bench at tt) and the locked loop's ripple TIE from 3.73 to 4.51 ps (loop bench at tt), and lowers the core's power from 1.41 to 1.12 mW (``signoff sim`` at ddf0dbd against the CI of c3634c0, design failure notes, Ring). At ss, 125 C the 3.2 GHz pick moved from band 2 at 0.330 V to band 3 at 0.306 V, and the supply-induced TIE there rose from 3.75 to 4.62 ps, which meets the 8 ps limit but misses the 4 ps stretch row. A preset of 0.335 to 0.345 V keeps that pick in band 2, but lies within 2.5 to 12.5 mV of 0.3475 V, where ff, -40 C picks band 3 again and the band drift misses, so 0.3175 V was kept.
 
-The pump code is trimmed at the calibration temperature and then held while the loop is locked, and neither the pump reference nor the trim follows the ring's gain. The bandwidth after trim therefore holds at the calibration temperature and leaves 12 to 20 MHz when the die moves to the other end. The ring's gain at the lock point is 1.6 to 2.0 times as high at -40 C as at 125 C in the bands that the search picks and their neighbours. The loop_gain_ends bench runs loop_gain's characterisation at both ends of each corner and reads the crossover and phase margin at each end with the band and code that the logic picks there and at the other end. The rows ``bandwidth_ends_low``, ``bandwidth_ends_high`` and ``phase_margin_ends`` judge the second case and are pending. The cure that the model finds, a PTAT pump reference that also sets the span of the gain measurement, is described in the design failure notes (Loop gain across temperature).
+The pump code is trimmed at the calibration temperature and then held while the loop is locked, so the loop's gain must not move with temperature after the trim. The ring's gain at the lock point is 1.6 to 2.0 times as high at -40 C as at 125 C in the bands that the search picks and their neighbours. The pump's reference therefore comes from a PTAT cell, ``gyrel_ptat``, whose current follows the absolute temperature (5 uA at 125 C at tt), and the gain count's high preset lies the same cell's PTAT span above the low one (0.16 V at 125 C at tt, through a copy of the low divider). The count difference then measures the ring's gain times a span that follows the reference, so the trim divides the reference's level out at the calibration temperature, and afterwards the reference's change cancels most of the ring's. Between -40 and 125 C the reference changes by 0.584, 0.589 and 0.583 at tt, ss and ff and the span by 0.585, 0.591 and 0.583, against 0.586 for T, with a sigma of 0.010 to 0.012 on the reference's ratio over 20 seeds of an assumed threshold mismatch (``make ptat``, transistors, ``doc/ptat.csv``). The loop_gain_ends bench runs loop_gain's characterisation at both ends of each corner and reads the crossover and phase margin at each end with the band and code that the logic picks there and at the other end. After a trim at the other end the loop crosses over at 13.77 to 16.83 MHz at tt, 13.10 to 16.09 MHz at ss and 13.37 to 18.42 MHz at ff, with a least phase margin of 64.29, 65.87 and 57.06 deg (rows ``bandwidth_ends_low``, ``bandwidth_ends_high`` and ``phase_margin_ends``, ``signoff sim`` of the benches of 0958b79, model from transistor block runs). The design and the attempts before it are in the design failure notes (Loop gain across temperature).
 
 .. list-table:: Crossover (MHz) and least phase margin (deg) over N = 8 to 16 at each end, by the end where the logic calibrated (loop_gain_ends at 0817619, ``signoff sim``, model from transistor block runs)
    :header-rows: 1

@@ -284,10 +284,10 @@ Two faults were found in the built design after the review of the repaired speci
      - Fix
      - Covered by
    * - T1
-     - The pump trim is held while locked. Calibrated at -40 C, run at 125 C, the loop crosses at 8.9 MHz, the other way 33.1 MHz.
+     - Trim held while locked: calibrated at -40 C and run at 125 C, the loop crossed at 8.9 MHz, the other way 33.1 MHz.
      - misses 12 to 20 MHz
-     - Not built: PTAT pump and trim span.
-     - loop_gain_ends, pending.
+     - PTAT pump reference and trim span (gyrel_ptat).
+     - loop_gain_ends: 13.1 to 18.4 MHz.
    * - T2
      - The bandwidth rows did not say which bandwidth they give. The closed loop's -3 dB point lies 1.45 times above the crossover (tt, model).
      - misread figure

@@ -89,6 +89,9 @@ Ladder span a code short at ss
 Follower offset at 125 C (open)
    The follower's error is set by the leakage into vpre after release against its transconductance, and by the five-transistor amplifier's own offset, which changes sign across the vctrl range. With a 4-fin tail it read +15 mV at vctrl 0.25 V at ss, 125 C, because 0.5 to 0.8 uA leaks from the ladder's header and the preset switches into vpre there. The 8-fin tail, the 16-fin slvt pair and l=60n now give +9.4 to -4.3 mV from 0.25 to 0.45 V at ss, 125 C (+10.5 to +0.6 mV at ff, 125 C), +2.7 to -3.7 mV at tt, +2.2 to -2.0 mV at ff, -40 C and +1.4 to -4.5 mV at ss, -40 C. A follower twice that size read +6.9 to -5.8 mV at ss, 125 C, but during hold its pull against the ladder moved the codes by up to 0.9 code at ss and the old presets by 0.5 to 0.7 mV, so it was not kept. A stacked header took about 1 mV off the error, because the junctions of the island's pfets leak too, and was dropped. The 5 mV is still missed at 125 C.
 
+PTAT cell's start-up stopped ngspice
+   The first start-up of ``gyrel_ptat`` latched. A copy of the small nfet pulled a 1 MOhm resistor down through a pfet that the start-up's own output turned off, and two minimum inverters between the detector and the kick device made the kick a clean logic level. In the benches' decks ngspice stopped on "timestep too small" right as the detector fell through the first inverter's threshold, with the step shrinking to about 1e-22 s. It named en as the troubled node, which was misleading. That hit the pump bench's power-up runs at tt, ss and ff at -40 C, and 10 to 15 of 23 block decks in each -40 C run of ``make ptat``, which then needed a rerun at a 10 ps step. Small capacitors on the latch's nodes and a filter on the kick's gate only moved the stops to other seeds. The latch and the inverters are gone: the 1 MOhm now goes straight to vdd and the detector drives the kick device (rvt, so that its leakage at 125 C stays small) directly. Once the core runs, the detector sits within a few tens of mV of vss, and the start-up costs under 0.75 uA. With 20 fF on the header's output, where core_supply rang from step to step under trap, all 107 hand decks of the stops, 17 of which had stopped with the latch, run to their ends, and ``make ptat`` needs no rerun at any corner or temperature. The reference's and the span's figures moved by under 0.3 %. The bias cell's and the regulator's operating points with the new cell beside them, and the vco bench's, also needed ``rshunt=1e10``, as the pump's decks already had.
+
 Closing the loop
 ----------------
 
@@ -470,7 +473,7 @@ Trim codes one step above the model bench's at tt (open)
 Loop gain across temperature
 ----------------------------
 
-Bandwidth after a trim at the other temperature end (open)
+Bandwidth after a trim at the other temperature end
    The logic counts the ring's gain once, at the temperature where the tile calibrates, sets the pump code from it and then holds band and code while locked. It trims again only after a second loss, a reset or a ratio write. At the lock point the ring's gain is 1.6 to 2.0 times as high at -40 C as at 125 C in the picked bands and their neighbours (N = 16: 40.1 against 22.3 GHz/V in band 6 at tt, 42.0 against 23.5 in band 7 at ss, 37.0 against 19.7 in band 5 at ff), and the pump reference V/R has no temperature term, so the crossover moves by that ratio once the die leaves the calibration temperature. loop_gain judged the bandwidth only with the band and code that the search picks at the temperature it runs at, and the logic bench's drift cases check lock, not bandwidth, so CI did not see it.
 
    The bench loop_gain_ends now runs loop_gain's characterisation at both ends of each corner and reads each end's picks at the other end. Calibrated at -40 C and run at 125 C the loop crosses over at 9.8 to 10.8 MHz at tt, 8.9 to 10.3 at ss and 10.2 to 11.6 at ff. Calibrated at 125 C and run at -40 C it crosses at 28.7 to 30.7, 26.2 to 28.3 and 31.3 to 33.1 MHz. At ff, 125 C after a cold calibration the crossover comes down towards the filter's zero and the least margin is 51.7 deg. Calibrated and run at the same end it stays within 15.7 to 19.4 MHz with at least 60.8 deg at every corner (loop_gain_ends at 0817619, ``signoff sim``, model from transistor block runs).
@@ -498,7 +501,9 @@ Bandwidth after a trim at the other temperature end (open)
    * Under the same mismatch (offsets on all 21 devices of the core, the start-up and both mirrors, seeds 1 to 20) every seed holds regulation at tt, ss and ff. The reference's ratio between the ends has a sigma of 0.012 to 0.013 (0.560 to 0.611), the span's 0.021 to 0.023.
    * With its nominal figures the sampled model on the same parameter sets and picks holds 13.6 to 18.3 MHz at K = 280 and at least 57.4 deg, at every corner, ratio and direction. With both ratios moved by three sigma together (the reference's by 6.3 % and the span's by 11 %, in all four combinations of sign) it holds 12.1 to 19.3 MHz and 55.8 deg.
 
-   So the bias cell's part of the design works in block decks with mismatch. A core of about 2.5 times the fins brings the sigma to 0.008 but starts in 36 to 42 ns. The span's 3 % shortfall against the reference comes mostly from the offset slope of the copy divider, and the core's lengths of 240 and 480 nm lie far from the 20 nm of the cell's logic devices, so they want a check against the kit's own length range before layout. The cell is not in the product, because the logic's third gain count, the presets' reads in the benches, the model's parameters, the logic bench's plant, a trim constant of about 280 and the reruns at every corner and crossing are not built, and the three rows stay in ``signoff/pending`` with the bench's figures.
+   So the bias cell's part of the design works in block decks with mismatch. A core of about 2.5 times the fins brings the sigma to 0.008 but starts in 36 to 42 ns. The span's 3 % shortfall against the reference comes mostly from the offset slope of the copy divider, and the core's lengths of 240 and 480 nm lie far from the 20 nm of the cell's logic devices, so they want a check against the kit's own length range before layout.
+
+   The sixth attempt builds the fifth into the product, and it holds. The PTAT core and the span chain are a leaf cell of their own, ``gyrel_ptat`` (``spice/gyrel_ptat.spice``), beside the bias cell in the core. The core has twice the fifth attempt's fins at twice its current (nfets of 96 and 1536 fins with 25.9 kOhm, pfets of 128 and 256 fins), which brings the sigma of the reference's ratio between the ends to about 0.011. The span chain is a copy of the output through an 8 times nfet mirror and a 5.66 times pfet mirror into a copy of the low divider at twice the bias cell's resistance (about 700 Ohm at tt and 843 Ohm at ss with passives at 1.2, so vctrl follows the step from the low preset with a time constant of 4.0 to 11.5 ns, within the 80 ns wait). The bias cell no longer makes ibias_cp, and at presel 2 it turns its own preset legs off and raises span_on, so the chain alone drives vpre. The logic takes a third count at ladder code 51 for the acquisition preset (``doc/logic.rst``), and its trim constant is 280. ``make ptat`` (``benches/ptat.py``, outside CI, transistors) reads the reference between -40 and 125 C changing by 0.584, 0.589 and 0.583 at tt, ss and ff against 0.586 for T, and the span by 0.585, 0.591 and 0.583, with a sigma of 0.010 to 0.012 and 0.013 to 0.015 over 20 seeds of the assumed mismatch, no seed failing (``doc/ptat.csv``). loop_gain_ends then reads the bandwidth at each end after the trim at the other at 13.77 to 16.83 MHz at tt, 13.10 to 16.09 at ss and 13.37 to 18.42 at ff, with at least 64.29, 65.87 and 57.06 deg (``signoff sim`` of the benches of 0958b79 at each corner, model from transistor block runs). The cold start grows by the third count's 192 cycles, to 2.555 us in the model bench at tt.
 
 Model bench
 -----------

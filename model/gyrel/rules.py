@@ -47,9 +47,9 @@ def gain_counts(f_low_hz, f_high_hz, f_ladder_hz, fref, cycles=160):
 LADDER_BOTTOM = 0.34
 LADDER_SPAN = 0.34
 LADDER_MAX = 63
-# The low and high presets of the gain measurement and the middle preset, as fractions of vdd.
+# The low preset of the gain measurement and the middle preset, as fractions of vdd. The high preset
+# lies the PTAT cell's span above the low one, so it is no fraction of vdd.
 LOW_FRACTION = 0.27 / 0.7
-HIGH_FRACTION = 0.43 / 0.7
 MIDDLE_FRACTION = 0.3175 / 0.7
 # The gain measurement's third count is taken on the ladder at this code (61.52 % of vdd).
 GAIN_LADDER_CODE = 51

@@ -6,7 +6,7 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
  ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► REG ──vreg──► RING core ──► restore ──clk_buf──► BUF ──► clkout (40 fF spine)
           ▲                                                                  │
           └── fdiv ◄── DIVN (÷4..8) ◄── DIV2 (÷2) ◄──── restore ◄──clk_div───┘
- BIAS: pump reference current (V/R), amplifier tails, regulator bleed, three vctrl presets
+ BIAS: amplifier tails and regulator bias (V/R), regulator bleed, vctrl presets; PTAT: pump reference, high preset's span
 ```
 
 ## Results
@@ -135,7 +135,7 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 
 | Command | What it does |
 |---|---|
-| `make netlists` | Writes the SPICE netlist of each leaf cell from its xschem schematic into `build/netlist/` |
+| `make netlists` | Writes the SPICE netlist of each drawn leaf cell from its xschem schematic into `build/netlist/`, and copies the hand-written gyrel_ptat beside them |
 | `make loop`, `make pump`, `make pump_offsets`, `make vco`, `make loop_gain`, `make loop_gain_ends`, `make model`, `make logic` | Runs one bench at one corner (`signoff sim signoff/gyrel.toml BENCH --corner tt`; `CORNER=ss` for another) |
 | `make lock` | Runs the loop bench at tt, showing each run and its simulated time so far on stderr, and writes the acquisition from the preset to `doc/plots/lock_tt.png` |
 | `make tuning` | Runs the vco bench at tt and draws every band's tuning curve at both temperature ends into `doc/plots/tuning_tt.png` |
@@ -144,6 +144,7 @@ The tools are ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit under `$P
 | `make crossings` | Runs the loop, pump, pump_offsets, vco, loop_gain and model benches once at the crossings that the corners leave out (ss at 0.665 V, -40 C; ff at 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2) into `doc/crossings.csv` and the datasheet's table, each acquisition by the loop bench's length rule. Its run at 2917f4e took 250 CPU-minutes with four at once, 163 of them the loop bench's (28 to 50 a crossing, two acquisitions run again one tail longer); never part of CI |
 | `make settle-table` | Runs the model's worst settle over 64 start phases from the middle and from the predicted preset at every corner, ratio, temperature end and passive end, from a whole run's loop, loop_gain and vco folders (`SETTLE_RUNS`, `SETTLE_NAME`), into `doc/settle_table.csv` and the datasheet's table. 3.6 CPU-minutes from the CI run of 8f3d1df, model only |
 | `make hot-from-cold` | Runs the loop bench at ff, 125 C with the band, pump code and preset that the logic's rules pick from the ring at -40 C, and writes the static error and reference spur to `doc/hot_from_cold.csv`. Its run started at bfabc98 took 87 CPU-minutes with both longer runs, never part of CI |
+| `make ptat` | Runs gyrel_ptat's block bench (`benches/ptat.py`, the bench `ptat` of `sweeps/gyrel.sweeps.toml`) at tt, ss and ff and -40, 25 and 125 C, each with 20 seeds of an assumed threshold mismatch, and writes the reference's and the span's change between the ends and their spread to `doc/ptat.csv`. About 8 CPU-minutes (446 CPU-s in its last run), never part of CI |
 | `make rejection` | Sweeps the regulator's rejection from vdd to vreg from 1 MHz to 1 GHz at every corner and both temperature ends, at the 3.2 and 6.4 GHz lock points, with transient checks at 10 and 100 MHz, into `doc/rejection.csv` and `doc/plots/rejection.png`. It runs the bench `rejection` of `sweeps/gyrel.sweeps.toml` and costs about 50 CPU-minutes (3004 CPU-s of ngspice in its last run) |
 | `make load-step` | Drives the z-domain model with the supply of a neighbouring tensor array stepping its load (`tests/cases/load_step.toml`), through the measured rejection, and writes the TIE at clk_buf and clkout to `doc/load_step.csv` and `doc/plots/load_step.png`. It reads the model and vco run folders that `make test` leaves in `build/signoff/gyrel/spec` (`LOAD_STEP_RUNS=` for others) and runs no transistor simulation |
 | `make flow` | Takes the control logic through the stock ASAP7 OpenROAD flow in `build/flow/` (the CI bench `flow`), then draws `doc/plots/logic_layout.png` (`make logic-layout` alone) |
@@ -169,7 +170,7 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 
 ## Design
 
-The leaf cells are xschem schematics in `xschem/`, drawn with the project's own ASAP7 device symbols in `xschem/asap7/` (the fet symbols write junction areas from the fin count). Every cell is drawn with wires in signal-flow order, with labels left on supplies, bias lines, decoders and, in the PFD and the dividers, the reset and clock lines that fan out to many gates. `spice/gyrel_core.spice` is the hand-written top level, with 1 fF times `wire_scale` on every net between blocks. Inside each cell every net carries 0.15 fF times `wire_scale`.
+The leaf cells but one are xschem schematics in `xschem/`, drawn with the project's own ASAP7 device symbols in `xschem/asap7/` (the fet symbols write junction areas from the fin count). Every cell is drawn with wires in signal-flow order, with labels left on supplies, bias lines, decoders and, in the PFD and the dividers, the reset and clock lines that fan out to many gates. `spice/gyrel_core.spice` is the hand-written top level, with 1 fF times `wire_scale` on every net between blocks. Inside each cell every net carries 0.15 fF times `wire_scale`.
 
 | Cell | Ports | Content |
 |---|---|---|
@@ -180,7 +181,8 @@ The leaf cells are xschem schematics in `xschem/`, drawn with the project's own 
 | gyrel_ring | vreg band2..band0 clk_div clk_buf vdd vss | Three slvt stages at 80 nm with seven thermometer legs, and two AC-coupled restoring stages on vdd |
 | gyrel_div2 | clk q vdd vss | TSPC divide-by-2 |
 | gyrel_divn | clk sel2..sel0 fdiv vdd vss | Self-starting single-phase counter by 4 to 8 (sel = M - 4) |
-| gyrel_bias | en hold presel1 presel0 pre5..pre0 ibias_cp ibias_reg ibias_amp ibleed vctrl vpre vdd vss | V/R pump reference (vdd/2 over 70 kOhm), four 5 uA outputs, the three presets as fractions of vdd, a 64-code acquisition preset on presel 3 (binary legs on a gated header and footer, 34 to 68 % of vdd from about 565 Ohm at tt) and a five-transistor follower that holds vpre at vctrl after release |
+| gyrel_bias | en hold presel1 presel0 pre5..pre0 span_on ibias_reg ibias_amp ibleed vctrl vpre vdd vss | V/R reference (vdd/2 over 70 kOhm) with three 5 uA outputs for the amplifiers' tails, the regulator and its bleed, the low and middle presets as fractions of vdd, span_on at presel 2 with its own legs off, a 64-code acquisition preset on presel 3 (binary legs on a gated header and footer, 34 to 68 % of vdd from about 565 Ohm at tt) and a five-transistor follower that holds vpre at vctrl after release |
+| gyrel_ptat (hand-written SPICE, `spice/gyrel_ptat.spice`) | en span_on ibias vpre vdd vss | The pump reference from a weak-inversion delta-VGS core (5 uA T / 398 K at tt, with its level following 1 / res_scale), and at span_on the high preset, a copy of the low preset plus a PTAT span of 0.16 V T / 398 K from about 700 Ohm |
 | gyrel_buf | in out vdd vss | Four tapered inverters into the 40 fF spine |
 
 The core ties the pump's en to the core's en, so the servo settles at the held vctrl during hold, and cp_en holds only the PFD in reset, which keeps the pump's switches off. The control logic `gyrel_ctrl` is in `rtl/gyrel_ctrl.sv` and is described, with its registers, in `doc/logic.rst`.
@@ -200,13 +202,13 @@ Three ports differ from the plan. Buses are written as single nets, most signifi
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells and their symbols, device symbols, xschemrc |
-| spice/ | Top level, and the behavioural blocks used to bring the loop up by hand |
+| spice/ | Top level, the hand-written PTAT cell, and the behavioural blocks used to bring the loop up by hand |
 | rtl/ | The control logic |
 | tb/ | The logic's cocotb bench and reset test |
 | benches/ | One script a bench, the shared module for decks and runs, and the plots |
 | model/gyrel/ | The z-domain model (parameters, the logic's rules, the sampled plant, the linear loop, the comparison with transistors, the noise estimate) and the measurement code (raw files, edges, spurs, pump currents, power, tuning curves) |
 | tests/ | pytest tests, with cases/ (test inputs written here) and faults/ (the planted faults) |
 | signoff/ | Configuration, locked limits and the pending list |
-| sweeps/ | The configuration of the benches that only make targets run (the rejection sweep) |
+| sweeps/ | The configuration of the benches that only make targets run (the rejection sweep and the PTAT cell's block bench) |
 | flow/ | The logic's OpenROAD flow: its script, config.mk, constraints and per-corner slack report |
 | doc/ | Datasheet, logic, design review, design failures, the sweeps' CSV files and plots |
