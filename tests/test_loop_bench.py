@@ -133,13 +133,14 @@ def test_deck_codes_select_the_ladder():
 
 
 def test_model_starts_from_the_preset():
-    # ff at -40 C, N = 8 in band 0: code 17 leaves 0.25 % to pull in against 11.2 % from the middle preset
+    # ff at -40 C, N = 8 in band 0 at the trim's code 22: code 17 leaves 0.25 % to pull in against 11.2 %
+    # from the middle preset
     parameters = CornerParameters.load(CASES / "parameters_ff_cold.json")
-    from_preset = loop.acquisition_length(parameters, 8, 0, 15, loop.preset_volts(parameters.vdd, 17))
-    from_middle = loop.acquisition_length(parameters, 8, 0, 15, parameters.middle_preset_v)
+    from_preset = loop.acquisition_length(parameters, 8, 0, 22, loop.preset_volts(parameters.vdd, 17))
+    from_middle = loop.acquisition_length(parameters, 8, 0, 22, parameters.middle_preset_v)
     assert from_preset[1] == pytest.approx(128.75e-9, abs=1e-10)
-    assert from_middle[1] == pytest.approx(143.75e-9, abs=1e-10)
-    assert from_preset[0] == pytest.approx(230e-9) and from_middle[0] == pytest.approx(240e-9)
+    assert from_middle[1] == pytest.approx(148.75e-9, abs=1e-10)
+    assert from_preset[0] == pytest.approx(230e-9) and from_middle[0] == pytest.approx(247.5e-9)
 
 
 PLAN = {16: {"band": 6, "code": 37, "preset": 16, "curve": [], "neighbours": []},

@@ -100,10 +100,10 @@ def test_end_parameters_without_a_run_folder_fail(tmp_path):
 # one row
 
 @pytest.mark.parametrize("ratio, band, counts, code, preset, offsets, settles", [
-    # ff at -40 C: band 0 starts 11.2 % fast from the middle preset, 0.25 % from code 17; the high preset
-    # and the ladder's gain code both lie above the set's curves, which hold their end values there
-    (8, 0, (123, 285, 285), 15, 17, (11.197, 0.252), (143.75, 128.75)),
-    (16, 5, (236, 518, 518), 18, 20, (3.710, 1.312), (136.25, 131.25)),
+    # ff at -40 C: band 0 starts 11.2 % fast from the middle preset, 0.25 % from code 17; the ladder's gain
+    # code lies above the set's curves, which hold their end values there
+    (8, 0, (123, 223, 285), 22, 17, (11.197, 0.252), (148.75, 128.75)),
+    (16, 5, (236, 411, 518), 26, 20, (3.710, 1.312), (136.25, 131.25)),
 ])
 def test_settle_row_known_answer(ratio, band, counts, code, preset, offsets, settles):
     parameters = CornerParameters.load(CASES / "parameters_ff_cold.json")
