@@ -98,7 +98,7 @@ The vco bench picks each target's band at the middle preset from its own tuning 
 
 The same bench at the four crossings of ``make crossings`` gives a band drift margin of 53.7 mV at ss, 0.665 V, -40 C, 50.0 mV at ff, 0.665 V, 125 C, 49.3 mV at ss with passives at 0.8 and 95.5 mV at ff with passives at 1.2, and a regulator error of 2.11, 2.04, 4.32 and 2.06 mV there (``signoff sim`` at 18458b4 with the crossings' settings, transistors).
 
-The logic bench follows the drift in lock around the model. At ff the search and trim run at one end, the loop locks at N = 16, and the band curves then move to the other end over 4000 reference cycles (10 us), linearly per band and vctrl point between the vco bench's curves at -40 and 125 C. Both ways the loop stays in band 5 with ``locked`` high and no loss, vctrl moves between 0.327 and 0.354 V, clkout stays within 0.05 % of 6.4 GHz, and the largest phase error during the ramp is 12.4 ps cold to hot and 7.4 ps hot to cold (logic bench, RTL on Icarus and Verilator around the model, ``signoff sim`` at 18458b4). That error is the loop tracking a ramp that is far faster than a tile's, and it halves when the ramp takes twice as long.
+The logic bench follows the drift in lock around the model. At ff the search and trim run at one end, the loop locks at N = 16, and the band curves, the pump's current and the presets then move to the other end over 4000 reference cycles (10 us), linearly between the vco bench's curves and the loop_gain_ends bench's sets at -40 and 125 C. Both ways the loop stays in band 5 with ``locked`` high and no loss, vctrl moves between 0.327 and 0.354 V, clkout stays within 0.05 % of 6.4 GHz, and the largest phase error during the ramp is 7.0 ps cold to hot and 6.2 ps hot to cold (logic bench, RTL on Icarus and Verilator around the model, ``signoff sim`` of ec5ed58). That error is the loop tracking a ramp that is far faster than a tile's.
 
 The lower preset costs no area to speak of (the four preset switches grew by 44 fins in all) and no power in lock, since the preset's legs conduct only while hold is asserted. In lock the loop now sits 20 to 40 mV lower, where the ring's gain is higher. At tt the 6.4 GHz lock moved from band 5 at 0.362 V to band 7 at 0.309 V, where the gain is 35.3 instead of 26.2 GHz/V, which raises the random-jitter estimate from 3.49 to 4.42 ps (model bench at tt) and the locked loop's ripple TIE from 3.73 to 4.51 ps (loop bench at tt), and lowers the core's power from 1.41 to 1.12 mW (``signoff sim`` at ddf0dbd against the CI of c3634c0, design failure notes, Ring). At ss, 125 C the 3.2 GHz pick moved from band 2 at 0.330 V to band 3 at 0.306 V, and the supply-induced TIE there rose from 3.75 to 4.62 ps, which meets the 8 ps limit but misses the 4 ps stretch row. A preset of 0.335 to 0.345 V keeps that pick in band 2, but lies within 2.5 to 12.5 mV of 0.3475 V, where ff, -40 C picks band 3 again and the band drift misses, so 0.3175 V was kept.
 

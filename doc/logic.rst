@@ -296,7 +296,7 @@ The cases hold the band and pump code that the logic picked at the first end, as
 
 Calibrated hot at N = 16, the search counts band 5 at 30 and band 6 at 34 and keeps the lower band on the tie, so both cases lock in band 5. Band 5 needs 0.327 V at -40 C and 0.354 V at 125 C. From the same two sets, the lock point of every ratio stays within 0.25 to 0.45 V at both ends, whichever end picks the band. The tightest are N = 12 picked cold, at 0.394 V hot, and N = 14 picked hot, at 0.306 V cold (``search_band`` on the counts at the middle preset, not run on the logic).
 
-Results of the run ``signoff sim signoff/gyrel.toml logic`` of the logic and the parameter sets of the PTAT reference's merge (model plant; stand-in parameter sets, and the generated ends for the drift cases):
+Results of the run ``signoff sim signoff/gyrel.toml logic`` of the RTL and parameter sets of ec5ed58 (model plant; stand-in parameter sets, and the generated ends for the drift cases):
 
 .. list-table::
    :header-rows: 1
