@@ -234,7 +234,8 @@ def regulator_noise(setup, band, vctrl, conductance, capacitance):
     lines += [f"vctrl vctrl 0 dc {vctrl:.6f} ac 1", blocks.BIAS, blocks.REGULATOR, *blocks.PUMP_BIAS_LOADS,
               f"rring vreg 0 {1 / conductance:.6g} noisy=0", f"cring vreg 0 {capacitance:.6g}",
               *blocks.wires(("vctrl", "vreg", "ibias_reg", "ibleed", "vpre", "ibias_cp", "ibias_amp")),
-              ".options sparse", f".noise v(vreg) vctrl {NOISE_SWEEP}", ".end"]
+              # the PTAT cell's operating point needs the shunt (ff and ss, 0.665 V, -40 C stopped without it)
+              ".options sparse rshunt=1e10", f".noise v(vreg) vctrl {NOISE_SWEEP}", ".end"]
     plots = run_plain(setup, "regulator_noise", lines)
     spectrum = next(plot for plot in plots if "onoise_spectrum" in " ".join(plot.variables))
     return spectrum.scale, np.abs(spectrum.vector("onoise_spectrum")) ** 2

@@ -194,8 +194,11 @@ def for_copy(state, tag, skip=("vctrl__", "vout__", "icp")):
 def run_decks(setup, decks, retries=None):
     """Runs [(name, text, tstop)], two ngspice processes at a time, and returns the plots by name.
     A run named in retries {name: text} that stops on a too small timestep after its first time
-    point is run again from that text, and counted in setup["held_retries"]."""
+    point is run again from that text, and counted in setup["held_retries"]. A run that finds no
+    operating point with the 10 GOhm shunt is run again once with 1 GOhm, and counted in
+    setup["op_retries"]."""
     queue, running, plots = list(decks), [], {}
+    texts = {name: text for name, text, _ in decks}
     retries = retries or {}
     while queue or running:
         while queue and len(running) < 2:
@@ -206,6 +209,14 @@ def run_decks(setup, decks, retries=None):
         try:
             plots[name] = finish(setup, started, tstop)
         except SimulationFailed as error:
+            if found_no_operating_point(str(error)) and SHUNT_FIRST in texts[name]:
+                # With the PTAT cell beside the bias cell, the pulsed decks at ss, 0.665 V, -40 C and the
+                # servo fault's at ff found no operating point with 10 GOhm and found it with 1 GOhm.
+                print(f"# {name} found no operating point, run again with {SHUNT_RETRY}")
+                setup["cpu_s"][f"{name}_no_op"] = setup["cpu_s"].pop(name)
+                setup["op_retries"] = setup.get("op_retries", 0) + 1
+                plots[name] = simulate(setup, name, texts[name].replace(SHUNT_FIRST, SHUNT_RETRY), tstop)
+                continue
             if name not in retries or not stopped_on_timestep(str(error)):
                 raise
             # The stopped run's message is not printed, because signoff voids a run that prints one.
@@ -214,6 +225,14 @@ def run_decks(setup, decks, retries=None):
             setup["held_retries"] = setup.get("held_retries", 0) + 1
             plots[name] = simulate(setup, name, retries.pop(name), tstop)
     return plots
+
+
+SHUNT_FIRST = "rshunt=1e+10"
+SHUNT_RETRY = "rshunt=1e+09"
+
+
+def found_no_operating_point(message):
+    return "transient op failed" in message.lower()
 
 
 def stopped_on_timestep(message):
@@ -414,6 +433,7 @@ def run_bench(name, measure):
         return 1
     print_figures(figures)
     print(f"held_retries = {setup.get('held_retries', 0)}")
+    print(f"op_retries = {setup.get('op_retries', 0)}")
     print(f"cpu_s = {sum(setup['cpu_s'].values()):.0f}")
     return 0
 

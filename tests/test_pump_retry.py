@@ -95,6 +95,27 @@ def test_second_stop_fails(monkeypatch):
     assert len(reruns) == 1
 
 
+NO_OP = "ngspice failed (Error: Transient op failed, timestep too small)"
+
+
+def test_run_without_an_operating_point_is_repeated_with_a_lower_shunt(monkeypatch):
+    reruns = fake_runs(monkeypatch, {"a": "plot a", "b": NO_OP})
+    setup = {"cpu_s": {}}
+    decks = [("a", ".options rshunt=1e+10\ndeck a", 1.0), ("b", ".options reltol=1e-4 rshunt=1e+10\ndeck b", 1.0)]
+    plots = bench.run_decks(setup, decks)
+    assert plots == {"a": "plot a", "b": "rerun of b"}
+    assert reruns == [("b", ".options reltol=1e-4 rshunt=1e+09\ndeck b")]
+    assert setup["cpu_s"] == {"a": 1.0, "b_no_op": 1.0, "b": 2.0}
+    assert setup["op_retries"] == 1 and "held_retries" not in setup
+
+
+def test_second_run_without_an_operating_point_fails(monkeypatch):
+    reruns = fake_runs(monkeypatch, {"a": NO_OP}, second=NO_OP)
+    with pytest.raises(SimulationFailed, match="op failed"):
+        bench.run_decks({"cpu_s": {}}, [("a", ".options rshunt=1e+10\ndeck a", 1.0)])
+    assert len(reruns) == 1
+
+
 class FlatPlot:
     def __init__(self, current):
         self.time = bench.np.linspace(0, bench.HELD_STOP, 41)
