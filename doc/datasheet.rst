@@ -487,6 +487,8 @@ The table gives each binding row's figure at every crossing, all on transistors 
 
 .. include:: generated/crossings.rst
 
+The table and ``doc/crossings.csv`` come from before the PTAT reference. ``make crossings`` was started again with the PTAT cell at 097be2e and stopped by hand after 16 of its 24 runs, to leave the machine to CI, so they were not written again. In the runs that finished every binding row holds (``signoff sim`` through ``make crossings``, transistors). At ff, 0.665 V, 125 C all six benches ran: the loop locks with 2.14 and 0.18 ps at N = 16 and N = 8, the bandwidth after trim is 16.28 to 16.80 MHz with 60.16 deg, ``band_drift`` 49.97 mV and ``reg_error`` 2.04 mV. At ss, 0.665 V, -40 C the loop (1.78 and 1.67 ps), loop_gain (14.37 to 14.55 MHz, 67.45 deg), vco (53.74 mV, 2.11 mV) and pump_offsets (6.25 %) ran, and the pump and model benches stopped on an operating point, which bfbeec1 mends. Run alone at bfbeec1 there, the pump reads 1.95 % and settles its servo in 56.5 ns, and the model bench reads a cold start of 2.555 us and a random-jitter estimate of 5.46 ps, over the 5 ps that the specification sets at tt alone. At ss with passives at 0.8 the loop (4.76 and 0.96 ps), pump (1.10 %) and pump_offsets (9.29 %, against 10 %) ran. The loop at ff with passives at 1.2 and the other benches at ss with passives at 0.8 did not run. The stretch rows ``model_agreement_step`` (20.44 % at ss, 0.665 V, -40 C) and ``static_phase_error`` (4.78 ps at ss with passives at 0.8) miss.
+
 Every bench runs through at every crossing, and every binding row holds, ``band_drift`` (49.3 to 95.5 mV) and ``reg_error`` (2.04 to 4.32 mV) included. The loop locks at all four: the lock error reads 1.40, 1.97, 4.93 and 4.88 ps at N = 16 and 1.81, 0.20, 1.13 and 5.35 ps at N = 8 (ss, 0.665 V, -40 C; ff, 0.665 V, 125 C; ss with passives at 0.8; ff with passives at 1.2). Two acquisitions were run again one tail longer: N = 16 at ff, 0.665 V, 125 C, kept at 290 ns, and N = 8 at ff with passives at 1.2, kept at 325 ns. The stretch row ``static_phase_error`` misses at ss with passives at 0.8 (4.94 ps) and at ff with passives at 1.2 (4.53 ps), against 3 ps, as it does at the ss corner.
 
 Earlier runs missed rows or stopped at some crossings, and these were mended:

@@ -90,7 +90,7 @@ Follower offset at 125 C (open)
    The follower's error is set by the leakage into vpre after release against its transconductance, and by the five-transistor amplifier's own offset, which changes sign across the vctrl range. With a 4-fin tail it read +15 mV at vctrl 0.25 V at ss, 125 C, because 0.5 to 0.8 uA leaks from the ladder's header and the preset switches into vpre there. The 8-fin tail, the 16-fin slvt pair and l=60n now give +9.4 to -4.3 mV from 0.25 to 0.45 V at ss, 125 C (+10.5 to +0.6 mV at ff, 125 C), +2.7 to -3.7 mV at tt, +2.2 to -2.0 mV at ff, -40 C and +1.4 to -4.5 mV at ss, -40 C. A follower twice that size read +6.9 to -5.8 mV at ss, 125 C, but during hold its pull against the ladder moved the codes by up to 0.9 code at ss and the old presets by 0.5 to 0.7 mV, so it was not kept. A stacked header took about 1 mV off the error, because the junctions of the island's pfets leak too, and was dropped. The 5 mV is still missed at 125 C.
 
 PTAT cell's start-up stopped ngspice
-   The first start-up of ``gyrel_ptat`` latched. A copy of the small nfet pulled a 1 MOhm resistor down through a pfet that the start-up's own output turned off, and two minimum inverters between the detector and the kick device made the kick a clean logic level. In the benches' decks ngspice stopped on "timestep too small" right as the detector fell through the first inverter's threshold, with the step shrinking to about 1e-22 s. It named en as the troubled node, which was misleading. That hit the pump bench's power-up runs at tt, ss and ff at -40 C, and 10 to 15 of 23 block decks in each -40 C run of ``make ptat``, which then needed a rerun at a 10 ps step. Small capacitors on the latch's nodes and a filter on the kick's gate only moved the stops to other seeds. The latch and the inverters are gone: the 1 MOhm now goes straight to vdd and the detector drives the kick device (rvt, so that its leakage at 125 C stays small) directly. Once the core runs, the detector sits within a few tens of mV of vss, and the start-up costs under 0.75 uA. With 20 fF on the header's output, where core_supply rang from step to step under trap, all 107 hand decks of the stops, 17 of which had stopped with the latch, run to their ends, and ``make ptat`` needs no rerun at any corner or temperature. The reference's and the span's figures moved by under 0.3 %. The bias cell's and the regulator's operating points with the new cell beside them, and the vco bench's, also needed ``rshunt=1e10``, as the pump's decks already had.
+   The first start-up of ``gyrel_ptat`` latched. A copy of the small nfet pulled a 1 MOhm resistor down through a pfet that the start-up's own output turned off, and two minimum inverters between the detector and the kick device made the kick a clean logic level. In the benches' decks ngspice stopped on "timestep too small" right as the detector fell through the first inverter's threshold, with the step shrinking to about 1e-22 s. It named en as the troubled node, which was misleading. That hit the pump bench's power-up runs at tt, ss and ff at -40 C, and 10 to 15 of 23 block decks in each -40 C run of ``make ptat``, which then needed a rerun at a 10 ps step. Small capacitors on the latch's nodes and a filter on the kick's gate only moved the stops to other seeds. The latch and the inverters are gone: the 1 MOhm now goes straight to vdd and the detector drives the kick device (rvt, so that its leakage at 125 C stays small) directly. Once the core runs, the detector sits within a few tens of mV of vss, and the start-up costs under 0.75 uA. With 20 fF on the header's output, where core_supply rang from step to step under trap, all 107 hand decks of the stops, 17 of which had stopped with the latch, run to their ends, and ``make ptat`` needs no rerun at any corner or temperature. The reference's and the span's figures moved by under 0.3 %. The bias cell's and the regulator's operating points with the new cell beside them, the vco bench's and the model bench's regulator noise deck also needed ``rshunt=1e10``, as the pump's decks already had (the noise deck stopped at ff in the clean-clone run of 097be2e and at ss, 0.665 V, -40 C in ``make crossings``). The pump's pulsed decks found no operating point even with it at ss, 0.665 V, -40 C and under the servo fault at ff, and found it by hand with 1 GOhm, so a pump deck without an operating point now runs again once with 1 GOhm, which adds at most 0.7 nA a node, and the pump benches print ``op_retries``.
 
 Closing the loop
 ----------------

@@ -11,43 +11,43 @@ Gyrel is the core clock PLL of an accelerator tile. It synthesises 3.2 to 6.4 GH
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8f3d1df confined to two cores (`signoff run signoff/gyrel.toml` whole, 2026-12-25), which ended SIGNOFF PASS, with every row of the specification met and every fault caught. Every acquisition starts from the preset that the logic predicts from its gain counts, and at tt the N = 16 acquisition was run again one tail longer (290 ns), since the last 24 cycles of the first still drifted. The clean-clone CI of 6db6ef2 on eight cores (2026-12-25, SIGNOFF OPEN) gave every one of these figures again and added the three rows at the other temperature end (`bandwidth_ends_low`, `bandwidth_ends_high`, `phase_margin_ends`), which are pending. Transistor figures come from the schematic netlists that xschem writes, simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 097be2e on eight cores (`signoff run signoff/gyrel.toml` whole, 2026-12-26), with the model bench at ff from `signoff sim` at bfbeec1. That run ended SIGNOFF FAIL on two runs only, both an operating point that ngspice did not find with the PTAT cell beside the bias cell: the model bench's regulator noise deck at ff, which left `cold_start` without its ff figure, and the pump's pulsed deck at ff under the servo fault, which left that fault uncaught. bfbeec1 gives the noise deck the shunt the other decks have and runs a pump deck without an operating point again with 1 GOhm, and its model bench at ff met both rows there. Every other row was met at every corner, the three rows at the other temperature end among them, and three stretch rows missed at ss (below). Transistor figures come from the schematic netlists that xschem writes (and the hand-written gyrel_ptat), simulated in ngspice. The analog cells are not drawn as layout, so no figure comes from extraction; the logic's slack and routing come from its OpenROAD layout. Where a row is judged at both temperature ends, the worse end is given. The datasheet (`doc/datasheet.rst`) gives every row with its margin (section Corners) from the same run, the supply-induced jitter at clk_buf and clkout, the random-jitter estimate by source, the spur predicted against the simulated one, power by block and area, and the margins at doubled wire loads, the rejection sweep, the load step and the crossings, each with the run it comes from.
 
 | Row | Bench, source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Lowest frequency (`range_low`) | vco, transistors | at most 3.2 GHz | 1.79 GHz | 1.54 GHz | 2.02 GHz |
 | Highest frequency (`range_high`) | vco, transistors | at least 6.4 GHz | 9.79 GHz | 8.78 GHz | 10.45 GHz |
 | Band overlap (`band_overlap`) | vco, transistors | at least 5 % | 77.9 % | 80.3 % | 69.7 % |
-| Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.17 % | 1.28 % | 1.20 % |
-| Pump mismatch, worst-direction offsets | pump_offsets, transistors | 10 % | 5.83 % | 5.25 % | 4.27 % |
-| Pump mismatch, worst of 16 seeds | pump_offsets, transistors | 10 % | 0.95 % | 1.02 % | 1.16 % |
-| Lock at N = 16 from the predicted preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.13 ps | 5.14 ps | 2.62 ps |
-| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 1.07 ps | 0.88 ps | 4.42 ps |
-| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -90.3 dBc | -68.1 dBc | -88.5 dBc |
-| Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.13 mW |  |  |
-| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 9.1 % | 9.7 % | 7.5 % |
-| Model against transistors, step (stretch) | loop, model and transistors | 20 % | 9.7 % | 13.5 % | 8.9 % |
-| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.14 ps | 5.82 ps | 2.62 ps |
-| Supply-induced TIE at clk_buf (`supply_jitter`; stretch 4 ps, missed at ss) | vco, transistors | 8 ps | 2.96 ps | 4.62 ps | 2.39 ps |
-| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 4.57 ps | 4.51 ps | 3.39 ps |
-| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -129.0, -123.6 dBc | -96.1, -113.9 dBc | -116.6, -94.5 dBc |
-| Bandwidth after trim (open-loop crossover), least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 16.6 to 17.3 MHz | 15.7 to 17.3 MHz | 17.7 to 19.4 MHz |
-| Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 66.0 deg | 65.5 deg | 60.7 deg |
-| Bandwidth at either temperature end after the trim at the other, least and most (`bandwidth_ends_low`, `bandwidth_ends_high`, own rows, pending) | loop_gain_ends, model from transistor block runs | 12 to 20 MHz | 9.8 to 30.7 MHz | 8.9 to 28.3 MHz | 10.2 to 33.1 MHz |
-| Least phase margin there (`phase_margin_ends`, own row, pending) | loop_gain_ends, model from transistor block runs | 55 deg | 60.1 deg | 63.4 deg | 51.7 deg |
-| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 4.42 ps |  |  |
-| Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.08 us | 2.08 us | 2.08 us |
-| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 29.4 ns | 27.2 ns | 26.1 ns |
+| Pump mismatch, no offsets (`pump_mismatch`) | pump, transistors | 2 % | 1.20 % | 1.28 % | 0.83 % |
+| Pump mismatch, worst-direction offsets | pump_offsets, transistors | 10 % | 4.26 % | 6.31 % | 5.32 % |
+| Pump mismatch, worst of 16 seeds | pump_offsets, transistors | 10 % | 1.01 % | 1.02 % | 1.31 % |
+| Lock at N = 16 from the predicted preset (`lock_typical`, `lock_corners`) | loop, transistors | 10 ps | 2.04 ps | 5.08 ps | 2.72 ps |
+| Lock at N = 8 (`lock_ratio_8`, own row) | loop, transistors | 10 ps | 0.84 ps | 0.67 ps | 4.56 ps |
+| Reference spur (`ref_spur`) | loop, transistors | -35 dBc | -89.6 dBc | -70.2 dBc | -85.6 dBc |
+| Power at 6.4 GHz (`power`, tt only) | loop, transistors | 15 mW | 1.14 mW |  |  |
+| Model against transistors, bandwidth (`model_agreement`) | loop, model and transistors | 25 % | 6.5 % | 10.9 % | 3.8 % |
+| Model against transistors, step (stretch, missed at ss) | loop, model and transistors | 20 % | 10.1 % | 21.0 % | 6.9 % |
+| Static phase error, fitted to the settling tail (stretch, missed at ss) | loop, transistors | 3 ps | 2.10 ps | 5.67 ps | 2.72 ps |
+| Supply-induced TIE at clk_buf (`supply_jitter`; stretch 4 ps, missed at ss) | vco, transistors | 8 ps | 2.95 ps | 4.63 ps | 2.39 ps |
+| Locked loop with supply ripple, TIE at clk_buf (`loop_ripple`, own row) | loop, transistors | 8 ps | 2.83 ps | 4.06 ps | 2.59 ps |
+| Sideband at half the reference, N = 16 and N = 8 (`half_ref_spur`, `half_ref_spur_n8`, own rows) | loop, transistors | -60 dBc | -119.5, -112.9 dBc | -97.5, -112.6 dBc | -123.7, -90.5 dBc |
+| Bandwidth after trim (open-loop crossover), least and most (`bandwidth_low`, `bandwidth_high`) | loop_gain, model from transistor block runs | 12 to 20 MHz | 14.8 to 15.3 MHz | 14.4 to 15.9 MHz | 15.0 to 16.0 MHz |
+| Least phase margin (`phase_margin`) | loop_gain, model from transistor block runs | 55 deg | 65.2 deg | 65.8 deg | 58.6 deg |
+| Bandwidth at either temperature end after the trim at the other, least and most (`bandwidth_ends_low`, `bandwidth_ends_high`, own rows) | loop_gain_ends, model from transistor block runs | 12 to 20 MHz | 13.8 to 16.8 MHz | 13.1 to 16.1 MHz | 13.4 to 18.4 MHz |
+| Least phase margin there (`phase_margin_ends`, own row) | loop_gain_ends, model from transistor block runs | 55 deg | 64.3 deg | 65.9 deg | 57.1 deg |
+| Random jitter, 100 kHz to 100 MHz, an estimate (`random_jitter`, tt only) | model | 5 ps | 4.74 ps |  |  |
+| Cold start (`cold_start`) | model and RTL on Icarus | 3 us | 2.56 us | 2.56 us | 2.56 us (bfbeec1) |
+| Pump servo settling (`pump_servo_settle`, own row) | pump, transistors | 80 ns | 30.0 ns | 29.3 ns | 26.5 ns |
 | Divider margin over the saturated ring (own row) | vco, transistors | at least 0 % | at least 94.9 % | at least 77.2 % | at least 94.9 % |
 | Band drift between temperature ends (`band_drift`, own row) | vco, transistors | at least 0 mV | 48.6 mV | 49.1 mV | 66.8 mV |
 | Regulator loop phase margin (own row) | vco, transistors and .ac | 45 deg | 62.2 deg | 64.3 deg | 54.8 deg |
 | vreg against 1.25 vctrl, settled (`reg_error`, own row) | vco, transistors | 5 mV | 2.52 mV | 2.24 mV | 1.85 mV |
-| Regulator rejection at 100 MHz at lock (own row) | vco, transistors and .ac | -30 dB | -35.6 dB | -35.0 dB | -36.5 dB |
+| Regulator rejection at 100 MHz at lock (own row) | vco, transistors and .ac | -30 dB | -35.6 dB | -35.0 dB | -36.6 dB |
 | Logic bench failures, unknown outputs after reset | logic, RTL | 0 | 0, 0 |  |  |
-| Worst setup and hold slack, slow and fast, 5 % derate (`flow_setup`, `flow_hold`) | flow, layout | at least 0 ns | 90.9 ps, 17.6 ps |  |  |
+| Worst setup and hold slack, slow and fast, 5 % derate (`flow_setup`, `flow_hold`) | flow, layout | at least 0 ns | 52.8 ps, 16.7 ps |  |  |
 | Routing violations (`flow_route`) | flow, layout | 0 | 0 |  |  |
 
-The four faults were caught in the same run: the logic's lock without the running difference (logic bench), the pump servo's input flavour (pump_mismatch, on the short pump bench), the filter resistor (phase_margin, on loop_gain) and fdiv's period typed in ns in the logic's constraints (flow_setup). The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt from the predicted preset, with the ripple that follows it, is in `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the kept run (`lock_n16_longer1.raw`) of the same clean-clone CI run of 8f3d1df (transistors). The tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from `signoff sim` runs at tt on 2026-12-22. Their circuits have not changed since, but the vco bench's steps have, which moved its frequencies by at most 0.1 % at tt.
+The logic bench's failures, lint and reset figures are those of the run, whose drift cases still held the pump and presets of the cold end; the drift figures of the logic now in the repository are in `doc/logic.rst`. Three of the four faults were caught in the same run: the logic's lock without the running difference (logic bench), the filter resistor (phase_margin, on loop_gain) and fdiv's period typed in ns in the logic's constraints (flow_setup). The pump servo's input flavour was not, as above. The rows still open are listed with their reasons in `signoff/pending`, which CI prints. The acquisition at tt in `doc/plots/lock_tt.png`, the tuning curves in `doc/plots/tuning_tt.png` and the phase noise by source in `doc/plots/phase_noise_tt.png` come from earlier runs (the clean-clone CI of 8f3d1df and `signoff sim` runs at tt on 2026-12-22), before the PTAT reference, and were not drawn again.
 
 ## Simulation cost
 
@@ -55,6 +55,7 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 
 | Clean-clone run | Cores | Wall time | CPU-minutes (user and system, `/usr/bin/time -v`) | Verdict |
 |---|---|---|---|---|
+| 097be2e (the PTAT reference, the third gain count and the preset reads) | 8 | 1:05:04 | 249.3 (14866.1 s and 93.2 s) | SIGNOFF FAIL, 34 of 35 rows and 3 of 4 faults, on two runs without an operating point that bfbeec1 mends (section Results); not a timing run: `make crossings` (three runs at once) and five `signoff sim` runs shared the machine throughout |
 | 1b19ba0 (the same benches) | 8 | 40:19 | 179.0 (10670.6 s and 71.4 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; nothing else running; all 128 figures equal to those of the two-core run of 29bac32 just before it; the loop at tt ran N = 16 one tail longer and set the wall time |
 | 29bac32 (the same benches) | 2 (`taskset -c 0,1`) | 1:33:59 | 179.7 (10712.2 s and 68.9 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; 191 % of two cores, nothing else running; every figure of the run of f1786cc came out again; a `signoff sim` of loop_gain at tt just before it took 162 CPU-s, against 322 on the day of f1786cc |
 | f1786cc (the flow's time-out at 45 minutes) | 8 | 1:44:34 | 470.7 (28059.4 s and 179.7 s) | SIGNOFF OPEN, 32 of 35 rows and 4 of 4 faults, the three open rows on the pending list; ngspice block runs and a flow run outside CI shared the machine for its first 33 minutes |
@@ -66,6 +67,8 @@ CI must end within its 120 minutes on a machine of 2 cores that runs the same be
 | c3634c0 | 2 (`taskset -c 0,1`) | 1:36:16 | 183.0 (10874.0 s and 103.4 s) | SIGNOFF OPEN with every failure on the pending list |
 | 99fb62b (the same benches, loop_gain's time-out at 10 minutes) | 2 (`taskset -c 0,1`) | 1:21:55 | 154.1 (9148.7 s and 98.2 s) | SIGNOFF FAIL: loop_gain at tt waited behind the loop bench's acquisitions for slots and ran out of its 10 minutes, so the filter fault had nothing to catch |
 | 1c0fa2b (before the benches' change) | 8 | 24:47 | 153.9 (9143.6 s and 90.2 s) | SIGNOFF OPEN |
+
+The PTAT cell puts 30 transistors beside the bias cell in every deck that holds it, and the bias cell gained 11, about 40 more in each such deck. loop_gain and loop_gain_ends read the chosen bands at a third level for the ladder's gain code and run the preset path once a temperature, and the logic bench's cases count three times. In the run of 097be2e, which shared the machine with `make crossings` and five `signoff sim` runs, the benches took in CPU-s of ngspice: vco 3471, loop 5498 (tt 1818, ss 1858, ff 1822), loop_gain_ends 1567, model 912 (ff stopped partway), loop_gain 742, pump_offsets 366 and pump 227, the flow 464 and the logic bench 47. Against the two-core run of 29bac32 that is 1.43 times for the vco bench, whose decks grew least, and 1.81 and 1.95 times for loop_gain_ends and loop_gain, so by estimate the change adds about a third to those two benches and a tenth to the pump benches, about 6 CPU-minutes over the whole run at 29bac32's speed, on top of the 37 that the two-core budget already lacks.
 
 The run of 8f3d1df used 189 % of two cores. Its benches took, in CPU-s of ngspice: vco 3420 (483 to 631 a run), loop 6125 (tt 2845, ss 1664, ff 1616), model 848, loop_gain 447, pump_offsets 378, pump 219, flow 397 and logic 47, and the faults' reruns 1213, 13094 CPU-s in all; pytest, the netlists and the benches' Python took the rest. The loop at tt ran its N = 16 acquisition twice, 230 and then 290 ns, and took 2845 CPU-s against 1509 at a7f2204, about 22 CPU-minutes more, close to the estimate of 20. Against the budget's 194 CPU-minutes by estimate it took 221: the vco bench took 57 CPU-minutes against 50 and the loop bench 102 against 80, of which the tt rerun is most. The crossings' and the hot run's loop benches (outside CI) show that a rerun comes at about one run in four, so it is part of the price.
 
