@@ -34,7 +34,7 @@ def fake_corner(monkeypatch):
 def test_bench_prints_its_figures_and_cpu(monkeypatch, capsys):
     fake_corner(monkeypatch)
     assert bench.run_bench("pump", lambda setup: {"mismatch_pct": 1.172}) == 0
-    assert capsys.readouterr().out.split("\n")[:3] == ["mismatch_pct = 1.172", "held_retries = 0", "cpu_s = 4"]
+    assert capsys.readouterr().out.split("\n")[:4] == ["mismatch_pct = 1.172", "held_retries = 0", "op_retries = 0", "cpu_s = 4"]
 
 
 @pytest.mark.parametrize("error", [SimulationFailed("idle_23: no operating point"), KeyError((0.25, 14))])
