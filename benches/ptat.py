@@ -267,10 +267,11 @@ def start(setup, name, text, slots):
     return name, process
 
 
-# At -40 C a third of the step decks stopped on "timestep too small" 1 to 2 ns after en rose, with the
-# start-up kicking the core. Gear, and a 1 TOhm shunt on every node, still stopped in several. With a
-# largest step of 10 ps every one ran through, at about five times the CPU, and the figures of decks that
-# run both ways agree within 0.05 ns and 4 digits, so a deck that stops runs once more at that step.
+# With the start-up latch that the cell had first, a third of the step decks at -40 C stopped on
+# "timestep too small" 1 to 2 ns after en rose. With a largest step of 10 ps every one ran through, at
+# about five times the CPU, and decks that ran both ways agreed within 0.05 ns and 4 digits. The present
+# start-up needs no rerun at any corner or temperature, but a deck that stops still runs once more at
+# that step, and the bench prints how many did.
 RETRY_STEP = 10e-12
 
 

@@ -163,10 +163,10 @@ Each bench is a short script in `benches/` on the shared module `benches/bench.p
 | Bench | Cells | What it does |
 |---|---|---|
 | loop | every cell | Reads the ring as the logic counts it (every band at the middle preset, the chosen bands at the two trim presets) and picks the band, pump code and acquisition preset by the logic's own rules. Reads the chosen band at that preset, then runs the whole core from it, hold released and cp_en asserted on a reference edge, at N = 16 and N = 8 side by side. The N = 16 run goes on after its 20-cycle lock window with 20 mV peak to peak at 100 MHz on vdd, read after a 10 ns settle over three ripple periods with the tone's own start fitted out. Reads the last window's drift, the static error from a fitted tail and the sideband at half the reference at both ratios. Measures the model's parameters in the chosen bands and runs the model through the same acquisition |
-| pump | pfd, cp, lf, bias | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
-| pump_offsets | pfd, cp, lf, bias | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
+| pump | pfd, cp, lf, bias, ptat | The servo's settling from power-up, then Iup and Idn into a held vctrl at 0.25, 0.35 and 0.45 V with the servo settled, quasi-static and after lock-like pulses, with no offsets. Short, because the pump's fault reruns it |
+| pump_offsets | pfd, cp, lf, bias, ptat | Its own power-up and nominal runs, then Iup and Idn with 15 mV worst-direction offsets found device by device, both ways, and over 16 named seeds at 5 mV sigma |
 | loop_gain_ends | every cell | loop_gain's characterisation at -40 and 125 C at the corner's process, supply and passives. Each end's picks and trim codes, then the other end's picks read at this end, with the pump at their codes and the regulator at their lock points, and the model's bandwidth and phase margin at every N with the band and code held from the other end. It also prints the bandwidth after a trim at the same end |
-| vco | bias, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the regulator's error with each picked band held settled at the ends of its lock span at both ends (the overshoot after each step beside it), the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
+| vco | bias, ptat, reg, ring, div2, divn, buf | Every band at five vctrl points at clk_div at both temperature ends, gains, the band drift between the ends, the regulator's error with each picked band held settled at the ends of its lock span at both ends (the overshoot after each step beside it), the divider's margin with vreg saturated, and the regulator's loop gain and rejection with the ring replaced by its measured load. At the 3.2 and 6.4 GHz lock points that its own reads found, the TIE at clk_buf and clkout with vctrl held and 20 mV peak to peak at 100 MHz on vdd, at 100 steps a ring cycle at 3.2 GHz and 50 at 6.4 GHz with crossings from a cubic through four samples. vctrl there is the vreg where the band reaches its target, over 1.25, because the band reads sit 2 to 6 mV above the settled vreg |
 | loop_gain | every cell | Every band at the middle preset as the logic counts it, the gain counts and trim code in the bands that the search picks at N = 8 to 16 and their neighbours, the pump at those codes and the regulator near the lock points, then the model's bandwidth and phase margin after trim at every N. It runs the loop bench's own characterisation code. Short, because the filter's fault reruns it |
 | model | every cell | Block runs at the corner (filter, pump per code, every band's curve, regulator, preset path, PFD), the random-jitter estimate and the cold start of the RTL in cocotb on Icarus around the model. It prints the model's bandwidth and margin too, which no row reads |
 | logic | none | The RTL's cases in cocotb on Icarus and Verilator around the model, among them a calibration at ff at either temperature end followed by the band curves drifting to the other end in lock, the reset test with X and Z on every input, and Verilator's lint |
@@ -190,7 +190,7 @@ The leaf cells but one are xschem schematics in `xschem/`, drawn with the projec
 
 The core ties the pump's en to the core's en, so the servo settles at the held vctrl during hold, and cp_en holds only the PFD in reset, which keeps the pump's switches off. The control logic `gyrel_ctrl` is in `rtl/gyrel_ctrl.sv` and is described, with its registers, in `doc/logic.rst`.
 
-Three ports differ from the plan. Buses are written as single nets, most significant bit first (icp6 to icp0), because ngspice does not take bracketed node names well. gyrel_cp has a second bias input, iamp, for its amplifiers' tails, which the plan's bias cell already makes (ibias_amp). gyrel_lf has a vdd port, so that it can make the complement of hold for its transmission gates.
+Four ports differ from the plan. gyrel_bias no longer makes the pump's reference, which comes from gyrel_ptat (a cell of its own, so that the PTAT core and the span chain that the temperature trim needs sit in one block), and has span_on in place of ibias_cp. Buses are written as single nets, most significant bit first (icp6 to icp0), because ngspice does not take bracketed node names well. gyrel_cp has a second bias input, iamp, for its amplifiers' tails, which the plan's bias cell already makes (ibias_amp). gyrel_lf has a vdd port, so that it can make the complement of hold for its transmission gates.
 
 ## Documents
 
