@@ -16,8 +16,8 @@ LOCK_STEP = 1 / (6.4e9 * STEPS_PER_CYCLE)
 STEPS_LEAST = 45
 PUMP_CODES = (8, 16, 24, 32, 48, 64, 127)
 CONTROL_RANGE = (0.25, 0.45)
-# The low and middle presets at 0.7 V, which follow vdd. The high preset is the low one plus the bias
-# cell's PTAT span, so it is read on the cells at each temperature (high_preset).
+# The low and middle presets at 0.7 V, which follow vdd. The high preset is the low one plus the PTAT
+# cell's span, so it is read on the cells at each temperature (high_preset).
 PRESETS = (0.27, 0.3175)
 # The span's design law at tt, 0.16 V at 398.15 K. A read more than a quarter off it fails.
 SPAN_AT_125C = 0.16

@@ -169,7 +169,8 @@ def start_point(setup, name, band, vctrl, temperature=None, resistance=None):
     lines = circuit(setup, name, band, vctrl, temperature)
     ring_side = {"ring_supply", "clk_div", "clk_buf", "clkout", "div2_out", "fdiv", "fdiv_load"}
     lines = [line for line in lines if not ring_side & set(line.split())]
-    # 10 GOhm from every node to ground, which the PTAT cell's operating point needs in the model bench
+    # 10 GOhm from every node to ground, as in the model bench's operating points, where the PTAT cell
+    # beside the bias cell needed it
     lines += [f"rring vreg 0 {resistance:.4g}", ".options rshunt=1e10", ".op", ".end"]
     plot = simulate_now(setup, name, "\n".join(lines) + "\n")
     voltages = {}
